@@ -1,0 +1,25 @@
+# SKY130 design-rule values (um) that the retargeter draws by.
+# Rule names are those of the SkyWater periphery rules; values as the kit's Magic deck checks them.
+namespace eval ds {
+    variable R [dict create \
+        licon       0.17  \
+        diff_licon  0.04  \
+        diff_licon1 0.06  \
+        li_licon1   0.08  \
+        poly_licon  0.05  \
+        poly_licon1 0.08  \
+        poly_w      0.15  \
+        poly_endcap 0.13  \
+        li_w        0.17  \
+        li_s        0.17  \
+        mcon        0.17  \
+        nwell_pdiff 0.18  \
+        tap_licon1  0.12  \
+        sdm_area    0.0702 \
+        npc_licon   0.10  \
+        sdm_diff    0.125 \
+    ]
+    # licon.5a/5c, li.5, licon.8/8a, poly.1a, poly.8, li.1, li.3, ct.1, nwell.5, licon.7, nsd.10b/psd.10b (implant minimum area, met by the tap itself),
+    # nsd.5a/psd.5a (implant enclosure of diffusion), npc.4 (npc enclosure of a poly licon, as Magic's GDS output draws it)
+    proc rule {name} { variable R; dict get $R $name }
+}

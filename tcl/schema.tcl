@@ -1,0 +1,157 @@
+# Reading and validating templates and cell descriptions.
+# Every error names the cell (or template) and the field, and is raised before anything is written.
+namespace eval ds {
+    variable template_keys {name prefix height site slot_pitch rail tracks nwell ndev pdev implant_split pc_y rail_reach keepout tap}
+    variable cell_keys     {name sites pins columns polycontacts pinshapes taps}
+    variable cell_required {name sites pins}
+    variable pin_keys      {dir use}
+    variable pin_dirs      {input output inout}
+    variable pin_uses      {signal power ground}
+    variable column_keys   {slot kind net p n wp wn reach}
+    variable body_pins     {VPWR VGND VPB VNB}
+}
+
+proc ds::fail {what field msg} {
+    error "drawshift: $what: field '$field': $msg" {} DRAWSHIFT
+}
+
+# Source a data file that evaluates to one dict; the file's last command is the dict.
+proc ds::read_dict_file {path} {
+    if {![file readable $path]} { error "drawshift: cannot read '$path'" {} DRAWSHIFT }
+    set f [open $path]; set body [read $f]; close $f
+    if {[catch {set d [namespace eval ::ds::sandbox $body]} err]} {
+        error "drawshift: $path: not a valid description: $err" {} DRAWSHIFT
+    }
+    if {[catch {dict size $d}]} { error "drawshift: $path: does not evaluate to a dict" {} DRAWSHIFT }
+    return $d
+}
+
+proc ds::is_num {v} { expr {[string is double -strict $v]} }
+
+proc ds::check_keys {what field d allowed} {
+    foreach k [dict keys $d] {
+        if {$k ni $allowed} { fail $what "$field$k" "unknown key (allowed: [join $allowed {, }])" }
+    }
+}
+
+proc ds::validate_template {t} {
+    variable template_keys
+    set what "template [expr {[dict exists $t name] ? [dict get $t name] : {?}}]"
+    check_keys $what "" $t $template_keys
+    foreach k $template_keys { if {![dict exists $t $k]} { fail $what $k "missing" } }
+    foreach k {height slot_pitch implant_split pc_y rail_reach} {
+        if {![is_num [dict get $t $k]] || [dict get $t $k] <= 0} { fail $what $k "must be a positive number" }
+    }
+    set sw [dict get $t site width]
+    if {abs(2*[dict get $t slot_pitch] - $sw) > 1e-9} { fail $what slot_pitch "must be half the site width ($sw)" }
+    foreach row {ndev pdev} {
+        if {[dict get $t $row ylo] >= [dict get $t $row yhi]} { fail $what "$row" "ylo must be below yhi" }
+    }
+    return $t
+}
+
+# Validate a cell against a template: keys, pins, nets, widths, slots.
+proc ds::validate_cell {c t} {
+    variable cell_keys; variable cell_required; variable pin_keys; variable pin_dirs; variable pin_uses
+    variable column_keys; variable body_pins
+    set what "cell [expr {[dict exists $c name] ? [dict get $c name] : {?}}]"
+    check_keys $what "" $c $cell_keys
+    foreach k $cell_required { if {![dict exists $c $k]} { fail $what $k "missing" } }
+    set sites [dict get $c sites]
+    if {![string is integer -strict $sites] || $sites < 1} { fail $what sites "must be a positive integer, got '$sites'" }
+    set maxslot [expr {2*$sites}]
+
+    set pins [dict get $c pins]
+    if {[catch {dict size $pins}]} { fail $what pins "must be a dict of pin -> {dir .. use ..}" }
+    foreach {p a} $pins {
+        check_keys $what "pins.$p." $a $pin_keys
+        foreach k $pin_keys { if {![dict exists $a $k]} { fail $what "pins.$p.$k" "missing" } }
+        if {[dict get $a dir] ni $pin_dirs} { fail $what "pins.$p.dir" "must be one of $pin_dirs" }
+        if {[dict get $a use] ni $pin_uses} { fail $what "pins.$p.use" "must be one of $pin_uses" }
+    }
+    foreach p $body_pins { if {![dict exists $pins $p]} { fail $what "pins.$p" "every cell has the pin $p" } }
+
+    # Nets: pins plus internal nodes that appear on a diffusion column.
+    set sdnets {}
+    set gates {}
+    set col_index 0
+    set ndev_max [expr {[dict get $t ndev yhi] - [dict get $t ndev ylo]}]
+    set pdev_max [expr {[dict get $t pdev yhi] - [dict get $t pdev ylo]}]
+    set cols [expr {[dict exists $c columns] ? [dict get $c columns] : {}}]
+    set lastslot -99
+    foreach col $cols {
+        set f "columns\[$col_index\]"
+        if {[catch {dict size $col}]} { fail $what $f "must be a dict" }
+        check_keys $what "$f." $col $column_keys
+        foreach k {slot kind} { if {![dict exists $col $k]} { fail $what "$f.$k" "missing" } }
+        set s [dict get $col slot]
+        if {![string is integer -strict $s] || $s < 1 || $s >= $maxslot} {
+            fail $what "$f.slot" "slot '$s' outside the cell (1 .. [expr {$maxslot-1}] for $sites sites)"
+        }
+        if {$s <= $lastslot} { fail $what "$f.slot" "columns must be in increasing slot order" }
+        set lastslot $s
+        switch -- [dict get $col kind] {
+            sd {
+                foreach side {p n} {
+                    if {![dict exists $col $side]} { fail $what "$f.$side" "missing (use - for no diffusion)" }
+                    set net [dict get $col $side]
+                    if {$net ne "-"} { lappend sdnets $net }
+                }
+                if {[dict exists $col reach] && [dict get $col reach] ni {rail full}} {
+                    fail $what "$f.reach" "must be rail or full"
+                }
+            }
+            gate {
+                if {![dict exists $col net]} { fail $what "$f.net" "missing" }
+                lappend gates [dict get $col net]
+                foreach {w max} [list wn $ndev_max wp $pdev_max] {
+                    if {![dict exists $col $w]} { fail $what "$f.$w" "missing (0 for no device)" }
+                    set v [dict get $col $w]
+                    if {![is_num $v] || $v < 0} { fail $what "$f.$w" "must be a width in um, got '$v'" }
+                    if {$v > 0 && $v < 0.42 && $w eq "wp" || $v > 0 && $v < 0.36 && $w eq "wn"} {
+                        fail $what "$f.$w" "width $v um below the minimum device width (0.42 p / 0.36 n)"
+                    }
+                    if {$v > $max + 1e-9} {
+                        fail $what "$f.$w" "width $v um does not fit the [dict get $t name] device row (max [format %.3f $max] um)"
+                    }
+                }
+            }
+            default { fail $what "$f.kind" "unknown kind '[dict get $col kind]' (sd or gate)" }
+        }
+        incr col_index
+    }
+    set nets [lsort -unique [concat [dict keys $pins] $sdnets]]
+    foreach g $gates {
+        if {$g ni $nets} { fail $what "columns" "gate net '$g' is neither a pin nor an internal node on a diffusion" }
+        if {![dict exists $c polycontacts $g]} { fail $what "polycontacts.$g" "gate net '$g' has no poly contact" }
+    }
+    if {[dict exists $c polycontacts]} {
+        foreach {g pc} [dict get $c polycontacts] {
+            if {$g ni $gates} { fail $what "polycontacts.$g" "no gate carries net '$g'" }
+            set s [dict get $pc slot]
+            if {![string is integer -strict $s] || $s < 1 || $s >= $maxslot} { fail $what "polycontacts.$g.slot" "outside the cell" }
+        }
+    }
+    # Signal pins must have a shape and be reachable.
+    foreach {p a} $pins {
+        if {[dict get $a use] ne "signal"} continue
+        if {![dict exists $c pinshapes $p]} { fail $what "pinshapes.$p" "signal pin '$p' has no pin shape" }
+        if {$p ni $gates && $p ni $sdnets} { fail $what "pins.$p" "signal pin '$p' is on no gate and no diffusion" }
+    }
+    if {[dict exists $c pinshapes]} {
+        foreach {p sh} [dict get $c pinshapes] {
+            if {![dict exists $pins $p]} { fail $what "pinshapes.$p" "'$p' is not a pin" }
+            foreach k {slots span} { if {![dict exists $sh $k]} { fail $what "pinshapes.$p.$k" "missing" } }
+            foreach s [dict get $sh slots] {
+                if {![string is integer -strict $s] || $s < 1 || $s >= $maxslot} { fail $what "pinshapes.$p.slots" "slot '$s' outside the cell" }
+            }
+            if {[dict get $sh span] ni {pinbar device}} { fail $what "pinshapes.$p.span" "must be pinbar or device" }
+        }
+    }
+    if {[dict exists $c taps]} {
+        foreach s [dict get $c taps] {
+            if {![string is integer -strict $s] || $s < 1 || $s >= $maxslot} { fail $what "taps" "slot '$s' outside the cell" }
+        }
+    }
+    return $c
+}

@@ -1,0 +1,19 @@
+# Target row template: 3.33 um in the style of the kit's high-speed library:
+# 9 horizontal track pitches of 0.37 um, a 0.48 um SITE of our own (ds333_unit), tracks of our own.
+# All lengths in um. Pure data: the retargeter has no template-specific code.
+dict create \
+    name        ds333 \
+    prefix      ds333__ \
+    height      3.33 \
+    site        {name ds333_unit width 0.48} \
+    slot_pitch  0.24 \
+    rail        {met1_w 0.48 li_w 0.17 mcon_pitch 0.48 mcon_offset 0.24} \
+    tracks      {li1 {x {0.48 0.24} y {0.37 0.185}} met1 {x {0.37 0.185} y {0.37 0.185}}} \
+    nwell       {ylo 1.665 overhang 0.19} \
+    ndev        {ylo 0.235 yhi 1.085} \
+    pdev        {ylo 1.845 yhi 3.095} \
+    implant_split 1.465 \
+    pc_y        1.445 \
+    rail_reach  0.45 \
+    keepout     {diff 0.135 poly 0.105 npc 0.135 li 0.085 met1 0.07} \
+    tap         {cell tap_1 max_distance 15.0}
