@@ -39,11 +39,14 @@ proc ds::paint_cell {name geo t} {
     box values 0 0 [um $W] [um $H]
 }
 
-proc ds::retarget {template_file cell_file outdir} {
+# mutate: an optional command prefix applied to the computed geometry before painting
+# (the fault harness uses it to make damaged copies from the clean source).
+proc ds::retarget {template_file cell_file outdir {mutate {}}} {
     set t [validate_template [read_dict_file $template_file]]
     set c [read_dict_file $cell_file]
     set c [validate_cell $c $t]
     set geo [cell_geometry $c $t]
+    if {[llength $mutate]} { set geo [{*}$mutate $geo $t] }
     set name "[dict get $t prefix][dict get $c name]"
 
     file mkdir $outdir
@@ -67,7 +70,12 @@ proc ds::retarget {template_file cell_file outdir} {
 }
 
 if {[info exists env(DS_CELL)]} {
-    if {[catch {ds::retarget $env(DS_TEMPLATE) $env(DS_CELL) $env(DS_OUT)} result]} {
+    set mutate {}
+    if {[info exists env(DS_FAULT)]} {
+        source [file join $ds_dir .. checks faults.tcl]
+        set mutate [list ds::fault::$env(DS_FAULT)]
+    }
+    if {[catch {ds::retarget $env(DS_TEMPLATE) $env(DS_CELL) $env(DS_OUT) $mutate} result]} {
         puts stderr $result
         exit 1
     }

@@ -1,0 +1,64 @@
+# drawshift: `make` builds every cell in every template with its views into build/;
+# `make check` runs every test and ends with "N passed, N failed".
+SHELL       := /bin/bash
+PDK_ROOT    ?= /opt/pdk
+export PDK_ROOT
+MAGIC       := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON      := python3
+TEMPLATES   := ds272 ds333
+# Cells of this release; TAP is the tap cell that checks place cells between.
+CELLS       := inv_1 tap_1
+LOGIC_CELLS := inv_1
+TAP         := tap_1
+RETARGETER  := $(wildcard tcl/*.tcl)
+REFS_SRC    ?= ../shared/refs
+
+.PHONY: all check refs clean
+all:
+
+# One block of rules per template: cells, cells in context, extraction, the template's LEF.
+define template_rules
+$(1)_H := $$(shell tclsh tcl/query.tcl templates/$(1).tcl height)
+$(1)_P := $$(shell tclsh tcl/query.tcl templates/$(1).tcl prefix)
+
+build/$(1)/cells/$$($(1)_P)%.gds: cells/%.tcl templates/$(1).tcl $(RETARGETER)
+	@mkdir -p $$(@D)
+	DS_TEMPLATE=templates/$(1).tcl DS_CELL=$$< DS_OUT=$$(@D) $(MAGIC) tcl/retarget.tcl > $$(@D)/$$*.log 2>&1 < /dev/null \
+	  || { grep drawshift $$(@D)/$$*.log; exit 1; }
+
+# The cell between two tap cells, and a two-row abutment array (mirrored in x, rows sharing a rail).
+build/$(1)/ctx/tb_%.gds: build/$(1)/cells/$$($(1)_P)%.gds build/$(1)/cells/$$($(1)_P)$(TAP).gds checks/place_array.py
+	@mkdir -p $$(@D)
+	$(PYTHON) checks/place_array.py $$@ $$($(1)_P)tb_$$* $$($(1)_H) \
+	  "$$($(1)_P)$(TAP) $$($(1)_P)$$* $$($(1)_P)$(TAP)" \
+	  --gds $$< --gds $$(word 2,$$^) --lef $$(<:.gds=.lef) --lef $$(patsubst %.gds,%.lef,$$(word 2,$$^))
+build/$(1)/ctx/abut_%.gds: build/$(1)/cells/$$($(1)_P)%.gds build/$(1)/cells/$$($(1)_P)$(TAP).gds checks/place_array.py
+	@mkdir -p $$(@D)
+	$(PYTHON) checks/place_array.py $$@ $$($(1)_P)abut_$$* $$($(1)_H) \
+	  "$$($(1)_P)$(TAP) $$($(1)_P)$$* $$($(1)_P)$$*:fx $$($(1)_P)$$* $$($(1)_P)$(TAP)" \
+	  "$$($(1)_P)$(TAP) $$($(1)_P)$$* $$($(1)_P)$$*:fx $$($(1)_P)$$* $$($(1)_P)$(TAP)" \
+	  --gds $$< --gds $$(word 2,$$^) --lef $$(<:.gds=.lef) --lef $$(patsubst %.gds,%.lef,$$(word 2,$$^))
+
+build/$(1)/ext/$$($(1)_P)%.spice: build/$(1)/cells/$$($(1)_P)%.gds checks/extract.sh checks/extract.tcl
+	checks/extract.sh $$< $$($(1)_P)$$* $$(@D) > /dev/null
+
+build/$(1)/$(1).lef: $(foreach c,$(CELLS),build/$(1)/cells/$$($(1)_P)$(c).gds)
+	cat $$(^:.gds=.lef) > $$@
+
+all: build/$(1)/$(1).lef \
+     $(foreach c,$(LOGIC_CELLS),build/$(1)/ctx/tb_$(c).gds build/$(1)/ctx/abut_$(c).gds build/$(1)/ext/$$($(1)_P)$(c).spice)
+endef
+$(foreach t,$(TEMPLATES),$(eval $(call template_rules,$(t))))
+
+all: refs
+
+# The reference documents, copied (never retyped) from the shared folder.
+refs:
+	@if [ -d $(REFS_SRC) ]; then mkdir -p docs/refs && cp -u $(REFS_SRC)/* docs/refs/; \
+	 else echo "refs: $(REFS_SRC) not found, docs/refs kept as committed"; fi
+
+check: all
+	TEMPLATES="$(TEMPLATES)" LOGIC_CELLS="$(LOGIC_CELLS)" TAP=$(TAP) tests/run.sh
+
+clean:
+	rm -rf build

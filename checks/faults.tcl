@@ -1,0 +1,41 @@
+# Damaged copies, made from the clean cell source by mutating its computed geometry.
+# Each proc takes and returns the geometry dict of tcl/geometry.tcl.
+namespace eval ds::fault {}
+
+# Index of the shape that is a pin's li1 rectangle.
+proc ds::fault::pin_shape {geo pin} {
+    foreach p [dict get $geo pins] {
+        if {[lindex $p 0] eq $pin} { return [lrange $p 1 5] }
+    }
+    error "fault: no pin $pin"
+}
+proc ds::fault::replace {geo old new} {
+    set S [dict get $geo shapes]
+    set i [lsearch -exact $S $old]
+    if {$i < 0} { error "fault: shape $old not found" }
+    dict set geo shapes [lreplace $S $i $i $new]
+    set P {}
+    foreach p [dict get $geo pins] {
+        if {[lrange $p 1 5] eq $old} { set p [lreplace $p 1 5 {*}$new] }
+        lappend P $p
+    }
+    dict set geo pins $P
+}
+
+# li1 spacing cut below li.3 (0.17): the input pin's li1 is widened to 0.10 um from the output's.
+proc ds::fault::li_spacing {geo t} {
+    set a [pin_shape $geo A]; set y [pin_shape $geo Y]
+    replace $geo $a [lreplace $a 3 3 [expr {[lindex $y 1] - 0.10}]]
+}
+
+# The only contact of a node removed: the poly contact of the input gate.
+proc ds::fault::no_gate_contact {geo t} {
+    dict set geo shapes [lsearch -all -inline -not -index 0 [dict get $geo shapes] polycont]
+}
+
+# The output pin shifted 0.12 um to the left, off its li1 track (it still touches its strap).
+proc ds::fault::pin_off_track {geo t} {
+    set y [pin_shape $geo Y]
+    lassign $y l x1 y1 x2 y2
+    replace $geo $y [list $l [expr {$x1-0.12}] $y1 [expr {$x2-0.12}] $y2]
+}

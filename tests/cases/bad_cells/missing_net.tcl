@@ -1,0 +1,20 @@
+# expect: cell missing_net: field 'columns': gate net 'B' is neither a pin nor an internal node
+# A damaged inv_1 description: a gate on an undeclared net
+dict create \
+    name  missing_net \
+    sites 3 \
+    pins {
+        A    {dir input  use signal}
+        Y    {dir output use signal}
+        VGND {dir inout  use ground}
+        VNB  {dir inout  use ground}
+        VPB  {dir inout  use power}
+        VPWR {dir inout  use power}
+    } \
+    columns {
+        {slot 2 kind sd   p VPWR n VGND reach rail}
+        {slot 3 kind gate net B wp 1.00 wn 0.65}
+        {slot 4 kind sd   p Y    n Y}
+    } \
+    polycontacts {A {slot 1}} \
+    pinshapes {A {slots {1} span pinbar} Y {slots {4 5} span device}}

@@ -1,0 +1,95 @@
+# Test helpers sourced by the job scripts of tests/run.sh.
+: "${PDK_ROOT:=/opt/pdk}"; export PDK_ROOT
+PYTHON=${PYTHON:-python3}
+MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
+
+q() { tclsh tcl/query.tcl "$@"; }
+tracks() { echo $(q templates/$1.tcl tracks li1 x) $(q templates/$1.tcl tracks li1 y); }  # XP XO YP YO
+
+# Build a damaged copy of CELL in TEMPLATE with the fault proc FAULT (checks/faults.tcl)
+# into build/faults/TEMPLATE/FAULT[.TAG] (a tag per job, as jobs run in parallel);
+# fails loudly if the copy cannot be built.
+build_fault() {
+    local t=$1 c=$2 f=$3 out=build/faults/$1/$3${4:+.$4}
+    rm -rf "$out"; mkdir -p "$out"
+    DS_FAULT=$f DS_TEMPLATE=templates/$t.tcl DS_CELL=cells/$c.tcl DS_OUT=$out/cells \
+        $MAGIC tcl/retarget.tcl > "$out/build.log" 2>&1 < /dev/null \
+        || { echo "ERROR: damaged copy $f of $c not built"; cat "$out/build.log"; exit 2; }
+    # The tap cell is the clean one.
+    cp build/$t/cells/$(q templates/$t.tcl prefix)tap_1.{gds,lef} "$out/cells/"
+    echo "$out"
+}
+
+# expect_caught DESCRIPTION PATTERN COMMAND...: the check must exit non-zero and print PATTERN
+# (its own failure line), so that a crash or a missing file does not count as a catch.
+expect_caught() {
+    local what=$1 pat=$2; shift 2
+    local out; out=$("$@" 2>&1); local rc=$?
+    echo "$out"
+    if [ $rc -ne 0 ] && grep -Eq "$pat" <<< "$out"; then echo "caught: $what"; return 0; fi
+    echo "NOT CAUGHT: $what (exit $rc)"; return 1
+}
+
+fault_drc() {  # TEMPLATE CELL FAULT magic|klayout
+    local t=$1 c=$2 f=$3 deck=$4 p; p=$(q templates/$t.tcl prefix)
+    local out; out=$(build_fault $t $c $f $deck) || { echo "$out"; exit 2; }
+    $PYTHON checks/place_array.py $out/tb_$c.gds ${p}tb_$c $(q templates/$t.tcl height) \
+        "${p}tap_1 $p$c ${p}tap_1" --gds $out/cells/$p$c.gds --gds $out/cells/${p}tap_1.gds \
+        --lef $out/cells/$p$c.lef --lef $out/cells/${p}tap_1.lef || exit 2
+    local rpt=$PWD/$out/drc_$deck.txt
+    expect_caught "$f by $deck DRC" "DRC $deck ${p}tb_$c: [1-9][0-9]* errors" \
+        checks/drc_$deck.sh $out/tb_$c.gds ${p}tb_$c $rpt
+}
+
+fault_lvs_layout() {  # TEMPLATE CELL FAULT
+    local t=$1 c=$2 f=$3 p; p=$(q templates/$t.tcl prefix)
+    local out; out=$(build_fault $t $c $f) || { echo "$out"; exit 2; }
+    checks/extract.sh $out/cells/$p$c.gds $p$c $out/ext || exit 2
+    expect_caught "$f by LVS" "LVS $p$c: FAIL" \
+        checks/lvs.sh $out/ext/$p$c.spice $p$c schematics/$c.spice $c $out/lvs.rpt
+}
+
+fault_lvs_schematic() {  # TEMPLATE CELL NET1 NET2: the hand-written schematic with two nets swapped
+    local t=$1 c=$2 a=$3 b=$4 p; p=$(q templates/$t.tcl prefix)
+    local out=build/faults/$t/swap_${a}_$b; mkdir -p $out
+    # Swap the nets on device lines only (ports stay), as a wrong schematic would have them.
+    awk -v a=$a -v b=$b '/^X/ { for (i = 2; i <= NF; i++) { if ($i == a) $i = b; else if ($i == b) $i = a } } { print }' \
+        schematics/$c.spice > $out/$c.spice
+    cmp -s schematics/$c.spice $out/$c.spice && { echo "ERROR: swap changed nothing"; exit 2; }
+    expect_caught "$a/$b swapped in the schematic by LVS" "LVS $p$c: FAIL" \
+        checks/lvs.sh build/$t/ext/$p$c.spice $p$c $out/$c.spice $c $out/lvs.rpt
+}
+
+fault_pin_access() {  # TEMPLATE CELL FAULT
+    local t=$1 c=$2 f=$3 p; p=$(q templates/$t.tcl prefix)
+    local out; out=$(build_fault $t $c $f) || { echo "$out"; exit 2; }
+    expect_caught "$f by pin access" "FAIL \(minimum" \
+        $PYTHON checks/pin_access.py $out/cells/$p$c.gds $p$c $(tracks $t) 2 $(tclsh tests/signal_pins.tcl cells/$c.tcl)
+}
+
+# A bad description must exit 1 with the message its first line states, and leave no output.
+expect_schema_error() {
+    local f=$1 out=build/tests/schema/$(basename $1 .tcl)
+    local want; want=$(sed -n 's/^# expect: //p' "$f")
+    [ -n "$want" ] || { echo "ERROR: $f has no '# expect:' line"; exit 2; }
+    rm -rf "$out"; mkdir -p "$out"
+    local msg; msg=$(DS_TEMPLATE=templates/ds272.tcl DS_CELL=$f DS_OUT=$out $MAGIC tcl/retarget.tcl 2>&1 < /dev/null)
+    local rc=$?
+    echo "$msg" | grep drawshift
+    [ $rc -ne 0 ] || { echo "FAIL: accepted"; return 1; }
+    grep -qF -- "$want" <<< "$msg" || { echo "FAIL: message lacks '$want'"; return 1; }
+    [ -z "$(ls -A $out)" ] || { echo "FAIL: output left behind: $(ls -A $out)"; return 1; }
+    echo "rejected with: $want"
+}
+
+# Every LEF SIZE is sites x site width by the row height.
+check_lef_sizes() {
+    local t=$1 p h w bad=0; p=$(q templates/$t.tcl prefix); h=$(q templates/$t.tcl height); w=$(q templates/$t.tcl site width)
+    for lef in build/$t/cells/*.lef; do
+        local c; c=$(basename $lef .lef); c=${c#$p}
+        local want; want=$(printf 'SIZE %.3f BY %.3f ;' $(echo "$(q cells/$c.tcl sites) * $w" | bc) $h)
+        local got; got=$(grep -o 'SIZE.*;' $lef)
+        if [ "$got" = "$want" ]; then echo "$c: $got"; else echo "$c: FAIL '$got' want '$want'"; bad=1; fi
+    done
+    [ $bad -eq 0 ]
+}

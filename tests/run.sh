@@ -1,0 +1,56 @@
+#!/usr/bin/env bash
+# Test runner for `make check`: writes one small job script per test under build/tests/jobs,
+# runs them in parallel, prints PASS/FAIL with the time of each, and ends with "N passed, N failed".
+# A job passes when its script exits 0. Fault jobs build a damaged copy from the clean source
+# and pass only when the check that should catch it fails on it (tests/lib.sh: expect_caught).
+set -u
+cd "$(dirname "$0")/.."
+PYTHON=${PYTHON:-python3}
+: "${TEMPLATES:=ds272 ds333}" "${LOGIC_CELLS:=inv_1}" "${TAP:=tap_1}"
+J=build/tests/jobs; L=build/tests/logs
+rm -rf build/tests build/faults; mkdir -p "$J" "$L"
+
+job() {  # job NAME COMMAND...: one test
+    printf '#!/usr/bin/env bash\nset -u\nsource tests/lib.sh\n%s\n' "${*:2}" > "$J/$1.sh"
+}
+
+for t in $TEMPLATES; do
+    p=$(tclsh tcl/query.tcl templates/$t.tcl prefix)
+    job "$t.lef_size" check_lef_sizes $t
+    for c in $LOGIC_CELLS; do
+        b=build/$t
+        for ctx in tb abut; do
+            job "$t.$c.drc_magic.$ctx"   checks/drc_magic.sh   $b/ctx/${ctx}_$c.gds ${p}${ctx}_$c $L/$t.$c.drc_magic.$ctx.txt
+            job "$t.$c.drc_klayout.$ctx" checks/drc_klayout.sh $b/ctx/${ctx}_$c.gds ${p}${ctx}_$c $PWD/$L/$t.$c.drc_klayout.$ctx.lyrdb
+        done
+        job "$t.$c.lvs" checks/lvs.sh $b/ext/$p$c.spice $p$c schematics/$c.spice $c $L/$t.$c.lvs.rpt
+        for corner in tt ss; do
+            job "$t.$c.sim_$corner" checks/sim_vs_model.sh $b/ext/${p}${c}_pex.spice $p$c models/$c.v $c $corner build/tests/sim/$t.$c.$corner
+        done
+        pins=$(tclsh tests/signal_pins.tcl cells/$c.tcl)
+        job "$t.$c.pin_access" $PYTHON checks/pin_access.py $b/cells/$p$c.gds $p$c \$\(tracks $t\) 2 $pins
+    done
+    # Faults: each damaged copy is made from the clean source and must be caught.
+    job "$t.fault.li_spacing.drc_magic"   fault_drc $t inv_1 li_spacing magic
+    job "$t.fault.li_spacing.drc_klayout" fault_drc $t inv_1 li_spacing klayout
+    job "$t.fault.no_gate_contact.lvs"    fault_lvs_layout $t inv_1 no_gate_contact
+    job "$t.fault.swapped_schematic.lvs"  fault_lvs_schematic $t inv_1 A Y
+    job "$t.fault.pin_off_track.pin_access" fault_pin_access $t inv_1 pin_off_track
+done
+# Bad cell descriptions: each must stop with a message naming the cell and field, writing nothing.
+for f in tests/cases/bad_cells/*.tcl; do
+    job "schema.$(basename "$f" .tcl)" expect_schema_error "$f"
+done
+# Self-tests of the runners on the kit's own cells (clean accepted, damaged rejected).
+for s in drc_runner lvs_runner sim; do job "selftest.$s" tests/cases/${s}_selftest.sh; done
+
+start=$(date +%s)
+ls "$J" | sed 's/\.sh$//' | xargs -P "$(nproc)" -I{} bash -c '
+    s=$(date +%s.%N)
+    if bash build/tests/jobs/{}.sh > build/tests/logs/{}.log 2>&1; then r=PASS; else r=FAIL; fi
+    printf "%s %-50s %6.1f s  %s\n" $r {} $(echo "$(date +%s.%N) - $s" | bc) "$(tail -n 1 build/tests/logs/{}.log | cut -c1-110)"
+' | sort -k2 | tee build/tests/results.txt
+pass=$(grep -c '^PASS' build/tests/results.txt); fail=$(grep -c '^FAIL' build/tests/results.txt)
+echo "total test time $(( $(date +%s) - start )) s; logs in build/tests/logs"
+echo "$pass passed, $fail failed"
+[ "$fail" -eq 0 ] && [ "$pass" -gt 0 ]

@@ -1,0 +1,111 @@
+# Symbolic cell description
+
+A cell is a Tcl file (`cells/<name>.tcl`) whose last command returns one dict. `tcl/schema.tcl` validates it against a template, and `tcl/geometry.tcl` turns it into shapes. The same description builds in every template; only the template's numbers change.
+
+## Keys
+
+| Key | Required | Form | Meaning |
+|---|---|---|---|
+| `name` | yes | string | cell name; the output is `<template prefix><name>` |
+| `sites` | yes | integer >= 1 | W = sites x site width |
+| `pins` | yes | dict `PIN {dir D use U}` | `dir`: input, output, inout. `use`: signal, power, ground. VPWR, VGND, VPB and VNB are mandatory. Pin order gives the port index |
+| `columns` | no | list of column dicts, in increasing slot order | the devices, see below |
+| `polycontacts` | no | dict `NET {slot S}` | one poly contact per gate net, at y = pc_y |
+| `pinshapes` | no (one per signal pin) | dict `PIN {slots {S ..} span pinbar\|device}` | li1 pin rectangle, see below |
+| `taps` | no | list of slots | a ptap and an ntap at each slot (tap cells only) |
+
+Column kinds. A column accepts the keys `slot kind net p n wp wn reach`; keys that do not belong to its kind are accepted and ignored.
+
+| kind | Keys | Meaning |
+|---|---|---|
+| `sd` | `slot`, `p` NET or `-`, `n` NET or `-`, optional `reach rail\|full` | diffusion contact(s). `-` means no diffusion on that side. `reach rail` (supply nets only) keeps the contact within rail_reach of the rail and leaves the pin bar free |
+| `gate` | `slot`, `net`, `wp`, `wn` | poly gate. wp and wn are widths in um; 0 means no device on that side |
+
+## Slots
+
+Slot s is at x = s * slot_pitch, where slot_pitch is half a site (0.23 in ds272, 0.24 in ds333). Valid slots run from 1 to 2*sites-1. Odd slots are li1 x-tracks (the site centres); even slots are site boundaries; slots 0 and 2*sites are the cell edges. Contacts and gates are centred on their slot. Contact to gate is 1 slot apart; gate to gate in series is 2 slots apart.
+
+## Diffusion groups (per side, n and p)
+
+- A column is on a side if it is `sd` with a net other than `-` on that side, or a `gate` with width > 0 on that side.
+- Consecutive on-columns join into one diffusion if they are 1 slot apart, or 2 slots apart when both are gates (a series node without a contact). A bigger gap, or an off-column in between, breaks the diffusion.
+- A group's diffusion spans from the first to the last column. It extends past an end contact by 0.125 (licon/2 + 0.04, licon.5a) and past an end gate by 0.325 (poly/2 + 0.25, poly.7).
+- Every gate in a group must have the same width. n diffusion grows up from ndev.ylo and p diffusion grows down from pdev.yhi, by that width.
+- Contacts sit 0.06 inside the diffusion (licon.5c). Signal contacts are kept one li1 space plus li.5 from the rails. A `reach rail` contact ends rail_reach from the outer edge of its device row.
+- Each slot and net gets one li1 strap, joining its n and p contacts. A supply strap runs to its rail.
+
+## Widths
+
+wn and wp are in um. The checks are: wn >= 0.36 and wp >= 0.42 (unless 0), wn <= ndev.yhi - ndev.ylo, and wp <= pdev.yhi - pdev.ylo. The limits are 0.65 / 1.00 in ds272 and 0.85 / 1.25 in ds333. A cell therefore has to fit the smaller row (ds272) if it is to build in both templates.
+
+## Pin shapes
+
+The rectangle runs in x from (min slot x - 0.085) to (max slot x + 0.085), widened to cover the pin's poly-contact li1 pad and clipped to the li keepout (0.085 from the edges). In y:
+- `pinbar` spans the input pin bar (ds272 0.885..1.835, ds333 0.935..2.395);
+- `device` spans between the rail li1 (0.255..H-0.255).
+
+Supply pins are generated automatically: met1 rails, nwell (VPB), pwell (VNB).
+
+## Validation errors
+
+The format is `drawshift: cell <name>: field '<field>': <message>`; templates use `template <name>`. Every error is raised before anything is painted or written.
+
+| Field | Message (condition) |
+|---|---|
+| `<key>` | unknown key (allowed: ...) |
+| `name`, `sites`, `pins` | missing |
+| `sites` | must be a positive integer, got '..' |
+| `pins` | must be a dict of pin -> {dir .. use ..} |
+| `pins.P.<key>` | unknown key / missing (dir, use) |
+| `pins.P.dir`, `pins.P.use` | must be one of ... |
+| `pins.VPWR` etc. | every cell has the pin .. |
+| `columns[i]` | must be a dict |
+| `columns[i].<key>` | unknown key; `slot`/`kind` missing |
+| `columns[i].slot` | slot '..' outside the cell (1 .. 2*sites-1 for N sites); columns must be in increasing slot order |
+| `columns[i].p` / `.n` | missing (use - for no diffusion) |
+| `columns[i].reach` | must be rail or full |
+| `columns[i].net` | missing |
+| `columns[i].wp` / `.wn` | missing (0 for no device); must be a width in um; width .. below the minimum device width (0.42 p / 0.36 n); width .. does not fit the <template> device row (max .. um) |
+| `columns[i].kind` | unknown kind '..' (sd or gate) |
+| `columns` | gate net '..' is neither a pin nor an internal node on a diffusion |
+| `polycontacts.NET` | gate net '..' has no poly contact; no gate carries net '..' |
+| `polycontacts.NET.slot` | outside the cell |
+| `pinshapes.P` | signal pin '..' has no pin shape; '..' is not a pin |
+| `pins.P` | signal pin '..' is on no gate and no diffusion |
+| `pinshapes.P.slots` / `.span` | missing; slot '..' outside the cell; must be pinbar or device |
+| `taps` | slot '..' outside the cell |
+| `columns` (geometry) | <side>-side gates .. um share one diffusion: give them one width or a break; <side> diffusion at slot .. has no gate |
+| `columns(slot S).reach` (geometry) | reach rail is for supply nets, '..' is a signal |
+| `columns(slot S).<side>` (geometry) | no room for a contact on .. (device too narrow) |
+
+Template checks: unknown or missing key; `height slot_pitch implant_split pc_y rail_reach` must be positive numbers; slot_pitch must be half the site width; ndev and pdev need ylo < yhi.
+
+Not checked: a polycontact entry without `slot` raises a raw Tcl error (`key "slot" not known in dictionary`). Also unchecked: contact-to-contact or gate-to-gate columns 1 slot apart, diffusion within the diff keepout, and li1 spacing between straps on adjacent slots. DRC catches these.
+
+## Worked example: inv_1 (3 sites)
+
+```
+columns {
+    {slot 2 kind sd   p VPWR n VGND reach rail}
+    {slot 3 kind gate net A wp 1.00 wn 0.65}
+    {slot 4 kind sd   p Y    n Y}
+}
+polycontacts {A {slot 1}}
+pinshapes { A {slots {1} span pinbar}  Y {slots {4 5} span device} }
+```
+
+Values from `cell_geometry` in ds272 (W 1.38; ds333 in brackets, W 1.44):
+
+| Shape | ds272 [ds333] |
+|---|---|
+| n diffusion (one group: sd 2, gate 3, sd 4) | x 0.335..1.045, y 0.235..0.885 [0.355..1.085, 0.235..0.885] |
+| p diffusion | x 0.335..1.045, y 1.485..2.485 [0.355..1.085, 2.095..3.095] |
+| VGND contact (reach rail) / li1 | y 0.295..0.635 / li1 0..0.715 [0.295..0.685 / 0..0.765] |
+| VPWR contact / li1 | y 2.085..2.425 / li1 2.005..H [2.645..3.035 / 2.565..H] |
+| Y contacts (signal limits) | n 0.335..0.825, p 1.545..2.385 [n 0.335..0.825, p 2.155..2.995] |
+| Gate poly | x 0.615..0.765, y 0.105..2.615 (0.13 endcap, poly.8) [0.645..0.795, 0.105..3.225] |
+| Poly contact A | slot 1 clamped to x 0.32; licon 0.235..0.405 x 1.08..1.25 [1.36..1.53] |
+| Pin A (pinbar) | li1 0.145..0.405 x 0.885..1.835 [0.155..0.405 x 0.935..2.395] |
+| Pin Y (device) | li1 0.835..1.235 x 0.255..2.465 [0.875..1.285 x 0.255..3.075] |
+
+The built ds272 LEF agrees (SIZE 1.380 BY 2.720; A RECT 0.145 0.885 0.405 1.835; Y RECT 0.835 0.255 1.235 2.465).

@@ -1,0 +1,89 @@
+# Row templates
+
+A template is a Tcl dict (`templates/<name>.tcl`). The retargeter contains no template-specific code: every row fact comes from the template, and every rule value comes from `tcl/rules.tcl`. All lengths are in um. "geometry" means a value that `tcl/geometry.tcl` derives from the template. Rule names are as the kit's decks print them: the Magic tech file `sky130A.tech` (drc section) and the KLayout deck `sky130A_mr.drc` (KLayout names in brackets where they differ).
+
+## Cell boundary (both templates)
+
+| Item | Convention |
+|---|---|
+| Origin | lower-left corner (0, 0) |
+| Width W | `sites` x site width; height H = template `height` |
+| Boundary | Magic `FIXED_BBOX 0 0 W H`; LEF `SIZE W BY H`, `ORIGIN 0 0` |
+| Rails | VGND centred on y = 0 and VPWR centred on y = H (li1 and met1), spanning x 0..W |
+| nwell | x from -0.19 to W+0.19, y from `nwell.ylo` to H+0.19. Neighbours and mirrored rows therefore merge their nwell |
+| LEF | `CLASS CORE`, `SYMMETRY X Y`, `SITE <site name>`; supply pins have `SHAPE ABUTMENT` |
+| Body pins | VPB = nwell (0, nwell.ylo)-(W, H); VNB = pwell (0, 0)-(W, ndev.yhi) |
+
+## ds272: source row, 2.72 um, abuts sky130_fd_sc_hd
+
+| Item | Value | Source / rule |
+|---|---|---|
+| Site | `ds272_unit` 0.46 x 2.72 | hd `unithd` size |
+| met1 rail | 0.48 wide; y -0.24..0.24 and 2.48..2.96 | hd rails |
+| li1 rail | 0.17 wide; y -0.085..0.085 and 2.635..2.805 | li.1 |
+| mcon on rails | x = 0.23 + k*0.46 (one per site, on the li1 x-tracks) | mcon.1 0.17; gap 0.29 >= mcon.2 0.19 |
+| li1 tracks | x pitch 0.46, offset 0.23; y pitch 0.34, offset 0.17 (8 y-tracks per row) | hd tracks |
+| met1 tracks | x 0.34 / 0.17; y 0.34 / 0.17 | hd tracks |
+| nwell | ylo 1.305, overhang 0.19 (y up to 2.91) | hd inv_1 nwell |
+| nwell margins | pdev.ylo - nwell.ylo = 0.18; nwell.ylo - ndev.yhi = 0.42 | diff/tap.8 0.18; diff/tap.9 0.34 |
+| Implant (logic cells) | NSDM y 0..1.185, PSDM y 1.185..2.72, both full width; split 1.185 is 0.30 from ndev.yhi and from pdev.ylo | enclosure of diff 0.125 (`sdm_diff`) |
+| Implant (tap cells) | PSDM 0..0.68, NSDM 0.68..1.185, PSDM 1.185..2.04, NSDM 2.04..2.72; 0.68 = 0.135 + 0.42 (tap height) + 0.125 | bands 0.505..0.855 wide >= nsdm.2/psdm.2 0.38 |
+| n device row | ylo 0.235, yhi 0.885; max wn 0.65 (n diffusion grows up from 0.235) | min wn 0.36 (schema) |
+| p device row | ylo 1.485, yhi 2.485; max wp 1.00 (p diffusion grows down from 2.485) | min wp 0.42 (schema) |
+| Device-column pitch | slot_pitch 0.23 (half a site: contact to gate); gate to gate in series 0.46 | poly space 0.31 >= poly.2 0.21 |
+| Poly contact y (pc_y) | 1.165 (licon y 1.08..1.25); 0.235 from pdev.ylo, 0.195 from ndev.yhi | licon.9 + psdm.5a 0.235; licon.14 0.19 |
+| Poly contact x | slot x clamped to [0.32, W-0.32]; 0.32 = max(0.105+0.085+0.05, 0.135+0.085+0.10) | keepouts poly/npc, licon.8 0.05, Magic npc enclosure 0.10 |
+| rail_reach | 0.40: a `reach rail` supply contact ends 0.40 from the outer edge of its device row (n: y <= 0.635; p: y >= 2.085) | |
+| Input pin bar | y 0.885..1.835 (0.235 + 0.40 + 0.08 + 0.17, mirrored from 2.485) | li.5 0.08, li.3 0.17 |
+| `device` pin span | y 0.255..2.465 (rail li1 half width 0.085 + 0.17) | li.3 |
+| Signal contact limits | licon y within 0.335..2.385 (0.085 + 0.17 + 0.08) | li.3, li.5 |
+| Keepout diff | 0.135 | diff/tap.3 [difftap.3] 0.27 / 2 |
+| Keepout poly | 0.105 | poly.2 0.21 / 2 |
+| Keepout npc | 0.135 | npc.2 (KLayout) 0.27 / 2 |
+| Keepout li | 0.085 (pin shapes are clipped to x 0.085..W-0.085) | li.3 0.17 / 2 |
+| Keepout met1 | 0.07 (not used by geometry.tcl: cells draw no met1 except the rails) | met1.2 [m1.2] 0.14 / 2 |
+
+## ds333: target row, 3.33 um = 9 x 0.37 track pitches
+
+| Item | Value | Source / rule |
+|---|---|---|
+| Site | `ds333_unit` 0.48 x 3.33 (our own site; a unique name, because OpenROAD drops a SITE whose name already exists) | hs-style `unit` size |
+| met1 rail | 0.48 wide; y -0.24..0.24 and 3.09..3.57 | |
+| li1 rail | 0.17 wide; y -0.085..0.085 and 3.245..3.415 | li.1 |
+| mcon on rails | x = 0.24 + k*0.48 (one per site, on the li1 x-tracks) | mcon.1 0.17; gap 0.31 >= mcon.2 0.19 |
+| li1 tracks | x pitch 0.48, offset 0.24; y pitch 0.37, offset 0.185 (9 y-tracks per row) | |
+| met1 tracks | x 0.37 / 0.185; y 0.37 / 0.185 | |
+| nwell | ylo 1.665, overhang 0.19 (y up to 3.52) | |
+| nwell margins | pdev.ylo - nwell.ylo = 0.18; nwell.ylo - ndev.yhi = 0.58 | diff/tap.8 0.18; diff/tap.9 0.34 |
+| Implant (logic cells) | NSDM y 0..1.465, PSDM y 1.465..3.33, both full width; split 1.465 is 0.38 from ndev.yhi and from pdev.ylo | enclosure of diff 0.125 |
+| Implant (tap cells) | PSDM 0..0.68, NSDM 0.68..1.465, PSDM 1.465..2.65, NSDM 2.65..3.33 | bands 0.68..1.185 wide >= 0.38 |
+| n device row | ylo 0.235, yhi 1.085; max wn 0.85 | min wn 0.36 |
+| p device row | ylo 1.845, yhi 3.095; max wp 1.25 | min wp 0.42 |
+| Device-column pitch | slot_pitch 0.24; gate to gate in series 0.48 | poly space 0.33 >= poly.2 0.21 |
+| Poly contact y (pc_y) | 1.445 (licon y 1.36..1.53); 0.315 from pdev.ylo, 0.275 from ndev.yhi | licon.9 + psdm.5a 0.235; licon.14 0.19 |
+| Poly contact x | clamped to [0.32, W-0.32] | as ds272 |
+| rail_reach | 0.45 (n: y <= 0.685; p: y >= 2.645) | |
+| Input pin bar | y 0.935..2.395 (0.235 + 0.45 + 0.08 + 0.17, mirrored from 3.095) | li.5, li.3 |
+| `device` pin span | y 0.255..3.075 | li.3 |
+| Signal contact limits | licon y within 0.335..2.995 | li.3, li.5 |
+| Keepouts | diff 0.135, poly 0.105, npc 0.135, li 0.085, met1 0.07 (the same as ds272, for the same rules) | |
+
+## Tap policy (both templates)
+
+| Item | Value |
+|---|---|
+| Tap cell | `tap_1`, one site wide (0.46 / 0.48) |
+| ptap | VGND side: diffusion 0.17 x 0.42 at x = half a site, y 0.135..0.555; li1 strap down to the VGND rail |
+| ntap | VPWR side: y H-0.555..H-0.135 (ds272 2.165..2.585; ds333 2.775..3.195); li1 strap up to the VPWR rail |
+| Tap size | height 0.42 = max(0.17 + 2*0.12, area 0.0702 / 0.17 rounded up to 0.01); licon.7 0.12; nsd.10b/psd.10b (tap area >= 0.07011) |
+| Edge distance | each tap is 0.135 from the row edge (half of diff/tap.3), so taps in the mirrored row keep 0.27 |
+| Logic cells | carry no taps |
+| Kit rule | LU.2 (n-diff within 15.0 um of a p-tap) and LU.3 (p-diff within 15.0 um of an n-tap). Only Magic's `drc(full)` checks them; the KLayout deck has no latch-up rules |
+| Spacing | in a row, taps at most 2 x 15 um apart, minus margins. The flow will use `tapcell -distance 14` (to be confirmed by issue 5). Template field `tap {cell tap_1 max_distance 15.0}` |
+| Checking | a lone cell always fails LU.2/LU.3 (and nwell.4): cells are DRC-checked between tap cells |
+
+## Pin access (both templates)
+
+A signal pin needs at least 2 hit points. A hit point is a crossing of a horizontal and a vertical li1 track where a 0.17 x 0.17 mcon landing, centred on the crossing, lies wholly inside the pin's li1 shape (li1 encloses mcon by 0). The check is `checks/pin_access.py`.
+
+Measured per pin: reports/pin_access.md
