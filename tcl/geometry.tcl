@@ -78,7 +78,12 @@ proc ds::cell_geometry {c t} {
             foreach col [list [lindex $g 0] [lindex $g end]] sgn {-1 1} {
                 set x [expr {[dict get $col slot]*$cp}]
                 if {[dict get $col kind] eq "sd"} { lappend edge [expr {$x + $sgn*($hl + [rule diff_licon])}] } \
-                else { lappend edge [expr {$x + $sgn*([rule poly_w]/2.0 + 0.25)}] }
+                else { lappend edge [expr {$x + $sgn*([rule poly_w]/2.0 + [rule diff_poly])}] }
+            }
+            set dk [dict get $t keepout diff]
+            if {[lindex $edge 0] < $dk - 1e-9 || [lindex $edge 1] > $W - $dk + 1e-9} {
+                fail $what "columns(slot [dict get [lindex $g 0] slot])" \
+                    "$side diffusion [format {%.3f..%.3f} {*}$edge] comes closer than [format %.3f $dk] um to the cell edge"
             }
             lappend S [rect ${side}diff {*}[lindex $edge 0] $dlo {*}[lindex $edge 1] $dhi]
             foreach col $g {

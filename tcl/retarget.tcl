@@ -4,11 +4,17 @@
 # Validation runs before any painting; output is written to a scratch folder and moved into
 # DS_OUT only when every file exists, so a failure leaves nothing half-written.
 set ds_dir [file dirname [file normalize [info script]]]
-source [file join $ds_dir rules.tcl]
 source [file join $ds_dir schema.tcl]
 source [file join $ds_dir geometry.tcl]
 
 proc ds::um {v} { expr {round($v / 0.005)} }   ;# Magic internal units (5 nm with the kit's scalegrid)
+
+# Implant bands as Magic mask hints: layer -> flat list of rectangles in internal units.
+proc ds::hints {geo} {
+    set hints {}
+    foreach {layer r} [dict get $geo implants] { dict lappend hints $layer {*}[lmap v $r {um $v}] }
+    return $hints
+}
 
 proc ds::paint_cell {name geo t} {
     load $name -silent
@@ -27,9 +33,7 @@ proc ds::paint_cell {name geo t} {
         port use $use
         if {$use ne "signal"} { port shape abutment }
     }
-    set hints {}
-    foreach {layer r} [dict get $geo implants] { dict lappend hints $layer {*}[lmap v $r {um $v}] }
-    dict for {layer r} $hints { property MASKHINTS_$layer $r }
+    dict for {layer r} [hints $geo] { property MASKHINTS_$layer $r }
     set W [dict get $geo width]; set H [dict get $geo height]
     # FIXED_BBOX in internal units here (the LEF SIZE line is checked in tests/).
     property FIXED_BBOX "0 0 [um $W] [um $H]"
@@ -41,6 +45,21 @@ proc ds::paint_cell {name geo t} {
 
 # mutate: an optional command prefix applied to the computed geometry before painting
 # (the fault harness uses it to make damaged copies from the clean source).
+# Magic 8.3.629 applies MASKHINTS_* set by `property` to its GDS output but saves them empty
+# in the .mag (and reads them back empty): write their values into the saved file ourselves.
+proc ds::fix_maskhints {magfile geo} {
+    set hints [hints $geo]
+    set f [open $magfile]; set lines [split [read $f] "\n"]; close $f
+    set out {}
+    foreach l $lines {
+        if {[regexp {^string MASKHINTS_(\S+)\s*$} $l -> layer] && [dict exists $hints $layer]} {
+            set l "string MASKHINTS_$layer [dict get $hints $layer]"
+        }
+        lappend out $l
+    }
+    set f [open $magfile w]; puts -nonewline $f [join $out "\n"]; close $f
+}
+
 proc ds::retarget {template_file cell_file outdir {mutate {}}} {
     set t [validate_template [read_dict_file $template_file]]
     set c [read_dict_file $cell_file]
@@ -58,6 +77,7 @@ proc ds::retarget {template_file cell_file outdir {mutate {}}} {
     random seed 1
     paint_cell $name $geo $t
     save $name
+    fix_maskhints $name.mag $geo
     gds write $name.gds
     lef write $name.lef
     cd $here

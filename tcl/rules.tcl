@@ -10,6 +10,9 @@ namespace eval ds {
         poly_licon1 0.08  \
         poly_w      0.15  \
         poly_endcap 0.13  \
+        diff_poly   0.25  \
+        nfet_wmin   0.36  \
+        pfet_wmin   0.42  \
         li_w        0.17  \
         li_s        0.17  \
         mcon        0.17  \
@@ -19,7 +22,8 @@ namespace eval ds {
         npc_licon   0.10  \
         sdm_diff    0.125 \
     ]
-    # licon.5a/5c, li.5, licon.8/8a, poly.1a, poly.8, li.1, li.3, ct.1, nwell.5, licon.7, nsd.10b/psd.10b (implant minimum area, met by the tap itself),
+    # licon.5a/5c, li.5, licon.8/8a, poly.1a, poly.8, poly.7 (diffusion past a gate), minimum
+    # device widths of the kit's fet models, li.1, li.3, ct.1, diff/tap.8 (nwell over pdiff), licon.7, nsd.10b/psd.10b (a tap's minimum area, 0.07011),
     # nsd.5a/psd.5a (implant enclosure of diffusion), npc.4 (npc enclosure of a poly licon, as Magic's GDS output draws it)
     proc rule {name} { variable R; dict get $R $name }
 }

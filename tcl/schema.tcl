@@ -1,5 +1,6 @@
 # Reading and validating templates and cell descriptions.
 # Every error names the cell (or template) and the field, and is raised before anything is written.
+source [file join [file dirname [file normalize [info script]]] rules.tcl]
 namespace eval ds {
     variable template_keys {name prefix height site slot_pitch rail tracks nwell ndev pdev implant_split pc_y rail_reach keepout tap}
     variable cell_keys     {name sites pins columns polycontacts pinshapes taps}
@@ -7,7 +8,7 @@ namespace eval ds {
     variable pin_keys      {dir use}
     variable pin_dirs      {input output inout}
     variable pin_uses      {signal power ground}
-    variable column_keys   {slot kind net p n wp wn reach}
+    variable column_keys   {sd {slot kind p n reach} gate {slot kind net wp wn}}
     variable body_pins     {VPWR VGND VPB VNB}
 }
 
@@ -78,18 +79,22 @@ proc ds::validate_cell {c t} {
     set ndev_max [expr {[dict get $t ndev yhi] - [dict get $t ndev ylo]}]
     set pdev_max [expr {[dict get $t pdev yhi] - [dict get $t pdev ylo]}]
     set cols [expr {[dict exists $c columns] ? [dict get $c columns] : {}}]
-    set lastslot -99
+    set lastslot -99; set lastkind {}
     foreach col $cols {
         set f "columns\[$col_index\]"
         if {[catch {dict size $col}]} { fail $what $f "must be a dict" }
-        check_keys $what "$f." $col $column_keys
         foreach k {slot kind} { if {![dict exists $col $k]} { fail $what "$f.$k" "missing" } }
+        set kind [dict get $col kind]
+        if {![dict exists $column_keys $kind]} { fail $what "$f.kind" "unknown kind '$kind' (sd or gate)" }
+        check_keys $what "$f." $col [dict get $column_keys $kind]
         set s [dict get $col slot]
         if {![string is integer -strict $s] || $s < 1 || $s >= $maxslot} {
             fail $what "$f.slot" "slot '$s' outside the cell (1 .. [expr {$maxslot-1}] for $sites sites)"
         }
         if {$s <= $lastslot} { fail $what "$f.slot" "columns must be in increasing slot order" }
-        set lastslot $s
+        # Two contacts, or two gates, one slot apart would break licon.2 or poly.2.
+        if {$s == $lastslot + 1 && $kind eq $lastkind} { fail $what "$f.slot" "two $kind columns in adjacent slots" }
+        set lastslot $s; set lastkind $kind
         switch -- [dict get $col kind] {
             sd {
                 foreach side {p n} {
@@ -108,15 +113,13 @@ proc ds::validate_cell {c t} {
                     if {![dict exists $col $w]} { fail $what "$f.$w" "missing (0 for no device)" }
                     set v [dict get $col $w]
                     if {![is_num $v] || $v < 0} { fail $what "$f.$w" "must be a width in um, got '$v'" }
-                    if {$v > 0 && $v < 0.42 && $w eq "wp" || $v > 0 && $v < 0.36 && $w eq "wn"} {
-                        fail $what "$f.$w" "width $v um below the minimum device width (0.42 p / 0.36 n)"
-                    }
+                    set wmin [rule [expr {$w eq "wp" ? "pfet_wmin" : "nfet_wmin"}]]
+                    if {$v > 0 && $v < $wmin} { fail $what "$f.$w" "width $v um below the minimum device width ($wmin um)" }
                     if {$v > $max + 1e-9} {
                         fail $what "$f.$w" "width $v um does not fit the [dict get $t name] device row (max [format %.3f $max] um)"
                     }
                 }
             }
-            default { fail $what "$f.kind" "unknown kind '[dict get $col kind]' (sd or gate)" }
         }
         incr col_index
     }
@@ -128,8 +131,8 @@ proc ds::validate_cell {c t} {
     if {[dict exists $c polycontacts]} {
         foreach {g pc} [dict get $c polycontacts] {
             if {$g ni $gates} { fail $what "polycontacts.$g" "no gate carries net '$g'" }
-            set s [dict get $pc slot]
-            if {![string is integer -strict $s] || $s < 1 || $s >= $maxslot} { fail $what "polycontacts.$g.slot" "outside the cell" }
+            if {[catch {dict get $pc slot} s]} { fail $what "polycontacts.$g.slot" "missing" }
+            if {![string is integer -strict $s] || $s < 1 || $s >= $maxslot} { fail $what "polycontacts.$g.slot" "slot '$s' outside the cell" }
         }
     }
     # Signal pins must have a shape and be reachable.
