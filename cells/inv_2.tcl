@@ -1,0 +1,26 @@
+# inv_2: Y = !A with 2 fingers sharing one diffusion (supply, gate, output, gate, supply ...).
+# A's poly contact and pin bar at slot 1; the output straps are joined by its pin shape, which
+# runs between the rail-side supply contacts.
+dict create \
+    name  inv_2 \
+    sites 4 \
+    pins {
+        A    {dir input  use signal}
+        Y    {dir output use signal}
+        VGND {dir inout  use ground}
+        VNB  {dir inout  use ground}
+        VPB  {dir inout  use power}
+        VPWR {dir inout  use power}
+    } \
+    columns {
+        {slot 2 kind sd   p VPWR n VGND reach rail}
+        {slot 3 kind gate net A wp 1.00 wn 0.65}
+        {slot 4 kind sd   p Y    n Y}
+        {slot 5 kind gate net A wp 1.00 wn 0.65}
+        {slot 6 kind sd   p VPWR n VGND reach rail}
+    } \
+    polycontacts {A {slot 1}} \
+    pinshapes {
+        A {slots {1} span pinbar}
+        Y {slots {4 5} span pinbar}
+    }

@@ -1,0 +1,14 @@
+// inv_2: Y = !A. Behavioural model; power pins only with USE_POWER_PINS, as the kit's models.
+`timescale 1ns / 1ps
+module inv_2 (
+`ifdef USE_POWER_PINS
+    input  VPWR,
+    input  VGND,
+    input  VPB,
+    input  VNB,
+`endif
+    input  A,
+    output Y
+);
+    assign Y = ~A;
+endmodule
