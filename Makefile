@@ -7,7 +7,7 @@ MAGIC       := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/mag
 PYTHON      := python3
 TEMPLATES   := ds272 ds333
 # Cells of this release; TAP is the tap cell that checks place cells between.
-CELLS       := inv_1 inv_2 inv_4 tap_1
+CELLS       := inv_1 inv_2 inv_4 tap_1 fill_1 fill_2 fill_4
 LOGIC_CELLS := inv_1 inv_2 inv_4
 TAP         := tap_1
 RETARGETER  := $(wildcard tcl/*.tcl)
@@ -20,6 +20,7 @@ all:
 define template_rules
 $(1)_H := $$(shell tclsh tcl/query.tcl templates/$(1).tcl height)
 $(1)_P := $$(shell tclsh tcl/query.tcl templates/$(1).tcl prefix)
+$(1)_TAP := build/$(1)/cells/$$($(1)_P)$(TAP)
 
 build/$(1)/cells/$$($(1)_P)%.gds: cells/%.tcl templates/$(1).tcl $(RETARGETER)
 	@mkdir -p $$(@D)
@@ -31,13 +32,13 @@ build/$(1)/ctx/tb_%.gds: build/$(1)/cells/$$($(1)_P)%.gds build/$(1)/cells/$$($(
 	@mkdir -p $$(@D)
 	$(PYTHON) checks/place_array.py $$@ $$($(1)_P)tb_$$* $$($(1)_H) \
 	  "$$($(1)_P)$(TAP) $$($(1)_P)$$* $$($(1)_P)$(TAP)" \
-	  --gds $$< --gds $$(word 2,$$^) --lef $$(<:.gds=.lef) --lef $$(patsubst %.gds,%.lef,$$(word 2,$$^))
+	  --gds $$< --gds $$($(1)_TAP).gds --lef $$(<:.gds=.lef) --lef $$($(1)_TAP).lef
 build/$(1)/ctx/abut_%.gds: build/$(1)/cells/$$($(1)_P)%.gds build/$(1)/cells/$$($(1)_P)$(TAP).gds checks/place_array.py
 	@mkdir -p $$(@D)
 	$(PYTHON) checks/place_array.py $$@ $$($(1)_P)abut_$$* $$($(1)_H) \
 	  "$$($(1)_P)$(TAP) $$($(1)_P)$$* $$($(1)_P)$$*:fx $$($(1)_P)$$* $$($(1)_P)$(TAP)" \
 	  "$$($(1)_P)$(TAP) $$($(1)_P)$$* $$($(1)_P)$$*:fx $$($(1)_P)$$* $$($(1)_P)$(TAP)" \
-	  --gds $$< --gds $$(word 2,$$^) --lef $$(<:.gds=.lef) --lef $$(patsubst %.gds,%.lef,$$(word 2,$$^))
+	  --gds $$< --gds $$($(1)_TAP).gds --lef $$(<:.gds=.lef) --lef $$($(1)_TAP).lef
 
 build/$(1)/ext/$$($(1)_P)%.spice: build/$(1)/cells/$$($(1)_P)%.gds checks/extract.sh checks/extract.tcl
 	checks/extract.sh $$< $$($(1)_P)$$* $$(@D) > /dev/null
@@ -46,7 +47,8 @@ build/$(1)/$(1).lef: $(foreach c,$(CELLS),build/$(1)/cells/$$($(1)_P)$(c).gds)
 	cat $$(^:.gds=.lef) > $$@
 
 all: build/$(1)/$(1).lef \
-     $(foreach c,$(LOGIC_CELLS),build/$(1)/ctx/tb_$(c).gds build/$(1)/ctx/abut_$(c).gds build/$(1)/ext/$$($(1)_P)$(c).spice)
+     $(foreach c,$(CELLS),build/$(1)/ctx/tb_$(c).gds build/$(1)/ctx/abut_$(c).gds) \
+     $(foreach c,$(LOGIC_CELLS),build/$(1)/ext/$$($(1)_P)$(c).spice)
 endef
 $(foreach t,$(TEMPLATES),$(eval $(call template_rules,$(t))))
 
@@ -58,7 +60,7 @@ refs:
 	 else echo "refs: $(REFS_SRC) not found, docs/refs kept as committed"; fi
 
 check: all
-	TEMPLATES="$(TEMPLATES)" LOGIC_CELLS="$(LOGIC_CELLS)" TAP=$(TAP) tests/run.sh
+	TEMPLATES="$(TEMPLATES)" CELLS="$(CELLS)" LOGIC_CELLS="$(LOGIC_CELLS)" TAP=$(TAP) tests/run.sh
 
 clean:
 	rm -rf build

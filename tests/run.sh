@@ -6,7 +6,7 @@
 set -u
 cd "$(dirname "$0")/.."
 PYTHON=${PYTHON:-python3}
-: "${TEMPLATES:=ds272 ds333}" "${LOGIC_CELLS:=inv_1}" "${TAP:=tap_1}"
+: "${TEMPLATES:=ds272 ds333}" "${CELLS:=inv_1 tap_1}" "${LOGIC_CELLS:=inv_1}" "${TAP:=tap_1}"
 J=build/tests/jobs; L=build/tests/logs
 rm -rf build/tests build/faults; mkdir -p "$J" "$L"
 
@@ -17,12 +17,14 @@ job() {  # job NAME COMMAND...: one test
 for t in $TEMPLATES; do
     p=$(tclsh tcl/query.tcl templates/$t.tcl prefix)
     job "$t.lef_size" check_lef_sizes $t
-    for c in $LOGIC_CELLS; do
-        b=build/$t
+    b=build/$t
+    for c in $CELLS; do
         for ctx in tb abut; do
             job "$t.$c.drc_magic.$ctx"   checks/drc_magic.sh   $b/ctx/${ctx}_$c.gds ${p}${ctx}_$c $L/$t.$c.drc_magic.$ctx.txt
             job "$t.$c.drc_klayout.$ctx" checks/drc_klayout.sh $b/ctx/${ctx}_$c.gds ${p}${ctx}_$c $PWD/$L/$t.$c.drc_klayout.$ctx.lyrdb
         done
+    done
+    for c in $LOGIC_CELLS; do
         job "$t.$c.lvs" checks/lvs.sh $b/ext/$p$c.spice $p$c schematics/$c.spice $c $L/$t.$c.lvs.rpt
         for corner in tt ss; do
             job "$t.$c.sim_$corner" checks/sim_vs_model.sh $b/ext/${p}${c}_pex.spice $p$c models/$c.v $c $corner build/tests/sim/$t.$c.$corner

@@ -1,0 +1,10 @@
+# fill_1: 1 site(s) of rails, wells and implants only, to fill gaps in a row.
+dict create \
+    name  fill_1 \
+    sites 1 \
+    pins {
+        VGND {dir inout use ground}
+        VNB  {dir inout use ground}
+        VPB  {dir inout use power}
+        VPWR {dir inout use power}
+    }
