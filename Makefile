@@ -12,6 +12,11 @@ LOGIC_CELLS := inv_1 inv_2 inv_4
 TAP         := tap_1
 RETARGETER  := $(wildcard tcl/*.tcl)
 REFS_SRC    ?= ../shared/refs
+# The template whose cells must abut the kit's hd cells; the kit cell placed between ours,
+# read from the kit's GDS at build time (never copied into the repository).
+KIT_ABUT    := ds272
+KIT_LIB     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+KIT_CELL    := sky130_fd_sc_hd__inv_1
 
 .PHONY: all check refs clean
 all:
@@ -52,7 +57,15 @@ all: build/$(1)/$(1).lef \
 endef
 $(foreach t,$(TEMPLATES),$(eval $(call template_rules,$(t))))
 
-all: refs
+# Two rows: every cell of ours with the kit cell on each side, upright and mirrored.
+KA_P := $($(KIT_ABUT)_P)
+KA_ROW := $(KA_P)$(TAP) $(foreach c,$(CELLS),$(KIT_CELL) $(KA_P)$(c)) $(KIT_CELL) $(KA_P)$(TAP)
+build/$(KIT_ABUT)/ctx/kit_abut.gds: $(foreach c,$(CELLS),build/$(KIT_ABUT)/cells/$(KA_P)$(c).gds) checks/place_array.py
+	$(PYTHON) checks/place_array.py $@ $(KA_P)kit_abut $($(KIT_ABUT)_H) "$(KA_ROW)" "$(KA_ROW)" \
+	  --gds $(KIT_LIB)/gds/sky130_fd_sc_hd.gds $(foreach c,$(CELLS),--gds build/$(KIT_ABUT)/cells/$(KA_P)$(c).gds) \
+	  --lef $(KIT_LIB)/lef/sky130_fd_sc_hd.lef $(foreach c,$(CELLS),--lef build/$(KIT_ABUT)/cells/$(KA_P)$(c).lef)
+
+all: refs build/$(KIT_ABUT)/ctx/kit_abut.gds
 
 # The reference documents, copied (never retyped) from the shared folder.
 refs:
@@ -60,7 +73,7 @@ refs:
 	 else echo "refs: $(REFS_SRC) not found, docs/refs kept as committed"; fi
 
 check: all
-	TEMPLATES="$(TEMPLATES)" CELLS="$(CELLS)" LOGIC_CELLS="$(LOGIC_CELLS)" TAP=$(TAP) tests/run.sh
+	TEMPLATES="$(TEMPLATES)" KIT_ABUT=$(KIT_ABUT) CELLS="$(CELLS)" LOGIC_CELLS="$(LOGIC_CELLS)" TAP=$(TAP) tests/run.sh
 
 clean:
 	rm -rf build

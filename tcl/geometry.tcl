@@ -156,7 +156,6 @@ proc ds::cell_geometry {c t} {
     # keep their spacing and their implant (grown by Magic) stays inside the cell.
     set th [expr {max($lc + 2*[rule tap_licon1], ceil([rule sdm_area]/$lc/0.01)*0.01)}]
     set tk [dict get $t keepout diff]
-    set tapimp [expr {$tk + $th + [rule sdm_diff]}]
     if {[dict exists $c taps]} {
         foreach s [dict get $c taps] {
             set x [expr {$s*$cp}]
@@ -212,15 +211,17 @@ proc ds::cell_geometry {c t} {
         lappend S $r
         lappend P [list $p {*}$r $idx $dir $use]
     }
-    # Implant bands span the cell so that neighbours' implants merge at the edges and rows:
-    # nsdm below the split, psdm above it. A tap cell implants its taps in bands along the rails
-    # and keeps the split as it is, so no implant corner touches another diagonally.
-    set sp [dict get $t implant_split]
+    # Implant bands span the cell at the same heights as the kit's hd cells use, so that
+    # neighbours' implants (and npc around poly contacts) merge at the edges and across rows.
+    # A tap cell swaps nsdm and psdm to implant its taps; no corner touches another diagonally.
+    set im [dict get $t implant]
+    set lower [list 0 0 $W [dict get $im nsdm_top]]
+    set upper [list 0 [dict get $im psdm_bot] $W $H]
     if {[dict exists $c taps]} {
-        set implants [list PSDM [list 0 0 $W $tapimp] NSDM [list 0 $tapimp $W $sp] \
-                           PSDM [list 0 $sp $W [expr {$H-$tapimp}]] NSDM [list 0 [expr {$H-$tapimp}] $W $H]]
-    } else {
-        set implants [list NSDM [list 0 0 $W $sp] PSDM [list 0 $sp $W $H]]
-    }
+        # A tap's bands stop one implant space short of the neighbours' bands of the same kind.
+        set implants [list PSDM [list 0 0 $W [expr {[dict get $im psdm_bot] - [rule sdm_space]}]] \
+                           NSDM [list 0 [expr {[dict get $im nsdm_top] + [rule sdm_space]}] $W $H]]
+    } else { set implants [list NSDM $lower PSDM $upper] }
+    if {[dict size $pcx]} { lappend implants NPC [list 0 [dict get $im npc_lo] $W [dict get $im npc_hi]] }
     dict create width $W height $H shapes $S pins $P implants $implants
 }

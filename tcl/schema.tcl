@@ -2,7 +2,7 @@
 # Every error names the cell (or template) and the field, and is raised before anything is written.
 source [file join [file dirname [file normalize [info script]]] rules.tcl]
 namespace eval ds {
-    variable template_keys {name prefix height site slot_pitch rail tracks nwell ndev pdev implant_split pc_y rail_reach keepout tap}
+    variable template_keys {name prefix height site slot_pitch rail tracks nwell ndev pdev implant pc_y rail_reach keepout tap}
     variable cell_keys     {name sites pins columns polycontacts pinshapes taps}
     variable cell_required {name sites pins}
     variable pin_keys      {dir use}
@@ -40,11 +40,14 @@ proc ds::validate_template {t} {
     set what "template [expr {[dict exists $t name] ? [dict get $t name] : {?}}]"
     check_keys $what "" $t $template_keys
     foreach k $template_keys { if {![dict exists $t $k]} { fail $what $k "missing" } }
-    foreach k {height slot_pitch implant_split pc_y rail_reach} {
+    foreach k {height slot_pitch pc_y rail_reach} {
         if {![is_num [dict get $t $k]] || [dict get $t $k] <= 0} { fail $what $k "must be a positive number" }
     }
     set sw [dict get $t site width]
     if {abs(2*[dict get $t slot_pitch] - $sw) > 1e-9} { fail $what slot_pitch "must be half the site width ($sw)" }
+    foreach k {nsdm_top psdm_bot npc_lo npc_hi} {
+        if {![dict exists $t implant $k] || ![is_num [dict get $t implant $k]]} { fail $what "implant.$k" "missing or not a number" }
+    }
     foreach row {ndev pdev} {
         if {[dict get $t $row ylo] >= [dict get $t $row yhi]} { fail $what "$row" "ylo must be below yhi" }
     }

@@ -13,8 +13,8 @@ dict create \
     nwell       {ylo 1.305 overhang 0.19} \
     ndev        {ylo 0.235 yhi 0.885} \
     pdev        {ylo 1.485 yhi 2.485} \
-    implant_split 1.185 \
-    pc_y        1.165 \
+    implant     {nsdm_top 1.015 psdm_bot 1.355 npc_lo 0.975 npc_hi 1.345} \
+    pc_y        1.16 \
     rail_reach  0.40 \
     keepout     {diff 0.135 poly 0.105 npc 0.135 li 0.085 met1 0.07} \
     tap         {cell tap_1 max_distance 15.0}

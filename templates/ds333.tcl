@@ -12,7 +12,7 @@ dict create \
     nwell       {ylo 1.665 overhang 0.19} \
     ndev        {ylo 0.235 yhi 1.085} \
     pdev        {ylo 1.845 yhi 3.095} \
-    implant_split 1.465 \
+    implant     {nsdm_top 1.245 psdm_bot 1.685 npc_lo 1.26 npc_hi 1.63} \
     pc_y        1.445 \
     rail_reach  0.45 \
     keepout     {diff 0.135 poly 0.105 npc 0.135 li 0.085 met1 0.07} \

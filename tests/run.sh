@@ -39,6 +39,12 @@ for t in $TEMPLATES; do
     job "$t.fault.swapped_schematic.lvs"  fault_lvs_schematic $t inv_1 A Y
     job "$t.fault.pin_off_track.pin_access" fault_pin_access $t inv_1 pin_off_track
 done
+# Our cells abutted to the kit's hd cell, in both DRC decks.
+if [ -n "${KIT_ABUT:-}" ]; then
+    p=$(tclsh tcl/query.tcl templates/$KIT_ABUT.tcl prefix)
+    job "$KIT_ABUT.kit_abut.drc_magic"   checks/drc_magic.sh   build/$KIT_ABUT/ctx/kit_abut.gds ${p}kit_abut $L/$KIT_ABUT.kit_abut.drc_magic.txt
+    job "$KIT_ABUT.kit_abut.drc_klayout" checks/drc_klayout.sh build/$KIT_ABUT/ctx/kit_abut.gds ${p}kit_abut $PWD/$L/$KIT_ABUT.kit_abut.drc_klayout.lyrdb
+fi
 # Bad cell descriptions: each must stop with a message naming the cell and field, writing nothing.
 for f in tests/cases/bad_cells/*.tcl; do
     job "schema.$(basename "$f" .tcl)" expect_schema_error "$f"
