@@ -18,7 +18,7 @@ KIT_ABUT    := ds272
 KIT_LIB     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 KIT_CELL    := sky130_fd_sc_hd__inv_1
 
-.PHONY: all check refs clean
+.PHONY: all check refs clean reports/pin_access.md
 all:
 
 # One block of rules per template: cells, cells in context, extraction, the template's LEF.
@@ -74,6 +74,9 @@ refs:
 
 check: all
 	TEMPLATES="$(TEMPLATES)" KIT_ABUT=$(KIT_ABUT) CELLS="$(CELLS)" LOGIC_CELLS="$(LOGIC_CELLS)" TAP=$(TAP) tests/run.sh
+
+reports/pin_access.md: all
+	checks/pin_access_report.sh "$(TEMPLATES)" "$(LOGIC_CELLS)" > $@
 
 clean:
 	rm -rf build

@@ -78,7 +78,7 @@ The format is `drawshift: cell <name>: field '<field>': <message>`; templates us
 | `columns(slot S).reach` (geometry) | reach rail is for supply nets, '..' is a signal |
 | `columns(slot S).<side>` (geometry) | no room for a contact on .. (device too narrow) |
 
-Template checks: unknown or missing key; `height slot_pitch implant_split pc_y rail_reach` must be positive numbers; slot_pitch must be half the site width; ndev and pdev need ylo < yhi.
+Template checks: unknown or missing key; `height slot_pitch pc_y rail_reach` must be positive numbers; `implant` needs `nsdm_top psdm_bot npc_lo npc_hi`; slot_pitch must be half the site width; ndev and pdev need ylo < yhi.
 
 Not checked: a polycontact entry without `slot` raises a raw Tcl error (`key "slot" not known in dictionary`). Also unchecked: contact-to-contact or gate-to-gate columns 1 slot apart, diffusion within the diff keepout, and li1 spacing between straps on adjacent slots. DRC catches these.
 

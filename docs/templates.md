@@ -26,12 +26,12 @@ A template is a Tcl dict (`templates/<name>.tcl`). The retargeter contains no te
 | met1 tracks | x 0.34 / 0.17; y 0.34 / 0.17 | hd tracks |
 | nwell | ylo 1.305, overhang 0.19 (y up to 2.91) | hd inv_1 nwell |
 | nwell margins | pdev.ylo - nwell.ylo = 0.18; nwell.ylo - ndev.yhi = 0.42 | diff/tap.8 0.18; diff/tap.9 0.34 |
-| Implant (logic cells) | NSDM y 0..1.185, PSDM y 1.185..2.72, both full width; split 1.185 is 0.30 from ndev.yhi and from pdev.ylo | enclosure of diff 0.125 (`sdm_diff`) |
-| Implant (tap cells) | PSDM 0..0.68, NSDM 0.68..1.185, PSDM 1.185..2.04, NSDM 2.04..2.72; 0.68 = 0.135 + 0.42 (tap height) + 0.125 | bands 0.505..0.855 wide >= nsdm.2/psdm.2 0.38 |
+| Implant (logic, fill cells) | NSDM y 0..1.015, PSDM y 1.355..2.72, full width (the kit's hd band heights, so our cells abut hd cells: `make check` job ds272.kit_abut); NPC band y 0.975..1.345 full width in cells with poly contacts | implant encloses diff by 0.125 (nsd.5a/psd.5a): 0.885+0.125 <= 1.015, 1.485-0.125 >= 1.355; npc.2 0.27 (bands merge instead); npc to gate 0.09 |
+| Implant (tap cells) | PSDM 0..0.975, NSDM 1.395..2.72: each stops one implant space short of the neighbours' band of the same kind | nsdm.2/psdm.2 0.38: 1.355-0.38, 1.015+0.38 |
 | n device row | ylo 0.235, yhi 0.885; max wn 0.65 (n diffusion grows up from 0.235) | min wn 0.36 (schema) |
 | p device row | ylo 1.485, yhi 2.485; max wp 1.00 (p diffusion grows down from 2.485) | min wp 0.42 (schema) |
 | Device-column pitch | slot_pitch 0.23 (half a site: contact to gate); gate to gate in series 0.46 | poly space 0.31 >= poly.2 0.21 |
-| Poly contact y (pc_y) | 1.165 (licon y 1.08..1.25); 0.235 from pdev.ylo, 0.195 from ndev.yhi | licon.9 + psdm.5a 0.235; licon.14 0.19 |
+| Poly contact y (pc_y) | 1.16 (licon y 1.075..1.245; Magic's npc 0.975..1.345 = the NPC band); 0.24 from pdev.ylo, 0.19 from ndev.yhi | licon.9 + psdm.5a 0.235; licon.14 0.19 |
 | Poly contact x | slot x clamped to [0.32, W-0.32]; 0.32 = max(0.105+0.085+0.05, 0.135+0.085+0.10) | keepouts poly/npc, licon.8 0.05, Magic npc enclosure 0.10 |
 | rail_reach | 0.40: a `reach rail` supply contact ends 0.40 from the outer edge of its device row (n: y <= 0.635; p: y >= 2.085) | |
 | Input pin bar | y 0.885..1.835 (0.235 + 0.40 + 0.08 + 0.17, mirrored from 2.485) | li.5 0.08, li.3 0.17 |
@@ -55,8 +55,8 @@ A template is a Tcl dict (`templates/<name>.tcl`). The retargeter contains no te
 | met1 tracks | x 0.37 / 0.185; y 0.37 / 0.185 | |
 | nwell | ylo 1.665, overhang 0.19 (y up to 3.52) | |
 | nwell margins | pdev.ylo - nwell.ylo = 0.18; nwell.ylo - ndev.yhi = 0.58 | diff/tap.8 0.18; diff/tap.9 0.34 |
-| Implant (logic cells) | NSDM y 0..1.465, PSDM y 1.465..3.33, both full width; split 1.465 is 0.38 from ndev.yhi and from pdev.ylo | enclosure of diff 0.125 |
-| Implant (tap cells) | PSDM 0..0.68, NSDM 0.68..1.465, PSDM 1.465..2.65, NSDM 2.65..3.33 | bands 0.68..1.185 wide >= 0.38 |
+| Implant (logic, fill cells) | NSDM y 0..1.245, PSDM y 1.685..3.33, full width; NPC band y 1.26..1.63 in cells with poly contacts | nsd.5a/psd.5a 0.125: 1.085+0.125 <= 1.245, 1.845-0.125 >= 1.685 |
+| Implant (tap cells) | PSDM 0..1.305, NSDM 1.625..3.33 | nsdm.2/psdm.2 0.38 |
 | n device row | ylo 0.235, yhi 1.085; max wn 0.85 | min wn 0.36 |
 | p device row | ylo 1.845, yhi 3.095; max wp 1.25 | min wp 0.42 |
 | Device-column pitch | slot_pitch 0.24; gate to gate in series 0.48 | poly space 0.33 >= poly.2 0.21 |
@@ -86,4 +86,4 @@ A template is a Tcl dict (`templates/<name>.tcl`). The retargeter contains no te
 
 A signal pin needs at least 2 hit points. A hit point is a crossing of a horizontal and a vertical li1 track where a 0.17 x 0.17 mcon landing, centred on the crossing, lies wholly inside the pin's li1 shape (li1 encloses mcon by 0). The check is `checks/pin_access.py`.
 
-Measured per pin: reports/pin_access.md
+Measured per pin: reports/pin_access.md (`make reports/pin_access.md`). The promise is 2 hit points per signal pin in both templates; the pin bar gives input pins 2 in ds272 and 3 in ds333.
