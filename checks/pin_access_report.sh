@@ -3,6 +3,7 @@
 # Usage: checks/pin_access_report.sh "TEMPLATES" "LOGIC_CELLS" > reports/pin_access.md
 set -eu
 cd "$(dirname "$0")/.."
+source tests/lib.sh   # q, tracks: the same template look-ups the tests use
 echo "# Pin access"
 echo
 echo "Hit points per signal pin (li1 track crossings holding a whole mcon landing; minimum 2, docs/templates.md)."
@@ -11,10 +12,9 @@ echo
 echo "| cell | template | pin | hit points |"
 echo "|---|---|---|---|"
 for t in $1; do
-    p=$(tclsh tcl/query.tcl templates/$t.tcl prefix)
-    tr=$(echo $(tclsh tcl/query.tcl templates/$t.tcl tracks li1 x) $(tclsh tcl/query.tcl templates/$t.tcl tracks li1 y))
+    p=$(q templates/$t.tcl prefix)
     for c in $2; do
-        python3 checks/pin_access.py build/$t/cells/$p$c.gds $p$c $tr 2 $(tclsh tests/signal_pins.tcl cells/$c.tcl) \
+        python3 checks/pin_access.py build/$t/cells/$p$c.gds $p$c $(tracks $t) 2 $(tclsh tests/signal_pins.tcl cells/$c.tcl) \
         | sed -n "s/^PINACCESS $p$c \([^:]*\): \([0-9]*\) hit points.*/| $c | $t | \1 | \2 |/p"
     done
 done
