@@ -6,18 +6,21 @@ export PDK_ROOT
 MAGIC       := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON      := python3
 TEMPLATES   := ds272 ds333
-# Cells of this release; TAP is the tap cell that checks place cells between.
-CELLS       := inv_1 inv_2 inv_4 buf_1 buf_4 conb_1 ls_conv_lh_1 tap_1 fill_1 fill_2 fill_4
-LOGIC_CELLS := inv_1 inv_2 inv_4 buf_1 buf_4
-# Level shifters: VDDL in, VPWR out; checked at their stated VDDL range (cells/<c>.tcl: vddl).
-SHIFTER_CELLS := ls_conv_lh_1
+# Every cell is a folder cells/<cell>/ (tcl/cells.tcl): the lists below come from the manifests.
+CELLS_OF    = $(shell tclsh tcl/cells.tcl list $(1))
+CELLS       := $(call CELLS_OF)
+LOGIC_CELLS := $(call CELLS_OF,logic)
+# Level shifters: VDDL in, VPWR out; checked at their stated VDDL range (manifest: vddl).
+SHIFTER_CELLS := $(call CELLS_OF,shifter)
 # Cells with no logic: a stated DC test instead of the model check.
-TIE_CELLS   := conb_1
-FILL_CELLS  := fill_1 fill_2 fill_4
-TAP         := tap_1
-# Cells after which the all-cells row gets a tap (the tap policy's distance is never exceeded).
-TAPEVERY    := inv_2 buf_1 conb_1 ls_conv_lh_1 fill_1
-RETARGETER  := $(wildcard tcl/*.tcl)
+TIE_CELLS   := $(call CELLS_OF,tie)
+FILL_CELLS  := $(call CELLS_OF,fill)
+# The tap cell that checks place cells between.
+TAP         := $(shell tclsh tcl/cells.tcl tap)
+ifeq ($(strip $(CELLS)),)
+$(error no cells: tclsh tcl/cells.tcl list failed)
+endif
+RETARGETER  := $(filter-out tcl/cells.tcl,$(wildcard tcl/*.tcl))
 REFS_SRC    ?= ../shared/refs
 # The template whose cells must abut the kit's hd cells; the kit cell placed between ours,
 # read from the kit's GDS at build time (never copied into the repository).
@@ -34,7 +37,7 @@ $(1)_H := $$(shell tclsh tcl/query.tcl templates/$(1).tcl height)
 $(1)_P := $$(shell tclsh tcl/query.tcl templates/$(1).tcl prefix)
 $(1)_TAP := build/$(1)/cells/$$($(1)_P)$(TAP)
 
-build/$(1)/cells/$$($(1)_P)%.gds: cells/%.tcl templates/$(1).tcl $(RETARGETER)
+build/$(1)/cells/$$($(1)_P)%.gds: cells/%/layout.tcl templates/$(1).tcl $(RETARGETER)
 	@mkdir -p $$(@D)
 	DS_TEMPLATE=templates/$(1).tcl DS_CELL=$$< DS_OUT=$$(@D) $(MAGIC) tcl/retarget.tcl > $$(@D)/$$*.log 2>&1 < /dev/null \
 	  || { grep drawshift $$(@D)/$$*.log; exit 1; }
@@ -52,10 +55,11 @@ build/$(1)/ctx/abut_%.gds: build/$(1)/cells/$$($(1)_P)%.gds build/$(1)/cells/$$(
 	  "$$($(1)_P)$(TAP) $$($(1)_P)$$* $$($(1)_P)$$*:fx $$($(1)_P)$$* $$($(1)_P)$(TAP)" \
 	  --gds $$< --gds $$($(1)_TAP).gds --lef $$(<:.gds=.lef) --lef $$($(1)_TAP).lef
 
-# Every cell of the release abutted in one row (a tap after some cells), and a second,
-# mirrored row of the same cells sharing the first row's rail (flips in x are in abut_<cell>;
-# an ls cell in ds272 must not sit over a flipped one: docs/templates.md).
-$(1)_ALL_ROW := $$($(1)_P)$(TAP) $$(foreach c,$(CELLS),$$($(1)_P)$$(c) $$(if $$(filter $$(c),$$(TAPEVERY)),$$($(1)_P)$(TAP)))
+# Every cell abutted in one row (a tap wherever the template's tap distance would be exceeded:
+# checks/tap_row.tcl), and a second, mirrored row of the same cells sharing the first row's
+# rail (flips in x are in abut_<cell>; an ls cell in ds272 must not sit over a flipped one:
+# docs/templates.md).
+$(1)_ALL_ROW := $$$$(shell tclsh checks/tap_row.tcl templates/$(1).tcl $(TAP) $(filter-out $(TAP),$(CELLS)))
 build/$(1)/ctx/all_abut.gds: $(foreach c,$(CELLS),build/$(1)/cells/$$($(1)_P)$(c).gds) checks/place_array.py
 	@mkdir -p $$(@D)
 	$(PYTHON) checks/place_array.py $$@ $$($(1)_P)all_abut $$($(1)_H) "$$($(1)_ALL_ROW)" \
@@ -67,7 +71,7 @@ build/$(1)/ext/$$($(1)_P)%.spice: build/$(1)/cells/$$($(1)_P)%.gds checks/extrac
 	checks/extract.sh $$< $$($(1)_P)$$* $$(@D) > /dev/null
 
 # The template's LEF view: Magic's cell LEFs plus our SITE, classes and split tap pins.
-build/views/lef/$(1).lef: $(foreach c,$(CELLS),build/$(1)/cells/$$($(1)_P)$(c).gds cells/$(c).tcl) views/lef/make_lef.tcl templates/$(1).tcl
+build/views/lef/$(1).lef: $(foreach c,$(CELLS),build/$(1)/cells/$$($(1)_P)$(c).gds cells/$(c)/layout.tcl cells/$(c)/manifest.tcl) views/lef/make_lef.tcl templates/$(1).tcl
 	@mkdir -p $$(@D)
 	tclsh views/lef/make_lef.tcl templates/$(1).tcl build/$(1)/cells $$@ $(CELLS)
 
@@ -97,6 +101,7 @@ KA_P := $($(KIT_ABUT)_P)
 # A tap after every cell keeps each diffusion within the tap policy's distance of a tap.
 KA_ROW := $(KA_P)$(TAP) $(foreach c,$(CELLS),$(KIT_CELL) $(KA_P)$(c) $(KIT_CELL) $(KA_P)$(TAP))
 build/$(KIT_ABUT)/ctx/kit_abut.gds: $(foreach c,$(CELLS),build/$(KIT_ABUT)/cells/$(KA_P)$(c).gds) checks/place_array.py
+	@mkdir -p $(@D)
 	$(PYTHON) checks/place_array.py $@ $(KA_P)kit_abut $($(KIT_ABUT)_H) "$(KA_ROW)" "$(KA_ROW)" \
 	  --gds $(KIT_LIB)/gds/sky130_fd_sc_hd.gds $(foreach c,$(CELLS),--gds build/$(KIT_ABUT)/cells/$(KA_P)$(c).gds) \
 	  --lef $(KIT_LIB)/lef/sky130_fd_sc_hd.lef $(foreach c,$(CELLS),--lef build/$(KIT_ABUT)/cells/$(KA_P)$(c).lef)

@@ -72,23 +72,15 @@ set LOADCELL sky130_fd_sc_hd__inv_1
 
 # Supply role of each port name (ours and the kit's); any other port must be a signal pin.
 array set ROLE {VPWR vdd VPB vdd VGND gnd VNB gnd VDDL vddl LOWLVPWR vddl}
-# Kit counterpart of a cell; the default is sky130_fd_sc_hd__<cell> with the same pin names.
-# Level shifters need a map for pins named differently; their VDDL is the nominal one the
-# cell description states (cells/<cell>.tcl: vddl {nominal V ...}).
-array set KITMAP {
-    ls_conv_lh_1 {kit sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 pins {VDDL LOWLVPWR}}
-}
+# Kit counterpart of a cell and the kit's names for pins named differently, from its manifest
+# (cells/<cell>/manifest.tcl); a level shifter runs at the nominal VDDL the manifest states.
 proc kitspec {cell} {
-    set s [dict create kit sky130_fd_sc_hd__$cell pins {} vddl {} period $::PERIOD]
-    if {[info exists ::KITMAP($cell)]} { set s [dict merge $s $::KITMAP($cell)] }
-    set cf cells/$cell.tcl
-    if {![file readable $cf]} { fail "no cell description $cf" }
-    if {![catch {exec tclsh tcl/query.tcl $cf vddl nominal 2>@1} v]} {
-        if {![string is double -strict $v] || $v <= 0} { fail "$cf: vddl nominal '$v'" }
-        dict set s vddl $v
+    if {[catch {ds::cells::manifest $cell} m]} { fail $m }
+    if {![dict exists $m kit hd]} { fail "$cell: no hd kit counterpart in its manifest" }
+    set s [dict create kit [dict get $m kit hd] pins [dict get $m kit_pins] vddl {} period $::PERIOD]
+    if {[dict exists $m vddl]} {
+        dict set s vddl [dict get $m vddl nominal]
         dict set s period $::PERIOD_LS
-    } elseif {[info exists ::KITMAP($cell)] || [string match "*VDDL*" [readfile $cf]]} {
-        fail "$cell: level shifter without vddl nominal in $cf ($v)"
     }
     return $s
 }
@@ -142,10 +134,10 @@ proc read_subckt {file name} {
     return [dict create ports $ports devs [lsort -unique $devs] text $text merge $merge]
 }
 
-# Inputs and outputs of models/<cell>.v (power pins are inside `ifdef USE_POWER_PINS)
+# Inputs and outputs of cells/<cell>/model.v (power pins are inside `ifdef USE_POWER_PINS)
 # and the output for each input level from Icarus; single-input cells only for now.
 proc model_truth {cell dir} {
-    set v models/$cell.v
+    set v [ds::cells::path $cell model]
     if {![file readable $v]} { fail "no model $v" }
     set t [readfile $v]
     regsub -all {//[^\n]*} $t "" t
@@ -559,13 +551,13 @@ lappend R "" "## Bench"
 lappend R "- Ours: \`build/<T>/ext/<prefix><cell>_pex.spice\` (Magic, C-only parasitics). Kit: the same cell extracted from the kit GDS at run time by \`bench/extract_kit_cell.sh\` the same way (C-only)."
 lappend R "- One ngspice session (ngspice -b, [exec ngspice --version | grep -o {ngspice-[0-9]*} | head -1]) per cell and corner holds every DUT of the row: ours in each template, the kit cell, and the what-if. All DUTs are driven by one shared source and measured by the same .meas lines."
 lappend R "- Models: the kit's combined \`sky130.lib.spice\`, section tt or ss, trimmed at run time to the devices used (nfet_01v8, pfet_01v8, pfet_01v8_hvt), written under the work folder. Options: gear, gmin 1e-15, abstol 1e-15, reltol 1e-4, time step <= 2 ps."
-lappend R "- Corners: tt = 1.80 V, 25 C, section tt; ss = 1.60 V, 100 C, section ss. Level shifters: input and VDDL (kit: LOWLVPWR) at the nominal VDDL the cell description states (\`tclsh tcl/query.tcl cells/<cell>.tcl vddl nominal\`), VPWR at the corner's VDD; the energy adds the VDDL charge x VDDL and the leakage totals add the VDDL current."
+lappend R "- Corners: tt = 1.80 V, 25 C, section tt; ss = 1.60 V, 100 C, section ss. Level shifters: input and VDDL (kit: LOWLVPWR) at the nominal VDDL the cell description states (\`tclsh tcl/cells.tcl get <cell> vddl nominal\`), VPWR at the corner's VDD; the energy adds the VDDL charge x VDDL and the leakage totals add the VDDL current."
 lappend R "- Input: ideal linear ramp from the shared source, 10-90 % in 50 ps (0-100 % in 62.5 ps), rising at [format %g [expr {$PERIOD / 4 * 1e9}]] ns and falling at [format %g [expr {3 * $PERIOD / 4 * 1e9}]] ns of a [format %g [expr {$PERIOD * 1e9}]] ns cycle; level shifters: [format %g [expr {$PERIOD_LS / 4 * 1e9}]] ns and [format %g [expr {3 * $PERIOD_LS / 4 * 1e9}]] ns of a [format %g [expr {$PERIOD_LS * 1e9}]] ns cycle (with a 4 ns cycle the falling output of the hvt what-if of ls_conv_lh_1 at ss had not reached 10 % of VPWR when the cycle ended; its tpHL is in the ss table; the longer cycle applies to every DUT of a level shifter). A 0 V source per DUT senses the input charge."
 lappend R "- Load: $NLOAD real kit inv_1 gates (extracted) on a separate supply, behind a 0 V sense source. \"Load C\" is the charge they draw per output edge / VDD (mean of both edges); it is the same load for every DUT."
 lappend R "- Delays tpLH / tpHL: 50 % of the input to 50 % of the output (LH = output rising). Slews: 10-90 % of VDD on the output."
 lappend R "- Cin: charge drawn by the input pin over each half cycle (edge plus settling, Miller included, output loaded) / input swing, mean of rise and fall."
 lappend R "- Energy per cycle: charge delivered by the DUT's VPWR and VPB sources over the whole cycle (one rising and one falling input edge, starting and ending settled) times VDD, plus for level shifters the VDDL charge times VDDL; nothing is subtracted (it includes charging the load gates, short-circuit current and leakage over the cycle); the energy the input source delivers is not counted."
-lappend R "- Leakage: DC operating point with the input held low (A=0) and high (A=1); current from VPWR alone and from VPWR plus VPB (the input pin's gate current is not included). Before every number is taken, the output must be settled at the right full-swing level (>= 90 % / <= 10 % of VDD) as the Verilog model (models/<cell>.v, Icarus) says; a missing measurement stops the bench."
+lappend R "- Leakage: DC operating point with the input held low (A=0) and high (A=1); current from VPWR alone and from VPWR plus VPB (the input pin's gate current is not included). Before every number is taken, the output must be settled at the right full-swing level (>= 90 % / <= 10 % of VDD) as the Verilog model (cells/<cell>/model.v, Icarus) says; a missing measurement stops the bench."
 lappend R "- Device types: our PMOS is sky130_fd_pr__pfet_01v8; the kit's hd cells use sky130_fd_pr__pfet_01v8_hvt. The row \"<T> hvt what-if\" is our extracted netlist with every pfet_01v8 swapped for pfet_01v8_hvt, to separate the device choice from the layout; it is not a cell we build."
 lappend R "- Sanity (stops the bench): every number finite and > 0, the load 4..20 fF, delays and slews below a quarter of the cycle, and ours / kit within 0.2x..5x for delay, slew, Cin and energy. The same bounds hold for every cell, the level shifter against the kit's double-height buffered lsbuf included (its ratios all fall inside)."
 lappend R "- Ratios in parentheses are ours / kit of the same corner."
@@ -655,11 +647,11 @@ foreach corner $OPT(-corners) {
 if {[dict size $SWEPT]} {
     lappend R "" "## Level shifters: lowest VDDL with full swing" ""
     lappend R "Input swing VDDL, output judged against VPWR: the lowest VDDL of a [expr {$SWEEP(step)}] mV grid ([expr {$SWEEP(max) / 1000.0}] V down to [expr {$SWEEP(min) / 1000.0}] V) at which, for it and every higher grid value, the output is >= 90 % / <= 10 % of VPWR before each input edge, at the end of the cycle and already three quarters through each half cycle; the cycle is [expr {$SWEEP(period) * 1e9}] ns at VDDL >= 0.8 V and 10x longer per 100 mV below (so this is the swing reached within that time, not a delay figure). The tables above are at the nominal VDDL ([join [lsort -unique [lmap c $CELLS {expr {[dict get $SPEC $c vddl] eq "" ? [continue] : [dict get $SPEC $c vddl]}}]] ,] V)." ""
-    lappend R "Columns \"also\": lower grid values that give full swing again below a failing one (the cycle, 10x longer per 100 mV, outgrows the switching time there); they do not count for the lowest VDDL. \"stated min\": \`vddl min\` of cells/<cell>.tcl (the range make check verifies, with its own cycle)." ""
+    lappend R "Columns \"also\": lower grid values that give full swing again below a failing one (the cycle, 10x longer per 100 mV, outgrows the switching time there); they do not count for the lowest VDDL. \"stated min\": \`vddl min\` of cells/<cell>/manifest.tcl (the range make check verifies, with its own cycle)." ""
     lappend R "| cell | DUT | stated min | [join [lmap c $OPT(-corners) {string cat "$c lowest | $c also"}] { | }] |"
     lappend R "|---|---|---[string repeat |---|--- [llength $OPT(-corners)]]|"
     dict for {cell cs} $SWEPT {
-        set smin [expr {[catch {exec tclsh tcl/query.tcl cells/$cell.tcl vddl min 2>@1} v] ? "-" : "$v V"}]
+        set smin [expr {[catch {dict get [ds::cells::manifest $cell] vddl min} v] ? "-" : "$v V"}]
         foreach tag [dict keys [dict get $cs [lindex $OPT(-corners) 0]]] {
             set lab [expr {$tag eq "kit" ? "**kit** [dict get $SPEC $cell kit]" : $tag}]
             set row "| $cell | $lab | [expr {$tag eq "kit" ? "-" : $smin}]"

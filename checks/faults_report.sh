@@ -36,7 +36,7 @@ while read -r r name secs _ rest; do
     if [[ ${w[0]} == fault_* ]]; then t=${w[1]}; cell=${w[2]}   # tests/lib.sh: fault_* TEMPLATE CELL ...
     else  # other jobs: the template and cell named as words of the command
         for x in "${w[@]}"; do
-            [ -f "templates/$x.tcl" ] && t=$x; [ -f "cells/$x.tcl" ] && cell=$x
+            [ -f "templates/$x.tcl" ] && t=$x; [ -f "cells/$x/manifest.tcl" ] && cell=$x
         done
     fi
     [ -f "templates/$g.tcl" ] && t=$g

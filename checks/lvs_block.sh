@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # netgen LVS of a routed block: the flat netlist Magic extracts from the block's GDS against
-# the routed Verilog netlist, whose cells are our hand-written schematics (schematics/<cell>.spice,
+# the routed Verilog netlist, whose cells are our hand-written schematics (cells/<cell>/schematic.spice,
 # renamed to PREFIX<cell>).
 # Usage: checks/lvs_block.sh GDS TOP VERILOG PREFIX OUTDIR
 # Prints "LVS block TOP: match (N devices)" or "LVS block TOP: FAIL (reason)"; exits 0 only on a
@@ -25,9 +25,9 @@ grep -Eq "^\.subckt $top +[^ ]" "$lay" 2>/dev/null || fail "no .subckt $top with
 cells=$(grep -oE "^ *$p[A-Za-z0-9_]+ " "$ver" | sed "s/^ *$p//; s/ *$//" | sort -u)
 [ -n "$cells" ] || fail "no $p cell in $ver"
 for c in $cells; do
-    [ -s "$root/schematics/$c.spice" ] || fail "no schematic for $c"
-    sed -E "s/^(\.subckt +)$c( |$)/\1$p$c\2/I" "$root/schematics/$c.spice" >> "$sch"
-    grep -Eq "^\.subckt +$p$c " "$sch" || fail "schematics/$c.spice has no .subckt $c"
+    [ -s "$root/cells/$c/schematic.spice" ] || fail "no schematic for $c"
+    sed -E "s/^(\.subckt +)$c( |$)/\1$p$c\2/I" "$root/cells/$c/schematic.spice" >> "$sch"
+    grep -Eq "^\.subckt +$p$c " "$sch" || fail "cells/$c/schematic.spice has no .subckt $c"
 done
 cat > "$out/lvs.tcl" <<TCL
 set c1 [readnet spice {$lay}]

@@ -1,19 +1,20 @@
 #!/usr/bin/env bash
 # Yosys reads every behavioural model, with and without USE_POWER_PINS, and each module is
-# named after its file and has the cell's signal pins (plus VDDL, a power pin, on level shifters).
-# Usage: checks/models_yosys.sh MODELDIR CELL...    Prints "MODELS: N read ok" or "MODELS: FAIL (...)".
+# named after its cell and has the cell's signal pins (plus VDDL, a power pin, on level shifters).
+# Usage: checks/models_yosys.sh CELLS_DIR CELL...   (models at CELLS_DIR/<cell>/model.v)    Prints "MODELS: N read ok" or "MODELS: FAIL (...)".
 set -u
 dir=$1; shift
 fail() { echo "MODELS: FAIL ($*)"; exit 1; }
 [ $# -gt 0 ] || fail "no cells given"
 for def in "" "-DUSE_POWER_PINS"; do
     for c in "$@"; do
-        [ -s "$dir/$c.v" ] || fail "no model $dir/$c.v"
-        out=$(yosys -q -p "read_verilog $def $dir/$c.v; hierarchy -top $c; proc; write_json -" 2>&1) || fail "yosys on $c.v $def: $(echo "$out" | grep -i error | head -1)"
-        want=$(tclsh tests/signal_pins.tcl cells/$c.tcl)
-        [ -n "$def" ] && want="$want $(tclsh tcl/query.tcl cells/$c.tcl pins | tclsh <(echo 'set d [read stdin]; puts [join [lmap {p a} $d {expr {[dict get $a use] ne "signal" ? $p : [continue]}}]]'))"
+        m=$dir/$c/model.v
+        [ -s "$m" ] || fail "no model $m"
+        out=$(yosys -q -p "read_verilog $def $m; hierarchy -top $c; proc; write_json -" 2>&1) || fail "yosys on $m $def: $(echo "$out" | grep -i error | head -1)"
+        want=$(tclsh tests/signal_pins.tcl cells/$c/layout.tcl)
+        [ -n "$def" ] && want="$want $(tclsh tests/signal_pins.tcl cells/$c/layout.tcl supply)"
         got=$(echo "$out" | python3 -c 'import json,sys; m=json.load(sys.stdin)["modules"]; print(" ".join(sorted(list(m.values())[0]["ports"])))')
-        [ "$got" = "$(echo $want | tr ' ' '\n' | sort | tr '\n' ' ' | sed 's/ $//')" ] || fail "$c.v $def ports '$got', cell pins '$want'"
+        [ "$got" = "$(echo $want | tr ' ' '\n' | sort | tr '\n' ' ' | sed 's/ $//')" ] || fail "$m $def ports '$got', cell pins '$want'"
     done
 done
 echo "MODELS: $# read ok (with and without USE_POWER_PINS)"

@@ -14,7 +14,7 @@ echo "|---|---|---|---|"
 for t in $1; do
     p=$(q templates/$t.tcl prefix)
     for c in $2; do
-        python3 checks/pin_access.py build/$t/cells/$p$c.gds $p$c $(tracks $t) 2 $(tclsh tests/signal_pins.tcl cells/$c.tcl) \
+        python3 checks/pin_access.py build/$t/cells/$p$c.gds $p$c $(tracks $t) 2 $(tclsh tests/signal_pins.tcl cells/$c/layout.tcl) \
         | sed -n "s/^PINACCESS $p$c \([^:]*\): \([0-9]*\) hit points.*/| $c | $t | \1 | \2 |/p"
     done
 done

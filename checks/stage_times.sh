@@ -2,7 +2,7 @@
 # Time per stage of the last test run: groups build/tests/results.txt by job kind and prints
 # the number of jobs, the summed and the max time (with the slowest job) per kind.
 # Kind: "fault" for any name with ".fault."; the first field when it is no template (selftest,
-# schema, vs_kit); else the first field after the template that is no cell name (cells/*.tcl) nor
+# schema, vs_kit); else the first field after the template that is no cell name (tclsh tcl/cells.tcl list) nor
 # kit_abut: T.CELL.KIND[.ctx] (drc_magic, lvs, sim_tt), T.KIND[.sub] (xor, lef, lef_size).
 # Usage: checks/stage_times.sh [RESULTS]
 set -eu
@@ -10,7 +10,7 @@ cd "$(dirname "$0")/.."
 res=${1:-build/tests/results.txt}
 names() { for f in "$1"/*.tcl; do basename "$f" .tcl; done | tr '\n' ' '; }
 [ -s "$res" ] || { echo "stage_times: $res missing or empty" >&2; exit 1; }
-awk -v templates="$(names templates)" -v cells="$(names cells) kit_abut" '
+awk -v templates="$(names templates)" -v cells="$(tclsh tcl/cells.tcl list) kit_abut" '
 BEGIN { split(templates, a, " "); for (i in a) tpl[a[i]] = 1; split(cells, a, " "); for (i in a) cel[a[i]] = 1 }
 $1 != "PASS" && $1 != "FAIL" { next }
 $4 != "s" || $3 !~ /^[0-9.]+$/ { print "stage_times: unparsed line: " $0 > "/dev/stderr"; bad = 1; next }

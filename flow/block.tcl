@@ -12,6 +12,9 @@ set tmpl [ds::read_dict_file $root/templates/$T.tcl]
 set P    [dict get $tmpl prefix]
 set SITE [dict get $tmpl site name]
 set H    [dict get $tmpl height]
+# Cell roles (tap, fills, shifters, driver, physical-only) from the manifests.
+source $root/flow/platform.tcl
+set ROLE [platform::roles $P]
 file mkdir $out
 set metrics [open $out/metrics.txt w]
 proc metric {k v} { puts $::metrics "$k $v"; flush $::metrics }
@@ -41,9 +44,8 @@ stage read {
 }
 # Level shifters (VDDL domain inputs), if the netlist holds any: flow/vddl.tcl places them and
 # delivers VDDL on its own met2 stripe.
-set ls_cells [lsearch -all -inline -exact -index 1 \
-    [lmap i [[ord::get_db_block] getInsts] { list $i [[$i getMaster] getName] }] ${P}ls_conv_lh_1]
-set ls_cells [lmap p $ls_cells { lindex $p 0 }]
+set ls_cells [lmap i [[ord::get_db_block] getInsts] {
+    expr {[[$i getMaster] getName] in [dict get $ROLE shifters] ? $i : [continue]} }]
 metric level_shifters [llength $ls_cells]
 set pin_excl {}
 
@@ -64,7 +66,7 @@ stage floorplan {
     set tap [dict get $tmpl tap]
     set tapdist [expr {[dict get $tap max_distance] - 1.0}]
     metric tap_distance $tapdist
-    tapcell -tapcell_master $P[dict get $tap cell] -distance $tapdist
+    tapcell -tapcell_master [dict get $ROLE tap] -distance $tapdist
     if {[llength $ls_cells]} {
         source $root/flow/vddl.tcl
         set cx [vddl::place $ls_cells 0.3]
@@ -105,7 +107,7 @@ stage place {
     detailed_placement
     if {[catch {check_placement -verbose} err]} { die "check_placement: $err" }
     # Fill every gap with our fill cells (widest first); no signal pins, so before routing.
-    filler_placement [list ${P}fill_4 ${P}fill_2 ${P}fill_1]
+    filler_placement [dict get $ROLE fills]
     if {[catch {check_placement -verbose} err]} { die "check_placement after fill: $err" }
 }
 # No flip-flop in the library, so no clock and no CTS.
@@ -154,7 +156,7 @@ stage sta {
     create_clock -name vclk -period 2.0
     set_input_delay 0 -clock vclk [all_inputs]
     set_output_delay 0 -clock vclk [all_outputs]
-    set_driving_cell -lib_cell ${P}buf_1 -pin X [all_inputs]
+    set_driving_cell -lib_cell [dict get $ROLE driver] -pin X [all_inputs]
     set_load 0.005 [all_outputs]
     # Wire RC from the kit tech LEF's met2 values, on the global routes' lengths and layers.
     set_wire_rc -signal -layer met2
@@ -168,7 +170,7 @@ stage sta {
 write_def $out/block.def
 # The routed netlist for LVS: supplies as ports, physical-only cells (taps, fill) left out
 # (they hold no devices but the tap's stated shorts, which the layout merges).
-write_verilog -include_pwr_gnd -remove_cells [list ${P}tap_1 ${P}fill_1 ${P}fill_2 ${P}fill_4] $out/block.v
+write_verilog -include_pwr_gnd -remove_cells [dict get $ROLE physical] $out/block.v
 write_db $out/block.odb
 metric done 1
 close $metrics

@@ -19,8 +19,11 @@ q() { tclsh tcl/query.tcl templates/$t.tcl "$@"; }
 p=$(q prefix) || exit 2
 lib=$(realpath -m "${DS_LIB:-views/lib/${t}_tt_025C_1v80.lib}")
 util=${DS_UTIL:-65}
-# Cells the netlist must use (release 1 logic cells and the tie cell).
-use_cells="inv_1 inv_2 inv_4 buf_1 buf_4 conb_1"
+# Cells the netlist must use: those the design names (`C(cell)), the behavioural inversions'
+# inverter and the tie cell (flow/platform.tcl).
+role() { tclsh flow/platform.tcl "" "$1" | tr ' ' '\n'; }
+named=$(grep -o '`C([a-z0-9_]*)' flow/design/block.v | sed 's/`C(\(.*\))/\1/' | sort -u)
+use_cells="$(grep -vxF -f <(role shifters) <<< "$named" | tr '\n' ' ')inv_1 $(role tie)"
 fail() { echo "BLOCK $t: FAIL ($*)"; echo "status FAIL $*" >> "$out/summary.txt"; exit 1; }
 rm -rf "$out"; mkdir -p "$out"
 : > "$out/summary.txt"
@@ -33,8 +36,9 @@ lef=$(realpath -m "${DS_LEF:-views/lef/$t.lef}")
 put "template $t"
 put "liberty ${lib#$root/}"
 put "lef ${lef#$root/}"
-# A level shifter joins the block once its LEF view exists (the VDDL hook of flow/block.tcl).
-if grep -q "^MACRO ${p}ls_conv_lh_1\$" "$lef"; then use_cells="$use_cells ls_conv_lh_1"; defs="-DLS"; else defs=""; fi
+# Level shifters join the block once the LEF has them (the VDDL hook of flow/block.tcl).
+ls=$(for c in $(grep -xF -f <(role shifters) <<< "$named"); do grep -q "^MACRO $p$c\$" "$lef" && echo $c; done)
+if [ -n "$ls" ]; then use_cells="$use_cells $ls"; defs="-DLS"; else defs=""; fi
 if [ -n "$defs" ]; then put "level_shifter yes"; else put "level_shifter no"; fi
 
 s=$(now)
@@ -60,7 +64,7 @@ read -r wl vias < <(sed -n 's/^wirelength \([0-9.]*\) um, vias \([0-9]*\)/\1 \2/
 put "wirelength ${wl:-?}"; put "vias ${vias:-?}"
 [ $rc -eq 0 ] || fail "route DRC, see $out/route_drc.txt"
 # Level shifters in adjacent rows must keep the stacking rule of their nwell cuts (ds272).
-tclsh checks/island_stacking.tcl "$out/block.def" templates/$t.tcl cells/*.tcl > "$out/stacking.txt" \
+tclsh checks/island_stacking.tcl "$out/block.def" templates/$t.tcl cells/*/layout.tcl > "$out/stacking.txt" \
     || fail "island stacking: $(cat "$out/stacking.txt")"
 cat "$out/stacking.txt"
 [ "${DS_STOP_AFTER:-}" = route ] && { put "status PASS (stopped after route)"; echo "BLOCK $t: route PASS"; exit 0; }

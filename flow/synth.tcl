@@ -8,9 +8,11 @@ set defs [expr {[info exists ::env(DS_DEFS)] ? $::env(DS_DEFS) : ""}]
 yosys read_verilog -DP=$p {*}$defs $::env(DS_SRC)
 yosys hierarchy -check -top ds_block
 yosys synth -flatten -top ds_block
-# The behavioural inversions go to the Liberty's inverters; constants to conb_1 (one per bit).
+# The behavioural inversions go to the Liberty's inverters; constants to the tie cell (one per bit).
 yosys abc -liberty $lib
-yosys hilomap -hicell ${p}conb_1 HI -locell ${p}conb_1 LO
+source [file join [file dirname [file normalize [info script]]] platform.tcl]
+set tie [dict get [platform::roles $p] tie]
+yosys hilomap -hicell $tie HI -locell $tie LO
 yosys opt_clean -purge
 # Plain names (generate-block names hold dots and brackets that DEF, Magic and netgen
 # each escape in their own way): every cell and internal net gets a short enumerated name.

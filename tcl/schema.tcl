@@ -3,7 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] rules.tcl]
 namespace eval ds {
     variable template_keys {name prefix height site slot_pitch rail tracks nwell ndev pdev implant pc_y rail_reach keepout tap}
-    variable cell_keys     {name sites pins columns polycontacts pinshapes taps straps resistors islands wires vddl}
+    variable cell_keys     {name sites pins columns polycontacts pinshapes taps straps resistors islands wires}
     variable cell_required {name sites pins}
     variable pin_keys      {dir use}
     variable pin_dirs      {input output inout}
@@ -204,17 +204,6 @@ proc ds::validate_cell {c t} {
                 if {![string is integer -strict $s] || $s < 1 || $s >= $maxslot} { fail $what "islands.$n" "slot '$s' outside the cell" }
             }
         }
-    }
-    # vddl: the stated operating range of a level shifter's input supply, {nominal V min V}.
-    if {[dict exists $c vddl]} {
-        if {![dict exists $pins VDDL]} { fail $what "vddl" "only a cell with a VDDL pin states a VDDL range" }
-        set v [dict get $c vddl]
-        if {[catch {dict size $v}]} { fail $what "vddl" "must be {nominal V min V}" }
-        check_keys $what "vddl." $v {nominal min}
-        foreach k {nominal min} {
-            if {![dict exists $v $k] || ![is_num [dict get $v $k]] || [dict get $v $k] <= 0} { fail $what "vddl.$k" "missing or not a voltage" }
-        }
-        if {[dict get $v min] > [dict get $v nominal]} { fail $what "vddl.min" "above the nominal VDDL" }
     }
     # Wires: {layer li|met1 path {{SLOT LEVEL} ...}}, each step horizontal or vertical.
     if {[dict exists $c wires]} {

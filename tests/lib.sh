@@ -12,7 +12,7 @@ tracks() { echo $(q templates/$1.tcl tracks li1 x) $(q templates/$1.tcl tracks l
 build_fault() {
     local t=$1 c=$2 f=$3 out=build/faults/$1/$3${4:+.$4}
     rm -rf "$out"; mkdir -p "$out"
-    DS_FAULT=$f DS_TEMPLATE=templates/$t.tcl DS_CELL=cells/$c.tcl DS_OUT=$out/cells \
+    DS_FAULT=$f DS_TEMPLATE=templates/$t.tcl DS_CELL=cells/$c/layout.tcl DS_OUT=$out/cells \
         $MAGIC tcl/retarget.tcl > "$out/build.log" 2>&1 < /dev/null \
         || { echo "ERROR: damaged copy $f of $c not built"; cat "$out/build.log"; exit 2; }
     # The tap cell placed beside it is the clean one (unless the tap is the damaged cell).
@@ -46,7 +46,7 @@ fault_lvs_layout() {  # TEMPLATE CELL FAULT
     local out; out=$(build_fault $t $c $f) || { echo "$out"; exit 2; }
     checks/extract.sh $out/cells/$p$c.gds $p$c $out/ext || exit 2
     expect_caught "$f by LVS" "LVS $p$c: FAIL" \
-        checks/lvs.sh $out/ext/$p$c.spice $p$c schematics/$c.spice $c $out/lvs.rpt
+        checks/lvs.sh $out/ext/$p$c.spice $p$c cells/$c/schematic.spice $c $out/lvs.rpt
 }
 
 fault_lvs_schematic() {  # TEMPLATE CELL NET1 NET2: the hand-written schematic with two nets swapped
@@ -54,8 +54,8 @@ fault_lvs_schematic() {  # TEMPLATE CELL NET1 NET2: the hand-written schematic w
     local out=build/faults/$t/swap_${a}_$b; mkdir -p $out
     # Swap the nets on device lines only (ports stay), as a wrong schematic would have them.
     awk -v a=$a -v b=$b '/^X/ { for (i = 2; i <= NF; i++) { if ($i == a) $i = b; else if ($i == b) $i = a } } { print }' \
-        schematics/$c.spice > $out/$c.spice
-    cmp -s schematics/$c.spice $out/$c.spice && { echo "ERROR: swap changed nothing"; exit 2; }
+        cells/$c/schematic.spice > $out/$c.spice
+    cmp -s cells/$c/schematic.spice $out/$c.spice && { echo "ERROR: swap changed nothing"; exit 2; }
     expect_caught "$a/$b swapped in the schematic by LVS" "LVS $p$c: FAIL" \
         checks/lvs.sh build/$t/ext/$p$c.spice $p$c $out/$c.spice $c $out/lvs.rpt
 }
@@ -64,7 +64,7 @@ fault_pin_access() {  # TEMPLATE CELL FAULT
     local t=$1 c=$2 f=$3 p; p=$(q templates/$t.tcl prefix)
     local out; out=$(build_fault $t $c $f) || { echo "$out"; exit 2; }
     expect_caught "$f by pin access" "FAIL \(minimum" \
-        $PYTHON checks/pin_access.py $out/cells/$p$c.gds $p$c $(tracks $t) 2 $(tclsh tests/signal_pins.tcl cells/$c.tcl)
+        $PYTHON checks/pin_access.py $out/cells/$p$c.gds $p$c $(tracks $t) 2 $(tclsh tests/signal_pins.tcl cells/$c/layout.tcl)
 }
 
 # A bad description must exit 1 with the message its first line states, and leave no output.
@@ -87,7 +87,7 @@ check_lef_sizes() {
     local t=$1 p h w bad=0; p=$(q templates/$t.tcl prefix); h=$(q templates/$t.tcl height); w=$(q templates/$t.tcl site width)
     for lef in build/$t/cells/*.lef; do
         local c; c=$(basename $lef .lef); c=${c#$p}
-        local want; want=$(printf 'SIZE %.3f BY %.3f ;' $(echo "$(q cells/$c.tcl sites) * $w" | bc) $h)
+        local want; want=$(printf 'SIZE %.3f BY %.3f ;' $(echo "$(q cells/$c/layout.tcl sites) * $w" | bc) $h)
         local got; got=$(grep -o 'SIZE.*;' $lef)
         if [ "$got" = "$want" ]; then echo "$c: $got"; else echo "$c: FAIL '$got' want '$want'"; bad=1; fi
     done
@@ -99,7 +99,7 @@ fault_sim() {  # TEMPLATE CELL FAULT CORNER [OPTION..]: the damaged copy's extra
     local out; out=$(build_fault $t $c $f sim) || { echo "$out"; exit 2; }
     checks/extract.sh $out/cells/$p$c.gds $p$c $out/ext || exit 2
     expect_caught "$f by simulation" "SIM $p$c $corner: .*([1-9][0-9]* mismatches|ERROR|not full swing|X)" \
-        checks/sim_vs_model.sh $out/ext/${p}${c}_pex.spice $p$c models/$c.v $c $corner $out/sim "$@"
+        checks/sim_vs_model.sh $out/ext/${p}${c}_pex.spice $p$c cells/$c/model.v $c $corner $out/sim "$@"
 }
 
 # fault_extracted TEMPLATE CELL FAULT PATTERN CHECK...: build the damaged copy, extract it, and

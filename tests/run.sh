@@ -27,29 +27,29 @@ for t in $TEMPLATES; do
     # LVS against the hand-written schematic (fill cells: no_devices below), and pin access of
     # every cell with signal pins.
     for c in $LOGIC_CELLS $SHIFTER_CELLS $TAP $TIE_CELLS; do
-        job "$t.$c.lvs" checks/lvs.sh $b/ext/$p$c.spice $p$c schematics/$c.spice $c $L/$t.$c.lvs.rpt
+        job "$t.$c.lvs" checks/lvs.sh $b/ext/$p$c.spice $p$c cells/$c/schematic.spice $c $L/$t.$c.lvs.rpt
     done
     for c in $LOGIC_CELLS $SHIFTER_CELLS $TIE_CELLS; do
-        job "$t.$c.pin_access" $PYTHON checks/pin_access.py $b/cells/$p$c.gds $p$c \$\(tracks $t\) 2 $(tclsh tests/signal_pins.tcl cells/$c.tcl)
+        job "$t.$c.pin_access" $PYTHON checks/pin_access.py $b/cells/$p$c.gds $p$c \$\(tracks $t\) 2 $(tclsh tests/signal_pins.tcl cells/$c/layout.tcl)
     done
     for c in $LOGIC_CELLS; do
         for corner in tt ss; do
-            job "$t.$c.sim_$corner" checks/sim_vs_model.sh $b/ext/${p}${c}_pex.spice $p$c models/$c.v $c $corner build/tests/sim/$t.$c.$corner
+            job "$t.$c.sim_$corner" checks/sim_vs_model.sh $b/ext/${p}${c}_pex.spice $p$c cells/$c/model.v $c $corner build/tests/sim/$t.$c.$corner
         done
     done
     # Level shifters: the model check with A on VDDL at the nominal and the lowest stated
     # VDDL (X full swing: >= 90 % / <= 10 % of VPWR); IN/INB swapped must be caught.
     for c in $SHIFTER_CELLS; do
         for v in nominal min; do
-            vddl=$(tclsh tcl/query.tcl cells/$c.tcl vddl $v)
+            vddl=$(tclsh tcl/cells.tcl get $c vddl $v)
             # At the lowest VDDL the check is of swing, not speed: a 10 ns cycle.
             per=$([ $v = min ] && echo period=10n)
             for corner in tt ss; do
-                job "$t.$c.sim_${corner}_vddl_$v" checks/sim_vs_model.sh $b/ext/${p}${c}_pex.spice $p$c models/$c.v $c $corner build/tests/sim/$t.$c.$corner.$v vddl=$vddl $per
+                job "$t.$c.sim_${corner}_vddl_$v" checks/sim_vs_model.sh $b/ext/${p}${c}_pex.spice $p$c cells/$c/model.v $c $corner build/tests/sim/$t.$c.$corner.$v vddl=$vddl $per
             done
         done
         job "$t.fault.swap_in_inb.lvs"     fault_lvs_layout $t $c desc_swap_in_inb
-        job "$t.fault.swap_in_inb.sim_tt"  fault_sim $t $c desc_swap_in_inb tt vddl=$(tclsh tcl/query.tcl cells/$c.tcl vddl nominal)
+        job "$t.fault.swap_in_inb.sim_tt"  fault_sim $t $c desc_swap_in_inb tt vddl=$(tclsh tcl/cells.tcl get $c vddl nominal)
         job "$t.fault.swap_in_inb_schematic.lvs" fault_lvs_schematic $t $c A INB
     done
     # Cells with no logic: fill cells have no element at all; DC tests.

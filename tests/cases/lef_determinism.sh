@@ -9,7 +9,7 @@ t=$1; shift
 out=build/lef/det/$t; rm -rf "$out"; mkdir -p "$out"
 for run in 1 2; do
     for c in "$@"; do
-        DS_TEMPLATE=templates/$t.tcl DS_CELL=cells/$c.tcl DS_OUT=$out/$run/cells \
+        DS_TEMPLATE=templates/$t.tcl DS_CELL=cells/$c/layout.tcl DS_OUT=$out/$run/cells \
             $MAGIC tcl/retarget.tcl > "$out/$run.$c.log" 2>&1 < /dev/null \
             || { echo "ERROR: $c not built (run $run)"; cat "$out/$run.$c.log"; exit 2; }
     done

@@ -107,7 +107,7 @@ proc pin_lines {name attrs rects} {
 proc macro_lines {tfile T cells_src cdir cell} {
     global lef_layer
     set prefix [dict get $T prefix]; set name $prefix$cell
-    set desc [ds::read_dict_file [file join $cells_src $cell.tcl]]
+    set desc [ds::read_dict_file [file join $cells_src $cell layout.tcl]]
     lassign [read_macro [file join $cdir $name.lef] $name] head order pins obs
     set labels [mag_labels [file join $cdir $name.mag]]
 
@@ -144,7 +144,7 @@ proc macro_lines {tfile T cells_src cdir cell} {
         if {![dict exists $pins $p] || ![llength [lindex [dict get $pins $p] 1]]} { die "$name: pin $p missing from the LEF" }
     }
     dict for {p pv} $pins {
-        if {![dict exists [dict get $desc pins] $p]} { die "$name: LEF pin $p not in cells/$cell.tcl" }
+        if {![dict exists [dict get $desc pins] $p]} { die "$name: LEF pin $p not in cells/$cell/layout.tcl" }
     }
 
     set signal [llength [lmap {p v} [dict get $desc pins] {expr {[dict get $v use] eq "signal" ? $p : [continue]}}]]

@@ -41,7 +41,7 @@ proc characterize_cell {tmpl cell cornername outdir opts} {
     set sub $prefix$cell
     set pex   [dict get [dict merge [list pex $lc::ROOT/build/$tmpl/ext/${sub}_pex.spice] $opts] pex]
     set lef   [dict get [dict merge [list lef $lc::ROOT/build/$tmpl/cells/$sub.lef] $opts] lef]
-    set model [dict get [dict merge [list model $lc::ROOT/models/$cell.v] $opts] model]
+    set model [dict get [dict merge [list model [ds::cells::path $cell model]] $opts] model]
     if {[catch {lc::cell_logic $cell $model} logic]} { lc::die $logic }
     lassign $logic INS OUTS FNS
     set libname [dict get [dict merge [list name $sub] $opts] name]
@@ -50,7 +50,7 @@ proc characterize_cell {tmpl cell cornername outdir opts} {
     set ARCS [lc::arcs $INS $OUTS $FNS]
     set text [lc::spice_clean [lc::readfile $pex]]
     lassign [lc::subckt_info $text $sub] PORTS DEVS
-    foreach p [concat $INS $OUTS] { if {$p ni $PORTS} { lc::die "$sub: pin $p of models/$cell.v is not a port of $pex" } }
+    foreach p [concat $INS $OUTS] { if {$p ni $PORTS} { lc::die "$sub: pin $p of cells/$cell/model.v is not a port of $pex" } }
     set PG {}
     foreach p $PORTS {
         if {$p in [concat $INS $OUTS]} continue

@@ -1,6 +1,7 @@
 # Shared procs of the Liberty view generator and its checks (sourced, defines namespace lc).
-# Cell data lives in one place: the CELLS table below (kit cell whose index grid we use, level
-# shifter data) plus the cell's Verilog model (models/<cell>.v) for pins and functions.
+# Cell data lives in one place: the cell's folder (cells/<cell>/: its manifest for the kit cell
+# whose index grid we use and the level shifter data, its Verilog model for pins and functions).
+source [file join [file dirname [file normalize [info script]]] .. .. tcl cells.tcl]
 namespace eval lc {
     variable ROOT [file normalize [file join [file dirname [info script]] .. ..]]
 
@@ -11,19 +12,6 @@ namespace eval lc {
         tt {section tt vdd 1.80 temp 25  vddl 1.20 name tt_025C_1v80}
         ss {section ss vdd 1.60 temp 100 vddl 1.08 name ss_100C_1v60}
         ff {section ff vdd 1.95 temp -40 vddl 1.32 name ff_n40C_1v95}
-    }
-    # function: outputs and functions for a cell without a Verilog model (a cell has one or
-    # the other, never both). kit: the kit hd cell whose slew x load index (cell_rise of its first arc) we characterize
-    # over (the kit's own 7 x 7 range). ls: level shifter type, its low supply pin and the inputs
-    # on that supply.
-    variable CELLS {
-        inv_1        {kit sky130_fd_sc_hd__inv_1}
-        inv_2        {kit sky130_fd_sc_hd__inv_2}
-        inv_4        {kit sky130_fd_sc_hd__inv_4}
-        buf_1        {kit sky130_fd_sc_hd__buf_1}
-        buf_4        {kit sky130_fd_sc_hd__buf_4}
-        conb_1       {kit sky130_fd_sc_hd__conb_1}
-        ls_conv_lh_1 {kit sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 ls LH lowsupply VDDL lowpins {A}}
     }
     variable SUPPLY_PINS {VPWR VGND VPB VNB VDDL}
 }
@@ -37,10 +25,19 @@ proc lc::corner {c} {
     if {![dict exists $CORNERS $c]} { return -code error "unknown corner '$c' (known: [dict keys $CORNERS])" }
     return [dict get $CORNERS $c]
 }
+# What the characterizer needs of a cell, from its manifest (cells/<cell>/manifest.tcl): kit,
+# the hd cell whose slew x load index (cell_rise of its first arc) we characterize over (the
+# kit's own 7 x 7 range); for a level shifter ls (its type), lowsupply and lowpins (the inputs
+# on that supply).
 proc lc::cellinfo {cell} {
-    variable CELLS
-    if {![dict exists $CELLS $cell]} { return -code error "cell '$cell' not in the table of views/liberty/common.tcl" }
-    return [dict get $CELLS $cell]
+    set m [ds::cells::manifest $cell]
+    set info [dict create kit [dict get $m kit hd]]
+    if {[dict exists $m level_shifter]} {
+        dict set info ls [dict get $m level_shifter type]
+        dict set info lowsupply VDDL
+        dict set info lowpins [dict get $m level_shifter lowpins]
+    }
+    return $info
 }
 proc lc::prefix {tmpl} {
     variable ROOT
@@ -349,17 +346,8 @@ proc lc::kit_grid {kitcell corner} {
     return [list [nums $a] [nums $b]]
 }
 
-# Inputs, outputs and Liberty functions of CELL: from models/<cell>.v, or from the CELLS table
-# for a cell without a model (one source per cell: both present is an error).
+# Inputs, outputs and Liberty functions of CELL, from its Verilog model (cells/<cell>/model.v).
 proc lc::cell_logic {cell {model ""}} {
-    variable ROOT
-    set info [cellinfo $cell]
-    if {$model eq ""} { set model [file join $ROOT models $cell.v] }
-    set hasv [file exists $model]
-    if {$hasv && [dict exists $info function]} { return -code error "$cell: function both in $model and in the cell table" }
-    if {$hasv} { return [verilog_cell $model $cell] }
-    if {![dict exists $info function]} { return -code error "$cell: no $model and no function in the cell table" }
-    set fns [dict get $info function]
-    foreach f [dict values $fns] { if {$f ni {0 1}} { return -code error "$cell: table functions are constants only" } }
-    return [list {} [dict keys $fns] $fns]
+    if {$model eq ""} { set model [ds::cells::path $cell model] }
+    return [verilog_cell $model $cell]
 }

@@ -1,5 +1,5 @@
 * ls_conv_lh_1: conventional cross-coupled level shifter, low (VDDL) to high (VPWR), written by
-* hand from the thesis' figure (section 2.1). Widths as cells/ls_conv_lh_1.tcl states them.
+* hand from the thesis' figure (section 2.1). Widths as cells/ls_conv_lh_1/layout.tcl states them.
 * MP0 is in its own nwell, tied to VDDL. The pull-downs are asymmetric: MN1 (gate A) on QB,
 * MN2 (gate INB) on Q; X = !QB follows A.
 .subckt ls_conv_lh_1 A X VDDL VGND VNB VPB VPWR

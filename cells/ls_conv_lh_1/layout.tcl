@@ -9,8 +9,6 @@
 # row over slots 1..~20 holds no PMOS; the island's top stays 1.27 um below the next row's
 # nwell. The main nwell piece is tied by its own ntap (slot 43): a mirrored neighbour cuts it
 # off from the row taps. VDDL comes in on a met1 pin of its own over the island, never on the rails.
-# vddl: the range checked after extraction at tt and ss, full swing at both ends (make check);
-# the lowest VDDL that still reaches full swing was measured with checks/sim_vs_model.sh.
 # Zones: slots 1-4 left n zone (MN0), 8-13 island, 17-23 right n zone (MN1, MN2), 26-43 main.
 dict create \
     name  ls_conv_lh_1 \
@@ -47,7 +45,6 @@ dict create \
         {slot 39 kind gate net QB  wp 1.00 wn 0.65}
         {slot 40 kind sd   p X    n X}
     } \
-    vddl {nominal 1.2 min 0.95} \
     islands {VDDL {slots {8 10} tap 13 maintap 43}} \
     polycontacts {A {slot 1} INB {slot 23} Q {slot 26} QB {slot 37}} \
     wires {

@@ -1,4 +1,4 @@
-* buf_1: X = A, two inverters, written by hand. Widths as cells/buf_1.tcl states them.
+* buf_1: X = A, two inverters, written by hand. Widths as cells/buf_1/layout.tcl states them.
 .subckt buf_1 A X VGND VNB VPB VPWR
 XMP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
 XMN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -1,0 +1,4 @@
+# conb_1: its role and the kit cells it is compared with (tcl/cells.tcl reads it).
+dict create \
+    role tie \
+    kit  {hd sky130_fd_sc_hd__conb_1 hs sky130_fd_sc_hs__conb_1}

@@ -1,0 +1,2 @@
+# fill_1: its role (tcl/cells.tcl reads it); no kit counterpart is compared.
+dict create role fill

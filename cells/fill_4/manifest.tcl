@@ -1,0 +1,2 @@
+# fill_4: its role (tcl/cells.tcl reads it); no kit counterpart is compared.
+dict create role fill

@@ -1,0 +1,4 @@
+# inv_4: its role and the kit cells it is compared with (tcl/cells.tcl reads it).
+dict create \
+    role logic \
+    kit  {hd sky130_fd_sc_hd__inv_4 hs sky130_fd_sc_hs__inv_4}

@@ -1,0 +1,132 @@
+# The cell manifests. A cell is one folder cells/<cell>/ holding
+#   layout.tcl       the symbolic description the retargeter paints (docs/cell-format.md)
+#   schematic.spice  the hand-written schematic (LVS reference)
+#   model.v          the behavioural Verilog model
+#   manifest.tcl     what the cell is: its role, its kit counterparts, its stated ranges
+# Everything that lists cells (Makefile, tests, Liberty, LEF, benches, the block flow) asks
+# here, so that adding a cell is adding a folder. From the shell:
+#   tclsh tcl/cells.tcl list ?ROLE ...?    cell names in folder order, all or of these roles
+#   tclsh tcl/cells.tcl get CELL KEY ...    one manifest value (defaults filled in)
+#   tclsh tcl/cells.tcl check               validates every manifest (exit 1 naming cell and field)
+source [file join [file dirname [file normalize [info script]]] schema.tcl]
+namespace eval ds::cells {
+    variable ROOT [file normalize [file join [file dirname [info script]] ..]]
+    variable files {layout.tcl schematic.spice model.v manifest.tcl}
+    # logic: combinational cells with a model check; shifter: VDDL in, VPWR out; tie: constant
+    # outputs (a DC test); tap: well and substrate ties (the one tap cell the checks place
+    # cells between); fill: nothing but rails, wells and implants.
+    variable roles {logic shifter tie tap fill}
+    variable keys {role kit kit_pins vddl level_shifter dont_use}
+    variable kit_libs {hd hs}
+}
+
+proc ds::cells::dir {} { variable ROOT; file join $ROOT cells }
+
+# Every cell folder (one with a manifest), in name order.
+proc ds::cells::names {} {
+    lsort [lmap f [glob -nocomplain -directory [dir] */manifest.tcl] { file tail [file dirname $f] }]
+}
+
+proc ds::cells::path {cell what} {
+    variable files
+    set f [lsearch -inline -glob $files $what.*]
+    if {$f eq ""} { error "drawshift: internal: no cell file kind '$what'" }
+    file join [dir] $cell $f
+}
+
+# The validated manifest of CELL with defaults filled in.
+proc ds::cells::manifest {cell} {
+    variable files; variable roles; variable keys; variable kit_libs
+    set what "$cell manifest"
+    foreach f $files {
+        if {![file readable [file join [dir] $cell $f]]} { ds::fail $what $f "cells/$cell/$f is missing" }
+    }
+    set m [ds::read_dict_file [path $cell manifest]]
+    ds::check_keys $what "" $m $keys
+    if {![dict exists $m role] || [dict get $m role] ni $roles} {
+        ds::fail $what role "must be one of [join $roles {, }]"
+    }
+    set role [dict get $m role]
+    set lay [ds::read_dict_file [path $cell layout]]
+    if {![dict exists $lay name] || [dict get $lay name] ne $cell} {
+        ds::fail $what name "layout.tcl names the cell '[expr {[dict exists $lay name] ? [dict get $lay name] : {}}]', its folder '$cell'"
+    }
+    set pins [dict get $lay pins]
+    # kit: the kit's counterpart per kit library (hd, hs), for comparisons and the Liberty grid.
+    set kit [expr {[dict exists $m kit] ? [dict get $m kit] : {}}]
+    if {[catch {dict size $kit}]} { ds::fail $what kit "must be {hd CELL ?hs CELL?}" }
+    ds::check_keys $what "kit." $kit $kit_libs
+    dict for {lib k} $kit {
+        if {![string match sky130_fd_sc_${lib}__* $k]} { ds::fail $what kit.$lib "'$k' is not a sky130_fd_sc_$lib cell" }
+    }
+    if {$role in {logic shifter tie} && ![dict exists $kit hd]} { ds::fail $what kit.hd "a $role cell names its hd counterpart" }
+    # kit_pins: our pin -> the kit's name for it, where they differ.
+    set kp [expr {[dict exists $m kit_pins] ? [dict get $m kit_pins] : {}}]
+    if {[catch {dict size $kp}]} { ds::fail $what kit_pins "must be {OURPIN KITPIN ...}" }
+    foreach p [dict keys $kp] { if {![dict exists $pins $p]} { ds::fail $what kit_pins.$p "not a pin of the cell" } }
+    # vddl: the stated input supply range the checks prove, {nominal V min V}; only with a VDDL pin.
+    if {[dict exists $pins VDDL] != [dict exists $m vddl]} {
+        ds::fail $what vddl "a cell states a VDDL range if and only if it has a VDDL pin"
+    }
+    if {[dict exists $m vddl]} {
+        set v [dict get $m vddl]
+        if {[catch {dict size $v}]} { ds::fail $what vddl "must be {nominal V min V}" }
+        ds::check_keys $what vddl. $v {nominal min}
+        foreach k {nominal min} {
+            if {![dict exists $v $k] || ![ds::is_num [dict get $v $k]] || [dict get $v $k] <= 0} { ds::fail $what vddl.$k "missing or not a voltage" }
+        }
+        if {[dict get $v min] > [dict get $v nominal]} { ds::fail $what vddl.min "above the nominal VDDL" }
+    }
+    # level_shifter: its Liberty attributes, {type LH lowpins {A ..}}; shifters only.
+    if {($role eq "shifter") != [dict exists $m level_shifter]} {
+        ds::fail $what level_shifter "a shifter, and only a shifter, states {type LH lowpins {..}}"
+    }
+    if {[dict exists $m level_shifter]} {
+        set ls [dict get $m level_shifter]
+        if {[catch {dict size $ls}]} { ds::fail $what level_shifter "must be {type LH lowpins {..}}" }
+        ds::check_keys $what level_shifter. $ls {type lowpins}
+        if {![dict exists $ls type] || [dict get $ls type] ni {LH HL}} { ds::fail $what level_shifter.type "LH or HL" }
+        if {![dict exists $ls lowpins]} { ds::fail $what level_shifter.lowpins "missing" }
+        foreach p [dict get $ls lowpins] {
+            if {![dict exists $pins $p] || [dict get $pins $p use] ne "signal"} { ds::fail $what level_shifter.lowpins "'$p' is not a signal pin" }
+        }
+    }
+    # dont_use: 1 keeps the cell out of synthesis and repair in the block flow.
+    if {![dict exists $m dont_use]} { dict set m dont_use 0 }
+    if {[dict get $m dont_use] ni {0 1}} { ds::fail $what dont_use "0 or 1" }
+    dict set m kit $kit
+    dict set m kit_pins $kp
+    return $m
+}
+
+# Cells of the given roles (all cells without roles), in name order.
+proc ds::cells::list_cells {args} {
+    variable roles
+    foreach r $args { if {$r ni $roles} { error "drawshift: unknown role '$r' (roles: [join $roles {, }])" {} DRAWSHIFT } }
+    set out {}
+    foreach c [names] {
+        if {![llength $args] || [dict get [manifest $c] role] in $args} { lappend out $c }
+    }
+    return $out
+}
+
+# The one tap cell.
+proc ds::cells::tap {} {
+    set t [list_cells tap]
+    if {[llength $t] != 1} { error "drawshift: cells: want exactly one tap cell, have '$t'" {} DRAWSHIFT }
+    return $t
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set cmd [lindex $argv 0]
+    if {[catch {
+        switch -- $cmd {
+            list  { puts [ds::cells::list_cells {*}[lrange $argv 1 end]] }
+            get   { puts [dict get [ds::cells::manifest [lindex $argv 1]] {*}[lrange $argv 2 end]] }
+            file  { puts [ds::cells::path [lindex $argv 1] [lindex $argv 2]] }
+            tap   { puts [ds::cells::tap] }
+            check { foreach c [ds::cells::names] { ds::cells::manifest $c }; ds::cells::tap; puts "manifests: [llength [ds::cells::names]] cells valid" }
+            default { error "usage: tclsh tcl/cells.tcl list ?ROLE..?|get CELL KEY..|file CELL KIND|tap|check" }
+        }
+    } err]} { puts stderr $err; exit 1 }
+}
