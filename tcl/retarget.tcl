@@ -45,6 +45,48 @@ proc ds::paint_cell {name geo t} {
     box values 0 0 [um $W] [um $H]
 }
 
+# SHA-1 of a byte string, in hex. Pure Tcl because neither tclsh nor Magic's Tcl ships tcllib's
+# sha1 here, and an `exec sha1sum` would tie the build to coreutils on PATH: this gives the same
+# hex on every host (checked against sha1sum).
+proc ds::sha1 {bytes} {
+    set n [string length $bytes]
+    append bytes \x80 [string repeat \0 [expr {(55 - $n) % 64}]] [binary format W [expr {$n*8}]]
+    set h {0x67452301 0xEFCDAB89 0x98BADCFE 0x10325476 0xC3D2E1F0}
+    for {set i 0} {$i < [string length $bytes]} {incr i 64} {
+        binary scan $bytes @${i}Iu16 w
+        set h [sha1_block $h $w]
+    }
+    format %08x%08x%08x%08x%08x {*}$h
+}
+
+# One 64-byte block (16 words w) into the state h (FIPS 180-4, 6.1.2).
+proc ds::sha1_block {h w} {
+    for {set t 16} {$t < 80} {incr t} {
+        set x [expr {[lindex $w $t-3] ^ [lindex $w $t-8] ^ [lindex $w $t-14] ^ [lindex $w $t-16]}]
+        lappend w [expr {(($x << 1) | ($x >> 31)) & 0xFFFFFFFF}]
+    }
+    lassign $h a b c d e
+    for {set t 0} {$t < 80} {incr t} {
+        switch [expr {$t / 20}] {
+            0 { set f [expr {($b & $c) | (~$b & $d)}];          set k 0x5A827999 }
+            1 { set f [expr {$b ^ $c ^ $d}];                    set k 0x6ED9EBA1 }
+            2 { set f [expr {($b & $c) | ($b & $d) | ($c & $d)}]; set k 0x8F1BBCDC }
+            3 { set f [expr {$b ^ $c ^ $d}];                    set k 0xCA62C1D6 }
+        }
+        set x [expr {((($a << 5) | ($a >> 27)) + $f + $e + $k + [lindex $w $t]) & 0xFFFFFFFF}]
+        set e $d; set d $c; set c [expr {(($b << 30) | ($b >> 2)) & 0xFFFFFFFF}]; set b $a; set a $x
+    }
+    lmap v $h r [list $a $b $c $d $e] { expr {($v + $r) & 0xFFFFFFFF} }
+}
+
+# The cell's stamp: its template and the SHA-1 of its description file's bytes, so that a
+# stale .mag can be told from its source (compare with `sha1sum` of the description).
+# Magic keeps these properties in the .mag only: they reach neither the GDS nor the LEF.
+proc ds::source_stamp {t cell_file} {
+    set f [open $cell_file rb]; set bytes [read $f]; close $f
+    dict create drawshift_template [dict get $t name] drawshift_source_sha1 [sha1 $bytes]
+}
+
 # mutate: an optional command prefix applied to the computed geometry before painting
 # (the fault harness uses it to make damaged copies from the clean source).
 # Magic 8.3.629 applies MASKHINTS_* set by `property` to its GDS output but saves them empty
@@ -72,6 +114,7 @@ proc ds::retarget {template_file cell_file outdir {mutate {}}} {
     set geo [cell_geometry $c $t]
     if {[llength $mutate] && !$desc} { set geo [{*}$mutate $geo $t] }
     set name "[dict get $t prefix][dict get $c name]"
+    set stamp [source_stamp $t $cell_file]
 
     file mkdir $outdir
     set tmp [file join $outdir .tmp.$name]
@@ -81,6 +124,7 @@ proc ds::retarget {template_file cell_file outdir {mutate {}}} {
     cd $tmp
     random seed 1
     paint_cell $name $geo $t
+    dict for {key v} $stamp { property $key $v }
     save $name
     fix_maskhints $name.mag $geo
     # The hints set by `property` reach the GDS only in part (a cell with several rectangles per

@@ -2,6 +2,8 @@
 
 A cell is a Tcl file (`cells/<name>.tcl`) whose last command returns one dict. `tcl/schema.tcl` validates it against a template, and `tcl/geometry.tcl` turns it into shapes. The same description builds in every template; only the template's numbers change.
 
+Each built `.mag` carries two Magic properties, `drawshift_template` (the template's name, e.g. `ds272`) and `drawshift_source_sha1` (the SHA-1 of the description file's bytes, as `sha1sum` prints it): a `.mag` whose hash differs from `sha1sum` of its description is stale. They are written to the `.mag` only, not to the GDS or the LEF.
+
 ## Keys
 
 | Key | Required | Form | Meaning |
