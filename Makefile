@@ -59,7 +59,7 @@ build/$(1)/ctx/abut_%.gds: build/$(1)/cells/$$($(1)_P)%.gds build/$(1)/cells/$$(
 # checks/tap_row.tcl), and a second, mirrored row of the same cells sharing the first row's
 # rail (flips in x are in abut_<cell>; an ls cell in ds272 must not sit over a flipped one:
 # docs/templates.md).
-$(1)_ALL_ROW := $$$$(shell tclsh checks/tap_row.tcl templates/$(1).tcl $(TAP) $(filter-out $(TAP),$(CELLS)))
+$(1)_ALL_ROW := $$(shell tclsh checks/tap_row.tcl templates/$(1).tcl $(TAP) $(filter-out $(TAP),$(CELLS)))
 build/$(1)/ctx/all_abut.gds: $(foreach c,$(CELLS),build/$(1)/cells/$$($(1)_P)$(c).gds) checks/place_array.py
 	@mkdir -p $$(@D)
 	$(PYTHON) checks/place_array.py $$@ $$($(1)_P)all_abut $$($(1)_H) "$$($(1)_ALL_ROW)" \
