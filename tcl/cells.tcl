@@ -20,7 +20,11 @@ namespace eval ds::cells {
     variable kit_libs {hd hs}
 }
 
-proc ds::cells::dir {} { variable ROOT; file join $ROOT cells }
+# DS_CELLS_DIR points the tests at a folder of damaged manifests.
+proc ds::cells::dir {} {
+    variable ROOT
+    expr {[info exists ::env(DS_CELLS_DIR)] ? $::env(DS_CELLS_DIR) : [file join $ROOT cells]}
+}
 
 # Every cell folder (one with a manifest), in name order.
 proc ds::cells::names {} {
@@ -122,7 +126,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {
         switch -- $cmd {
             list  { puts [ds::cells::list_cells {*}[lrange $argv 1 end]] }
-            get   { puts [dict get [ds::cells::manifest [lindex $argv 1]] {*}[lrange $argv 2 end]] }
+            get   {
+                set c [lindex $argv 1]; set m [ds::cells::manifest $c]
+                if {![dict exists $m {*}[lrange $argv 2 end]]} { ds::fail "$c manifest" [join [lrange $argv 2 end] .] "not stated" }
+                puts [dict get $m {*}[lrange $argv 2 end]]
+            }
             file  { puts [ds::cells::path [lindex $argv 1] [lindex $argv 2]] }
             tap   { puts [ds::cells::tap] }
             check { foreach c [ds::cells::names] { ds::cells::manifest $c }; ds::cells::tap; puts "manifests: [llength [ds::cells::names]] cells valid" }

@@ -107,5 +107,7 @@ ls "$J" | sed 's/\.sh$//' | xargs -P "$(nproc)" -I{} bash -c '
 pass=$(grep -c '^PASS' build/tests/results.txt); fail=$(grep -c '^FAIL' build/tests/results.txt)
 echo "total test time $(( $(date +%s) - start )) s; logs in build/tests/logs"
 checks/stage_times.sh build/tests/results.txt || true
+# The one list of figures not yet met, before the count.
+echo; echo "Figures not yet met (reports/unmet.md):"; grep '^|' reports/unmet.md; echo
 echo "$pass passed, $fail failed"
 [ "$fail" -eq 0 ] && [ "$pass" -gt 0 ]

@@ -1,0 +1,2 @@
+# expect: not a valid description
+dict create role

@@ -1,0 +1,2 @@
+# expect: inv_1 manifest: field 'role': must be one of
+dict create role gate kit {hd sky130_fd_sc_hd__inv_1}

@@ -1,6 +1,35 @@
 # Symbolic cell description
 
-A cell is a Tcl file (`cells/<name>.tcl`) whose last command returns one dict. `tcl/schema.tcl` validates it against a template, and `tcl/geometry.tcl` turns it into shapes. The same description builds in every template; only the template's numbers change.
+A cell is one folder, `cells/<name>/`, and adding a cell is adding a folder: nothing else is edited. It holds
+
+| file | what |
+|---|---|
+| `layout.tcl` | the symbolic description below |
+| `schematic.spice` | the hand-written schematic (`.subckt <name>`), the LVS reference |
+| `model.v` | the behavioural Verilog model (`module <name>`; power pins under `USE_POWER_PINS`) |
+| `manifest.tcl` | what the cell is, read by `tcl/cells.tcl` (below) |
+
+The Makefile's cell lists, the test jobs, the Liberty and LEF generators, the vs_kit bench and the
+block flow's roles (`flow/platform.tcl`) all come from the manifests: `tclsh tcl/cells.tcl list ?ROLE?`,
+`tclsh tcl/cells.tcl get CELL KEY..`, `tclsh tcl/cells.tcl check`.
+
+## Manifest keys
+
+| Key | Required | Form | Meaning |
+|---|---|---|---|
+| `role` | yes | `logic`, `shifter`, `tie`, `tap` or `fill` | which checks and views apply: logic and shifter cells get the model check and Liberty, tie cells a DC test, the one tap cell is placed beside every cell in the checks, fill cells must extract to nothing |
+| `kit` | logic, shifter, tie | `{hd CELL ?hs CELL?}` | the kit's counterparts: compared in `reports/vs_kit.md`; the hd cell's index grid is the Liberty grid |
+| `kit_pins` | no | `{OURPIN KITPIN ..}` | kit pin names that differ from ours (the kit shifter's LOWLVPWR for VDDL) |
+| `vddl` | cells with a VDDL pin, and only they | `{nominal V min V}` | the input supply range the checks prove: the model check runs at both ends, at tt and ss |
+| `level_shifter` | shifters, and only they | `{type LH lowpins {A ..}}` | the Liberty's level-shifter attributes; lowpins are the inputs on VDDL |
+| `dont_use` | no | 0 or 1 | keeps the cell out of synthesis and repair in the block flow |
+
+A missing file, a layout whose `name` is not the folder's name, or a bad key stops with a message
+naming the cell and the field.
+
+## The layout description
+
+`layout.tcl`'s last command returns one dict. `tcl/schema.tcl` validates it against a template, and `tcl/geometry.tcl` turns it into shapes. The same description builds in every template; only the template's numbers change.
 
 Each built `.mag` carries two Magic properties, `drawshift_template` (the template's name, e.g. `ds272`) and `drawshift_source_sha1` (the SHA-1 of the description file's bytes, as `sha1sum` prints it): a `.mag` whose hash differs from `sha1sum` of its description is stale. They are written to the `.mag` only, not to the GDS or the LEF.
 
@@ -19,9 +48,8 @@ Each built `.mag` carries two Magic properties, `drawshift_template` (the templa
 | `resistors` | no | dict `NAME {slot S half n\|p net NET l L}` | a vertical poly resistor (res_generic_po: poly under the POLYSHORT marker, 0.33 wide, body L long) in the n or p half: its outer contact on the half's rail (VGND / VPWR), its inner contact on NET (conb) |
 | `islands` | no | dict `NET {slots {A B} tap S maintap M}` | the n-row devices in slots A..B become PMOS in an nwell of their own tied to the power pin NET by an ntap at slot S; the main nwell is cut around it and tied by an ntap at slot M (level shifters, see templates.md) |
 | `wires` | no | list of `{layer li\|met1 net NET path {{SLOT LEVEL ?v?} ..}}` | li1 or met1 paths, each step horizontal or vertical, at named heights (levels n, l, pc, u, p: templates.md); a met1 point marked `v` gets an mcon onto the li1 below. `net` documents the intent (LVS proves it) |
-| `vddl` | no (cells with a VDDL pin) | `{nominal V min V}` | the input supply range the checks prove: the model check runs at both ends, at tt and ss |
 
-Column kinds. A column accepts the keys `slot kind net p n wp wn reach`; keys that do not belong to its kind are accepted and ignored.
+Column kinds. A column accepts the keys `slot kind net p n wp wn reach`; a key that does not belong to its kind (`wp` on an `sd` column, `p` on a gate) is rejected, naming the column and key.
 
 | kind | Keys | Meaning |
 |---|---|---|
@@ -88,7 +116,6 @@ The format is `drawshift: cell <name>: field '<field>': <message>`; templates us
 | `resistors.R.*` | must be a dict; missing; slot outside; half must be n or p; l not a length; net not a pin; inner end is the half's own supply |
 | `islands.NET.*` | not a power pin of its own; must be a dict; missing; slot outside; (geometry) no device, ntap too close, island too tall, diffusion crosses the island's edge, island PMOS too narrow |
 | `wires[i].*` | must be a dict; missing; unknown layer; net unknown; fewer than two points; point not {SLOT LEVEL}; unknown level; diagonal step; `v` only on met1 |
-| `vddl`, `vddl.*` | no VDDL pin; not {nominal V min V}; not a voltage; min above nominal |
 | `taps` | slot '..' outside the cell |
 | `columns` (geometry) | <side>-side gates .. um share one diffusion: give them one width or a break; <side> diffusion at slot .. has no gate |
 | `columns(slot S).reach` (geometry) | reach rail is for supply nets, '..' is a signal |

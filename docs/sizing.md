@@ -1,6 +1,6 @@
 # Device sizing of release 1 (VDDH = 1.8 V)
 
-Every cell is written once (`cells/*.tcl`) and must fit the smaller row, so widths are bounded by
+Every cell is written once (`cells/<cell>/layout.tcl`) and must fit the smaller row, so widths are bounded by
 ds272's device rows: wn <= 0.65, wp <= 1.00 um (ds333 allows 0.85 / 1.25 but uses the same
 description). All gates are L = 0.15 um. Measured results against the kit's hd cells, post
 extraction and in one ngspice session per cell: `reports/vs_kit.md` (`make reports/vs_kit.md`).
@@ -30,7 +30,7 @@ With these widths `ls_conv_lh_1` reaches full swing (X >= 90 % / <= 10 % of VPWR
 VDDL = 0.95 V at tt and ss in both rows (a 10 ns cycle: at this VDDL the check is of swing, not
 speed), and not at 0.90 V. `make check` runs the model check at 1.2 V (2 ns cycle) and at 0.95 V:
 `checks/sim_vs_model.sh build/<T>/ext/<T>__ls_conv_lh_1_pex.spice <T>__ls_conv_lh_1
-models/ls_conv_lh_1.v ls_conv_lh_1 tt|ss OUT vddl=0.90 period=10n` shows the failure at 0.90 V.
+cells/ls_conv_lh_1/model.v ls_conv_lh_1 tt|ss OUT vddl=0.90 period=10n` shows the failure at 0.90 V.
 The weak pull-ups cost the falling output: tpHL is 707 ps at tt (1.44x the kit's lsbuf, which
 buffers its output) while tpLH is 226 ps (0.76x) (reports/vs_kit.md). The conventional design is
 limited by the ratio fight (thesis, section 2.1); going lower or faster needs a current-limited
