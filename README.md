@@ -28,16 +28,14 @@ Sizing and why: `docs/sizing.md`. The level shifter's well plan: `docs/templates
 | folder | what |
 |---|---|
 | `templates/` | row templates as data (`ds272.tcl`, `ds333.tcl`); documented in `docs/templates.md` |
-| `tcl/` | the retargeter: `schema.tcl` (validation), `geometry.tcl` (symbolic to shapes), `retarget.tcl` (Magic painting, .mag/GDS/LEF), `rules.tcl` (rule values), `query.tcl` |
-| `cells/` | one symbolic description per cell; format in `docs/cell-format.md` |
-| `schematics/` | hand-written SPICE per cell (LVS reference) |
-| `models/` | behavioural Verilog per cell (power pins under `USE_POWER_PINS`) |
+| `tcl/` | the retargeter: `schema.tcl` (validation), `geometry.tcl` (symbolic to shapes, one `draw_*` procedure per layer group), `island.tcl` (well islands), `retarget.tcl` (Magic painting, .mag/GDS/LEF; each .mag stamped with its template and its source's SHA-1), `rules.tcl` (rule values), `cells.tcl` (the cell manifests: lists by role), `query.tcl` |
+| `cells/` | one folder per cell: `layout.tcl` (symbolic description), `schematic.spice` (hand-written, the LVS reference), `model.v` (behavioural Verilog, power pins under `USE_POWER_PINS`), `manifest.tcl` (role, kit counterparts, VDDL range); `docs/cell-format.md`. Adding a cell is adding a folder |
 | `views/` | committed views: `lef/<T>.lef` (with our SITEs), `lib/<T>_<corner>.lib` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95); their generators `lef/make_lef.tcl`, `liberty/characterize.tcl` |
 | `checks/` | runners: DRC (`drc_magic.sh`, `drc_klayout.sh`), `extract.sh`, `lvs.sh`, `sim_vs_model.sh`, `dc_test.tcl`, `no_devices.tcl`, `pin_access.py`, `place_array.py`, `lef_vs_gds.py`, `lef_openroad.sh`, `liberty_resim.tcl`, `liberty_sta.tcl`, `compare_views.tcl`, `xor_kit.py`, `models_yosys.sh`, block sign-off; `faults.tcl` (damaged copies) |
 | `bench/` | ngspice benches: `vs_kit.tcl` (ours against the kit's cells), `liberty_vs_kit.sh` |
-| `flow/` | the OpenROAD block (design, Yosys and OpenROAD scripts, merge and sign-off) |
+| `flow/` | the OpenROAD block (design, Yosys and OpenROAD scripts, merge and sign-off); `platform.tcl`: the flow's cell roles (tap, fills, tie, shifters, driver, dont_use) from the manifests |
 | `tests/` | `run.sh` (the runner), `lib.sh`, `jobs.d/` (job groups), `cases/` (our own inputs), `fixtures/` |
-| `reports/` | `pin_access.md`, `vs_kit.md`, `block.md`, `faults.md`, each made by the `make` target of its name |
+| `reports/` | `unmet.md` (the one list of figures not yet met, printed by `make check`), `pin_access.md`, `vs_kit.md`, `block.md`, `faults.md`, each made by the `make` target of its name |
 | `docs/` | templates, cell format, sizing, `refs/` (reference documents, copied by `make refs`) |
 | `build/` | everything built (GDS, .mag, extraction, block runs, logs); ignored by git |
 
@@ -58,6 +56,10 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
 - The block routes on both row heights with 0 DRC and passes merged-GDS DRC and LVS.
 - Every check catches a damaged copy made at test time (`reports/faults.md`). The stage times
   are printed at the end.
+- The tree: every manifest is valid and damaged ones are rejected naming the cell and field; a
+  fresh copy of the tree builds with `make -j$(nproc)`; a copy of `cells/inv_1/` under a new name
+  goes through retarget, DRC, LVS, simulation, LEF and Liberty with no other file edited.
+- At its end `make check` prints `reports/unmet.md`, then `N passed, N failed`.
 
 ## Reports
 `make reports/vs_kit.md reports/pin_access.md reports/block.md reports/faults.md` (faults after a
