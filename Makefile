@@ -133,7 +133,7 @@ views: $(foreach t,$(TEMPLATES),build/views/lef/$(t).lef)
 
 # Our cells against the kit's, same bench, same ngspice session (single-input logic cells).
 # Then the same comparison read from our committed Liberty and the kit's, at one table point.
-reports/vs_kit.md: all bench/vs_kit.tcl bench/extract_kit_cell.sh bench/vs_kit_liberty.tcl
+reports/vs_kit.md: all bench/vs_kit.tcl bench/extract_kit_cell.sh bench/vs_kit_liberty.tcl sim/sim.tcl
 	tclsh bench/vs_kit.tcl $(LOGIC_CELLS) $(SHIFTER_CELLS) > $@.tmp
 	tclsh bench/vs_kit_liberty.tcl "$(TEMPLATES)" $(LOGIC_CELLS) $(SHIFTER_CELLS) >> $@.tmp && mv $@.tmp $@
 

@@ -14,8 +14,8 @@ proc cellgroup {text name} {
     set g [lc::lib_parse "library (x) \{ [string range $text $s $e] \}"]
     return [lindex [lc::g_kids $g cell] 0]
 }
-set kit [cellgroup [lc::readfile $kitlib] $kcell]
-set our [cellgroup [lc::readfile $ours] $kcell]
+set kit [cellgroup [sim::readfile $kitlib] $kcell]
+set our [cellgroup [sim::readfile $ours] $kcell]
 proc tables {cell} {
     set out {}
     foreach pin [lc::g_kids $cell pin] {

@@ -22,16 +22,15 @@
 #   Each DUT has its own VPWR / VPB (/ VDDL) sources and its own 0 V sense source on the input.
 
 proc fail {msg} { puts stderr "vs_kit: FAIL: $msg"; exit 1 }
-proc readfile {f} { set fh [open $f r]; set d [read $fh]; close $fh; return $d }
-proc writefile {f d} { set fh [open $f w]; puts -nonewline $fh $d; close $fh }
 proc fmt {x} { format %.6g $x }
+# files, corners, netlists, model deck and ngspice runs: sim/sim.tcl; LEF sizes: lc (with it)
+source [file join [file dirname [file normalize [info script]]] .. views liberty common.tcl]
 
 set ROOT [file normalize [file join [file dirname [info script]] ..]]
 cd $ROOT
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 set PDK $::env(PDK_ROOT)
-set LIBDIR $PDK/sky130A/libs.tech/combined
-set LIBFILE $LIBDIR/sky130.lib.spice
+set LIBFILE [sim::kit_lib]
 set KITLEF $PDK/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 
 # ------------------------------------------------------------------ arguments
@@ -55,9 +54,9 @@ file delete -force $OUT/results.tsv
 foreach tool {ngspice iverilog vvp magic} { if {[auto_execok $tool] eq ""} { fail "$tool not in PATH" } }
 if {![file readable $LIBFILE]} { fail "cannot read $LIBFILE" }
 
-# Corners: supply, temperature, model section, VDDL of level shifters.
-array set CORNER {tt {1.80 25 tt} ss {1.60 100 ss}}
-foreach c $OPT(-corners) { if {![info exists CORNER($c)]} { fail "unknown corner $c" } }
+foreach c $OPT(-corners) { if {[catch {sim::corner $c} err]} { fail $err } }
+# supply, temperature and model section of a corner
+proc corner_vts {c} { set C [sim::corner $c]; list [dict get $C vdd] [dict get $C temp] [dict get $C section] }
 set PERIOD 4e-9       ;# one input cycle; each half leaves > 1.5 ns to settle (checked)
 # Level shifters: 8 ns. Their falling output waits for a weak cross-coupled PMOS; with 4 ns
 # the hvt what-if of ls_conv_lh_1 at ss had not reached 10 % of VPWR 1 ns after the falling
@@ -86,41 +85,18 @@ proc kitspec {cell} {
 }
 
 # ------------------------------------------------------------------ netlists
-# Ports and device models of one .subckt; the netlist text with Magic's trailing
-# "**FLOATING" comments removed (ngspice rejects them).
-# Zero-ohm resistors: Magic writes "R0 VPWR VPB 0" when two ports are one net (the nwell of
-# a cell with its own ntap). ngspice turns 0 ohm into 1e-12 ohm between two ideal sources,
-# which makes the split of the current between them numerical noise (99 uA seen). Such a
-# line is removed and the pair returned in "merge" (port -> port it is joined to); the
-# bench then drives both ports from one source. Only two supply ports of the same role may
-# be joined this way; any other zero-ohm resistor stops the bench.
+# Ports, transistor models and text of one .subckt (Magic's "**FLOATING" comments and
+# zero-ohm joins removed: sim/sim.tcl), and "merge" (port -> port it is joined to): the bench
+# drives both ports from one source (a cell with its own well ties). Only two supply ports of
+# the same role may be joined this way; any other zero-ohm resistor stops the bench.
 proc read_subckt {file name} {
     if {![file readable $file]} { fail "cannot read $file" }
-    set text [readfile $file]
-    regsub -all -line {[ \t]+\*\*[^\n]*$} $text "" text
-    set merge {}; set shorts {}; set keep {}
-    foreach l [split $text "\n"] {
-        if {[regexp -nocase {^\s*r\S*\s+(\S+)\s+(\S+)\s+0*\.?0*\s*$} $l -> a b]} { lappend shorts $a $b; continue }
-        lappend keep $l
-    }
-    set text [join $keep "\n"]
-    set ports {}; set devs {}; set found 0; set last {}
-    foreach l [split $text "\n"] {
-        if {[regexp {^\s*\+(.*)$} $l -> rest] && $last eq "sub"} { lappend ports {*}$rest; continue }
-        set w [regexp -all -inline {\S+} $l]
-        set last {}
-        if {![llength $w]} continue
-        set k [string tolower [lindex $w 0]]
-        if {$k eq ".subckt" && [lindex $w 1] eq $name} {
-            incr found; set last sub
-            foreach p [lrange $w 2 end] { if {[string first = $p] >= 0} break; lappend ports $p }
-        } elseif {[string index $k 0] eq "x"} {
-            set np [lmap t [lrange $w 1 end] { expr {[string first = $t] < 0 ? $t : [continue]} }]
-            if {[string match sky130_fd_pr__* [lindex $np end]]} { lappend devs [string tolower [lindex $np end]] }
-        }
-    }
-    if {$found != 1} { fail "$file: .subckt $name found $found times" }
+    lassign [sim::drop_zero_ohm [sim::spice_clean [sim::readfile $file]]] text shorts
+    if {[catch {sim::subckt_info $text $name} r]} { fail "$file: $r" }
+    lassign $r ports devs
+    set devs [lsearch -all -inline -glob $devs sky130_fd_pr__*]
     if {![llength $devs]} { fail "$file: .subckt $name has no transistor" }
+    set merge {}
     foreach {a b} $shorts {
         if {$a ni $ports || $b ni $ports || ![info exists ::ROLE($a)] || ![info exists ::ROLE($b)] \
             || $::ROLE($a) ne $::ROLE($b) || $::ROLE($a) eq "vddl"} {
@@ -131,7 +107,7 @@ proc read_subckt {file name} {
         if {[dict exists $merge $a] || [dict exists $merge $b]} { fail "$file: chained zero-ohm resistors at $a $b" }
         dict set merge $b $a
     }
-    return [dict create ports $ports devs [lsort -unique $devs] text $text merge $merge]
+    return [dict create ports $ports devs $devs text $text merge $merge]
 }
 
 # Inputs and outputs of cells/<cell>/model.v (power pins are inside `ifdef USE_POWER_PINS)
@@ -139,18 +115,13 @@ proc read_subckt {file name} {
 proc model_truth {cell dir} {
     set v [ds::cells::path $cell model]
     if {![file readable $v]} { fail "no model $v" }
-    set t [readfile $v]
-    regsub -all {//[^\n]*} $t "" t
-    regsub -all {`ifdef\s+USE_POWER_PINS.*?`endif} $t "" t
-    if {![regexp "module\\s+$cell\\M(.*?)\\mendmodule" $t -> body]} { fail "$v: no module $cell" }
-    set ins [regexp -all -inline {\minput\s+(?:wire\s+)?(\w+)} $body]
-    set outs [regexp -all -inline {\moutput\s+(?:wire\s+|reg\s+)?(\w+)} $body]
-    set ins [lmap {- p} $ins {set p}]; set outs [lmap {- p} $outs {set p}]
+    if {[catch {sim::verilog_ports [sim::verilog_module $v $cell]} r]} { fail "$v: $r" }
+    lassign $r ins outs
     if {[llength $ins] != 1 || [llength $outs] != 1} {
         fail "$cell: inputs {$ins} outputs {$outs}: the bench handles one input and one output so far"
     }
     lassign $ins in; lassign $outs out
-    writefile $dir/tb.v "module tb; reg $in; wire $out; $cell dut(.$in\($in\), .$out\($out\));
+    sim::writefile $dir/tb.v "module tb; reg $in; wire $out; $cell dut(.$in\($in\), .$out\($out\));
 initial begin $in = 0; #1 \$display(\"T0 %b\", $out); $in = 1; #1 \$display(\"T1 %b\", $out); end
 endmodule\n"
     if {[catch {exec iverilog -o $dir/tb.vvp $dir/tb.v $v 2>@1} e]} { fail "iverilog $cell: $e" }
@@ -160,55 +131,12 @@ endmodule\n"
     return [dict create in $in out $out inv [expr {$o0 == 1}]]
 }
 
-proc lef_area {lef macro} {
-    set on 0
-    foreach l [split [readfile $lef] "\n"] {
-        if {[regexp "^MACRO\\s+$macro\\s*$" $l]} { set on 1 }
-        if {$on && [regexp {^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $l -> w h]} { return [list $w $h] }
-        if {$on && [regexp "^END\\s+$macro\\s*$" $l]} break
-    }
-    fail "no SIZE for MACRO $macro in $lef"
-}
-
-# ------------------------------------------------------------------ model deck
-# The trimmed deck of the Liberty characterizer (one definition): views/liberty/common.tcl.
-source [file join [file dirname [file normalize [info script]]] .. views liberty common.tcl]
+# LEF SIZE {width height} of a macro
+proc lef_wh {lef macro} { if {[catch {lc::lef_size $lef $macro} r]} { fail $r }; return $r }
 
 # ------------------------------------------------------------------ parallel runs
-# run_all {{dir cmd} ...}: at most -jobs at a time; returns nothing, fails on a non-zero exit.
-proc run_all {jobs} {
-    set running {}
-    set queue $jobs
-    while {[llength $queue] || [llength $running]} {
-        while {[llength $queue] && [llength $running] < $::OPT(-jobs)} {
-            lassign [lindex $queue 0] dir cmd
-            set queue [lrange $queue 1 end]
-            set fh [open "|sh -c [list "cd '$dir' && $cmd"] 2>@1" r]
-            fconfigure $fh -blocking 0
-            fileevent $fh readable [list job_read $fh]
-            dict set running $fh $dir
-        }
-        # several pipes may close in one pass of the event loop: keep every result
-        if {![llength $::DONEQ]} { vwait ::DONEQ }
-        foreach done $::DONEQ {
-            lassign $done fh ok msg
-            set dir [dict get $running $fh]
-            dict unset running $fh
-            if {!$ok} { fail "run in $dir failed: [string range $msg 0 400]" }
-        }
-        set ::DONEQ {}
-    }
-}
-set DONEQ {}
-proc job_read {fh} {
-    append ::JOBOUT($fh) [read $fh]
-    if {[eof $fh]} {
-        fconfigure $fh -blocking 1
-        set ok [expr {![catch {close $fh} msg]}]
-        lappend ::DONEQ [list $fh $ok "$::JOBOUT($fh) $msg"]
-        unset ::JOBOUT($fh)
-    }
-}
+# run_all {{dir cmd} ...}: at most -jobs at a time; fails on a non-zero exit.
+proc run_all {jobs} { if {[catch {sim::run_parallel $jobs $::OPT(-jobs)} err]} { fail $err } }
 
 # ------------------------------------------------------------------ inputs
 set KITDIR $OUT/kit
@@ -265,11 +193,11 @@ proc dut_ports {tag ports pinmap spec} {
 # One ngspice deck; returns the names of the numbers it prints.
 # mode full: delays, slews, charges, leakage; mode sweep: output levels only (full-swing test).
 proc write_deck {dir spec corner VDD TEMP SEC VDDL P devs nets duts mode} {
-    global LIBDIR EDGE NLOAD LOADCELL loadports
+    global EDGE NLOAD LOADCELL loadports
     file delete -force $dir; file mkdir $dir
     # writes models.spice and the kit's .spiceinit (one ngspice thread) into $dir
-    if {[catch {lc::trimmed_deck $SEC $devs $dir/models.spice} err]} { fail "model deck: $err" }
-    writefile $dir/cells.spice $nets
+    if {[catch {sim::trimmed_deck $SEC $devs $dir/models.spice} err]} { fail "model deck: $err" }
+    sim::writefile $dir/cells.spice $nets
     set VIN [expr {$VDDL ne "" ? $VDDL : $VDD}]
     set t1 [expr {$P / 4}]; set t2 [expr {3 * $P / 4}]
     set d {}
@@ -353,7 +281,7 @@ proc write_deck {dir spec corner VDD TEMP SEC VDDL P devs nets duts mode} {
         }
     }
     lappend d "echo VS_KIT_DONE" "quit" ".endc" ".end"
-    writefile $dir/deck.spice "[join $d \n]\n"
+    sim::writefile $dir/deck.spice "[join $d \n]\n"
     return $names
 }
 
@@ -393,7 +321,7 @@ foreach c $CELLS {
     set nets [join [concat $extra [list [dict get $KIT $LOADCELL text]] \
         [expr {$kit eq $LOADCELL ? {} : [list [dict get $KIT $kit text]]}]] "\n"]
     foreach corner $OPT(-corners) {
-        lassign $CORNER($corner) VDD TEMP SEC
+        lassign [corner_vts $corner] VDD TEMP SEC
         set VDDL [dict get $spec vddl]
         set dir $OUT/run/$c.$corner
         set names [write_deck $dir $spec $corner $VDD $TEMP $SEC $VDDL [dict get $spec period] $devs $nets $duts full]
@@ -414,7 +342,7 @@ foreach c $CELLS {
     }
 }
 set t0 [clock milliseconds]
-run_all [lmap r $RUNS { list [dict get $r dir] "ngspice -b deck.spice > ngspice.log 2>&1" }]
+run_all [lmap r $RUNS { list [dict get $r dir] [sim::ngspice_cmd deck.spice] }]
 set SIMTIME [expr {([clock milliseconds] - $t0) / 1000.0}]
 
 # ------------------------------------------------------------------ parse
@@ -424,13 +352,7 @@ set tsv {}
 proc sane {what v} { if {![string is double -strict $v] || $v != $v || abs($v) > 1e30} { fail "$what: not a number '$v'" } }
 foreach r $RUNS {
     dict with r {}
-    set log [readfile $dir/ngspice.log]
-    if {![string match *VS_KIT_DONE* $log]} { fail "$cell $corner: ngspice did not finish ($dir/ngspice.log)" }
-    foreach l [split $log "\n"] {
-        if {[regexp -nocase {^\s*(error|fatal)|singular|timestep too small|no such vector|unknown subckt|could not} $l]} {
-            fail "$cell $corner: ngspice: [string trim $l] ($dir/ngspice.log)"
-        }
-    }
+    if {[catch {sim::check_log $dir/ngspice.log VS_KIT_DONE} log]} { fail "$cell $corner: $log" }
     set m {}
     foreach l [split $log "\n"] {
         if {[regexp {^\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)} $l -> k v]} { dict set m $k $v }
@@ -503,7 +425,7 @@ dict for {cell cs} $SWEPT {
         }
     }
 }
-writefile $OUT/results.tsv "[join $tsv \n]\n"
+sim::writefile $OUT/results.tsv "[join $tsv \n]\n"
 
 # ------------------------------------------------------------------ sanity
 proc sanity {} {
@@ -566,12 +488,12 @@ lappend R "| cell | [join [lmap t $OPT(-templates) {string cat "$t W x H, um2"}]
 lappend R "|---[string repeat |--- [llength $OPT(-templates)]]|---|"
 set AREA {}
 foreach c $CELLS {
-    lassign [lef_area $KITLEF [dict get $SPEC $c kit]] kw kh
+    lassign [lef_wh $KITLEF [dict get $SPEC $c kit]] kw kh
     set ka [expr {$kw * $kh}]
     set row "| $c"
     foreach t $OPT(-templates) {
         set o [dict get $SPEC $c ours $t]
-        lassign [lef_area [dict get $o lef] [dict get $o prefix]$c] w h
+        lassign [lef_wh [dict get $o lef] [dict get $o prefix]$c] w h
         set a [expr {$w * $h}]
         append row " | $w x $h = [format %.3f $a] ([format %.2f [expr {$a / $ka}]]x)"
     }
@@ -579,7 +501,7 @@ foreach c $CELLS {
     lappend R $row
 }
 foreach corner $OPT(-corners) {
-    lassign $CORNER($corner) VDD TEMP SEC
+    lassign [corner_vts $corner] VDD TEMP SEC
     lappend R "" "## $corner: $VDD V, $TEMP C, models section $SEC" ""
     lappend R "| cell | DUT | Cin fF | Load C fF | tpLH ps | tpHL ps | rise ps | fall ps | energy/cycle fJ |"
     lappend R "|---|---|---|---|---|---|---|---|---|"

@@ -51,9 +51,9 @@ lappend out "## From the Liberty files: ours next to the kit's at the same table
 lappend out "Made by \`tclsh bench/vs_kit_liberty.tcl \"$TEMPLATES\" $CELLS\` (part of \`make reports/vs_kit.md\`)."
 lappend out "Both values are read from the Liberty tables (bilinear interpolation) at an input slew of $SLEW ns and a load of $LOAD pF; ours from views/lib, the kit's from its sky130_fd_sc_hd Liberty of the same corner. Ratio = ours / kit. Times in ps, capacitance in fF, leakage in nW (the Liberty's cell_leakage_power)." ""
 foreach corner {tt ss} {
-    set cn [dict get [lc::corner $corner] name]
+    set cn [dict get [sim::corner $corner] name]
     set kf $KITLIB/sky130_fd_sc_hd__$cn.lib
-    set ktext [lc::readfile $kf]
+    set ktext [sim::readfile $kf]
     lappend out "### $cn" ""
     lappend out "| cell | template | area um2 | Cin fF | tpLH ps | tpHL ps | rise ps | fall ps | leakage nW |"
     lappend out "|---|---|---|---|---|---|---|---|---|"
@@ -62,7 +62,7 @@ foreach corner {tt ss} {
         set k [figures [cell_group $ktext $kc $kf] $kc $kf]
         foreach t $TEMPLATES {
             set of [file join $lc::ROOT views lib ${t}_$cn.lib]
-            set o [figures [cell_group [lc::readfile $of] $t\__$cell $of] $t\__$cell $of]
+            set o [figures [cell_group [sim::readfile $of] $t\__$cell $of] $t\__$cell $of]
             set row "| $cell | $t |"
             foreach {key scale} {area 1 cin 1000 cell_rise 1000 cell_fall 1000 rise_transition 1000 fall_transition 1000 leak 1} {
                 set a [expr {[dict get $o $key] * $scale}]; set b [expr {[dict get $k $key] * $scale}]

@@ -22,7 +22,7 @@ while {[string index [lindex $args 0] 0] eq "-"} {
 }
 if {[llength $args] != 2} { puts stderr "usage: compare_views.tcl ?-abs A? ?-rel R? ?-glob PAT? COMMITTED REGENERATED"; exit 2 }
 lassign $args ca cb
-proc readfile {f} { set fh [open $f r]; set d [read $fh]; close $fh; return $d }
+source [file join [file dirname [file normalize [info script]]] .. sim sim.tcl]
 
 # -> {skeleton numbers linenumbers}
 set NUMRE {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
@@ -46,8 +46,8 @@ proc compare {fa fb name} {
     global A R
     if {![file readable $fa]} { puts "COMPARE $name: FAIL (missing $fa)"; return 0 }
     if {![file readable $fb]} { puts "COMPARE $name: FAIL (missing $fb)"; return 0 }
-    lassign [split_numbers [readfile $fa]] sa na la
-    lassign [split_numbers [readfile $fb]] sb nb lb
+    lassign [split_numbers [sim::readfile $fa]] sa na la
+    lassign [split_numbers [sim::readfile $fb]] sb nb lb
     if {$sa ne $sb} {
         set xa [split $sa "\n"]; set xb [split $sb "\n"]
         for {set i 0} {$i < max([llength $xa], [llength $xb])} {incr i} {

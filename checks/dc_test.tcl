@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # dc_test.tcl -- the stated DC test of a cell with no logic (tap, fill, conb), in ngspice.
 #
-#   tclsh checks/dc_test.tcl rails|tie NETLIST SUBCKT tt|ss OUTDIR
+#   tclsh checks/dc_test.tcl rails|tie NETLIST SUBCKT CORNER OUTDIR   (CORNER: sim/sim.tcl, e.g. tt, ss)
 #
 # NETLIST is the extracted LVS netlist (checks/extract.sh writes it with layout shorts as 0-ohm
 # resistors, so every port is there even when the layout ties two of them).
@@ -14,26 +14,26 @@
 set LEAK_MAX 1e-9
 set TIE_LOAD 100e-6
 set TIE_TOL  10e-3
+source [file join [file dirname [file normalize [info script]]] .. sim sim.tcl]
 
 lassign $argv MODE NET SUB CORNER OUT
 proc die {msg} { global MODE SUB CORNER; puts "DC $MODE $SUB $CORNER: FAIL ($msg)"; exit 1 }
-if {[llength $argv] != 5 || $MODE ni {rails tie} || $CORNER ni {tt ss}} {
-    puts stderr "usage: dc_test.tcl rails|tie NETLIST SUBCKT tt|ss OUTDIR"; exit 2
+if {[llength $argv] != 5 || $MODE ni {rails tie} || [catch {sim::corner $CORNER} C]} {
+    puts stderr "usage: dc_test.tcl rails|tie NETLIST SUBCKT CORNER OUTDIR (corners: [sim::corner_names])"; exit 2
 }
-array set VDD {tt 1.80 ss 1.60}; array set TEMP {tt 25 ss 100}
-set f [open $NET]; set text [read $f]; close $f
-if {![regexp -line -nocase "^\\.subckt\\s+$SUB\\s+(.*)$" $text -> ports]} { die "no .subckt $SUB in $NET" }
-set ports [string trim $ports]
+set text [sim::readfile $NET]
+if {[catch {sim::subckt_info $text $SUB} r]} { die "$NET: $r" }
+lassign $r ports devs
 foreach p {VPWR VGND VPB VNB} { if {$p ni $ports} { die "port $p missing from the extracted netlist" } }
 if {$MODE eq "tie"} { foreach p {HI LO} { if {$p ni $ports} { die "port $p missing" } } }
 # ngspice rejects 0-ohm resistors: the layout's shorts become 1 mohm.
-regsub -all -line {^(R\S*\s+\S+\s+\S+)\s+0(\.0*)?\s*$} $text {\1 1e-3} text
+set text [sim::zero_ohm_to $text 1e-3]
 
 file mkdir $OUT
-set vdd $VDD($CORNER)
-set d [list "* DC $MODE test of $SUB, $CORNER ($vdd V, $TEMP($CORNER) C)" \
-    ".lib \"$env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" $CORNER" \
-    ".temp $TEMP($CORNER)" $text]
+set OUT [file normalize $OUT]
+set vdd [dict get $C vdd]; set temp [dict get $C temp]
+if {[catch {sim::trimmed_deck [dict get $C section] $devs $OUT/models_trim.spice} inc]} { die $inc }
+set d [list "* DC $MODE test of $SUB, $CORNER ($vdd V, $temp C)" $inc ".temp $temp" $text]
 set conn {}
 foreach p $ports {
     switch -- $p {
@@ -48,13 +48,10 @@ foreach p $ports {
 lappend d "Xdut $conn $SUB" ".control" "op"
 lappend d "let ivdd = -i(vVPWR) - i(vVPB)" "echo RESULT i_vdd \$&ivdd"
 if {$MODE eq "tie"} { lappend d "let vhi = v(n_HI)" "let vlo = v(n_LO)" "echo RESULT v_hi \$&vhi" "echo RESULT v_lo \$&vlo" }
-lappend d "quit" ".endc" ".end"
-set f [open $OUT/dc_$MODE.spice w]; puts $f [join $d "\n"]; close $f
-
-if {[catch {exec ngspice -b $OUT/dc_$MODE.spice 2>@1} log]} {}
-set f [open $OUT/ngspice.log w]; puts $f $log; close $f
+lappend d "echo DC_TEST_DONE" "quit" ".endc" ".end"
+sim::writefile $OUT/dc_$MODE.spice "[join $d \n]\n"
+if {[catch {sim::run_ngspice $OUT dc_$MODE.spice DC_TEST_DONE} log]} { die $log }
 foreach l [split $log "\n"] {
-    if {[regexp -nocase {^\s*(error|.*fatal)} $l]} { die "ngspice: $l" }
     if {[regexp {^RESULT (\S+) (\S+)} $l -> k v]} { set R($k) $v }
 }
 foreach k [expr {$MODE eq "tie" ? {i_vdd v_hi v_lo} : {i_vdd}}] {

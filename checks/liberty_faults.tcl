@@ -8,10 +8,10 @@
 #     drop_timing  CELL        CELL's timing () groups removed
 #     bad_template             the delay template renamed, so every table refers to an unknown one
 # Fails (exit 2) if the copy would equal the input.
-proc readfile {f} { set fh [open $f r]; set d [read $fh]; close $fh; return $d }
+source [file join [file dirname [file normalize [info script]]] .. sim sim.tcl]
 proc die {m} { puts stderr "liberty_faults: $m"; exit 2 }
 lassign $argv kind in out cell grp
-set t [readfile $in]
+set t [sim::readfile $in]
 proc cellspan {t cell} {
     set s [string first "    cell (\"$cell\")" $t]
     if {$s < 0} { die "no cell $cell" }
@@ -67,5 +67,5 @@ switch -- $kind {
 }
 if {$t2 eq $t} { die "the damage changed nothing" }
 file mkdir [file dirname $out]
-set fh [open $out w]; puts -nonewline $fh $t2; close $fh
+sim::writefile $out $t2
 puts "$out: $kind $cell $grp"

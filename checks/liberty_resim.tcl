@@ -13,7 +13,7 @@
 # instances (rising and falling input), .meas statements, 1 ps steps, a fixed long window.
 # The seed defaults to the date (YYYYMMDD), so the points move from day to day; it is printed,
 # give seed=N to repeat a run. Template and corner come from the library name
-# drawshift_<T>_<corner>.
+# drawshift_<T>_<corner name> (the corner by its Liberty name in sim/sim.tcl, e.g. ss_100C_1v60).
 # Exit 0 only if at least one cell was simulated and every value agreed.
 source [file join [file dirname [file normalize [info script]]] .. views liberty common.tcl]
 proc die {msg} { puts "RESIM: ERROR $msg"; exit 2 }
@@ -27,11 +27,11 @@ foreach a [lrange $argv 2 end] {
 if {![string is integer -strict $OPT(seed)]} { die "seed must be an integer" }
 if {![info exists ::env(PDK_ROOT)]} { die "PDK_ROOT is not set" }
 if {![file readable $LIB]} { die "cannot read $LIB" }
-if {[catch {lc::lib_parse [lc::readfile $LIB]} G]} { die "$LIB: $G" }
+if {[catch {lc::lib_parse [sim::readfile $LIB]} G]} { die "$LIB: $G" }
 set libname [lc::g_args $G]
-if {![regexp {^drawshift_([a-z0-9]+)_([a-z]+)_} $libname -> T CORNER]} { die "library name '$libname' is not drawshift_<T>_<corner>_..." }
-if {[catch {lc::corner $CORNER}]} { die "library $libname: unknown corner $CORNER" }
-set C [lc::corner $CORNER]
+if {![regexp {^drawshift_([a-z0-9]+)_(.+)$} $libname -> T cname]} { die "library name '$libname' is not drawshift_<T>_<corner name>" }
+if {[catch {sim::corner_of_name $cname} CORNER]} { die "library $libname: $CORNER" }
+set C [sim::corner $CORNER]
 if {$OPT(ext) eq ""} { set OPT(ext) [file join $lc::ROOT build $T ext] }
 # supplies from the file's voltage_map, checked against the corner
 set VMAP {}
@@ -90,25 +90,25 @@ foreach cell [lc::g_kids $G cell] {
         if {$p eq $ipin} continue
         if {[regexp "(^|&)!$p(&|\$)" $when]} { dict set side $p 0 } elseif {[regexp "(^|&)$p(&|\$)" $when]} { dict set side $p 1 } else {
             # no when: the first side state that lets the input through
-            foreach s [lc::states [lsearch -all -inline -not -exact $ins $ipin]] {
-                if {[lc::feval [dict get $fns $opin] [dict replace $s $ipin 0]] != [lc::feval [dict get $fns $opin] [dict replace $s $ipin 1]]} { set side $s; break }
+            foreach s [sim::states [lsearch -all -inline -not -exact $ins $ipin]] {
+                if {[sim::feval [dict get $fns $opin] [dict replace $s $ipin 0]] != [sim::feval [dict get $fns $opin] [dict replace $s $ipin 1]]} { set side $s; break }
             }
             break
         }
     }
     set pex [file join $OPT(ext) ${cname}_pex.spice]
     if {![file readable $pex]} { die "cannot read $pex" }
-    set text [lc::spice_clean [lc::readfile $pex]]
-    if {[catch {lc::subckt_info $text $cname} r]} { die "$pex: $r" }
+    set text [sim::spice_clean [sim::readfile $pex]]
+    if {[catch {sim::subckt_info $text $cname} r]} { die "$pex: $r" }
     lassign $r ports devs
     set work [file normalize [file join $OUT $cname]]
     file delete -force $work; file mkdir $work
-    lc::writefile [file join $work pex_sim.spice] $text
-    set inc [lc::trimmed_deck [dict get $C section] $devs [file join $work models_trim.spice]]
+    sim::writefile [file join $work pex_sim.spice] $text
+    set inc [sim::trimmed_deck [dict get $C section] $devs [file join $work models_trim.spice]]
     set vin [expr {[dict get $rpp $ipin] eq "VDDL" ? $VDDL : $VDD}]
     set vout $VDD
     set ramp [expr {$slew * 1e-9 / 0.6}]
-    set W [expr {$CORNER eq "ss" ? 16e-9 : 10e-9}]
+    set W [expr {[dict get $C section] eq "ss" ? 16e-9 : 10e-9}]
     # Two copies of the cell in one transient, one with a rising and one with a falling input
     # edge at T1: times stay short (one long run with both edges at 16 ns made ngspice stop
     # with "timestep too small" at the second edge at 1 ps steps).
@@ -143,8 +143,8 @@ foreach cell [lc::g_kids $G cell] {
     # ngspice now and then stops with "Timestep too small" where nothing happens (seen at 16.2 ns
     # with 1 ps steps): then again with 0.9 ps, 0.81 ps
     foreach tmax {1p 0.9p 0.81p} {
-        lc::writefile [file join $work deck.spice] "[string map [list @TMAX@ $tmax] [join $d \n]]\n"
-        set fail [catch {lc::run_ngspice $work deck.spice RESIM_DONE} log]
+        sim::writefile [file join $work deck.spice] "[string map [list @TMAX@ $tmax] [join $d \n]]\n"
+        set fail [catch {sim::run_ngspice $work deck.spice RESIM_DONE} log]
         if {!$fail || ![string match "*Timestep too small*" $log]} break
     }
     if {$fail} { die "$cname: $log" }

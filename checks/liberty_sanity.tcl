@@ -5,7 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] .. views liberty common.tcl]
 lassign $argv lib
 proc fail {m} { global lib; puts "SANITY [file tail $lib]: FAIL ($m)"; exit 1 }
-if {[catch {lc::lib_parse [lc::readfile $lib]} top]} { fail "cannot parse: $top" }
+if {[catch {lc::lib_parse [sim::readfile $lib]} top]} { fail "cannot parse: $top" }
 set n 0; set bad {}
 foreach c [lc::g_kids $top cell] {
     set cn [lindex [lc::g_args $c] 0]; incr n

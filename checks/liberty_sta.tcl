@@ -17,7 +17,7 @@ if {[llength $argv] != 2} { die "usage: liberty_sta.tcl LIBFILE OUTDIR" }
 lassign $argv LIB OUT
 if {![file readable $LIB]} { die "cannot read $LIB" }
 if {[auto_execok sta] eq ""} { die "sta not in PATH" }
-if {[catch {lc::lib_parse [lc::readfile $LIB]} G]} { die "$LIB: $G" }
+if {[catch {lc::lib_parse [sim::readfile $LIB]} G]} { die "$LIB: $G" }
 set libname [lc::g_args $G]
 file mkdir $OUT
 set OUT [file normalize $OUT]
@@ -53,7 +53,7 @@ if {!$k} { die "no cells in $LIB" }
 set v "module top ([join [lmap p $ports { lindex $p 1 }] {, }]);\n"
 foreach p $ports { append v "  $p;\n" }
 append v "[join $body \n]\nendmodule\n"
-lc::writefile [file join $OUT top.v] $v
+sim::writefile [file join $OUT top.v] $v
 
 set s {}
 lappend s "read_liberty [file normalize $LIB]" "read_verilog [file join $OUT top.v]" "link_design top"
@@ -68,9 +68,9 @@ dict for {inst d} $want {
     }
 }
 lappend s "puts STA_CHECK_DONE"
-lc::writefile [file join $OUT sta.tcl] "[join $s \n]\n"
+sim::writefile [file join $OUT sta.tcl] "[join $s \n]\n"
 set fail [catch {exec sta -no_init -no_splash -exit [file join $OUT sta.tcl] > [file join $OUT sta.log] 2>@1} err]
-set log [lc::readfile [file join $OUT sta.log]]
+set log [sim::readfile [file join $OUT sta.log]]
 set bad {}
 if {$fail} { lappend bad "sta exit: $err" }
 foreach l [split $log "\n"] {

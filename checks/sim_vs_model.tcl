@@ -7,8 +7,8 @@
 # Usage:
 #   tclsh checks/sim_vs_model.tcl PEX_SPICE SUBCKT VERILOG_MODEL MODULE CORNER OUTDIR ?key=value ...?
 #
-#   CORNER   tt  -> 1.80 V, 25 C, model section "tt"
-#            ss  -> 1.60 V, 100 C, model section "ss"
+#   CORNER   a corner of sim/sim.tcl: tt (1.80 V, 25 C), ss (1.60 V, 100 C),
+#            ff (1.95 V, -40 C), ss_cold (1.60 V, -40 C, model section ss)
 #   options (all optional):
 #     vddl=V          value of the VDDL supply; required if the subckt has a VDDL port
 #     vddl_in=A,B     inputs driven with VDDL swing   (default: all inputs when VDDL exists)
@@ -38,14 +38,11 @@ if {[llength $argv] < 6} {
 }
 lassign $argv PEX SUBCKT VMODEL MODULE CORNER OUTDIR
 set SUMMARY "SIM $SUBCKT $CORNER"
+source [file join [file dirname [file normalize [info script]]] .. sim sim.tcl]
 
 # ---------------------------------------------------------------- options
-array set CORNERS {
-    tt {1.80 25  tt}
-    ss {1.60 100 ss}
-}
-if {![info exists CORNERS($CORNER)]} { die "unknown corner '$CORNER' (known: [array names CORNERS])" }
-lassign $CORNERS($CORNER) VDD TEMP LIBSECTION
+if {[catch {sim::corner $CORNER} C]} { die $C }
+set VDD [dict get $C vdd]; set TEMP [dict get $C temp]; set LIBSECTION [dict get $C section]
 
 array set OPT {vddl {} vddl_in {} vddl_out {} period {} edge 50e-12 cload 9e-15 models trim vdd {} temp {}}
 foreach a [lrange $argv 6 end] {
@@ -72,9 +69,7 @@ if {$OPT(temp) ne ""} { set TEMP $OPT(temp) }
 if {$OPT(models) ni {trim full}} { die "models= must be trim or full" }
 
 if {![info exists ::env(PDK_ROOT)]} { die "PDK_ROOT is not set" }
-set PDK_ROOT $::env(PDK_ROOT)
-set LIBDIR [file join $PDK_ROOT sky130A libs.tech combined]
-set LIBFILE [file join $LIBDIR sky130.lib.spice]
+set LIBFILE [sim::kit_lib]
 if {![file readable $LIBFILE]} { die "cannot read $LIBFILE" }
 foreach f [list $PEX $VMODEL] { if {![file readable $f]} { die "cannot read $f" } }
 foreach t {ngspice iverilog vvp} {
@@ -89,136 +84,23 @@ foreach f {pex_sim.spice deck.spice ngspice.log samples.txt tb.v tb.vvp iverilog
     file delete -force [file join $OUTDIR $f]
 }
 
-proc readfile {f} { set fh [open $f r]; set d [read $fh]; close $fh; return $d }
-proc writefile {f d} { set fh [open $f w]; puts -nonewline $fh $d; close $fh }
-
 # ---------------------------------------------------------------- netlist ports
-proc spice_lines {text} {
-    # join '+' continuation lines, drop comments
-    set out {}
-    foreach l [split [string map {"\r" ""} $text] "\n"] {
-        if {[regexp {^\s*\*} $l]} continue
-        if {[regexp {^\s*\+(.*)$} $l -> rest] && [llength $out]} {
-            lset out end "[lindex $out end] $rest"
-        } else {
-            lappend out $l
-        }
-    }
-    return $out
-}
-# Magic tags some parasitic capacitors with a trailing "**FLOATING" comment
-# (node without a DC path); ngspice does not accept an inline "**" comment
-# ("unknown parameter (*)"). Simulate a copy with those trailing comments removed.
-set pextext [readfile $PEX]
-set nfloat [regsub -all -line {[ \t]+\*\*[^\n]*$} $pextext "" pextext]
+# Magic's trailing "**FLOATING" comments are removed in the copy that is simulated.
+set pextext [sim::spice_clean [sim::readfile $PEX] nfloat]
 set PEXSIM [file join $OUTDIR pex_sim.spice]
-writefile $PEXSIM $pextext
-set pexlines [spice_lines $pextext]
-set ports {}
-set found 0
-set devmodels {}
-set insub 0
-foreach l $pexlines {
-    set w [regexp -all -inline {\S+} $l]
-    if {![llength $w]} continue
-    set k [string tolower [lindex $w 0]]
-    if {$k eq ".subckt"} {
-        if {[string equal -nocase [lindex $w 1] $SUBCKT]} {
-            incr found
-            set insub 1
-            foreach p [lrange $w 2 end] {
-                if {[string first = $p] >= 0} break
-                lappend ports $p
-            }
-        }
-        continue
-    }
-    if {$k eq ".ends"} { set insub 0; continue }
-    # collect device model names of subckt-instance lines anywhere in the file
-    if {[string index $k 0] eq "x"} {
-        set nonparam {}
-        foreach t [lrange $w 1 end] { if {[string first = $t] < 0} { lappend nonparam $t } }
-        if {[llength $nonparam]} { dict set devmodels [string tolower [lindex $nonparam end]] 1 }
-    }
+sim::writefile $PEXSIM $pextext
+if {[catch {sim::subckt_info $pextext $SUBCKT} r]} {
+    if {[string match no* $r]} { append r " (flat netlist? extract with 'ext2spice subcircuit top on' and ports)" }
+    die "$PEX: $r"
 }
-if {$found == 0} { die "no '.subckt $SUBCKT' in $PEX (flat netlist? extract with 'ext2spice subcircuit top on' and ports)" }
-if {$found > 1} { die ".subckt $SUBCKT defined $found times in $PEX" }
+lassign $r ports devs
 if {![llength $ports]} { die ".subckt $SUBCKT has no ports" }
 if {[llength [lsort -unique $ports]] != [llength $ports]} { die "duplicate port names on .subckt $SUBCKT: $ports" }
 
 # ---------------------------------------------------------------- Verilog ports
-proc verilog_preprocess {text} {
-    # strip comments, then evaluate `ifdef/`ifndef/`else/`endif with nothing
-    # defined except what the file itself `defines (USE_POWER_PINS is NOT defined).
-    regsub -all {/\*.*?\*/} $text " " text
-    regsub -all {//[^\n]*} $text "" text
-    set defs {}
-    set stack {}
-    set active 1
-    set out {}
-    foreach l [split $text "\n"] {
-        if {[regexp {^\s*`(ifdef|ifndef)\s+(\w+)} $l -> kw m]} {
-            lappend stack [list $active 0]
-            set cond [expr {[dict exists $defs $m] ? ($kw eq "ifdef") : ($kw eq "ifndef")}]
-            set taken [expr {$active && $cond}]
-            lset stack end [list $active $taken]
-            set active $taken
-            continue
-        }
-        if {[regexp {^\s*`elsif\s+(\w+)} $l -> m]} {
-            lassign [lindex $stack end] parent taken
-            set cond [dict exists $defs $m]
-            set active [expr {$parent && !$taken && $cond}]
-            if {$active} { lset stack end [list $parent 1] }
-            continue
-        }
-        if {[regexp {^\s*`else\M} $l]} {
-            lassign [lindex $stack end] parent taken
-            set active [expr {$parent && !$taken}]
-            continue
-        }
-        if {[regexp {^\s*`endif\M} $l]} {
-            if {![llength $stack]} { return -code error "unbalanced `endif" }
-            set active [lindex $stack end 0]
-            set stack [lrange $stack 0 end-1]
-            continue
-        }
-        if {!$active} continue
-        if {[regexp {^\s*`define\s+(\w+)} $l -> m]} { dict set defs $m 1 }
-        lappend out $l
-    }
-    if {[llength $stack]} { return -code error "unterminated `ifdef" }
-    return [join $out "\n"]
-}
-if {[catch {verilog_preprocess [readfile $VMODEL]} vtext]} { die "Verilog preprocess: $vtext" }
-if {![regexp "\\mmodule\\s+[string map {\\ \\\\} $MODULE]\\M(.*?)\\mendmodule\\M" $vtext -> mbody]} {
-    die "module $MODULE not found in $VMODEL"
-}
-set INPUTS {}
-set OUTPUTS {}
-set mode {}
-foreach tok [regexp -all -inline {\[[^\]]*\]|[A-Za-z_\\][A-Za-z0-9_$]*|[;(),=#]} $mbody] {
-    switch -- $tok {
-        input  { set mode in;  continue }
-        output { set mode out; continue }
-        inout  { set mode io;  continue }
-        ";" - ")" - "=" { set mode {}; continue }
-        "," - "(" - "#" continue
-    }
-    if {$mode eq ""} continue
-    if {$tok in {wire reg logic signed unsigned tri supply0 supply1 wand wor}} continue
-    if {[string index $tok 0] eq "\["} { die "vector port in module $MODULE ($tok): only scalar ports are supported" }
-    switch $mode {
-        in  { lappend INPUTS $tok }
-        out { lappend OUTPUTS $tok }
-        io  { die "inout port '$tok' outside `ifdef USE_POWER_PINS in module $MODULE" }
-    }
-}
-foreach lst {INPUTS OUTPUTS} {
-    set u {}
-    foreach p [set $lst] { if {$p ni $u} { lappend u $p } }
-    set $lst $u
-}
+if {[catch {sim::verilog_module $VMODEL $MODULE} mbody]} { die $mbody }
+if {[catch {sim::verilog_ports $mbody} r]} { die "module $MODULE: $r" }
+lassign $r INPUTS OUTPUTS
 foreach p $INPUTS { if {$p in $OUTPUTS} { die "port $p declared both input and output" } }
 if {![llength $INPUTS]}  { die "module $MODULE declares no inputs" }
 if {![llength $OUTPUTS]} { die "module $MODULE declares no outputs" }
@@ -289,17 +171,13 @@ if {$EDGE <= 0 || $EDGE * 4 > $T} { die "edge $EDGE must be >0 and well below th
 set TSTOP [expr {$NV * $T}]
 
 # ---------------------------------------------------------------- model deck
-set devs [lsort [dict keys $devmodels]]
-# ngspice reads .spiceinit from the working directory: the kit's settings (the trimmed deck
-# below writes its own, with one ngspice thread)
-writefile [file join $OUTDIR .spiceinit] [readfile [file join $LIBDIR spinit]]
-# The trimmed deck is the Liberty characterizer's (one definition): the same section of the
-# kit's combined lib with only the models of the devices used.
-source [file join [file dirname [file normalize [info script]]] .. views liberty common.tcl]
+# The trimmed deck: the same section of the kit's combined lib with only the models of the
+# devices used (the full lib on request, or where a device is not in the continuous models).
+sim::spiceinit $OUTDIR
 set modelinc ".lib \"$LIBFILE\" $LIBSECTION"
 set modelnote "full kit lib, section $LIBSECTION"
 if {$OPT(models) eq "trim"} {
-    if {[catch {lc::trimmed_deck $LIBSECTION $devs [file join $OUTDIR models_trim.spice]} inc]} {
+    if {[catch {sim::trimmed_deck $LIBSECTION $devs [file join $OUTDIR models_trim.spice]} inc]} {
         set modelnote "full kit lib, section $LIBSECTION ($inc)"
     } else {
         set modelinc $inc
@@ -352,7 +230,7 @@ lappend d "echo SIM_VS_MODEL_NGSPICE_DONE"
 lappend d "quit"
 lappend d ".endc"
 lappend d ".end"
-writefile [file join $OUTDIR deck.spice] "[join $d \n]\n"
+sim::writefile [file join $OUTDIR deck.spice] "[join $d \n]\n"
 
 # ---------------------------------------------------------------- Verilog testbench
 set tb {}
@@ -376,7 +254,7 @@ lappend tb "    \$display(\"SIM_VS_MODEL_VVP_DONE\");"
 lappend tb "    \$finish;"
 lappend tb "  end"
 lappend tb "endmodule"
-writefile [file join $OUTDIR tb.v] "[join $tb \n]\n"
+sim::writefile [file join $OUTDIR tb.v] "[join $tb \n]\n"
 
 # ---------------------------------------------------------------- run both
 set t0 [clock milliseconds]
@@ -386,26 +264,8 @@ if {$ivfail} { die "iverilog failed: see $OUTDIR/iverilog.log" }
 set vvpfail [catch {exec vvp -n [file join $OUTDIR tb.vvp] > [file join $OUTDIR vvp.log] 2>@1} err]
 if {$vvpfail} { die "vvp failed: $err" }
 set t1 [clock milliseconds]
-set cwd [pwd]
-cd $OUTDIR
-set ngfail [catch {exec ngspice -b deck.spice > ngspice.log 2>@1} err]
-cd $cwd
+if {[catch {sim::run_ngspice $OUTDIR deck.spice SIM_VS_MODEL_NGSPICE_DONE} err]} { die $err }
 set t2 [clock milliseconds]
-
-set nglog [readfile [file join $OUTDIR ngspice.log]]
-set errs {}
-foreach l [split $nglog "\n"] {
-    if {[regexp -nocase {error|fatal|could not|unknown subckt|not found|timestep too small|singular|aborted|no such vector|unrecognized|can't find} $l]} {
-        # ngspice's own harmless banner lines
-        if {[regexp -nocase {^\s*(Note|Warning): .*no error} $l]} continue
-        if {[string trim $l] ni $errs} { lappend errs [string trim $l] }
-    }
-}
-if {$ngfail} { lappend errs "ngspice exit status: $err" }
-if {![string match *SIM_VS_MODEL_NGSPICE_DONE* $nglog]} { lappend errs "ngspice did not reach the end of its control block" }
-if {[llength $errs]} {
-    die "ngspice: [join [lrange $errs 0 4] { | }] (log: $OUTDIR/ngspice.log)"
-}
 
 # ---------------------------------------------------------------- read results
 set sfile [file join $OUTDIR samples.txt]
@@ -414,7 +274,7 @@ set times {}
 set cols {}
 foreach p $OUTPUTS { lappend cols {} }
 set hdr 1
-foreach l [split [readfile $sfile] "\n"] {
+foreach l [split [sim::readfile $sfile] "\n"] {
     set w [regexp -all -inline {\S+} $l]
     if {![llength $w]} continue
     if {$hdr} { set hdr 0; set header $w; continue }
@@ -447,7 +307,7 @@ proc tologic {v hi} {
     return X
 }
 
-set vlog [readfile [file join $OUTDIR vvp.log]]
+set vlog [sim::readfile [file join $OUTDIR vvp.log]]
 if {![string match *SIM_VS_MODEL_VVP_DONE* $vlog]} { die "vvp did not finish (see $OUTDIR/vvp.log)" }
 set model {}
 foreach l [split $vlog "\n"] {
@@ -491,7 +351,7 @@ for {set k 0} {$k < $NV} {incr k} {
 set result "$SUMMARY: $NV vectors, $mism mismatches"
 lappend rep "# $result (X-level samples: $xcnt, unsettled samples: $unsettled)"
 lappend rep "# runtime: iverilog+vvp [expr {$t1 - $t0}] ms, ngspice [expr {$t2 - $t1}] ms"
-writefile [file join $OUTDIR report.txt] "[join $rep \n]\n"
+sim::writefile [file join $OUTDIR report.txt] "[join $rep \n]\n"
 if {$mism} {
     set shown 0
     foreach l $rep {

@@ -33,7 +33,7 @@ proc row {vals} { join [lmap v $vals { f7 $v }] ", " }
 
 # ================================================================= cell mode
 proc characterize_cell {tmpl cell cornername outdir opts} {
-    set C [lc::corner $cornername]
+    set C [sim::corner $cornername]
     set VDD [dict get $C vdd]; set TEMP [dict get $C temp]
     set info [lc::cellinfo $cell]
     # other netlists (e.g. a kit cell for validation) give all of pex= lef= name= subckt=
@@ -48,13 +48,13 @@ proc characterize_cell {tmpl cell cornername outdir opts} {
     if {[dict exists $opts subckt]} { set sub [dict get $opts subckt] }
     foreach f [list $pex $lef] { if {![file readable $f]} { lc::die "cannot read $f" } }
     set ARCS [lc::arcs $INS $OUTS $FNS]
-    set text [lc::spice_clean [lc::readfile $pex]]
-    lassign [lc::subckt_info $text $sub] PORTS DEVS
+    set text [sim::spice_clean [sim::readfile $pex]]
+    lassign [sim::subckt_info $text $sub] PORTS DEVS
     foreach p [concat $INS $OUTS] { if {$p ni $PORTS} { lc::die "$sub: pin $p of cells/$cell/model.v is not a port of $pex" } }
     set PG {}
     foreach p $PORTS {
         if {$p in [concat $INS $OUTS]} continue
-        if {$p ni $lc::SUPPLY_PINS} { lc::die "$sub: port $p is neither a pin of the model nor a supply" }
+        if {$p ni $sim::SUPPLY_PINS} { lc::die "$sub: port $p is neither a pin of the model nor a supply" }
         lappend PG $p
     }
     foreach p {VPWR VGND VPB VNB} { if {$p ni $PG} { lc::die "$sub: no $p port" } }
@@ -71,8 +71,8 @@ proc characterize_cell {tmpl cell cornername outdir opts} {
     file delete -force $work; file mkdir $work
     set work [file normalize $work]
     set PEXSIM [file join $work pex_sim.spice]
-    lc::writefile $PEXSIM $text
-    set modelinc [lc::trimmed_deck [dict get $C section] $DEVS [file join $work models_trim.spice]]
+    sim::writefile $PEXSIM $text
+    set modelinc [sim::trimmed_deck [dict get $C section] $DEVS [file join $work models_trim.spice]]
 
     if {[llength $ARCS]} {
         lassign [lc::kit_grid [dict get $info kit] $cornername] SLEWS LOADS
@@ -93,7 +93,7 @@ proc characterize_cell {tmpl cell cornername outdir opts} {
     # output has not settled within 1 % of the rail before the next edge, and with a step of
     # 1/20 of its fastest output transition if that spans fewer than 10 steps (against 1/40:
     # < 1 % on transitions, inv_1 tt).
-    set Wbase [expr {$cornername eq "ss" ? 3e-9 : 2e-9}]
+    set Wbase [expr {[dict get $C section] eq "ss" ? 3e-9 : 2e-9}]
     set P {}
     foreach a $ARCS {
         for {set s 0} {$s < $NS} {incr s} {
@@ -133,7 +133,7 @@ proc characterize_cell {tmpl cell cornername outdir opts} {
     set L {}
     lappend L "    cell (\"$libname\") \{"
     set leaks {}
-    foreach s [lc::states $INS] {
+    foreach s [sim::states $INS] {
         set k [state_key $s]
         set pw [expr {[dict get $M leak_$k] * 1e9}]
         lappend leaks $pw
@@ -224,7 +224,7 @@ proc characterize_cell {tmpl cell cornername outdir opts} {
         lappend L "        \}"
     }
     lappend L "    \}"
-    lc::writefile [file join $outdir $cell.lib] "[join $L \n]\n"
+    sim::writefile [file join $outdir $cell.lib] "[join $L \n]\n"
     puts "LIB $tmpl $cell $cornername: [llength $ARCS] arcs, ${NS}x$NL grid, $W [dict get $res ms] ms ngspice"
 }
 
@@ -253,7 +253,7 @@ proc simulate {work pass sub PORTS PG INS OUTS FNS ARCS SLEWS LOADS VDD VDDL TEM
     set dcwant {}
     # ---- leakage: one instance per input state, own supplies
     if {$pass == 0} {
-        foreach s [lc::states $INS] {
+        foreach s [sim::states $INS] {
             set k [state_key $s]
             set conn {}
             foreach p $PORTS {
@@ -269,7 +269,7 @@ proc simulate {work pass sub PORTS PG INS OUTS FNS ARCS SLEWS LOADS VDD VDDL TEM
                             lappend conn lo_${k}_$p; lappend d "CLO_${k}_$p lo_${k}_$p 0 1f"
                             # the DC level must be the function's value (a wrong model or netlist stops here)
                             lappend ctl "let lv_${k}_$p = v(lo_${k}_$p)" "print lv_${k}_$p"
-                            lappend dcwant [list lv_${k}_$p [expr {[lc::feval [dict get $FNS $p] $s] * [dict get $SW $p]}] [dict get $SW $p]]
+                            lappend dcwant [list lv_${k}_$p [expr {[sim::feval [dict get $FNS $p] $s] * [dict get $SW $p]}] [dict get $SW $p]]
                         }
                     }
                 }
@@ -356,8 +356,8 @@ proc simulate {work pass sub PORTS PG INS OUTS FNS ARCS SLEWS LOADS VDD VDDL TEM
             set pos [expr {[lindex $m 1] + 1}]
         }
         append text [string range $deck $pos end]
-        lc::writefile [file join $work deck$pass.spice] "$text\n"
-        if {![catch {lc::run_ngspice $work deck$pass.spice CHARACTERIZE_DONE $allow} log]} break
+        sim::writefile [file join $work deck$pass.spice] "$text\n"
+        if {![catch {sim::run_ngspice $work deck$pass.spice CHARACTERIZE_DONE $allow} log]} break
         if {![string match "*Timestep too small*" $log]} { lc::die "$sub: $log" }
     }
     if {$try == 3} { lc::die "$sub: $log" }
@@ -375,7 +375,7 @@ proc rget {R sub nm} {
     return [dict get $R $nm]
 }
 proc check_dc {sub INS R dcwant} {
-    foreach s [lc::states $INS] { rget $R $sub leak_[state_key $s] }
+    foreach s [sim::states $INS] { rget $R $sub leak_[state_key $s] }
     foreach w $dcwant {
         lassign $w nm want sw
         set v [rget $R $sub $nm]
@@ -401,7 +401,7 @@ proc point_quality {sub n a R SW} {
 # Raw ngspice numbers -> Liberty units (ns, pF, pJ, nW).
 proc results {sub INS ARCS SLEWS LOADS CAPSLEW VDD VDDL SW P R} {
     set M {}
-    foreach s [lc::states $INS] { dict set M leak_[state_key $s] [rget $R $sub leak_[state_key $s]] }
+    foreach s [sim::states $INS] { dict set M leak_[state_key $s] [rget $R $sub leak_[state_key $s]] }
     foreach a $ARCS {
         lassign $a o i sense
         set ak [arc_key $a]
@@ -433,11 +433,11 @@ proc results {sub INS ARCS SLEWS LOADS CAPSLEW VDD VDDL SW P R} {
 
 # ================================================================= lib mode
 proc write_lib {tmpl cornername outlib frags} {
-    set C [lc::corner $cornername]
+    set C [sim::corner $cornername]
     set cn [dict get $C name]; set VDD [dict get $C vdd]
     set lib "drawshift_${tmpl}_$cn"
     set ls 0
-    foreach f $frags { if {[string match {*is_level_shifter*} [lc::readfile $f]]} { set ls 1 } }
+    foreach f $frags { if {[string match {*is_level_shifter*} [sim::readfile $f]]} { set ls 1 } }
     set H {}
     lappend H "/* $lib: drawshift $tmpl cells characterized by views/liberty/characterize.tcl with ngspice"
     lappend H "   from the C-only extracted netlists; kit models section [dict get $C section], [f7 $VDD] V, [dict get $C temp] C. */"
@@ -465,8 +465,8 @@ proc write_lib {tmpl cornername outlib frags} {
         lappend H "    $k : [f7 $v];"
     }
     lappend H "    nom_process : 1.0000000;" "    nom_temperature : [f7 [dict get $C temp]];" "    nom_voltage : [f7 $VDD];"
-    set body [join [lmap f $frags { string trimright [lc::readfile $f] }] "\n\n"]
-    lc::writefile $outlib "[join $H \n]\n\n$body\n\}\n"
+    set body [join [lmap f $frags { string trimright [sim::readfile $f] }] "\n\n"]
+    sim::writefile $outlib "[join $H \n]\n\n$body\n\}\n"
     puts "LIB $outlib: [llength $frags] cells"
 }
 

@@ -8,7 +8,7 @@ LIB_CORNER_ss := ss_100C_1v60
 LIB_CORNER_ff := ff_n40C_1v95
 # Every cell but the tap and fill cells (no pins to time); order = order in the library.
 LIB_CELLS   := $(filter-out $(TAP) $(FILL_CELLS),$(CELLS))
-LIB_SRC     := views/liberty/characterize.tcl views/liberty/common.tcl
+LIB_SRC     := views/liberty/characterize.tcl views/liberty/common.tcl sim/sim.tcl
 
 # $(1) template, $(2) corner, $(3) cell
 define liberty_cell_rule
