@@ -3,13 +3,12 @@
 # files, netlist clean-up, .subckt parsing, corners, model deck, ngspice runs and Verilog
 # ports from here, so that a fix or a new corner is made once.
 namespace eval sim {
-    variable ROOT [file normalize [file join [file dirname [info script]] ..]]
-
     # Corners: kit model section, supply, temperature, low supply of level shifters, and the
     # Liberty-style name (the kit's Liberty of the same conditions has it too).
     # ss VDDL: 1.08 V = 1.2 V - 10 %, the same derating as VPWR (1.80 -> 1.60, -11 %);
     # ff VDDL: 1.32 V = 1.2 V + 10 % (VPWR 1.80 -> 1.95, +8 %).
-    # ss_cold: slow devices at -40 C, where subthreshold-limited paths are slowest.
+    # ss_cold: slow devices at -40 C, where threshold voltages are highest: the weakest gate
+    # drive for low-swing inputs (a level shifter's VDDL side).
     variable CORNERS {
         tt      {section tt vdd 1.80 temp 25  vddl 1.20 name tt_025C_1v80}
         ss      {section ss vdd 1.60 temp 100 vddl 1.08 name ss_100C_1v60}
@@ -327,4 +326,11 @@ proc sim::states {ins} {
         lappend out $s
     }
     return $out
+}
+
+# From the shell (make, tests): tclsh sim/sim.tcl name CORNER...  the Liberty-style names.
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[lindex $argv 0] ne "name"} { puts stderr "usage: tclsh sim/sim.tcl name CORNER..."; exit 1 }
+    if {[catch {lmap c [lrange $argv 1 end] { dict get [sim::corner $c] name }} r]} { puts stderr $r; exit 1 }
+    puts [join $r]
 }

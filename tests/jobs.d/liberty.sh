@@ -3,7 +3,7 @@
 # re-simulation of one arc and point per cell agrees within 10 %. Once: the committed
 # views/lib equal the regenerated ones; one cell regenerated again is byte-identical.
 # Faults: damaged copies made at test time under build/faults/liberty must be caught.
-LIB_CORNER_NAMES="tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95"
+LIB_CORNER_NAMES=$(tclsh sim/sim.tcl name ${LIB_CORNERS:-tt ss ff})
 for t in $TEMPLATES; do
     for cn in $LIB_CORNER_NAMES; do
         job "liberty.$t.$cn.sta"   tclsh checks/liberty_sta.tcl build/views/lib/${t}_$cn.lib build/tests/liberty/sta.${t}_$cn

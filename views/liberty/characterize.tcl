@@ -10,7 +10,7 @@
 #       Library header + the cell groups, in the given order.
 #
 # Method (one ngspice session per cell and corner, so the models load once):
-#   - grid: the kit's own 7 x 7 slew x load index of the matching kit cell (common.tcl, CELLS);
+#   - grid: the kit's own 7 x 7 slew x load index of the kit cell its manifest names;
 #   - one instance per arc; per grid point its load and input ramp are set with `alter` and a
 #     transient is run: input 0-100 % in slew/0.6 (the 20-80 % slew is the index value, as the
 #     kit's "ramp" driver waveform), rising at T1, falling at T2 = T1 + W, end at T1 + 2W;

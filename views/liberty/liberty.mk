@@ -3,9 +3,8 @@
 # per template and corner: build/views/lib/<T>_<corner name>.lib. `make views` copies them to
 # views/lib/ (commit them; make check compares committed with regenerated).
 LIB_CORNERS := tt ss ff
-LIB_CORNER_tt := tt_025C_1v80
-LIB_CORNER_ss := ss_100C_1v60
-LIB_CORNER_ff := ff_n40C_1v95
+# their Liberty names, from the corner table (sim/sim.tcl)
+$(foreach k,$(LIB_CORNERS),$(eval LIB_CORNER_$(k) := $(shell tclsh sim/sim.tcl name $(k))))
 # Every cell but the tap and fill cells (no pins to time); order = order in the library.
 LIB_CELLS   := $(filter-out $(TAP) $(FILL_CELLS),$(CELLS))
 LIB_SRC     := views/liberty/characterize.tcl views/liberty/common.tcl sim/sim.tcl

@@ -32,9 +32,10 @@ Sizing and why: `docs/sizing.md`. The level shifter's well plan: `docs/templates
 | `cells/` | one symbolic description per cell; format in `docs/cell-format.md` |
 | `schematics/` | hand-written SPICE per cell (LVS reference) |
 | `models/` | behavioural Verilog per cell (power pins under `USE_POWER_PINS`) |
-| `views/` | committed views: `lef/<T>.lef` (with our SITEs), `lib/<T>_<corner>.lib` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95); their generators `lef/make_lef.tcl`, `liberty/characterize.tcl` |
+| `views/` | committed views: `lef/<T>.lef` (with our SITEs), `lib/<T>_<corner>.lib` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95); their generators `lef/make_lef.tcl`, `liberty/characterize.tcl` (with `liberty/common.tcl`: arcs, Liberty reading, the kit's grids) |
+| `sim/` | `sim.tcl`, the one simulation layer every ngspice driver uses (namespace `sim`): file helpers, the corner table (tt, ss, ff, ss_cold), Magic netlist clean-up, `.subckt` ports and devices, the trimmed model deck, the ngspice runner with its log check, Verilog ports and functions |
 | `checks/` | runners: DRC (`drc_magic.sh`, `drc_klayout.sh`), `extract.sh`, `lvs.sh`, `sim_vs_model.sh`, `dc_test.tcl`, `no_devices.tcl`, `pin_access.py`, `place_array.py`, `lef_vs_gds.py`, `lef_openroad.sh`, `liberty_resim.tcl`, `liberty_sta.tcl`, `compare_views.tcl`, `xor_kit.py`, `models_yosys.sh`, block sign-off; `faults.tcl` (damaged copies) |
-| `bench/` | ngspice benches: `vs_kit.tcl` (ours against the kit's cells), `liberty_vs_kit.sh` |
+| `bench/` | ngspice benches: `vs_kit.tcl` (ours against the kit's cells), `vs_kit_liberty.tcl` (the same from the Liberty files), `liberty_vs_kit.sh` (the characterizer on a kit cell) |
 | `flow/` | the OpenROAD block (design, Yosys and OpenROAD scripts, merge and sign-off) |
 | `tests/` | `run.sh` (the runner), `lib.sh`, `jobs.d/` (job groups), `cases/` (our own inputs), `fixtures/` |
 | `reports/` | `pin_access.md`, `vs_kit.md`, `block.md`, `faults.md`, each made by the `make` target of its name |
@@ -68,6 +69,10 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
 - Liberty is characterized by our own Tcl driver of ngspice (`views/liberty/`), not CharLib: it
   needs multi-rail cells (VDDL on the level shifter), the kit's grids and the C-only extracted
   netlists, and it is small enough to read; one ngspice session per cell and corner.
+- One simulation layer (`sim/sim.tcl`): the characterizer, the model check, the DC tests and
+  the benches share one corner table, one netlist clean-up, one trimmed model deck and one
+  ngspice runner, so a fix or a corner is made once. `ss_cold` (section ss, 1.60 V, -40 C,
+  VDDL 1.08 V) is in the table for the model checks; there is no Liberty view of it yet.
 
 ## Tools (tested with)
 magic 8.3.629, netgen 1.5.321, KLayout 0.30.8 (with its Python module `klayout.db`, already in the
