@@ -122,7 +122,7 @@ refs:
 	 else echo "refs: $(REFS_SRC) not found, docs/refs kept as committed"; fi
 
 check: all
-	TEMPLATES="$(TEMPLATES)" KIT_ABUT=$(KIT_ABUT) CELLS="$(CELLS)" LOGIC_CELLS="$(LOGIC_CELLS)" SHIFTER_CELLS="$(SHIFTER_CELLS)" TIE_CELLS="$(TIE_CELLS)" FILL_CELLS="$(FILL_CELLS)" TAP=$(TAP) tests/run.sh
+	TEMPLATES="$(TEMPLATES)" LIB_CORNERS="$(LIB_CORNERS)" KIT_ABUT=$(KIT_ABUT) CELLS="$(CELLS)" LOGIC_CELLS="$(LOGIC_CELLS)" SHIFTER_CELLS="$(SHIFTER_CELLS)" TIE_CELLS="$(TIE_CELLS)" FILL_CELLS="$(FILL_CELLS)" TAP=$(TAP) tests/run.sh
 
 reports/pin_access.md: all
 	checks/pin_access_report.sh "$(TEMPLATES)" "$(LOGIC_CELLS) $(SHIFTER_CELLS) $(TIE_CELLS)" > $@
@@ -133,7 +133,7 @@ views: $(foreach t,$(TEMPLATES),build/views/lef/$(t).lef)
 
 # Our cells against the kit's, same bench, same ngspice session (single-input logic cells).
 # Then the same comparison read from our committed Liberty and the kit's, at one table point.
-reports/vs_kit.md: all bench/vs_kit.tcl bench/extract_kit_cell.sh bench/vs_kit_liberty.tcl
+reports/vs_kit.md: all bench/vs_kit.tcl bench/extract_kit_cell.sh bench/vs_kit_liberty.tcl sim/sim.tcl
 	tclsh bench/vs_kit.tcl $(LOGIC_CELLS) $(SHIFTER_CELLS) > $@.tmp
 	tclsh bench/vs_kit_liberty.tcl "$(TEMPLATES)" $(LOGIC_CELLS) $(SHIFTER_CELLS) >> $@.tmp && mv $@.tmp $@
 
