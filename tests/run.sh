@@ -32,8 +32,9 @@ for t in $TEMPLATES; do
     for c in $LOGIC_CELLS $SHIFTER_CELLS $TIE_CELLS; do
         job "$t.$c.pin_access" $PYTHON checks/pin_access.py $b/cells/$p$c.gds $p$c \$\(tracks $t\) 2 $(tclsh tests/signal_pins.tcl cells/$c/layout.tcl)
     done
+    # tt, ss at 100 C (worst leakage) and ss at -40 C (weakest drive).
     for c in $LOGIC_CELLS; do
-        for corner in tt ss; do
+        for corner in tt ss ss_cold; do
             job "$t.$c.sim_$corner" checks/sim_vs_model.sh $b/ext/${p}${c}_pex.spice $p$c cells/$c/model.v $c $corner build/tests/sim/$t.$c.$corner
         done
     done
@@ -44,7 +45,9 @@ for t in $TEMPLATES; do
             vddl=$(tclsh tcl/cells.tcl get $c vddl $v)
             # At the lowest VDDL the check is of swing, not speed: a 10 ns cycle.
             per=$([ $v = min ] && echo period=10n)
-            for corner in tt ss; do
+            # ss -40 C at the lowest VDDL is a row of reports/unmet.md (ls_conv_lh_1 needs 1.00 V there).
+            corners="tt ss"; [ $v = nominal ] && corners="tt ss ss_cold"
+            for corner in $corners; do
                 job "$t.$c.sim_${corner}_vddl_$v" checks/sim_vs_model.sh $b/ext/${p}${c}_pex.spice $p$c cells/$c/model.v $c $corner build/tests/sim/$t.$c.$corner.$v vddl=$vddl $per
             done
         done
@@ -67,6 +70,9 @@ for t in $TEMPLATES; do
     job "$t.fault.rail_short.dc_rails"  fault_extracted $t fill_1 rail_short DC.rails.*FAIL tclsh checks/dc_test.tcl rails @NET@ ${p}fill_1 tt @OUT@
     job "$t.fault.no_tie_contact.lvs"   fault_lvs_layout $t conb_1 no_tie_contact
     job "$t.fault.no_tie_contact.dc_tie" fault_extracted $t conb_1 no_tie_contact DC.tie.*FAIL tclsh checks/dc_test.tcl tie @NET@ ${p}conb_1 tt @OUT@
+    # The tie limit itself: LO's resistor 10x as long in a copy of the extracted netlist (the layout
+    # has no room for it) drops more than the limit at the stated load.
+    job "$t.fault.long_tie.dc_tie" "mkdir -p build/faults/$t/long_tie && awk '/res_generic_po/ && \$2 == \"LO\" { sub(/l=[0-9.]+/, \"l=1.0\") } { print }' $b/ext/${p}conb_1.spice > build/faults/$t/long_tie/conb_1.spice && ! cmp -s $b/ext/${p}conb_1.spice build/faults/$t/long_tie/conb_1.spice && expect_caught 'LO tie 10x longer by the DC test' 'DC tie .*: FAIL .*limit' tclsh checks/dc_test.tcl tie build/faults/$t/long_tie/conb_1.spice ${p}conb_1 tt build/faults/$t/long_tie/chk"
     # Faults: each damaged copy is made from the clean source and must be caught.
     job "$t.fault.li_spacing.drc_magic"   fault_drc $t inv_1 li_spacing magic
     job "$t.fault.li_spacing.drc_klayout" fault_drc $t inv_1 li_spacing klayout
