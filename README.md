@@ -33,10 +33,10 @@ Sizing and why: `docs/sizing.md`. The level shifter's well plan: `docs/templates
 | `views/` | committed views: `lef/<T>.lef` (with our SITEs), `lib/<T>_<corner>.lib` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95); their generators `lef/make_lef.tcl`, `liberty/characterize.tcl` (with `liberty/common.tcl`: arcs, Liberty reading, the kit's grids) |
 | `sim/` | `sim.tcl`, the one simulation layer every ngspice driver uses (namespace `sim`): file helpers, the corner table (tt, ss, ff, ss_cold), Magic netlist clean-up, `.subckt` ports and devices, the trimmed model deck, the ngspice runner with its log check, Verilog ports and functions |
 | `checks/` | runners: DRC (`drc_magic.sh`, `drc_klayout.sh`), `extract.sh`, `lvs.sh`, `sim_vs_model.sh`, `dc_test.tcl`, `no_devices.tcl`, `pin_access.py`, `place_array.py`, `lef_vs_gds.py`, `lef_openroad.sh`, `liberty_resim.tcl`, `liberty_sta.tcl`, `compare_views.tcl`, `xor_kit.py`, `models_yosys.sh`, block sign-off; `faults.tcl` (damaged copies) |
-| `bench/` | ngspice benches: `vs_kit.tcl` (ours against the kit's cells), `vs_kit_liberty.tcl` (the same from the Liberty files), `liberty_vs_kit.sh` (the characterizer on a kit cell) |
+| `bench/` | ngspice benches: `vs_kit.tcl` (ours against the kit's cells), `vs_kit_liberty.tcl` (the same from the Liberty files), `liberty_vs_kit.sh` (the characterizer on a kit cell), `shifters.tcl` (level shifters: one-session VDDL sweep, temperature, energy, static current, hold), `shifter_drafts/` (release-2 shifter schematics before layout) |
 | `flow/` | the OpenROAD block (design, Yosys and OpenROAD scripts, merge and sign-off); `platform.tcl`: the flow's cell roles (tap, fills, tie, shifters, driver, dont_use) from the manifests |
 | `tests/` | `run.sh` (the runner), `lib.sh`, `jobs.d/` (job groups), `cases/` (our own inputs), `fixtures/` |
-| `reports/` | `unmet.md` (the one list of figures not yet met, printed by `make check`), `pin_access.md`, `vs_kit.md`, `block.md`, `faults.md`, each made by the `make` target of its name |
+| `reports/` | `unmet.md` (the one list of figures not yet met, printed by `make check`), `pin_access.md`, `vs_kit.md`, `block.md`, `faults.md`, each made by the `make` target of its name; `shifters.md` (its command inside) |
 | `docs/` | templates, cell format, sizing, `refs/` (reference documents, copied by `make refs`) |
 | `build/` | everything built (GDS, .mag, extraction, block runs, logs); ignored by git |
 

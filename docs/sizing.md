@@ -42,3 +42,42 @@ Our cells are wider than the kit's where a second stage or a diffusion break nee
 poly contact (buf_1 6 sites against 3, buf_4 9 against 6, inv_2 4 against 3); the area ratios are
 in reports/vs_kit.md. ls_conv_lh_1 is 22 single-height sites, its own well taps included; 1.27 um of nwell space on both sides
 of its VDDL island is the largest part of that.
+
+# Release 2 level shifters (pre-layout drafts, `bench/shifter_drafts/`)
+
+Measured with `bench/shifters.tcl` on the draft schematics; tables in `reports/shifters.md`.
+Each draft's header says which text it was rebuilt from and maps every device to the source's
+names. Not yet laid out; the std-Vt drafts use L = 0.15 only (the cell format has no gate length
+yet), the lvt drafts use the lengths below (they wait for the device-flavour format).
+
+## ls_vbuf_lh_1 / _2 (thesis ch. 3, 11 transistors + fingers): the best shifter
+
+| Device | Size (w x L, um) | Why |
+|---|---|---|
+| M1 (PMOS diode) | 0.42 x 0.15 | small: its Vsg is large for the reference current, so M5 (same gate) sees more drive |
+| M5 (mirror) | 2 x 1.00 x 0.15 | mirror gain 4.8 onto Q2; 1.0 (one finger) gave ss -40 C 0.90 V, two fingers 0.80 V |
+| M2 | NMOS 0.65 x 0.15, gate Q4 | **changed from the thesis** (a PMOS gated by Q2 between M1 and M3): with the PMOS the reference stops when Q2 = VPWR - 2 abs(Vtp) (0.8 V at tt, about 0.5 V at ss 1.60 V -40 C, where it never switched); as an NMOS gated by the buffer's Q4 it stops only once the buffer has switched, so Q2 is rail to rail and nothing flows statically. tt 1.2 V tpLH went 397 -> 226 ps |
+| M3 (input, gate A) | 2 x 0.65 x 0.15 | the VDDL-driven pull-down: the full n row, two fingers |
+| M4 (pass, gate VDDL) | 0.65 x 0.15 | discharges Q2 into A when A falls; off (Vgs = 0) when A is high |
+| M6/M7 (C-element pull-up) | 0.42 x 0.15 each | with Q2 now full swing there is no fight; minimum width. M6 at L 0.5 (tried) was only needed while Q2 stopped at 0.8 V |
+| M8 (gate A) / M9 (gate Q2) | 2 x 0.65 / 0.65 | M8 wide as in Table 3.1 (it sees only VDDL) |
+| M10/M11 | 1.00 / 0.65 (_2: two fingers each) | inv_1 / inv_2 drive |
+
+lvt option (ls_vbuf_lvt_lh_1/_2): M3, M4, M8 as nfet_01v8_lvt at **L = 0.5**. At ss -40 C and
+Vgs 0.4 V an lvt nfet carries 0.52 nA/um at L 0.15 but 1.73 nA/um at L 0.5 (reverse short-channel
+effect; std nfet: 0.04 / 0.10 nA/um; `build/` probe, the same kit models): with L 0.5 and two
+fingers the ss -40 C limit went 0.55 V (L 0.15, one finger) -> 0.35 V (L 0.35, one finger) ->
+0.25 V. PMOS stay standard-Vt.
+
+Leakage: with A low, the off PMOS M5 (2 um) and M10 leak 1.8 nA at tt (kit lsbuf: 0.6 pA): the
+target (<= 2x kit) needs hvt PMOS (the flavour format), listed in reports/unmet.md.
+
+## The other drafts (sizes in their files)
+
+| Cell | What limits it (from reports/shifters.md) |
+|---|---|
+| ls_conv_lh_1 / lvt | the ratio fight (section 2.1); lvt pull-downs alone do not lower it (1.00 V): the weak series PMOS still need VDDL near 1 V |
+| ls_dcl_lh_1 / lvt | the diode limiters leave Q1 at VPWR - Vtn, so the output inverter and the cross-coupled PMOS conduct statically (0.2 uA at tt): the thesis' own criticism, reproduced. lvt: 0.40 V at tt and ss, fails at ss -40 C |
+| ls_rcc_lh_1 / lvt | our reading of "regulated" (pull-ups gated by A / INB) weakens the pull-up only by VDDL: 0.80-0.90 V at tt, fails at ss -40 C |
+| ls_rowcm_lh_1 / lvt | kept as the thesis describes it (PMOS Wilson feedback MP2): fails at VDDL >= 0.65 V (the mirror's stop level, as vbuf's M2 before the change) and at ss -40 C everywhere |
+| ls_lecc_lh_1 / lvt | does not switch yet in this rebuild (the comparator's bias comes only from the LECC and our first-stage polarity / keeper strength are unresolved): open |

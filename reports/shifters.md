@@ -1,0 +1,279 @@
+# Level shifters of release 2: sweep, temperature, energy, static current, hold
+
+**Status: pre-layout.** Every number below is from the hand-written draft schematics in
+`bench/shifter_drafts/` (ls_conv_lh_1 from its cell folder), simulated with the kit's models
+(`sky130.lib.spice`, trimmed to the devices used) — not yet after extraction. The layouts, the
+extracted sweep and the checks in `make check` are open work (`reports/unmet.md`). Re-run with the
+`-src ds272` option once the cells are laid out; the bench reads `build/<T>/ext/<T>__<cell>_pex.spice`.
+
+Made by (about 1 minute with 7 parallel runs; `-reuse 1` lets one run per cell go first):
+
+    for c in CELLS; do tclsh bench/shifters.tcl -src bench/shifter_drafts -reuse 1 $c > /dev/null & done; wait
+    tclsh bench/shifters.tcl -src bench/shifter_drafts -reuse 1 CELLS > reports/shifters.md.body
+
+Bench (`bench/shifters.tcl`, its header states it in full): VPWR = VPB = 1.80 V (tt) / 1.60 V (ss),
+A from an ideal source 0..VDDL (50 ps edges; `-drive inv` puts an inv_1 on VDDL in front, which
+measures the driving domain as much as the shifter), X loaded with 9 fF. Sweep: one ngspice
+session per cell and corner loads the models once and steps VDDL 1.20, 1.00, 0.90, 0.80, then
+0.70 V down to 0.25 V in 50 mV steps with `alter`; the half period is 10 ns at and above 0.70 V and
+10 ns x 10^((0.70 - VDDL) / 0.10) below it (0.25 V: 316 us). Full swing means X >= 90 % of VPWR at
+the end of both high halves and <= 10 % at the end of both low halves. Corners: tt 1.80 V 25 C,
+ss 1.60 V 100 C, ss_cold 1.60 V -40 C.
+
+The thesis' 45 nm figures (4.106 ns and 12.78 nW at 0.4 V, 1 MHz) are context only.
+
+<!-- made by: tclsh bench/shifters.tcl -src bench/shifter_drafts -drive ideal -corners "tt ss ss_cold" -what "sweep temp power static hold" ls_conv_lh_1 ls_conv_lvt_lh_1 ls_dcl_lh_1 ls_dcl_lvt_lh_1 ls_lecc_lh_1 ls_lecc_lvt_lh_1 ls_rcc_lh_1 ls_rcc_lvt_lh_1 ls_rowcm_lh_1 ls_rowcm_lvt_lh_1 ls_vbuf_lh_1 ls_vbuf_lh_2 ls_vbuf_lvt_lh_1 ls_vbuf_lvt_lh_2 -->
+
+### Lowest VDDL with full swing (X >= 90 % / <= 10 % of VDDH within the half period hp), netlist: bench/shifter_drafts
+
+| cell | tt | ss | ss_cold |
+|---|---|---|---|
+| ls_conv_lh_1 | 1.00 | 0.90 | 1.20 |
+| ls_conv_lvt_lh_1 | 1.00 | 1.00 | 1.00 |
+| ls_dcl_lh_1 | 0.50 | 0.55 | none |
+| ls_dcl_lvt_lh_1 | 0.40 | 0.40 | none |
+| ls_lecc_lh_1 | none | none | none |
+| ls_lecc_lvt_lh_1 | none | none | none |
+| ls_rcc_lh_1 | 0.90 | 0.80 | none |
+| ls_rcc_lvt_lh_1 | 0.80 | 0.70 | none |
+| ls_rowcm_lh_1 | none | none | none |
+| ls_rowcm_lvt_lh_1 | none | none | none |
+| ls_vbuf_lh_1 | 0.25 | 0.25 | 0.80 |
+| ls_vbuf_lh_2 | 0.25 | 0.25 | 0.80 |
+| ls_vbuf_lvt_lh_1 | 0.25 | 0.25 | 0.30 |
+| ls_vbuf_lvt_lh_2 | 0.25 | 0.25 | 0.30 |
+
+### Sweep detail: tpLH / tpHL in ns at each VDDL (x: no full swing within hp)
+
+| cell | corner | 1.20 | 1.00 | 0.90 | 0.80 | 0.70 | 0.65 | 0.60 | 0.55 | 0.50 | 0.45 | 0.40 | 0.35 | 0.30 | 0.25 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ls_conv_lh_1 | tt | 0.1576 / 0.373 | 0.6185 / 0.8357 | x | x | x | x | x | x | x | x | x | x | x | x |
+| ls_conv_lh_1 | ss | 0.1882 / 0.4886 | 0.5444 / 0.829 | 8.039 / 6.843 | x | x | x | x | x | x | x | x | x | x | 7.303e+04 / 9.379e+04 |
+| ls_conv_lh_1 | ss_cold | 0.2018 / 0.6381 | x | x | x | x | x | x | x | x | x | x | x | x | x |
+| ls_conv_lvt_lh_1 | tt | 0.2566 / 0.5442 | 2.883 / 2.842 | x | x | x | x | x | x | x | x | x | x | x | x |
+| ls_conv_lvt_lh_1 | ss | 0.3139 / 0.7674 | 1.657 / 1.973 | x | x | x | x | x | x | x | x | x | x | x | 1.345e+05 / 1.139e+05 |
+| ls_conv_lvt_lh_1 | ss_cold | 0.26 / 0.7025 | 1.921 / 1.276 | x | x | x | x | x | x | x | x | x | x | x | x |
+| ls_dcl_lh_1 | tt | 0.1066 / 0.6297 | 0.1586 / 0.7977 | 0.2397 / 1.059 | 0.4668 / 1.799 | 1.488 / 4.256 | 3.543 / 7.464 | 12.55 / 13.51 | 75.81 / 24.47 | 650.9 / 18.47 | x | x | x | x | x |
+| ls_dcl_lh_1 | ss | 0.1214 / 2.305 | 0.17 / 2.439 | 0.2409 / 2.612 | 0.3999 / 3.035 | 0.8227 / 4.017 | 1.613 / 5.029 | 3.831 / 6.587 | 24.81 / 8.931 | x | x | x | x | x | x |
+| ls_dcl_lh_1 | ss_cold | x | x | x | x | x | x | x | x | x | x | x | x | x | x |
+| ls_dcl_lvt_lh_1 | tt | 0.1363 / 0.6857 | 0.184 / 0.7944 | 0.2354 / 0.9008 | 0.3362 / 1.089 | 0.5949 / 1.462 | 0.951 / 1.818 | 1.768 / 2.37 | 3.821 / 3.394 | 9.704 / 5.384 | 29.37 / 9.43 | 275.7 / 18.46 | x | x | x |
+| ls_dcl_lvt_lh_1 | ss | 0.1616 / 2.4 | 0.2019 / 2.516 | 0.245 / 2.621 | 0.3224 / 2.798 | 0.4746 / 3.133 | 0.674 / 3.451 | 1.055 / 3.783 | 1.918 / 4.402 | 4.253 / 5.569 | 15.59 / 7.6 | 426.7 / 10.92 | x | x | x |
+| ls_dcl_lvt_lh_1 | ss_cold | x | x | x | x | x | 2.432 / 12.33 | 5.59 / 19.74 | 18.87 / 39 | 61.36 / 85.77 | 286 / 188.2 | 5380 / 247.1 | x | x | x |
+| ls_lecc_lh_1 | tt | x | x | x | x | x | x | x | x | x | x | x | x | x | x |
+| ls_lecc_lh_1 | ss | x | x | x | x | x | x | x | x | x | x | x | x | x | x |
+| ls_lecc_lh_1 | ss_cold | x | x | x | x | x | x | x | x | x | x | x | x | x | x |
+| ls_lecc_lvt_lh_1 | tt | x | x | x | x | x | x | x | x | x | x | x | x | x | x |
+| ls_lecc_lvt_lh_1 | ss | x | x | x | x | x | x | x | x | x | x | x | x | x | x |
+| ls_lecc_lvt_lh_1 | ss_cold | x | x | x | x | x | x | x | x | x | x | x | x | x | x |
+| ls_rcc_lh_1 | tt | 0.6096 / 1.133 | 0.7001 / 1.491 | 0.938 / 2.091 | x | x | x | x | x | x | x | x | x | x | x |
+| ls_rcc_lh_1 | ss | 0.8945 / 1.728 | 0.9643 / 1.957 | 1.138 / 2.414 | 1.915 / 3.629 | x | x | x | x | x | x | x | 154 / 2.685e+04 | x | x |
+| ls_rcc_lh_1 | ss_cold | x | x | x | x | x | x | x | x | x | x | x | x | x | x |
+| ls_rcc_lvt_lh_1 | tt | 0.6457 / 1.247 | 0.7548 / 1.597 | 0.9807 / 2.053 | 1.72 / 3.135 | x | x | x | x | x | x | x | x | x | x |
+| ls_rcc_lvt_lh_1 | ss | 0.9504 / 1.929 | 1.027 / 2.194 | 1.194 / 2.654 | 1.66 / 3.536 | 3.913 / 6.364 | x | x | x | x | x | x | x | 1.642e+04 / 2.869e+04 | 1.294e+05 / 2.861e+04 |
+| ls_rcc_lvt_lh_1 | ss_cold | x | x | x | x | x | x | x | x | x | x | x | x | x | x |
+| ls_rowcm_lh_1 | tt | x | x | x | x | x | x | 6.467 / 75.37 | 22.7 / 166.2 | 82.21 / 407.6 | 313.6 / 1080 | 1192 / 3017 | 4512 / 8637 | 1.72e+04 / 2.396e+04 | 6.62e+04 / 5.571e+04 |
+| ls_rowcm_lh_1 | ss | x | x | x | x | x | x | 7.394 / 46.32 | 18.67 / 87.54 | 47.83 / 181.5 | 129.4 / 406.5 | 359.4 / 956.2 | 950.8 / 2314 | 2481 / 5605 | 6872 / 1.346e+04 |
+| ls_rowcm_lh_1 | ss_cold | x | x | x | x | x | x | x | x | x | x | x | x | x | x |
+| ls_rowcm_lvt_lh_1 | tt | x | x | x | x | x | 1.012 / 19.71 | 1.851 / 25.03 | 4.172 / 36.73 | 11.2 / 67.32 | 33.54 / 150.5 | 112.4 / 381.6 | 421.8 / 1088 | 1710 / 3419 | 6800 / 1.131e+04 |
+| ls_rowcm_lvt_lh_1 | ss | x | x | x | x | x | 1.352 / 17.56 | 2.168 / 20.49 | 4.131 / 27.42 | 9.239 / 42.76 | 22.48 / 83.13 | 56.88 / 182.2 | 148.6 / 439 | 418.2 / 1149 | 1229 / 3152 |
+| ls_rowcm_lvt_lh_1 | ss_cold | x | x | x | x | x | x | x | x | x | x | x | x | x | x |
+| ls_vbuf_lh_1 | tt | 0.1647 / 0.2459 | 0.2313 / 0.2764 | 0.3243 / 0.3259 | 0.5688 / 0.5087 | 1.449 / 1.353 | 3.094 / 2.613 | 7.91 / 5.956 | 23.61 / 15.48 | 77.76 / 43.81 | 267.9 / 129.1 | 941.6 / 382 | 3319 / 1115 | 1.167e+04 / 3281 | 4.159e+04 / 1.316e+04 |
+| ls_vbuf_lh_1 | ss | 0.2181 / 0.3599 | 0.2982 / 0.3916 | 0.4102 / 0.4501 | 0.6864 / 0.6512 | 1.54 / 1.507 | 2.847 / 2.478 | 5.878 / 4.6 | 13.46 / 9.329 | 33.65 / 20.2 | 88.78 / 46.07 | 232.5 / 109.3 | 611.7 / 287.2 | 1642 / 1092 | 4440 / 6104 |
+| ls_vbuf_lh_1 | ss_cold | 0.226 / 0.4024 | 0.3465 / 0.4582 | 0.5899 / 0.6206 | 1.58 / 1.615 | x | x | x | x | x | x | x | x | x | x |
+| ls_vbuf_lh_2 | tt | 0.166 / 0.2915 | 0.2537 / 0.3205 | 0.3697 / 0.3698 | 0.6745 / 0.5581 | 1.857 / 1.471 | 4.116 / 2.803 | 10.85 / 6.341 | 32.94 / 16.41 | 109.5 / 46.55 | 380.2 / 138.3 | 1349 / 414.6 | 4821 / 1233 | 1.729e+04 / 3722 | 6.31e+04 / 1.752e+04 |
+| ls_vbuf_lh_2 | ss | 0.2191 / 0.4289 | 0.325 / 0.4597 | 0.4653 / 0.5185 | 0.8021 / 0.7202 | 1.88 / 1.644 | 3.568 / 2.665 | 7.561 / 4.92 | 17.72 / 9.96 | 44.84 / 21.63 | 118.6 / 49.31 | 321.1 / 119.6 | 862.3 / 324.3 | 2397 / 1434 | 6707 / 7405 |
+| ls_vbuf_lh_2 | ss_cold | 0.2167 / 0.5038 | 0.3744 / 0.5556 | 0.6901 / 0.7133 | 1.941 / 1.765 | x | x | x | x | x | x | x | x | x | x |
+| ls_vbuf_lvt_lh_1 | tt | 0.2003 / 0.2872 | 0.2556 / 0.3172 | 0.3136 / 0.3521 | 0.4317 / 0.432 | 0.7237 / 0.6601 | 1.081 / 0.9166 | 1.846 / 1.476 | 3.761 / 2.842 | 9.094 / 6.439 | 25.91 / 16.62 | 84.02 / 47.48 | 297.8 / 147.5 | 1117 / 476.6 | 4336 / 1572 |
+| ls_vbuf_lvt_lh_1 | ss | 0.272 / 0.4259 | 0.3353 / 0.4568 | 0.4031 / 0.4961 | 0.5326 / 0.5803 | 0.8385 / 0.8134 | 1.19 / 1.048 | 1.896 / 1.524 | 3.405 / 2.587 | 6.776 / 4.956 | 15.37 / 10.49 | 37.78 / 23.89 | 98.68 / 57.7 | 274.7 / 146.4 | 768.8 / 414 |
+| ls_vbuf_lvt_lh_1 | ss_cold | 0.2558 / 0.4605 | 0.3213 / 0.4932 | 0.4074 / 0.5428 | 0.612 / 0.6861 | 1.315 / 1.334 | 2.502 / 2.409 | 6.014 / 5.631 | 17.49 / 16.39 | 61.17 / 58.04 | 266.8 / 249.4 | 1408 / 1246 | 7940 / 6877 | 3.838e+04 / 4.235e+04 | x |
+| ls_vbuf_lvt_lh_2 | tt | 0.2029 / 0.3401 | 0.2775 / 0.3663 | 0.3561 / 0.4005 | 0.5072 / 0.478 | 0.8776 / 0.7096 | 1.343 / 0.9766 | 2.342 / 1.549 | 4.876 / 2.978 | 12.16 / 6.728 | 35.31 / 17.36 | 116.3 / 49.81 | 415 / 155.6 | 1587 / 511 | 6224 / 1716 |
+| ls_vbuf_lvt_lh_2 | ss | 0.274 / 0.5086 | 0.3584 / 0.5335 | 0.4473 / 0.5697 | 0.6152 / 0.6519 | 0.9959 / 0.8861 | 1.431 / 1.127 | 2.304 / 1.611 | 4.151 / 2.714 | 8.759 / 5.202 | 19.91 / 10.99 | 50.28 / 25.17 | 135.1 / 61 | 379.5 / 158.4 | 1089 / 475 |
+| ls_vbuf_lvt_lh_2 | ss_cold | 0.2453 / 0.5765 | 0.3337 / 0.6005 | 0.4459 / 0.6467 | 0.7221 / 0.7881 | 1.651 / 1.443 | 3.197 / 2.539 | 7.748 / 5.847 | 22.88 / 16.89 | 83.46 / 59.61 | 375.8 / 257.3 | 2019 / 1306 | 1.166e+04 / 7551 | 4.446e+04 / 5.719e+04 | x |
+
+### Delay versus temperature, tt (VDDH 1.80 V), tpLH / tpHL in ns
+
+| cell | VDDL | -40 C | 0 C | 25 C | 85 C | 125 C |
+|---|---|---|---|---|---|---|
+| ls_conv_lh_1 | 0.4 | x | x | x | x | 3367 / 5510 |
+| ls_conv_lh_1 | 0.6 | x | x | x | x | x |
+| ls_conv_lh_1 | 1.2 | 0.1577 / 0.4159 | 0.1578 / 0.3867 | 0.1576 / 0.373 | 0.1565 / 0.3527 | 0.1554 / 0.3437 |
+| ls_conv_lvt_lh_1 | 0.4 | x | x | x | x | 2967 / 5540 |
+| ls_conv_lvt_lh_1 | 0.6 | x | x | x | x | x |
+| ls_conv_lvt_lh_1 | 1.2 | 0.2182 / 0.4923 | 0.2415 / 0.5233 | 0.2566 / 0.5442 | 0.2935 / 0.5974 | 0.3164 / 0.6317 |
+| ls_dcl_lh_1 | 0.4 | x | x | x | x | x |
+| ls_dcl_lh_1 | 0.6 | x | 17.46 / 32.59 | 12.55 / 13.51 | 7.293 / 3.274 | 4.802 / 1.948 |
+| ls_dcl_lh_1 | 1.2 | 0.1088 / 0.7697 | 0.108 / 0.6671 | 0.1066 / 0.6297 | 0.1038 / 0.5776 | 0.1022 / 0.5593 |
+| ls_dcl_lvt_lh_1 | 0.4 | 1391 / 121.3 | 374.3 / 34.45 | 275.7 / 18.46 | 245.7 / 6.35 | 294.9 / 3.19 |
+| ls_dcl_lvt_lh_1 | 0.6 | 4.092 / 6.123 | 2.226 / 3.066 | 1.768 / 2.37 | 1.215 / 1.651 | 1.039 / 1.41 |
+| ls_dcl_lvt_lh_1 | 1.2 | 0.1318 / 0.7724 | 0.1346 / 0.7079 | 0.1363 / 0.6857 | 0.1392 / 0.6595 | 0.1407 / 0.6513 |
+| ls_lecc_lh_1 | 0.4 | x | x | x | x | x |
+| ls_lecc_lh_1 | 0.6 | x | x | x | x | x |
+| ls_lecc_lh_1 | 1.2 | x | x | x | x | x |
+| ls_lecc_lvt_lh_1 | 0.4 | x | x | x | x | x |
+| ls_lecc_lvt_lh_1 | 0.6 | x | x | x | x | x |
+| ls_lecc_lvt_lh_1 | 1.2 | x | x | x | x | x |
+| ls_rcc_lh_1 | 0.4 | x | x | x | x | 1002 / 1477 |
+| ls_rcc_lh_1 | 0.6 | x | x | x | x | x |
+| ls_rcc_lh_1 | 1.2 | 1.539 / 2.719 | 0.7948 / 1.443 | 0.6096 / 1.133 | 0.4043 / 0.797 | 0.3415 / 0.6984 |
+| ls_rcc_lvt_lh_1 | 0.4 | x | x | x | x | 745.5 / 1455 |
+| ls_rcc_lvt_lh_1 | 0.6 | x | x | x | x | x |
+| ls_rcc_lvt_lh_1 | 1.2 | 1.568 / 2.85 | 0.8272 / 1.552 | 0.6457 / 1.247 | 0.4518 / 0.9403 | 0.3958 / 0.8552 |
+| ls_rowcm_lh_1 | 0.4 | x | 1433 / 7851 | 1192 / 3017 | 242.5 / 470.5 | 92.85 / 185.5 |
+| ls_rowcm_lh_1 | 0.6 | x | x | 6.467 / 75.37 | 4.764 / 24.85 | 3.513 / 14.06 |
+| ls_rowcm_lh_1 | 1.2 | x | x | x | 0.3381 / 3.947 | 0.2914 / 2.142 |
+| ls_rowcm_lvt_lh_1 | 0.4 | 523.8 / 3010 | 190.1 / 745.9 | 112.4 / 381.6 | 40.7 / 112.6 | 22.68 / 61.36 |
+| ls_rowcm_lvt_lh_1 | 0.6 | x | 2.052 / 48.21 | 1.851 / 25.03 | 1.549 / 8.858 | 1.44 / 5.878 |
+| ls_rowcm_lvt_lh_1 | 1.2 | x | x | x | 0.3672 / 4.1 | 0.3286 / 2.281 |
+| ls_vbuf_lh_1 | 0.4 | x | 2467 / 1125 | 941.6 / 382 | 154.6 / 60.65 | 60.72 / 26.72 |
+| ls_vbuf_lh_1 | 0.6 | 30.06 / 31.64 | 12.28 / 9.953 | 7.91 / 5.956 | 3.71 / 2.481 | 2.596 / 1.652 |
+| ls_vbuf_lh_1 | 1.2 | 0.1627 / 0.2504 | 0.1639 / 0.2477 | 0.1647 / 0.2459 | 0.1667 / 0.241 | 0.1683 / 0.2411 |
+| ls_vbuf_lh_2 | 0.4 | x | 3601 / 1360 | 1349 / 414.6 | 216.8 / 66.32 | 85.24 / 29.76 |
+| ls_vbuf_lh_2 | 0.6 | 42.4 / 35.32 | 17.22 / 10.6 | 10.85 / 6.341 | 4.893 / 2.671 | 3.345 / 1.793 |
+| ls_vbuf_lh_2 | 1.2 | 0.1607 / 0.3029 | 0.1638 / 0.2955 | 0.166 / 0.2915 | 0.1698 / 0.2832 | 0.1722 / 0.28 |
+| ls_vbuf_lvt_lh_1 | 0.4 | 557.1 / 360.1 | 157.2 / 91.6 | 84.02 / 47.48 | 27.17 / 14.82 | 15.38 / 8.54 |
+| ls_vbuf_lvt_lh_1 | 0.6 | 3.214 / 2.768 | 2.201 / 1.794 | 1.846 / 1.476 | 1.402 / 1.054 | 1.247 / 0.91 |
+| ls_vbuf_lvt_lh_1 | 1.2 | 0.1883 / 0.2852 | 0.1957 / 0.2864 | 0.2003 / 0.2872 | 0.2109 / 0.2884 | 0.2179 / 0.2893 |
+| ls_vbuf_lvt_lh_2 | 0.4 | 795.5 / 374.6 | 217.1 / 95.61 | 116.3 / 49.81 | 37.01 / 15.69 | 20.94 / 9.15 |
+| ls_vbuf_lvt_lh_2 | 0.6 | 4.161 / 2.89 | 2.817 / 1.88 | 2.342 / 1.549 | 1.752 / 1.115 | 1.541 / 0.9669 |
+| ls_vbuf_lvt_lh_2 | 1.2 | 0.1874 / 0.3446 | 0.1971 / 0.3409 | 0.2029 / 0.3401 | 0.2166 / 0.337 | 0.2251 / 0.336 |
+
+### Energy and power at VDDL 0.4 V, 1 MHz, tt 25 C (thesis, 45 nm, as context: 4.106 ns, 12.78 nW)
+
+| cell | energy per cycle (fJ) | average power (nW) | tpLH (ns) | tpHL (ns) |
+|---|---|---|---|---|
+| ls_conv_lh_1 | - | - | no full-swing edge within the 500 ns half period | - |
+| ls_conv_lvt_lh_1 | - | - | no full-swing edge within the 500 ns half period | - |
+| ls_dcl_lh_1 | - | - | no full-swing edge within the 500 ns half period | - |
+| ls_dcl_lvt_lh_1 | 1.184e+04 | 1.184e+04 | 397.8 | 9.355 |
+| ls_lecc_lh_1 | - | - | no full-swing edge within the 500 ns half period | - |
+| ls_lecc_lvt_lh_1 | - | - | no full-swing edge within the 500 ns half period | - |
+| ls_rcc_lh_1 | - | - | no full-swing edge within the 500 ns half period | - |
+| ls_rcc_lvt_lh_1 | - | - | no full-swing edge within the 500 ns half period | - |
+| ls_rowcm_lh_1 | - | - | no full-swing edge within the 500 ns half period | - |
+| ls_rowcm_lvt_lh_1 | 356.3 | 356.3 | 35.89 | 365.3 |
+| ls_vbuf_lh_1 | - | - | no full-swing edge within the 500 ns half period | - |
+| ls_vbuf_lh_2 | - | - | no full-swing edge within the 500 ns half period | - |
+| ls_vbuf_lvt_lh_1 | 783.8 | 783.8 | 76.63 | 51.11 |
+| ls_vbuf_lvt_lh_2 | 2531 | 2531 | 108.5 | 54.24 |
+
+### Static current (pA) from VPWR and from VDDL, A held low (A=0) and high (A=1)
+
+| cell | corner | VDDL | VPWR A=0 | VPWR A=1 | VDDL A=0 | VDDL A=1 |
+|---|---|---|---|---|---|---|
+| ls_conv_lh_1 | tt | 1.2 | 288.6 | 8.441 | 1.273 | 7.485 |
+| ls_conv_lh_1 | tt | 0.4 | 8.918e+05 | 8.44 | 0.4366 | 2.95 |
+| ls_conv_lh_1 | ss | 1.2 | 1805 | 45.21 | 3.12 | 95.51 |
+| ls_conv_lh_1 | ss | 0.4 | 1805 | 45.28 | 1.127 | 55.4 |
+| ls_conv_lvt_lh_1 | tt | 1.2 | 288.8 | 8.734 | 1.56 | 2179 |
+| ls_conv_lvt_lh_1 | tt | 0.4 | 288.8 | 8.75 | 0.6826 | 928.7 |
+| ls_conv_lvt_lh_1 | ss | 1.2 | 1811 | 50.7 | 8.795 | 3994 |
+| ls_conv_lvt_lh_1 | ss | 0.4 | 1811 | 51.01 | 6.495 | 1964 |
+| ls_dcl_lh_1 | tt | 1.2 | 2.222e+05 | 1.61e+04 | 1.226 | 7.485 |
+| ls_dcl_lh_1 | tt | 0.4 | 2.083e+05 | 2.95e+06 | 0.4152 | 2.948 |
+| ls_dcl_lh_1 | ss | 1.2 | 4.017e+05 | 3.899e+04 | 1.276 | 95.51 |
+| ls_dcl_lh_1 | ss | 0.4 | 3.703e+05 | 5.03e+06 | 0.4344 | 55.16 |
+| ls_dcl_lvt_lh_1 | tt | 1.2 | 2.284e+05 | 1.65e+04 | 1.439 | 2179 |
+| ls_dcl_lvt_lh_1 | tt | 0.4 | 2.279e+05 | 1.599e+04 | 0.5797 | 928.5 |
+| ls_dcl_lvt_lh_1 | ss | 1.2 | 5.289e+05 | 5.066e+04 | 5.886 | 3994 |
+| ls_dcl_lvt_lh_1 | ss | 0.4 | 5.247e+05 | 4.68e+04 | 3.693 | 1962 |
+| ls_lecc_lh_1 | tt | 1.2 | 402.1 | 1.02e+08 | 1.226 | 7.485 |
+| ls_lecc_lh_1 | tt | 0.4 | 8225 | 1.481e+04 | 0.4152 | 2.948 |
+| ls_lecc_lh_1 | ss | 1.2 | 2046 | 5.605e+07 | 1.276 | 95.51 |
+| ls_lecc_lh_1 | ss | 0.4 | 2.503e+04 | 3.803e+04 | 0.4344 | 55.16 |
+| ls_lecc_lvt_lh_1 | tt | 1.2 | 406.6 | 1.137e+08 | 1.439 | 2179 |
+| ls_lecc_lvt_lh_1 | tt | 0.4 | 7.605e+04 | 1.726e+05 | 0.5797 | 928.5 |
+| ls_lecc_lvt_lh_1 | ss | 1.2 | 2078 | 6.783e+07 | 5.886 | 3994 |
+| ls_lecc_lvt_lh_1 | ss | 0.4 | 1.385e+05 | 1.601e+05 | 3.693 | 1962 |
+| ls_rcc_lh_1 | tt | 1.2 | 297.5 | 17.41 | 1.226 | 7.485 |
+| ls_rcc_lh_1 | tt | 0.4 | 297.5 | 17.41 | 0.4152 | 2.948 |
+| ls_rcc_lh_1 | ss | 1.2 | 1874 | 113.8 | 1.276 | 95.51 |
+| ls_rcc_lh_1 | ss | 0.4 | 1874 | 114.8 | 0.4344 | 55.16 |
+| ls_rcc_lvt_lh_1 | tt | 1.2 | 297.8 | 17.7 | 1.439 | 2179 |
+| ls_rcc_lvt_lh_1 | tt | 0.4 | 297.8 | 17.72 | 0.5797 | 928.5 |
+| ls_rcc_lvt_lh_1 | ss | 1.2 | 1879 | 119.3 | 5.886 | 3994 |
+| ls_rcc_lvt_lh_1 | ss | 0.4 | 1880 | 120.2 | 3.693 | 1962 |
+| ls_rowcm_lh_1 | tt | 1.2 | 858.4 | 12.18 | 1.16e-12 | 6.154e-07 |
+| ls_rowcm_lh_1 | tt | 0.4 | 814.9 | 12.19 | 4.458e-08 | -1.735e-07 |
+| ls_rowcm_lh_1 | ss | 1.2 | 3740 | 57.98 | 1.076e-11 | -1.355e-07 |
+| ls_rowcm_lh_1 | ss | 0.4 | 3642 | 58.26 | -4.755e-08 | -6.928e-08 |
+| ls_rowcm_lvt_lh_1 | tt | 1.2 | 901.6 | 12.18 | 1.224e-11 | -2.603e-07 |
+| ls_rowcm_lvt_lh_1 | tt | 0.4 | 900.9 | 12.22 | -3.122e-10 | 8.864e-07 |
+| ls_rowcm_lvt_lh_1 | ss | 1.2 | 3996 | 58.01 | 2.119e-10 | -8.593e-08 |
+| ls_rowcm_lvt_lh_1 | ss | 0.4 | 3992 | 58.98 | 8.858e-09 | 1.824e-08 |
+| ls_vbuf_lh_1 | tt | 1.2 | 1807 | 12.1 | -1.426e-11 | -2.933e-07 |
+| ls_vbuf_lh_1 | tt | 0.4 | 1098 | 17.29 | 1.639e-07 | -5.3e-08 |
+| ls_vbuf_lh_1 | ss | 1.2 | 5750 | 65.99 | -1.259e-10 | 2.542e-08 |
+| ls_vbuf_lh_1 | ss | 0.4 | 4847 | 97.73 | 8.661e-07 | 6.73e-08 |
+| ls_vbuf_lh_2 | tt | 1.2 | 2089 | 14.02 | 1.226e-11 | -1.996e-07 |
+| ls_vbuf_lh_2 | tt | 0.4 | 1380 | 19.21 | -9.701e-08 | -2.449e-07 |
+| ls_vbuf_lh_2 | ss | 1.2 | 7514 | 70.42 | 2.257e-10 | 4.823e-08 |
+| ls_vbuf_lh_2 | ss | 0.4 | 6611 | 102.2 | 1.461e-06 | 1.042e-07 |
+| ls_vbuf_lvt_lh_1 | tt | 1.2 | 1885 | 12.1 | 5.93e-10 | 5.531e-08 |
+| ls_vbuf_lvt_lh_1 | tt | 0.4 | 1878 | 17.33 | -1.565e-08 | -2.787e-07 |
+| ls_vbuf_lvt_lh_1 | ss | 1.2 | 6259 | 66.02 | 1.643e-10 | 3.367e-09 |
+| ls_vbuf_lvt_lh_1 | ss | 0.4 | 6236 | 98.49 | 1.112e-07 | -6.615e-08 |
+| ls_vbuf_lvt_lh_2 | tt | 1.2 | 2167 | 14.02 | 4.039e-10 | 4.413e-07 |
+| ls_vbuf_lvt_lh_2 | tt | 0.4 | 2160 | 19.25 | -2.996e-08 | 5.656e-08 |
+| ls_vbuf_lvt_lh_2 | ss | 1.2 | 8023 | 70.45 | -2.115e-10 | -1.769e-07 |
+| ls_vbuf_lvt_lh_2 | ss | 0.4 | 8000 | 102.9 | 9.511e-08 | -5.207e-09 |
+
+### Hold: X 1 ms and 2 ms after the last edge, A static (V)
+
+| cell | corner | VDDL | A=1: X at 1 / 2 ms | A=0: X at 1 / 2 ms | holds 1 ms |
+|---|---|---|---|---|---|
+| ls_conv_lh_1 | ss | 1.2 | 1.6 / 1.6 | 4.041e-06 / 4.041e-06 | yes |
+| ls_conv_lh_1 | ss | 0.4 | 1.6 / 1.6 | 4.041e-06 / 4.041e-06 | yes |
+| ls_conv_lh_1 | ss_cold | 1.2 | 1.6 / 1.6 | 2.752e-09 / 2.752e-09 | yes |
+| ls_conv_lh_1 | ss_cold | 0.4 | 2.752e-09 / 2.752e-09 | 2.752e-09 / 2.752e-09 | NO |
+| ls_conv_lvt_lh_1 | ss | 1.2 | 1.6 / 1.6 | 4.041e-06 / 4.041e-06 | yes |
+| ls_conv_lvt_lh_1 | ss | 0.4 | 1.6 / 1.6 | 4.041e-06 / 4.041e-06 | yes |
+| ls_conv_lvt_lh_1 | ss_cold | 1.2 | 1.6 / 1.6 | 2.752e-09 / 2.752e-09 | yes |
+| ls_conv_lvt_lh_1 | ss_cold | 0.4 | 1.6 / 1.6 | 2.752e-09 / 2.752e-09 | yes |
+| ls_dcl_lh_1 | ss | 1.2 | 1.6 / 1.6 | 0.001339 / 0.001339 | yes |
+| ls_dcl_lh_1 | ss | 0.4 | 0.04246 / 0.04246 | 0.001339 / 0.001339 | NO |
+| ls_dcl_lh_1 | ss_cold | 1.2 | 1.6 / 1.6 | 9.645e-05 / 9.645e-05 | yes |
+| ls_dcl_lh_1 | ss_cold | 0.4 | 0.000292 / 0.000292 | 9.666e-05 / 9.666e-05 | NO |
+| ls_dcl_lvt_lh_1 | ss | 1.2 | 1.6 / 1.6 | 0.001843 / 0.001843 | yes |
+| ls_dcl_lvt_lh_1 | ss | 0.4 | 1.6 / 1.6 | 0.001843 / 0.001843 | yes |
+| ls_dcl_lvt_lh_1 | ss_cold | 1.2 | 1.6 / 1.6 | 9.646e-05 / 9.646e-05 | yes |
+| ls_dcl_lvt_lh_1 | ss_cold | 0.4 | 1.6 / 1.6 | 9.646e-05 / 9.646e-05 | yes |
+| ls_lecc_lh_1 | ss | 1.2 | 4.041e-06 / 4.041e-06 | 4.041e-06 / 4.041e-06 | NO |
+| ls_lecc_lh_1 | ss | 0.4 | 4.041e-06 / 4.041e-06 | 1.6 / 1.6 | NO |
+| ls_lecc_lh_1 | ss_cold | 1.2 | 2.742e-09 / 2.752e-09 | 2.752e-09 / 2.752e-09 | NO |
+| ls_lecc_lh_1 | ss_cold | 0.4 | 1.6 / 1.6 | 1.6 / 1.6 | NO |
+| ls_lecc_lvt_lh_1 | ss | 1.2 | 4.041e-06 / 4.041e-06 | 4.041e-06 / 4.041e-06 | NO |
+| ls_lecc_lvt_lh_1 | ss | 0.4 | 1.6 / 1.6 | 1.6 / 1.6 | NO |
+| ls_lecc_lvt_lh_1 | ss_cold | 1.2 | 2.743e-09 / 2.752e-09 | 2.752e-09 / 2.752e-09 | NO |
+| ls_lecc_lvt_lh_1 | ss_cold | 0.4 | 2.752e-09 / 2.752e-09 | 1.6 / 1.6 | NO |
+| ls_rcc_lh_1 | ss | 1.2 | 1.6 / 1.6 | 4.052e-06 / 4.052e-06 | yes |
+| ls_rcc_lh_1 | ss | 0.4 | 1.6 / 1.6 | 4.052e-06 / 4.052e-06 | yes |
+| ls_rcc_lh_1 | ss_cold | 1.2 | 1.6 / 1.6 | 3.803e-09 / 3.803e-09 | yes |
+| ls_rcc_lh_1 | ss_cold | 0.4 | 1.6 / 1.6 | 0.000127 / 3.803e-09 | yes |
+| ls_rcc_lvt_lh_1 | ss | 1.2 | 1.6 / 1.6 | 4.064e-06 / 4.064e-06 | yes |
+| ls_rcc_lvt_lh_1 | ss | 0.4 | 1.6 / 1.6 | 4.064e-06 / 4.064e-06 | yes |
+| ls_rcc_lvt_lh_1 | ss_cold | 1.2 | 1.6 / 1.6 | 3.803e-09 / 3.803e-09 | yes |
+| ls_rcc_lvt_lh_1 | ss_cold | 0.4 | 1.6 / 1.6 | 3.804e-09 / 3.803e-09 | yes |
+| ls_rowcm_lh_1 | ss | 1.2 | 1.6 / 1.6 | 4.301e-06 / 4.301e-06 | yes |
+| ls_rowcm_lh_1 | ss | 0.4 | 1.6 / 1.6 | 4.301e-06 / 4.301e-06 | yes |
+| ls_rowcm_lh_1 | ss_cold | 1.2 | 1.6 / 1.6 | 1.916e-08 / 1.256e-08 | yes |
+| ls_rowcm_lh_1 | ss_cold | 0.4 | 1.6 / 1.6 | 4.274e-08 / 1.708e-08 | yes |
+| ls_rowcm_lvt_lh_1 | ss | 1.2 | 1.6 / 1.6 | 4.619e-06 / 4.619e-06 | yes |
+| ls_rowcm_lvt_lh_1 | ss | 0.4 | 1.6 / 1.6 | 4.619e-06 / 4.619e-06 | yes |
+| ls_rowcm_lvt_lh_1 | ss_cold | 1.2 | 1.6 / 1.6 | 1.892e-08 / 1.252e-08 | yes |
+| ls_rowcm_lvt_lh_1 | ss_cold | 0.4 | 1.6 / 1.6 | 1.91e-08 / 1.254e-08 | yes |
+| ls_vbuf_lh_1 | ss | 1.2 | 1.6 / 1.6 | 4.041e-06 / 4.041e-06 | yes |
+| ls_vbuf_lh_1 | ss | 0.4 | 1.6 / 1.6 | 4.041e-06 / 4.041e-06 | yes |
+| ls_vbuf_lh_1 | ss_cold | 1.2 | 1.6 / 1.6 | 2.752e-09 / 2.752e-09 | yes |
+| ls_vbuf_lh_1 | ss_cold | 0.4 | 1.6 / 1.6 | 2.753e-09 / 2.753e-09 | yes |
+| ls_vbuf_lh_2 | ss | 1.2 | 1.6 / 1.6 | 4.041e-06 / 4.041e-06 | yes |
+| ls_vbuf_lh_2 | ss | 0.4 | 1.6 / 1.6 | 4.041e-06 / 4.041e-06 | yes |
+| ls_vbuf_lh_2 | ss_cold | 1.2 | 1.6 / 1.6 | 2.752e-09 / 2.752e-09 | yes |
+| ls_vbuf_lh_2 | ss_cold | 0.4 | 1.6 / 1.6 | 2.753e-09 / 2.753e-09 | yes |
+| ls_vbuf_lvt_lh_1 | ss | 1.2 | 1.6 / 1.6 | 4.041e-06 / 4.041e-06 | yes |
+| ls_vbuf_lvt_lh_1 | ss | 0.4 | 1.6 / 1.6 | 4.041e-06 / 4.041e-06 | yes |
+| ls_vbuf_lvt_lh_1 | ss_cold | 1.2 | 1.6 / 1.6 | 2.752e-09 / 2.752e-09 | yes |
+| ls_vbuf_lvt_lh_1 | ss_cold | 0.4 | 1.6 / 1.6 | 2.752e-09 / 2.752e-09 | yes |
+| ls_vbuf_lvt_lh_2 | ss | 1.2 | 1.6 / 1.6 | 4.041e-06 / 4.041e-06 | yes |
+| ls_vbuf_lvt_lh_2 | ss | 0.4 | 1.6 / 1.6 | 4.041e-06 / 4.041e-06 | yes |
+| ls_vbuf_lvt_lh_2 | ss_cold | 1.2 | 1.6 / 1.6 | 2.752e-09 / 2.752e-09 | yes |
+| ls_vbuf_lvt_lh_2 | ss_cold | 0.4 | 1.6 / 1.6 | 2.752e-09 / 2.752e-09 | yes |
