@@ -28,7 +28,8 @@
 #   1.2 V and 0.4 V, 3 ms after the edge (the mirror nodes settle slowly), at tt and ss 100 C.
 # hold: one edge of A, then A static for 2 ms, at ss 100 C and ss -40 C, VDDL 0.4 and 1.2 V:
 #   X must be full swing (>= 90 % / <= 10 %) 1 ms after the edge and still 1 ms later.
-source [file join [file dirname [file normalize [info script]]] .. views liberty common.tcl]
+source [file join [file dirname [file normalize [info script]]] .. sim sim.tcl]
+source [file join [file dirname [file normalize [info script]]] .. tcl cells.tcl]
 
 proc fail {msg} { puts stderr "shifters: FAIL: $msg"; exit 1 }
 proc fmt {x} { format %.4g $x }
@@ -36,8 +37,10 @@ proc fmt {x} { format %.4g $x }
 set ROOT [file normalize [file join [file dirname [info script]] ..]]
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 
-# corner -> model section, VDDH, temperature
-array set CORNER {tt {tt 1.80 25} ss {ss 1.60 100} ss_cold {ss 1.60 -40}}
+# corner -> model section, VDDH, temperature, from the one corner table (sim/sim.tcl)
+foreach c {tt ss ss_cold} {
+    set CORNER($c) [list [dict get [sim::corner $c] section] [dict get [sim::corner $c] vdd] [dict get [sim::corner $c] temp]]
+}
 array set OPT {-src schematic -corners {tt ss ss_cold} -what {sweep temp power static hold} -out build/shifters -drive ideal -reuse 0}
 set CELLS {}
 for {set i 0} {$i < [llength $argv]} {incr i} {
@@ -83,12 +86,12 @@ proc bench {cell sec vdd temp vl dir} {
     global CLOAD
     set f [netlist $cell]
     if {![file readable $f]} { fail "$cell: no netlist $f" }
-    set text [lc::spice_clean [lc::readfile $f]]
+    set text [sim::spice_clean [sim::readfile $f]]
     # zero-ohm LVS ties (VPWR-VPB, VGND-VNB) join nodes the bench joins already
-    regsub -all -line {^R\S*\s+\S+\s+\S+\s+0\s*$} $text "* (zero-ohm tie dropped by the bench)" text
-    lassign [lc::subckt_info $text [subname $cell]] ports devs
+    set text [lindex [sim::drop_zero_ohm $text] 0]
+    lassign [sim::subckt_info $text [subname $cell]] ports devs
     foreach d {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8} { if {$d ni $devs} { lappend devs $d } }
-    set inc [lc::trimmed_deck $sec $devs $dir/models.spice]
+    set inc [sim::trimmed_deck $sec $devs $dir/models.spice]
     set nodes {}
     foreach p $ports {
         switch -- $p {
@@ -139,11 +142,11 @@ proc hp_of {} {
 proc run {dir lines} {
     set deck "[join $lines \n]\n"
     if {$::OPT(-reuse) && [file exists $dir/deck.spice] && [file exists $dir/result.log]
-        && [lc::readfile $dir/deck.spice] eq $deck} { return [lc::readfile $dir/result.log] }
+        && [sim::readfile $dir/deck.spice] eq $deck} { return [sim::readfile $dir/result.log] }
     file delete -force $dir/result.log
-    lc::writefile $dir/deck.spice $deck
-    if {[catch {lc::run_ngspice $dir deck.spice BENCH_DONE {^Note:|^meas tran .* failed!$|out of interval|gmin stepping failed}} log]} { fail $log }
-    lc::writefile $dir/result.log $log
+    sim::writefile $dir/deck.spice $deck
+    if {[catch {sim::run_ngspice $dir deck.spice BENCH_DONE {^Note:|^meas tran .* failed!$|out of interval|gmin stepping failed}} log]} { fail $log }
+    sim::writefile $dir/result.log $log
     return $log
 }
 # R lines -> list of {tag v ok x.. tplh tphl}; a failed measurement prints no number.
