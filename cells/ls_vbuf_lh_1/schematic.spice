@@ -1,4 +1,5 @@
-* ls_vbuf_lh_1: low-power voltage-buffer level shifter (VDDL -> VPWR), pre-layout draft.
+* ls_vbuf_lh_1: low-power voltage-buffer level shifter (VDDL -> VPWR), written by hand
+* (the LVS reference; widths as cells/ls_vbuf_lh_1/layout.tcl states them).
 * Rebuilt from: M. Rikhari, "Energy Efficient Voltage Level Shifter Design in NTV Regime", M.Tech
 * dissertation, DTU 2023 (refs/000_026a33742a28be52.txt), section 3.1 and Table 3.1: a Wilson-mirror
 * front end (M1-M3, M5), a fall-path pass transistor M4 and a C-element low-power buffer (M6-M9)
@@ -27,6 +28,6 @@ XM7 Q4 A n1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XM8A Q4 A n2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XM8B Q4 A n2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XM9 n2 Q2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XM10A X Q4 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XM11A X Q4 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XM10 X Q4 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XM11 X Q4 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 .ends
