@@ -92,3 +92,25 @@ proc ds::fault::desc_swap_in_inb {c t} {
     }
     dict set c wires $W
 }
+
+# The pass-transistor node of the voltage-buffer shifter cut (a description fault): the n contact
+# on the drain side of the pass transistor (the n gate on VDDL), shared with a p contact on the
+# same node (Q2), gets a net of its own, so its li1 strap no longer reaches the p contact: the pass
+# transistor can no longer pull Q2 down when A falls.
+proc ds::fault::desc_cut_pass {c t} {
+    set cols [dict get $c columns]
+    set pass {}
+    foreach col $cols {
+        if {[dict get $col kind] eq "gate" && [dict get $col net] eq "VDDL" && [dict get $col wn] > 0} { set pass [dict get $col slot] }
+    }
+    if {$pass eq ""} { error "fault: no pass transistor (n gate on VDDL)" }
+    set C {}; set cut 0
+    foreach col $cols {
+        if {[dict get $col kind] eq "sd" && abs([dict get $col slot] - $pass) == 1 && [dict get $col n] eq [dict get $col p]} {
+            dict set col n "[dict get $col n]_cut"; set cut 1
+        }
+        lappend C $col
+    }
+    if {!$cut} { error "fault: the pass transistor's drain column is not shared with a p contact" }
+    dict set c columns $C
+}

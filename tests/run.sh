@@ -51,10 +51,16 @@ for t in $TEMPLATES; do
                 job "$t.$c.sim_${corner}_vddl_$v" checks/sim_vs_model.sh $b/ext/${p}${c}_pex.spice $p$c cells/$c/model.v $c $corner build/tests/sim/$t.$c.$corner.$v vddl=$vddl $per
             done
         done
-        job "$t.fault.swap_in_inb.lvs"     fault_lvs_layout $t $c desc_swap_in_inb
-        job "$t.fault.swap_in_inb.sim_tt"  fault_sim $t $c desc_swap_in_inb tt vddl=$(tclsh tcl/cells.tcl get $c vddl nominal)
-        job "$t.fault.swap_in_inb_schematic.lvs" fault_lvs_schematic $t $c A INB
     done
+    # Faults of particular shifters: IN/INB swapped on the conventional one, the pass-transistor
+    # node of the voltage-buffer one cut (issue 12 item 7).
+    for cf in ls_conv_lh_1:swap_in_inb ls_vbuf_lh_1:cut_pass; do
+        c=${cf%%:*} f=${cf#*:}
+        [ -d cells/$c ] || continue
+        job "$t.fault.$f.lvs"     fault_lvs_layout $t $c desc_$f
+        job "$t.fault.$f.sim_tt"  fault_sim $t $c desc_$f tt vddl=$(tclsh tcl/cells.tcl get $c vddl nominal)
+    done
+    job "$t.fault.swap_in_inb_schematic.lvs" fault_lvs_schematic $t ls_conv_lh_1 A INB
     # Cells with no logic: fill cells have no element at all; DC tests.
     for c in $FILL_CELLS; do job "$t.$c.no_devices" tclsh checks/no_devices.tcl $b/ext/$p$c.spice $p$c; done
     for corner in tt ss; do

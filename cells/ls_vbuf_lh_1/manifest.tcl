@@ -6,5 +6,5 @@ dict create \
     role          shifter \
     kit           {hd sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1} \
     kit_pins      {VDDL LOWLVPWR} \
-    vddl          {nominal 1.2 min 0.8} \
+    vddl          {nominal 1.2 min 0.7} \
     level_shifter {type LH lowpins {A}}

@@ -1,4 +1,6 @@
-* ls_vbuf_lh_2: low-power voltage-buffer level shifter (VDDL -> VPWR), pre-layout draft.
+* ls_vbuf_lh_2: low-power voltage-buffer level shifter (VDDL -> VPWR), written by hand
+* (the LVS reference; widths as cells/ls_vbuf_lh_2/layout.tcl states them). ls_vbuf_lh_1 with a
+* two-finger output inverter (M10A/B, M11A/B).
 * Rebuilt from: M. Rikhari, "Energy Efficient Voltage Level Shifter Design in NTV Regime", M.Tech
 * dissertation, DTU 2023 (refs/000_026a33742a28be52.txt), section 3.1 and Table 3.1: a Wilson-mirror
 * front end (M1-M3, M5), a fall-path pass transistor M4 and a C-element low-power buffer (M6-M9)
