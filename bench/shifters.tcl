@@ -51,7 +51,8 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     } else { lappend CELLS $a }
 }
 if {![llength $CELLS]} { set CELLS [ds::cells::list_cells shifter] }
-set OUT [file normalize $OPT(-out)]
+# one work folder per netlist source, so that runs on drafts, ds272 and ds333 can go in parallel
+set OUT [file normalize [file join $OPT(-out) [file tail $OPT(-src)]]]
 file mkdir $OUT
 
 set SWEEP {1.20 1.00 0.90 0.80 0.70 0.65 0.60 0.55 0.50 0.45 0.40 0.35 0.30 0.25}

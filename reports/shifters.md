@@ -1,15 +1,20 @@
 # Level shifters of release 2: sweep, temperature, energy, static current, hold
 
-**Status: pre-layout.** Every number below is from the hand-written draft schematics in
-`bench/shifter_drafts/` (ls_conv_lh_1 from its cell folder), simulated with the kit's models
-(`sky130.lib.spice`, trimmed to the devices used) — not yet after extraction. The layouts, the
-extracted sweep and the checks in `make check` are open work (`reports/unmet.md`). Re-run with the
-`-src ds272` option once the cells are laid out; the bench reads `build/<T>/ext/<T>__<cell>_pex.spice`.
+**Status.** ls_conv_lh_1, ls_vbuf_lh_1 and ls_vbuf_lh_2 are laid out: their numbers below come from
+the C-extracted netlists (`build/<T>/ext/<T>__<cell>_pex.spice`) of both rows. Every other shifter
+is still a pre-layout draft (`bench/shifter_drafts/`; a laid-out cell's schematic is read from its
+cell folder), simulated with the kit's models (`sky130.lib.spice`, trimmed to the devices used);
+the last part of this report is that pre-layout run, the laid-out cells included for comparison.
 
-Made by (about 1 minute with 7 parallel runs; `-reuse 1` lets one run per cell go first):
+Made by (about 1 minute on 8 cores; `-reuse 1` lets one run per cell and source go first):
 
-    for c in CELLS; do tclsh bench/shifters.tcl -src bench/shifter_drafts -reuse 1 $c > /dev/null & done; wait
-    tclsh bench/shifters.tcl -src bench/shifter_drafts -reuse 1 CELLS > reports/shifters.md.body
+    LS="ls_conv_lh_1 ls_vbuf_lh_1 ls_vbuf_lh_2"; DR="ls_conv_lh_1 ls_conv_lvt_lh_1 ls_dcl_lh_1 ls_dcl_lvt_lh_1 ls_lecc_lh_1 ls_lecc_lvt_lh_1 ls_rcc_lh_1
+        ls_rcc_lvt_lh_1 ls_rowcm_lh_1 ls_rowcm_lvt_lh_1 ls_vbuf_lh_1 ls_vbuf_lh_2 ls_vbuf_lvt_lh_1 ls_vbuf_lvt_lh_2"
+    make -j8 $(for t in ds272 ds333; do for c in $LS; do echo build/$t/ext/${t}__$c.spice; done; done)
+    for t in ds272 ds333; do for c in $LS; do tclsh bench/shifters.tcl -src $t -reuse 1 $c > /dev/null & done; done
+    for c in $DR; do tclsh bench/shifters.tcl -src bench/shifter_drafts -reuse 1 $c > /dev/null & done; wait
+    for t in ds272 ds333; do tclsh bench/shifters.tcl -src $t -reuse 1 $LS; done
+    tclsh bench/shifters.tcl -src bench/shifter_drafts -reuse 1 $DR
 
 Bench (`bench/shifters.tcl`, its header states it in full): VPWR = VPB = 1.80 V (tt) / 1.60 V (ss),
 A from an ideal source 0..VDDL (50 ps edges; `-drive inv` puts an inv_1 on VDDL in front, which
@@ -22,9 +27,183 @@ ss 1.60 V 100 C, ss_cold 1.60 V -40 C.
 
 The thesis' 45 nm figures (4.106 ns and 12.78 nW at 0.4 V, 1 MHz) are context only.
 
+In short (extracted, both rows alike): ls_vbuf_lh_1 keeps its pre-layout limits, full swing down to
+0.25 V at tt and ss 100 C and to 0.80 V at ss -40 C; at VDDL 1.2 V, tt, it is slower than its draft
+(tpLH / tpHL 231 / 376 ps against 165 / 246 ps: the wiring and the diffusion of the 20-site layout)
+and still inside the kit lsbuf's 296 / 490 ps. With A low it draws 1.8 nA from VPWR at tt (the off
+standard-Vt PMOS). The model check of `make check` proves the manifests' range with a 10 ns cycle
+(`checks/sim_vs_model.sh`, 5 ns half period): 0.70 V at tt and ss 100 C for both vbuf cells; at
+ss -40 C that cycle needs 0.80 V (0.75 V fails).
+
+## After extraction, ds272
+
+<!-- made by: tclsh bench/shifters.tcl -src ds272 -drive ideal -corners "tt ss ss_cold" -what "sweep temp power static hold" ls_conv_lh_1 ls_vbuf_lh_1 ls_vbuf_lh_2 -->
+
+#### Lowest VDDL with full swing (X >= 90 % / <= 10 % of VDDH within the half period hp), netlist: ds272
+
+| cell | tt | ss | ss_cold |
+|---|---|---|---|
+| ls_conv_lh_1 | 1.00 | 1.00 | 1.20 |
+| ls_vbuf_lh_1 | 0.25 | 0.25 | 0.80 |
+| ls_vbuf_lh_2 | 0.25 | 0.25 | 0.80 |
+
+#### Sweep detail: tpLH / tpHL in ns at each VDDL (x: no full swing within hp)
+
+| cell | corner | 1.20 | 1.00 | 0.90 | 0.80 | 0.70 | 0.65 | 0.60 | 0.55 | 0.50 | 0.45 | 0.40 | 0.35 | 0.30 | 0.25 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ls_conv_lh_1 | tt | 0.2136 / 0.7066 | 0.9218 / 1.671 | x | x | x | x | x | x | x | x | x | x | x | x |
+| ls_conv_lh_1 | ss | 0.2554 / 0.9095 | 0.7858 / 1.648 | x | x | x | x | x | x | x | x | x | x | x | 1.503e+05 / 1.621e+05 |
+| ls_conv_lh_1 | ss_cold | 0.2779 / 1.302 | x | x | x | x | x | x | x | x | x | x | x | x | x |
+| ls_vbuf_lh_1 | tt | 0.2308 / 0.3764 | 0.3398 / 0.4549 | 0.4866 / 0.5951 | 0.857 / 1.058 | 1.892 / 3.187 | 4.547 / 6.238 | 12.16 / 14.4 | 37.17 / 37.76 | 123.7 / 107.2 | 429 / 314.1 | 1512 / 921.3 | 5353 / 2692 | 1.887e+04 / 8664 | 6.622e+04 / 4.218e+04 |
+| ls_vbuf_lh_1 | ss | 0.3105 / 0.5523 | 0.4431 / 0.6472 | 0.6246 / 0.8107 | 1.055 / 1.35 | 1.988 / 3.623 | 4.275 / 5.971 | 9.303 / 11.09 | 21.94 / 22.62 | 55.82 / 49.13 | 148.5 / 110.9 | 399.4 / 259.9 | 1054 / 682.1 | 2777 / 3765 | 7058 / 1.363e+04 |
+| ls_vbuf_lh_1 | ss_cold | 0.3217 / 0.6409 | 0.5186 / 0.8035 | 0.9339 / 1.286 | 2.348 / 4.201 | x | x | x | x | x | x | x | x | x | x |
+| ls_vbuf_lh_2 | tt | 0.2315 / 0.4206 | 0.3594 / 0.4985 | 0.5277 / 0.6368 | 0.9592 / 1.124 | 2.279 / 3.416 | 5.605 / 6.611 | 15.32 / 15.18 | 47.37 / 39.8 | 158.6 / 113.5 | 552.3 / 336 | 1959 / 1001 | 7002 / 3018 | 2.505e+04 / 1.102e+04 | 8.995e+04 / 5.111e+04 |
+| ls_vbuf_lh_2 | ss | 0.311 / 0.6198 | 0.4682 / 0.7132 | 0.6724 / 0.8772 | 1.162 / 1.437 | 2.29 / 3.89 | 4.995 / 6.336 | 11.09 / 11.72 | 26.52 / 23.88 | 68.13 / 52.03 | 182.6 / 118.3 | 494.8 / 281.1 | 1331 / 772.2 | 3566 / 4270 | 9521 / 1.608e+04 |
+| ls_vbuf_lh_2 | ss_cold | 0.3097 / 0.7445 | 0.5508 / 0.9077 | 1.029 / 1.392 | 2.674 / 4.46 | x | x | x | x | x | x | x | x | x | x |
+
+#### Delay versus temperature, tt (VDDH 1.80 V), tpLH / tpHL in ns
+
+| cell | VDDL | -40 C | 0 C | 25 C | 85 C | 125 C |
+|---|---|---|---|---|---|---|
+| ls_conv_lh_1 | 0.4 | x | x | x | x | x |
+| ls_conv_lh_1 | 0.6 | x | x | x | x | x |
+| ls_conv_lh_1 | 1.2 | 0.2158 / 0.8228 | 0.2143 / 0.7417 | 0.2136 / 0.7066 | 0.2111 / 0.649 | 0.2091 / 0.6235 |
+| ls_vbuf_lh_1 | 0.4 | x | 3299 / 2943 | 1512 / 921.3 | 262.6 / 140.7 | 101.1 / 62.21 |
+| ls_vbuf_lh_1 | 0.6 | 13.16 / 59.08 | 18.1 / 24.89 | 12.16 / 14.4 | 5.824 / 5.659 | 4.113 / 3.659 |
+| ls_vbuf_lh_1 | 1.2 | 0.2279 / 0.3872 | 0.2296 / 0.3809 | 0.2308 / 0.3764 | 0.2341 / 0.367 | 0.2362 / 0.3625 |
+| ls_vbuf_lh_2 | 0.4 | x | 4519 / 4164 | 1959 / 1001 | 330.4 / 151.6 | 128 / 69.25 |
+| ls_vbuf_lh_2 | 0.6 | 28.24 / 75.31 | 23.25 / 26.38 | 15.32 / 15.18 | 7.079 / 5.997 | 4.916 / 3.898 |
+| ls_vbuf_lh_2 | 1.2 | 0.2246 / 0.4392 | 0.2291 / 0.4276 | 0.2315 / 0.4206 | 0.2358 / 0.4073 | 0.2383 / 0.4004 |
+
+#### Energy and power at VDDL 0.4 V, 1 MHz, tt 25 C (thesis, 45 nm, as context: 4.106 ns, 12.78 nW)
+
+| cell | energy per cycle (fJ) | average power (nW) | tpLH (ns) | tpHL (ns) |
+|---|---|---|---|---|
+| ls_conv_lh_1 | - | - | no full-swing edge within the 500 ns half period | - |
+| ls_vbuf_lh_1 | - | - | no full-swing edge within the 500 ns half period | - |
+| ls_vbuf_lh_2 | - | - | no full-swing edge within the 500 ns half period | - |
+
+#### Static current (pA) from VPWR and from VDDL, A held low (A=0) and high (A=1)
+
+| cell | corner | VDDL | VPWR A=0 | VPWR A=1 | VDDL A=0 | VDDL A=1 |
+|---|---|---|---|---|---|---|
+| ls_conv_lh_1 | tt | 1.2 | 288.5 | 8.399 | 1.263 | 7.476 |
+| ls_conv_lh_1 | tt | 0.4 | 1.419e+07 | 8.398 | 0.4025 | 2.94 |
+| ls_conv_lh_1 | ss | 1.2 | 1809 | 49.15 | 4.453 | 96.48 |
+| ls_conv_lh_1 | ss | 0.4 | 1809 | 49.22 | 2.46 | 56.37 |
+| ls_vbuf_lh_1 | tt | 1.2 | 1802 | 12.04 | 1.089e-08 | -4.628e-08 |
+| ls_vbuf_lh_1 | tt | 0.4 | 1097 | 17.23 | -7.956e-07 | -2.625e-08 |
+| ls_vbuf_lh_1 | ss | 1.2 | 5914 | 71.71 | 2.449e-09 | -8.657e-08 |
+| ls_vbuf_lh_1 | ss | 0.4 | 4922 | 103.5 | 5.593e-08 | -4.09e-07 |
+| ls_vbuf_lh_2 | tt | 1.2 | 2084 | 13.95 | 8.605e-09 | -5.205e-07 |
+| ls_vbuf_lh_2 | tt | 0.4 | 1379 | 19.14 | -2.261e-07 | -4.923e-07 |
+| ls_vbuf_lh_2 | ss | 1.2 | 7677 | 75.8 | -7.656e-09 | -3.932e-07 |
+| ls_vbuf_lh_2 | ss | 0.4 | 6685 | 107.7 | -9.146e-07 | -1.057e-07 |
+
+#### Hold: X 1 ms and 2 ms after the last edge, A static (V)
+
+| cell | corner | VDDL | A=1: X at 1 / 2 ms | A=0: X at 1 / 2 ms | holds 1 ms |
+|---|---|---|---|---|---|
+| ls_conv_lh_1 | ss | 1.2 | 1.6 / 1.6 | 4.044e-06 / 4.044e-06 | yes |
+| ls_conv_lh_1 | ss | 0.4 | 1.6 / 1.6 | 4.044e-06 / 4.044e-06 | yes |
+| ls_conv_lh_1 | ss_cold | 1.2 | 1.6 / 1.6 | 2.737e-09 / 2.737e-09 | yes |
+| ls_conv_lh_1 | ss_cold | 0.4 | 2.742e-09 / 2.74e-09 | 2.737e-09 / 2.737e-09 | NO |
+| ls_vbuf_lh_1 | ss | 1.2 | 1.6 / 1.6 | 4.044e-06 / 4.044e-06 | yes |
+| ls_vbuf_lh_1 | ss | 0.4 | 1.6 / 1.6 | 4.044e-06 / 4.044e-06 | yes |
+| ls_vbuf_lh_1 | ss_cold | 1.2 | 1.6 / 1.6 | 2.737e-09 / 2.737e-09 | yes |
+| ls_vbuf_lh_1 | ss_cold | 0.4 | 1.6 / 1.6 | 2.738e-09 / 2.738e-09 | yes |
+| ls_vbuf_lh_2 | ss | 1.2 | 1.6 / 1.6 | 4.042e-06 / 4.042e-06 | yes |
+| ls_vbuf_lh_2 | ss | 0.4 | 1.6 / 1.6 | 4.042e-06 / 4.042e-06 | yes |
+| ls_vbuf_lh_2 | ss_cold | 1.2 | 1.6 / 1.6 | 2.737e-09 / 2.737e-09 | yes |
+| ls_vbuf_lh_2 | ss_cold | 0.4 | 1.6 / 1.6 | 2.738e-09 / 2.738e-09 | yes |
+
+## After extraction, ds333
+
+<!-- made by: tclsh bench/shifters.tcl -src ds333 -drive ideal -corners "tt ss ss_cold" -what "sweep temp power static hold" ls_conv_lh_1 ls_vbuf_lh_1 ls_vbuf_lh_2 -->
+
+#### Lowest VDDL with full swing (X >= 90 % / <= 10 % of VDDH within the half period hp), netlist: ds333
+
+| cell | tt | ss | ss_cold |
+|---|---|---|---|
+| ls_conv_lh_1 | 1.00 | 1.00 | 1.20 |
+| ls_vbuf_lh_1 | 0.25 | 0.25 | 0.80 |
+| ls_vbuf_lh_2 | 0.25 | 0.25 | 0.80 |
+
+#### Sweep detail: tpLH / tpHL in ns at each VDDL (x: no full swing within hp)
+
+| cell | corner | 1.20 | 1.00 | 0.90 | 0.80 | 0.70 | 0.65 | 0.60 | 0.55 | 0.50 | 0.45 | 0.40 | 0.35 | 0.30 | 0.25 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ls_conv_lh_1 | tt | 0.2197 / 0.7206 | 0.9125 / 1.688 | x | x | x | x | x | x | x | x | x | x | x | x |
+| ls_conv_lh_1 | ss | 0.2612 / 0.9292 | 0.787 / 1.671 | x | x | x | x | x | x | x | x | x | x | x | 7.984e+04 / 1.682e+05 |
+| ls_conv_lh_1 | ss_cold | 0.2833 / 1.332 | x | x | x | x | x | x | x | x | x | x | x | x | x |
+| ls_vbuf_lh_1 | tt | 0.2348 / 0.3842 | 0.3464 / 0.4654 | 0.4966 / 0.6111 | 0.8765 / 1.091 | 1.909 / 3.301 | 4.638 / 6.464 | 12.44 / 14.92 | 38.1 / 39.16 | 127 / 111.2 | 440.5 / 326.2 | 1553 / 958.3 | 5498 / 2811 | 1.94e+04 / 9163 | 6.814e+04 / 4.394e+04 |
+| ls_vbuf_lh_1 | ss | 0.3163 / 0.5634 | 0.4525 / 0.6611 | 0.6364 / 0.8323 | 1.079 / 1.392 | 1.999 / 3.758 | 4.346 / 6.191 | 9.509 / 11.5 | 22.49 / 23.45 | 57.3 / 50.94 | 152.5 / 115 | 410.5 / 269.9 | 1083 / 708.1 | 2858 / 3935 | 7283 / 1.412e+04 |
+| ls_vbuf_lh_1 | ss_cold | 0.3258 / 0.6542 | 0.5291 / 0.8259 | 0.953 / 1.327 | 2.379 / 4.355 | x | x | x | x | x | x | x | x | x | x |
+| ls_vbuf_lh_2 | tt | 0.2359 / 0.4298 | 0.368 / 0.5107 | 0.5391 / 0.6577 | 0.9827 / 1.161 | 2.317 / 3.547 | 5.724 / 6.864 | 15.7 / 15.75 | 48.6 / 41.3 | 162.8 / 117.8 | 567.2 / 349.3 | 2012 / 1043 | 7193 / 3159 | 2.576e+04 / 1.175e+04 | 9.256e+04 / 5.318e+04 |
+| ls_vbuf_lh_2 | ss | 0.3163 / 0.6339 | 0.477 / 0.7316 | 0.6874 / 0.902 | 1.19 / 1.484 | 2.318 / 4.046 | 5.097 / 6.583 | 11.36 / 12.16 | 27.22 / 24.77 | 70.02 / 53.98 | 187.6 / 122.7 | 509.4 / 292.3 | 1366 / 799.7 | 3670 / 4426 | 9811 / 1.664e+04 |
+| ls_vbuf_lh_2 | ss_cold | 0.3171 / 0.7619 | 0.5631 / 0.9322 | 1.052 / 1.437 | 2.707 / 4.632 | x | x | x | x | x | x | x | x | x | x |
+
+#### Delay versus temperature, tt (VDDH 1.80 V), tpLH / tpHL in ns
+
+| cell | VDDL | -40 C | 0 C | 25 C | 85 C | 125 C |
+|---|---|---|---|---|---|---|
+| ls_conv_lh_1 | 0.4 | x | x | x | x | x |
+| ls_conv_lh_1 | 0.6 | x | x | x | x | x |
+| ls_conv_lh_1 | 1.2 | 0.2198 / 0.8405 | 0.2196 / 0.7576 | 0.2197 / 0.7206 | 0.2175 / 0.6627 | 0.2137 / 0.6365 |
+| ls_vbuf_lh_1 | 0.4 | x | 3357 / 3103 | 1553 / 958.3 | 270.1 / 145.3 | 103.9 / 65.08 |
+| ls_vbuf_lh_1 | 0.6 | 12.3 / 60.92 | 18.39 / 25.82 | 12.44 / 14.92 | 5.969 / 5.856 | 4.212 / 3.781 |
+| ls_vbuf_lh_1 | 1.2 | 0.2315 / 0.3948 | 0.2334 / 0.3884 | 0.2348 / 0.3842 | 0.2381 / 0.3743 | 0.24 / 0.3696 |
+| ls_vbuf_lh_2 | 0.4 | x | 4643 / 4300 | 2012 / 1043 | 339.9 / 157.1 | 131.6 / 71.55 |
+| ls_vbuf_lh_2 | 0.6 | 27.96 / 77.1 | 23.65 / 27.42 | 15.7 / 15.75 | 7.262 / 6.208 | 5.037 / 4.034 |
+| ls_vbuf_lh_2 | 1.2 | 0.2291 / 0.4485 | 0.233 / 0.4366 | 0.2359 / 0.4298 | 0.2402 / 0.4162 | 0.2428 / 0.4097 |
+
+#### Energy and power at VDDL 0.4 V, 1 MHz, tt 25 C (thesis, 45 nm, as context: 4.106 ns, 12.78 nW)
+
+| cell | energy per cycle (fJ) | average power (nW) | tpLH (ns) | tpHL (ns) |
+|---|---|---|---|---|
+| ls_conv_lh_1 | - | - | no full-swing edge within the 500 ns half period | - |
+| ls_vbuf_lh_1 | - | - | no full-swing edge within the 500 ns half period | - |
+| ls_vbuf_lh_2 | - | - | no full-swing edge within the 500 ns half period | - |
+
+#### Static current (pA) from VPWR and from VDDL, A held low (A=0) and high (A=1)
+
+| cell | corner | VDDL | VPWR A=0 | VPWR A=1 | VDDL A=0 | VDDL A=1 |
+|---|---|---|---|---|---|---|
+| ls_conv_lh_1 | tt | 1.2 | 288.5 | 8.399 | 1.263 | 7.476 |
+| ls_conv_lh_1 | tt | 0.4 | 1.548e+07 | 8.401 | 0.4021 | 2.94 |
+| ls_conv_lh_1 | ss | 1.2 | 1809 | 49.25 | 4.486 | 96.5 |
+| ls_conv_lh_1 | ss | 0.4 | 1809 | 49.33 | 2.493 | 56.39 |
+| ls_vbuf_lh_1 | tt | 1.2 | 1802 | 12.04 | -4.952e-08 | 1.974e-08 |
+| ls_vbuf_lh_1 | tt | 0.4 | 1097 | 17.23 | -7.127e-08 | -8.892e-08 |
+| ls_vbuf_lh_1 | ss | 1.2 | 5920 | 71.87 | 1.418e-08 | 1.102e-07 |
+| ls_vbuf_lh_1 | ss | 0.4 | 4925 | 103.7 | -2.117e-07 | 1.77e-07 |
+| ls_vbuf_lh_2 | tt | 1.2 | 2084 | 13.95 | -4.978e-09 | -3.783e-07 |
+| ls_vbuf_lh_2 | tt | 0.4 | 1379 | 19.14 | -1.674e-07 | -2.722e-08 |
+| ls_vbuf_lh_2 | ss | 1.2 | 7683 | 75.99 | 2.965e-08 | -3.385e-08 |
+| ls_vbuf_lh_2 | ss | 0.4 | 6688 | 107.9 | 5.073e-07 | 2.834e-07 |
+
+#### Hold: X 1 ms and 2 ms after the last edge, A static (V)
+
+| cell | corner | VDDL | A=1: X at 1 / 2 ms | A=0: X at 1 / 2 ms | holds 1 ms |
+|---|---|---|---|---|---|
+| ls_conv_lh_1 | ss | 1.2 | 1.6 / 1.6 | 4.044e-06 / 4.044e-06 | yes |
+| ls_conv_lh_1 | ss | 0.4 | 1.6 / 1.6 | 4.044e-06 / 4.044e-06 | yes |
+| ls_conv_lh_1 | ss_cold | 1.2 | 1.6 / 1.6 | 2.737e-09 / 2.737e-09 | yes |
+| ls_conv_lh_1 | ss_cold | 0.4 | 2.744e-09 / 2.741e-09 | 2.737e-09 / 2.737e-09 | NO |
+| ls_vbuf_lh_1 | ss | 1.2 | 1.6 / 1.6 | 4.044e-06 / 4.044e-06 | yes |
+| ls_vbuf_lh_1 | ss | 0.4 | 1.6 / 1.6 | 4.045e-06 / 4.045e-06 | yes |
+| ls_vbuf_lh_1 | ss_cold | 1.2 | 1.6 / 1.6 | 2.737e-09 / 2.737e-09 | yes |
+| ls_vbuf_lh_1 | ss_cold | 0.4 | 1.6 / 1.6 | 2.738e-09 / 2.738e-09 | yes |
+| ls_vbuf_lh_2 | ss | 1.2 | 1.6 / 1.6 | 4.042e-06 / 4.042e-06 | yes |
+| ls_vbuf_lh_2 | ss | 0.4 | 1.6 / 1.6 | 4.042e-06 / 4.042e-06 | yes |
+| ls_vbuf_lh_2 | ss_cold | 1.2 | 1.6 / 1.6 | 2.737e-09 / 2.737e-09 | yes |
+| ls_vbuf_lh_2 | ss_cold | 0.4 | 1.6 / 1.6 | 2.738e-09 / 2.738e-09 | yes |
+
+## Pre-layout (draft schematics)
+
 <!-- made by: tclsh bench/shifters.tcl -src bench/shifter_drafts -drive ideal -corners "tt ss ss_cold" -what "sweep temp power static hold" ls_conv_lh_1 ls_conv_lvt_lh_1 ls_dcl_lh_1 ls_dcl_lvt_lh_1 ls_lecc_lh_1 ls_lecc_lvt_lh_1 ls_rcc_lh_1 ls_rcc_lvt_lh_1 ls_rowcm_lh_1 ls_rowcm_lvt_lh_1 ls_vbuf_lh_1 ls_vbuf_lh_2 ls_vbuf_lvt_lh_1 ls_vbuf_lvt_lh_2 -->
 
-### Lowest VDDL with full swing (X >= 90 % / <= 10 % of VDDH within the half period hp), netlist: bench/shifter_drafts
+#### Lowest VDDL with full swing (X >= 90 % / <= 10 % of VDDH within the half period hp), netlist: bench/shifter_drafts
 
 | cell | tt | ss | ss_cold |
 |---|---|---|---|
@@ -43,7 +222,7 @@ The thesis' 45 nm figures (4.106 ns and 12.78 nW at 0.4 V, 1 MHz) are context on
 | ls_vbuf_lvt_lh_1 | 0.25 | 0.25 | 0.30 |
 | ls_vbuf_lvt_lh_2 | 0.25 | 0.25 | 0.30 |
 
-### Sweep detail: tpLH / tpHL in ns at each VDDL (x: no full swing within hp)
+#### Sweep detail: tpLH / tpHL in ns at each VDDL (x: no full swing within hp)
 
 | cell | corner | 1.20 | 1.00 | 0.90 | 0.80 | 0.70 | 0.65 | 0.60 | 0.55 | 0.50 | 0.45 | 0.40 | 0.35 | 0.30 | 0.25 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -90,7 +269,7 @@ The thesis' 45 nm figures (4.106 ns and 12.78 nW at 0.4 V, 1 MHz) are context on
 | ls_vbuf_lvt_lh_2 | ss | 0.274 / 0.5086 | 0.3584 / 0.5335 | 0.4473 / 0.5697 | 0.6152 / 0.6519 | 0.9959 / 0.8861 | 1.431 / 1.127 | 2.304 / 1.611 | 4.151 / 2.714 | 8.759 / 5.202 | 19.91 / 10.99 | 50.28 / 25.17 | 135.1 / 61 | 379.5 / 158.4 | 1089 / 475 |
 | ls_vbuf_lvt_lh_2 | ss_cold | 0.2453 / 0.5765 | 0.3337 / 0.6005 | 0.4459 / 0.6467 | 0.7221 / 0.7881 | 1.651 / 1.443 | 3.197 / 2.539 | 7.748 / 5.847 | 22.88 / 16.89 | 83.46 / 59.61 | 375.8 / 257.3 | 2019 / 1306 | 1.166e+04 / 7551 | 4.446e+04 / 5.719e+04 | x |
 
-### Delay versus temperature, tt (VDDH 1.80 V), tpLH / tpHL in ns
+#### Delay versus temperature, tt (VDDH 1.80 V), tpLH / tpHL in ns
 
 | cell | VDDL | -40 C | 0 C | 25 C | 85 C | 125 C |
 |---|---|---|---|---|---|---|
@@ -137,7 +316,7 @@ The thesis' 45 nm figures (4.106 ns and 12.78 nW at 0.4 V, 1 MHz) are context on
 | ls_vbuf_lvt_lh_2 | 0.6 | 4.161 / 2.89 | 2.817 / 1.88 | 2.342 / 1.549 | 1.752 / 1.115 | 1.541 / 0.9669 |
 | ls_vbuf_lvt_lh_2 | 1.2 | 0.1874 / 0.3446 | 0.1971 / 0.3409 | 0.2029 / 0.3401 | 0.2166 / 0.337 | 0.2251 / 0.336 |
 
-### Energy and power at VDDL 0.4 V, 1 MHz, tt 25 C (thesis, 45 nm, as context: 4.106 ns, 12.78 nW)
+#### Energy and power at VDDL 0.4 V, 1 MHz, tt 25 C (thesis, 45 nm, as context: 4.106 ns, 12.78 nW)
 
 | cell | energy per cycle (fJ) | average power (nW) | tpLH (ns) | tpHL (ns) |
 |---|---|---|---|---|
@@ -156,7 +335,7 @@ The thesis' 45 nm figures (4.106 ns and 12.78 nW at 0.4 V, 1 MHz) are context on
 | ls_vbuf_lvt_lh_1 | 783.8 | 783.8 | 76.63 | 51.11 |
 | ls_vbuf_lvt_lh_2 | 2531 | 2531 | 108.5 | 54.24 |
 
-### Static current (pA) from VPWR and from VDDL, A held low (A=0) and high (A=1)
+#### Static current (pA) from VPWR and from VDDL, A held low (A=0) and high (A=1)
 
 | cell | corner | VDDL | VPWR A=0 | VPWR A=1 | VDDL A=0 | VDDL A=1 |
 |---|---|---|---|---|---|---|
@@ -217,7 +396,7 @@ The thesis' 45 nm figures (4.106 ns and 12.78 nW at 0.4 V, 1 MHz) are context on
 | ls_vbuf_lvt_lh_2 | ss | 1.2 | 8023 | 70.45 | -2.115e-10 | -1.769e-07 |
 | ls_vbuf_lvt_lh_2 | ss | 0.4 | 8000 | 102.9 | 9.511e-08 | -5.207e-09 |
 
-### Hold: X 1 ms and 2 ms after the last edge, A static (V)
+#### Hold: X 1 ms and 2 ms after the last edge, A static (V)
 
 | cell | corner | VDDL | A=1: X at 1 / 2 ms | A=0: X at 1 / 2 ms | holds 1 ms |
 |---|---|---|---|---|---|
