@@ -43,12 +43,14 @@ poly contact (buf_1 6 sites against 3, buf_4 9 against 6, inv_2 4 against 3); th
 in reports/vs_kit.md. ls_conv_lh_1 is 22 single-height sites, its own well taps included; 1.27 um of nwell space on both sides
 of its VDDL island is the largest part of that.
 
-# Release 2 level shifters (pre-layout drafts, `bench/shifter_drafts/`)
+# Release 2 level shifters
 
-Measured with `bench/shifters.tcl` on the draft schematics; tables in `reports/shifters.md`.
-Each draft's header says which text it was rebuilt from and maps every device to the source's
-names. Not yet laid out; the std-Vt drafts use L = 0.15 only (the cell format has no gate length
-yet), the lvt drafts use the lengths below (they wait for the device-flavour format).
+ls_vbuf_lh_1 and ls_vbuf_lh_2 are laid out (`cells/`, both rows); the others are pre-layout drafts
+(`bench/shifter_drafts/`). Measured with `bench/shifters.tcl`, on the extracted netlists for the
+laid-out cells and on the draft schematics for the rest; tables in `reports/shifters.md`.
+Each schematic's header says which text it was rebuilt from and maps every device to the source's
+names. The std-Vt cells use L = 0.15 only (the cell format has no gate length yet), the lvt
+drafts use the lengths below (they wait for the device-flavour format).
 
 ## ls_vbuf_lh_1 / _2 (thesis ch. 3, 11 transistors + fingers): the best shifter
 
@@ -71,6 +73,26 @@ fingers the ss -40 C limit went 0.55 V (L 0.15, one finger) -> 0.35 V (L 0.35, o
 
 Leakage: with A low, the off PMOS M5 (2 um) and M10 leak 1.8 nA at tt (kit lsbuf: 0.6 pA): the
 target (<= 2x kit) needs hvt PMOS (the flavour format), listed in reports/unmet.md.
+
+Layout (both cells 20 sites, 9.20 x 2.72 um = 25.0 um2 in ds272; ls_vbuf_lh_2 adds its second
+inverter finger on the VGND column it shares with M3A, so it is no wider). VDDL drives only M4's
+gate, so there is no well island and no cell tap (ls_conv_lh_1 needs both, 22 sites): VDDL is a
+met1 pin of its own at the left end, over M4's poly contact. What sets the width is the poly: each
+gate net joins its gates by one poly jog at pc_y, so the gates stand in blocks by net (VDDL | Q1 |
+Q4 | A | Q2), and the Q1 block (p-only gates) leaves the n row under it empty; each poly contact
+also needs its two neighbouring slots free of signal contacts. Extracted against the draft at
+VDDL 1.2 V, tt (`reports/shifters.md`): tpLH / tpHL 231 / 376 ps against 165 / 246 ps; the VDDL
+limits are unchanged (0.25 V at tt and ss 100 C, 0.80 V at ss -40 C). The manifests state
+min 0.70 V: the lowest VDDL at which `checks/sim_vs_model.sh` (10 ns cycle) passes at tt and
+ss 100 C in both rows (0.65 V fails); at ss -40 C that cycle needs 0.80 V.
+
+ss -40 C below 0.80 V, standard Vt, L 0.15: more fingers do not buy the 100 mV the target
+(0.60 V) needs. On the schematic (`bench/shifters.tcl -src DIR -what sweep -corners ss_cold`
+on copies with fingers added), M3 x4, M5 x4, M4 x2, M9 x2 and M3 x4 with M5 x4 all still stop at
+0.80 V; M4 x2 only shortens tpHL at 0.80 V (1.6 -> 1.06 ns). At 0.70 V X no longer falls within
+the 10 ns half period, at 0.60 V it no longer rises either: the subthreshold currents fall faster
+than the window grows at -40 C. The input NMOS at L 0.5 (0.65 V, pre-layout) waits for the
+gate-length format.
 
 ## The other drafts (sizes in their files)
 

@@ -17,14 +17,14 @@ named in the row; the value shown was measured by hand as stated.
 | ds333 vs sky130_fd_sc_hs: mean delay below hs at hs's area or less, leakage no worse, inv_1/2/4 buf_1/4 (issue 11) | delay < 1.00x, area <= 1.00x, leakage <= 1.00x | delay 1.16 / 1.15 / 1.14 / 1.19 / 1.32x; area 1.00 / 1.33 / 1.20 / 1.50 / 1.29x | (not in the repo yet: hs in `bench/vs_kit.tcl`, issue 11 item 3; measured by hand, issue 11) |
 | Kit-mixed real block (ORFS gcd) merged-GDS DRC, hd with ds272 and hs with ds333 (issue 11) | 0 errors each | 17 (hd) and 27 (hs) KLayout errors | (not in the repo yet: issue 11 item 5; measured by hand, issue 11) |
 | Best lvt level shifter lowest full-swing VDDL, after extraction (issue 12) | <= 0.40 V at ss -40 C, <= 0.35 V at ss 100 C and tt | pre-layout only: ls_vbuf_lvt_lh_1 0.30 V (ss -40 C), 0.25 V (ss 100 C), 0.25 V (tt); not laid out, not in make check | `tclsh bench/shifters.tcl -src bench/shifter_drafts CELL` (pre-layout; after extraction: `-src ds272`, once laid out) |
-| Best standard-Vt level shifter lowest full-swing VDDL, ss -40 C, after extraction (issue 12) | <= 0.60 V | pre-layout: 0.80 V (ls_vbuf_lh_1, L 0.15; 0.65 V with its input NMOS at L 0.5, needs the gate-length format) | `tclsh bench/shifters.tcl -src bench/shifter_drafts CELL` (pre-layout; after extraction: `-src ds272`, once laid out) |
-| Best level shifter at VDDL 1.2 V, tt, vs lpflow_lsbuf_lh_isowell_tap_1 (issue 12) | tpLH <= 296 ps and tpHL <= 490 ps, area <= 17.5 um2, leakage <= 2x kit | pre-layout ls_vbuf_lh_1 (9 fF load, not yet the vs_kit bench): 165 / 246 ps; area: not laid out; leakage A=0 1.8 nA vs kit 0.6 pA (standard-Vt PMOS M5, M10; needs hvt) | `tclsh bench/shifters.tcl -src bench/shifter_drafts CELL` (pre-layout; after extraction: `-src ds272`, once laid out) -what "sweep static"; `make reports/vs_kit.md` once laid out |
-| Release-2 shifter cells laid out in both rows through every check (issue 12 item 1, 2) | 13 cells: ls_dcl, ls_rcc, ls_rowcm, ls_vbuf (_1, _2), ls_lecc, and the lvt option of each and of ls_conv | 0 laid out (drafts in bench/shifter_drafts/ only) | (not in the repo yet: issue 12 stage c) |
+| Best standard-Vt level shifter lowest full-swing VDDL, ss -40 C, after extraction (issue 12) | <= 0.60 V | 0.80 V (ls_vbuf_lh_1 and _2, extracted, ds272 and ds333; 0.65 V pre-layout with its input NMOS at L 0.5, needs the gate-length format) | `tclsh bench/shifters.tcl -src ds272 -what sweep ls_vbuf_lh_1` (and `-src ds333`) |
+| Best level shifter at VDDL 1.2 V, tt, vs lpflow_lsbuf_lh_isowell_tap_1 (issue 12) | tpLH <= 296 ps and tpHL <= 490 ps, area <= 17.5 um2, leakage <= 2x kit | ls_vbuf_lh_1 extracted (ds272, 9 fF load, not yet the vs_kit bench): 231 / 376 ps (met); area 25.0 um2 (20 sites, 1.43x); leakage A=0 1.8 nA from VPWR vs kit 0.6 pA (standard-Vt PMOS M5, M10; needs hvt) | `tclsh bench/shifters.tcl -src ds272 -what "sweep static" ls_vbuf_lh_1`; `make reports/vs_kit.md` |
+| Release-2 shifter cells laid out in both rows through every check (issue 12 item 1, 2) | 13 cells: ls_dcl, ls_rcc, ls_rowcm, ls_vbuf (_1, _2), ls_lecc, and the lvt option of each and of ls_conv | 2 laid out (ls_vbuf_lh_1, ls_vbuf_lh_2); 11 drafts in bench/shifter_drafts/ only | `make -j8 check` (per-cell jobs `<T>.<cell>.*`) |
+| ls_vbuf_lh_1 / ls_vbuf_lh_2 stated minimum VDDL at ss 1.60 V -40 C, 10 ns cycle (issue 12 item 5; make check runs ss_cold at the nominal VDDL only) | full swing at 0.70 V (the manifest min) | 0.80 V (0.75 V and 0.70 V fail), both cells, ds272 and ds333 | `checks/sim_vs_model.sh build/ds272/ext/ds272__ls_vbuf_lh_1_pex.spice ds272__ls_vbuf_lh_1 cells/ls_vbuf_lh_1/model.v ls_vbuf_lh_1 ss_cold build/unmet/vb vddl=0.75 period=10n` |
 | ls_lecc_lh_1 / ls_lecc_lvt_lh_1 full swing (issue 12) | full swing at its stated VDDL range | no full swing at any VDDL, any corner (draft) | `tclsh bench/shifters.tcl -src bench/shifter_drafts -what sweep ls_lecc_lh_1` |
-| Dynamic nodes hold 1 ms, ss 100 C and ss -40 C, in make check (issue 12 item 5) | every shifter holds | pre-layout: vbuf, rcc, rowcm hold; dcl_lh_1 does not switch at 0.4 V (ss, ss -40 C); lecc fails; not in make check | `tclsh bench/shifters.tcl -src bench/shifter_drafts -what hold CELL` |
-| Liberty of every shifter at VDDL 1.2 V and 0.6 V, every corner (issue 12 item 6) | both VDDL characterized | only ls_conv_lh_1 at 1.2 V | (not in the repo yet: issue 12 stage c) |
-| Fault: ls_vbuf_lh_1 pass-transistor node cut, caught by LVS and simulation (issue 12 item 7) | both catch it | no layout yet | (not in the repo yet: issue 12 stage d) |
-| Shifter sweep and temperature table after extraction (issue 12 items 3, 4, 8) | on extracted netlists, every shifter, in vs_kit.md too | pre-layout only (reports/shifters.md) | `tclsh bench/shifters.tcl -src bench/shifter_drafts CELL` (pre-layout; after extraction: `-src ds272`, once laid out) |
+| Dynamic nodes hold 1 ms, ss 100 C and ss -40 C, in make check (issue 12 item 5) | every shifter holds | extracted: ls_vbuf_lh_1/_2 hold, ls_conv_lh_1 does not at ss -40 C 0.4 V (no switching); pre-layout: rcc, rowcm hold; dcl_lh_1 does not switch at 0.4 V (ss, ss -40 C); lecc fails; not in make check | `tclsh bench/shifters.tcl -src ds272 -what hold CELL` (drafts: `-src bench/shifter_drafts`) |
+| Liberty of every shifter at VDDL 1.2 V and 0.6 V, every corner (issue 12 item 6) | both VDDL characterized | ls_conv_lh_1, ls_vbuf_lh_1, ls_vbuf_lh_2 at 1.2 V only | (not in the repo yet: issue 12 stage c) |
+| Shifter sweep and temperature table after extraction (issue 12 items 3, 4, 8) | on extracted netlists, every shifter, in vs_kit.md too | extracted for the laid-out ls_conv_lh_1, ls_vbuf_lh_1, ls_vbuf_lh_2 (reports/shifters.md); the rest pre-layout only | `tclsh bench/shifters.tcl -src ds272 CELL` (laid out); `-src bench/shifter_drafts CELL` (drafts) |
 | Logic gates so that ORFS gcd maps onto our cells alone (issue 13) | 19 listed gates in both rows, gcd with no kit cell | none built | (not in the repo yet: issue 13) |
 | Sequentials: TSPC flops, pulsed latches, static flops (issue 14) | every cell in both rows with margin tables | none built | (not in the repo yet: issue 14) |
 | Two-supply block and gcd on our cells alone (issue 15) | both sign off clean on both row heights | not built | (not in the repo yet: issue 15) |
