@@ -66,6 +66,7 @@ done <<'MAP'
 5|Liberty delay halved, re-simulation check|^liberty\.fault\.halved_delay
 6|IN and INB swapped on ls_conv_lh_1, LVS and simulation|^ds[0-9]+\.fault\.swap_in_inb
 7|li1 pin shifted off-track in a 3.33 um cell, pin access|^ds333\.fault\.pin_off_track
+8|pass-transistor node of ls_vbuf_lh_1 cut (issue 12 item 7), LVS and simulation|^ds[0-9]+\.fault\.cut_pass\.
 MAP
 echo
 echo "## Self-tests of the checks (on kit cells and planted copies)"
