@@ -18,7 +18,7 @@ named in the row; the value shown was measured by hand as stated.
 | Kit-mixed real block (ORFS gcd) merged-GDS DRC, hd with ds272 and hs with ds333 (issue 11) | 0 errors each | 17 (hd) and 27 (hs) KLayout errors | (not in the repo yet: issue 11 item 5; measured by hand, issue 11) |
 | Best lvt level shifter lowest full-swing VDDL, after extraction (issue 12) | <= 0.40 V at ss -40 C, <= 0.35 V at ss 100 C and tt | pre-layout only: ls_vbuf_lvt_lh_1 0.30 V (ss -40 C), 0.25 V (ss 100 C), 0.25 V (tt); not laid out, not in make check | `tclsh bench/shifters.tcl -src bench/shifter_drafts CELL` (pre-layout; after extraction: `-src ds272`, once laid out) |
 | Best standard-Vt level shifter lowest full-swing VDDL, ss -40 C, after extraction (issue 12) | <= 0.60 V | 0.80 V (ls_vbuf_lh_1 and _2, extracted, ds272 and ds333; 0.65 V pre-layout with its input NMOS at L 0.5, needs the gate-length format) | `tclsh bench/shifters.tcl -src ds272 -what sweep ls_vbuf_lh_1` (and `-src ds333`) |
-| Best level shifter at VDDL 1.2 V, tt, vs lpflow_lsbuf_lh_isowell_tap_1 (issue 12) | tpLH <= 296 ps and tpHL <= 490 ps, area <= 17.5 um2, leakage <= 2x kit | ls_vbuf_lh_1 extracted (ds272, 9 fF load, not yet the vs_kit bench): 231 / 376 ps (met); area 25.0 um2 (20 sites, 1.43x); leakage A=0 1.8 nA from VPWR vs kit 0.6 pA (standard-Vt PMOS M5, M10; needs hvt) | `tclsh bench/shifters.tcl -src ds272 -what "sweep static" ls_vbuf_lh_1`; `make reports/vs_kit.md` |
+| Best level shifter at VDDL 1.2 V, tt, vs lpflow_lsbuf_lh_isowell_tap_1 (issue 12) | tpLH <= 296 ps and tpHL <= 490 ps, area <= 17.5 um2, leakage <= 2x kit | ls_vbuf_lh_1 extracted, ds272: 248 / 375 ps (met); area 25.0 um2 (20 sites, 1.43x the goal, 0.71x the kit); leakage VPWR+VPB A=0 874 pA vs kit 3.52 pA (248x), A=1 3.23 vs 3.51 pA (0.92x); the hvt what-if of the same layout: A=0 5.12 pA (1.45x), so hvt PMOS (the flavour format) would meet it | `make reports/vs_kit.md` (tt tables) |
 | Release-2 shifter cells laid out in both rows through every check (issue 12 item 1, 2) | 13 cells: ls_dcl, ls_rcc, ls_rowcm, ls_vbuf (_1, _2), ls_lecc, and the lvt option of each and of ls_conv | 2 laid out (ls_vbuf_lh_1, ls_vbuf_lh_2); 11 drafts in bench/shifter_drafts/ only | `make -j8 check` (per-cell jobs `<T>.<cell>.*`) |
 | ls_vbuf_lh_1 / ls_vbuf_lh_2 stated minimum VDDL at ss 1.60 V -40 C, 10 ns cycle (issue 12 item 5; make check runs ss_cold at the nominal VDDL only) | full swing at 0.70 V (the manifest min) | 0.80 V (0.75 V and 0.70 V fail), both cells, ds272 and ds333 | `checks/sim_vs_model.sh build/ds272/ext/ds272__ls_vbuf_lh_1_pex.spice ds272__ls_vbuf_lh_1 cells/ls_vbuf_lh_1/model.v ls_vbuf_lh_1 ss_cold build/unmet/vb vddl=0.75 period=10n` |
 | ls_lecc_lh_1 / ls_lecc_lvt_lh_1 full swing (issue 12) | full swing at its stated VDDL range | no full swing at any VDDL, any corner (draft) | `tclsh bench/shifters.tcl -src bench/shifter_drafts -what sweep ls_lecc_lh_1` |
