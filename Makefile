@@ -22,11 +22,17 @@ $(error no cells: tclsh tcl/cells.tcl list failed)
 endif
 RETARGETER  := $(filter-out tcl/cells.tcl,$(wildcard tcl/*.tcl))
 REFS_SRC    ?= ../shared/refs
-# The template whose cells must abut the kit's hd cells; the kit cell placed between ours,
-# read from the kit's GDS at build time (never copied into the repository).
-KIT_ABUT    := ds272
-KIT_LIB     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-KIT_CELL    := sky130_fd_sc_hd__inv_1
+# The templates whose cells must abut a kit library, and that library (read at build time,
+# never copied into the repository): ds272 with sky130_fd_sc_hd from the kit, ds333 with
+# sky130_fd_sc_hs from OpenROAD-flow-scripts' sky130hs platform.
+FLOW_HOME   ?= /opt/orfs/flow
+KIT_ABUT    := ds272 ds333
+KIT_ds272   := sky130_fd_sc_hd
+KIT_GDS_ds272 := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+KIT_LEF_ds272 := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+KIT_ds333   := sky130_fd_sc_hs
+KIT_GDS_ds333 := $(FLOW_HOME)/platforms/sky130hs/gds/sky130_fd_sc_hs.gds
+KIT_LEF_ds333 := $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef
 
 .PHONY: all setup check refs clean views reports/pin_access.md reports/vs_kit.md reports/faults.md
 all:
@@ -96,17 +102,20 @@ $(foreach t,$(TEMPLATES),$(eval $(call block_rules,$(t))))
 reports/block.md: $(foreach t,$(TEMPLATES),build/block/$(t)/summary.txt) flow/report.sh
 	flow/report.sh $(foreach t,$(TEMPLATES),build/block/$(t)) > $@.tmp && mv $@.tmp $@
 
-# Two rows: every cell of ours with the kit cell on each side, upright and mirrored.
-KA_P := $($(KIT_ABUT)_P)
-# A tap after every cell keeps each diffusion within the tap policy's distance of a tap.
-KA_ROW := $(KA_P)$(TAP) $(foreach c,$(CELLS),$(KIT_CELL) $(KA_P)$(c) $(KIT_CELL) $(KA_P)$(TAP))
-build/$(KIT_ABUT)/ctx/kit_abut.gds: $(foreach c,$(CELLS),build/$(KIT_ABUT)/cells/$(KA_P)$(c).gds) checks/place_array.py
-	@mkdir -p $(@D)
-	$(PYTHON) checks/place_array.py $@ $(KA_P)kit_abut $($(KIT_ABUT)_H) "$(KA_ROW)" "$(KA_ROW)" \
-	  --gds $(KIT_LIB)/gds/sky130_fd_sc_hd.gds $(foreach c,$(CELLS),--gds build/$(KIT_ABUT)/cells/$(KA_P)$(c).gds) \
-	  --lef $(KIT_LIB)/lef/sky130_fd_sc_hd.lef $(foreach c,$(CELLS),--lef build/$(KIT_ABUT)/cells/$(KA_P)$(c).lef)
-
-all: refs build/$(KIT_ABUT)/ctx/kit_abut.gds
+# Our cells inside the kit's rows (checks/kit_rows.tcl): four rows, mirrored and stacked, the
+# core-edge rows included, each cell against the kit's tap cell, beside a kit cell and with kit
+# cells diagonally across every shared rail. The kit's GDS and LEF are read at build time.
+define kit_abut_rules
+build/$(1)/ctx/kit_abut.gds: $(foreach c,$(CELLS),build/$(1)/cells/$$($(1)_P)$(c).gds) checks/place_array.py checks/kit_rows.tcl
+	@mkdir -p $$(@D)
+	tclsh checks/kit_rows.tcl templates/$(1).tcl $(KIT_$(1)) $(filter-out $(TAP),$(CELLS)) $(TAP) > $$(@D)/kit_rows.txt
+	mapfile -t rows < $$(@D)/kit_rows.txt && $(PYTHON) checks/place_array.py $$@ $$($(1)_P)kit_abut $$($(1)_H) "$$$${rows[@]}" \
+	  --gds $(KIT_GDS_$(1)) $(foreach c,$(CELLS),--gds build/$(1)/cells/$$($(1)_P)$(c).gds) \
+	  --lef $(KIT_LEF_$(1)) $(foreach c,$(CELLS),--lef build/$(1)/cells/$$($(1)_P)$(c).lef)
+all: build/$(1)/ctx/kit_abut.gds
+endef
+$(foreach t,$(KIT_ABUT),$(eval $(call kit_abut_rules,$(t))))
+all: refs
 
 # Nothing to install: check that the tools and the kit the project uses are there.
 SETUP_TOOLS := magic netgen klayout ngspice openroad sta yosys iverilog vvp tclsh python3 bc
@@ -122,7 +131,7 @@ refs:
 	 else echo "refs: $(REFS_SRC) not found, docs/refs kept as committed"; fi
 
 check: all
-	TEMPLATES="$(TEMPLATES)" LIB_CORNERS="$(LIB_CORNERS)" KIT_ABUT=$(KIT_ABUT) CELLS="$(CELLS)" LOGIC_CELLS="$(LOGIC_CELLS)" SHIFTER_CELLS="$(SHIFTER_CELLS)" TIE_CELLS="$(TIE_CELLS)" FILL_CELLS="$(FILL_CELLS)" TAP=$(TAP) tests/run.sh
+	TEMPLATES="$(TEMPLATES)" LIB_CORNERS="$(LIB_CORNERS)" KIT_ABUT="$(KIT_ABUT)" CELLS="$(CELLS)" LOGIC_CELLS="$(LOGIC_CELLS)" SHIFTER_CELLS="$(SHIFTER_CELLS)" TIE_CELLS="$(TIE_CELLS)" FILL_CELLS="$(FILL_CELLS)" TAP=$(TAP) tests/run.sh
 
 reports/pin_access.md: all
 	checks/pin_access_report.sh "$(TEMPLATES)" "$(LOGIC_CELLS) $(SHIFTER_CELLS) $(TIE_CELLS)" > $@

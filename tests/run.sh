@@ -94,12 +94,13 @@ for t in $TEMPLATES; do
     job "$t.all_abut.drc_magic"   checks/drc_magic.sh   build/$t/ctx/all_abut.gds ${p}all_abut $L/$t.all_abut.drc_magic.txt
     job "$t.all_abut.drc_klayout" checks/drc_klayout.sh build/$t/ctx/all_abut.gds ${p}all_abut $PWD/$L/$t.all_abut.drc_klayout.lyrdb
 done
-# Our cells abutted to the kit's hd cell, in both DRC decks.
-if [ -n "${KIT_ABUT:-}" ]; then
-    p=$(tclsh tcl/query.tcl templates/$KIT_ABUT.tcl prefix)
-    job "$KIT_ABUT.kit_abut.drc_magic"   checks/drc_magic.sh   build/$KIT_ABUT/ctx/kit_abut.gds ${p}kit_abut $L/$KIT_ABUT.kit_abut.drc_magic.txt
-    job "$KIT_ABUT.kit_abut.drc_klayout" checks/drc_klayout.sh build/$KIT_ABUT/ctx/kit_abut.gds ${p}kit_abut $PWD/$L/$KIT_ABUT.kit_abut.drc_klayout.lyrdb
-fi
+# Our cells inside the kit's rows (stacked, mirrored, against the kit's taps, diagonal kit
+# neighbours: checks/kit_rows.tcl), in both DRC decks.
+for t in ${KIT_ABUT:-}; do
+    p=$(tclsh tcl/query.tcl templates/$t.tcl prefix)
+    job "$t.kit_abut.drc_magic"   checks/drc_magic.sh   build/$t/ctx/kit_abut.gds ${p}kit_abut $L/$t.kit_abut.drc_magic.txt
+    job "$t.kit_abut.drc_klayout" checks/drc_klayout.sh build/$t/ctx/kit_abut.gds ${p}kit_abut $PWD/$L/$t.kit_abut.drc_klayout.lyrdb
+done
 # Bad cell descriptions: each must stop with a message naming the cell and field, writing nothing.
 for f in tests/cases/bad_cells/*.tcl; do
     job "schema.$(basename "$f" .tcl)" expect_schema_error "$f"
