@@ -73,6 +73,10 @@ build/$(1)/ctx/all_abut.gds: $(foreach c,$(CELLS),build/$(1)/cells/$$($(1)_P)$(c
 	  $(foreach c,$(CELLS),--gds build/$(1)/cells/$$($(1)_P)$(c).gds --lef build/$(1)/cells/$$($(1)_P)$(c).lef)
 all: build/$(1)/ctx/all_abut.gds
 
+# The hand-written schematic with the template's devices (tcl/schematic.tcl): the LVS reference.
+build/$(1)/sch/%.spice: cells/%/schematic.spice templates/$(1).tcl tcl/schematic.tcl tcl/schema.tcl tcl/rules.tcl
+	tclsh tcl/schematic.tcl templates/$(1).tcl $$< $$@
+
 build/$(1)/ext/$$($(1)_P)%.spice: build/$(1)/cells/$$($(1)_P)%.gds checks/extract.sh checks/extract.tcl
 	checks/extract.sh $$< $$($(1)_P)$$* $$(@D) > /dev/null
 
@@ -83,7 +87,7 @@ build/views/lef/$(1).lef: $(foreach c,$(CELLS),build/$(1)/cells/$$($(1)_P)$(c).g
 
 all: build/views/lef/$(1).lef \
      $(foreach c,$(CELLS),build/$(1)/ctx/tb_$(c).gds build/$(1)/ctx/abut_$(c).gds) \
-     $(foreach c,$(CELLS),build/$(1)/ext/$$($(1)_P)$(c).spice)
+     $(foreach c,$(CELLS),build/$(1)/ext/$$($(1)_P)$(c).spice build/$(1)/sch/$(c).spice)
 endef
 $(foreach t,$(TEMPLATES),$(eval $(call template_rules,$(t))))
 # Liberty views, characterized from the extracted cells (needs <T>_P).

@@ -15,7 +15,10 @@ fail() { echo "$tag: FAIL ($*)"; exit 1; }
 [ -s "$lef" ] || fail "no LEF"
 [ -s "$tlef" ] || fail "no tech LEF $tlef"
 q() { tclsh tcl/query.tcl "$tfile" "$@"; }
-site=$(q site name) sw=$(q site width) h=$(q height) || fail "template $tfile unreadable"
+site=$(q site name) sw=$(q site width) h=$(q height) own=$(q site own) || fail "template $tfile unreadable"
+# A template on the tech LEF's site (own 0) must not declare a SITE: OpenROAD would add a
+# second, overlapping row set (or drop ours as a duplicate).
+if [ "$own" = 0 ] && grep -q '^SITE ' "$lef"; then fail "own site declared, the template uses the tech's $site"; fi
 mkdir -p "$log"
 base=$(basename "$lef" .lef)
 script=$log/$base.openroad.tcl out=$log/$base.openroad.log
@@ -42,12 +45,12 @@ nmac=$(grep -c '^MACRO ' "$lef"); npin=$(grep -c '^ *PIN ' "$lef")
 read -r gmac gpin < <(awk -v l=$lib '$1=="LEFREAD" && $2=="master" && $3==l { n++; p += $9 } END { print n+0, p+0 }' "$out")
 [ "$gmac" -eq "$nmac" ] || fail "OpenROAD holds $gmac masters, the file has $nmac MACROs"
 [ "$gpin" -eq "$npin" ] || fail "OpenROAD holds $gpin pins, the file has $npin"
-awk -v l=$lib -v s=$site -v w=$sw -v h=$h '
+awk -v l=$lib -v s=$site -v w=$sw -v h=$h -v own=$own '
     function eq(a, b) { return (a - b < 1e-6 && b - a < 1e-6) }
-    $1=="LEFREAD" && $2=="site" && $3==l && $4==s { found = 1
+    $1=="LEFREAD" && $2=="site" && (own == 0 || $3==l) && $4==s { found = 1
         if (!eq($5, w) || !eq($6, h) || $7 != "CORE") { printf "site %s is %s x %s %s, template %s x %s CORE\n", s, $5, $6, $7, w, h; bad = 1 } }
     $1=="LEFREAD" && $2=="master" && $3==l {
         n = $6 / w
         if ($8 != s || !eq($7, h) || !eq(n, int(n + 0.5))) { printf "master %s: site %s, %s x %s\n", $4, $8, $6, $7; bad = 1 } }
-    END { if (!found) { print "site " s " not in library " l; bad = 1 } exit bad }' "$out" || fail "site or master mismatch"
+    END { if (!found) { print "site " s " not read"; bad = 1 } exit bad }' "$out" || fail "site or master mismatch"
 echo "$tag: PASS ($gmac masters, $gpin pins, site $site $sw x $h)"

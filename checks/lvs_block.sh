@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # netgen LVS of a routed block: the flat netlist Magic extracts from the block's GDS against
-# the routed Verilog netlist, whose cells are our hand-written schematics (cells/<cell>/schematic.spice,
-# renamed to PREFIX<cell>).
+# the routed Verilog netlist, whose cells are our hand-written schematics (cells/<cell>/schematic.spice
+# with the template's devices, tcl/schematic.tcl; renamed to PREFIX<cell>).
 # Usage: checks/lvs_block.sh GDS TOP VERILOG PREFIX OUTDIR
 # Prints "LVS block TOP: match (N devices)" or "LVS block TOP: FAIL (reason)"; exits 0 only on a
 # unique match with no property, pin or net mismatch and the same nonzero device count.
@@ -24,9 +24,13 @@ grep -Eq "^\.subckt $top +[^ ]" "$lay" 2>/dev/null || fail "no .subckt $top with
 # Schematic library: each cell the Verilog instantiates, from its hand-written schematic.
 cells=$(grep -oE "^ *$p[A-Za-z0-9_]+ " "$ver" | sed "s/^ *$p//; s/ *$//" | sort -u)
 [ -n "$cells" ] || fail "no $p cell in $ver"
+# The template is the one whose prefix the cells carry; its devices replace the placeholders.
+tfile=$(grep -l "prefix *$p " "$root"/templates/*.tcl | head -n1)
+[ -n "$tfile" ] || fail "no template with prefix $p"
 for c in $cells; do
     [ -s "$root/cells/$c/schematic.spice" ] || fail "no schematic for $c"
-    sed -E "s/^(\.subckt +)$c( |$)/\1$p$c\2/I" "$root/cells/$c/schematic.spice" >> "$sch"
+    tclsh "$root/tcl/schematic.tcl" "$tfile" "$root/cells/$c/schematic.spice" "$out/sch_$c.spice" || fail "schematic of $c"
+    sed -E "s/^(\.subckt +)$c( |$)/\1$p$c\2/I" "$out/sch_$c.spice" >> "$sch"
     grep -Eq "^\.subckt +$p$c " "$sch" || fail "cells/$c/schematic.spice has no .subckt $c"
 done
 cat > "$out/lvs.tcl" <<TCL

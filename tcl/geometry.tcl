@@ -21,23 +21,39 @@ proc ds::tap_height {} {
 }
 
 # Diffusion groups of one side (n or p): runs of columns that carry a device or contact on that
-# side, consecutive in slots (1 apart: contact next to gate; 2 apart: two gates in series).
-# A larger gap is a diffusion break.
-proc ds::diff_groups {cols side} {
+# side, consecutive in slots as close as the rules let them be (1 apart: contact next to gate;
+# 2 apart: two gates in series; more for long gates: join_gap). A larger gap is a diffusion break.
+proc ds::diff_groups {cols side cp} {
     set w [expr {$side eq "n" ? "wn" : "wp"}]
     set groups {}; set cur {}; set last -99
     foreach col $cols {
         set on [expr {[dict get $col kind] eq "sd" ? [dict get $col $side] ne "-" : [dict get $col $w] > 0}]
         if {!$on} { if {[llength $cur]} { lappend groups $cur; set cur {} }; set last -99; continue }
         set s [dict get $col slot]
-        set gap [expr {$s - $last}]
-        set both_gates [expr {[llength $cur] && [dict get [lindex $cur end] kind] eq "gate" && [dict get $col kind] eq "gate"}]
-        if {[llength $cur] && !($gap == 1 || ($gap == 2 && $both_gates))} { lappend groups $cur; set cur {} }
+        if {[llength $cur] && $s - $last != [join_gap [lindex $cur end] $col $cp]} { lappend groups $cur; set cur {} }
         lappend cur $col
         set last $s
     }
     if {[llength $cur]} { lappend groups $cur }
     return $groups
+}
+
+# A gate's length (poly width): its column's l, or the minimum.
+proc ds::gate_l {col} {
+    expr {[dict exists $col l] ? [dict get $col l] : [rule poly_w]}
+}
+
+# The slot gap at which two neighbouring columns share a diffusion: contact to gate 1 slot and
+# gate to gate 2, or as many as a long gate needs (licon.11 from a contact, poly.2 between gates).
+proc ds::join_gap {a b cp} {
+    set ga [expr {[dict get $a kind] eq "gate"}]; set gb [expr {[dict get $b kind] eq "gate"}]
+    if {$ga && $gb} {
+        set d [expr {([gate_l $a] + [gate_l $b])/2.0 + [rule poly_s]}]; set base 2
+    } elseif {$ga || $gb} {
+        set g [expr {$ga ? $a : $b}]
+        set d [expr {[rule licon]/2.0 + [rule licon_gate] + [gate_l $g]/2.0}]; set base 1
+    } else { return 1 }
+    expr {max($base, int(ceil($d/$cp - 1e-9)))}
 }
 
 # Named heights inside a row, for wires and metal pins: n and p over the device rows' contacts
@@ -61,7 +77,7 @@ proc ds::level_y {t lv} {
 # How far a diffusion runs past the centre of its end column: past a contact by licon.5a,
 # past a gate by poly.7.
 proc ds::diff_ext {col} {
-    expr {[dict get $col kind] eq "sd" ? [rule licon]/2.0 + [rule diff_licon] : [rule poly_w]/2.0 + [rule diff_poly]}
+    expr {[dict get $col kind] eq "sd" ? [rule licon]/2.0 + [rule diff_licon] : [gate_l $col]/2.0 + [rule diff_poly]}
 }
 
 # Each draw_* proc takes the context k (below, plus what the earlier steps drew) and returns a
@@ -72,6 +88,7 @@ proc ds::cell_geometry {c t} {
     set k [drawn $k [draw_diffusion $k]]      ;# contacts
     set k [drawn $k [draw_contact_straps $k]]
     set k [drawn $k [draw_gates $k]]          ;# gx pcx
+    set k [drawn $k [draw_devices $k]]        ;# devices
     set k [drawn $k [draw_polycontacts $k]]   ;# pcpad
     set k [drawn $k [draw_resistors $k]]      ;# respad
     set k [drawn $k [draw_straps $k]]         ;# straps
@@ -144,20 +161,24 @@ proc ds::nwell_segments {k} {
 # Diffusion of each group and its contacts; contacts: {"x net" {{li1_lo li1_hi} ..}}.
 proc ds::draw_diffusion {k} {
     dict with k {}
-    set S {}; set contacts {}
+    set S {}; set contacts {}; set channels {}
     foreach side {n p} {
-        foreach g [diff_groups $cols $side] {
+        foreach g [diff_groups $cols $side $cp] {
             lassign [diff_span $k $side $g] dtype dlo dhi edge
             lappend S [rect $dtype {*}[lindex $edge 0] $dlo {*}[lindex $edge 1] $dhi]
             foreach col $g {
-                if {[dict get $col kind] ne "sd"} continue
+                if {[dict get $col kind] ne "sd"} {
+                    set x [expr {[dict get $col slot]*$cp}]; set hlg [expr {[gate_l $col]/2.0}]
+                    lappend channels [list $col $side [expr {$dtype eq "pdiff" ? "pfet" : "nfet"}] [expr {$x-$hlg}] $dlo [expr {$x+$hlg}] $dhi]
+                    continue
+                }
                 lassign [diff_contact $k $side $col $dtype $dlo $dhi] r key span
                 lappend S $r
                 dict lappend contacts $key $span
             }
         }
     }
-    dict create shapes $S contacts $contacts
+    dict create shapes $S contacts $contacts channels $channels
 }
 
 # A group's diffusion: {type ylo yhi {{x0} {x1}}}. n diffusion grows up from ndev.ylo (or the
@@ -252,10 +273,57 @@ proc ds::draw_gates {k} {
         set nylo [expr {[in_island $island [dict get $col slot]] ? [dict get $island ylo] : [dict get $t ndev ylo]}]
         set lo [expr {[dict get $col wn] > 0 ? $nylo - [rule poly_endcap] : $pcy - [rule poly_w]/2.0}]
         set hi [expr {[dict get $col wp] > 0 ? [dict get $t pdev yhi] + [rule poly_endcap] : $pcy + [rule poly_w]/2.0}]
-        lappend S [rect poly [expr {$x - [rule poly_w]/2.0}] $lo [expr {$x + [rule poly_w]/2.0}] $hi]
+        lappend S [rect poly [expr {$x - [gate_l $col]/2.0}] $lo [expr {$x + [gate_l $col]/2.0}] $hi]
         dict lappend gx $g $x
     }
     dict create shapes $S gx $gx pcx [polycontact_x $k]
+}
+
+# Each gate's threshold flavour: the column's (vtp, vtn), else the cell's (vt p, vt n), else the
+# template's default for the device type (an island's n-side devices are pfets).
+proc ds::flavour {k col side type} {
+    dict with k {}
+    if {[dict exists $col vt$side]} { return [dict get $col vt$side] }
+    if {[dict exists $c vt $side]} { return [dict get $c vt $side] }
+    dict get $t vt $type default
+}
+
+# Every gate painted as its flavour's Magic device type (Magic grows hvtp or lvtn around it and
+# extracts the kit's device); devices: {{type flavour x0 y0 x1 y1} ..}. Gates of different
+# flavours keep the implants' spacing (hvtp.4, lvtn.3a, lvtn.9, gate to gate as Magic checks them).
+proc ds::draw_devices {k} {
+    dict with k {}
+    set S {}; set devices {}
+    foreach ch $channels {
+        lassign $ch col side type x0 y0 x1 y1
+        set f [flavour $k $col $side $type]
+        set field "columns(slot [dict get $col slot]).vt$side"
+        if {![dict exists $::ds::devices $type $f]} { fail $what $field "there is no $type of flavour $f in sky130A" }
+        if {$type eq "pfet" && $f eq "lvt" && [gate_l $col] < [rule pfet_lvt_l] - 1e-9} {
+            fail $what "columns(slot [dict get $col slot]).l" "an lvt pfet needs a gate length of [rule pfet_lvt_l] um or more (poly.1b), got [gate_l $col]"
+        }
+        foreach d $devices {
+            lassign $d dtype df dx0 dy0 dx1 dy1
+            set need [vt_space $type $f $dtype $df]
+            if {$need <= 0} continue
+            set gx [expr {max(0, max($dx0 - $x1, $x0 - $dx1))}]; set gy [expr {max(0, max($dy0 - $y1, $y0 - $dy1))}]
+            if {hypot($gx, $gy) < $need - 1e-9} {
+                fail $what $field "a $f $type [format %.3f [expr {hypot($gx,$gy)}]] um from a $df $dtype: keep [format %.2f $need] um (or one flavour)"
+            }
+        }
+        lappend devices [list $type $f $x0 $y0 $x1 $y1]
+        if {$f ne "standard"} { lappend S [rect [device $type $f magic] $x0 $y0 $x1 $y1] }
+    }
+    dict create shapes $S devices $devices
+}
+
+# The gate-to-gate space two devices need for their threshold implants (0: none).
+proc ds::vt_space {t1 f1 t2 f2} {
+    if {$f1 eq $f2} { return 0 }
+    if {[lsort [list $f1 $f2]] eq {hvt lvt}} { return [rule vt_lvt_hvt] }
+    if {"lvt" in [list $f1 $f2]} { return [rule vt_space] }
+    # hvt against standard: only between pfets (hvtp.4).
+    expr {$t1 eq "pfet" && $t2 eq "pfet" ? [rule vt_space] : 0}
 }
 
 # A poly contact keeps its poly pad and its npc (drawn by Magic) half a space from the cell edge.
@@ -357,13 +425,12 @@ proc ds::draw_straps {k} {
 }
 
 # Tap cells: a ptap at the VGND side and an ntap at the VPWR side, strapped to the rails.
-# A tap stands half a diffusion space from the row edge, so taps stacked in the next row
-# keep their spacing and their implant (grown by Magic) stays inside the cell.
+# A tap stands inside its implant, which leaves the kit's implant strip along the rail (tap_edge).
 proc ds::draw_taps {k} {
     dict with k {}
     if {![dict exists $c taps]} { return {} }
     set th [tap_height]
-    set y0 [dict get $t keepout diff]; set y1 [expr {$H - $y0}]
+    set y0 [tap_edge]; set y1 [expr {$H - $y0}]
     set S {}
     foreach s [dict get $c taps] {
         set x [expr {$s*$cp}]
@@ -503,21 +570,47 @@ proc ds::li_pin_y {k p span} {
     }
 }
 
-# Implant bands span the cell at the same heights as the kit's hd cells use, so that
-# neighbours' implants (and npc around poly contacts) merge at the edges and across rows.
-# A tap cell swaps nsdm and psdm to implant its taps; no corner touches another diagonally.
-# A tap's bands stop one implant space short of the neighbours' bands of the same kind.
+# Implant bands span the cell at the same heights as the kit's hd cells use, and reach half an
+# implant space (nsdm.2/psdm.2) past the bottom and top edges as the kit's do, so that neighbours'
+# implants (and npc around poly contacts) merge at the edges and across rows, the kit's included.
+# A tap cell swaps nsdm and psdm to implant its taps, keeping the kit's tap strips along the
+# rails (nsdm at VGND, psdm at VPWR); its bands stop one implant space short of the neighbours'
+# bands of the same kind. A threshold band (template vt.TYPE.band) spans the cell unless a
+# device of that type and another flavour comes within the implant's enclosure of it.
 proc ds::draw_implants {k} {
     dict with k {}
     set im [dict get $t implant]
+    set eh [edge_implant]
     if {[dict exists $c taps]} {
-        set implants [list PSDM [list 0 0 $W [expr {[dict get $im psdm_bot] - [rule sdm_space]}]] \
-                           NSDM [list 0 [expr {[dict get $im nsdm_top] + [rule sdm_space]}] $W $H]]
+        set implants [list PSDM [list 0 $eh $W [expr {[dict get $im psdm_bot] - [rule sdm_space]}]] \
+                           NSDM [list 0 [expr {[dict get $im nsdm_top] + [rule sdm_space]}] $W [expr {$H - $eh}]] \
+                           NSDM [list 0 -$eh $W $eh] PSDM [list 0 [expr {$H - $eh}] $W [expr {$H + $eh}]]]
     } elseif {[dict size $island]} {
-        set implants [island_implants $island $W $H $im]
+        set implants {}
+        foreach {layer r} [island_implants $island $W $H $im] {
+            lassign $r x0 y0 x1 y1
+            if {abs($y0) < 1e-9} { set y0 -$eh }
+            if {abs($y1 - $H) < 1e-9} { set y1 [expr {$H + $eh}] }
+            lappend implants $layer [list $x0 $y0 $x1 $y1]
+        }
     } else {
-        set implants [list NSDM [list 0 0 $W [dict get $im nsdm_top]] PSDM [list 0 [dict get $im psdm_bot] $W $H]]
+        set implants [list NSDM [list 0 -$eh $W [dict get $im nsdm_top]] PSDM [list 0 [dict get $im psdm_bot] $W [expr {$H + $eh}]]]
     }
     if {[dict size $pcx]} { lappend implants NPC [list 0 [dict get $im npc_lo] $W [dict get $im npc_hi]] }
+    foreach type {nfet pfet} {
+        if {![dict exists $t vt $type band]} continue
+        set b [dict get $t vt $type band]
+        set keep 1
+        foreach d $devices {
+            lassign $d dtype df x0 y0 x1 y1
+            if {$dtype eq $type && $df ne [dict get $b flavour] && $y1 + [rule vt_encl] > [dict get $b ylo] && $y0 - [rule vt_encl] < [dict get $b yhi]} { set keep 0 }
+        }
+        if {$keep} { lappend implants [dict get $::ds::vt_layer [dict get $b flavour]] [list 0 [dict get $b ylo] $W [dict get $b yhi]] }
+    }
     dict create implants $implants
 }
+
+# How far the implants reach past the cell's bottom and top edges (the kit's 0.19 um, half an
+# implant space), and how far a tap's diffusion then stands from the edge (plus nsd.5a/psd.5a).
+proc ds::edge_implant {} { expr {[rule sdm_space]/2.0} }
+proc ds::tap_edge {} { expr {[edge_implant] + [rule sdm_diff]} }

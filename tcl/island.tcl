@@ -30,9 +30,12 @@ proc ds::island_geometry {c t what} {
 # reach the edge (the row below's nwell is nwell.ylo away) and the island stays as low as it can.
 # Its well keeps one nwell-to-ndiff space (diff/tap.9) from the ndiff of a mirrored row below
 # and one nwell space from that row's nwell. Returns {well_bottom device_bottom}.
+# The devices also stay as far from the edge as a tap's diffusion (tap_edge): a row below puts its
+# nsdm strip half an implant space over the edge, and our psdm must enclose the pdiff past it.
 proc ds::island_bottom {t} {
     set ibot [expr {max(0, [rule nwell_ndiff] - [dict get $t ndev ylo], [rule nwell_s] - [dict get $t nwell ylo])}]
-    list $ibot [expr {$ibot + [rule nwell_pdiff]}]
+    set iylo [expr {max($ibot + [rule nwell_pdiff], [tap_edge])}]
+    list [expr {$iylo - [rule nwell_pdiff]}] $iylo
 }
 
 # x extent and top of the island's diffusion: {x0 x1 top}.
@@ -42,12 +45,12 @@ proc ds::island_devices {c t what net a b iylo} {
     set inside {}
     foreach col $cols { if {[dict get $col slot] >= $a && [dict get $col slot] <= $b} { lappend inside $col } }
     set x0 1e9; set x1 -1e9; set top -1e9
-    foreach g [diff_groups $inside n] {
+    foreach g [diff_groups $inside n $cp] {
         set ws [lmap col $g {expr {[dict get $col kind] eq "gate" ? [dict get $col wn] : [continue]}}]
         set top [expr {max($top, $iylo + [tcl::mathfunc::max {*}$ws])}]
         foreach col [list [lindex $g 0] [lindex $g end]] sgn {-1 1} {
             set x [expr {[dict get $col slot]*$cp}]
-            set e [expr {[dict get $col kind] eq "sd" ? $hl + [rule diff_licon] : [rule poly_w]/2.0 + [rule diff_poly]}]
+            set e [diff_ext $col]
             set x0 [expr {min($x0, $x - $e)}]; set x1 [expr {max($x1, $x + $sgn*$e)}]
         }
     }
@@ -104,16 +107,17 @@ proc ds::island_main_taps {c t what net m} {
     set H [dict get $t height]; set hl [expr {[rule licon]/2.0}]
     set W [expr {[dict get $c sites] * [dict get $t site width]}]
     set mx [expr {$m*[dict get $t slot_pitch]}]
-    set my1 [expr {$H - [dict get $t keepout diff]}]
+    set my1 [expr {$H - [tap_edge]}]
     set mth [tap_height]
     set nx0 [expr {$mx - $hl - [rule sdm_diff]}]
     if {$W - $nx0 < [rule sdm_space] - 1e-9} { fail $what "islands.$net.maintap" "slot $m leaves its nsdm narrower than [rule sdm_space] um" }
     if {$mx + $hl + [rule sdm_diff] > $W + 1e-9} { fail $what "islands.$net.maintap" "slot $m is too close to the cell edge" }
-    set py0 [dict get $t keepout diff]
+    set py0 [tap_edge]
     dict create mainrect [list [expr {$mx-$hl}] [expr {$my1-$mth}] [expr {$mx+$hl}] $my1] \
-        mainnsdm [list $nx0 [expr {$my1 - $mth - [rule sdm_diff]}] $W $H] \
+        mainnsdm [list $nx0 [expr {$my1 - $mth - [rule sdm_diff]}] $W [expr {$H - [edge_implant]}]] \
         mainprect [list [expr {$mx-$hl}] $py0 [expr {$mx+$hl}] [expr {$py0+$mth}]] \
-        mainpsdm [list $nx0 0 $W [expr {$my1 - $mth - [rule sdm_diff]}]]
+        mainpsdm [list $nx0 [edge_implant] $W [expr {$my1 - $mth - [rule sdm_diff]}]] \
+        mainstrips [list NSDM [list $nx0 0 $W [edge_implant]] PSDM [list $nx0 [expr {$H - [edge_implant]}] $W $H]]
 }
 
 # The island's ntap (its li1 running up to the l level for a wire to pick it up) and the main
@@ -146,5 +150,5 @@ proc ds::island_implants {island W H im} {
     list NSDM [list 0 0 $ix0 [dict get $im nsdm_top]] NSDM [list $sx 0 $nx0 [dict get $im nsdm_top]] \
          NSDM [dict get $island mainnsdm] PSDM [dict get $island mainpsdm] \
          PSDM [list 0 [dict get $im psdm_bot] $nx0 $H] \
-         PSDM [list $ix0 0 $sx $H]
+         PSDM [list $ix0 0 $sx $H] {*}[dict get $island mainstrips]
 }

@@ -2,13 +2,13 @@
 # Every error names the cell (or template) and the field, and is raised before anything is written.
 source [file join [file dirname [file normalize [info script]]] rules.tcl]
 namespace eval ds {
-    variable template_keys {name prefix height site slot_pitch rail tracks nwell ndev pdev implant pc_y rail_reach keepout tap}
-    variable cell_keys     {name sites pins columns polycontacts pinshapes taps straps resistors islands wires}
+    variable template_keys {name prefix height site slot_pitch rail tracks nwell ndev pdev implant pc_y rail_reach keepout tap vt}
+    variable cell_keys     {name sites pins columns polycontacts pinshapes taps straps resistors islands wires vt}
     variable cell_required {name sites pins}
     variable pin_keys      {dir use}
     variable pin_dirs      {input output inout}
     variable pin_uses      {signal power ground}
-    variable column_keys   {sd {slot kind p n reach} gate {slot kind net wp wn}}
+    variable column_keys   {sd {slot kind p n reach} gate {slot kind net wp wn vtp vtn l}}
     variable body_pins     {VPWR VGND VPB VNB}
     variable levels        {n l pc u p}
 }
@@ -52,7 +52,36 @@ proc ds::validate_template {t} {
     foreach row {ndev pdev} {
         if {[dict get $t $row ylo] >= [dict get $t $row yhi]} { fail $what "$row" "ylo must be below yhi" }
     }
+    if {![dict exists $t site own] || [dict get $t site own] ni {0 1}} { fail $what "site.own" "must be 1 (the LEF declares the site) or 0 (a site of the tech LEF)" }
+    validate_template_vt $t $what
     return $t
+}
+
+# vt: {nfet {default F ?band B?} pfet {...}}: each device type's default threshold flavour, and
+# optionally a band {flavour F ylo Y yhi Y}: the flavour's implant drawn over the full cell width
+# between ylo and yhi (the kit's convention at the cell edges).
+proc ds::validate_template_vt {t what} {
+    variable devices
+    foreach type {nfet pfet} {
+        if {![dict exists $t vt $type default]} { fail $what "vt.$type.default" "missing" }
+        check_keys $what "vt.$type." [dict get $t vt $type] {default band}
+        set f [dict get $t vt $type default]
+        if {![dict exists $devices $type $f]} { fail $what "vt.$type.default" "no $type of flavour '$f' (one of [dict keys [dict get $devices $type]])" }
+        if {[dict exists $t vt $type band]} {
+            set b [dict get $t vt $type band]
+            check_keys $what "vt.$type.band." $b {flavour ylo yhi}
+            foreach k {flavour ylo yhi} { if {![dict exists $b $k]} { fail $what "vt.$type.band.$k" "missing" } }
+            if {![dict exists $devices $type [dict get $b flavour]] || [dict get $b flavour] eq "standard"} {
+                fail $what "vt.$type.band.flavour" "must be a non-standard flavour of $type"
+            }
+            if {[dict get $b yhi] - [dict get $b ylo] < [rule vt_w] - 1e-9} { fail $what "vt.$type.band" "narrower than [rule vt_w] um" }
+        }
+    }
+}
+
+# A threshold flavour given by a cell (vt.p, vt.n) or a column (vtp, vtn).
+proc ds::check_flavour {what field f} {
+    if {$f ni {standard hvt lvt}} { fail $what $field "unknown flavour '$f' (standard, hvt or lvt)" }
 }
 
 # Validate a cell against a template: keys, pins, nets, widths, slots.
@@ -63,6 +92,11 @@ proc ds::validate_cell {c t} {
     set what "cell [expr {[dict exists $c name] ? [dict get $c name] : {?}}]"
     check_keys $what "" $c $cell_keys
     foreach k $cell_required { if {![dict exists $c $k]} { fail $what $k "missing" } }
+    if {[dict exists $c vt]} {
+        if {[catch {dict size [dict get $c vt]}]} { fail $what vt "must be a dict {p FLAVOUR n FLAVOUR}" }
+        check_keys $what "vt." [dict get $c vt] {p n}
+        dict for {side f} [dict get $c vt] { check_flavour $what "vt.$side" $f }
+    }
     set sites [dict get $c sites]
     if {![string is integer -strict $sites] || $sites < 1} { fail $what sites "must be a positive integer, got '$sites'" }
     set maxslot [expr {2*$sites}]
@@ -113,6 +147,10 @@ proc ds::validate_cell {c t} {
             }
             gate {
                 if {![dict exists $col net]} { fail $what "$f.net" "missing" }
+                foreach k {vtp vtn} { if {[dict exists $col $k]} { check_flavour $what "$f.$k" [dict get $col $k] } }
+                if {[dict exists $col l] && (![is_num [dict get $col l]] || [dict get $col l] < [rule poly_w] - 1e-9)} {
+                    fail $what "$f.l" "gate length must be a number >= [rule poly_w] um, got '[dict get $col l]'"
+                }
                 lappend gates [dict get $col net]
                 foreach {w max} [list wn $ndev_max wp $pdev_max] {
                     if {![dict exists $col $w]} { fail $what "$f.$w" "missing (0 for no device)" }

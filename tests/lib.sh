@@ -46,7 +46,7 @@ fault_lvs_layout() {  # TEMPLATE CELL FAULT
     local out; out=$(build_fault $t $c $f) || { echo "$out"; exit 2; }
     checks/extract.sh $out/cells/$p$c.gds $p$c $out/ext || exit 2
     expect_caught "$f by LVS" "LVS $p$c: FAIL" \
-        checks/lvs.sh $out/ext/$p$c.spice $p$c cells/$c/schematic.spice $c $out/lvs.rpt
+        checks/lvs.sh $out/ext/$p$c.spice $p$c build/$t/sch/$c.spice $c $out/lvs.rpt
 }
 
 fault_lvs_schematic() {  # TEMPLATE CELL NET1 NET2: the hand-written schematic with two nets swapped
@@ -54,8 +54,8 @@ fault_lvs_schematic() {  # TEMPLATE CELL NET1 NET2: the hand-written schematic w
     local out=build/faults/$t/swap_${a}_$b; mkdir -p $out
     # Swap the nets on device lines only (ports stay), as a wrong schematic would have them.
     awk -v a=$a -v b=$b '/^X/ { for (i = 2; i <= NF; i++) { if ($i == a) $i = b; else if ($i == b) $i = a } } { print }' \
-        cells/$c/schematic.spice > $out/$c.spice
-    cmp -s cells/$c/schematic.spice $out/$c.spice && { echo "ERROR: swap changed nothing"; exit 2; }
+        build/$t/sch/$c.spice > $out/$c.spice
+    cmp -s build/$t/sch/$c.spice $out/$c.spice && { echo "ERROR: swap changed nothing"; exit 2; }
     expect_caught "$a/$b swapped in the schematic by LVS" "LVS $p$c: FAIL" \
         checks/lvs.sh build/$t/ext/$p$c.spice $p$c $out/$c.spice $c $out/lvs.rpt
 }

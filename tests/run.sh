@@ -24,10 +24,10 @@ for t in $TEMPLATES; do
             job "$t.$c.drc_klayout.$ctx" checks/drc_klayout.sh $b/ctx/${ctx}_$c.gds ${p}${ctx}_$c $PWD/$L/$t.$c.drc_klayout.$ctx.lyrdb
         done
     done
-    # LVS against the hand-written schematic (fill cells: no_devices below), and pin access of
+    # LVS against the hand-written schematic with the template's devices (fill cells: no_devices below), and pin access of
     # every cell with signal pins.
     for c in $LOGIC_CELLS $SHIFTER_CELLS $TAP $TIE_CELLS; do
-        job "$t.$c.lvs" checks/lvs.sh $b/ext/$p$c.spice $p$c cells/$c/schematic.spice $c $L/$t.$c.lvs.rpt
+        job "$t.$c.lvs" checks/lvs.sh $b/ext/$p$c.spice $p$c $b/sch/$c.spice $c $L/$t.$c.lvs.rpt
     done
     for c in $LOGIC_CELLS $SHIFTER_CELLS $TIE_CELLS; do
         job "$t.$c.pin_access" $PYTHON checks/pin_access.py $b/cells/$p$c.gds $p$c \$\(tracks $t\) 2 $(tclsh tests/signal_pins.tcl cells/$c/layout.tcl)

@@ -1,7 +1,7 @@
 * buf_1: X = A, two inverters, written by hand. Widths as cells/buf_1/layout.tcl states them.
 .subckt buf_1 A X VGND VNB VPB VPWR
-XMP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
-XMN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
-XMN2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP1 n1 A VPWR VPB ds_pfet w=0.64 l=0.15
+XMN1 n1 A VGND VNB ds_nfet w=0.42 l=0.15
+XMP2 X n1 VPWR VPB ds_pfet w=1.00 l=0.15
+XMN2 X n1 VGND VNB ds_nfet w=0.65 l=0.15
 .ends

@@ -1,13 +1,13 @@
 * buf_4: X = A, an inv_1-sized first stage and four fingers in the second, written by hand.
 .subckt buf_4 A X VGND VNB VPB VPWR
-XMP0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
-XMN0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
-XMN1 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
-XMN2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
-XMN3 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP4 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
-XMN4 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP0 n1 A VPWR VPB ds_pfet w=1.00 l=0.15
+XMN0 n1 A VGND VNB ds_nfet w=0.65 l=0.15
+XMP1 X n1 VPWR VPB ds_pfet w=1.00 l=0.15
+XMN1 X n1 VGND VNB ds_nfet w=0.65 l=0.15
+XMP2 X n1 VPWR VPB ds_pfet w=1.00 l=0.15
+XMN2 X n1 VGND VNB ds_nfet w=0.65 l=0.15
+XMP3 X n1 VPWR VPB ds_pfet w=1.00 l=0.15
+XMN3 X n1 VGND VNB ds_nfet w=0.65 l=0.15
+XMP4 X n1 VPWR VPB ds_pfet w=1.00 l=0.15
+XMN4 X n1 VGND VNB ds_nfet w=0.65 l=0.15
 .ends

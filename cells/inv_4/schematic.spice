@@ -1,11 +1,11 @@
 * inv_4: Y = !A, 4 parallel fingers of inv_1's devices, written by hand.
 .subckt inv_4 A Y VGND VNB VPB VPWR
-XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
-XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP2 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
-XMN2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP3 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
-XMN3 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP4 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
-XMN4 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP1 Y A VPWR VPB ds_pfet w=1.00 l=0.15
+XMN1 Y A VGND VNB ds_nfet w=0.65 l=0.15
+XMP2 Y A VPWR VPB ds_pfet w=1.00 l=0.15
+XMN2 Y A VGND VNB ds_nfet w=0.65 l=0.15
+XMP3 Y A VPWR VPB ds_pfet w=1.00 l=0.15
+XMN3 Y A VGND VNB ds_nfet w=0.65 l=0.15
+XMP4 Y A VPWR VPB ds_pfet w=1.00 l=0.15
+XMN4 Y A VGND VNB ds_nfet w=0.65 l=0.15
 .ends

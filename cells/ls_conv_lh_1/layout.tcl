@@ -4,6 +4,8 @@
 #   cross-coupled PMOS:      MP1 (gate Q) on QB, MP2 (gate QB) on Q, both to VPWR, kept weak:
 #                            minimum width and two gates in series each (L = 0.30 in effect)
 #   output inverter on VDDH: MP3/MN3 (gate QB): X = !QB = A
+# MP0 is standard-Vt in every template (vtn standard: its input swings only to VDDL); the other
+# devices take the template's flavours.
 # Well plan: MP0 sits in the n row inside its own nwell (the VDDL island, tied by an ntap at
 # slot 13). The main (VPWR) nwell is cut 1.27 um (nwell.2a) each side of the island, so the top
 # row over slots 1..~20 holds no PMOS; the island's top stays 1.27 um below the next row's
@@ -27,7 +29,7 @@ dict create \
         {slot 3  kind gate net A   wp 0    wn 0.65}
         {slot 4  kind sd   p -    n INB}
         {slot 8  kind sd   p -    n INB}
-        {slot 9  kind gate net A   wp 0    wn 0.42}
+        {slot 9  kind gate net A   wp 0    wn 0.42 vtn standard}
         {slot 10 kind sd   p -    n VDDL}
         {slot 17 kind sd   p -    n QB}
         {slot 18 kind gate net A   wp 0    wn 0.65}

@@ -7,8 +7,9 @@
 #       obs_off     an OBS met1 RECT where inv_1 has no met1                    (lef_vs_gds.py)
 #       tap_merged  Magic's own LEF of the tap cell, VPWR/VNB merged away       (lef_vs_gds.py)
 #       bad_layer   one li1 RECT on an undefined layer                          (lef_openroad.sh)
-#       kit_site    our SITE renamed to the kit's unithd                        (lef_openroad.sh)
-#       site_size   our SITE 0.01 um wider                                      (lef_openroad.sh)
+#       kit_site    our SITE renamed to the kit's unithd; on the tech's site (own 0): a SITE
+#                   block of our own added                                      (lef_openroad.sh)
+#       site_size   our SITE (own 0: the first MACRO) 0.01 um wider              (lef_openroad.sh)
 #       one_byte    a RECT changed by 0.005 um                                  (lef_compare.sh)
 #       short_vddl  a VDDL label drawn on inv_1's VPWR rail: no shape of its own (make_lef.tcl)
 set -u
@@ -44,12 +45,22 @@ bad_layer)
     cmp -s "$lef" "$bad" && { echo "ERROR: damage changed nothing"; exit 2; }
     expect_caught "undefined layer" "FAIL \(errors or warnings" checks/lef_openroad.sh "$bad" templates/$t.tcl $out ;;
 kit_site)
-    sed "s/\b$(q templates/$t.tcl site name)\b/unithd/" "$lef" > "$bad"
-    cmp -s "$lef" "$bad" && { echo "ERROR: damage changed nothing"; exit 2; }
-    expect_caught "kit site name" "FAIL \(duplicate site" checks/lef_openroad.sh "$bad" templates/$t.tcl $out ;;
+    if [ "$(q templates/$t.tcl site own)" = 1 ]; then
+        sed "s/\b$(q templates/$t.tcl site name)\b/unithd/" "$lef" > "$bad"
+        cmp -s "$lef" "$bad" && { echo "ERROR: damage changed nothing"; exit 2; }
+        expect_caught "kit site name" "FAIL \(duplicate site" checks/lef_openroad.sh "$bad" templates/$t.tcl $out
+    else
+        # On the tech's site: a SITE block of our own (what ds272 had before) must be refused.
+        awk -v s=$(q templates/$t.tcl site name) -v w=$(q templates/$t.tcl site width) -v h=$(q templates/$t.tcl height) \
+            '!done && /^MACRO / { printf "SITE %s_own\n  CLASS CORE ;\n  SIZE %s BY %s ;\nEND %s_own\n\n", s, w, h, s; done=1 } {print}' "$lef" > "$bad"
+        cmp -s "$lef" "$bad" && { echo "ERROR: damage changed nothing"; exit 2; }
+        expect_caught "own site declared" "FAIL \(own site declared" checks/lef_openroad.sh "$bad" templates/$t.tcl $out
+    fi ;;
 site_size)
     w=$(q templates/$t.tcl site width)
-    awk -v w=$w '$1=="SITE" && NF==2 {s=1} s && $1=="SIZE" {$2=sprintf("%.3f", w + 0.01); $0="  " $0; s=0} {print}' "$lef" > "$bad"
+    # The template's SITE block, or (on the tech's site) the first MACRO, 0.01 um wider.
+    awk -v w=$w -v own=$(q templates/$t.tcl site own) '(own == 1 && $1=="SITE" && NF==2) || (own == 0 && $1=="MACRO" && !done) {s=1; done=1}
+        s && $1=="SIZE" {$2=sprintf("%.3f", $2 + 0.01); $0="  " $0; s=0} {print}' "$lef" > "$bad"
     cmp -s "$lef" "$bad" && { echo "ERROR: damage changed nothing"; exit 2; }
     expect_caught "site size" "FAIL \(site or master mismatch" checks/lef_openroad.sh "$bad" templates/$t.tcl $out ;;
 one_byte)

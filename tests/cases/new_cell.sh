@@ -22,7 +22,7 @@ templates=$(ls templates/*.tcl | xargs -n1 basename | sed 's/\.tcl$//')
 targets=""
 for t in $templates; do
     p=$(tclsh tcl/query.tcl templates/$t.tcl prefix)
-    targets="$targets build/$t/ctx/tb_$new.gds build/$t/ext/$p$new.spice build/views/lef/$t.lef build/views/liberty/$t/tt/$new.lib"
+    targets="$targets build/$t/ctx/tb_$new.gds build/$t/ext/$p$new.spice build/$t/sch/$new.spice build/views/lef/$t.lef build/views/liberty/$t/tt/$new.lib"
 done
 make -j"$(nproc)" $targets > make.log 2>&1 || { tail -20 make.log; fail "make, see $d/make.log"; }
 source tests/lib.sh
@@ -30,7 +30,7 @@ for t in $templates; do
     p=$(q templates/$t.tcl prefix); o=build/new_cell_checks/$t; mkdir -p $o
     checks/drc_magic.sh build/$t/ctx/tb_$new.gds ${p}tb_$new $o/drc_magic.txt || fail "$t DRC magic"
     checks/drc_klayout.sh build/$t/ctx/tb_$new.gds ${p}tb_$new $PWD/$o/drc_klayout.lyrdb || fail "$t DRC klayout"
-    checks/lvs.sh build/$t/ext/$p$new.spice $p$new cells/$new/schematic.spice $new $o/lvs.rpt || fail "$t LVS"
+    checks/lvs.sh build/$t/ext/$p$new.spice $p$new build/$t/sch/$new.spice $new $o/lvs.rpt || fail "$t LVS"
     checks/sim_vs_model.sh build/$t/ext/$p${new}_pex.spice $p$new cells/$new/model.v $new tt $o/sim || fail "$t sim"
     grep -q "^MACRO $p$new\$" build/views/lef/$t.lef || fail "$t: no MACRO in the LEF view"
     $PYTHON checks/lef_vs_gds.py build/views/lef/$t.lef build/$t/cells || fail "$t LEF vs GDS"
