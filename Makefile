@@ -135,7 +135,7 @@ refs:
 	 else echo "refs: $(REFS_SRC) not found, docs/refs kept as committed"; fi
 
 check: all
-	TEMPLATES="$(TEMPLATES)" LIB_CORNERS="$(LIB_CORNERS)" KIT_ABUT="$(KIT_ABUT)" CELLS="$(CELLS)" LOGIC_CELLS="$(LOGIC_CELLS)" SHIFTER_CELLS="$(SHIFTER_CELLS)" TIE_CELLS="$(TIE_CELLS)" FILL_CELLS="$(FILL_CELLS)" TAP=$(TAP) tests/run.sh
+	TEMPLATES="$(TEMPLATES)" LIB_CORNERS="$(LIB_CORNERS)" KIT_ABUT="$(KIT_ABUT)" KIT_LIBS="$(foreach t,$(KIT_ABUT),$(t):$(KIT_$(t)):$(KIT_GDS_$(t)):$(KIT_LEF_$(t)))" CELLS="$(CELLS)" LOGIC_CELLS="$(LOGIC_CELLS)" SHIFTER_CELLS="$(SHIFTER_CELLS)" TIE_CELLS="$(TIE_CELLS)" FILL_CELLS="$(FILL_CELLS)" TAP=$(TAP) tests/run.sh
 
 reports/pin_access.md: all
 	checks/pin_access_report.sh "$(TEMPLATES)" "$(LOGIC_CELLS) $(SHIFTER_CELLS) $(TIE_CELLS)" > $@

@@ -41,17 +41,26 @@ proc ds::fault::pin_off_track {geo t} {
 }
 
 # An inner node cut: the li1 strap that joins an internal net's contacts to its poly contact
-# is removed (buf: n1 no longer drives the second stage's gates).
+# is removed (buf: n1 no longer drives the second stage's gates); in a cell without straps,
+# the first li1 wire segment of an internal net (buf_1: n1's loop, cutting its n contact off).
 proc ds::fault::cut_strap {geo t} {
     set st [dict get $geo straps]
-    if {![dict size $st]} { error "fault: cell has no strap to cut" }
-    set r [lindex [dict values $st] 0]
+    if {[dict size $st]} {
+        set r [lindex [dict values $st] 0]
+    } else {
+        # No strap: the first segment of the first li1 wire of an internal net.
+        set r {}
+        foreach w [dict get $geo wires] {
+            lassign $w net layer rects
+            if {$layer eq "li" && $net ni {VPWR VGND VPB VNB}} { set r [lindex $rects 0]; break }
+        }
+        if {$r eq ""} { error "fault: cell has no strap or li1 wire to cut" }
+    }
     set S [dict get $geo shapes]
     set i [lsearch -exact $S $r]
     dict set geo shapes [lreplace $S $i $i]
 }
 
-# A tap without its ntap contact: VPB is no longer tied to VPWR.
 proc ds::fault::no_ntap {geo t} {
     dict set geo shapes [lsearch -all -inline -not -index 0 [dict get $geo shapes] nsubdiffcont]
 }
@@ -113,4 +122,26 @@ proc ds::fault::desc_cut_pass {c t} {
     }
     if {!$cut} { error "fault: the pass transistor's drain column is not shared with a p contact" }
     dict set c columns $C
+}
+
+# The threshold band left out (the kit's hd cells draw hvtp over the p row up to the VPWR edge):
+# Magic still grows hvtp round each hvt gate, so only the cell-edge convention is lost.
+proc ds::fault::no_vt_band {geo t} {
+    set I {}
+    foreach {layer r} [dict get $geo implants] { if {$layer ni {HVTP LVTN}} { lappend I $layer $r } }
+    if {$I eq [dict get $geo implants]} { error "fault: no threshold band to remove" }
+    dict set geo implants $I
+}
+
+# The implant bands cut back 0.1 um inside the cell's bottom and top edges (the kit's reach
+# 0.19 um past them).
+proc ds::fault::implant_cut {geo t} {
+    set H [dict get $geo height]; set I {}
+    foreach {layer r} [dict get $geo implants] {
+        lassign $r x0 y0 x1 y1
+        if {$layer in {NSDM PSDM} && $y0 < 0} { set y0 0.1 }
+        if {$layer in {NSDM PSDM} && $y1 > $H} { set y1 [expr {$H - 0.1}] }
+        lappend I $layer [list $x0 $y0 $x1 $y1]
+    }
+    dict set geo implants $I
 }

@@ -62,7 +62,12 @@ proc ds::level_y {t lv} {
     set n [expr {[dict get $t ndev ylo] + 0.30}]
     set p [expr {[dict get $t pdev yhi] - 0.30}]
     set pc [dict get $t pc_y]
+    # nx, px: one li1 space past the li1 of a `reach contact` supply contact (a wire there
+    # crosses that column's rail strap).
+    set sc [expr {[rule diff_licon1] + [rule licon] + [rule li_licon1] + [rule li_s] + [rule li_w]/2.0}]
     switch -- $lv {
+        nx { set y [expr {[dict get $t ndev ylo] + $sc}] }
+        px { set y [expr {[dict get $t pdev yhi] - $sc}] }
         n  { set y $n }
         l  { set y [expr {($n + $pc)/2.0}] }
         pc { set y $pc }
@@ -99,7 +104,7 @@ proc ds::cell_geometry {c t} {
     set k [drawn $k [draw_pins $k]]           ;# pins
     set k [drawn $k [draw_implants $k]]       ;# implants
     dict with k {}
-    dict create width $W height $H shapes $shapes pins $pins implants $implants straps $straps
+    dict create width $W height $H shapes $shapes pins $pins implants $implants straps $straps wires $wires
 }
 
 # Append a step's shapes to the context and record its named values.
@@ -118,12 +123,25 @@ proc ds::geometry_context {c t} {
     # Signal contacts keep their li1 (with its licon end-enclosure) one li1 space from the rail's li1.
     set sig_lo [expr {$rli + [rule li_s] + [rule li_licon1]}]
     set what "cell [dict get $c name]"
-    dict create c $c t $t what $what H $H W [expr {[dict get $c sites] * [dict get $t site width]}] \
-        cp [dict get $t slot_pitch] lc $lc hl [expr {$lc/2.0}] \
+    set W [expr {[dict get $c sites] * [dict get $t site width]}]
+    lassign [slot_grid $c $t $W] cp x0
+    dict create c $c t $t what $what H $H W $W \
+        cp $cp x0 $x0 lc $lc hl [expr {$lc/2.0}] \
         cols [expr {[dict exists $c columns] ? [dict get $c columns] : {}}] \
         reach [dict get $t rail_reach] rli $rli mh [expr {[dict get $t rail met1_w]/2.0}] \
         sig_lo $sig_lo sig_hi [expr {$H - $sig_lo}] island [island_geometry $c $t $what] shapes {}
 }
+
+# Slot s is at x0 + s*cp: {cp x0}. By default cp is half a site and x0 0 (odd slots on the li1
+# x-tracks). A cell with `pitch min` packs its columns at the rules' minimum contact-to-gate
+# pitch (licon/2 + licon.11 + poly/2), centred in the cell; its pins then reach over to the
+# nearest li1 tracks (li_pin).
+proc ds::slot_grid {c t W} {
+    if {![dict exists $c pitch]} { return [list [dict get $t slot_pitch] 0] }
+    set cp [expr {[rule licon]/2.0 + [rule licon_gate] + [rule poly_w]/2.0}]
+    list $cp [expr {round(($W - 2*[dict get $c sites]*$cp)/2.0/0.005)*0.005}]
+}
+proc ds::slot_x {k s} { expr {[dict get $k x0] + $s*[dict get $k cp]} }
 
 # nwell over the p row, past the cell edges so that neighbours merge; pwell under the n row.
 proc ds::draw_wells {k} {
@@ -168,7 +186,7 @@ proc ds::draw_diffusion {k} {
             lappend S [rect $dtype {*}[lindex $edge 0] $dlo {*}[lindex $edge 1] $dhi]
             foreach col $g {
                 if {[dict get $col kind] ne "sd"} {
-                    set x [expr {[dict get $col slot]*$cp}]; set hlg [expr {[gate_l $col]/2.0}]
+                    set x [slot_x $k [dict get $col slot]]; set hlg [expr {[gate_l $col]/2.0}]
                     lappend channels [list $col $side [expr {$dtype eq "pdiff" ? "pfet" : "nfet"}] [expr {$x-$hlg}] $dlo [expr {$x+$hlg}] $dhi]
                     continue
                 }
@@ -193,7 +211,7 @@ proc ds::diff_span {k side g} {
     else              { set dhi [dict get $dev yhi]; set dlo [expr {$dhi - $wd}] }
     set edge {}
     foreach col [list [lindex $g 0] [lindex $g end]] sgn {-1 1} {
-        lappend edge [expr {[dict get $col slot]*$cp + $sgn*[diff_ext $col]}]
+        lappend edge [expr {[slot_x $k [dict get $col slot]] + $sgn*[diff_ext $col]}]
     }
     set dk [dict get $t keepout diff]
     if {[lindex $edge 0] < $dk - 1e-9 || [lindex $edge 1] > $W - $dk + 1e-9} {
@@ -230,14 +248,17 @@ proc ds::group_type {k side g wd} {
 proc ds::diff_contact {k side col dtype dlo dhi} {
     dict with k {}
     set net [dict get $col $side]
-    set x [expr {[dict get $col slot]*$cp}]
+    set x [slot_x $k [dict get $col slot]]
     set clo [expr {$dlo + [rule diff_licon1]}]; set chi [expr {$dhi - [rule diff_licon1]}]
     # Only the side's own rail net (VGND below, VPWR above) runs to a rail.
     set supply [expr {$net eq ($side eq "n" ? "VGND" : "VPWR")}]
-    set short [expr {[dict exists $col reach] && [dict get $col reach] eq "rail"}]
-    if {$short && !$supply} { fail $what "columns(slot [dict get $col slot]).reach" "reach rail is for the rail's own net, '$net' is not" }
-    if {$short} {
-        if {$side eq "n"} { set chi [expr {min($chi, $dlo + $reach)}] } else { set clo [expr {max($clo, $dhi - $reach)}] }
+    # reach rail: the contact ends rail_reach from the row's outer edge; reach contact: it is one
+    # licon at that edge. Either leaves the middle of the column free (for a pin or a wire).
+    set r [expr {[dict exists $col reach] ? [dict get $col reach] : "full"}]
+    set rr [dict get {rail 1 contact 1 full 0} $r]
+    if {$rr} {
+        set len [expr {$r eq "rail" ? $reach : [rule diff_licon1] + $lc}]
+        if {$side eq "n"} { set chi [expr {min($chi, $dlo + $len)}] } else { set clo [expr {max($clo, $dhi - $len)}] }
     }
     if {!$supply} { set clo [expr {max($clo, $sig_lo)}]; set chi [expr {min($chi, $sig_hi)}] }
     if {$chi - $clo < $lc - 1e-9} {
@@ -245,15 +266,21 @@ proc ds::diff_contact {k side col dtype dlo dhi} {
     }
     set llo [expr {$clo - [rule li_licon1]}]; set lhi [expr {$chi + [rule li_licon1]}]
     if {$supply} { if {$side eq "n"} { set llo 0 } else { set lhi $H } }
-    list [rect ${dtype}c [expr {$x-$hl}] $clo [expr {$x+$hl}] $chi] "$x $net" [list $llo $lhi]
+    set split [expr {[dict exists $col strap] && [dict get $col strap] eq "split"}]
+    list [rect ${dtype}c [expr {$x-$hl}] $clo [expr {$x+$hl}] $chi] "$x $net $split" [list $llo $lhi]
 }
 
-# One li1 strap per column and net: joins that net's n and p contacts (and the rail for supplies).
+# One li1 strap per column and net: joins that net's n and p contacts (and the rail for supplies);
+# a column with `strap split` keeps its n and p straps apart (wires join them around the middle).
 proc ds::draw_contact_straps {k} {
     dict with k {}
     set S {}
     dict for {key spans} $contacts {
-        lassign $key x net
+        lassign $key x net split
+        if {$split} {
+            foreach sp $spans { lappend S [rect locali [expr {$x-$hl}] {*}[lindex $sp 0] [expr {$x+$hl}] {*}[lindex $sp 1]] }
+            continue
+        }
         set lo [tcl::mathfunc::min {*}[lmap s $spans {lindex $s 0}]]
         set hi [tcl::mathfunc::max {*}[lmap s $spans {lindex $s 1}]]
         lappend S [rect locali [expr {$x-$hl}] $lo [expr {$x+$hl}] $hi]
@@ -269,14 +296,15 @@ proc ds::draw_gates {k} {
     set S {}; set gx {}
     foreach col $cols {
         if {[dict get $col kind] ne "gate"} continue
-        set x [expr {[dict get $col slot]*$cp}]; set g [dict get $col net]
+        set x [slot_x $k [dict get $col slot]]; set g [dict get $col net]
         set nylo [expr {[in_island $island [dict get $col slot]] ? [dict get $island ylo] : [dict get $t ndev ylo]}]
         set lo [expr {[dict get $col wn] > 0 ? $nylo - [rule poly_endcap] : $pcy - [rule poly_w]/2.0}]
         set hi [expr {[dict get $col wp] > 0 ? [dict get $t pdev yhi] + [rule poly_endcap] : $pcy + [rule poly_w]/2.0}]
         lappend S [rect poly [expr {$x - [gate_l $col]/2.0}] $lo [expr {$x + [gate_l $col]/2.0}] $hi]
         dict lappend gx $g $x
     }
-    dict create shapes $S gx $gx pcx [polycontact_x $k]
+    lassign [polycontact_x $k] pcx pcpadx
+    dict create shapes $S gx $gx pcx $pcx pcpadx $pcpadx
 }
 
 # Each gate's threshold flavour: the column's (vtp, vtn), else the cell's (vt p, vt n), else the
@@ -326,18 +354,21 @@ proc ds::vt_space {t1 f1 t2 f2} {
     expr {$t1 eq "pfet" && $t2 eq "pfet" ? [rule vt_space] : 0}
 }
 
-# A poly contact keeps its poly pad and its npc (drawn by Magic) half a space from the cell edge.
+# A poly contact keeps its poly pad half a poly space from the cell edge. Its npc needs no
+# keepout: a cell with poly contacts carries the full-width npc band (draw_implants), which
+# merges with its neighbours'.
 proc ds::polycontact_x {k} {
     dict with k {}
-    set pkeep [expr {max([dict get $t keepout poly] + $hl + [rule poly_licon], [dict get $t keepout npc] + $hl + [rule npc_licon])}]
-    set pcx {}
+    set pkeep [expr {[dict get $t keepout poly] + $hl + [rule poly_licon]}]
+    set pcx {}; set pcpadx {}
     if {[dict exists $c polycontacts]} {
         foreach {g pc} [dict get $c polycontacts] {
-            set x [expr {[dict get $pc slot]*$cp}]
+            set x [slot_x $k [dict get $pc slot]]
             dict set pcx $g [expr {min(max($x, $pkeep), $W - $pkeep)}]
+            dict set pcpadx $g [expr {[dict exists $pc pad] && [dict get $pc pad] eq "x"}]
         }
     }
-    return $pcx
+    list $pcx $pcpadx
 }
 
 # Poly contacts at pc_y, each joined to its gates by a poly jog; pcpad: {NET li1_rect}.
@@ -353,7 +384,12 @@ proc ds::draw_polycontacts {k} {
         lappend S [rect poly [expr {[tcl::mathfunc::min {*}$xs] - $ph}] [expr {$pcy - $pe1}] [expr {[tcl::mathfunc::max {*}$xs] + $ph}] [expr {$pcy + $pe1}]]
         lappend S [rect poly [expr {$x-$pe}] [expr {$pcy-$pe1}] [expr {$x+$pe}] [expr {$pcy+$pe1}]]
         lappend S [rect polycont [expr {$x-$hl}] [expr {$pcy-$hl}] [expr {$x+$hl}] [expr {$pcy+$hl}]]
-        set li [rect locali [expr {$x-$hl}] [expr {$pcy-$pe1}] [expr {$x+$hl}] [expr {$pcy+$pe1}]]
+        # The pad's li1 encloses the licon by li.5 above and below, or (pad x) left and right.
+        if {[dict get $pcpadx $g]} {
+            set li [rect locali [expr {$x-$hl-[rule li_licon1]}] [expr {$pcy-$hl}] [expr {$x+$hl+[rule li_licon1]}] [expr {$pcy+$hl}]]
+        } else {
+            set li [rect locali [expr {$x-$hl}] [expr {$pcy-$pe1}] [expr {$x+$hl}] [expr {$pcy+$pe1}]]
+        }
         lappend S $li
         dict set pcpad $g $li
     }
@@ -381,7 +417,7 @@ proc ds::draw_resistors {k} {
 proc ds::draw_resistor {k rs} {
     dict with k {}
     set pw [expr {$lc + 2*[rule poly_licon1]}]
-    set x [expr {[dict get $rs slot]*$cp}]
+    set x [slot_x $k [dict get $rs slot]]
     set l [dict get $rs l]
     set gap [expr {max([rule li_s] + 2*[rule li_licon1], $l + 2*[rule rmp_licon])}]
     # Offsets inward from the device row's outer edge (n: up from ndev.ylo, p: down from pdev.yhi).
@@ -414,7 +450,7 @@ proc ds::draw_straps {k} {
         set pcy [dict get $t pc_y]
         set pe1 [expr {$hl + [rule poly_licon1]}]
         foreach {n st} [dict get $c straps] {
-            set xs [lmap s [dict get $st slots] {expr {$s*$cp}}]
+            set xs [lmap s [dict get $st slots] {slot_x $k $s}]
             set r [rect locali [expr {[tcl::mathfunc::min {*}$xs] - $hl}] [expr {$pcy - $pe1}] \
                                [expr {[tcl::mathfunc::max {*}$xs] + $hl}] [expr {$pcy + $pe1}]]
             lappend S $r
@@ -433,7 +469,7 @@ proc ds::draw_taps {k} {
     set y0 [tap_edge]; set y1 [expr {$H - $y0}]
     set S {}
     foreach s [dict get $c taps] {
-        set x [expr {$s*$cp}]
+        set x [slot_x $k $s]
         lappend S [rect psubdiff [expr {$x-$hl}] $y0 [expr {$x+$hl}] [expr {$y0+$th}]]
         lappend S [rect psubdiffcont [expr {$x-$hl}] [expr {$y0+[rule tap_licon1]}] [expr {$x+$hl}] [expr {$y0+$th-[rule tap_licon1]}]]
         lappend S [rect locali [expr {$x-$hl}] 0 [expr {$x+$hl}] [expr {$y0+$th-[rule tap_licon1]+[rule li_licon1]}]]
@@ -444,19 +480,24 @@ proc ds::draw_taps {k} {
     dict create shapes $S
 }
 
+# wires: {{NET LAYER {shape ..}} ..}, for the fault harness to cut one.
 proc ds::draw_wires {k} {
     dict with k {}
-    set S {}
+    set S {}; set W {}
     if {[dict exists $c wires]} {
-        foreach w [dict get $c wires] { lappend S {*}[draw_wire $k $w] }
+        foreach w [dict get $c wires] {
+            set ws [draw_wire $k $w]
+            lappend S {*}$ws
+            lappend W [list [dict get $w net] [dict get $w layer] $ws]
+        }
     }
-    dict create shapes $S
+    dict create shapes $S wires $W
 }
 
 # li1 or met1 paths between named levels; a point marked v gets an mcon.
 proc ds::draw_wire {k w} {
     dict with k {}
-    set pts [lmap pt [dict get $w path] {list [expr {[lindex $pt 0]*$cp}] [level_y $t [lindex $pt 1]] [lindex $pt 2]}]
+    set pts [lmap pt [dict get $w path] {list [slot_x $k [lindex $pt 0]] [level_y $t [lindex $pt 1]] [lindex $pt 2]}]
     if {[dict get $w layer] eq "li"} { set type locali; set hw $hl; set ext $hl } \
     else { set type metal1; set hw [expr {$hl + [rule met1_mcon]}]; set ext [expr {$hl + [rule met1_mcon1]}] }
     set S {}
@@ -526,7 +567,7 @@ proc ds::body_pin {k p} {
 # A met1 pin at a level, with an mcon onto the li1 below at each of its slots (pin rect first).
 proc ds::met1_pin {k sh} {
     dict with k {}
-    set xs [lmap s [dict get $sh slots] {expr {$s*$cp}}]
+    set xs [lmap s [dict get $sh slots] {slot_x $k $s}]
     set y [level_y $t [dict get $sh level]]
     set hw [expr {$hl + [rule met1_mcon]}]; set ext [expr {$hl + [rule met1_mcon1]}]
     set S [list [rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - $ext}] [expr {$y-$hw}] [expr {[tcl::mathfunc::max {*}$xs] + $ext}] [expr {$y+$hw}]]]
@@ -537,8 +578,16 @@ proc ds::met1_pin {k sh} {
 # An li1 pin over its slots, widened onto its poly contact's pad, inside the li keepout.
 proc ds::li_pin {k p sh} {
     dict with k {}
-    set xs [lmap s [dict get $sh slots] {expr {$s*$cp}}]
+    set xs [lmap s [dict get $sh slots] {slot_x $k $s}]
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - $hl}]; set x2 [expr {[tcl::mathfunc::max {*}$xs] + $hl}]
+    if {$x0 != 0} {
+        # Columns off the track grid (pitch min): the pin reaches over the nearest li1 x-track.
+        lassign [dict get $t tracks li1 x] tp to
+        foreach x $xs {
+            set xt [expr {$to + round(($x - $to)/$tp)*$tp}]
+            set x1 [expr {min($x1, $xt - $hl)}]; set x2 [expr {max($x2, $xt + $hl)}]
+        }
+    }
     lassign [li_pin_y $k $p [dict get $sh span]] y1 y2
     if {[dict exists $pcpad $p]} {
         lassign [dict get $pcpad $p] - px1 py1 px2 py2
@@ -549,7 +598,9 @@ proc ds::li_pin {k p sh} {
     list [rect locali [expr {max($x1, $lk)}] $y1 [expr {min($x2, $W - $lk)}] $y2]
 }
 
-# pinbar: between the rail-side supply contacts; device: between the two rails' li1;
+# pinbar: between the rail-side supply contacts; device: between the two rails' li1; inner:
+# between li1 wires at the levels nx and px (a loop round the pin); pside: from one li1 space
+# above a poly contact's licon (pad x) to the VPWR rail's li1 (the p side of a split strap);
 # res: from the pin's resistor contact pad towards the row's middle, stopping half an li1
 # space short of it (the other half's pin stops as far on its side).
 proc ds::li_pin_y {k p span} {
@@ -560,6 +611,8 @@ proc ds::li_pin_y {k p span} {
                  [expr {[dict get $t pdev yhi] - $reach - [rule li_licon1] - [rule li_s]}]
         }
         device { list [expr {$rli + [rule li_s]}] [expr {$H - $rli - [rule li_s]}] }
+        inner  { list [expr {[level_y $t nx] + $hl + [rule li_s]}] [expr {[level_y $t px] - $hl - [rule li_s]}] }
+        pside  { list [expr {[dict get $t pc_y] + $hl + [rule li_s]}] [expr {$H - $rli - [rule li_s]}] }
         res {
             if {![dict exists $respad $p]} { fail $what "pinshapes.$p.span" "span res but no resistor ends on '$p'" }
             lassign [dict get $respad $p] - - y1 - y2

@@ -3,14 +3,14 @@
 source [file join [file dirname [file normalize [info script]]] rules.tcl]
 namespace eval ds {
     variable template_keys {name prefix height site slot_pitch rail tracks nwell ndev pdev implant pc_y rail_reach keepout tap vt}
-    variable cell_keys     {name sites pins columns polycontacts pinshapes taps straps resistors islands wires vt}
+    variable cell_keys     {name sites pins columns polycontacts pinshapes taps straps resistors islands wires vt pitch}
     variable cell_required {name sites pins}
     variable pin_keys      {dir use}
     variable pin_dirs      {input output inout}
     variable pin_uses      {signal power ground}
-    variable column_keys   {sd {slot kind p n reach} gate {slot kind net wp wn vtp vtn l}}
+    variable column_keys   {sd {slot kind p n reach strap} gate {slot kind net wp wn vtp vtn l}}
     variable body_pins     {VPWR VGND VPB VNB}
-    variable levels        {n l pc u p}
+    variable levels        {nx n l pc u p px}
 }
 
 proc ds::fail {what field msg} {
@@ -97,6 +97,10 @@ proc ds::validate_cell {c t} {
         check_keys $what "vt." [dict get $c vt] {p n}
         dict for {side f} [dict get $c vt] { check_flavour $what "vt.$side" $f }
     }
+    if {[dict exists $c pitch]} {
+        if {[dict get $c pitch] ne "min"} { fail $what pitch "must be min (columns at the rules' minimum pitch)" }
+        if {[dict exists $c islands]} { fail $what pitch "a cell with a well island keeps the template's slot pitch" }
+    }
     set sites [dict get $c sites]
     if {![string is integer -strict $sites] || $sites < 1} { fail $what sites "must be a positive integer, got '$sites'" }
     set maxslot [expr {2*$sites}]
@@ -141,8 +145,11 @@ proc ds::validate_cell {c t} {
                     set net [dict get $col $side]
                     if {$net ne "-"} { lappend sdnets $net }
                 }
-                if {[dict exists $col reach] && [dict get $col reach] ni {rail full}} {
-                    fail $what "$f.reach" "must be rail or full"
+                if {[dict exists $col reach] && [dict get $col reach] ni {rail contact full}} {
+                    fail $what "$f.reach" "must be rail, contact or full"
+                }
+                if {[dict exists $col strap] && [dict get $col strap] ni {join split}} {
+                    fail $what "$f.strap" "must be join or split"
                 }
             }
             gate {
@@ -193,6 +200,8 @@ proc ds::validate_cell {c t} {
         foreach {g pc} [dict get $c polycontacts] {
             if {$g ni $gates} { fail $what "polycontacts.$g" "no gate carries net '$g'" }
             if {[catch {dict get $pc slot} s]} { fail $what "polycontacts.$g.slot" "missing" }
+            check_keys $what "polycontacts.$g." $pc {slot pad}
+            if {[dict exists $pc pad] && [dict get $pc pad] ni {x y}} { fail $what "polycontacts.$g.pad" "must be x or y (the li1 enclosure's direction)" }
             if {![string is integer -strict $s] || $s < 1 || $s >= $maxslot} { fail $what "polycontacts.$g.slot" "slot '$s' outside the cell" }
         }
     }
@@ -209,7 +218,7 @@ proc ds::validate_cell {c t} {
             foreach s [dict get $sh slots] {
                 if {![string is integer -strict $s] || $s < 1 || $s >= $maxslot} { fail $what "pinshapes.$p.slots" "slot '$s' outside the cell" }
             }
-            if {[dict get $sh span] ni {pinbar device res met1}} { fail $what "pinshapes.$p.span" "must be pinbar, device, res or met1" }
+            if {[dict get $sh span] ni {pinbar device inner pside res met1}} { fail $what "pinshapes.$p.span" "must be pinbar, device, inner, pside, res or met1" }
             check_keys $what "pinshapes.$p." $sh {slots span level}
             if {[dict get $sh span] eq "met1"} {
                 if {![dict exists $sh level] || [dict get $sh level] ni $levels} { fail $what "pinshapes.$p.level" "a met1 pin needs a level, one of $levels" }

@@ -1,9 +1,17 @@
-# buf_1: X = A, two inverters. Stage 1 (A -> n1) small, stage 2 (n1 -> X) as inv_1.
-# A diffusion break after n1's contact leaves room for n1's poly contact at slot 6; an li1 strap
-# at pc_y joins n1's contact column (slot 4) to that poly contact.
+# buf_1: X = A, two inverters on one diffusion at the rules' minimum pitch in 3 sites (hd's size).
+# Stage 1 is turned round so that both stages share the supply contact at slot 3 (a single licon
+# at each rail: reach contact); n1 sits at the left column, X at the right one.
+#   n1's contacts (slot 1) keep to the rail ends (reach rail, strap split) and are joined by a
+#   li1 loop through slot 3's middle, which carries n1's poly contact (on its gate, slot 4, the
+#   li1 widened sideways: pad x). A's poly contact and pin sit inside that loop.
+#   X's n and p contacts cannot meet through slot 5's middle (n1's poly contact is there): a met1
+#   wire joins them, and X's pin is its p-side strap.
+# One width per row for both stages (a shared diffusion takes one gate width): NMOS 0.52 as hd
+# (the nfet_01v8 model is binned by width: 0.58 and 0.60 leak 1.8x more at ss), PMOS 1.00.
 dict create \
     name  buf_1 \
-    sites 6 \
+    sites 3 \
+    pitch min \
     pins {
         A    {dir input  use signal}
         X    {dir output use signal}
@@ -13,16 +21,19 @@ dict create \
         VPWR {dir inout  use power}
     } \
     columns {
-        {slot 2 kind sd   p VPWR n VGND reach rail}
-        {slot 3 kind gate net A  wp 0.64 wn 0.42}
-        {slot 4 kind sd   p n1   n n1}
-        {slot 7 kind sd   p VPWR n VGND reach rail}
-        {slot 8 kind gate net n1 wp 1.00 wn 0.65}
-        {slot 9 kind sd   p X    n X}
+        {slot 1 kind sd   p n1   n n1   reach rail strap split}
+        {slot 2 kind gate net A  wp 1.00 wn 0.52}
+        {slot 3 kind sd   p VPWR n VGND reach contact}
+        {slot 4 kind gate net n1 wp 1.00 wn 0.52}
+        {slot 5 kind sd   p X    n X    strap split}
     } \
-    polycontacts {A {slot 1} n1 {slot 6}} \
-    straps {n1 {slots {4 6}}} \
+    polycontacts {A {slot 1 pad x} n1 {slot 4 pad x}} \
+    wires {
+        {layer li   net n1 path {{1 nx} {3 nx} {3 px} {1 px}}}
+        {layer li   net n1 path {{3 pc} {4 pc}}}
+        {layer met1 net X  path {{5 n v} {5 p v}}}
+    } \
     pinshapes {
-        A {slots {1} span pinbar}
-        X {slots {9 10} span device}
+        A {slots {1} span inner}
+        X {slots {5} span pside}
     }

@@ -1,7 +1,8 @@
-* buf_1: X = A, two inverters, written by hand. Widths as cells/buf_1/layout.tcl states them.
+* buf_1: X = A, two inverters, written by hand; both stages at one width per row (a shared
+* diffusion): stage 1 A -> n1, stage 2 n1 -> X.
 .subckt buf_1 A X VGND VNB VPB VPWR
-XMP1 n1 A VPWR VPB ds_pfet w=0.64 l=0.15
-XMN1 n1 A VGND VNB ds_nfet w=0.42 l=0.15
-XMP2 X n1 VPWR VPB ds_pfet w=1.00 l=0.15
-XMN2 X n1 VGND VNB ds_nfet w=0.65 l=0.15
+XMP0 n1 A VPWR VPB ds_pfet w=1.00 l=0.15
+XMN0 n1 A VGND VNB ds_nfet w=0.52 l=0.15
+XMP1 X n1 VPWR VPB ds_pfet w=1.00 l=0.15
+XMN1 X n1 VGND VNB ds_nfet w=0.52 l=0.15
 .ends

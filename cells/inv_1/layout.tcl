@@ -1,9 +1,10 @@
-# inv_1: Y = !A. One p and one n device on a shared poly column.
-# Slot 1: A's poly contact and pin bar; slot 2: supplies (rail-side contacts keep slot 1 free);
-# slot 3: the gate; slot 4: the output, with its pin bar widened onto the li1 track at slot 5.
+# inv_1: Y = !A, one finger at the rules' minimum column pitch (supply, gate, output), in 3 sites.
+# The supply contacts reach rail, leaving the middle of the first column to A's poly contact and
+# pin bar; Y's pin is its own column's strap.
 dict create \
     name  inv_1 \
     sites 3 \
+    pitch min \
     pins {
         A    {dir input  use signal}
         Y    {dir output use signal}
@@ -13,12 +14,12 @@ dict create \
         VPWR {dir inout  use power}
     } \
     columns {
-        {slot 2 kind sd   p VPWR n VGND reach rail}
-        {slot 3 kind gate net A wp 1.00 wn 0.65}
-        {slot 4 kind sd   p Y    n Y}
+        {slot 1 kind sd   p VPWR n VGND reach rail}
+        {slot 2 kind gate net A wp 1.00 wn 0.65}
+        {slot 3 kind sd   p Y    n Y}
     } \
     polycontacts {A {slot 1}} \
     pinshapes {
         A {slots {1} span pinbar}
-        Y {slots {4 5} span device}
+        Y {slots {3} span device}
     }

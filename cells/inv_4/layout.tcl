@@ -1,9 +1,10 @@
-# inv_4: Y = !A with 4 fingers sharing one diffusion (supply, gate, output, gate, supply ...).
-# A's poly contact and pin bar at slot 1; the output straps are joined by its pin shape, which
-# runs between the rail-side supply contacts.
+# inv_4: Y = !A, 4 fingers sharing one diffusion at the rules' minimum column pitch, in 5 sites
+# (hd's size). A's poly contact and pin bar sit in the middle of the first supply column; Y's two
+# columns are joined by its pin bar across the middle supply column (whose contacts reach rail).
 dict create \
     name  inv_4 \
-    sites 6 \
+    sites 5 \
+    pitch min \
     pins {
         A    {dir input  use signal}
         Y    {dir output use signal}
@@ -13,18 +14,18 @@ dict create \
         VPWR {dir inout  use power}
     } \
     columns {
-        {slot 2  kind sd   p VPWR n VGND reach rail}
-        {slot 3  kind gate net A wp 1.00 wn 0.65}
-        {slot 4  kind sd   p Y    n Y}
-        {slot 5  kind gate net A wp 1.00 wn 0.65}
-        {slot 6  kind sd   p VPWR n VGND reach rail}
-        {slot 7  kind gate net A wp 1.00 wn 0.65}
-        {slot 8  kind sd   p Y    n Y}
-        {slot 9  kind gate net A wp 1.00 wn 0.65}
-        {slot 10 kind sd   p VPWR n VGND reach rail}
+        {slot 1 kind sd   p VPWR n VGND reach rail}
+        {slot 2 kind gate net A wp 1.00 wn 0.65}
+        {slot 3 kind sd   p Y    n Y}
+        {slot 4 kind gate net A wp 1.00 wn 0.65}
+        {slot 5 kind sd   p VPWR n VGND reach rail}
+        {slot 6 kind gate net A wp 1.00 wn 0.65}
+        {slot 7 kind sd   p Y    n Y}
+        {slot 8 kind gate net A wp 1.00 wn 0.65}
+        {slot 9 kind sd   p VPWR n VGND reach rail}
     } \
     polycontacts {A {slot 1}} \
     pinshapes {
         A {slots {1} span pinbar}
-        Y {slots {4 8} span pinbar}
+        Y {slots {3 7} span pinbar}
     }

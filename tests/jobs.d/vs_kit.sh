@@ -5,10 +5,12 @@ VSK=build/tests/vs_kit
 
 # Clean: the bench must pass (it fails by itself on a missing or absurd number: ours/kit
 # delay, slew, Cin, energy within 0.2x..5x), and every quantity of ours and the kit must be in
-# results.tsv for both corners (3 DUTs x 2 corners x 11 quantities = 66 lines).
+# results.tsv for both corners (DUTs x 2 corners x 11 quantities: ours, the kit, and the hvt
+# what-if only while the template's PMOS are standard-Vt; ds272's are hvt: 2 DUTs, 44 lines).
+VSK_DUTS=$([ "$(tclsh tcl/query.tcl templates/ds272.tcl vt pfet default)" = standard ] && echo 3 || echo 2)
 job vs_kit.ds272.inv_1.sanity "mkdir -p $VSK/clean && tclsh bench/vs_kit.tcl -templates ds272 -out $VSK/clean inv_1 > $VSK/clean/report.md \
  && n=\$(awk -F'\t' '\$1==\"inv_1\" && \$5 ~ /^[-+0-9.e]+\$/' $VSK/clean/results.tsv | wc -l) \
- && echo \"results: \$n lines\" && [ \"\$n\" -eq 66 ] \
+ && echo \"results: \$n lines\" && [ \"\$n\" -eq $((VSK_DUTS * 22)) ] \
  && [ \$(grep -c '^| inv_1 | ds272 |' $VSK/clean/report.md) -eq 4 ] && echo 'vs_kit inv_1 ds272: all numbers present'"
 
 # vs_kit_fault NAME PATTERN AWK|SED-SCRIPT: damaged copy of ds272__inv_1_pex.spice, then the bench must fail with PATTERN.
@@ -63,3 +65,21 @@ job vs_kit.fault.ls_vddl_vpwr_short "d=$VSK/ls_vddl_short; rm -rf \$d; mkdir -p 
  && sed 's/^\\.ends/R99 VDDL VPWR 0.000000\\n.ends/' build/ds333/ext/ds333__ls_conv_lh_1_pex.spice > \$d/ext/ds333__ls_conv_lh_1_pex.spice \
  && grep -q '^R99 VDDL VPWR' \$d/ext/ds333__ls_conv_lh_1_pex.spice \
  && expect_caught ls_vddl_vpwr_short 'vs_kit: FAIL: .*ds333__ls_conv_lh_1_pex.spice: zero-ohm resistor between VDDL and VPWR' tclsh bench/vs_kit.tcl -templates ds333 -ext ds333=\$d/ext -out \$d/run ls_conv_lh_1"
+
+# Parity with hd (issue 11): ds272's inverters and buffers at hd's area or less, mean delay no
+# worse and leakage within 1.5x, cell by cell, at tt and ss (checks/kit_parity.tcl on the bench's
+# results). Faults: the same results with one leakage made 2x hd's, and a LEF with one macro a
+# site wider, must be caught.
+PAR_CELLS="inv_1 inv_2 inv_4 buf_1 buf_4"
+HDLEF=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+PAR="tclsh checks/kit_parity.tcl"
+job vs_kit.ds272.kit_parity "rm -rf $VSK/parity && mkdir -p $VSK/parity && tclsh bench/vs_kit.tcl -templates ds272 -out $VSK/parity $PAR_CELLS > $VSK/parity/report.md \
+ && $PAR $VSK/parity/results.tsv ds272 build/views/lef/ds272.lef $HDLEF ds272__ sky130_fd_sc_hd__ 1.5 $PAR_CELLS"
+job vs_kit.fault.leak_2x.kit_parity "d=$VSK/parity_leak; rm -rf \$d; mkdir -p \$d && tclsh bench/vs_kit.tcl -templates ds272 -out \$d/run buf_1 > /dev/null \
+ && awk -F'\t' -v OFS='\t' '\$1==\"buf_1\" && \$3==\"ds272\" && \$4 ~ /^leak[01]t\$/ { \$5 = \$5 * 2.5 } { print }' \$d/run/results.tsv > \$d/results.tsv \
+ && ! cmp -s \$d/run/results.tsv \$d/results.tsv \
+ && expect_caught 'buf_1 leakage 2.5x its own' 'KIT_PARITY ds272: FAIL' $PAR \$d/results.tsv ds272 build/views/lef/ds272.lef $HDLEF ds272__ sky130_fd_sc_hd__ 1.5 buf_1"
+job vs_kit.fault.wide_macro.kit_parity "d=$VSK/parity_wide; rm -rf \$d; mkdir -p \$d && tclsh bench/vs_kit.tcl -templates ds272 -out \$d/run inv_2 > /dev/null \
+ && awk '/^MACRO ds272__inv_2\$/ {m=1} m && \$1==\"SIZE\" { \$2 = sprintf(\"%.3f\", \$2 + 0.46); m=0 } { print }' build/views/lef/ds272.lef > \$d/wide.lef \
+ && ! cmp -s build/views/lef/ds272.lef \$d/wide.lef \
+ && expect_caught 'inv_2 a site wider' 'KIT_PARITY ds272: FAIL' $PAR \$d/run/results.tsv ds272 \$d/wide.lef $HDLEF ds272__ sky130_fd_sc_hd__ 1.5 inv_2"

@@ -41,33 +41,45 @@ Each built `.mag` carries two Magic properties, `drawshift_template` (the templa
 | `sites` | yes | integer >= 1 | W = sites x site width |
 | `pins` | yes | dict `PIN {dir D use U}` | `dir`: input, output, inout. `use`: signal, power, ground. VPWR, VGND, VPB and VNB are mandatory. Pin order gives the port index |
 | `columns` | no | list of column dicts, in increasing slot order | the devices, see below |
-| `polycontacts` | no | dict `NET {slot S}` | one poly contact per gate net, at y = pc_y |
-| `pinshapes` | no (one per signal pin) | dict `PIN {slots {S ..} span pinbar\|device\|res\|met1 ?level L?}` | pin rectangle, see below |
+| `polycontacts` | no | dict `NET {slot S ?pad x\|y?}` | one poly contact per gate net, at y = pc_y. `pad x`: its li1 encloses the licon by li.5 left and right instead of above and below (a pad that stays within one li1 height, between wires) |
+| `pitch` | no | `min` | columns at the rules' minimum pitch instead of half a site (Slots, below) |
+| `vt` | no | dict `{p FLAVOUR n FLAVOUR}` | the cell's threshold flavour per row side, over the template's defaults (Threshold flavours, below) |
+| `pinshapes` | no (one per signal pin) | dict `PIN {slots {S ..} span pinbar\|device\|inner\|pside\|res\|met1 ?level L?}` | pin rectangle, see below |
 | `taps` | no | list of slots | a ptap and an ntap at each slot (tap cells only) |
 | `straps` | no | dict `NET {slots {S1 S2}}` | a horizontal li1 at pc_y, as tall as a poly contact's pad, from slot S1 to S2: joins an internal net's contact column to its poly contact (buf) |
 | `resistors` | no | dict `NAME {slot S half n\|p net NET l L}` | a vertical poly resistor (res_generic_po: poly under the POLYSHORT marker, 0.33 wide, body L long) in the n or p half: its outer contact on the half's rail (VGND / VPWR), its inner contact on NET (conb) |
 | `islands` | no | dict `NET {slots {A B} tap S maintap M}` | the n-row devices in slots A..B become PMOS in an nwell of their own tied to the power pin NET by an ntap at slot S; the main nwell is cut around it and tied by an ntap at slot M (level shifters, see templates.md) |
-| `wires` | no | list of `{layer li\|met1 net NET path {{SLOT LEVEL ?v?} ..}}` | li1 or met1 paths, each step horizontal or vertical, at named heights (levels n, l, pc, u, p: templates.md); a met1 point marked `v` gets an mcon onto the li1 below. `net` documents the intent (LVS proves it) |
+| `wires` | no | list of `{layer li\|met1 net NET path {{SLOT LEVEL ?v?} ..}}` | li1 or met1 paths, each step horizontal or vertical, at named heights (levels nx, n, l, pc, u, p, px: templates.md); a met1 point marked `v` gets an mcon onto the li1 below. `net` documents the intent (LVS proves it) |
 
-Column kinds. A column accepts the keys `slot kind net p n wp wn reach`; a key that does not belong to its kind (`wp` on an `sd` column, `p` on a gate) is rejected, naming the column and key.
+Column kinds. A column accepts the keys `slot kind net p n wp wn reach strap vtp vtn l`; a key that does not belong to its kind (`wp` on an `sd` column, `p` on a gate) is rejected, naming the column and key.
 
 | kind | Keys | Meaning |
 |---|---|---|
-| `sd` | `slot`, `p` NET or `-`, `n` NET or `-`, optional `reach rail\|full` | diffusion contact(s). `-` means no diffusion on that side. `reach rail` (the side's rail net only: VGND below, VPWR above) keeps the contact within rail_reach of the rail and leaves the pin bar free. Only the rail net's strap runs to the rail; any other net (VDDL included) is kept off the rails like a signal |
-| `gate` | `slot`, `net`, `wp`, `wn` | poly gate. wp and wn are widths in um; 0 means no device on that side |
+| `sd` | `slot`, `p` NET or `-`, `n` NET or `-`, optional `reach rail\|contact\|full`, optional `strap join\|split` | diffusion contact(s). `-` means no diffusion on that side. `reach rail` keeps the contact within rail_reach of the row's outer edge (the rail side), `reach contact` makes it one licon at that edge: either leaves the middle of the column free for a pin or a wire. Any net may take it; only the rail net's strap runs to the rail (VGND below, VPWR above); any other net (VDDL included) is kept off the rails like a signal. `strap split` keeps the column's n and p straps apart (wires join them round the middle) |
+| `gate` | `slot`, `net`, `wp`, `wn`, optional `vtp`, `vtn` (standard, hvt, lvt), optional `l` (um, >= 0.15) | poly gate. wp and wn are widths in um; 0 means no device on that side. vtp/vtn: the threshold flavour of the p-side and n-side device. l: the gate length, one poly line for both devices |
 
 ## Slots
 
-Slot s is at x = s * slot_pitch, where slot_pitch is half a site (0.23 in ds272, 0.24 in ds333). Valid slots run from 1 to 2*sites-1. Odd slots are li1 x-tracks (the site centres); even slots are site boundaries; slots 0 and 2*sites are the cell edges. Contacts and gates are centred on their slot. Contact to gate is 1 slot apart; gate to gate in series is 2 slots apart.
+Slot s is at x = s * slot_pitch, where slot_pitch is half a site (0.23 in ds272, 0.24 in ds333). Valid slots run from 1 to 2*sites-1. Odd slots are li1 x-tracks (the site centres); even slots are site boundaries; slots 0 and 2*sites are the cell edges. Contacts and gates are centred on their slot. Contact to gate is 1 slot apart; gate to gate in series is 2 slots apart; a long gate (`l`) needs as many slots as licon.11 (contact) or poly.2 (gate) ask.
+
+With `pitch min` slot s is at x0 + s * 0.215, 0.215 = licon/2 + licon.11 (0.055) + poly/2: contact to gate at the rules' minimum, the 2*sites slots centred in the cell (x0 on the 5 nm grid; ds272 3 sites: x0 0.045, slot 1 at 0.26, slot 3 at 0.69). The columns then leave the li1 track grid: each li1 pin shape is widened over the nearest li1 x-track of each of its slots, so that it keeps its hit points. This is what puts hd's inverters and buffers into hd's own widths (docs/sizing.md).
 
 ## Diffusion groups (per side, n and p)
 
 - A column is on a side if it is `sd` with a net other than `-` on that side, or a `gate` with width > 0 on that side.
-- Consecutive on-columns join into one diffusion if they are 1 slot apart, or 2 slots apart when both are gates (a series node without a contact). A bigger gap, or an off-column in between, breaks the diffusion.
-- A group's diffusion spans from the first to the last column. It extends past an end contact by 0.125 (licon/2 + 0.04, licon.5a) and past an end gate by 0.325 (poly/2 + 0.25, poly.7).
+- Consecutive on-columns join into one diffusion if they are as many slots apart as the rules need and no more: 1 for a contact and a gate, 2 for two gates in series (a node without a contact), more for a long gate. A bigger gap, or an off-column in between, breaks the diffusion.
+- A group's diffusion spans from the first to the last column. It extends past an end contact by 0.125 (licon/2 + 0.04, licon.5a) and past an end gate by l/2 + 0.25 (poly.7).
 - Every gate in a group must have the same width. n diffusion grows up from ndev.ylo and p diffusion grows down from pdev.yhi, by that width.
-- Contacts sit 0.06 inside the diffusion (licon.5c). Signal contacts are kept one li1 space plus li.5 from the rails. A `reach rail` contact ends rail_reach from the outer edge of its device row.
-- Each slot and net gets one li1 strap, joining its n and p contacts. A supply strap runs to its rail.
+- Contacts sit 0.06 inside the diffusion (licon.5c). Signal contacts are kept one li1 space plus li.5 from the rails. A `reach rail` contact ends rail_reach from the outer edge of its device row; a `reach contact` contact is one licon (0.17) at that edge.
+- Each slot and net gets one li1 strap, joining its n and p contacts (unless `strap split`). A supply strap runs to its rail.
+
+## Threshold flavours (both rows)
+
+Every device takes a threshold flavour: `standard`, `hvt` or `lvt` (sky130A has pfet_01v8, pfet_01v8_hvt, pfet_01v8_lvt, nfet_01v8 and nfet_01v8_lvt; there is no hvt nfet). The flavour of a device is its column's `vtp`/`vtn`, else the cell's `vt p`/`vt n`, else the template's default for its device type (`vt nfet default`, `vt pfet default`; an island's n-side devices are pfets). ds272 defaults to hvt PMOS and standard NMOS (as sky130_fd_sc_hd), ds333 to standard PMOS and lvt NMOS (as sky130_fd_sc_hs).
+
+The retargeter paints each non-standard gate as Magic's device type for it (pfethvt, pfetlvt, nfetlvt); Magic grows the flavour's implant (hvtp, lvtn) 0.18 round it (hvtp/lvtn enclosure) and extracts the kit's device, so LVS proves the flavour. The rules it checks before painting, from tcl/rules.tcl: an lvt pfet needs l >= 0.35 (poly.1b); gates of two flavours keep 0.36 um apart (hvtp.4, lvtn.3a: implant to another gate 0.18, plus the enclosure), lvt and hvt 0.74 (lvtn.9). A template may also give a flavour band (`vt pfet band {flavour hvt ylo 1.25 yhi 2.72}` in ds272: hd's hvtp over the p row up to the VPWR edge, full width): it is drawn in every cell (fill and tap cells too, as hd does) unless a device of that type and another flavour comes within 0.18 of it; a cell without it will not abut hd cells diagonally across a rail (hvtp.1/hvtp.2).
+
+The schematic names a device that takes the template's default as `ds_nfet` or `ds_pfet` (w, l as usual), and a device whose flavour the layout fixes by its kit name (ls_conv_lh_1's MP0: `sky130_fd_pr__pfet_01v8`, `vtn standard` in its layout). `tclsh tcl/schematic.tcl TEMPLATE cells/C/schematic.spice OUT` writes the schematic with the template's devices (`make` puts it in build/T/sch/C.spice); that file is the LVS reference, and the block LVS resolves the same way. The hand-written schematic stays the one reference: nothing is derived from the layout.
 
 ## Widths
 
@@ -78,6 +90,8 @@ wn and wp are in um. The checks are: wn >= 0.36 and wp >= 0.42 (unless 0), wn <=
 The rectangle runs in x from (min slot x - 0.085) to (max slot x + 0.085), widened to cover the pin's poly-contact li1 pad and clipped to the li keepout (0.085 from the edges). In y:
 - `pinbar` spans the input pin bar (ds272 0.885..1.835, ds333 0.935..2.395);
 - `device` spans between the rail li1 (0.255..H-0.255);
+- `inner` spans between li1 wires at the levels nx and px, one li1 space clear of each (a pin inside a loop: buf_1, buf_4 in ds272 1.055..1.665);
+- `pside` spans from one li1 space above a `pad x` poly contact at pc_y up to the VPWR rail's li1 (the p side of a `strap split` column: ds272 1.415..2.465);
 - `res` spans from the pin's resistor contact pad to half an li1 space short of the row's middle;
 - `met1` is a met1 bar at `level`, from the first to the last slot, with an mcon at each slot (a power pin of its own, such as VDDL).
 
@@ -118,37 +132,43 @@ The format is `drawshift: cell <name>: field '<field>': <message>`; templates us
 | `wires[i].*` | must be a dict; missing; unknown layer; net unknown; fewer than two points; point not {SLOT LEVEL}; unknown level; diagonal step; `v` only on met1 |
 | `taps` | slot '..' outside the cell |
 | `columns` (geometry) | <side>-side gates .. um share one diffusion: give them one width or a break; <side> diffusion at slot .. has no gate |
-| `columns(slot S).reach` (geometry) | reach rail is for supply nets, '..' is a signal |
+| `columns[i].vtp` / `.vtn` | unknown flavour '..' (standard, hvt or lvt) |
+| `columns[i].l` | gate length must be a number >= 0.15 um |
+| `columns(slot S).vtn` / `.vtp` (geometry) | there is no nfet of flavour hvt in sky130A; a F1 T1 .. um from a F2 T2: keep .. um (or one flavour) |
+| `columns(slot S).l` (geometry) | an lvt pfet needs a gate length of 0.35 um or more (poly.1b) |
+| `vt`, `vt.p`, `vt.n` | must be a dict {p FLAVOUR n FLAVOUR}; unknown flavour |
+| `pitch` | must be min; a cell with a well island keeps the template's slot pitch |
+| `polycontacts.NET.pad` | must be x or y |
 | `columns(slot S).<side>` (geometry) | no room for a contact on .. (device too narrow) |
 
-Template checks: unknown or missing key; `height slot_pitch pc_y rail_reach` must be positive numbers; `implant` needs `nsdm_top psdm_bot npc_lo npc_hi`; slot_pitch must be half the site width; ndev and pdev need ylo < yhi.
+Template checks: unknown or missing key; `height slot_pitch pc_y rail_reach` must be positive numbers; `implant` needs `nsdm_top psdm_bot npc_lo npc_hi`; slot_pitch must be half the site width; ndev and pdev need ylo < yhi; `site own` is 0 or 1; `vt` needs a known `default` flavour per device type, and a band (flavour, ylo, yhi) at least 0.38 um tall (hvtp.1, lvtn.1a).
 
 Not checked: a polycontact entry without `slot` raises a raw Tcl error (`key "slot" not known in dictionary`). Also unchecked: contact-to-contact or gate-to-gate columns 1 slot apart, diffusion within the diff keepout, and li1 spacing between straps on adjacent slots. DRC catches these.
 
 ## Worked example: inv_1 (3 sites)
 
 ```
+pitch min
 columns {
-    {slot 2 kind sd   p VPWR n VGND reach rail}
-    {slot 3 kind gate net A wp 1.00 wn 0.65}
-    {slot 4 kind sd   p Y    n Y}
+    {slot 1 kind sd   p VPWR n VGND reach rail}
+    {slot 2 kind gate net A wp 1.00 wn 0.65}
+    {slot 3 kind sd   p Y    n Y}
 }
 polycontacts {A {slot 1}}
-pinshapes { A {slots {1} span pinbar}  Y {slots {4 5} span device} }
+pinshapes { A {slots {1} span pinbar}  Y {slots {3} span device} }
 ```
 
-Values from `cell_geometry` in ds272 (W 1.38; ds333 in brackets, W 1.44):
+Values from `cell_geometry` in ds272 (W 1.38, x0 0.045; ds333 in brackets, W 1.44, x0 0.075):
 
 | Shape | ds272 [ds333] |
 |---|---|
-| n diffusion (one group: sd 2, gate 3, sd 4) | x 0.335..1.045, y 0.235..0.885 [0.355..1.085, 0.235..0.885] |
-| p diffusion | x 0.335..1.045, y 1.485..2.485 [0.355..1.085, 2.095..3.095] |
-| VGND contact (reach rail) / li1 | y 0.295..0.635 / li1 0..0.715 [0.295..0.685 / 0..0.765] |
-| VPWR contact / li1 | y 2.085..2.425 / li1 2.005..H [2.645..3.035 / 2.565..H] |
-| Y contacts (signal limits) | n 0.335..0.825, p 1.545..2.385 [n 0.335..0.825, p 2.155..2.995] |
-| Gate poly | x 0.615..0.765, y 0.105..2.615 (0.13 endcap, poly.8) [0.645..0.795, 0.105..3.225] |
-| Poly contact A | slot 1 clamped to x 0.32; licon 0.235..0.405 x 1.08..1.25 [1.36..1.53] |
-| Pin A (pinbar) | li1 0.145..0.405 x 0.885..1.835 [0.155..0.405 x 0.935..2.395] |
-| Pin Y (device) | li1 0.835..1.235 x 0.255..2.465 [0.875..1.285 x 0.255..3.075] |
-
-The built ds272 LEF agrees (SIZE 1.380 BY 2.720; A RECT 0.145 0.885 0.405 1.835; Y RECT 0.835 0.255 1.235 2.465).
+| n diffusion (one group: sd 1, gate 2, sd 3) | x 0.135..0.815, y 0.235..0.885 [0.165..0.845, 0.37..1.02] |
+| p diffusion | x 0.135..0.815, y 1.485..2.485 [0.165..0.845, 2.095..3.095] |
+| VGND contact (reach rail) / li1 | y 0.295..0.635 / li1 0..0.715 [0.43..0.82 / 0..0.90] |
+| VPWR contact (reach rail) / li1 | y 2.085..2.425 / li1 2.005..H [2.645..3.035 / 2.565..H] |
+| Y contacts (signal limits) | n 0.335..0.825, p 1.545..2.385 [n 0.43..0.96, p 2.155..2.995] |
+| Gate poly | x 0.40..0.55, y 0.105..2.615 (0.13 endcap, poly.8) [0.43..0.58, 0.24..3.225] |
+| Device | pfethvt over the p gate (hvtp band 1.25..2.72 in the GDS) [nfetlvt over the n gate; lvtn grown by Magic] |
+| Poly contact A | in slot 1's free middle, x 0.26; licon 0.175..0.345 x 1.075..1.245 [0.205..0.375 x 1.36..1.53] |
+| Pin A (pinbar, widened over track 0.23 [0.24]) | li1 0.145..0.345 x 0.885..1.835 [0.155..0.375 x 1.07..2.395] |
+| Pin Y (device, slot 3 on track 0.69 [0.72]) | li1 0.605..0.775 x 0.255..2.465 [0.635..0.805 x 0.255..3.075] |

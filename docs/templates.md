@@ -11,14 +11,17 @@ A template is a Tcl dict (`templates/<name>.tcl`). The retargeter contains no te
 | Boundary | Magic `FIXED_BBOX 0 0 W H`; LEF `SIZE W BY H`, `ORIGIN 0 0` |
 | Rails | VGND centred on y = 0 and VPWR centred on y = H (li1 and met1), spanning x 0..W |
 | nwell | x from -0.19 to W+0.19, y from `nwell.ylo` to H+0.19. Neighbours and mirrored rows therefore merge their nwell |
-| LEF | `CLASS CORE`, `SYMMETRY X Y`, `SITE <site name>`; supply pins have `SHAPE ABUTMENT` |
+| LEF | `CLASS CORE`, `SYMMETRY X Y`, `SITE <site name>`; supply pins have `SHAPE ABUTMENT`. The LEF declares the SITE only when the template owns it (`site own 1`, ds333); ds272 uses the kit's `unithd` from the tech LEF and declares none, so a user's hd floorplan keeps one row set |
 | Body pins | VPB = nwell (0, nwell.ylo)-(W, H); VNB = pwell (0, 0)-(W, ndev.yhi) |
+| Implants at the rails | nsdm and psdm reach 0.19 (half of nsdm.2/psdm.2) past the bottom and top edges, as the kit's cells do; a tap cell keeps the kit's strips (nsdm -0.19..0.19 at VGND, psdm H-0.19..H+0.19 at VPWR) and its taps stand 0.315 from the edge (0.19 + psd.5a/nsd.5a 0.125) |
+| Threshold flavours | template `vt`: default flavour per device type and an optional full-width band (docs/cell-format.md, Threshold flavours) |
+| Kit abutment | `make check` jobs <T>.kit_abut: four stacked rows (upright, mirrored) of the kit's own cells, its tap at both row ends (the core-edge rows included), each of our cells against the kit tap, beside a kit cell and with kit fill cells diagonally across every rail (checks/kit_rows.tcl); both decks report 0 |
 
 ## ds272: source row, 2.72 um, abuts sky130_fd_sc_hd
 
 | Item | Value | Source / rule |
 |---|---|---|
-| Site | `ds272_unit` 0.46 x 2.72 | hd `unithd` size |
+| Site | the kit's `unithd` 0.46 x 2.72, read from the tech LEF (`site own 0`) | hd site |
 | met1 rail | 0.48 wide; y -0.24..0.24 and 2.48..2.96 | hd rails |
 | li1 rail | 0.17 wide; y -0.085..0.085 and 2.635..2.805 | li.1 |
 | mcon on rails | x = 0.23 + k*0.46 (one per site, on the li1 x-tracks) | mcon.1 0.17; gap 0.29 >= mcon.2 0.19 |
@@ -26,22 +29,23 @@ A template is a Tcl dict (`templates/<name>.tcl`). The retargeter contains no te
 | met1 tracks | x 0.34 / 0.17; y 0.34 / 0.17 | hd tracks |
 | nwell | ylo 1.305, overhang 0.19 (y up to 2.91) | hd inv_1 nwell |
 | nwell margins | pdev.ylo - nwell.ylo = 0.18; nwell.ylo - ndev.yhi = 0.42 | diff/tap.8 0.18; diff/tap.9 0.34 |
-| Implant (logic, fill cells) | NSDM y 0..1.015, PSDM y 1.355..2.72, full width (the kit's hd band heights, so our cells abut hd cells: `make check` job ds272.kit_abut); NPC band y 0.975..1.345 full width in cells with poly contacts | implant encloses diff by 0.125 (nsd.5a/psd.5a): 0.885+0.125 <= 1.015, 1.485-0.125 >= 1.355; npc.2 0.27 (bands merge instead); npc to gate 0.09 |
-| Implant (tap cells) | PSDM 0..0.975, NSDM 1.395..2.72: each stops one implant space short of the neighbours' band of the same kind | nsdm.2/psdm.2 0.38: 1.355-0.38, 1.015+0.38 |
+| Implant (logic, fill cells) | NSDM y -0.19..1.015, PSDM y 1.355..2.91, full width (hd's band heights and edge overhangs: `make check` job ds272.kit_abut); NPC band y 0.975..1.345 full width in cells with poly contacts | implant encloses diff by 0.125 (nsd.5a/psd.5a): 0.885+0.125 <= 1.015, 1.485-0.125 >= 1.355; npc.2 0.27 (bands merge instead); npc to gate 0.09 |
+| Implant (tap cells) | NSDM -0.19..0.19, PSDM 0.19..0.975, NSDM 1.395..2.53, PSDM 2.53..2.91 (as hd's tapvpwrvgnd_1): each band stops one implant space short of the neighbours' band of the same kind | nsdm.2/psdm.2 0.38: 1.355-0.38, 1.015+0.38 |
+| Threshold flavours | pfet hvt (pfet_01v8_hvt), nfet standard, as hd; hvtp band y 1.25..2.72, full width, in every cell (hd draws it so, fill and tap cells included) | hvtp.1/hvtp.2 0.38; hvtp enclosure of the gates 0.18 (1.485-0.18 >= 1.25) |
 | n device row | ylo 0.235, yhi 0.885; max wn 0.65 (n diffusion grows up from 0.235) | min wn 0.36 (schema) |
 | p device row | ylo 1.485, yhi 2.485; max wp 1.00 (p diffusion grows down from 2.485) | min wp 0.42 (schema) |
 | Device-column pitch | slot_pitch 0.23 (half a site: contact to gate); gate to gate in series 0.46 | poly space 0.31 >= poly.2 0.21 |
 | Poly contact y (pc_y) | 1.16 (licon y 1.075..1.245; Magic's npc 0.975..1.345 = the NPC band); 0.24 from pdev.ylo, 0.19 from ndev.yhi | licon.9 + psdm.5a 0.235; licon.14 0.19 |
-| Poly contact x | slot x clamped to [0.32, W-0.32]; 0.32 = max(0.105+0.085+0.05, 0.135+0.085+0.10) | keepouts poly/npc, licon.8 0.05, Magic npc enclosure 0.10 |
+| Poly contact x | slot x clamped to [0.24, W-0.24]; 0.24 = 0.105 + 0.085 + 0.05. Its npc needs no keepout: cells with poly contacts carry the full-width NPC band, which merges with the neighbours' | keepout poly, licon.8 0.05 |
 | rail_reach | 0.40: a `reach rail` supply contact ends 0.40 from the outer edge of its device row (n: y <= 0.635; p: y >= 2.085) | |
 | Input pin bar | y 0.885..1.835 (0.235 + 0.40 + 0.08 + 0.17, mirrored from 2.485) | li.5 0.08, li.3 0.17 |
 | `device` pin span | y 0.255..2.465 (rail li1 half width 0.085 + 0.17) | li.3 |
 | Signal contact limits | licon y within 0.335..2.385 (0.085 + 0.17 + 0.08) | li.3, li.5 |
 | Keepout diff | 0.135 | diff/tap.3 [difftap.3] 0.27 / 2 |
 | Keepout poly | 0.105 | poly.2 0.21 / 2 |
-| Keepout npc | 0.135 | npc.2 (KLayout) 0.27 / 2 |
+| Keepout npc | 0.135 (not used: the NPC band) | npc.2 (KLayout) 0.27 / 2 |
 | Keepout li | 0.085 (pin shapes are clipped to x 0.085..W-0.085) | li.3 0.17 / 2 |
-| Keepout met1 | 0.07 (not used by geometry.tcl: cells draw no met1 except the rails) | met1.2 [m1.2] 0.14 / 2 |
+| Keepout met1 | 0.07 (not used by geometry.tcl: cells draw met1 only in rails, met1 wires and pins) | met1.2 [m1.2] 0.14 / 2 |
 
 ## ds333: target row, 3.33 um = 9 x 0.37 track pitches
 
@@ -53,19 +57,20 @@ A template is a Tcl dict (`templates/<name>.tcl`). The retargeter contains no te
 | mcon on rails | x = 0.24 + k*0.48 (one per site, on the li1 x-tracks) | mcon.1 0.17; gap 0.31 >= mcon.2 0.19 |
 | li1 tracks | x pitch 0.48, offset 0.24; y pitch 0.37, offset 0.185 (9 y-tracks per row) | |
 | met1 tracks | x 0.37 / 0.185; y 0.37 / 0.185 | |
-| nwell | ylo 1.665, overhang 0.19 (y up to 3.52) | |
-| nwell margins | pdev.ylo - nwell.ylo = 0.18; nwell.ylo - ndev.yhi = 0.58 | diff/tap.8 0.18; diff/tap.9 0.34 |
-| Implant (logic, fill cells) | NSDM y 0..1.245, PSDM y 1.685..3.33, full width; NPC band y 1.26..1.63 in cells with poly contacts | nsd.5a/psd.5a 0.125: 1.085+0.125 <= 1.245, 1.845-0.125 >= 1.685 |
-| Implant (tap cells) | PSDM 0..1.305, NSDM 1.625..3.33 | nsdm.2/psdm.2 0.38 |
-| n device row | ylo 0.235, yhi 1.085; max wn 0.85 | min wn 0.36 |
+| nwell | ylo 1.66, overhang 0.19 (y up to 3.52) | hs's nwell edge (1.665 left a 5 nm notch against hs: nwell.2a) |
+| nwell margins | pdev.ylo - nwell.ylo = 0.185; nwell.ylo - ndev.yhi = 0.575 | diff/tap.8 0.18; diff/tap.9 0.34 |
+| Implant (logic, fill cells) | NSDM y -0.19..1.66 (hs's logic cells), PSDM y 1.655..3.52 (hs's fill cells: a tap next to either keeps 0.38), full width; the 5 nm overlap is over field only (nsdm_psdm_overlap is over diffusion); NPC band y 1.26..1.63 in cells with poly contacts | nsd.5a/psd.5a 0.125 |
+| Implant (tap cells) | NSDM -0.19..0.19, PSDM 0.19..1.275, NSDM 2.04..3.14, PSDM 3.14..3.52 (as hs's tapvpwrvgnd_1) | nsdm.2/psdm.2 0.38 |
+| n device row | ylo 0.37, yhi 1.085; max wn 0.715: lvt NMOS as hs, their lvtn (grown 0.18 by Magic) stays 0.19 inside the row edge, so a mirrored row's lvtn is 0.38 away | lvtn.2 0.38, lvtn.4b 0.18 |
+| Threshold flavours | nfet lvt (nfet_01v8_lvt), pfet standard, as hs (hs draws lvtn over its NMOS only, no hvtp) | |
 | p device row | ylo 1.845, yhi 3.095; max wp 1.25 | min wp 0.42 |
 | Device-column pitch | slot_pitch 0.24; gate to gate in series 0.48 | poly space 0.33 >= poly.2 0.21 |
 | Poly contact y (pc_y) | 1.445 (licon y 1.36..1.53); 0.315 from pdev.ylo, 0.275 from ndev.yhi | licon.9 + psdm.5a 0.235; licon.14 0.19 |
-| Poly contact x | clamped to [0.32, W-0.32] | as ds272 |
-| rail_reach | 0.45 (n: y <= 0.685; p: y >= 2.645) | |
-| Input pin bar | y 0.935..2.395 (0.235 + 0.45 + 0.08 + 0.17, mirrored from 3.095) | li.5, li.3 |
+| Poly contact x | clamped to [0.24, W-0.24] | as ds272 |
+| rail_reach | 0.45 (n: y <= 0.82; p: y >= 2.645) | |
+| Input pin bar | y 1.07..2.395 (0.37 + 0.45 + 0.08 + 0.17; 3.095 - 0.45 - 0.08 - 0.17) | li.5, li.3 |
 | `device` pin span | y 0.255..3.075 | li.3 |
-| Signal contact limits | licon y within 0.335..2.995 | li.3, li.5 |
+| Signal contact limits | licon y within 0.335..2.995 (n contacts start at 0.43, inside the diffusion) | li.3, li.5 |
 | Keepouts | diff 0.135, poly 0.105, npc 0.135, li 0.085, met1 0.07 (the same as ds272, for the same rules) | |
 
 ## Tap policy (both templates)
@@ -73,10 +78,10 @@ A template is a Tcl dict (`templates/<name>.tcl`). The retargeter contains no te
 | Item | Value |
 |---|---|
 | Tap cell | `tap_1`, one site wide (0.46 / 0.48) |
-| ptap | VGND side: diffusion 0.17 x 0.42 at x = half a site, y 0.135..0.555; li1 strap down to the VGND rail |
-| ntap | VPWR side: y H-0.555..H-0.135 (ds272 2.165..2.585; ds333 2.775..3.195); li1 strap up to the VPWR rail |
+| ptap | VGND side: diffusion 0.17 x 0.42 at x = half a site, y 0.315..0.735; li1 strap down to the VGND rail |
+| ntap | VPWR side: y H-0.735..H-0.315 (ds272 1.985..2.405; ds333 2.595..3.015); li1 strap up to the VPWR rail |
 | Tap size | height 0.42 = max(0.17 + 2*0.12, area 0.0702 / 0.17 rounded up to 0.01); licon.7 0.12; nsd.10b/psd.10b (tap area >= 0.07011) |
-| Edge distance | each tap is 0.135 from the row edge (half of diff/tap.3), so taps in the mirrored row keep 0.27 |
+| Edge distance | each tap is 0.315 from the row edge: inside its own implant, past the kit's 0.19 strip of the other implant along the rail (0.19 + 0.125) |
 | Logic cells | carry no taps, except a cell with a well island (ls_conv_lh_1): it carries a full tap at its last slot (`islands ... maintap`: an ntap on VPWR at the top, a ptap on VGND at the bottom, each in an implant column running to the cell's right edge), since a mirrored copy beside it cuts its main-nwell piece off from the row taps and the cell is wider than the taps' reach would allow |
 | Kit rule | LU.2 (n-diff within 15.0 um of a p-tap) and LU.3 (p-diff within 15.0 um of an n-tap). Only Magic's `drc(full)` checks them; the KLayout deck has no latch-up rules |
 | Spacing | in a row, taps at most 2 x 15 um apart, minus margins. The block flow uses `tapcell -distance 14`; Magic LU.2/LU.3 are clean on both routed blocks (reports/block.md). Template field `tap {cell tap_1 max_distance 15.0}` |
@@ -96,10 +101,10 @@ alone, so one description builds in both rows:
 
 | Item | Value | Rule |
 |---|---|---|
-| Island bottom | max(0.34 - ndev.ylo, 1.27 - nwell.ylo, 0) = 0.105 | diff/tap.9 to the ndiff of a mirrored row below; nwell.2a to its nwell |
-| Island PMOS | pdiff from 0.285 up (bottom + 0.18) | diff/tap.8 |
+| Island bottom | max(0.34 - ndev.ylo, 1.27 - nwell.ylo, 0), and its PMOS no lower than a tap (0.315): well 0.135 from the edge in both rows | diff/tap.9 to the ndiff of a mirrored row below; nwell.2a to its nwell; the row below's nsdm strip reaches 0.19 over the edge |
+| Island PMOS | pdiff from 0.315 up (bottom + 0.18) | diff/tap.8 |
 | Island ntap | on its side: 0.41 x 0.18, licon enclosed 0.12 in x; li1 one li1 space above the VGND rail's li1 | licon.7, nsd.10b |
-| Island height | at least 0.84 (0.105..0.945 with a 0.42 PMOS) | nwell.1 |
+| Island height | at least 0.84 (ds272 0.135..0.975 with a 0.42 PMOS) | nwell.1 |
 | Island top limit | H - 0.19 - 1.27 (ds272 1.26, ds333 1.87): the mirrored row above's nwell starts 0.19 below the shared rail | nwell.2a |
 | Main nwell cut | from 1.27 left of the island to 1.27 right of it; a left piece narrower than 1.27 + 0.19 is left out | nwell.2a |
 | Top strip | ds333: a full-width main-nwell strip from the island top + 1.27 up to H + 0.19 (3.33 - 2.215 + 0.19 >= 0.84), so the row edge above the cut is plain nwell. ds272: no room (needs 0.84 + 1.27 + 0.84 over 2.805 um): the cut reaches the row edge | nwell.1, nwell.2a |
@@ -115,4 +120,7 @@ aligned case (`all_abut`, `abut_ls_conv_lh_1`) and the ds333 case for any neighb
 (a shifted or x-flipped pair, written at test time by `tests/cases/island_stacking.sh`, is caught).
 
 Wires and metal pins use named heights: n = ndev.ylo + 0.30, p = pdev.yhi - 0.30 (one met1 space
-clear of the rails' met1), pc = pc_y, l and u halfway between (all on the 5 nm grid).
+clear of the rails' met1), pc = pc_y, l and u halfway between, and nx = ndev.ylo + 0.565,
+px = pdev.yhi - 0.565: an li1 wire there passes one li1 space clear of a `reach contact` supply
+contact's li1 (0.06 + 0.17 + 0.08 + 0.17 + 0.085; ds272 0.80 and 1.92), so loops and joins cross
+supply columns (buf_1, buf_4). All on the 5 nm grid.
