@@ -11,9 +11,11 @@ proc ds::fault::pin_shape {geo pin} {
 }
 proc ds::fault::replace {geo old new} {
     set S [dict get $geo shapes]
-    set i [lsearch -exact $S $old]
-    if {$i < 0} { error "fault: shape $old not found" }
-    dict set geo shapes [lreplace $S $i $i $new]
+    # Every copy: a pin drawn over its own strap is the same rectangle twice.
+    set is [lsearch -all -exact $S $old]
+    if {![llength $is]} { error "fault: shape $old not found" }
+    foreach i $is { set S [lreplace $S $i $i $new] }
+    dict set geo shapes $S
     set P {}
     foreach p [dict get $geo pins] {
         if {[lrange $p 1 5] eq $old} { set p [lreplace $p 1 5 {*}$new] }
@@ -33,11 +35,12 @@ proc ds::fault::no_gate_contact {geo t} {
     dict set geo shapes [lsearch -all -inline -not -index 0 [dict get $geo shapes] polycont]
 }
 
-# The output pin shifted 0.12 um to the left, off its li1 track (it still touches its strap).
+# The input pin shifted 0.12 um to the right, off its li1 track (it still touches its poly
+# contact's pad, which alone covers no track crossing).
 proc ds::fault::pin_off_track {geo t} {
-    set y [pin_shape $geo Y]
-    lassign $y l x1 y1 x2 y2
-    replace $geo $y [list $l [expr {$x1-0.12}] $y1 [expr {$x2-0.12}] $y2]
+    set a [pin_shape $geo A]
+    lassign $a l x1 y1 x2 y2
+    replace $geo $a [list $l [expr {$x1+0.12}] $y1 [expr {$x2+0.12}] $y2]
 }
 
 # An inner node cut: the li1 strap that joins an internal net's contacts to its poly contact

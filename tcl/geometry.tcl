@@ -628,8 +628,8 @@ proc ds::li_pin_y {k p span} {
 # implants (and npc around poly contacts) merge at the edges and across rows, the kit's included.
 # A tap cell swaps nsdm and psdm to implant its taps, keeping the kit's tap strips along the
 # rails (nsdm at VGND, psdm at VPWR); its bands stop one implant space short of the neighbours'
-# bands of the same kind. A threshold band (template vt.TYPE.band) spans the cell unless a
-# device of that type and another flavour comes within the implant's enclosure of it.
+# bands of the same kind. A threshold band (template vt.TYPE.band) spans the cell, cut round
+# any device of that type and another flavour (band_pieces).
 proc ds::draw_implants {k} {
     dict with k {}
     set im [dict get $t implant]
@@ -653,14 +653,32 @@ proc ds::draw_implants {k} {
     foreach type {nfet pfet} {
         if {![dict exists $t vt $type band]} continue
         set b [dict get $t vt $type band]
-        set keep 1
-        foreach d $devices {
-            lassign $d dtype df x0 y0 x1 y1
-            if {$dtype eq $type && $df ne [dict get $b flavour] && $y1 + [rule vt_encl] > [dict get $b ylo] && $y0 - [rule vt_encl] < [dict get $b yhi]} { set keep 0 }
+        foreach piece [band_pieces $devices $type $b $W] {
+            lappend implants [dict get $::ds::vt_layer [dict get $b flavour]] [list [lindex $piece 0] [dict get $b ylo] [lindex $piece 1] [dict get $b yhi]]
         }
-        if {$keep} { lappend implants [dict get $::ds::vt_layer [dict get $b flavour]] [list 0 [dict get $b ylo] $W [dict get $b yhi]] }
     }
     dict create implants $implants
+}
+
+# The band's x pieces: the full width, cut round each device of its type and another flavour
+# (its gate plus the implant's space, hvtp.4/lvtn.3a, each side); a piece narrower than the
+# implant's width (hvtp.1/lvtn.1a) is left out.
+proc ds::band_pieces {devices type b W} {
+    set cuts {}
+    foreach d $devices {
+        lassign $d dtype df x0 y0 x1 y1
+        if {$dtype eq $type && $df ne [dict get $b flavour] && $y1 + [rule vt_encl] > [dict get $b ylo] && $y0 - [rule vt_encl] < [dict get $b yhi]} {
+            lappend cuts [list [expr {$x0 - [rule vt_encl]}] [expr {$x1 + [rule vt_encl]}]]
+        }
+    }
+    set pieces {}; set x 0.0
+    foreach cut [lsort -real -index 0 $cuts] {
+        lassign $cut c0 c1
+        if {$c0 - $x >= [rule vt_w] - 1e-9} { lappend pieces [list $x $c0] }
+        set x [expr {max($x, $c1)}]
+    }
+    if {$W - $x >= [rule vt_w] - 1e-9} { lappend pieces [list $x $W] }
+    return $pieces
 }
 
 # How far the implants reach past the cell's bottom and top edges (the kit's 0.19 um, half an

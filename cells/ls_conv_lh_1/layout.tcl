@@ -4,8 +4,10 @@
 #   cross-coupled PMOS:      MP1 (gate Q) on QB, MP2 (gate QB) on Q, both to VPWR, kept weak:
 #                            minimum width and two gates in series each (L = 0.30 in effect)
 #   output inverter on VDDH: MP3/MN3 (gate QB): X = !QB = A
-# MP0 is standard-Vt in every template (vtn standard: its input swings only to VDDL); the other
-# devices take the template's flavours.
+# MP0 is standard-Vt in every template (vtn standard: its input swings only to VDDL), and so are
+# the cross-coupled MP1, MP2 (vtp standard: with hvt ones QB rose too slowly at ss -40 C for X to
+# fall within the model check's cycle); the others take the template's flavours (ds272 cuts its
+# hvtp band round MP1, MP2).
 # Well plan: MP0 sits in the n row inside its own nwell (the VDDL island, tied by an ntap at
 # slot 13). The main (VPWR) nwell is cut 1.27 um (nwell.2a) each side of the island, so the top
 # row over slots 1..~20 holds no PMOS; the island's top stays 1.27 um below the next row's
@@ -37,11 +39,11 @@ dict create \
         {slot 20 kind gate net INB wp 0    wn 0.65}
         {slot 21 kind sd   p -    n Q}
         {slot 27 kind sd   p QB   n -}
-        {slot 28 kind gate net Q   wp 0.42 wn 0}
-        {slot 30 kind gate net Q   wp 0.42 wn 0}
+        {slot 28 kind gate net Q   wp 0.42 wn 0 vtp standard}
+        {slot 30 kind gate net Q   wp 0.42 wn 0 vtp standard}
         {slot 31 kind sd   p VPWR n - reach rail}
-        {slot 32 kind gate net QB  wp 0.42 wn 0}
-        {slot 34 kind gate net QB  wp 0.42 wn 0}
+        {slot 32 kind gate net QB  wp 0.42 wn 0 vtp standard}
+        {slot 34 kind gate net QB  wp 0.42 wn 0 vtp standard}
         {slot 35 kind sd   p Q    n -}
         {slot 38 kind sd   p VPWR n VGND reach rail}
         {slot 39 kind gate net QB  wp 1.00 wn 0.65}

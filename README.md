@@ -2,8 +2,10 @@
 
 A standard-cell library for SKY130 (sky130A) and the tool that draws it. Each cell is written
 once as a symbolic Tcl dict (`cells/`); the retargeter (`tcl/`, Magic 8.3 Tcl) paints it into a
-row template (`templates/`): **ds272**, a 2.72 um row that abuts sky130_fd_sc_hd, and **ds333**,
-a 3.33 um row with 9 tracks of 0.37 um and a 0.48 um site of our own. Every cell is checked in
+row template (`templates/`): **ds272**, a 2.72 um row on hd's own `unithd` site that abuts and
+matches sky130_fd_sc_hd (hvt PMOS, hd's areas, delay and leakage), and **ds333**, a 3.33 um row
+with 9 tracks of 0.37 um, a 0.48 um site of our own and lvt NMOS, geometrically compatible with
+sky130_fd_sc_hs. Devices take a threshold flavour and gate length per template, cell or column. Every cell is checked in
 both rows by DRC (Magic full and the kit's KLayout deck), LVS (netgen against a hand-written
 schematic), post-extraction ngspice against a Verilog model, and pin access.
 
@@ -31,7 +33,7 @@ Sizing and why: `docs/sizing.md`. The level shifter's well plan: `docs/templates
 | `templates/` | row templates as data (`ds272.tcl`, `ds333.tcl`); documented in `docs/templates.md` |
 | `tcl/` | the retargeter: `schema.tcl` (validation), `geometry.tcl` (symbolic to shapes, one `draw_*` procedure per layer group), `island.tcl` (well islands), `retarget.tcl` (Magic painting, .mag/GDS/LEF; each .mag stamped with its template and its source's SHA-1), `rules.tcl` (rule values), `cells.tcl` (the cell manifests: lists by role), `query.tcl` |
 | `cells/` | one folder per cell: `layout.tcl` (symbolic description), `schematic.spice` (hand-written, the LVS reference), `model.v` (behavioural Verilog, power pins under `USE_POWER_PINS`), `manifest.tcl` (role, kit counterparts, VDDL range); `docs/cell-format.md`. Adding a cell is adding a folder |
-| `views/` | committed views: `lef/<T>.lef` (with our SITEs), `lib/<T>_<corner>.lib` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95); their generators `lef/make_lef.tcl`, `liberty/characterize.tcl` (with `liberty/common.tcl`: arcs, Liberty reading, the kit's grids) |
+| `views/` | committed views: `lef/<T>.lef` (ds333 with its SITE; ds272 on the kit's unithd), `lib/<T>_<corner>.lib` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95); their generators `lef/make_lef.tcl`, `liberty/characterize.tcl` (with `liberty/common.tcl`: arcs, Liberty reading, the kit's grids) |
 | `sim/` | `sim.tcl`, the one simulation layer every ngspice driver uses (namespace `sim`): file helpers, the corner table (tt, ss, ff, ss_cold), Magic netlist clean-up, `.subckt` ports and devices, the trimmed model deck, the ngspice runner with its log check, Verilog ports and functions |
 | `checks/` | runners: DRC (`drc_magic.sh`, `drc_klayout.sh`), `extract.sh`, `lvs.sh`, `sim_vs_model.sh`, `dc_test.tcl`, `no_devices.tcl`, `pin_access.py`, `place_array.py`, `lef_vs_gds.py`, `lef_openroad.sh`, `liberty_resim.tcl`, `liberty_sta.tcl`, `compare_views.tcl`, `xor_kit.py`, `models_yosys.sh`, block sign-off; `faults.tcl` (damaged copies) |
 | `bench/` | ngspice benches: `vs_kit.tcl` (ours against the kit's cells), `vs_kit_liberty.tcl` (the same from the Liberty files), `liberty_vs_kit.sh` (the characterizer on a kit cell), `shifters.tcl` (level shifters: one-session VDDL sweep, temperature, energy, static current, hold), `shifter_drafts/` (release-2 shifter schematics before layout) |
@@ -45,8 +47,11 @@ Sizing and why: `docs/sizing.md`. The level shifter's well plan: `docs/templates
 For every cell in both templates (see the job names in `build/tests/results.txt`):
 - DRC zero errors, Magic `drc(full)` and KLayout `sky130A_mr.drc` (feol, beol, offgrid on): each
   cell between tap cells, each cell in a two-row array with itself flipped in x, all cells of a
-  template abutted in two mirrored rows, and (ds272) every cell between sky130_fd_sc_hd__inv_1s.
-- LVS match (netgen, kit setup) against the hand-written schematic; tap: its stated shorts; fill:
+  template abutted in two mirrored rows, and every cell inside four stacked, mirrored rows of the
+  kit's own cells (ds272: hd, ds333: hs; kit taps at the row ends, diagonal kit neighbours across
+  every rail: `checks/kit_rows.tcl`).
+- LVS match (netgen, kit setup) against the hand-written schematic with the template's devices
+  (`ds_nfet`/`ds_pfet` resolved by `tcl/schematic.tcl`); tap: its stated shorts; fill:
   no element at all; conb_1: its two resistors.
 - ngspice on the C-extracted netlist at tt (1.80 V, 25 C) and ss (1.60 V, 100 C) agrees with the
   Verilog model (full swing >= 90 % / <= 10 %); level shifters at the nominal VDDL (1.2 V, also
@@ -55,6 +60,9 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
 - Pin access >= 2 hit points per signal pin; LEF pins lie on the layout; OpenROAD reads the LEF;
   OpenSTA reads the Liberty and times a path through each cell; one arc per cell re-simulated
   within 10 % of its table; committed LEF and Liberty equal the regenerated ones.
+- ds272 against hd, cell by cell (inverters and buffers, tt and ss): area no larger, mean delay no
+  worse, leakage within 1.5x (`checks/kit_parity.tcl` on the vs_kit bench's results).
+- Device flavours and lengths from the format to LVS (an lvt PMOS at L 0.35, `tests/cases/flavour_inv`).
 - No cell equals a kit cell (XOR of diff, tap, poly, li1, met1 against every sky130_fd_sc_hd cell).
 - The block routes on both row heights with 0 DRC and passes merged-GDS DRC and LVS.
 - Every check catches a damaged copy made at test time (`reports/faults.md`). The stage times

@@ -14,7 +14,7 @@ a cell or a column can override it.
 |---|---|---|---|
 | ds272 | PMOS `pfet_01v8_hvt` under hd's hvtp band, NMOS `nfet_01v8` | the kit's hd choice: a library for low-power design must not buy speed with leakage. With standard-Vt PMOS inv_1 leaked 186x hd's at tt with A=1 (release 1); now every logic cell is within 1.06x of hd at tt and 1.05x at ss (VPWR + VPB, both input states) | rising edges as hd's (the 0.76x tpLH of release 1 is gone); delays now equal hd's or better (table below) |
 | ds333 | NMOS `nfet_01v8_lvt`, PMOS `pfet_01v8`, as hs | hs's choice (lvtn over its NMOS, no hvtp); its lvtn stays inside the row edge, which is why ds333's n row starts at 0.37 | ds333 leaks far more than hd; it is compared with hs (issue 11 item 3, not in this bench yet) |
-| ls_conv_lh_1 MP0 (both) | `pfet_01v8`, fixed by the cell (`vtn standard`) | the VDDL input inverter's PMOS sees only VDDL on its gate | none: it sits in its own island, 0.5 um from the hvtp band |
+| ls_conv_lh_1 MP0, MP1, MP2 (both) | `pfet_01v8`, fixed by the cell (`vtn standard`, `vtp standard`) | MP0, the VDDL input inverter's PMOS, sees only VDDL on its gate; with hvt MP1/MP2 QB rose too slowly at ss -40 C for X to fall within the model check's cycle (2 of 5 vectors unsettled) | ds272 cuts its hvtp band round MP1/MP2 (band_pieces: the gates plus 0.18 each side); the band still reaches both cell edges |
 
 ## Widths and density (ds272, hd's own areas)
 
@@ -41,7 +41,7 @@ poly/2) put each cell into hd's width: inv_2 in 3 sites, inv_4 in 5, buf_1 in 3,
 | buf_1 | both stages P 1.00, N 0.52 | one shared diffusion takes one width per row. N 0.52 as hd: the nfet_01v8 model is binned by width, and 0.58 or 0.60 leak 1.8x more at ss (1.5x the whole cell); P 1.00 buys the delay back (hd: 0.79) |
 | buf_4 | stage 1 and stage 2 P 1.00, N 0.65 (1 + 4 fingers) | a stage ratio of 4, input as inv_1 |
 | conb_1 | two res_generic_po, 0.33 x 0.10 | the narrowest poly with a licon (0.17 + 2 x 0.08); the body 0.10 long: the tie stays within 2.05 mV of its rail at 100 uA (`checks/dc_test.tcl tie`, ss), far inside the stated 10 mV |
-| ls_conv_lh_1 | MP0 0.42 (island, on VDDL, standard Vt), MN0 0.65; MN1, MN2 0.65; MP1, MP2 each two 0.42 gates in series; MP3 1.00, MN3 0.65 | the pull-downs as wide as the row allows and the cross-coupled PMOS weak (minimum width, twice the length by two gates in series; hvt in ds272): the pull-down, driven only to VDDL, has to overpower a PMOS driven to VDDH. MP0 is held to 0.42 by the island's height in ds272 (templates.md). The output inverter is inv_1 |
+| ls_conv_lh_1 | MP0 0.42 (island, on VDDL, standard Vt), MN0 0.65; MN1, MN2 0.65; MP1, MP2 each two 0.42 gates in series; MP3 1.00, MN3 0.65 | the pull-downs as wide as the row allows and the cross-coupled PMOS weak (minimum width, twice the length by two gates in series; standard Vt): the pull-down, driven only to VDDL, has to overpower a PMOS driven to VDDH. MP0 is held to 0.42 by the island's height in ds272 (templates.md). The output inverter is inv_1 |
 
 Measured against hd (`make reports/vs_kit.md`, tt, ds272, mean of tpLH and tpHL; leakage VPWR + VPB,
 worse input state):
