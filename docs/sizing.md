@@ -61,9 +61,9 @@ VDDL = 0.95 V at tt and ss in ds272 (hvt PMOS) and 0.85 V in ds333 (lvt NMOS) (t
 sweep; a 10 ns cycle: at this VDDL the check is of swing, not speed). `make check` runs the model check at 1.2 V (2 ns cycle) and at 0.95 V:
 `checks/sim_vs_model.sh build/<T>/ext/<T>__ls_conv_lh_1_pex.spice <T>__ls_conv_lh_1
 cells/ls_conv_lh_1/model.v ls_conv_lh_1 tt|ss OUT vddl=0.90 period=10n` shows the failure at 0.90 V.
-The weak pull-ups cost the falling output: tpHL is 772 ps at tt in ds272 (1.57x the kit's
-lsbuf, which buffers its output; 707 ps with release 1's standard-Vt PMOS) while tpLH is 244 ps
-(0.82x) (reports/vs_kit.md). The conventional design is
+The weak pull-ups cost the falling output: tpHL is 705 ps at tt in ds272 (1.43x the kit's
+lsbuf, which buffers its output) while tpLH is 265 ps (0.89x; the output inverter's PMOS is hvt)
+(reports/vs_kit.md). The conventional design is
 limited by the ratio fight (thesis, section 2.1); going lower or faster needs a current-limited
 design, which release 2 brings.
 
