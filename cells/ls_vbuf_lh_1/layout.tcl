@@ -8,8 +8,11 @@
 # drain (Q1); the C-element M6-M9 is one n and one p diffusion around the Q4 column.
 # met1: A at level u (M4's source to the A pin), Q2 at level p (M5 drains to its poly contact),
 # Q4 at level pc (poly contact to the C-element's output), N and n2 at level n.
+# Its devices are standard-Vt in every template (vt, as schematic.spice names them): the design
+# was sized and verified so; ds272 cuts its hvtp band round its PMOS.
 dict create \
     name  ls_vbuf_lh_1 \
+    vt    {p standard n standard} \
     sites 20 \
     pins {
         A    {dir input  use signal}
