@@ -1,6 +1,6 @@
 # drawshift cells vs sky130_fd_sc_hd (post-extraction, ngspice)
 
-Produced by `tclsh bench/vs_kit.tcl buf_1 buf_4 inv_1 inv_2 inv_4 ls_conv_lh_1 > reports/vs_kit.md` (bench: bench/vs_kit.tcl; work files under build/vs_kit/). Do not edit by hand.
+Produced by `tclsh bench/vs_kit.tcl buf_1 buf_4 inv_1 inv_2 inv_4 ls_conv_lh_1 ls_vbuf_lh_1 ls_vbuf_lh_2 > reports/vs_kit.md` (bench: bench/vs_kit.tcl; work files under build/vs_kit/). Do not edit by hand.
 
 ## Bench
 - Ours: `build/<T>/ext/<prefix><cell>_pex.spice` (Magic, C-only parasitics). Kit: the same cell extracted from the kit GDS at run time by `bench/extract_kit_cell.sh` the same way (C-only).
@@ -27,6 +27,8 @@ Area (LEF SIZE; kit from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_
 | inv_2 | 1.380 x 2.720 = 3.754 (1.00x) | 1.440 x 3.330 = 4.795 (1.28x) | 1.380 x 2.720 = 3.754 |
 | inv_4 | 2.300 x 2.720 = 6.256 (1.00x) | 2.400 x 3.330 = 7.992 (1.28x) | 2.300 x 2.720 = 6.256 |
 | ls_conv_lh_1 | 10.120 x 2.720 = 27.526 (0.79x) | 10.560 x 3.330 = 35.165 (1.00x) | 6.440 x 5.440 = 35.034 |
+| ls_vbuf_lh_1 | 9.200 x 2.720 = 25.024 (0.71x) | 9.600 x 3.330 = 31.968 (0.91x) | 6.440 x 5.440 = 35.034 |
+| ls_vbuf_lh_2 | 9.200 x 2.720 = 25.024 (0.71x) | 9.600 x 3.330 = 31.968 (0.91x) | 6.440 x 5.440 = 35.034 |
 
 ## tt: 1.80 V, 25 C, models section tt
 
@@ -57,6 +59,16 @@ Area (LEF SIZE; kit from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_
 | ls_conv_lh_1 | ds333 | 3.584 (0.54x) | 9.69 | 166.9 (0.56x) | 593.8 (1.21x) | 162.2 (0.74x) | 132.1 (1.62x) | 107.23 (0.71x) |
 | ls_conv_lh_1 | ds333 hvt what-if | 3.559 (0.54x) | 9.69 | 190.0 (0.64x) | 810.1 (1.65x) | 194.8 (0.89x) | 148.8 (1.83x) | 104.92 (0.70x) |
 | ls_conv_lh_1 | **kit** sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 6.608 | 9.69 | 296.3 | 491.8 | 218.7 | 81.5 | 150.89 |
+| ls_vbuf_lh_1 | ds272 | 24.072 (3.64x) | 9.69 | 247.9 (0.84x) | 375.0 (0.76x) | 147.6 (0.67x) | 134.8 (1.65x) | 147.75 (0.98x) |
+| ls_vbuf_lh_1 | ds272 hvt what-if | 16.427 (2.49x) | 9.69 | 277.4 (0.94x) | 445.4 (0.91x) | 181.2 (0.83x) | 148.1 (1.82x) | 112.17 (0.74x) |
+| ls_vbuf_lh_1 | ds333 | 24.417 (3.70x) | 9.69 | 251.5 (0.85x) | 380.6 (0.77x) | 148.8 (0.68x) | 136.8 (1.68x) | 149.50 (0.99x) |
+| ls_vbuf_lh_1 | ds333 hvt what-if | 16.731 (2.53x) | 9.69 | 281.3 (0.95x) | 451.6 (0.92x) | 182.6 (0.84x) | 150.4 (1.85x) | 113.70 (0.75x) |
+| ls_vbuf_lh_1 | **kit** sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 6.608 | 9.69 | 296.3 | 491.8 | 218.7 | 81.5 | 150.89 |
+| ls_vbuf_lh_2 | ds272 | 24.148 (3.65x) | 9.69 | 247.7 (0.84x) | 421.5 (0.86x) | 98.3 (0.45x) | 116.9 (1.43x) | 160.38 (1.06x) |
+| ls_vbuf_lh_2 | ds272 hvt what-if | 16.473 (2.49x) | 9.69 | 268.0 (0.90x) | 509.2 (1.04x) | 111.0 (0.51x) | 137.3 (1.68x) | 123.14 (0.82x) |
+| ls_vbuf_lh_2 | ds333 | 24.514 (3.71x) | 9.69 | 251.8 (0.85x) | 428.6 (0.87x) | 99.5 (0.45x) | 119.2 (1.46x) | 162.48 (1.08x) |
+| ls_vbuf_lh_2 | ds333 hvt what-if | 16.800 (2.54x) | 9.69 | 272.4 (0.92x) | 517.4 (1.05x) | 112.3 (0.51x) | 140.1 (1.72x) | 124.97 (0.83x) |
+| ls_vbuf_lh_2 | **kit** sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 6.608 | 9.69 | 296.3 | 491.8 | 218.7 | 81.5 | 150.89 |
 
 Static leakage, tt, pA (ratio to the kit cell in the same state). VPWR: current from VPWR only; +VPB: VPWR plus VPB (the PMOS drain junctions), the whole supply current:
 
@@ -87,6 +99,16 @@ Static leakage, tt, pA (ratio to the kit cell in the same state). VPWR: current 
 | ls_conv_lh_1 | ds333 | 284.532 (484.40x) | 285.358 (81.01x) | 5.941 (10.11x) | 12.218 (3.48x) |
 | ls_conv_lh_1 | ds333 hvt what-if | 5.396 (9.19x) | 6.222 (1.77x) | 5.528 (9.41x) | 5.539 (1.58x) |
 | ls_conv_lh_1 | **kit** | 0.587 | 3.523 | 0.587 | 3.514 |
+| ls_vbuf_lh_1 | ds272 | 870.289 (1481.63x) | 874.307 (248.20x) | 3.214 (5.47x) | 3.230 (0.92x) |
+| ls_vbuf_lh_1 | ds272 hvt what-if | 2.550 (4.34x) | 5.116 (1.45x) | 0.218 (0.37x) | 0.247 (0.07x) |
+| ls_vbuf_lh_1 | ds333 | 870.301 (1481.65x) | 874.319 (248.20x) | 3.214 (5.47x) | 3.230 (0.92x) |
+| ls_vbuf_lh_1 | ds333 hvt what-if | 2.551 (4.34x) | 5.117 (1.45x) | 0.218 (0.37x) | 0.247 (0.07x) |
+| ls_vbuf_lh_1 | **kit** | 0.587 | 3.523 | 0.587 | 3.514 |
+| ls_vbuf_lh_2 | ds272 | 1149.164 (1956.40x) | 1154.534 (327.75x) | 3.329 (5.67x) | 3.345 (0.95x) |
+| ls_vbuf_lh_2 | ds272 hvt what-if | 2.554 (4.35x) | 6.621 (1.88x) | 0.333 (0.57x) | 0.361 (0.10x) |
+| ls_vbuf_lh_2 | ds333 | 1149.176 (1956.42x) | 1154.546 (327.76x) | 3.329 (5.67x) | 3.345 (0.95x) |
+| ls_vbuf_lh_2 | ds333 hvt what-if | 2.555 (4.35x) | 6.622 (1.88x) | 0.333 (0.57x) | 0.361 (0.10x) |
+| ls_vbuf_lh_2 | **kit** | 0.587 | 3.523 | 0.587 | 3.514 |
 
 VDDL current of the level shifters, tt, pA (included in the VPWR+VPB totals above):
 
@@ -97,6 +119,16 @@ VDDL current of the level shifters, tt, pA (included in the VPWR+VPB totals abov
 | ls_conv_lh_1 | ds333 | 0.826 (45.77x) | 6.277 (663.19x) |
 | ls_conv_lh_1 | ds333 hvt what-if | 0.826 (45.78x) | 0.011 (1.13x) |
 | ls_conv_lh_1 | **kit** | 0.018 | 0.009 |
+| ls_vbuf_lh_1 | ds272 | -0.000 (-0.00x) | -0.000 (-0.00x) |
+| ls_vbuf_lh_1 | ds272 hvt what-if | -0.000 (-0.00x) | -0.000 (-0.00x) |
+| ls_vbuf_lh_1 | ds333 | -0.000 (-0.00x) | -0.000 (-0.00x) |
+| ls_vbuf_lh_1 | ds333 hvt what-if | -0.000 (-0.00x) | -0.000 (-0.00x) |
+| ls_vbuf_lh_1 | **kit** | 0.018 | 0.009 |
+| ls_vbuf_lh_2 | ds272 | -0.000 (-0.00x) | -0.000 (-0.00x) |
+| ls_vbuf_lh_2 | ds272 hvt what-if | -0.000 (-0.00x) | -0.000 (-0.00x) |
+| ls_vbuf_lh_2 | ds333 | -0.000 (-0.00x) | -0.000 (-0.00x) |
+| ls_vbuf_lh_2 | ds333 hvt what-if | -0.000 (-0.00x) | -0.000 (-0.00x) |
+| ls_vbuf_lh_2 | **kit** | 0.018 | 0.009 |
 
 ## ss: 1.60 V, 100 C, models section ss
 
@@ -127,6 +159,16 @@ VDDL current of the level shifters, tt, pA (included in the VPWR+VPB totals abov
 | ls_conv_lh_1 | ds333 | 3.533 (0.55x) | 9.49 | 210.0 (0.49x) | 794.5 (1.48x) | 214.4 (0.71x) | 195.0 (1.58x) | 85.75 (0.72x) |
 | ls_conv_lh_1 | ds333 hvt what-if | 3.498 (0.54x) | 9.49 | 250.1 (0.58x) | 1197.8 (2.23x) | 271.8 (0.90x) | 234.1 (1.90x) | 82.63 (0.69x) |
 | ls_conv_lh_1 | **kit** sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 6.449 | 9.49 | 428.5 | 537.8 | 303.6 | 123.5 | 119.44 |
+| ls_vbuf_lh_1 | ds272 | 19.956 (3.09x) | 9.49 | 327.0 (0.76x) | 548.0 (1.02x) | 193.7 (0.64x) | 202.0 (1.64x) | 108.06 (0.90x) |
+| ls_vbuf_lh_1 | ds272 hvt what-if | 16.407 (2.54x) | 9.49 | 379.1 (0.88x) | 733.8 (1.36x) | 249.6 (0.82x) | 236.7 (1.92x) | 91.74 (0.77x) |
+| ls_vbuf_lh_1 | ds333 | 20.271 (3.14x) | 9.49 | 332.0 (0.77x) | 556.1 (1.03x) | 195.3 (0.64x) | 205.0 (1.66x) | 109.41 (0.92x) |
+| ls_vbuf_lh_1 | ds333 hvt what-if | 16.712 (2.59x) | 9.49 | 384.8 (0.90x) | 744.0 (1.38x) | 251.6 (0.83x) | 240.4 (1.95x) | 92.99 (0.78x) |
+| ls_vbuf_lh_1 | **kit** sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 6.449 | 9.49 | 428.5 | 537.8 | 303.6 | 123.5 | 119.44 |
+| ls_vbuf_lh_2 | ds272 | 19.796 (3.07x) | 9.49 | 327.8 (0.76x) | 619.4 (1.15x) | 131.2 (0.43x) | 171.6 (1.39x) | 116.70 (0.98x) |
+| ls_vbuf_lh_2 | ds272 hvt what-if | 16.280 (2.52x) | 9.49 | 367.0 (0.86x) | 850.2 (1.58x) | 154.4 (0.51x) | 221.1 (1.79x) | 99.30 (0.83x) |
+| ls_vbuf_lh_2 | ds333 | 20.122 (3.12x) | 9.49 | 333.5 (0.78x) | 630.0 (1.17x) | 132.8 (0.44x) | 175.1 (1.42x) | 118.27 (0.99x) |
+| ls_vbuf_lh_2 | ds333 hvt what-if | 16.594 (2.57x) | 9.49 | 373.4 (0.87x) | 864.0 (1.61x) | 156.2 (0.51x) | 225.9 (1.83x) | 100.74 (0.84x) |
+| ls_vbuf_lh_2 | **kit** sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 6.449 | 9.49 | 428.5 | 537.8 | 303.6 | 123.5 | 119.44 |
 
 Static leakage, ss, pA (ratio to the kit cell in the same state). VPWR: current from VPWR only; +VPB: VPWR plus VPB (the PMOS drain junctions), the whole supply current:
 
@@ -157,6 +199,16 @@ Static leakage, ss, pA (ratio to the kit cell in the same state). VPWR: current 
 | ls_conv_lh_1 | ds333 | 1814.115 (100.35x) | 1824.243 (80.40x) | 63.628 (3.51x) | 158.931 (6.68x) |
 | ls_conv_lh_1 | ds333 hvt what-if | 18.018 (1.00x) | 28.145 (1.24x) | 29.398 (1.62x) | 30.573 (1.29x) |
 | ls_conv_lh_1 | **kit** | 18.078 | 22.689 | 18.143 | 23.788 |
+| ls_vbuf_lh_1 | ds272 | 5658.186 (312.99x) | 5663.642 (249.62x) | 62.734 (3.46x) | 64.444 (2.71x) |
+| ls_vbuf_lh_1 | ds272 hvt what-if | 183.957 (10.18x) | 190.583 (8.40x) | 8.025 (0.44x) | 11.052 (0.46x) |
+| ls_vbuf_lh_1 | ds333 | 5664.130 (313.32x) | 5669.651 (249.89x) | 62.832 (3.46x) | 64.606 (2.72x) |
+| ls_vbuf_lh_1 | ds333 hvt what-if | 186.874 (10.34x) | 193.589 (8.53x) | 8.095 (0.45x) | 11.217 (0.47x) |
+| ls_vbuf_lh_1 | **kit** | 18.078 | 22.689 | 18.143 | 23.788 |
+| ls_vbuf_lh_2 | ds272 | 7420.680 (410.48x) | 7425.412 (327.27x) | 65.223 (3.59x) | 66.934 (2.81x) |
+| ls_vbuf_lh_2 | ds272 hvt what-if | 184.390 (10.20x) | 190.227 (8.38x) | 10.514 (0.58x) | 13.542 (0.57x) |
+| ls_vbuf_lh_2 | ds333 | 7426.624 (410.81x) | 7431.441 (327.54x) | 65.355 (3.60x) | 67.128 (2.82x) |
+| ls_vbuf_lh_2 | ds333 hvt what-if | 187.307 (10.36x) | 193.256 (8.52x) | 10.617 (0.59x) | 13.739 (0.58x) |
+| ls_vbuf_lh_2 | **kit** | 18.078 | 22.689 | 18.143 | 23.788 |
 
 VDDL current of the level shifters, ss, pA (included in the VPWR+VPB totals above):
 
@@ -167,6 +219,16 @@ VDDL current of the level shifters, ss, pA (included in the VPWR+VPB totals abov
 | ls_conv_lh_1 | ds333 | 10.128 (9.86x) | 95.304 (46.00x) |
 | ls_conv_lh_1 | ds333 hvt what-if | 10.128 (9.86x) | 1.176 (0.57x) |
 | ls_conv_lh_1 | **kit** | 1.027 | 2.072 |
+| ls_vbuf_lh_1 | ds272 | -0.000 (-0.00x) | -0.000 (-0.00x) |
+| ls_vbuf_lh_1 | ds272 hvt what-if | -0.000 (-0.00x) | -0.000 (-0.00x) |
+| ls_vbuf_lh_1 | ds333 | -0.000 (-0.00x) | -0.000 (-0.00x) |
+| ls_vbuf_lh_1 | ds333 hvt what-if | -0.000 (-0.00x) | -0.000 (-0.00x) |
+| ls_vbuf_lh_1 | **kit** | 1.027 | 2.072 |
+| ls_vbuf_lh_2 | ds272 | -0.000 (-0.00x) | -0.000 (-0.00x) |
+| ls_vbuf_lh_2 | ds272 hvt what-if | -0.000 (-0.00x) | -0.000 (-0.00x) |
+| ls_vbuf_lh_2 | ds333 | -0.000 (-0.00x) | -0.000 (-0.00x) |
+| ls_vbuf_lh_2 | ds333 hvt what-if | -0.000 (-0.00x) | -0.000 (-0.00x) |
+| ls_vbuf_lh_2 | **kit** | 1.027 | 2.072 |
 
 ## Level shifters: lowest VDDL with full swing
 
@@ -179,9 +241,15 @@ Columns "also": lower grid values that give full swing again below a failing one
 | ls_conv_lh_1 | ds272 | 0.95 V | 0.95 V | - | 0.95 V | 0.35, 0.3, 0.25 V |
 | ls_conv_lh_1 | ds333 | 0.95 V | 0.85 V | - | 0.85 V | 0.35, 0.3, 0.25 V |
 | ls_conv_lh_1 | **kit** sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | - | 0.95 V | - | 0.90 V | - |
+| ls_vbuf_lh_1 | ds272 | 0.7 V | 0.25 V | - | 0.25 V | - |
+| ls_vbuf_lh_1 | ds333 | 0.7 V | 0.25 V | - | 0.25 V | - |
+| ls_vbuf_lh_1 | **kit** sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | - | 0.95 V | - | 0.90 V | - |
+| ls_vbuf_lh_2 | ds272 | 0.7 V | 0.25 V | - | 0.25 V | - |
+| ls_vbuf_lh_2 | ds333 | 0.7 V | 0.25 V | - | 0.25 V | - |
+| ls_vbuf_lh_2 | **kit** sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | - | 0.95 V | - | 0.90 V | - |
 ## From the Liberty files: ours next to the kit's at the same table point
 
-Made by `tclsh bench/vs_kit_liberty.tcl "ds272 ds333" buf_1 buf_4 inv_1 inv_2 inv_4 ls_conv_lh_1` (part of `make reports/vs_kit.md`).
+Made by `tclsh bench/vs_kit_liberty.tcl "ds272 ds333" buf_1 buf_4 inv_1 inv_2 inv_4 ls_conv_lh_1 ls_vbuf_lh_1 ls_vbuf_lh_2` (part of `make reports/vs_kit.md`).
 Both values are read from the Liberty tables (bilinear interpolation) at an input slew of 0.05 ns and a load of 0.0092 pF; ours from views/lib, the kit's from its sky130_fd_sc_hd Liberty of the same corner. Ratio = ours / kit. Times in ps, capacitance in fF, leakage in nW (the Liberty's cell_leakage_power).
 
 ### tt_025C_1v80
@@ -206,6 +274,12 @@ Both values are read from the Liberty tables (bilinear interpolation) at an inpu
 | ls_conv_lh_1 | ds272 | 27.5 (0.79x) | 3.53 (0.59x) | 269 (1.00x) | 717 (3.61x) | 136 (1.11x) | 90.4 (1.72x) | 0.0216 (2.56x) |
 | ls_conv_lh_1 | ds333 | 35.2 (1.00x) | 3.58 (0.60x) | 173 (0.65x) | 606 (3.05x) | 102 (0.83x) | 83.5 (1.59x) | 0.277 (32.78x) |
 | kit sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | | 35 | 6 | 268 | 199 | 122 | 52.4 | 0.00845 |
+| ls_vbuf_lh_1 | ds272 | 25 (0.71x) | 25.2 (4.20x) | 253 (0.94x) | 389 (1.96x) | 91.6 (0.75x) | 85 (1.62x) | 1.63 (193.24x) |
+| ls_vbuf_lh_1 | ds333 | 32 (0.91x) | 25.6 (4.26x) | 256 (0.96x) | 395 (1.99x) | 92.4 (0.76x) | 86.3 (1.65x) | 1.63 (193.24x) |
+| kit sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | | 35 | 6 | 268 | 199 | 122 | 52.4 | 0.00845 |
+| ls_vbuf_lh_2 | ds272 | 25 (0.71x) | 25.4 (4.22x) | 253 (0.94x) | 434 (2.19x) | 59.7 (0.49x) | 76.6 (1.46x) | 1.89 (223.49x) |
+| ls_vbuf_lh_2 | ds333 | 32 (0.91x) | 25.8 (4.29x) | 257 (0.96x) | 442 (2.22x) | 60.6 (0.50x) | 78 (1.49x) | 1.89 (223.49x) |
+| kit sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | | 35 | 6 | 268 | 199 | 122 | 52.4 | 0.00845 |
 
 ### ss_100C_1v60
 
@@ -228,5 +302,11 @@ Both values are read from the Liberty tables (bilinear interpolation) at an inpu
 | kit sky130_fd_sc_hd__inv_4 | | 6.26 | 8.97 | 75 | 52 | 54.8 | 29.9 | 6.1 |
 | ls_conv_lh_1 | ds272 | 27.5 (0.79x) | 3.46 (0.59x) | 521 (1.13x) | 1.17e+03 (3.31x) | 215 (1.09x) | 133 (1.38x) | 0.128 (0.01x) |
 | ls_conv_lh_1 | ds333 | 35.2 (1.00x) | 3.51 (0.60x) | 281 (0.61x) | 975 (2.76x) | 151 (0.77x) | 122 (1.26x) | 1.56 (0.11x) |
+| kit sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | | 35 | 5.85 | 462 | 354 | 196 | 97 | 14.9 |
+| ls_vbuf_lh_1 | ds272 | 25 (0.71x) | 24.1 (4.13x) | 404 (0.87x) | 611 (1.73x) | 124 (0.63x) | 126 (1.30x) | 4.79 (0.32x) |
+| ls_vbuf_lh_1 | ds333 | 32 (0.91x) | 24.5 (4.19x) | 410 (0.89x) | 621 (1.76x) | 125 (0.64x) | 128 (1.32x) | 4.8 (0.32x) |
+| kit sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | | 35 | 5.85 | 462 | 354 | 196 | 97 | 14.9 |
+| ls_vbuf_lh_2 | ds272 | 25 (0.71x) | 24.2 (4.14x) | 415 (0.90x) | 680 (1.92x) | 89.1 (0.45x) | 113 (1.16x) | 6.21 (0.42x) |
+| ls_vbuf_lh_2 | ds333 | 32 (0.91x) | 24.7 (4.21x) | 422 (0.91x) | 692 (1.96x) | 90.5 (0.46x) | 115 (1.18x) | 6.21 (0.42x) |
 | kit sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | | 35 | 5.85 | 462 | 354 | 196 | 97 | 14.9 |
 
