@@ -20,6 +20,7 @@ named in the row; the value shown was measured by hand as stated.
 | Dynamic nodes hold 1 ms, ss 100 C and ss -40 C, in make check (issue 12 item 5) | every shifter holds | extracted: ls_vbuf_lh_1/_2 hold, ls_conv_lh_1 does not at ss -40 C 0.4 V (no switching); pre-layout: rcc, rowcm hold; dcl_lh_1 does not switch at 0.4 V (ss, ss -40 C); lecc fails; not in make check | `tclsh bench/shifters.tcl -src ds272 -what hold CELL` (drafts: `-src bench/shifter_drafts`) |
 | Liberty of every shifter at VDDL 1.2 V and 0.6 V, every corner (issue 12 item 6) | both VDDL characterized | ls_conv_lh_1, ls_vbuf_lh_1, ls_vbuf_lh_2 at 1.2 V only | (not in the repo yet: issue 12 stage c) |
 | Shifter sweep and temperature table after extraction (issue 12 items 3, 4, 8) | on extracted netlists, every shifter, in vs_kit.md too | extracted for the laid-out ls_conv_lh_1, ls_vbuf_lh_1, ls_vbuf_lh_2 (reports/shifters.md); the rest pre-layout only | `tclsh bench/shifters.tcl -src ds272 CELL` (laid out); `-src bench/shifter_drafts CELL` (drafts) |
-| Logic gates so that ORFS gcd maps onto our cells alone (issue 13) | 19 listed gates in both rows, gcd with no kit cell | none built | (not in the repo yet: issue 13) |
+| Logic gates so that ORFS gcd maps onto our cells alone (issue 13) | 19 listed gates in both rows on main, gcd with no kit cell | 12 gates pass every check on branch gates (not on main: its merge with the flavour work, branch gates-merged-wip, has the resim row below open); nand2_2 nor2_2 xor2_1 xnor2_1 mux2_1 a22oi_1 o22ai_1 not built | `make -j8 check` on branch gates-merged-wip (637 passed, 1 failed) |
 | Sequentials: TSPC flops, pulsed latches, static flops (issue 14) | every cell in both rows with margin tables | none built | (not in the repo yet: issue 14) |
 | Two-supply block and gcd on our cells alone (issue 15) | both sign off clean on both row heights | not built | (not in the repo yet: issue 15) |
+| Liberty off-grid accuracy where a delay is near zero: ds333 inv_4 A->Y cell_fall, ff, slew 0.2093 ns, load 10.87 fF (the re-simulation check picks its points from a date seed, so it can fail on another day or cell list) | table within 10 % of simulation | table 9.2 ps, simulation 10.6 ps (+15.5 %), seen with the 12 gates added (branch gates-merged-wip) | `tclsh checks/liberty_resim.tcl views/lib/ds333_ff_n40C_1v95.lib build/unmet/resim seed=20261216` on branch gates-merged-wip |
