@@ -9,7 +9,7 @@ named in the row; the value shown was measured by hand as stated.
 | figure | goal | measured | command |
 |---|---|---|---|
 | ls_conv_lh_1 lowest full-swing VDDL, ss 1.60 V -40 C, 10 ns cycle (issue 12) | <= 0.95 V (its stated min) | ds272 1.05 V (fails at 1.00 V), ds333 1.00 V (fails at 0.95 V) | `checks/sim_vs_model.sh build/ds272/ext/ds272__ls_conv_lh_1_pex.spice ds272__ls_conv_lh_1 cells/ls_conv_lh_1/model.v ls_conv_lh_1 ss_cold build/unmet/ls vddl=0.95 period=10n` |
-| ds333 vs sky130_fd_sc_hs: mean delay below hs at hs's area or less, leakage no worse, inv_1/2/4 buf_1/4 (issue 11) | delay < 1.00x, area <= 1.00x, leakage <= 1.00x | delay 1.16 / 1.15 / 1.14 / 1.19 / 1.32x; area 1.00 / 1.33 / 1.20 / 1.50 / 1.29x | (not in the repo yet: hs in `bench/vs_kit.tcl`, issue 11 item 3; measured by hand, issue 11) |
+| ds333 vs sky130_fd_sc_hs: mean delay below hs at hs's area or less, leakage no worse, inv_1/2/4 buf_1/4 (issue 11) | delay < 1.00x, area <= 1.00x, leakage <= 1.00x | before the flavour work (ds333 now lvt NMOS, denser cells): delay 1.16 / 1.15 / 1.14 / 1.19 / 1.32x, area 1.00 / 1.33 / 1.20 / 1.50 / 1.29x; not re-measured since | (not in the repo yet: hs in `bench/vs_kit.tcl`, issue 11 item 3; measured by hand, issue 11) |
 | Kit-mixed real block (ORFS gcd) merged-GDS DRC, hd with ds272 and hs with ds333 (issue 11) | 0 errors each | 17 (hd) and 27 (hs) KLayout errors | (not in the repo yet: issue 11 item 5; measured by hand, issue 11) |
 | Best lvt level shifter lowest full-swing VDDL, after extraction (issue 12) | <= 0.40 V at ss -40 C, <= 0.35 V at ss 100 C and tt | pre-layout only: ls_vbuf_lvt_lh_1 0.30 V (ss -40 C), 0.25 V (ss 100 C), 0.25 V (tt); not laid out, not in make check | `tclsh bench/shifters.tcl -src bench/shifter_drafts CELL` (pre-layout; after extraction: `-src ds272`, once laid out) |
 | Best standard-Vt level shifter lowest full-swing VDDL, ss -40 C, after extraction (issue 12) | <= 0.60 V | 0.80 V (ls_vbuf_lh_1 and _2, extracted, ds272 and ds333; 0.65 V pre-layout with its input NMOS at L 0.5, needs the gate-length format) | `tclsh bench/shifters.tcl -src ds272 -what sweep ls_vbuf_lh_1` (and `-src ds333`) |
