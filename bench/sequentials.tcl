@@ -38,10 +38,12 @@
 #
 # Limits (manifest `limits`, checked with -check 1):
 #   hold_ns       hold passes at T = hold_ns, ss 100 C
-#   min_pulse_ps  a pulse of that width captures at tt, ss 100 C and ss -40 C
+#   min_pulse_ps  a pulse of that width captures at every corner of -corners
 #   pulse_ps      {MIN MAX}: the pulse generator's width lies within them at every corner, and
 #                 its pulse captures in plat_1 at every corner
 #   pulse_margin  its width over plat_1's shortest capturing pulse, at every corner
+# The corners default to ds::cells::limit_corners (tt, ss 100 C, ss -40 C, ff -40 C), the ones a
+# dynamic cell's Liberty states its limits for.
 source [file join [file dirname [file normalize [info script]]] .. sim sim.tcl]
 source [file join [file dirname [file normalize [info script]]] .. tcl cells.tcl]
 
@@ -51,7 +53,7 @@ proc f1 {x} { format %.1f $x }
 
 set ROOT [file normalize [file join [file dirname [info script]] ..]]
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
-array set OPT {-src ds272 -corners {tt ss ss_cold} -what {pulse hold keeper} -check 0 -out build/sequentials -pex {} -fault {}}
+array set OPT [list -src ds272 -corners $ds::cells::limit_corners -what {pulse hold keeper} -check 0 -out build/sequentials -pex {} -fault {}]
 set CELLS {}
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]

@@ -29,6 +29,9 @@ namespace eval ds::cells {
     #   pulse_ps      {MIN MAX}: a pulse generator's output pulse width at every corner
     #   pulse_margin  that width over its latch's shortest capturing pulse, at every corner
     variable limit_keys {hold_ns min_pulse_ps pulse_ps pulse_margin}
+    # "every corner" of the limits: every corner of the Liberty views (tt, ss 100 C, ff -40 C)
+    # and ss at -40 C, the weakest drive (sim/sim.tcl's corner table).
+    variable limit_corners {tt ss ss_cold ff}
     variable kit_libs {hd hs}
 }
 

@@ -77,11 +77,20 @@ job vs_kit.fault.ls_vddl_vpwr_short "d=$VSK/ls_vddl_short; rm -rf \$d; mkdir -p 
 # worse and leakage within 1.5x, cell by cell, at tt and ss (checks/kit_parity.tcl on the bench's
 # results). Faults: the same results with one leakage made 2x hd's, and a LEF with one macro a
 # site wider, must be caught.
-PAR_CELLS="inv_1 inv_2 inv_4 buf_1 buf_4"
+# The cells are read from the README's claim ("the parity cells `...`"), so the claim and what
+# make check proves are one list; a README claiming a cell that misses hd fails here.
+PAR_CELLS=$(tests/readme_parity.sh README.md)
+[ -n "$PAR_CELLS" ] || PAR_CELLS=no_parity_claim_in_README
 HDLEF=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 PAR="tclsh checks/kit_parity.tcl"
 job vs_kit.ds272.kit_parity "rm -rf $VSK/parity && mkdir -p $VSK/parity && tclsh bench/vs_kit.tcl -templates ds272 -out $VSK/parity $PAR_CELLS > $VSK/parity/report.md \
  && $PAR $VSK/parity/results.tsv ds272 build/views/lef/ds272.lef $HDLEF ds272__ sky130_fd_sc_hd__ 1.5 $PAR_CELLS"
+# A README that also claims nand2_1 (5 sites against hd's 3) must be caught: the cell the copy's
+# claim adds is measured and must miss hd's area.
+job vs_kit.fault.readme_claims_nand2_1.kit_parity "d=$VSK/parity_claim; rm -rf \$d; mkdir -p \$d && sed 's/parity cells `/parity cells `nand2_1 /' README.md > \$d/README.md \
+ && added=\$(for c in \$(tests/readme_parity.sh \$d/README.md); do [[ ' $PAR_CELLS ' == *\" \$c \"* ]] || echo \$c; done) && echo \"claimed in the copy: \$added\" && [ \"\$added\" = nand2_1 ] \
+ && tclsh bench/vs_kit.tcl -templates ds272 -out \$d/run \$added > /dev/null \
+ && expect_caught 'README claiming nand2_1 matches hd' 'MISSED: nand2_1 area' $PAR \$d/run/results.tsv ds272 build/views/lef/ds272.lef $HDLEF ds272__ sky130_fd_sc_hd__ 1.5 \$added"
 job vs_kit.fault.leak_2x.kit_parity "d=$VSK/parity_leak; rm -rf \$d; mkdir -p \$d && tclsh bench/vs_kit.tcl -templates ds272 -out \$d/run buf_1 > /dev/null \
  && awk -F'\t' -v OFS='\t' '\$1==\"buf_1\" && \$3==\"ds272\" && \$4 ~ /^leak[01]t\$/ { \$5 = \$5 * 2.5 } { print }' \$d/run/results.tsv > \$d/results.tsv \
  && ! cmp -s \$d/run/results.tsv \$d/results.tsv \

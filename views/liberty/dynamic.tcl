@@ -320,12 +320,14 @@ proc lat::limits_comment {cell} {
     set m [ds::cells::manifest $cell]
     if {![dict exists $m limits]} { return {} }
     set t {}
+    set w [lmap c $ds::cells::limit_corners { expr {$c eq "tt" ? $c : "[dict get [sim::corner $c] section] [dict get [sim::corner $c] temp] C"} }]
+    set at "[join [lrange $w 0 end-1] {, }] and [lindex $w end]"
     dict for {k v} [dict get $m limits] {
         switch -- $k {
             hold_ns      { lappend t "every dynamic node holds a clock phase of up to $v ns at ss 100 C: a 50 % duty clock of [format %.3g [expr {1e3 / (2.0 * $v)}]] MHz or faster" }
-            min_pulse_ps { lappend t "the shortest clock pulse that captures is $v ps at tt, ss 100 C and ss -40 C" }
-            pulse_ps     { lappend t "its pulse is [lindex $v 0] to [lindex $v 1] ps wide at tt, ss 100 C and ss -40 C" }
-            pulse_margin { lappend t "that pulse is at least ${v}x the shortest pulse plat_1 captures, at every corner" }
+            min_pulse_ps { lappend t "the shortest clock pulse that captures is $v ps at $at" }
+            pulse_ps     { lappend t "its pulse is [lindex $v 0] to [lindex $v 1] ps wide at $at" }
+            pulse_margin { lappend t "that pulse is at least ${v}x the shortest pulse plat_1 captures, at $at" }
         }
     }
     list "        /* dynamic cell, within these limits only (cells/$cell/manifest.tcl, proven by make check:" \

@@ -16,7 +16,7 @@ LIB_DYN_CELLS := $(foreach c,$(SEQ_CELLS),$(if $(or $(filter latch pulse,$(shell
 
 # $(1) template, $(2) corner, $(3) cell
 define liberty_cell_rule
-build/views/liberty/$(1)/$(2)/$(3).lib: build/$(1)/ext/$($(1)_P)$(3).spice build/$(1)/cells/$($(1)_P)$(3).gds $(wildcard models/$(3).v) $(LIB_SRC) $(if $(filter $(3),$(SEQ_CELLS)),$(LIB_SEQ_SRC)) $(if $(filter $(3),$(LIB_DYN_CELLS)),views/liberty/dynamic.tcl) templates/$(1).tcl
+build/views/liberty/$(1)/$(2)/$(3).lib: build/$(1)/ext/$($(1)_P)$(3).spice build/$(1)/cells/$($(1)_P)$(3).gds cells/$(3)/model.v cells/$(3)/manifest.tcl $(LIB_SRC) $(if $(filter $(3),$(SEQ_CELLS)),$(LIB_SEQ_SRC)) $(if $(filter $(3),$(LIB_DYN_CELLS)),views/liberty/dynamic.tcl tcl/cells.tcl) templates/$(1).tcl
 	@mkdir -p $$(@D)
 	tclsh views/liberty/$(if $(filter $(3),$(LIB_DYN_CELLS)),dynamic,characterize).tcl cell $(1) $(3) $(2) $$(@D) > $$(@D)/$(3).log 2>&1 || { cat $$(@D)/$(3).log; exit 1; }
 endef

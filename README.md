@@ -2,8 +2,14 @@
 
 A standard-cell library for SKY130 (sky130A) and the tool that draws it. Each cell is written
 once as a symbolic Tcl dict (`cells/`); the retargeter (`tcl/`, Magic 8.3 Tcl) paints it into a
-row template (`templates/`): **ds272**, a 2.72 um row on hd's own `unithd` site that abuts and
-matches sky130_fd_sc_hd (hvt PMOS, hd's areas, delay and leakage), and **ds333**, a 3.33 um row
+row template (`templates/`): **ds272**, a 2.72 um row on hd's own `unithd` site that abuts
+sky130_fd_sc_hd and takes its device choice (hvt PMOS). Only its inverters and buffers match hd
+cell for cell (hd's area, mean delay no worse, leakage within 1.5x, at tt and ss; `make check`
+proves it for the parity cells `inv_1 inv_2 inv_4 buf_1 buf_4`). The other cells do not: most
+gates are wider than hd's (nand2_1 5 sites against 3; only nand2_2, nor2_2 and a22oi_1 have hd's
+width), ten gates are slower (up to 1.08x hd's mean delay at tt), and the sequentials are larger
+(dfxtp_1 23 sites against 16, dfrtp_1 29 against 20, plat_1 16 against dlxtp_1's 12); each such
+figure is a row of `reports/unmet.md`. **ds333**, a 3.33 um row
 with 9 tracks of 0.37 um, a 0.48 um site of our own and lvt NMOS, geometrically compatible with
 sky130_fd_sc_hs. Devices take a threshold flavour and gate length per template, cell or column. Every cell is checked in
 both rows by DRC (Magic full and the kit's KLayout deck), LVS (netgen against a hand-written
@@ -46,8 +52,11 @@ The dynamic sequentials (issue 14), in both rows, each with its stated clock and
 (manifest `limits`, proven by `make check` with `bench/sequentials.tcl` and stated in its Liberty):
 dfxtp_tspc_1, dfxtp_tspc_2 (true single-phase clock flops, 13 and 14 sites: every dynamic node holds
 a 5 us clock phase at ss 100 C), plat_1, plat_2 (pulsed latches written by NMOS stacks, held by a
-keeper) and pulsegen_1 (their pulse generator: 180-600 ps, 1.5x the latch's need or more at every
-corner); all on dont_use. Margin tables: `reports/sequentials.md`. Not built yet: the
+keeper) and pulsegen_1 (their pulse generator: driving plat_1, 219-486 ps at tt, ss 100 C and
+ss -40 C and 147-189 ps at ff -40 C, 1.73x plat_1's shortest capturing pulse or more at each of
+these four corners; its stated limit, 140-600 ps and 1.5x, is proven at all four; its Verilog
+model has no delay of its own: the pulse takes no simulated time and its width is the Liberty's);
+all on dont_use. The limits hold at tt, ss 100 C, ss -40 C and ff -40 C. Margin tables: `reports/sequentials.md`. Not built yet: the
 level-converting lsdff_tspc_1, lspl_1 (`reports/unmet.md`).
 
 ## Layout of the tree
@@ -121,7 +130,12 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
 - Every sequential cell (by its manifest: ff, latch or pulse) with the clock of one stage cut is
   caught by the clocked model check (a pulse generator: by its stated pulse width), with its data
   input and output swapped in its schematic by LVS; a pulsed latch without its keeper by the
-  low-frequency hold bench. Each dynamic cell's stated limits hold (`<T>.<cell>.limits`).
+  low-frequency hold bench. Each dynamic cell's stated limits hold at tt, ss 100 C, ss -40 C
+  and ff -40 C (`<T>.<cell>.limits`).
+- No behavioural model carries a delay of its own (`checks/models_yosys.sh`; a copy of buf_1's
+  with one is caught); the pulse generator's model, driving each latch's model in Icarus, has the
+  latch take D at every rising clock and hold between (`tests/cases/pulse_latch.sh`; a copy whose
+  pulse no latch sees is caught).
   Latches and pulse generators are timed in OpenSTA (latch to latch) and re-simulated too.
 - a21oi_1 and a22oi_1 with A1 and B1 swapped, and mux2_1 with A0 and A1 swapped, are caught: in the
   schematic by LVS, in the layout by the model check.

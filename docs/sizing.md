@@ -12,7 +12,7 @@ a cell or a column can override it.
 
 | Template | Choice | Why | Cost |
 |---|---|---|---|
-| ds272 | PMOS `pfet_01v8_hvt` under hd's hvtp band, NMOS `nfet_01v8` | the kit's hd choice: a library for low-power design must not buy speed with leakage. With standard-Vt PMOS inv_1 leaked 186x hd's at tt with A=1 (release 1); now every logic cell is within 1.06x of hd at tt and 1.05x at ss (VPWR + VPB, both input states) | rising edges as hd's (the 0.76x tpLH of release 1 is gone); delays now equal hd's or better (table below) |
+| ds272 | PMOS `pfet_01v8_hvt` under hd's hvtp band, NMOS `nfet_01v8` | the kit's hd choice: a library for low-power design must not buy speed with leakage. With standard-Vt PMOS inv_1 leaked 186x hd's at tt with A=1 (release 1); now the inverters and buffers are within 1.03x of hd at tt and ss and the gates within 0.79..1.40x (VPWR + VPB, mean over the input states; `reports/vs_kit.md`) | the inverters' and buffers' rising edges as hd's (the 0.76x tpLH of release 1 is gone) and their delays equal hd's or better (table below); ten gates are slower than hd's, up to 1.08x (`reports/unmet.md`) |
 | ds333 | NMOS `nfet_01v8_lvt`, PMOS `pfet_01v8`, as hs | hs's choice (lvtn over its NMOS, no hvtp); its lvtn stays inside the row edge, which is why ds333's n row starts at 0.37 | ds333 leaks far more than hd; it is compared with hs (`reports/vs_kit.md`, ratios of the ds333 rows to hs): at hs's area or less its inverters and buffers are 1.04..1.18x hs's mean delay with the same widths as ds272 (reports/unmet.md: what wider devices would give) |
 | ls_conv_lh_1 MP0, MP1, MP2 (both) | `pfet_01v8`, fixed by the cell (`vtn standard`, `vtp standard`) | MP0, the VDDL input inverter's PMOS, sees only VDDL on its gate; with hvt MP1/MP2 QB rose too slowly at ss -40 C for X to fall within the model check's cycle (2 of 5 vectors unsettled) | ds272 cuts its hvtp band round MP1/MP2 (band_pieces: the gates plus 0.18 each side); the band still reaches both cell edges |
 
@@ -82,7 +82,7 @@ design, which release 2 brings.
 
 ## Area
 
-In ds272 the logic cells now have hd's areas (above). ls_conv_lh_1 is 22 single-height sites, its own well taps included; 1.27 um of nwell space on both sides
+In ds272 the inverters and buffers have hd's areas (above); most gates and every sequential cell do not (nand2_1 5 sites against 3, dfxtp_1 23 against 16: the rows of `reports/unmet.md`). ls_conv_lh_1 is 22 single-height sites, its own well taps included; 1.27 um of nwell space on both sides
 of its VDDL island is the largest part of that.
 
 # Release 2 level shifters
