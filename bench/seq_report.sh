@@ -25,7 +25,7 @@ tclsh bench/seq_vs_kit.tcl views/lib/ds272_tt_025C_1v80.lib views/lib/ds333_tt_0
 echo "Commands (from the repository root, after \`make\`): \`bench/seq_report.sh > reports/sequentials.md\`;"
 echo "the energy alone: \`tclsh bench/seq_energy.tcl tt OUTDIR LABEL=PEX:SUBCKT ...\` (as in bench/seq_report.sh)."
 # The dynamic sequentials' margin benches (issue 14 item 3): every cell whose manifest states
-# limits, in both rows, at tt, ss 100 C and ss -40 C (bench/sequentials.tcl; about 10 min).
+# limits, in both rows, at tt, ss 100 C, ss -40 C and ff -40 C (bench/sequentials.tcl; about 15 min).
 dyn=$(for c in $(tclsh tcl/cells.tcl list seq); do tclsh tcl/cells.tcl get $c limits > /dev/null 2>&1 && echo $c; done)
 echo; echo "## Dynamic sequentials: margin benches after extraction"; echo
 echo "Made by \`tclsh bench/sequentials.tcl -src T CELL...\` (its header says what each bench does) for"

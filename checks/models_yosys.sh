@@ -8,13 +8,16 @@ set -u
 dir=$1; shift
 fail() { echo "MODELS: FAIL ($*)"; exit 1; }
 [ $# -gt 0 ] || fail "no cells given"
+for c in "$@"; do
+    m=$dir/$c/model.v
+    d=$(tclsh <(echo 'source sim/sim.tcl; lassign $argv m c; puts [regexp -all -inline {#[^;\n]*} [sim::verilog_module $m $c]]') "$m" "$c") \
+        || fail "cannot read module $c in $m"
+    [ -z "$d" ] || fail "$m: a delay of its own ($d): timing comes from the Liberty"
+done
 for def in "" "-DUSE_POWER_PINS"; do
     for c in "$@"; do
         m=$dir/$c/model.v
         [ -s "$m" ] || fail "no model $m"
-        d=$(tclsh <(echo 'source sim/sim.tcl; lassign $argv m c; puts [regexp -all -inline {#[^;\n]*} [sim::verilog_module $m $c]]') "$m" "$c") \
-            || fail "cannot read module $c in $m"
-        [ -z "$d" ] || fail "$m: a delay of its own ($d): timing comes from the Liberty"
         out=$(yosys -q -p "read_verilog $def $m; hierarchy -top $c; proc; write_json -" 2>&1) || fail "yosys on $m $def: $(echo "$out" | grep -i error | head -1)"
         want=$(tclsh tests/signal_pins.tcl cells/$c/layout.tcl)
         [ -n "$def" ] && want="$want $(tclsh tests/signal_pins.tcl cells/$c/layout.tcl supply)"

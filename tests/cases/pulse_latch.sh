@@ -9,5 +9,5 @@ c() { tclsh tcl/cells.tcl "$@"; }
 defs="-DPG=$pg -DPG_CLK=$(c clock $pg) -DPG_OUT=$(c out $pg) -DLAT=$lat -DLAT_EN=$(c clock $lat) -DLAT_D=$(c data $lat) -DLAT_Q=$(c out $lat)"
 iverilog -g2012 -o "$out/tb.vvp" $defs tests/cases/pulse_latch_tb.v "$dir/$pg/model.v" "$dir/$lat/model.v" > "$out/iverilog.log" 2>&1 \
     || { cat "$out/iverilog.log"; echo "PULSE_LATCH: FAIL (iverilog)"; exit 1; }
-r=$(vvp -n "$out/tb.vvp" 2>&1); echo "$r"
+r=$(vvp -n "$out/tb.vvp" 2>&1 | grep -v "finish called"); echo "$r"
 grep -q '^PULSE_LATCH: ok' <<< "$r"

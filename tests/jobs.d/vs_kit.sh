@@ -87,7 +87,7 @@ job vs_kit.ds272.kit_parity "rm -rf $VSK/parity && mkdir -p $VSK/parity && tclsh
  && $PAR $VSK/parity/results.tsv ds272 build/views/lef/ds272.lef $HDLEF ds272__ sky130_fd_sc_hd__ 1.5 $PAR_CELLS"
 # A README that also claims nand2_1 (5 sites against hd's 3) must be caught: the cell the copy's
 # claim adds is measured and must miss hd's area.
-job vs_kit.fault.readme_claims_nand2_1.kit_parity "d=$VSK/parity_claim; rm -rf \$d; mkdir -p \$d && sed 's/parity cells `/parity cells `nand2_1 /' README.md > \$d/README.md \
+job vs_kit.fault.readme_claims_nand2_1.kit_parity "d=$VSK/parity_claim; rm -rf \$d; mkdir -p \$d && sed 's/parity cells \`/parity cells \`nand2_1 /' README.md > \$d/README.md \
  && added=\$(for c in \$(tests/readme_parity.sh \$d/README.md); do [[ ' $PAR_CELLS ' == *\" \$c \"* ]] || echo \$c; done) && echo \"claimed in the copy: \$added\" && [ \"\$added\" = nand2_1 ] \
  && tclsh bench/vs_kit.tcl -templates ds272 -out \$d/run \$added > /dev/null \
  && expect_caught 'README claiming nand2_1 matches hd' 'MISSED: nand2_1 area' $PAR \$d/run/results.tsv ds272 build/views/lef/ds272.lef $HDLEF ds272__ sky130_fd_sc_hd__ 1.5 \$added"

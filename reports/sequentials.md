@@ -42,7 +42,7 @@ Each flip-flop fragment (one template, one corner) is one ngspice instance in fi
 
 Made by `tclsh bench/sequentials.tcl -src T CELL...` (its header says what each bench does; also
 run by `bench/seq_report.sh`) for dfxtp_tspc_1, dfxtp_tspc_2, plat_1, plat_2, pulsegen_1 in both
-rows, at tt (1.80 V, 25 C), ss 100 C (1.60 V) and ss -40 C. `make check` proves each manifest's
+rows, at tt (1.80 V, 25 C), ss 100 C (1.60 V), ss -40 C and ff -40 C (1.95 V). `make check` proves each manifest's
 limits (jobs `<T>.<cell>.limits`: `tclsh bench/sequentials.tcl -src T -check 1 CELL`).
 
 | cell | sites (ds272 / ds333) | kit counterpart (hd / hs sites) | stated limits (manifest, make check) |
@@ -51,7 +51,7 @@ limits (jobs `<T>.<cell>.limits`: `tclsh bench/sequentials.tcl -src T -check 1 C
 | dfxtp_tspc_2 | 14 / 14 | dfxtp_2 (17 / 18) | 5 us; <= 300 ps |
 | plat_1 | 16 / 16 | dlxtp_1 (12 / 16) | holds 1 ms with P low at ss 100 C (keeper); shortest capturing P pulse <= 300 ps |
 | plat_2 | 17 / 17 | none (dlxtp_1 12 / 16) | 1 ms; <= 320 ps |
-| pulsegen_1 | 16 / 16 | none | its pulse, driving one plat_1, is 180-600 ps at every corner and 1.5x plat_1's shortest capturing pulse or more |
+| pulsegen_1 | 16 / 16 | none | its pulse, driving one plat_1, is 140-600 ps at every corner and 1.5x plat_1's shortest capturing pulse or more (measured: 219-486 ps at tt, ss 100 C, ss -40 C; 147 / 189 ps at ff -40 C in ds333 / ds272; margin 1.73x or more) |
 
 The cells. dfxtp_tspc_1 is the Yuan-Svensson true single-phase clock flop: stage 1 (X = !D while
 CLK is low), stage 2 (Y precharged while CLK is low, Y = !X when it rises), stage 3 (Qb = !Y while
@@ -120,6 +120,7 @@ is not the fault make check uses.
 | tt | 105 |
 | ss | 185 |
 | ss_cold | 185 |
+| ff | 65 |
 
 ### ds272__dfxtp_tspc_1: longest clock phase every dynamic node holds, ss 100 C
 
@@ -136,6 +137,7 @@ Longest phase: 1e-05 s (lowest clock, 50 % duty: 50000 Hz).
 | tt | 155 |
 | ss | 260 |
 | ss_cold | 265 |
+| ff | 105 |
 
 ### ds272__dfxtp_tspc_2: longest clock phase every dynamic node holds, ss 100 C
 
@@ -152,6 +154,7 @@ Longest phase: 1e-05 s (lowest clock, 50 % duty: 50000 Hz).
 | tt | 155 |
 | ss | 245 |
 | ss_cold | 215 |
+| ff | 105 |
 
 ### ds272__plat_1: longest clock phase every dynamic node holds, ss 100 C
 
@@ -168,6 +171,7 @@ Longest phase: 0.001 s (lowest clock, 50 % duty: 500 Hz), the longest tried.
 | tt | 200 | 50 | 20 | 10 |
 | ss | 100 | 30 | 15 | 10 |
 | ss_cold | 150 | 30 | 15 | 10 |
+| ff | 300 | 70 | 20 | 15 |
 
 ### ds272__plat_2: shortest capturing pulse (enable high, 60 ps ramps, 9 fF)
 
@@ -176,6 +180,7 @@ Longest phase: 0.001 s (lowest clock, 50 % duty: 500 Hz), the longest tried.
 | tt | 175 |
 | ss | 285 |
 | ss_cold | 240 |
+| ff | 125 |
 
 ### ds272__plat_2: longest clock phase every dynamic node holds, ss 100 C
 
@@ -192,6 +197,7 @@ Longest phase: 0.001 s (lowest clock, 50 % duty: 500 Hz), the longest tried.
 | tt | 200 | 50 | 20 | 15 |
 | ss | 100 | 30 | 15 | 15 |
 | ss_cold | 150 | 30 | 20 | 15 |
+| ff | 300 | 70 | 20 | 15 |
 
 ### ds272__pulsegen_1: its own pulse, driving one plat_1
 
@@ -200,6 +206,7 @@ Longest phase: 0.001 s (lowest clock, 50 % duty: 500 Hz), the longest tried.
 | tt | 288.5 | yes | 155 | 1.86x |
 | ss | 485.6 | yes | 245 | 1.98x |
 | ss_cold | 484.0 | yes | 215 | 2.25x |
+| ff | 189.0 | yes | 105 | 1.80x |
 
 ### ds333__dfxtp_tspc_1: shortest capturing pulse (CLK high, 60 ps ramps, 9 fF)
 
@@ -208,6 +215,7 @@ Longest phase: 0.001 s (lowest clock, 50 % duty: 500 Hz), the longest tried.
 | tt | 80 |
 | ss | 135 |
 | ss_cold | 130 |
+| ff | 55 |
 
 ### ds333__dfxtp_tspc_1: longest clock phase every dynamic node holds, ss 100 C
 
@@ -224,6 +232,7 @@ Longest phase: 1e-05 s (lowest clock, 50 % duty: 50000 Hz).
 | tt | 115 |
 | ss | 190 |
 | ss_cold | 190 |
+| ff | 80 |
 
 ### ds333__dfxtp_tspc_2: longest clock phase every dynamic node holds, ss 100 C
 
@@ -240,6 +249,7 @@ Longest phase: 1e-05 s (lowest clock, 50 % duty: 50000 Hz).
 | tt | 120 |
 | ss | 190 |
 | ss_cold | 165 |
+| ff | 85 |
 
 ### ds333__plat_1: longest clock phase every dynamic node holds, ss 100 C
 
@@ -256,6 +266,7 @@ Longest phase: 0.001 s (lowest clock, 50 % duty: 500 Hz), the longest tried.
 | tt | 200 | 70 | 20 | 10 |
 | ss | 100 | 50 | 15 | 10 |
 | ss_cold | 150 | 50 | 15 | 10 |
+| ff | 300 | 100 | 20 | 15 |
 
 ### ds333__plat_2: shortest capturing pulse (enable high, 60 ps ramps, 9 fF)
 
@@ -264,6 +275,7 @@ Longest phase: 0.001 s (lowest clock, 50 % duty: 500 Hz), the longest tried.
 | tt | 140 |
 | ss | 220 |
 | ss_cold | 190 |
+| ff | 100 |
 
 ### ds333__plat_2: longest clock phase every dynamic node holds, ss 100 C
 
@@ -280,6 +292,7 @@ Longest phase: 0.001 s (lowest clock, 50 % duty: 500 Hz), the longest tried.
 | tt | 200 | 70 | 20 | 15 |
 | ss | 100 | 50 | 15 | 15 |
 | ss_cold | 150 | 50 | 20 | 15 |
+| ff | 300 | 100 | 20 | 15 |
 
 ### ds333__pulsegen_1: its own pulse, driving one plat_1
 
@@ -288,3 +301,4 @@ Longest phase: 0.001 s (lowest clock, 50 % duty: 500 Hz), the longest tried.
 | tt | 219.6 | yes | 120 | 1.83x |
 | ss | 341.7 | yes | 190 | 1.80x |
 | ss_cold | 361.5 | yes | 165 | 2.19x |
+| ff | 146.9 | yes | 85 | 1.73x |
