@@ -67,8 +67,7 @@ proc ds::join_gap {a b cp} {
 }
 
 # Named heights inside a row, for wires and metal pins: n and p over the device rows' contacts
-# (one met1 space clear of the rails' met1), pc on the poly contacts, l and u halfway between,
-# i over an island's contacts (the middle of a minimum-width island PMOS: island_level).
+# (one met1 space clear of the rails' met1), pc on the poly contacts, l and u halfway between.
 proc ds::level_y {t lv} {
     set n [expr {[dict get $t ndev ylo] + 0.30}]
     set p [expr {[dict get $t pdev yhi] - 0.30}]
@@ -78,7 +77,6 @@ proc ds::level_y {t lv} {
     set sc [expr {[rule diff_licon1] + [rule licon] + [rule li_licon1] + [rule li_s] + [rule li_w]/2.0}]
     switch -- $lv {
         nx { set y [expr {[dict get $t ndev ylo] + $sc}] }
-        i  { set y [island_level $t] }
         px { set y [expr {[dict get $t pdev yhi] - $sc}] }
         n  { set y $n }
         l  { set y [expr {($n + $pc)/2.0}] }
@@ -174,7 +172,7 @@ proc ds::draw_wells {k} {
     set oh [dict get $t nwell overhang]
     set segs [nwell_segments $k]
     set S {}
-    if {[dict size $island] && [dict get $island strip] ne ""} { lappend S [rect nwell [expr {-$oh}] [lindex [dict get $island strip] 0] [expr {$W+$oh}] [lindex [dict get $island strip] 1]] }
+    if {[dict size $island] && [dict get $island strip] ne ""} { lappend S [rect nwell [expr {-$oh}] [dict get $island strip] [expr {$W+$oh}] [expr {$H+$oh}]] }
     set main_nwell {}
     foreach sg $segs {
         set r [rect nwell [lindex $sg 0] [dict get $t nwell ylo] [lindex $sg 1] [expr {$H+$oh}]]
@@ -291,13 +289,6 @@ proc ds::diff_contact {k side col dtype dlo dhi} {
         if {$side eq "n"} { set chi [expr {min($chi, $dlo + $len)}] } else { set clo [expr {max($clo, $dhi - $len)}] }
     }
     if {!$supply} { set clo [expr {max($clo, $sig_lo)}]; set chi [expr {min($chi, $sig_hi)}] }
-    # A cell with poly contacts carries the NPC band (draw_implants): a diffusion contact keeps
-    # licon.4 from it (only an island's PMOS, which stands higher than the n row, comes near).
-    if {[dict exists $c polycontacts] && [dict size [dict get $c polycontacts]]} {
-        set im [dict get $t implant]
-        if {$side eq "n"} { set chi [expr {min($chi, [dict get $im npc_lo] - [rule npc_difflicon])}] } \
-        else { set clo [expr {max($clo, [dict get $im npc_hi] + [rule npc_difflicon])}] }
-    }
     lassign [clear_of_blockers $k $x $net $side $clo $chi] clo chi
     if {$chi - $clo < $lc - 1e-9} {
         fail $what "columns(slot [dict get $col slot]).$side" "no room for a contact on $net (device too narrow)"
@@ -527,9 +518,8 @@ proc ds::draw_polycontacts {k} {
     dict for {g x} $pcx {
         set pcy [pc_level_y $t $pclevel $g]
         set xs [concat [dict get $gx $g] $x]
-        # The jog from the gates to the contact is as tall as the contact's pad: no poly notch;
-        # only a gate's width tall over an island's diffusion (island_jog).
-        lappend S {*}[island_jog $k [expr {[tcl::mathfunc::min {*}$xs] - $ph}] [expr {[tcl::mathfunc::max {*}$xs] + $ph}] $pcy $pe1]
+        # The jog from the gates to the contact is as tall as the contact's pad: no poly notch.
+        lappend S [rect poly [expr {[tcl::mathfunc::min {*}$xs] - $ph}] [expr {$pcy - $pe1}] [expr {[tcl::mathfunc::max {*}$xs] + $ph}] [expr {$pcy + $pe1}]]
         lappend S [rect poly [expr {$x-$pe}] [expr {$pcy-$pe1}] [expr {$x+$pe}] [expr {$pcy+$pe1}]]
         lappend S [rect polycont [expr {$x-$hl}] [expr {$pcy-$hl}] [expr {$x+$hl}] [expr {$pcy+$hl}]]
         # The pad's li1 encloses the licon by li.5 above and below, or (pad x) left and right.
@@ -542,36 +532,6 @@ proc ds::draw_polycontacts {k} {
         dict set pcpad $g $li
     }
     dict create shapes $S pcpad $pcpad
-}
-
-# A poly jog from x0 to x1 at y, half as tall as hh: over the diffusion of an island's PMOS,
-# which stands higher than the n row (ds333) and may come closer than poly.4 to a full jog,
-# it is one gate length tall, centred at y (the gate that crosses that diffusion joins it).
-proc ds::island_jog {k ja jb y hh} {
-    set island [dict get $k island]; set shapes [dict get $k shapes]; set what [dict get $k what]
-    set s [rule poly_diff_s]; set th [expr {[rule poly_w]/2.0}]
-    set thin {}
-    if {[dict size $island]} {
-        lassign [dict get $island box] ix0 iy0 ix1 iy1
-        foreach sh $shapes {
-            lassign $sh type dx0 dy0 dx1 dy1
-            if {$type ne "pdiff" || $dx0 < $ix0 || $dx1 > $ix1 || $dx1 <= $ja - $s || $dx0 >= $jb + $s} continue
-            if {$dy1 <= $y - $hh - $s + 1e-9 || $dy0 >= $y + $hh + $s - 1e-9} continue
-            if {$dy1 > $y - $th - $s + 1e-9} {
-                fail $what "islands" "an island PMOS (top [format %.3f $dy1]) too close under the poly contacts' row at [format %.3f $y] (poly.4 [rule poly_diff_s]): use a narrower one"
-            }
-            lappend thin [list [expr {max($ja, $dx0 - $s)}] [expr {min($jb, $dx1 + $s)}]]
-        }
-    }
-    set S {}; set x $ja
-    foreach sp [lsort -real -index 0 $thin] {
-        lassign $sp a b
-        if {$a > $x + 1e-9} { lappend S [rect poly $x [expr {$y - $hh}] $a [expr {$y + $hh}]] }
-        if {$b > max($x, $a) + 1e-9} { lappend S [rect poly [expr {max($x, $a)}] [expr {$y - $th}] $b [expr {$y + $th}]] }
-        set x [expr {max($x, $b)}]
-    }
-    if {$jb > $x + 1e-9} { lappend S [rect poly $x [expr {$y - $hh}] $jb [expr {$y + $hh}]] }
-    return $S
 }
 
 # Resistors; respad: {NET li1_rect of its inner contact}.

@@ -26,39 +26,16 @@ proc ds::island_geometry {c t what} {
     dict merge $r [island_main_taps $c $t $what $net [dict get $d maintap]]
 }
 
-# The island's well bottom, above the cell's bottom edge. What may sit across that edge (the
-# VGND rail shared with a mirrored row) is another row's n side: its ndiff, which every cell
-# (ours, hd's, hs's) keeps at least half a diffusion space (difftap.3 / 2 = 0.135) from the
-# edge, its nwell (nwell.ylo away), and, in a row of island cells, another island.
-# The well keeps diff/tap.9 from that ndiff and nwell.2a from that nwell; where the row is
-# tall enough for an island of one nwell width (nwell.1) between half an nwell space above the
-# edge and one nwell space below the next row's nwell (island_faces), it keeps half an nwell
-# space from the edge too, so that two islands facing across the rail are nwell.2a apart.
-# Its devices also stay as far from the edge as a tap's diffusion (tap_edge): a row below puts
-# its nsdm strip half an implant space over the edge, and our psdm must enclose the pdiff past it.
-# Returns {well_bottom device_bottom}.
+# The island's devices start one nwell enclosure above the cell's bottom edge: the well may
+# reach the edge (the row below's nwell is nwell.ylo away) and the island stays as low as it can.
+# Its well keeps one nwell-to-ndiff space (diff/tap.9) from the ndiff of a mirrored row below
+# and one nwell space from that row's nwell. Returns {well_bottom device_bottom}.
+# The devices also stay as far from the edge as a tap's diffusion (tap_edge): a row below puts its
+# nsdm strip half an implant space over the edge, and our psdm must enclose the pdiff past it.
 proc ds::island_bottom {t} {
-    set ibot [expr {max(0, [rule nwell_ndiff] - [rule diff_s]/2.0, [rule nwell_s] - [dict get $t nwell ylo])}]
-    if {[island_faces $t]} { set ibot [expr {max($ibot, [rule nwell_s]/2.0)}] }
+    set ibot [expr {max(0, [rule nwell_ndiff] - [dict get $t ndev ylo], [rule nwell_s] - [dict get $t nwell ylo])}]
     set iylo [expr {max($ibot + [rule nwell_pdiff], [tap_edge])}]
     list [expr {$iylo - [rule nwell_pdiff]}] $iylo
-}
-
-# Whether an island cell of template t may face another across its VGND rail: an island one
-# nwell width tall (nwell.1) fits between half an nwell space (nwell.2a / 2) above the cell's
-# bottom edge and one nwell space below the nwell of the mirrored row above (which starts an
-# overhang below the shared VPWR rail). ds333: 0.635 + 0.84 = 1.475 <= 3.33 - 0.19 - 1.27 = 1.87;
-# ds272: 1.475 > 2.72 - 0.19 - 1.27 = 1.26 (docs/templates.md, "Island rows").
-proc ds::island_faces {t} {
-    expr {[rule nwell_s]/2.0 + [rule nwell_w] <= [island_top_limit $t] + 1e-9}
-}
-proc ds::island_top_limit {t} {
-    expr {[dict get $t height] - [dict get $t nwell overhang] - [rule nwell_s]}
-}
-
-# The middle of a minimum-width island PMOS (the wire level "i" of an island's contacts).
-proc ds::island_level {t} {
-    expr {[lindex [island_bottom $t] 1] + [rule pfet_wmin]/2.0}
 }
 
 # x extent and top of the island's diffusion: {x0 x1 top}.
@@ -82,15 +59,13 @@ proc ds::island_devices {c t what net a b iylo} {
 }
 
 # The ntap lies on its side (licon.7's 0.12 enclosure in x) to stay low: as tall as its licon
-# (plus the area rule, in 0.01 steps so that the licon centres on the 5 nm grid), its li1 one
-# li1 space above the rail's, and no lower than the well's enclosure of it (diff/tap.10, as
-# diff/tap.8) above the island's bottom. Returns {tx half_width y0 y1}.
+# (plus the area rule), its li1 one li1 space above the rail's. Returns {tx half_width y0 y1}.
 proc ds::island_ntap {c t what net s x1 ibot} {
     set tx [expr {$s*[dict get $t slot_pitch]}]
     set tw [expr {[rule licon] + 2*[rule tap_licon1]}]
-    set th [expr {max([rule licon], ceil([rule sdm_area]/$tw/0.01 - 1e-9)*0.01)}]
+    set th [expr {max([rule licon], ceil([rule sdm_area]/$tw/0.005)*0.005)}]
     set rli [expr {[dict get $t rail li_w]/2.0}]
-    set ty0 [expr {max($rli + [rule li_s] + [rule li_licon1] - ($th - [rule licon])/2.0, $ibot + [rule nwell_pdiff])}]; set ty1 [expr {$ty0 + $th}]
+    set ty0 [expr {$rli + [rule li_s] + [rule li_licon1] - ($th - [rule licon])/2.0}]; set ty1 [expr {$ty0 + $th}]
     set thl [expr {$tw/2.0}]
     if {$tx - $thl < $x1 + [rule diff_s] - 1e-9} {
         fail $what "islands.$net.tap" "the ntap at slot $s must sit right of the island's diffusion, one diffusion space ([rule diff_s] um) clear"
@@ -99,19 +74,14 @@ proc ds::island_ntap {c t what net s x1 ibot} {
     list $tx $thl $ty0 $ty1
 }
 
-# The island's well box, and the main nwell's strip above it ({} if none): {box {ylo yhi}}.
+# The island's well box, and the bottom of the main nwell's strip above it ({} if none): {box strip}.
 # The island stays one nwell space below the mirrored row above's nwell (which starts
 # an overhang below the row edge).
 # Where the row is tall enough, the main nwell keeps a full-width strip (one nwell width
 # tall, one nwell space above the island) along the top edge: a cell above then sees a plain
-# row edge whatever sits there. In a row where islands face across VGND (island_faces), the
-# strip reaches past the overhang where it needs to for its width: a mirrored row above has
-# its nwell there (its overhang, or its own strip), and an island cell above keeps its island
-# at least an nwell space away, because every island top stays an nwell space and half an
-# nwell width below the row edge (then two strips of one nwell width, one above and one below
-# the rail, are an nwell space from the islands). In a lower row (ds272) there is no room for
-# a strip, and the cut's edges reach the top edge: such cells never stand in adjacent rows
-# but as the flows' aligned pairs (docs/templates.md, "Island rows").
+# row edge whatever sits there. In a lower row (ds272) there is no room for it, and the
+# cut's edges reach the top edge: two such cells stacked in adjacent rows must then be
+# placed with their cuts aligned (docs/templates.md).
 proc ds::island_box {t what net x0 top ibot tap} {
     lassign $tap tx thl - ty1
     set e [rule nwell_pdiff]
@@ -119,14 +89,11 @@ proc ds::island_box {t what net x0 top ibot tap} {
     set box [list [expr {$x0 - $e}] $ibot [expr {$tx + $thl + $e}] [expr {max($top, $ibot + [rule nwell_w])}]]
     set H [dict get $t height]
     set oh [dict get $t nwell overhang]
-    set faces [island_faces $t]
-    set lim [expr {$faces ? $H - [rule nwell_s] - [rule nwell_w]/2.0 : [island_top_limit $t]}]
-    if {[lindex $box 3] > $lim + 1e-9} {
-        fail $what "islands.$net" "island well top [format %.3f [lindex $box 3]] above [format %.3f $lim] (an nwell space below the next row's nwell[expr {$faces ? { and its strip} : {}}]); use narrower island devices"
+    if {[lindex $box 3] > $H - $oh - [rule nwell_s] + 1e-9} {
+        fail $what "islands.$net" "island well top [format %.3f [lindex $box 3]] within [rule nwell_s] um of the next row's nwell; use narrower island devices"
     }
     set ys [expr {[lindex $box 3] + [rule nwell_s]}]
-    if {$faces} { return [list $box [list $ys [expr {max($H + $oh, $ys + [rule nwell_w])}]]] }
-    list $box [expr {$H + $oh - $ys >= [rule nwell_w] - 1e-9 ? [list $ys [expr {$H + $oh}]] : {}}]
+    list $box [expr {$H + $oh - $ys >= [rule nwell_w] - 1e-9 ? $ys : {}}]
 }
 
 # The main nwell piece right of the island is cut off from the row's taps when a mirrored

@@ -42,8 +42,6 @@ namespace eval ds {
         via1_pad    0.32  \
         met2_w      0.14  \
         npc_s       0.27  \
-        npc_difflicon 0.09 \
-        poly_diff_s 0.075 \
     ]
     # licon.5a/5c, li.5, licon.8/8a, poly.1a, poly.8, poly.7 (diffusion past a gate), minimum
     # device widths of the kit's fet models, li.1, li.3, ct.1, diff/tap.8 (nwell over pdiff), licon.7, nsd.10b/psd.10b (a tap's minimum area, 0.07011),
@@ -57,7 +55,6 @@ namespace eval ds {
     # poly.1b (the lvt pfet's minimum gate length), lvtn.3b (an lvt gate and another one side by side
     # along a diffusion, S/D direction: Magic checks gate edge to gate edge)
     # licon.9 (a poly licon from psdm),
-    # licon.4 (a diffusion licon from npc), poly.4 (poly on field to diffusion),
     # via1 as Magic draws it (the 0.15 cut and its 0.055 enclosure), via1_pad: the met1 and met2
     # pads round it (0.085 enclosure of the cut on every side, via.5a/m2.5), m2.1, npc.2
     proc rule {name} { variable R; dict get $R $name }

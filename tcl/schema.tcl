@@ -10,7 +10,7 @@ namespace eval ds {
     variable pin_uses      {signal power ground}
     variable column_keys   {sd {slot kind p n reach strap} gate {slot kind net netp netn wp wn vtp vtn l} node {slot kind}}
     variable body_pins     {VPWR VGND VPB VNB}
-    variable levels        {nx n i l pc u pp p px t1 t2 t3 t4 t5}
+    variable levels        {nx n l pc u pp p px t1 t2 t3 t4 t5}
 }
 
 proc ds::fail {what field msg} {

@@ -52,7 +52,7 @@ dict create \
     islands {VDDL {slots {8 10} tap 13 maintap 43}} \
     polycontacts {A {slot 1} INB {slot 23} Q {slot 26} QB {slot 37}} \
     wires {
-        {layer li   net INB  path {{4 n} {8 n} {8 i}}}
+        {layer li   net INB  path {{4 n} {8 n}}}
         {layer met1 net INB  path {{8 n v} {23 n} {23 pc v}}}
         {layer li   net VDDL path {{10 n} {10 u}}}
         {layer li   net VDDL path {{13 n} {13 u}}}

@@ -41,7 +41,7 @@ dict create \
     islands {VDDL {slots {10 14} tap 17 maintap 51}} \
     polycontacts {A {slot 1} INB {slot 31} Q {slot 34} QB {slot 45}} \
     wires {
-        {layer li   net INB  path {{6 n} {10 n} {10 i}}}
+        {layer li   net INB  path {{6 n} {10 n}}}
         {layer met1 net INB  path {{10 n v} {31 n} {31 pc v}}}
         {layer li   net VDDL path {{14 n} {14 u}}}
         {layer li   net VDDL path {{17 n} {17 u}}}

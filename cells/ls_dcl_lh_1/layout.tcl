@@ -57,7 +57,7 @@ dict create \
     polycontacts {A {slot 1} INB {slot 23} INB.1 {slot 28} Q2 {slot 28 level pp} A1 {slot 31 pad x}
                   A.1 {slot 37} Q1.1 {slot 37 level pp} A2 {slot 40 pad x} Q1.2 {slot 43} A1.1 {slot 47}} \
     wires {
-        {layer li   net INB  path {{4 n} {8 n} {8 i}}}
+        {layer li   net INB  path {{4 n} {8 n}}}
         {layer met1 net INB  path {{8 n v} {23 n} {23 pc v} {28 pc v}}}
         {layer li   net VDDL path {{10 n} {10 u}}}
         {layer li   net VDDL path {{13 n} {13 u}}}

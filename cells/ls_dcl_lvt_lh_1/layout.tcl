@@ -55,7 +55,7 @@ dict create \
     polycontacts {A {slot 1} INB {slot 31} INB.1 {slot 34} Q2 {slot 34 level pp} A1 {slot 38 pad x}
                   A.1 {slot 44} Q1.1 {slot 44 level pp} A2 {slot 48 pad x} Q1.2 {slot 53} A1.1 {slot 57}} \
     wires {
-        {layer li   net INB  path {{6 n} {10 n} {10 i}}}
+        {layer li   net INB  path {{6 n} {10 n}}}
         {layer met1 net INB  path {{10 n v} {30 n} {30 pc} {31 pc v} {34 pc v}}}
         {layer li   net VDDL path {{14 n} {14 u}}}
         {layer li   net VDDL path {{17 n} {17 u}}}

@@ -55,7 +55,7 @@ dict create \
     polycontacts {A {slot 1} INB {slot 23} A.1 {slot 26} Q4.1 {slot 29} Q1 {slot 32} INB.1 {slot 36}
                   Q1.1 {slot 39} Q4 {slot 42} Q1.2 {slot 45} Q2 {slot 49}} \
     wires {
-        {layer li   net INB  path {{4 n} {8 n} {8 i}}}
+        {layer li   net INB  path {{4 n} {8 n}}}
         {layer met1 net INB  path {{8 n v} {23 n} {23 pc v}}}
         {layer met1 net INB  path {{36 pc v} {36 t1}}}
         {layer met2 net INB  path {{23 t1 v} {36 t1 v}}}

@@ -51,7 +51,7 @@ dict create \
     polycontacts {A {slot 1} INB {slot 31} A.1 {slot 34} Q4.1 {slot 37} Q1 {slot 40} INB.1 {slot 44}
                   Q1.1 {slot 47} Q4 {slot 50} Q1.2 {slot 53} Q2 {slot 57}} \
     wires {
-        {layer li   net INB  path {{6 n} {10 n} {10 i}}}
+        {layer li   net INB  path {{6 n} {10 n}}}
         {layer met1 net INB  path {{10 n v} {31 n} {31 pc v}}}
         {layer met1 net INB  path {{44 pc v} {44 t1}}}
         {layer met2 net INB  path {{31 t1 v} {44 t1 v}}}

@@ -54,7 +54,7 @@ Each built `.mag` carries two Magic properties, `drawshift_template` (the templa
 | `straps` | no | dict `NET {slots {S1 S2}}` | a horizontal li1 at pc_y, as tall as a poly contact's pad, from slot S1 to S2: joins an internal net's contact column to its poly contact (buf) |
 | `resistors` | no | dict `NAME {slot S half n\|p net NET l L}` | a vertical poly resistor (res_generic_po: poly under the POLYSHORT marker, 0.33 wide, body L long) in the n or p half: its outer contact on the half's rail (VGND / VPWR), its inner contact on NET (conb) |
 | `islands` | no | dict `NET {slots {A B} tap S maintap M}` | the n-row devices in slots A..B become PMOS in an nwell of their own tied to the power pin NET by an ntap at slot S; the main nwell is cut around it and tied by an ntap at slot M (level shifters, see templates.md) |
-| `wires` | no | list of `{layer li\|met1\|met2 net NET path {{SLOT LEVEL ?v?} ..}}` | li1, met1 or met2 paths, each step horizontal or vertical, at named heights (levels nx, n, i, l, pc, u, pp, p, px, t1..t5: templates.md and below; i: over a well island's contacts); a met1 point marked `v` gets an mcon onto the li1 below, a met2 point marked `v` a via1 with met1 and met2 pads (0.32 wide, 0.26 tall: 0.085 and 0.055 past the cut) onto the met1 below. met2 lines are 0.14 wide. `net` documents the intent (LVS proves it) |
+| `wires` | no | list of `{layer li\|met1\|met2 net NET path {{SLOT LEVEL ?v?} ..}}` | li1, met1 or met2 paths, each step horizontal or vertical, at named heights (levels nx, n, l, pc, u, pp, p, px, t1..t5: templates.md and below); a met1 point marked `v` gets an mcon onto the li1 below, a met2 point marked `v` a via1 with met1 and met2 pads (0.32 wide, 0.26 tall: 0.085 and 0.055 past the cut) onto the met1 below. met2 lines are 0.14 wide. `net` documents the intent (LVS proves it) |
 
 Column kinds. A column accepts the keys `slot kind net netp netn p n wp wn reach strap vtp vtn l`; a key that does not belong to its kind (`wp` on an `sd` column, `p` on a gate) is rejected, naming the column and key.
 
