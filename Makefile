@@ -23,6 +23,8 @@ ifeq ($(strip $(CELLS)),)
 $(error no cells: tclsh tcl/cells.tcl list failed)
 endif
 RETARGETER  := $(filter-out tcl/cells.tcl,$(wildcard tcl/*.tcl))
+# The stacked-row arrays of case c-01 (rows_<mode>.gds)
+STACK_SRC   := checks/stack_array.sh checks/stack_rows.tcl checks/place_array.py
 REFS_SRC    ?= ../shared/refs
 # The templates whose cells must abut a kit library, and that library (read at build time,
 # never copied into the repository): ds272 with sky130_fd_sc_hd from the kit, ds333 with
@@ -35,6 +37,13 @@ KIT_LEF_ds272 := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_h
 KIT_ds333   := sky130_fd_sc_hs
 KIT_GDS_ds333 := $(FLOW_HOME)/platforms/sky130hs/gds/sky130_fd_sc_hs.gds
 KIT_LEF_ds333 := $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef
+# The kit's logic cells that get a row of their own against ours in rows_kit (case c-01 part 2),
+# and the kit cells left out of it because they fail a deck on their own between the kit's taps
+# (each proven so by a make check job, <T>.rows_kit.skip.<cell>): hs dlygate4sd3_1, 3 x licon.11
+# in Magic's drc(full).
+ROWS_KIT      := nand2_1 inv_4 o21ai_1 nor2_1 a21oi_1 dfxtp_1 mux2_1 buf_1
+ROWS_SKIP_ds272 :=
+ROWS_SKIP_ds333 := dlygate4sd3_1
 
 .PHONY: all setup check refs clean views reports/pin_access.md reports/vs_kit.md reports/faults.md reports/gcd_synth.md
 all:
@@ -74,6 +83,13 @@ build/$(1)/ctx/all_abut.gds: $(foreach c,$(CELLS),build/$(1)/cells/$$($(1)_P)$(c
 	  "$$($(1)_ALL_ROW)" \
 	  $(foreach c,$(CELLS),--gds build/$(1)/cells/$$($(1)_P)$(c).gds --lef build/$(1)/cells/$$($(1)_P)$(c).lef)
 all: build/$(1)/ctx/all_abut.gds
+
+# Case c-01 (tests/jobs.d/rows.sh): every cell in three stacked rows sharing VPWR and VGND, over
+# and under itself (aligned), beside its own flip in x (fx), and the cells bound to upright rows
+# (tcl/rows.tcl) against all the others across both rails (mixed): checks/stack_rows.tcl.
+build/$(1)/ctx/rows_%.gds: $(foreach c,$(CELLS),build/$(1)/cells/$$($(1)_P)$(c).gds) $$(STACK_SRC)
+	checks/stack_array.sh $(1) $$* $$@
+all: $(foreach m,aligned fx mixed,build/$(1)/ctx/rows_$(m).gds)
 
 # The hand-written schematic with the template's devices (tcl/schematic.tcl): the LVS reference.
 build/$(1)/sch/%.spice: cells/%/schematic.spice templates/$(1).tcl tcl/schematic.tcl tcl/schema.tcl tcl/rules.tcl
@@ -137,6 +153,12 @@ build/$(1)/ctx/kit_abut.gds: $(foreach c,$(CELLS),build/$(1)/cells/$$($(1)_P)$(c
 	  --gds $(KIT_GDS_$(1)) $(foreach c,$(CELLS),--gds build/$(1)/cells/$$($(1)_P)$(c).gds) \
 	  --lef $(KIT_LEF_$(1)) $(foreach c,$(CELLS),--lef build/$(1)/cells/$$($(1)_P)$(c).lef)
 all: build/$(1)/ctx/kit_abut.gds
+# Case c-01 part 2: our cells in upright rows between rows of the kit's logic cells, across both
+# rails: a row of each named cell (ROWS_KIT) and of the kit cells closest to a row edge
+# (checks/kit_edge.py), then every other kit logic cell but those of ROWS_SKIP_<T>.
+build/$(1)/ctx/rows_kit.gds: $(foreach c,$(CELLS),build/$(1)/cells/$$($(1)_P)$(c).gds) $$(STACK_SRC) checks/kit_edge.py
+	checks/stack_array.sh $(1) kit $$@ $(KIT_$(1)) $(KIT_GDS_$(1)) $(KIT_LEF_$(1)) "$(ROWS_KIT)" "$(ROWS_SKIP_$(1))"
+all: build/$(1)/ctx/rows_kit.gds
 endef
 $(foreach t,$(KIT_ABUT),$(eval $(call kit_abut_rules,$(t))))
 all: refs
@@ -158,7 +180,7 @@ refs:
 # and view is the fresh parallel build the tree.fresh_build test asks for (a fresh clone in CI).
 FRESH_BUILD := $(if $(wildcard build),no,yes)
 check: all
-	FRESH_BUILD=$(FRESH_BUILD) FRESH_BUILD_FLAGS="$(filter -j%,$(MAKEFLAGS))" TEMPLATES="$(TEMPLATES)" LIB_CORNERS="$(LIB_CORNERS)" KIT_ABUT="$(KIT_ABUT)" KIT_LIBS="$(foreach t,$(KIT_ABUT),$(t):$(KIT_$(t)):$(KIT_GDS_$(t)):$(KIT_LEF_$(t)))" CELLS="$(CELLS)" LOGIC_CELLS="$(LOGIC_CELLS)" SHIFTER_CELLS="$(SHIFTER_CELLS)" TIE_CELLS="$(TIE_CELLS)" FILL_CELLS="$(FILL_CELLS)" SEQ_CELLS="$(SEQ_CELLS)" TAP=$(TAP) tests/run.sh
+	FRESH_BUILD=$(FRESH_BUILD) FRESH_BUILD_FLAGS="$(filter -j%,$(MAKEFLAGS))" TEMPLATES="$(TEMPLATES)" LIB_CORNERS="$(LIB_CORNERS)" KIT_ABUT="$(KIT_ABUT)" KIT_LIBS="$(foreach t,$(KIT_ABUT),$(t):$(KIT_$(t)):$(KIT_GDS_$(t)):$(KIT_LEF_$(t)))" ROWS_SKIP="$(foreach t,$(KIT_ABUT),$(foreach k,$(ROWS_SKIP_$(t)),$(t):$(k)))" CELLS="$(CELLS)" LOGIC_CELLS="$(LOGIC_CELLS)" SHIFTER_CELLS="$(SHIFTER_CELLS)" TIE_CELLS="$(TIE_CELLS)" FILL_CELLS="$(FILL_CELLS)" SEQ_CELLS="$(SEQ_CELLS)" TAP=$(TAP) tests/run.sh
 
 reports/pin_access.md: all
 	checks/pin_access_report.sh "$(TEMPLATES)" "$(LOGIC_CELLS) $(SHIFTER_CELLS) $(SEQ_CELLS) $(TIE_CELLS)" > $@

@@ -215,3 +215,68 @@ proc ds::fault::desc_cut_reset_stage {c t} {
     dict set c columns [lreplace $cols $i $i $col]
     return $c
 }
+
+# The well island where it stood before issue 19: 0.135 um above the VGND edge (diff/tap.9 kept
+# only from the ndiff of our own rows, at ndev.ylo), not from the kit's (hs: 0.135 um from the
+# edge; hd: 0.195). A description fault: the island's bottom is computed, not drawn.
+proc ds::fault::desc_island_low {c t} {
+    proc ::ds::island_bottom {t} {
+        set ibot [expr {max(0, [rule nwell_ndiff] - [dict get $t ndev ylo], [rule nwell_s] - [dict get $t nwell ylo])}]
+        set iylo [expr {max($ibot + [rule nwell_pdiff], [tap_edge])}]
+        list [expr {$iylo - [rule nwell_pdiff]}] $iylo
+    }
+    return $c
+}
+
+# The island's psdm across the VGND edge as before issue 19 (half an implant space past it,
+# where the row below's nsdm strip and a tap's psdm stand).
+proc ds::fault::desc_psdm_across {c t} {
+    proc ::ds::island_implants {island W H im} {
+        set ix0 [lindex [dict get $island box] 0]; set sx [dict get $island split]
+        lassign [dict get $island mainnsdm] nx0 ny0 - -
+        list NSDM [list 0 0 $ix0 [dict get $im nsdm_top]] NSDM [list $sx 0 $nx0 [dict get $im nsdm_top]] \
+             NSDM [dict get $island mainnsdm] PSDM [dict get $island mainpsdm] \
+             PSDM [list 0 [dict get $im psdm_bot] $nx0 $H] \
+             PSDM [list $ix0 0 $sx $H] {*}[dict get $island mainstrips]
+    }
+    return $c
+}
+
+# The n device row starting 0.10 um above the VGND edge: every n diffusion and n gate (and the
+# poly endcap below it) that starts at the row's bottom starts there (clean on its own, and
+# against the kit's fill; not against its own mirror image across VGND: difftap.3).
+proc ds::fault::ndev_low {geo t} {
+    set y0 [dict get $t ndev ylo]; set d [expr {$y0 - 0.10}]
+    set S {}
+    foreach sh [dict get $geo shapes] {
+        lassign $sh type x1 y1 x2 y2
+        if {($type in {ndiff nfet nfetlvt} && abs($y1 - $y0) < 1e-6) || ($type eq "poly" && abs($y1 - ($y0 - [ds::rule poly_endcap])) < 1e-6)} {
+            set sh [list $type $x1 [expr {$y1 - $d}] $x2 $y2]
+        }
+        lappend S $sh
+    }
+    if {$S eq [dict get $geo shapes]} { error "fault: no n device at the row's bottom" }
+    dict set geo shapes $S
+}
+
+# The island's well with the main nwell's overhang: 0.19 um past the VGND edge (the ndiff of
+# any row below comes within diff/tap.9).
+proc ds::fault::desc_island_edge {c t} {
+    proc ::ds::island_bottom {t} {
+        set iylo [expr {max([rule nwell_pdiff], [tap_edge])}]
+        list [expr {-[dict get $t nwell overhang]}] $iylo
+    }
+    return $c
+}
+
+# The hvtp band stopping 0.10 um short of the VPWR edge (the kit's hd band reaches it: hvtp.2
+# against an hd cell across VPWR).
+proc ds::fault::hvtp_short {geo t} {
+    set H [dict get $geo height]; set I {}; set n 0
+    foreach {l r} [dict get $geo implants] {
+        if {$l eq "HVTP" && abs([lindex $r 3] - $H) < 1e-6} { lset r 3 [expr {$H - 0.10}]; incr n }
+        lappend I $l $r
+    }
+    if {!$n} { error "fault: no hvtp band at the VPWR edge" }
+    dict set geo implants $I
+}

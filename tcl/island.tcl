@@ -26,14 +26,17 @@ proc ds::island_geometry {c t what} {
     dict merge $r [island_main_taps $c $t $what $net [dict get $d maintap]]
 }
 
-# The island's devices start one nwell enclosure above the cell's bottom edge: the well may
-# reach the edge (the row below's nwell is nwell.ylo away) and the island stays as low as it can.
-# Its well keeps one nwell-to-ndiff space (diff/tap.9) from the ndiff of a mirrored row below
-# and one nwell space from that row's nwell. Returns {well_bottom device_bottom}.
-# The devices also stay as far from the edge as a tap's diffusion (tap_edge): a row below puts its
-# nsdm strip half an implant space over the edge, and our psdm must enclose the pdiff past it.
+# The island's well bottom, above the cell's bottom edge, keeps diff/tap.9 from the ndiff of the
+# mirrored row below, which every cell (ours, hd's, hs's: down to 0.135 in hs's GDS) keeps at
+# least half a diffusion space (difftap.3 / 2) from the edge, and nwell.2a from that row's
+# nwell. It does not keep clear of another island across that edge: no row leaves room for
+# both that and the nwell above (docs/templates.md, "Island rows"), so a cell with an island
+# stands in upright rows only (row_faults: its LEF has no X symmetry). Its devices also stay as
+# far from the edge as a tap's diffusion (tap_edge): a row below puts its nsdm strip half an
+# implant space over the edge, and our psdm must enclose the pdiff past it.
+# Returns {well_bottom device_bottom}.
 proc ds::island_bottom {t} {
-    set ibot [expr {max(0, [rule nwell_ndiff] - [dict get $t ndev ylo], [rule nwell_s] - [dict get $t nwell ylo])}]
+    set ibot [expr {max(0, [rule nwell_ndiff] - [rule diff_s]/2.0, [rule nwell_s] - [dict get $t nwell ylo])}]
     set iylo [expr {max($ibot + [rule nwell_pdiff], [tap_edge])}]
     list [expr {$iylo - [rule nwell_pdiff]}] $iylo
 }
@@ -59,13 +62,15 @@ proc ds::island_devices {c t what net a b iylo} {
 }
 
 # The ntap lies on its side (licon.7's 0.12 enclosure in x) to stay low: as tall as its licon
-# (plus the area rule), its li1 one li1 space above the rail's. Returns {tx half_width y0 y1}.
+# (plus the area rule, in 0.01 steps so that the licon centres on the 5 nm grid), its li1 one
+# li1 space above the rail's, and no lower than the well's enclosure of it (as of the island's
+# pdiff, diff/tap.8) above the island's bottom. Returns {tx half_width y0 y1}.
 proc ds::island_ntap {c t what net s x1 ibot} {
     set tx [expr {$s*[dict get $t slot_pitch]}]
     set tw [expr {[rule licon] + 2*[rule tap_licon1]}]
-    set th [expr {max([rule licon], ceil([rule sdm_area]/$tw/0.005)*0.005)}]
+    set th [expr {max([rule licon], ceil([rule sdm_area]/$tw/0.01 - 1e-9)*0.01)}]
     set rli [expr {[dict get $t rail li_w]/2.0}]
-    set ty0 [expr {$rli + [rule li_s] + [rule li_licon1] - ($th - [rule licon])/2.0}]; set ty1 [expr {$ty0 + $th}]
+    set ty0 [expr {max($rli + [rule li_s] + [rule li_licon1] - ($th - [rule licon])/2.0, $ibot + [rule nwell_pdiff])}]; set ty1 [expr {$ty0 + $th}]
     set thl [expr {$tw/2.0}]
     if {$tx - $thl < $x1 + [rule diff_s] - 1e-9} {
         fail $what "islands.$net.tap" "the ntap at slot $s must sit right of the island's diffusion, one diffusion space ([rule diff_s] um) clear"
@@ -143,12 +148,17 @@ proc ds::draw_island_taps {k} {
 }
 
 # The island's pdiff gets psdm from its well's left edge to the split (joining the upper
-# band); the n row's nsdm runs left of the island and from the split on (over its ntap).
+# band), from the kit's nsdm strip along the VGND edge up (the row below's nsdm reaches half an
+# implant space over the edge, a tap's psdm starts there: psdm across the edge met it at an
+# offset, psdm.1/psdm.2); the n row's nsdm runs left of the island and from the split on (over
+# its ntap), and as that strip under the island.
 proc ds::island_implants {island W H im} {
     set ix0 [lindex [dict get $island box] 0]; set sx [dict get $island split]
     lassign [dict get $island mainnsdm] nx0 ny0 - -
+    set eh [edge_implant]
     list NSDM [list 0 0 $ix0 [dict get $im nsdm_top]] NSDM [list $sx 0 $nx0 [dict get $im nsdm_top]] \
+         NSDM [list $ix0 0 $sx $eh] \
          NSDM [dict get $island mainnsdm] PSDM [dict get $island mainpsdm] \
          PSDM [list 0 [dict get $im psdm_bot] $nx0 $H] \
-         PSDM [list $ix0 0 $sx $H] {*}[dict get $island mainstrips]
+         PSDM [list $ix0 $eh $sx $H] {*}[dict get $island mainstrips]
 }

@@ -6,6 +6,7 @@
 set ds_dir [file dirname [file normalize [info script]]]
 source [file join $ds_dir schema.tcl]
 source [file join $ds_dir geometry.tcl]
+source [file join $ds_dir rows.tcl]
 
 proc ds::um {v} { expr {round($v / 0.005)} }   ;# Magic internal units (5 nm with the kit's scalegrid)
 
@@ -16,7 +17,7 @@ proc ds::hints {geo} {
     return $hints
 }
 
-proc ds::paint_cell {name geo t} {
+proc ds::paint_cell {name geo t sym} {
     load $name -silent
     snap internal
     foreach s [dict get $geo shapes] {
@@ -41,7 +42,8 @@ proc ds::paint_cell {name geo t} {
     property FIXED_BBOX "0 0 [um $W] [um $H]"
     property LEFclass "CORE"
     property LEFsite [dict get $t site name]
-    property LEFsymmetry "X Y"
+    # X Y, or Y alone for a cell that must stand in upright rows only (tcl/rows.tcl)
+    property LEFsymmetry $sym
     box values 0 0 [um $W] [um $H]
 }
 
@@ -123,7 +125,7 @@ proc ds::retarget {template_file cell_file outdir {mutate {}}} {
     set here [pwd]
     cd $tmp
     random seed 1
-    paint_cell $name $geo $t
+    paint_cell $name $geo $t [lef_symmetry $c $t $geo]
     dict for {key v} $stamp { property $key $v }
     save $name
     fix_maskhints $name.mag $geo
