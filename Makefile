@@ -74,8 +74,8 @@ build/$(1)/ctx/abut_%.gds: build/$(1)/cells/$$($(1)_P)%.gds build/$(1)/cells/$$(
 
 # Every cell abutted in one row (a tap wherever the template's tap distance would be exceeded:
 # checks/tap_row.tcl), and a second, mirrored row of the same cells sharing the first row's
-# rail (flips in x are in abut_<cell>; an ls cell in ds272 must not sit over a flipped one:
-# docs/templates.md).
+# rail (flips in x are in abut_<cell>; a cell bound to upright rows stands there as its own twin:
+# docs/templates.md, "Row conventions").
 $(1)_ALL_ROW := $$(shell tclsh checks/tap_row.tcl templates/$(1).tcl $(TAP) $(filter-out $(TAP),$(CELLS)))
 build/$(1)/ctx/all_abut.gds: $(foreach c,$(CELLS),build/$(1)/cells/$$($(1)_P)$(c).gds) checks/place_array.py
 	@mkdir -p $$(@D)

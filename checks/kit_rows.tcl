@@ -13,8 +13,8 @@ set t [ds::read_dict_file $tfile]
 set p [dict get $t prefix]
 set tap ${kit}__tapvpwrvgnd_1; set k ${kit}__inv_1; set f ${kit}__fill_1
 set even {}; set odd {}
-# A cell with a well island is not flipped: its stacking rule (docs/templates.md, enforced on
-# placed blocks by checks/island_stacking.tcl) keeps its nwell cut from an x-flipped copy's.
+# A cell with a well island is not flipped. (Cells bound to upright rows, docs/templates.md "Row
+# conventions", stand in the mirrored rows here too: more than a placer may do with them.)
 foreach c [lrange $argv 2 end] {
     set d [ds::read_dict_file [ds::cells::path $c layout]]
     set n [dict get $d sites]

@@ -3,6 +3,7 @@
 # (row 0 upright, then mirrored and upright in turn: rows 0-1 share VPWR, rows 1-2 VGND, ...).
 #   tclsh checks/stack_rows.tcl aligned|fx|mixed TEMPLATE TAP CELL ...
 #   tclsh checks/stack_rows.tcl kit TEMPLATE KITLIB KITLEF "K ..." "SKIP ..." CELL ...
+#   tclsh checks/stack_rows.tcl bound TEMPLATE     (lists the cells bound to upright rows, and why)
 # Cells bound to upright rows (tcl/rows.tcl: their LEF has no X symmetry) never stand in a
 # mirrored row of these arrays but as a twin (the same cell at the same x across VPWR, as the
 # block flows place them), so every placement here is one a placer or the flows may make.
@@ -148,5 +149,13 @@ switch -- $mode {
             puts $r; puts $o
         }
     }
-    default { puts stderr "usage: stack_rows.tcl aligned|fx|mixed|kit TEMPLATE ..."; exit 2 }
+    bound {
+        # the cells bound to upright rows, and why (for reports/unmet.md and docs/templates.md)
+        foreach c [ds::cells::names] {
+            set d [ds::validate_cell [ds::read_dict_file [ds::cells::path $c layout]] $t]
+            set f [ds::row_faults $d $t [ds::cell_geometry $d $t]]
+            if {[llength $f]} { puts "$c: [join $f {; }]" }
+        }
+    }
+    default { puts stderr "usage: stack_rows.tcl aligned|fx|mixed|kit|bound TEMPLATE ..."; exit 2 }
 }

@@ -12,3 +12,10 @@ for t in $TEMPLATES; do
         job "$t.stacking.fault.$f" "tests/cases/island_stacking.sh $t $f $D/$t.$f.def && expect_caught '$t $f' 'STACKING: FAIL' tclsh $S $D/$t.$f.def templates/$t.tcl cells/*/layout.tcl"
     done
 done
+# OpenROAD's own placers honour the LEF: the bound cells, eight of each with inv_1 between, land
+# in upright rows only, and the placed DEF passes the rule; with a copy of the LEF whose bound
+# cells claim X symmetry, the placer puts some in mirrored rows, across a rail from others: caught.
+for t in $TEMPLATES; do
+    job "$t.stacking.placer" tests/cases/place_bound.sh $t build/views/lef/$t.lef $D/placer_$t
+    job "$t.stacking.fault.placer_xy" "mkdir -p $D && awk '/^MACRO/ { m = 1 } m && /SYMMETRY Y ;/ { sub(/SYMMETRY Y ;/, \"SYMMETRY X Y ;\") } { print }' build/views/lef/$t.lef > $D/$t.xy.lef && ! cmp -s build/views/lef/$t.lef $D/$t.xy.lef && expect_caught '$t bound cells claiming X symmetry, placed by OpenROAD' 'STACKING: FAIL' tests/cases/place_bound.sh $t $D/$t.xy.lef $D/placer_xy_$t"
+done

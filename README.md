@@ -55,11 +55,11 @@ level-converting lsdff_tspc_1, lspl_1 (`reports/unmet.md`).
 | folder | what |
 |---|---|
 | `templates/` | row templates as data (`ds272.tcl`, `ds333.tcl`); documented in `docs/templates.md` |
-| `tcl/` | the retargeter: `schema.tcl` (validation), `geometry.tcl` (symbolic to shapes, one `draw_*` procedure per layer group), `island.tcl` (well islands), `retarget.tcl` (Magic painting, .mag/GDS/LEF; each .mag stamped with its template and its source's SHA-1), `rules.tcl` (rule values), `cells.tcl` (the cell manifests: lists by role), `query.tcl` |
+| `tcl/` | the retargeter: `schema.tcl` (validation), `geometry.tcl` (symbolic to shapes, one `draw_*` procedure per layer group), `island.tcl` (well islands), `rows.tcl` (the row conventions a cell breaks: bound to upright rows, LEF symmetry), `retarget.tcl` (Magic painting, .mag/GDS/LEF; each .mag stamped with its template and its source's SHA-1), `rules.tcl` (rule values), `cells.tcl` (the cell manifests: lists by role), `query.tcl` |
 | `cells/` | one folder per cell: `layout.tcl` (symbolic description), `schematic.spice` (hand-written, the LVS reference), `model.v` (behavioural Verilog, power pins under `USE_POWER_PINS`), `manifest.tcl` (role, kit counterparts, VDDL range); `docs/cell-format.md`. Adding a cell is adding a folder |
 | `views/` | committed views: `lef/<T>.lef` (ds333 with its SITE; ds272 on the kit's unithd), `lib/<T>_<corner>.lib` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95; and `<corner>_vddl0v60`: the level shifters whose stated VDDL range reaches 0.60 V, characterized at VDDL 0.60 V for a near-threshold domain's crossings; and tt_025C_1v20, the two-supply block's VDDL domain at 1.20 V, only the logic cells that domain may hold); their generators `lef/make_lef.tcl`, `liberty/characterize.tcl` (with `liberty/common.tcl`: arcs, Liberty reading, the kit's grids; `liberty/sequential.tcl`: flip-flops' clock-to-Q, setup, hold, pulse widths, recovery, removal, clear; `liberty/dynamic.tcl`: pulsed latches, the pulse generator and the dynamic cells' stated limits) |
 | `sim/` | `sim.tcl`, the one simulation layer every ngspice driver uses (namespace `sim`): file helpers, the corner table (tt, ss, ff, ss_cold, tt_lv at 1.20 V, and tt/ss/ff at VDDL 0.60 V), Magic netlist clean-up, `.subckt` ports and devices, the trimmed model deck, the ngspice runner with its log check, Verilog ports and functions |
-| `checks/` | runners: DRC (`drc_magic.sh`, `drc_klayout.sh`), `extract.sh`, `lvs.sh`, `sim_vs_model.sh`, `dc_test.tcl`, `no_devices.tcl`, `pin_access.py`, `pin_access_drt.sh`, `place_array.py`, `lef_vs_gds.py`, `lef_openroad.sh`, `liberty_resim.tcl`, `liberty_sta.tcl`, `compare_views.tcl`, `xor_kit.py`, `models_yosys.sh`, `domain_cross.tcl`, block sign-off; `faults.tcl` (damaged copies) |
+| `checks/` | runners: DRC (`drc_magic.sh`, `drc_klayout.sh`), `extract.sh`, `lvs.sh`, `sim_vs_model.sh`, `dc_test.tcl`, `no_devices.tcl`, `pin_access.py`, `pin_access_drt.sh`, `place_array.py`, `stack_rows.tcl` with `stack_array.sh` and `kit_edge.py` (the stacked-row arrays of case c-01), `island_stacking.tcl` (the row rule on a placed DEF), `lef_vs_gds.py`, `lef_openroad.sh`, `liberty_resim.tcl`, `liberty_sta.tcl`, `compare_views.tcl`, `xor_kit.py`, `models_yosys.sh`, `domain_cross.tcl`, block sign-off; `faults.tcl` (damaged copies) |
 | `bench/` | ngspice benches: `vs_kit.tcl` (ours against the kit's cells; a gate of several inputs arc by arc), `seq_report.sh` with `seq_vs_kit.tcl` and `seq_energy.tcl` (dfxtp_1 against the kit's, reports/sequentials.md), `vs_kit_liberty.tcl` (the same from the Liberty files), `liberty_vs_kit.sh` (the characterizer on a kit cell), `shifters.tcl` (level shifters: one-session VDDL sweep, temperature, energy, static current, hold), `sequentials.tcl` (the dynamic sequentials' margins: shortest capturing pulse, longest held phase, keeper, pulse margin; `-check` proves the manifests' limits), `shifter_drafts/` (release-2 shifter schematics before layout) |
 | `flow/` | the OpenROAD blocks (`run_block.sh` with `DS_DESIGN=block|dual|gcd`: design, Yosys and OpenROAD scripts, merge and sign-off); `platform.tcl`: the flow's cell roles (tap, fills, tie, shifters, driver, dont_use, the router's no-access list) from the manifests; `design/dual.tcl` and `domains.tcl`: the two-supply block and its VDDL domain; `sta_domains.tcl`: STA across both domains; `kit_block.sh`: ORFS's gcd with our cells in the kit's rows; `kit_ref.sh`: ORFS's gcd on the kit's own platforms (the reference row of reports/block.md) |
 | `tests/` | `run.sh` (the runner), `lib.sh`, `jobs.d/` (job groups), `cases/` (our own inputs), `fixtures/` |
@@ -71,9 +71,26 @@ level-converting lsdff_tspc_1, lspl_1 (`reports/unmet.md`).
 For every cell in both templates (see the job names in `build/tests/results.txt`):
 - DRC zero errors, Magic `drc(full)` and KLayout `sky130A_mr.drc` (feol, beol, offgrid on): each
   cell between tap cells, each cell in a two-row array with itself flipped in x, all cells of a
-  template abutted in two mirrored rows, and every cell inside four stacked, mirrored rows of the
+  template abutted in two mirrored rows, every cell inside four stacked, mirrored rows of the
   kit's own cells (ds272: hd, ds333: hs; kit taps at the row ends, diagonal kit neighbours across
-  every rail: `checks/kit_rows.tcl`).
+  every rail: `checks/kit_rows.tcl`), and every cell in stacked rows that share both rails, as any
+  placer may put them (case c-01, `checks/stack_rows.tcl`; jobs `<T>.rows_*`): over and under
+  itself (rows N, FS, N) and beside its own flip in x; a cell bound to upright rows (below) with
+  its twin across VPWR, against every other cell of ours across both rails, and against the kit's
+  logic cells across both rails (a row each of nand2_1, inv_4, o21ai_1, nor2_1, a21oi_1, dfxtp_1,
+  mux2_1, buf_1 and of the kit cells nearest a row edge, then every other single-height kit logic
+  cell; hs dlygate4sd3_1 is left out, as it fails Magic's deck on its own, which a job proves).
+- Row conventions (docs/templates.md, "Row conventions"): a cell whose edges break one stands in
+  upright rows only; its LEF has `SYMMETRY Y`, no X. Such are the level shifters with a well island
+  (ls_conv_lh_1, ls_rcc_lh_1, ls_dcl_lh_1 and their lvt options) in both templates, and in ds272
+  every other shifter too (hvtp cut round their standard-Vt PMOS, lvtn 0.055 um from VGND). No row
+  has room for a well island that could face another across VGND (ds272 would need 0.635 + 0.84 +
+  1.27 + 0.19 = 2.935 um for the island alone; ds333, with the strip over its cut, 3.395 um): two of
+  them in rows N, FS, N (case c-01 as issue 19 gives it) are not clean, and not a placement the LEF
+  allows. OpenROAD's own placers keep them in upright rows (jobs `<T>.stacking.placer`, with a
+  fault LEF claiming X symmetry caught); `checks/island_stacking.tcl` judges every placed block,
+  across both rails; the one adjacency it accepts is the block flows' twin (the same cell at the
+  same x across VPWR, clean).
 - LVS match (netgen, kit setup) against the hand-written schematic with the template's devices
   (`ds_nfet`/`ds_pfet` resolved by `tcl/schematic.tcl`); tap: its stated shorts; fill:
   no element at all; conb_1: its two resistors.

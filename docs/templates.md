@@ -11,11 +11,11 @@ A template is a Tcl dict (`templates/<name>.tcl`). The retargeter contains no te
 | Boundary | Magic `FIXED_BBOX 0 0 W H`; LEF `SIZE W BY H`, `ORIGIN 0 0` |
 | Rails | VGND centred on y = 0 and VPWR centred on y = H (li1 and met1), spanning x 0..W |
 | nwell | x from -0.19 to W+0.19, y from `nwell.ylo` to H+0.19. Neighbours and mirrored rows therefore merge their nwell |
-| LEF | `CLASS CORE`, `SYMMETRY X Y`, `SITE <site name>`; supply pins have `SHAPE ABUTMENT`. The LEF declares the SITE only when the template owns it (`site own 1`, ds333); ds272 uses the kit's `unithd` from the tech LEF and declares none, so a user's hd floorplan keeps one row set |
+| LEF | `CLASS CORE`, `SYMMETRY X Y` (`SYMMETRY Y` alone for a cell bound to upright rows: "Row conventions" below), `SITE <site name>`; supply pins have `SHAPE ABUTMENT`. The LEF declares the SITE only when the template owns it (`site own 1`, ds333); ds272 uses the kit's `unithd` from the tech LEF and declares none, so a user's hd floorplan keeps one row set |
 | Body pins | VPB = nwell (0, nwell.ylo)-(W, H); VNB = pwell (0, 0)-(W, ndev.yhi) |
 | Implants at the rails | nsdm and psdm reach 0.19 (half of nsdm.2/psdm.2) past the bottom and top edges, as the kit's cells do; a tap cell keeps the kit's strips (nsdm -0.19..0.19 at VGND, psdm H-0.19..H+0.19 at VPWR) and its taps stand 0.315 from the edge (0.19 + psd.5a/nsd.5a 0.125) |
 | Threshold flavours | template `vt`: default flavour per device type and an optional full-width band (docs/cell-format.md, Threshold flavours) |
-| Kit abutment | `make check` jobs <T>.kit_abut: four stacked rows (upright, mirrored) of the kit's own cells, its tap at both row ends (the core-edge rows included), each of our cells against the kit tap, beside a kit cell and with kit fill cells diagonally across every rail (checks/kit_rows.tcl); both decks report 0; and in a real block: ORFS's gcd on the kit's own platform with our cells mixed in (`make check` jobs block.kit.<T>, flow/kit_block.sh) |
+| Kit abutment | `make check` jobs <T>.kit_abut: four stacked rows (upright, mirrored) of the kit's own cells, its tap at both row ends (the core-edge rows included), each of our cells against the kit tap, beside a kit cell and with kit fill cells diagonally across every rail (checks/kit_rows.tcl); both decks report 0; every cell in stacked rows that share both rails, against itself, our other cells and the kit's logic cells (`make check` jobs <T>.rows_*: "Row conventions" below); and in a real block: ORFS's gcd on the kit's own platform with our cells mixed in (`make check` jobs block.kit.<T>, flow/kit_block.sh) |
 
 ## ds272: source row, 2.72 um, abuts sky130_fd_sc_hd
 
@@ -113,23 +113,79 @@ alone, so one description builds in both rows:
 
 | Item | Value | Rule |
 |---|---|---|
-| Island bottom | max(0.34 - ndev.ylo, 1.27 - nwell.ylo, 0), and its PMOS no lower than a tap (0.315): well 0.135 from the edge in both rows | diff/tap.9 to the ndiff of a mirrored row below; nwell.2a to its nwell; the row below's nsdm strip reaches 0.19 over the edge |
-| Island PMOS | pdiff from 0.315 up (bottom + 0.18) | diff/tap.8 |
-| Island ntap | on its side: 0.41 x 0.18, licon enclosed 0.12 in x; li1 one li1 space above the VGND rail's li1 | licon.7, nsd.10b |
-| Island height | at least 0.84 (ds272 0.135..0.975 with a 0.42 PMOS) | nwell.1 |
+| Island bottom | max(0.34 - 0.135, 1.27 - nwell.ylo, 0), and its PMOS no lower than a tap (0.315): well 0.205 from the edge in both rows. 0.135 is how close the ndiff of any row below may come to the shared edge: half a diffusion space, as our cells keep it and as the kit's do (hs's diffusion comes down to 0.135 um from VGND, hd's to 0.195: `python3 checks/kit_edge.py` names the cells). Until issue 19 the island kept 0.34 from our own ndiff only (0.34 - ndev.ylo: 0.135 from the edge), and hs o21ai_1 across VGND gave Magic diff/tap.9 | diff/tap.9 to the ndiff of a mirrored row below; nwell.2a to its nwell; the row below's nsdm strip reaches 0.19 over the edge |
+| Island PMOS | pdiff from 0.385 up (bottom + 0.18) | diff/tap.8 |
+| Island ntap | on its side: 0.41 x 0.18, licon enclosed 0.12 in x (0.18 tall: the area rule's 0.172 in 0.01 steps, so that the licon centres on the 5 nm grid); li1 one li1 space above the VGND rail's li1, and no lower than the well's 0.18 enclosure above the island's bottom (y 0.385..0.565) | licon.7, nsd.10b |
+| Island height | at least 0.84 (both rows 0.205..1.045 with a 0.42 PMOS) | nwell.1 |
 | Island top limit | H - 0.19 - 1.27 (ds272 1.26, ds333 1.87): the mirrored row above's nwell starts 0.19 below the shared rail | nwell.2a |
 | Main nwell cut | from 1.27 left of the island to 1.27 right of it; a left piece narrower than 1.27 + 0.19 is left out | nwell.2a |
-| Top strip | ds333: a full-width main-nwell strip from the island top + 1.27 up to H + 0.19 (3.33 - 2.215 + 0.19 >= 0.84), so the row edge above the cut is plain nwell. ds272: no room (needs 0.84 + 1.27 + 0.84 over 2.805 um): the cut reaches the row edge | nwell.1, nwell.2a |
-| Implants | psdm over the island from its left edge to halfway between its pdiff and its ntap, joining the upper psdm band; nsdm left of the island and from that split on; nsdm around the main-nwell ntap up to the cell's right edge, psdm band cut around it | nsdm/psdm.1, .5a |
+| Top strip | ds333: a full-width main-nwell strip from the island top + 1.27 up to H + 0.19 (3.52 - 2.315 = 1.205 >= 0.84), so the row edge above the cut is plain nwell. ds272: no room (1.045 + 1.27 + 0.84 = 3.155 > 2.91): the cut reaches the row edge | nwell.1, nwell.2a |
+| Implants | psdm over the island from its left edge to halfway between its pdiff and its ntap, joining the upper psdm band, from 0.19 above the VGND edge up (the kit's nsdm strip, -0.19..0.19, runs under it: a psdm column across the edge met a tap's psdm, which starts at 0.19, at an offset: psdm.1/psdm.2 in `make check` job <T>.rows_mixed); nsdm left of the island and from that split on; nsdm around the main-nwell ntap up to the cell's right edge, psdm band cut around it | nsdm/psdm.1, .2, .5a |
 | VDDL | a met1 pin of its own over the island (level u), joined to the island's source and ntap by li1; never on the rails | |
 
-**Stacking rule (ds272 only).** Because the cut reaches the row edge in ds272, two island cells in
-adjacent (mirrored) rows must sit with their cuts aligned (the same cell at the same x, not flipped
-in x against each other), or with their cuts at least 1.27 um apart; otherwise the two rows' nwell
-edges meet closer than nwell.2a. Any other cell above or below is fine. `make check` proves the
-aligned case (`all_abut`, `abut_ls_conv_lh_1`) and the ds333 case for any neighbour, and
-`checks/island_stacking.tcl` enforces the rule on a placed DEF: the block flow runs it after routing
-(a shifted or x-flipped pair, written at test time by `tests/cases/island_stacking.sh`, is caught).
+## Row conventions: what may stand across a rail (both templates)
+
+A block's rows alternate upright (N) and mirrored (FS): rows 0-1 share a VPWR rail, rows 1-2 a
+VGND rail, and a placer puts any cell of the library, at any x, across either rail from any other.
+A cell is clean against every such neighbour when its edges keep the row's conventions, which our
+other cells and the kit's keep too: diffusion at least half a diffusion space (0.135) inside the
+edge; nwell from nwell.ylo up and 0.19 past the VPWR edge, full width; nsdm and psdm strips 0.19
+past the edges; and each threshold implant either the full-width band the template draws at that
+edge (ds272: hvtp from 1.25 up to the VPWR edge, as hd) or at least half an implant space (0.19)
+inside the edge (ds333's lvtn round its NMOS at 0.37, as hs's; hd draws no lvtn).
+
+Cells that break one (`tclsh checks/stack_rows.tcl bound templates/<T>.tcl` lists them, with
+why; `tcl/rows.tcl` decides):
+- **a well island** (ls_conv_lh_1, ls_rcc_lh_1, ls_dcl_lh_1 and their lvt options, both rows):
+  another island across the VGND rail stands 2 x 0.205 = 0.41 um away, where nwell.2a wants 1.27;
+  in ds272 the nwell cut also reaches the VPWR edge, so two island cells across VPWR at different x
+  leave nwell notches and slivers (nwell.1, nwell.2a);
+- **hvtp in pieces at the VPWR edge** (ds272: every cell with standard-Vt PMOS, whose band is cut
+  round them: all eleven shifters): two such cells across VPWR at an x offset leave hvtp pieces
+  closer than 0.38 or touching at a corner (hvtp.1, hvtp.2);
+- **lvtn within 0.19 of the VGND edge** (ds272: the lvt NMOS of ls_conv_lvt_lh_1, ls_rcc_lvt_lh_1,
+  ls_dcl_lvt_lh_1, ls_vbuf_lvt_lh_1/_2 start at ndev.ylo 0.235, Magic grows their lvtn 0.18: 0.055
+  from the edge): two across VGND are 0.11 apart (lvtn.2, 0.38).
+
+**Why no geometry makes an island cell free** (work the numbers; nwell.1 0.84, nwell.2a 1.27, the
+kit's nwell overhang 0.19). Facing another island across VGND, each island keeps half an nwell
+space from the edge: bottom >= 0.635; it is at least 0.84 tall: top >= 1.475. Facing whatever is
+across VPWR, it keeps 1.27 from the nwell of the row above, which comes 0.19 below that rail: top
+<= H - 0.19 - 1.27 (ds272 1.26 < 1.475: no room at all). ds333 has room for the island (1.475 <=
+1.87), but not for the strip that keeps its cut from the VPWR edge (without it two island cells
+across VPWR at different x fail as in ds272): 1.475 + 1.27 + 0.84 = 3.585 > H + 0.19 = 3.52. A
+strip 0.065 past the kit's overhang merges with any row across VPWR, but where none is (the rows
+at the core's edge) two such cells within 1.27 um of each other leave a 0.065 um step between
+them (nwell.2a: measured on a first try of it, commit e7099a5, reverted). A free island cell needs
+a row of 0.635 + 0.84 + 1.27 + 0.84 - 0.19 = 3.395 um. The hvtp and lvtn pieces have no fix
+either: pieces that end at arbitrary x meet another cell's at every offset a placer may pick, and
+the lvt NMOS cannot start higher without losing their width (ndev.yhi 0.885 is fixed by the poly
+contacts above).
+
+**What holds instead.** Such a cell is *bound to upright rows*: its LEF has `SYMMETRY Y` (no X), so
+a placer may stand it in N rows only (and flip it in x), and two N rows never touch. Across both
+of its rails then stand only cells that keep the conventions, and a bound cell is clean against
+those: `make check` jobs <T>.rows_mixed (every bound cell against every other cell of ours across
+both rails) and <T>.rows_kit (against the kit's logic cells: a row of each of hd/hs nand2_1,
+inv_4, o21ai_1, nor2_1, a21oi_1, dfxtp_1, mux2_1, buf_1 and of the kit cells whose diffusion or
+implants come nearest a row edge, then every other single-height kit logic cell, each row between
+two rows of ours, so across VGND and VPWR). OpenROAD's placers honour it (job <T>.stacking.placer:
+global and detailed placement of eight of each bound cell put them all in N rows; with the LEF
+claiming X symmetry, job <T>.stacking.fault.placer_xy, they stand in mirrored rows across rails
+from each other and are caught). Case c-01's arrangement (the same cell in rows N, FS, N) is not
+clean for these cells and is not a placement the LEF allows.
+
+The one exception, made on purpose by the block flows (flow/vddl.tcl, flow/domains.tcl): a bound
+cell's **twin**, the same cell at the same x in the mirrored row above, sharing its VPWR rail,
+flipped in y only (N with FS, FN with S): the two are mirror images, clean in both decks (jobs
+<T>.rows_aligned, <T>.rows_fx, rows 0-1). Nothing bound may stand across the twin's VGND rail.
+`checks/island_stacking.tcl` judges a placed DEF by these rules, across both rails (a bound cell
+in a mirrored row that is no twin, or two bound cells in adjacent rows closer in x than 1.27 +
+2 x 0.19 that are not twins, fail); the block flow runs it after routing.
+
+Every other cell is free: `make check` jobs <T>.rows_aligned and <T>.rows_fx stack each cell
+over and under itself (N, FS, N) and beside its own flip in x, <T>.rows_kit puts it between the
+kit's rows; both decks report 0.
 
 Wires and metal pins use named heights: n = ndev.ylo + 0.30, p = pdev.yhi - 0.30 (one met1 space
 clear of the rails' met1), pc = pc_y, l and u halfway between, and nx = ndev.ylo + 0.565,
