@@ -7,7 +7,10 @@
 # at the same x in the mirrored row above, sharing its VPWR rail, flipped in y only (N with FS,
 # FN with S): mirror images, clean in both decks (make check jobs <T>.rows_aligned.*).
 # Any two such cells in adjacent rows that are not twins must stand at least
-# nwell.2a + 2 nwell overhangs apart in x (their wells and implants do not reach further).
+# nwell.2a + 2 nwell overhangs apart in x (their wells and implants do not reach further); but
+# across a VPWR rail two cells of two twin pairs may stand closer (the flows put pairs side by
+# side): each pair is mirror-symmetric about that rail, so what one pair shows the other at the
+# rail is what two such cells show each other side by side in one upright row (any placement).
 # Prints "STACKING: ok (...)" or "STACKING: FAIL (...)"; any unreadable input is a failure.
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl schema.tcl]
@@ -43,6 +46,9 @@ proc twins {a b H} {
     expr {$ma eq $mb && abs($xa - $xb) < 1e-6 && abs($yb - $ya - $H) < 1e-6 && "$oa $ob" in {{N FS} {FN S}}}
 }
 set bad {}; set pairs 0
+# the members of twin pairs
+set paired {}
+foreach i $inst { foreach j $inst { if {[twins $i $j $H]} { lappend paired [lindex $i 0] [lindex $j 0] } } }
 foreach i $inst {
     lassign $i ni - xi yi oi wi
     # mirrored rows: only as the twin of the cell below
@@ -56,13 +62,14 @@ foreach i $inst {
         if {[string compare $ni $nj] >= 0 || abs(abs($yi - $yj) - $H) > 1e-6} continue
         incr pairs
         if {[twins $i $j $H] || [twins $j $i $H]} continue
+        set rail [expr {(($yi < $yj) == ($oi in {N FN})) ? "VPWR" : "VGND"}]
+        if {$rail eq "VPWR" && $ni in $paired && $nj in $paired} continue
         set gap [expr {max($xi, $xj) - min($xi + $wi, $xj + $wj)}]
         if {$gap < $reach - 1e-6} {
-            lappend bad [format "%s and %s in adjacent rows across the %s rail, %s in x (want %.2f um apart, or twins)" $ni $nj \
-                [expr {(($yi < $yj) == ($oi in {N FN})) ? "VPWR" : "VGND"}] \
+            lappend bad [format "%s and %s in adjacent rows across the %s rail, %s in x (want %.2f um apart, or twins)" $ni $nj $rail \
                 [expr {$gap < 0 ? "overlapping" : [format "%.3f um apart" $gap]}] $reach]
         }
     }
 }
 if {[llength $bad]} { fail "[llength $bad] fault(s): [join [lrange $bad 0 2] {; }]" }
-puts "STACKING: ok ([llength $inst] cells bound to upright rows, $pairs in adjacent rows, all twins or apart)"
+puts "STACKING: ok ([llength $inst] cells bound to upright rows, $pairs pairs in adjacent rows: twins, twin pairs across VPWR or apart)"

@@ -179,9 +179,13 @@ The one exception, made on purpose by the block flows (flow/vddl.tcl, flow/domai
 cell's **twin**, the same cell at the same x in the mirrored row above, sharing its VPWR rail,
 flipped in y only (N with FS, FN with S): the two are mirror images, clean in both decks (jobs
 <T>.rows_aligned, <T>.rows_fx, rows 0-1). Nothing bound may stand across the twin's VGND rail.
+Twin pairs may stand side by side (the flows do): each pair is mirror-symmetric about its VPWR
+rail, so two pairs show each other at that rail what two bound cells show each other side by
+side in one upright row (the all_abut array holds every cell so, twice, sharing VPWR).
 `checks/island_stacking.tcl` judges a placed DEF by these rules, across both rails (a bound cell
 in a mirrored row that is no twin, or two bound cells in adjacent rows closer in x than 1.27 +
-2 x 0.19 that are not twins, fail); the block flow runs it after routing.
+2 x 0.19 that are neither twins nor, across VPWR, members of two twin pairs, fail); the block
+flow runs it after routing.
 
 Every other cell is free: `make check` jobs <T>.rows_aligned and <T>.rows_fx stack each cell
 over and under itself (N, FS, N) and beside its own flip in x, <T>.rows_kit puts it between the
