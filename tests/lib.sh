@@ -128,3 +128,28 @@ fault_seq_bench() {
     expect_caught "$f by the stated limits" "LIMITS $t $c: FAIL" \
         tclsh bench/sequentials.tcl -src $t -check 1 -pex $c=$out/ext/${p}${c}_pex.spice -out $out/bench $c
 }
+
+# Case c-01 arrays (tests/jobs.d/rows.sh).
+fault_rows() {  # TEMPLATE MODE CELL FAULT magic|klayout: the array with CELL's damaged copy in
+    local t=$1 m=$2 c=$3 f=$4 deck=$5 p; p=$(q templates/$t.tcl prefix)
+    local out; out=$(build_fault $t $c $f rows_$m.$deck) || { echo "$out"; exit 2; }
+    local ka=(); [ $m = kit ] && ka=($(kit_of $t) x x)
+    DS_CELLS_FIRST=$out/cells DS_ROWS=build/$t/ctx/rows_$m.rows checks/stack_array.sh $t $m $out/rows_$m.gds "${ka[@]}" || exit 2
+    local rpt=$out/rows_$m.$deck; [ $deck = klayout ] && rpt=$PWD/$rpt.lyrdb || rpt=$rpt.txt
+    expect_caught "$c $f in rows_$m by $deck DRC" "DRC $deck ${p}rows_$m: [1-9][0-9]* errors" \
+        checks/drc_$deck.sh $out/rows_$m.gds ${p}rows_$m $rpt
+}
+kit_of() {  # TEMPLATE -> KITLIB KIT.gds KIT.lef (from KIT_LIBS)
+    local e; for e in ${KIT_LIBS:-}; do IFS=: read -r a b c d <<< "$e"; [ "$a" = "$1" ] && echo "$b $c $d"; done
+}
+kit_skip() {  # TEMPLATE KITCELL: the kit cell between the kit's taps fails a deck on its own
+    local t=$1 k=$2 out=build/tests/rows_skip/$1.$2 lib gds lef
+    read -r lib gds lef <<< "$(kit_of $t)"
+    mkdir -p $out
+    $PYTHON checks/place_array.py $out/skip.gds skip_$k $(q templates/$t.tcl height) \
+        "${lib}__tapvpwrvgnd_1 ${lib}__$k ${lib}__tapvpwrvgnd_1" --gds $gds --lef $lef || exit 2
+    checks/drc_magic.sh $out/skip.gds skip_$k $out/magic.txt; local a=$?
+    checks/drc_klayout.sh $out/skip.gds skip_$k $PWD/$out/klayout.lyrdb; local b=$?
+    (( a == 1 || b == 1 )) && { echo "$k fails on its own: left out of rows_kit"; return 0; }
+    echo "$k is clean on its own: it belongs in rows_kit (ROWS_SKIP_$t)"; return 1
+}
