@@ -30,7 +30,7 @@ proc ds::island_geometry {c t what} {
 # mirrored row below, which every cell (ours, hd's, hs's: down to 0.135 in hs's GDS) keeps at
 # least half a diffusion space (difftap.3 / 2) from the edge, and nwell.2a from that row's
 # nwell. It does not keep clear of another island across that edge: no row leaves room for
-# both that and the nwell above (docs/templates.md, "Island rows"), so a cell with an island
+# both that and the nwell above (docs/templates.md, "Row conventions"), so a cell with an island
 # stands in upright rows only (row_faults: its LEF has no X symmetry). Its devices also stay as
 # far from the edge as a tap's diffusion (tap_edge): a row below puts its nsdm strip half an
 # implant space over the edge, and our psdm must enclose the pdiff past it.
@@ -85,8 +85,8 @@ proc ds::island_ntap {c t what net s x1 ibot} {
 # Where the row is tall enough, the main nwell keeps a full-width strip (one nwell width
 # tall, one nwell space above the island) along the top edge: a cell above then sees a plain
 # row edge whatever sits there. In a lower row (ds272) there is no room for it, and the
-# cut's edges reach the top edge: two such cells stacked in adjacent rows must then be
-# placed with their cuts aligned (docs/templates.md).
+# cut's edges reach the top edge. (Either way a cell with an island stands in upright rows
+# only, and across VPWR from another only as its twin: docs/templates.md, "Row conventions".)
 proc ds::island_box {t what net x0 top ibot tap} {
     lassign $tap tx thl - ty1
     set e [rule nwell_pdiff]

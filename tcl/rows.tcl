@@ -4,7 +4,7 @@
 # (ours and the kit's). A cell that breaks one can face only cells that keep it, never another
 # of its own kind, and no rule of the kit's can make the placer keep them apart but one: a LEF
 # MACRO without X symmetry stands in upright rows only, and two upright rows never touch.
-# Sourced after geometry.tcl. (docs/templates.md, "Island rows".)
+# Sourced after geometry.tcl. (docs/templates.md, "Row conventions".)
 namespace eval ds {}
 
 # The row conventions a cell breaks, as sentences (empty: it keeps them all):
