@@ -1,8 +1,21 @@
-# The stacking rule of well-island cells (checks/island_stacking.tcl, also run by the block flow):
-# placements written at test time (tests/cases/island_stacking.sh, into build/) must pass when
-# aligned and be caught when shifted by a site or flipped in x.
+# The row rule of cells bound to upright rows (a well island, hvtp/lvtn pieces at a row edge:
+# tcl/rows.tcl; checks/island_stacking.tcl, also run by the block flow on its placed DEF), in
+# both templates, on placements written at test time (tests/cases/island_stacking.sh, into
+# build/): the flows' twins (one pair, two side by side) and two cells a row apart pass; a twin shifted by a site or flipped
+# in x (across VPWR) and case c-01's third row (across VGND) are caught.
 S="checks/island_stacking.tcl"; D=build/tests/stacking
-job "stacking.aligned" "tests/cases/island_stacking.sh aligned $D/aligned.def && tclsh $S $D/aligned.def templates/ds272.tcl cells/*/layout.tcl"
-for f in misaligned_shift misaligned_flip; do
-    job "stacking.fault.$f" "tests/cases/island_stacking.sh $f $D/$f.def && expect_caught '$f' 'STACKING: FAIL' tclsh $S $D/$f.def templates/ds272.tcl cells/*/layout.tcl"
+for t in $TEMPLATES; do
+    for f in aligned apart pairs; do
+        job "$t.stacking.$f" "tests/cases/island_stacking.sh $t $f $D/$t.$f.def && tclsh $S $D/$t.$f.def templates/$t.tcl cells/*/layout.tcl"
+    done
+    for f in misaligned_shift misaligned_flip vgnd; do
+        job "$t.stacking.fault.$f" "tests/cases/island_stacking.sh $t $f $D/$t.$f.def && expect_caught '$t $f' 'STACKING: FAIL' tclsh $S $D/$t.$f.def templates/$t.tcl cells/*/layout.tcl"
+    done
+done
+# OpenROAD's own placers honour the LEF: the bound cells, eight of each with inv_1 between, land
+# in upright rows only, and the placed DEF passes the rule; with a copy of the LEF whose bound
+# cells claim X symmetry, the placer puts some in mirrored rows, across a rail from others: caught.
+for t in $TEMPLATES; do
+    job "$t.stacking.placer" tests/cases/place_bound.sh $t build/views/lef/$t.lef $D/placer_$t
+    job "$t.stacking.fault.placer_xy" "mkdir -p $D && awk '/^MACRO/ { m = 1 } m && /SYMMETRY Y ;/ { sub(/SYMMETRY Y ;/, \"SYMMETRY X Y ;\") } { print }' build/views/lef/$t.lef > $D/$t.xy.lef && ! cmp -s build/views/lef/$t.lef $D/$t.xy.lef && expect_caught '$t bound cells claiming X symmetry, placed by OpenROAD' 'STACKING: FAIL' tests/cases/place_bound.sh $t $D/$t.xy.lef $D/placer_xy_$t"
 done

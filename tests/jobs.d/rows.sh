@@ -1,0 +1,37 @@
+# Case c-01 (issue 19): every cell in stacked rows that share both rails, as a placed block has
+# them (checks/stack_rows.tcl, built by make: build/<T>/ctx/rows_<mode>.gds), in both decks:
+#   aligned  each cell over and under itself (N, FS, N); a cell bound to upright rows (tcl/rows.tcl)
+#            with its twin across VPWR only
+#   fx       the same, each cell beside its own flip in x
+#   mixed    the bound cells against all the others across both rails
+#   kit      our cells in upright rows between rows of the kit's logic cells (hd for ds272, hs for
+#            ds333), across VGND and VPWR
+# Each array is caught failing with a damaged copy of one cell put in (fault_rows), and each kit
+# cell left out of the kit array is proven to fail a deck on its own (rows_kit.skip); the helpers
+# fault_rows and kit_skip are in tests/lib.sh.
+for t in $TEMPLATES; do
+    p=$(tclsh tcl/query.tcl templates/$t.tcl prefix)
+    modes="aligned fx mixed"; [[ " ${KIT_ABUT:-} " == *" $t "* ]] && modes="$modes kit"
+    for m in $modes; do
+        job "$t.rows_$m.drc_magic"   checks/drc_magic.sh   build/$t/ctx/rows_$m.gds ${p}rows_$m $L/$t.rows_$m.drc_magic.txt
+        job "$t.rows_$m.drc_klayout" checks/drc_klayout.sh build/$t/ctx/rows_$m.gds ${p}rows_$m $PWD/$L/$t.rows_$m.drc_klayout.lyrdb
+    done
+    # the n device row at 0.10 um from VGND: difftap.3 with its mirror (aligned, fx)
+    for m in aligned fx; do
+        for d in magic klayout; do job "$t.rows_$m.fault.ndev_low.drc_$d" fault_rows $t $m inv_1 ndev_low $d; done
+    done
+    # a bound cell's island past the VGND edge (Magic), its psdm across that edge (KLayout: psdm.1/.2 against our taps)
+    job "$t.rows_mixed.fault.island_edge.drc_magic"   fault_rows $t mixed ls_conv_lh_1 desc_island_edge magic
+    job "$t.rows_mixed.fault.psdm_across.drc_klayout" fault_rows $t mixed ls_dcl_lh_1 desc_psdm_across klayout
+    if [[ " $modes " == *" kit "* ]]; then
+        # the island back at 0.135 um: diff/tap.9 against the kit's ndiff (Magic); KLayout: the lvt
+        # island's lvtn against hs's lvtn (ds333), the hvtp band short of hd's at VPWR (ds272)
+        job "$t.rows_kit.fault.island_low.drc_magic" fault_rows $t kit ls_conv_lh_1 desc_island_low magic
+        if tclsh tcl/query.tcl templates/$t.tcl vt pfet band > /dev/null 2>&1; then
+            job "$t.rows_kit.fault.hvtp_short.drc_klayout" fault_rows $t kit inv_1 hvtp_short klayout
+        else
+            job "$t.rows_kit.fault.island_low.drc_klayout" fault_rows $t kit ls_conv_lvt_lh_1 desc_island_low klayout
+        fi
+    fi
+done
+for e in ${ROWS_SKIP:-}; do job "${e%%:*}.rows_kit.skip.${e#*:}" kit_skip ${e%%:*} ${e#*:}; done
