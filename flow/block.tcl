@@ -31,7 +31,12 @@ proc stage {name body} {
 }
 # DS_THREADS: threads for OpenROAD (default 1: make check runs many jobs at once).
 set_thread_count [expr {[info exists ::env(DS_THREADS)] ? $::env(DS_THREADS) : 1}]
-proc die {msg} { puts "BLOCK-ERROR: $msg"; exit 1 }
+# On an error the database is kept (DS_OUT/failed.odb) for a look at what went wrong.
+proc die {msg} {
+    puts "BLOCK-ERROR: $msg"
+    if {[catch {write_db $::out/failed.odb}]} { puts "BLOCK-ERROR: no database written" }
+    exit 1
+}
 metric template $T
 metric util_target $util
 

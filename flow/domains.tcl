@@ -8,8 +8,8 @@
 #   two gap rows without rows (OpenROAD's -gap): the band's nwells are VDDL, the core's VPWR;
 #   the shelf: the first two core rows (upright and mirrored, sharing a VPWR rail); the level
 #     shifters stand there in pairs, one cell kind per pair at one x (the island-stacking rule),
-#     so that one met2 stub per pair joins both VDDL pins to the band's top VDDL rail (via1 at
-#     each end) across the gap (domains::deliver);
+#     so that one met3 stub per pair joins both VDDL pins to the band's top VDDL rail (via1 and
+#     via2 at each end) across the gap (domains::deliver);
 #   the core rows (VPWR): the rest, with the core grid (followpins, met4/met5 straps, pins met5).
 # VGND of the band and of the core meet through met2 bars across the gap (via1 on both rails).
 # The VDDL pin's centre and a special wire's met2 boxes: flow/vddl.tcl.
@@ -17,8 +17,9 @@ source [file join [file dirname [file normalize [info script]]] vddl.tcl]
 namespace eval domains {
     variable region PD_LO
     variable gap_rows 2
-    variable stub_w 0.48       ;# met2 stub and bar width (um)
+    variable stub_w 0.48       ;# met3 stub and met2 bar width (um)
     variable strap {w 1.6 pitch 27.0 core_offset 13.5 band_offset 6.75}
+    variable met5 {w 1.6 pitch 10 offset 5}   ;# the core grid's met5 straps; pitch and offset in rows
     variable clear 1.6         ;# stubs and bars keep this far (um) from any met4 strap axis
     variable band {}           ;# {x1 y1 x2 y2} of the band (dbu)
     variable shelf {}          ;# y of the shelf's bottom edge (dbu)
@@ -45,17 +46,28 @@ proc domains::floorplan {util site sitew H margin} {
     lassign [areas] alo ahi
     set u [expr {$util / 100.0}]
     set W [expr {ceil(sqrt(($alo + $ahi) / $u) / $sitew) * $sitew}]
-    # The shelf holds the shifter pairs side by side (one width per pair), with room to step
-    # off the taps and the straps: at least 1.5 x their widths.
+    # The shelf holds the shifter pairs side by side, each with its tap cell, each stepped off
+    # the met4 strap axes (an axis every half strap pitch of either grid, a stub clear of each
+    # by `clear`: up to 2 x clear lost per pair), with a quarter more room to step off the
+    # row taps and the other pairs: the die is at least that wide.
     set block [ord::get_db_block]; set dbu [$block getDbUnitsPerMicron]
+    set tapw [expr {[[[ord::get_db] findMaster [dict get $::ROLE tap]] getWidth] / double($dbu)}]
     set ws 0.0
     foreach i [$block getInsts] {
-        if {[regexp {^ls_\d+$} [$i getName]]} { set ws [expr {$ws + ([[$i getMaster] getWidth] / 2.0 / $dbu) + $sitew}] }
+        if {[regexp {^ls_(\d+)$} [$i getName] -> k] && $k % 2 == 0} {
+            variable clear
+            set ws [expr {$ws + [[$i getMaster] getWidth] / double($dbu) + $tapw + 2 * $clear}]
+        }
     }
-    set W [expr {max($W, ceil(1.5 * $ws / $sitew) * $sitew)}]
+    set W [expr {max($W, ceil(1.25 * $ws / $sitew) * $sitew)}]
     set nb [expr {max(2, int(ceil($alo / $u / $W / $H)))}]
     if {$nb % 2} { incr nb }
     set nh [expr {max(2, int(ceil($ahi / $u / $W / $H)))}]
+    # The core grid's met5 straps (domains::pdn: VPWR and VGND half a pitch apart, the first at
+    # the offset) need the core that tall: a wide shelf must not leave it too low (PDN-0185).
+    variable met5
+    set tall [expr {([dict get $met5 offset] + [dict get $met5 pitch] / 2.0) * $H + [dict get $met5 w]}]
+    set nh [expr {max($nh, int(ceil($tall / $H)) - $nb - $gap_rows)}]
     set x0 [expr {ceil($margin / $sitew) * $sitew}]; set y0 [expr {ceil($margin / $H) * $H}]
     set x1 [expr {$x0 + $W}]; set yb [expr {$y0 + $nb * $H}]
     set y1 [expr {$yb + ($gap_rows + $nh) * $H}]
@@ -234,7 +246,8 @@ proc domains::pdn {H railw} {
     define_pdn_grid -name grid -voltage_domains CORE -pins met5
     add_pdn_stripe -grid grid -layer met1 -width $railw -followpins
     add_pdn_stripe -grid grid -layer met4 -width [dict get $strap w] -pitch [dict get $strap pitch] -offset [dict get $strap core_offset]
-    add_pdn_stripe -grid grid -layer met5 -width 1.6 -pitch [expr {10 * $H}] -offset [expr {5 * $H}]
+    variable met5
+    add_pdn_stripe -grid grid -layer met5 -width [dict get $met5 w] -pitch [expr {[dict get $met5 pitch] * $H}] -offset [expr {[dict get $met5 offset] * $H}]
     add_pdn_connect -grid grid -layers {met1 met4}
     add_pdn_connect -grid grid -layers {met4 met5}
     define_pdn_grid -name band -voltage_domains $region -pins met4
@@ -244,36 +257,53 @@ proc domains::pdn {H railw} {
     pdngen
 }
 
-# After the grids: per shifter pair a met2 stub from the band's top VDDL rail up over both
-# VDDL pins (via1 on each and on the rail); VGND bars across the gap. Checks that nothing of
-# another net's met2 comes within 0.3 um of them. Returns {stubs bars}.
+# After the grids: per shifter pair a met3 stub from the band's top VDDL rail up over both
+# VDDL pins (a via1 + via2 stack on each and on the rail); VGND bars on met2 across the gap,
+# clear of the shifter pairs. The stubs are met3, not met2: OpenROAD's placement check counts
+# a vertical met2 supply wire over a cell with met1 or met2 pins as a blocked cell, pixel by
+# pixel (DPL-0010 "Blocked layers"), and a pair's stub cannot help crossing its own cells.
+# Checks that nothing of another supply's met2 or met3 comes within 0.3 um of them.
+# Returns {stubs bars}.
 proc domains::deliver {H} {
     variable stubs; variable band; variable shelf; variable stub_w
     set block [ord::get_db_block]
     set tech [[ord::get_db] getTech]
-    set m2 [$tech findLayer met2]; set via [$tech findVia M1M2_PR]
+    set m2 [$tech findLayer met2]; set m3 [$tech findLayer met3]
+    set via1 [$tech findVia M1M2_PR]; set via2 [$tech findVia M2M3_PR]
     set hw [expr {[um $stub_w] / 2}]
     set railv [expr {[lindex $band 3] - [um $H]}]   ;# the band's top VDDL rail
     set railg [lindex $band 3]                      ;# the band's top VGND rail
-    set boxes {}   ;# {net x1 y1 x2 y2}
+    set boxes {}   ;# {net layer x1 y1 x2 y2}
+    # a via stack's met2 pad (the larger of via1's and via2's)
+    set pad {{x y} { list [expr {$x - [domains::um 0.14]}] [expr {$y - [domains::um 0.185]}] [expr {$x + [domains::um 0.14]}] [expr {$y + [domains::um 0.185]}] }}
     set vddl [$block findNet VDDL]; set vgnd [$block findNet VGND]
     set sv [odb::dbSWire_create $vddl ROUTED]
+    set spans {}   ;# x ranges (dbu) of the shifter pairs' stubs, kept clear by the bars
     foreach s $stubs {
         lassign $s x pins
         set ytop [expr {[tcl::mathfunc::max {*}[lmap p $pins { lindex $p 1 }]] + [um 0.3]}]
-        odb::dbSBox_create $sv $m2 [expr {$x - $hw}] [expr {$railv - [um 0.3]}] [expr {$x + $hw}] $ytop STRIPE
-        odb::dbSBox_create $sv $via $x $railv STRIPE
-        foreach p $pins { odb::dbSBox_create $sv $via {*}$p STRIPE }
-        lappend boxes [list VDDL [expr {$x - $hw}] [expr {$railv - [um 0.3]}] [expr {$x + $hw}] $ytop]
+        odb::dbSBox_create $sv $m3 [expr {$x - $hw}] [expr {$railv - [um 0.3]}] [expr {$x + $hw}] $ytop STRIPE
+        lappend boxes [list VDDL met3 [expr {$x - $hw}] [expr {$railv - [um 0.3]}] [expr {$x + $hw}] $ytop]
+        foreach p [concat [list [list $x $railv]] $pins] {
+            odb::dbSBox_create $sv $via1 {*}$p STRIPE
+            odb::dbSBox_create $sv $via2 {*}$p STRIPE
+            lappend boxes [concat VDDL met2 [apply $pad {*}$p]]
+        }
     }
-    # VGND bars: midway between strap axes, clear of the stubs, three across the width.
+    # VGND bars: midway between strap axes, clear of the stubs and off the shifters' columns
+    # (a met2 bar reaches into the shelf's first row: the same placement check), three across.
     set sg [odb::dbSWire_create $vgnd ROUTED]
     set axes [lsort -integer [strap_axes]]
+    set ls {}
+    foreach i [$block getInsts] {
+        if {[regexp {^ls_\d+$} [$i getName]]} { set bb [$i getBBox]; lappend ls [list [$bb xMin] [$bb xMax]] }
+    }
     set cand {}
     foreach a [lrange $axes 0 end-1] b [lrange $axes 1 end] {
         set x [expr {($a + $b) / 2}]
         set ok 1
         foreach s $stubs { if {abs($x - [lindex $s 0]) < [um 2.0]} { set ok 0 } }
+        foreach r $ls { if {$x + $hw > [lindex $r 0] - [um 0.46] && $x - $hw < [lindex $r 1] + [um 0.46]} { set ok 0 } }
         if {$ok} { lappend cand $x }
     }
     if {[llength $cand] < 1} { error "domains: no room for a VGND bar across the gap" }
@@ -281,21 +311,23 @@ proc domains::deliver {H} {
     set bars [lsort -unique [lmap k {0 1 2} { lindex $cand [expr {$k * ($n - 1) / 2}] }]]
     foreach x $bars {
         odb::dbSBox_create $sg $m2 [expr {$x - $hw}] [expr {$railg - [um 0.3]}] [expr {$x + $hw}] [expr {$shelf + [um 0.3]}] STRIPE
-        odb::dbSBox_create $sg $via $x $railg STRIPE
-        odb::dbSBox_create $sg $via $x $shelf STRIPE
-        lappend boxes [list VGND [expr {$x - $hw}] [expr {$railg - [um 0.3]}] [expr {$x + $hw}] [expr {$shelf + [um 0.3]}]]
+        odb::dbSBox_create $sg $via1 $x $railg STRIPE
+        odb::dbSBox_create $sg $via1 $x $shelf STRIPE
+        lappend boxes [list VGND met2 [expr {$x - $hw}] [expr {$railg - [um 0.3]}] [expr {$x + $hw}] [expr {$shelf + [um 0.3]}]]
     }
-    # Nothing of another supply on met2 within 0.3 um (the grids' via stacks).
+    # Nothing of another supply on met2 or met3 within 0.3 um (the grids' via stacks).
     set g [um 0.3]
     foreach pn {VPWR VGND VDDL} {
         foreach sw [[$block findNet $pn] getSWires] {
             if {$sw eq $sv || $sw eq $sg} continue
-            foreach bb [vddl::met2_boxes $sw $m2] {
-                lassign $bb ax1 ay1 ax2 ay2
-                foreach box $boxes {
-                    lassign $box net x1 y1 x2 y2
-                    if {$net ne $pn && $ax1 < $x2 + $g && $ax2 > $x1 - $g && $ay1 < $y2 + $g && $ay2 > $y1 - $g} {
-                        error "domains: $net met2 at ($x1 $y1 $x2 $y2) runs into $pn met2 at ($ax1 $ay1 $ax2 $ay2)"
+            foreach lay [list $m2 $m3] {
+                foreach bb [vddl::met2_boxes $sw $lay] {
+                    lassign $bb ax1 ay1 ax2 ay2
+                    foreach box $boxes {
+                        lassign $box net ln x1 y1 x2 y2
+                        if {$ln eq [$lay getName] && $net ne $pn && $ax1 < $x2 + $g && $ax2 > $x1 - $g && $ay1 < $y2 + $g && $ay2 > $y1 - $g} {
+                            error "domains: $net $ln at ($x1 $y1 $x2 $y2) runs into $pn $ln at ($ax1 $ay1 $ax2 $ay2)"
+                        }
                     }
                 }
             }

@@ -13,12 +13,11 @@ source [file join [file dirname [file normalize [info script]]] .. tcl cells.tcl
 namespace eval platform {
     # The one list of cells our block flows leave out because OpenROAD's detailed router cannot
     # reach or leave one of their pins. Each is a row of reports/unmet.md; take a cell off here
-    # when its fix lands.
-    #   dfxtp_1: access points found, but no route out of D, CLK or Q without a DRC violation
-    #     (the cell's met2 tracks t1..t5 cover its pins and its met1 closes them in: drt leaves
-    #     met1 shorts across the rails; a 12-flop shift register at 30 % keeps ~20 in ds272).
+    # when its fix lands. Empty: dfxtp_1, the last on it (drt left met1 shorts at its D, CLK
+    # and Q in ds272, all five met2 tracks crossing them), was redrawn so that its pins keep
+    # a met2 column free (cells/dfxtp_1/layout.tcl) and routes in both rows.
     # DS_NO_ACCESS (a list, possibly empty) replaces it, to show the failures.
-    variable no_access {dfxtp_1}
+    variable no_access {}
     if {[info exists ::env(DS_NO_ACCESS)]} { set no_access $::env(DS_NO_ACCESS) }
 }
 

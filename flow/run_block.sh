@@ -59,7 +59,7 @@ dual)
     top=ds_dual src=$out/dual.v period=${DS_PERIOD:-10} domains=1
     tclsh flow/design/dual.tcl $p "$src" "$lib" > "$out/design.txt" || fail "design: $(cat "$out/design.txt")"
     cat "$out/design.txt"
-    use_cells=$(sed -n 's/^dual: .*: [0-9]* crossings, logic \(.*\), shifters \(.*\), flip-flop \(.*\)$/\1 \2 \3/p' "$out/design.txt" | sed 's/ none$//')
+    use_cells=$(sed -n 's/^dual: cells //p' "$out/design.txt")
     [ -n "$use_cells" ] || fail "design: no cell list in $out/design.txt"
     use_cells="$use_cells $(role tie)"
     put "no_access $(tclsh flow/platform.tcl '' no_access)" ;;

@@ -76,7 +76,7 @@ proc vddl::place {insts xfrac} {
     return [list [expr {double($col) / $dbu}]]
 }
 
-# The met2 boxes {x1 y1 x2 y2} (dbu) of a special wire: its met2 wires and its vias' met2 pads.
+# The boxes {x1 y1 x2 y2} (dbu) of a special wire on one layer (met2 or another): its wires and its vias' pads.
 proc vddl::met2_boxes {swire m2} {
     set boxes {}
     foreach b [$swire getWires] {

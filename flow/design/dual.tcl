@@ -1,60 +1,67 @@
 # The two-supply test block ds_dual, generated from the cell manifests (so that a new cell
 # joins it with no edit here):   tclsh flow/design/dual.tcl PREFIX OUT.v ?LIBERTY?
+# It holds one instance or more of every row cell of the library (the tap and the fills are
+# placed by the flow, the tie by synthesis):
 #   ds_dual_lo (the VDDL domain): an 8-bit adder s = a + b + ci (Yosys/abc maps it onto our
-#       gates) and one instance of every logic cell the flow may use, its inputs from x;
-#   its NC outputs (the sum and the cells' outputs folded onto NC bits by XOR) each cross
-#       into the VPWR domain through a level shifter, the shifter cells taken in turn, one
-#       cell per pair of crossings (ls_<k>, in the top module; flow/domains.tcl stands each
-#       pair in one column of the two rows above the VDDL band);
-#   ds_dual_hi (the VPWR domain): three registers (Yosys maps them onto our flip-flop) on the
-#       shifted signals with flop-to-flop paths, clocked by clk (the clock tree is built from
-#       our clkbuf cells by CTS), and two tie outputs; while no flip-flop may be used (the
-#       no-access list) an XOR of the shifted signals instead, timed against a virtual clock.
-# Cells the block leaves out (manifest dont_use; the router's no-access list of
-# flow/platform.tcl) are neither instantiated here nor chosen by synthesis (flow/synth.tcl).
+#       gates) and one instance of every logic cell, its inputs from x;
+#   its N outputs (the sum and the cells' outputs folded onto N bits by XOR) each cross into
+#       the VPWR domain through a level shifter: every shifter cell in one pair of crossings
+#       (ls_<k>, in the top module; flow/domains.tcl stands each pair in one column of the two
+#       rows above the VDDL band, fed VDDL by one met2 stub);
+#   ds_dual_hi (the VPWR domain): one instance of every sequential cell on the shifted signals
+#       (a flip-flop clocked by clk, its clear on rst_n; a pulse generator on clk; a latch
+#       enabled by the pulse generator's pulse), a 4-bit register ring that Yosys maps onto the
+#       plain flip-flop (flop-to-flop paths), the outputs XOR-folded onto q, and two tie
+#       outputs. The clock tree is built from our clkbuf cells by CTS.
+# Only the router's no-access list (flow/platform.tcl) keeps a cell out (dont_use keeps a cell
+# from synthesis, not from an instance); such a cell is named on the "left out" line.
+# Prints "dual: cells C1 C2 ..." (every cell the netlist instantiates, without prefix).
 source [file join [file dirname [file normalize [info script]]] .. platform.tcl]
 source [file join [file dirname [file normalize [info script]]] .. .. sim sim.tcl]
 lassign $argv P out lib
 if {$out eq ""} { puts stderr "usage: tclsh flow/design/dual.tcl PREFIX OUT.v ?LIBERTY?"; exit 2 }
 set R [platform::roles $P]
 set strip {{P l} { lmap c $l { string range $c [string length $P] end } }}
-set skip [apply $strip $P [concat [dict get $R dont_use] [dict get $R no_access]]]
+set noap [apply $strip $P [dict get $R no_access]]
+set skip $noap
 # With LIBERTY, only cells it holds (a cell folder newer than the committed views joins when
 # they are regenerated).
+set nolib {}
 if {$lib ne ""} {
     set have [lmap {- c} [regexp -all -inline {\n\s*cell \(\"?([^\")]+)\"?\)} [sim::readfile $lib]] { set c }]
-    foreach c [ds::cells::names] { if {"$P$c" ni $have} { lappend skip $c } }
+    foreach c [ds::cells::names] {
+        if {[dict get [ds::cells::manifest $c] role] in {tap fill}} continue
+        if {"$P$c" ni $have} { lappend skip $c; lappend nolib $c }
+    }
 }
-# The cells this floorplan has been signed off with. With this session's further gates
-# (a21o_1 a22oi_1 and2_1 mux2_1 nand2_2 nor2_2 o21a_1 o22ai_1 or2_1 xnor2_1 xor2_1) and shifters
-# in it, placement failed (ds272 GPL-0305 diverged, ds333 DPL-0033): a row of reports/unmet.md;
-# the cells left out are named in design.txt.
-set tried {a21oi_1 buf_1 buf_4 clkbuf_1 clkbuf_4 inv_1 inv_2 inv_4 nand2_1 nand3_1 nor2_1 nor3_1 o21ai_1 ls_conv_lh_1 ls_conv_lvt_lh_1}
-set untried [lmap c [concat [ds::cells::list_cells logic] [ds::cells::list_cells shifter]] { expr {$c in $skip || $c in $tried ? [continue] : $c} }]
-set logic [lmap c [ds::cells::list_cells logic] { expr {$c in $skip || $c ni $tried ? [continue] : $c} }]
-set shifters [lmap c [ds::cells::list_cells shifter] { expr {$c in $skip || $c ni $tried ? [continue] : $c} }]
-set flops [lmap c [ds::cells::list_cells seq] { expr {$c in $skip ? [continue] : $c} }]
+set pick {{role} { lmap c [ds::cells::list_cells $role] { expr {$c in $::skip ? [continue] : $c} } }}
+set logic    [apply $pick logic]
+set shifters [apply $pick shifter]
+set seqs     [apply $pick seq]
 if {![llength $shifters]} { puts stderr "dual: no level shifter the flow may use"; exit 1 }
-# The flip-flop with a plain clock and data pin (no clear), if the flow may use one: the
-# VPWR domain's registers; without one that domain is combinational (no clock, no CTS).
+# The register ring's flip-flop: a plain one (no clear) synthesis may pick.
 set ff ""
-foreach c $flops {
+foreach c $seqs {
     set m [ds::cells::manifest $c]
-    if {![dict exists $m ff clear]} { set ff $c; break }
+    if {[ds::cells::seq_kind $c] eq "ff" && ![dict exists $m ff clear] && ![dict get $m dont_use]} { set ff $c; break }
 }
+# The crossings' drivers: the strongest buffer (buf_<n>, the largest n).
+set obuf [lindex [lsort -dictionary [lsearch -all -inline -glob $logic buf_*]] end]
+proc ports {c} { sim::verilog_ports [sim::verilog_module [ds::cells::path $c model] $c] }
 
 # Every logic cell once, inputs from x (taken in turn), each output a bit of y.
 set NX 6
 set inst {}; set ny 0; set k 0
 foreach c $logic {
-    lassign [sim::verilog_ports [sim::verilog_module [ds::cells::path $c model] $c]] ins outs
+    lassign [ports $c] ins outs
     set conn {}
     foreach p $ins { lappend conn ".$p\(x\[[expr {$k % $NX}]\])"; incr k }
     foreach p $outs { lappend conn ".$p\(y\[$ny\])"; incr ny }
     lappend inst "    $P$c c_$c ([join $conn {, }]);"
 }
-set NS 9            ;# adder sum bits
-set N 8             ;# crossings (an even number: shifters stand in pairs)
+set NS 9                              ;# adder sum bits
+set N [expr {2 * [llength $shifters]}] ;# crossings: one pair per shifter cell
+set N [expr {max($N, 8)}]
 # Bit k of {y, s} goes to crossing k mod N.
 set fold {}
 for {set i 0} {$i < $N} {incr i} { dict set fold $i {} }
@@ -62,34 +69,90 @@ for {set k 0} {$k < $NS + $ny} {incr k} {
     dict lappend fold [expr {$k % $N}] [expr {$k < $NS ? "s\[$k\]" : "y\[[expr {$k - $NS}]\]"}]
 }
 
+# Every sequential cell once in the VPWR domain, data from d (taken in turn): pulse generators
+# first (the latches' enables), then the rest.
+set hinst {}; set nz 0; set k 0; set pulse ""; set clear 0
+set order [concat [lmap c $seqs { expr {[ds::cells::seq_kind $c] eq "pulse" ? $c : [continue]} }] \
+                  [lmap c $seqs { expr {[ds::cells::seq_kind $c] ne "pulse" ? $c : [continue]} }]]
+foreach c $order {
+    set m [ds::cells::manifest $c]; set kind [ds::cells::seq_kind $c]
+    lassign [ports $c] ins outs
+    set ck [ds::cells::clock $c]
+    set conn {}
+    foreach p $ins {
+        if {$p eq $ck} {
+            set net [expr {$kind eq "latch" && $pulse ne "" ? $pulse : "clk"}]
+        } elseif {$kind eq "ff" && [dict exists $m ff clear] && $p eq [string trimleft [dict get $m ff clear] !]} {
+            # the clear from rst_n through a register of the plain flip-flop, if there is one
+            # (a reset released in step with the clock: recovery and removal flop to flop)
+            set net [expr {$ff ne "" ? "rst_q" : "rst_n"}]; set clear 1
+        } else {
+            set net "d\[[expr {$k % $N}]\]"; incr k
+        }
+        lappend conn ".$p\($net\)"
+    }
+    foreach p $outs {
+        if {$kind eq "pulse" && $pulse eq "" && $p eq [ds::cells::out $c]} {
+            set pulse pulse_$c
+            lappend conn ".$p\($pulse\)"
+        } else {
+            lappend conn ".$p\(z\[$nz\])"; incr nz
+        }
+    }
+    lappend hinst "    $P$c s_$c ([join $conn {, }]);"
+}
+set clocked [expr {[llength $order] > 0 || $ff ne ""}]
+set RW 4    ;# the register ring's width
+
 set f [open $out w]
 puts $f "// ds_dual, written by flow/design/dual.tcl $P (do not edit): $N crossings, [llength $logic] logic cells"
-puts $f "// in the VDDL domain, shifters [join $shifters {, }], flip-flop [expr {$ff eq "" ? "none" : $ff}]."
+puts $f "// in the VDDL domain, shifters [join $shifters {, }]; sequential [join $order {, }]; register flip-flop [expr {$ff eq "" ? "none" : $ff}]."
 puts $f "module ds_dual_lo (input \[7:0\] a, input \[7:0\] b, input ci, input \[[expr {$NX - 1}]:0\] x,"
 puts $f "                   output \[[expr {$N - 1}]:0\] o);"
 puts $f "    wire \[[expr {$NS - 1}]:0\] s = a + b + ci;"
 puts $f "    wire \[[expr {$ny - 1}]:0\] y;"
-dict for {i terms} $fold { puts $f "    assign o\[$i\] = [join $terms { ^ }];" }
+if {$obuf ne ""} {
+    # Each crossing leaves through the strongest buffer: the shifters stand in one row across
+    # the die, far from most of the band (a weak gate at 1.20 V broke the shifters' input slew).
+    puts $f "    wire \[[expr {$N - 1}]:0\] ob;"
+    dict for {i terms} $fold { puts $f "    assign ob\[$i\] = [join $terms { ^ }];" }
+    for {set i 0} {$i < $N} {incr i} { puts $f "    $P$obuf ob_$i (.A(ob\[$i\]), .X(o\[$i\]));" }
+} else {
+    dict for {i terms} $fold { puts $f "    assign o\[$i\] = [join $terms { ^ }];" }
+}
 puts $f [join $inst \n]
 puts $f "endmodule"
 puts $f ""
+set hports "[expr {$clocked ? "input clk, " : ""}][expr {$clear ? "input rst_n, " : ""}]"
+puts $f "module ds_dual_hi (${hports}input \[[expr {$N - 1}]:0\] d, output \[[expr {$N - 1}]:0\] q, output \[1:0\] k);"
+# q: the shifted bits mixed (every crossing observed), the sequential outputs and the ring folded in.
+set qf {}
+for {set i 0} {$i < $N} {incr i} { dict set qf $i [list "d\[$i\]" "d\[[expr {($i + 1) % $N}]\]"] }
+if {$nz} {
+    puts $f "    wire \[[expr {$nz - 1}]:0\] z;"
+    if {$pulse ne ""} { puts $f "    wire $pulse;" }
+    puts $f [join $hinst \n]
+    for {set i 0} {$i < $nz} {incr i} { dict lappend qf [expr {$i % $N}] "z\[$i\]" }
+}
+if {$ff ne "" && $clear} {
+    puts $f "    reg rst_q;"
+    puts $f "    always @(posedge clk) rst_q <= rst_n;"
+}
 if {$ff ne ""} {
-    puts $f "module ds_dual_hi (input clk, input \[[expr {$N - 1}]:0\] d, output \[[expr {$N - 1}]:0\] q, output \[1:0\] k);"
-    puts $f "    reg \[[expr {$N - 1}]:0\] r0, r1, r2;"
+    puts $f "    reg \[[expr {$RW - 1}]:0\] r0, r1, r2;"
     puts $f "    always @(posedge clk) begin"
-    puts $f "        r0 <= d ^ {r2\[0\], r2\[[expr {$N - 1}]:1\]};"
+    puts $f "        r0 <= d\[[expr {$RW - 1}]:0\] ^ d\[[expr {2 * $RW - 1}]:$RW\] ^ {r2\[0\], r2\[[expr {$RW - 1}]:1\]};"
     puts $f "        r1 <= r0;"
     puts $f "        r2 <= r1 ^ r0;"
     puts $f "    end"
-    puts $f "    assign q = r2;"
-} else {
-    puts $f "module ds_dual_hi (input \[[expr {$N - 1}]:0\] d, output \[[expr {$N - 1}]:0\] q, output \[1:0\] k);"
-    puts $f "    assign q = d ^ {d\[0\], d\[[expr {$N - 1}]:1\]} ^ {d\[1:0\], d\[[expr {$N - 1}]:2\]};"
+    for {set i 0} {$i < $RW} {incr i} { dict lappend qf [expr {($N - 1 - $i) % $N}] "r2\[$i\]" }
 }
+dict for {i terms} $qf { puts $f "    assign q\[$i\] = [join $terms { ^ }];" }
 puts $f "    assign k = 2'b10;"
 puts $f "endmodule"
 puts $f ""
-puts $f "module ds_dual ([expr {$ff ne "" ? "input clk, " : ""}]input \[7:0\] a, input \[7:0\] b, input ci, input \[[expr {$NX - 1}]:0\] x,"
+set tports "[expr {$clocked ? "input clk, " : ""}][expr {$clear ? "input rst_n, " : ""}]"
+puts $f "module ds_dual (${tports}input \[7:0\] a, input \[7:0\] b, input ci, input \[[expr {$NX - 1}]:0\] x,"
 puts $f "                output \[[expr {$N - 1}]:0\] q, output \[1:0\] k);"
 puts $f "    wire \[[expr {$N - 1}]:0\] lo_out, hi_in;"
 puts $f "    ds_dual_lo lo (.a(a), .b(b), .ci(ci), .x(x), .o(lo_out));"
@@ -97,8 +160,10 @@ for {set i 0} {$i < $N} {incr i} {
     set c [lindex $shifters [expr {($i / 2) % [llength $shifters]}]]
     puts $f "    $P$c ls_$i (.A(lo_out\[$i\]), .X(hi_in\[$i\]));"
 }
-puts $f "    ds_dual_hi hi ([expr {$ff ne "" ? ".clk(clk), " : ""}].d(hi_in), .q(q), .k(k));"
+puts $f "    ds_dual_hi hi ([expr {$clocked ? ".clk(clk), " : ""}][expr {$clear ? ".rst_n(rst_n), " : ""}].d(hi_in), .q(q), .k(k));"
 puts $f "endmodule"
 close $f
-if {[llength $untried]} { puts "dual: not yet in this floorplan: [join $untried { }]" }
-puts "dual: $out: $N crossings, logic [join $logic { }], shifters [join $shifters { }], flip-flop [expr {$ff eq "" ? "none" : $ff}]"
+if {[llength $noap]} { puts "dual: left out (flow/platform.tcl no_access): [join $noap { }]" }
+if {[llength $nolib]} { puts "dual: left out (not in $lib yet): [join $nolib { }]" }
+puts "dual: $out: $N crossings, [llength $logic] logic cells, [llength $shifters] shifters, [llength $order] sequential, register flip-flop [expr {$ff eq "" ? "none" : $ff}]"
+puts "dual: cells [join [lsort -unique [concat $logic $shifters $order [expr {$ff eq "" ? {} : $ff}]]] { }]"
