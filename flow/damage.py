@@ -13,9 +13,13 @@
                                       output net joined to its input net (two-supply block)
   damage.py lo_on_vpwr IN.v OUT.v    one VDDL-domain cell (VPWR on VDDL) tied to VPWR instead
                                       (VPWR and VPB): a VDDL cell on the high supply
+  damage.py drop_master IN.v OUT.v   every instance of one master (DAMAGE_MASTER, else the
+  damage.py drop_master IN.def OUT.def  one with the fewest instances, ties: the first by name)
+                                      removed: a netlist or a DEF that lacks one library cell
 
 Prints one line saying what it changed; exits 2 if it found nothing to damage.
 """
+import os
 import re
 import sys
 
@@ -159,8 +163,46 @@ def lo_on_vpwr(lines):
     return "cell %s (%s): VPWR and VPB moved from VDDL to VPWR" % (name, master)
 
 
+def pick(count):
+    """DAMAGE_MASTER if given (it must be there), else the rarest master (ties: first by name)."""
+    want = os.environ.get("DAMAGE_MASTER")
+    if want:
+        if want not in count:
+            fail("no instance of %s" % want)
+        return want
+    return min(sorted(count), key=lambda k: count[k])
+
+
+def drop_master(lines):
+    text = "".join(lines)
+    if re.search(r"^COMPONENTS \d+ ;", text, re.M):
+        sec = re.search(r"^COMPONENTS (\d+) ;\n(.*?)^END COMPONENTS", text, re.M | re.S)
+        comps = list(re.finditer(r"^\s*- (\S+) (\S+) .*?;[ \t]*\n", sec.group(2), re.M | re.S))
+        count = {}
+        for m in comps:
+            count[m.group(2)] = count.get(m.group(2), 0) + 1
+        if not count:
+            fail("no components")
+        master = pick(count)
+        body = "".join(m.group(0) for m in comps if m.group(2) != master)
+        text = text[:sec.start()] + "COMPONENTS %d ;\n" % (len(comps) - count[master]) + body + text[sec.end(2):]
+    else:
+        insts = instances(text)
+        count = {}
+        for i in insts:
+            count[i[2]] = count.get(i[2], 0) + 1
+        if not count:
+            fail("no instances")
+        master = pick(count)
+        for start, end, m, name, pins in reversed(insts):
+            if m == master:
+                text = text[:start] + text[end:]
+    lines[:] = [text]
+    return "removed the %d instance(s) of %s" % (count[master], master)
+
+
 def main():
-    if len(sys.argv) != 4 or sys.argv[1] not in ("shift", "cut", "no_taps", "vddl_off", "swap", "unshift", "lo_on_vpwr"):
+    if len(sys.argv) != 4 or sys.argv[1] not in ("shift", "cut", "no_taps", "vddl_off", "swap", "unshift", "lo_on_vpwr", "drop_master"):
         print(__doc__)
         sys.exit(2)
     mode, src, dst = sys.argv[1:]

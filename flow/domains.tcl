@@ -52,17 +52,22 @@ proc domains::floorplan {util site sitew H margin} {
     # row taps and the other pairs: the die is at least that wide.
     set block [ord::get_db_block]; set dbu [$block getDbUnitsPerMicron]
     set tapw [expr {[[[ord::get_db] findMaster [dict get $::ROLE tap]] getWidth] / double($dbu)}]
-    set ws 0.0
+    # The row above each pair is kept free of logic (domains::place_shifters: fill only), and
+    # each pair has a tap cell per row: that area is the VPWR rows' too (left out, the logic
+    # of the VPWR domain had a row or less to itself and global placement diverged, GPL-0305).
+    set ws 0.0; set blocked 0.0
     foreach i [$block getInsts] {
         if {[regexp {^ls_(\d+)$} [$i getName] -> k] && $k % 2 == 0} {
             variable clear
-            set ws [expr {$ws + [[$i getMaster] getWidth] / double($dbu) + $tapw + 2 * $clear}]
+            set w [expr {[[$i getMaster] getWidth] / double($dbu)}]
+            set ws [expr {$ws + $w + $tapw + 2 * $clear}]
+            set blocked [expr {$blocked + ($w + $tapw) * $H + 2 * $tapw * $H}]
         }
     }
     set W [expr {max($W, ceil(1.25 * $ws / $sitew) * $sitew)}]
     set nb [expr {max(2, int(ceil($alo / $u / $W / $H)))}]
     if {$nb % 2} { incr nb }
-    set nh [expr {max(2, int(ceil($ahi / $u / $W / $H)))}]
+    set nh [expr {max(2, int(ceil(($ahi / $u + $blocked) / $W / $H)))}]
     # The core grid's met5 straps (domains::pdn: VPWR and VGND half a pitch apart, the first at
     # the offset) need the core that tall: a wide shelf must not leave it too low (PDN-0185).
     variable met5

@@ -1,9 +1,12 @@
 #!/usr/bin/env bash
 # A damaged copy of the routed block must be caught by one gate:
 #   flow/fault_block.sh TEMPLATE FAULT CHECK
-# FAULT: shift | cut | no_taps | vddl_off (the routed DEF, flow/damage.py) | swap, unshift,
-#        lo_on_vpwr (the routed Verilog) | drt_early (the detailed router stopped after its first iteration)
+# FAULT: shift | cut | no_taps | vddl_off | drop_fill (the routed DEF, flow/damage.py; drop_fill:
+#        every instance of the narrowest fill cell removed) | swap, unshift, lo_on_vpwr,
+#        drop_master (the routed Verilog; drop_master: every instance of its rarest master removed)
+#        | drt_early (the detailed router stopped after its first iteration)
 # CHECK: drc_magic | drc_klayout | lvs | route | domain_cross (checks/domain_cross.tcl)
+#        | block_cells (checks/block_cells.tcl)
 # DS_DESIGN: the block damaged (flow/run_block.sh: block, the default, or dual).
 # The clean routed block it damages is made once per template under build/block/faults/T/base
 # (route stage only; shared by the fault jobs under a lock, rebuilt unless newer than
@@ -29,6 +32,8 @@ pat() {  # FAULT CHECK
         no_taps.drc_magic)  echo 'rule: [0-9]+ x .*\(LU\.[23]\)' ;;
         *.lvs)              echo "LVS block $top: FAIL" ;;
         unshift.domain_cross) echo 'DOMAIN_CROSS: FAIL \([1-9][0-9]* unshifted crossings\)' ;;
+        drop_master.block_cells) echo 'BLOCK_CELLS: FAIL \(missing from block\.v: [a-z]' ;;
+        drop_fill.block_cells) echo 'BLOCK_CELLS: FAIL \(missing from block\.def: fill_' ;;
         drt_early.route)    echo 'ROUTE DRC: [1-9][0-9]* violations' ;;
         *) echo "no expectation for fault $1 by $2" >&2; exit 2 ;;
     esac
@@ -58,9 +63,15 @@ grep -qx 'status PASS (stopped after route)' "$base/summary.txt" 2>/dev/null \
 def=$base/block.def ver=$base/block.v
 case $f in
     shift|cut|no_taps|vddl_off) $PYTHON flow/damage.py "$f" "$def" "$d/block.def" || exit 2; def=$d/block.def ;;
-    swap|unshift|lo_on_vpwr) $PYTHON flow/damage.py $f "$ver" "$d/block.v" || exit 2; ver=$d/block.v ;;
+    drop_fill) DAMAGE_MASTER=$(tclsh flow/platform.tcl $p fills | awk '{print $NF}') \
+                   $PYTHON flow/damage.py drop_master "$def" "$d/block.def" || exit 2; def=$d/block.def ;;
+    swap|unshift|lo_on_vpwr|drop_master) $PYTHON flow/damage.py $f "$ver" "$d/block.v" || exit 2; ver=$d/block.v ;;
     *) echo "unknown fault $f" >&2; exit 2 ;;
 esac
+if [ "$c" = block_cells ]; then
+    expect_caught "$f by the block-cells check" "$want" tclsh checks/block_cells.tcl "$def" "$ver" "$p" "$(tclsh flow/platform.tcl '' no_access)"
+    exit
+fi
 if [ "$c" = domain_cross ]; then
     expect_caught "$f by the domain-crossing check" "$want" tclsh checks/domain_cross.tcl "$ver" "$p"
     exit

@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 # A real block with our cells mixed into the kit's rows (issue 11 item 5): ORFS's own gcd on its
 # kit platform (ds272: sky130hd, ds333: sky130hs) with our views added as shipped (views/lef,
-# the tt Liberty, our cells' GDS from build/) and every kit buffer, inverter and tie cell on
-# dont_use, run by ORFS's own Makefile through route and finish; then the kit's KLayout deck
+# the tt Liberty, our cells' GDS from build/) and every kit buffer, inverter, tie and sequential
+# cell on dont_use (its flip-flops are ours), run by ORFS's own Makefile through route and finish; then the kit's KLayout deck
 # (feol, beol, offgrid) and Magic drc(full) on ORFS's final merged GDS.
 #   flow/kit_block.sh TEMPLATE OUTDIR [CELL.gds ...]
 # CELL.gds (tests): damaged copies of our cells; the routed DEF is merged again by ORFS's own
@@ -13,7 +13,8 @@
 # $BLOCK_REF (when set: the test runner's job folder), so the clean job and the fault jobs share it.
 # Prints "KIT_BLOCK T: PASS|FAIL (...)"; its sign-off folder holds summary.txt (key value lines).
 # Asserts: ORFS finished, the router left 0 violations, the final netlist holds >= MIN_OURS of
-# our logic cells and no kit buffer, inverter or tie, both decks report 0 on the final GDS.
+# our logic cells and no kit buffer, inverter, tie or sequential cell, both decks report 0 on the
+# final GDS.
 set -u
 [ $# -ge 2 ] || { echo "usage: $0 TEMPLATE OUTDIR [CELL.gds ...]" >&2; exit 2; }
 t=$1; out=$(realpath -m "$2"); shift 2
@@ -60,6 +61,12 @@ orfs() {
     sed -n "s/^ *cell *( *\"\?\(${kit}__\(buf\|bufbuf\|bufinv\|clkbuf\|clkdlybuf4s[0-9]*\|dlygate4sd[0-9]*\|dlymetal6s[0-9]*s\|dlybuf\|inv\|clkinv\|clkinvlp\|conb\)_[0-9]*\)\"\? *).*/\1/p" \
         "$klib" | sort -u > "$out/kit_dont_use.txt"
     [ "$(wc -l < "$out/kit_dont_use.txt")" -ge 10 ] || { echo "too few kit buffers/inverters/ties in $klib"; return 1; }
+    # Every kit sequential cell (a cell with an ff, latch or statetable group) too, so that the
+    # design's flip-flops map onto ours (dfxtp_1) and stand in the kit's rows.
+    awk '/^ *cell *\(/ { c = $0; gsub(/.*cell *\( *"?|"? *\).*/, "", c) } /^ *(ff|latch|statetable) *\(/ { if (c != "") print c; c = "" }' \
+        "$klib" > "$out/kit_seq.txt"
+    [ "$(wc -l < "$out/kit_seq.txt")" -ge 10 ] || { echo "too few kit sequential cells in $klib"; return 1; }
+    sort -u "$out/kit_dont_use.txt" "$out/kit_seq.txt" -o "$out/kit_dont_use.txt"
     # Ours kept out as in our own flow (flow/platform.tcl): level shifters (gcd has one supply)
     # and the manifests' dont_use.
     local ours_dont; ours_dont="$(tclsh flow/platform.tcl $p shifters) $(tclsh flow/platform.tcl $p dont_use)" || return 1

@@ -8,7 +8,7 @@
 set -u
 [ $# -ge 1 ] || { echo "usage: $0 BLOCKDIR..." >&2; exit 2; }
 die() { echo "report: $*" >&2; exit 1; }
-# A gcd run on our cells may fail (dfxtp_1, flow/platform.tcl; reports/unmet.md): it is shown
+# A gcd run on our cells may fail (it is no make check job; reports/unmet.md): it is shown
 # with its status; every other run must have passed.
 for d in "$@"; do
     [ -s "$d/summary.txt" ] || die "no $d/summary.txt (run flow/run_block.sh or flow/kit_ref.sh)"
@@ -63,6 +63,7 @@ table() {  # DIR...: one table, a column per run
     rowo "Domains" domains
     rowo "Domain crossings (checks/domain_cross.tcl)" domain_cross
     rowo "Cells left out (no router access, flow/platform.tcl)" no_access
+    rowo "Row cells of the library in the routed block (checks/block_cells.tcl)" block_cells
     rowf "Instances" inst
     has "${dirs[0]}" master_ && true
     [ -n "$(masters "${dirs[0]}")" ] && rowf "Logic cells by master" masters
@@ -114,9 +115,9 @@ if [ ${#blocks[@]} -gt 0 ]; then
 cat <<EOF
 ## The test block (release 1)
 
-\`flow/design/block.v\`: a 32-bit bus through 16 repeater stages with bit permutations, 8 tie outputs and
-two level shifters ls_conv_lh_1 fed by VDDL on a met2 stripe of its own (\`flow/vddl.tcl\`); combinational,
-timed against a virtual clock.
+\`flow/design/block.v\`: a 32-bit bus through 16 repeater stages with bit permutations (buf_1, inv_1, inv_2,
+buf_4, inv_4), 8 tie outputs (conb_1) and two level shifters ls_conv_lh_1 fed by VDDL on a met2 stripe of its
+own (\`flow/vddl.tcl\`); combinational, timed against a virtual clock. Every other cell is in ds_dual (below).
 
 EOF
 table "${blocks[@]}"
@@ -126,16 +127,19 @@ if [ ${#duals[@]} -gt 0 ]; then
 cat <<EOF
 ## The two-supply block ds_dual
 
-\`flow/design/dual.tcl\` writes it from the manifests: in the VDDL domain an 8-bit adder and one instance of
-every logic cell the flow may use, their outputs folded by XOR onto 8 crossings; each crossing through a level
-shifter (the shifter cells in turn, one cell per pair); in the VPWR domain three 8-bit registers of dfxtp_1
-(clock tree from clkbuf_1/clkbuf_4 by OpenROAD's CTS) and the tie. \`flow/domains.tcl\`: the VDDL band (an
+\`flow/design/dual.tcl\` writes it from the manifests, so that it holds every row cell of the library
+(\`checks/block_cells.tcl\` asserts it on the routed DEF and Verilog): in the VDDL domain an 8-bit adder and one
+instance of every logic cell, their outputs folded by XOR onto the crossings, each through the strongest
+buffer; each crossing through a level shifter, every shifter cell in one pair; in the VPWR domain one instance
+of every sequential cell (each pulsed latch with a pulse generator of its own, the clear through a reset
+register taken on the falling clock edge), a 4-bit register ring of the plain flip-flop, the tie, and a clock
+tree from clkbuf_1/clkbuf_4 by OpenROAD's CTS; taps and fills by the flow. \`flow/domains.tcl\`: the VDDL band (an
 OpenROAD voltage domain over the bottom rows, fenced; its VPWR/VPB on VDDL; VDDL/VGND followpins and met4
-straps, VDDL pin on met4), two gap rows, the shelf (the shifters in pairs, one met2 stub per pair from both
+straps, VDDL pin on met4), two gap rows, the shelf (the shifters in pairs, one met3 stub per pair from both
 VDDL pins to the band's top VDDL rail), the VPWR core rows (VPWR/VGND grid, pins on met5); VGND joined
 across the gap by met2 bars. Domain STA: \`flow/sta_domains.tcl\` (the VDDL cells on the tt_lv Liberty,
 1.20 V, \`build/views/lib/<T>_tt_025C_1v20.lib\`; the rest at 1.80 V) on the global-route SPEF.
-Cells left out are those the router cannot reach (\`flow/platform.tcl\` no_access; a row of reports/unmet.md).
+Cells left out would be those the router cannot reach (\`flow/platform.tcl\` no_access, empty; a row of reports/unmet.md each).
 
 EOF
 table "${duals[@]}"

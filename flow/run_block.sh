@@ -10,7 +10,7 @@
 # DS_STOP_AFTER=route (stop after the route gate), DS_DRT_END_ITER (stop the router early).
 # DS_DESIGN: block (default: flow/design/block.v; with ls_conv_lh_1 in the LEF, level shifters
 # (-DLS) fed by VDDL), dual (the two-supply block ds_dual of flow/design/dual.tcl: a VDDL band,
-# flow/domains.tcl) or gcd (ORFS's gcd, $FLOW_HOME/designs/src/gcd, on our cells alone; another
+# flow/domains.tcl; every row cell of the library, checks/block_cells.tcl) or gcd (ORFS's gcd, $FLOW_HOME/designs/src/gcd, on our cells alone; another
 # design with DS_GCD_SRC (Verilog) and DS_GCD_TOP (its top module)).
 # DS_PERIOD: the clock period in ns (default 2.0 for block and gcd, 10 for dual).
 set -u
@@ -53,21 +53,21 @@ block)
     if [ -n "$ls" ]; then use_cells="$use_cells $ls"; defs="-DLS"; fi
     if [ -n "$defs" ]; then put "level_shifter yes"; else put "level_shifter no"; fi ;;
 dual)
-    # Every cell the flow may use: the logic cells, the shifters, a flip-flop, the tie (its
-    # clock buffers also by CTS); those on the no-access list are out (flow/platform.tcl).
-    # DS_NO_ACCESS (flow/platform.tcl) replaces that list, to show the failures.
+    # Every row cell: the logic cells, the shifters, the sequential cells, the tie (its clock
+    # buffers also by CTS; taps and fills by the flow); those on the no-access list are out
+    # (flow/platform.tcl). DS_NO_ACCESS (flow/platform.tcl) replaces that list, to show the failures.
     top=ds_dual src=$out/dual.v period=${DS_PERIOD:-10} domains=1
     tclsh flow/design/dual.tcl $p "$src" "$lib" > "$out/design.txt" || fail "design: $(cat "$out/design.txt")"
     cat "$out/design.txt"
     use_cells=$(sed -n 's/^dual: cells //p' "$out/design.txt")
     [ -n "$use_cells" ] || fail "design: no cell list in $out/design.txt"
     use_cells="$use_cells $(role tie)"
-    put "no_access $(tclsh flow/platform.tcl '' no_access)" ;;
+    put "no_access $(tclsh flow/platform.tcl '' no_access | sed 's/^$/none/')" ;;
 gcd)
     top=${DS_GCD_TOP:-gcd} src=${DS_GCD_SRC:-$FLOW_HOME/designs/src/gcd/gcd.v} period=${DS_PERIOD:-2.0}
     [ -s "$src" ] || fail "no $src"
     use_cells=$(role flop)   # its flip-flops map onto ours
-    put "no_access $(tclsh flow/platform.tcl '' no_access)" ;;
+    put "no_access $(tclsh flow/platform.tcl '' no_access | sed 's/^$/none/')" ;;
 *) fail "unknown DS_DESIGN $design" ;;
 esac
 put "top $top"
@@ -103,6 +103,14 @@ if [ $domains = 1 ]; then
     tclsh checks/domain_cross.tcl "$out/block.v" $p > "$out/domain_cross.txt" 2>&1 || fail "domain crossings: $(head -n 3 "$out/domain_cross.txt")"
     cat "$out/domain_cross.txt"
     put "domain_cross $(sed -n 's/^DOMAIN_CROSS: PASS (\([0-9]*\) crossings.*/\1/p' "$out/domain_cross.txt") crossings, all shifted"
+fi
+# The two-supply block holds every row cell of the library (checks/block_cells.tcl, the cells
+# from the manifests; those on the no-access list named, not asked for).
+if [ $design = dual ]; then
+    tclsh checks/block_cells.tcl "$out/block.def" "$out/block.v" $p "$(tclsh flow/platform.tcl '' no_access)" > "$out/block_cells.txt" 2>&1 \
+        || fail "block cells: $(cat "$out/block_cells.txt")"
+    cat "$out/block_cells.txt"
+    put "block_cells $(sed -n 's/^BLOCK_CELLS: PASS (\([0-9]* of [0-9]*\) .*/\1/p' "$out/block_cells.txt")"
 fi
 # Two supplies: OpenSTA across both domains, the VDDL cells on the low-voltage Liberty (tt_lv).
 if [ $domains = 1 ]; then

@@ -69,19 +69,22 @@ for {set k 0} {$k < $NS + $ny} {incr k} {
     dict lappend fold [expr {$k % $N}] [expr {$k < $NS ? "s\[$k\]" : "y\[[expr {$k - $NS}]\]"}]
 }
 
-# Every sequential cell once in the VPWR domain, data from d (taken in turn): pulse generators
-# first (the latches' enables), then the rest.
-set hinst {}; set nz 0; set k 0; set pulse ""; set clear 0
-set order [concat [lmap c $seqs { expr {[ds::cells::seq_kind $c] eq "pulse" ? $c : [continue]} }] \
-                  [lmap c $seqs { expr {[ds::cells::seq_kind $c] ne "pulse" ? $c : [continue]} }]]
-foreach c $order {
+# Every sequential cell once in the VPWR domain, data from d (taken in turn). A latch is enabled
+# by a pulse generator of its own (a pulse generator states its pulse driving one latch): the
+# first latch by the pulse cell's own instance, the others by further instances of it.
+set hinst {}; set nz 0; set k 0; set clear 0; set pulses {}
+set bykind {ff {} latch {} pulse {}}
+foreach c $seqs { dict lappend bykind [ds::cells::seq_kind $c] $c }
+set pg [lindex [dict get $bykind pulse] 0]
+# seq_inst CELL NAME CLOCKNET ?OUTNET?: one instance; OUTNET takes the pulse output, else z.
+proc seq_inst {c name cknet {outnet ""}} {
+    global P N ff k nz clear hinst
     set m [ds::cells::manifest $c]; set kind [ds::cells::seq_kind $c]
     lassign [ports $c] ins outs
-    set ck [ds::cells::clock $c]
     set conn {}
     foreach p $ins {
-        if {$p eq $ck} {
-            set net [expr {$kind eq "latch" && $pulse ne "" ? $pulse : "clk"}]
+        if {$p eq [ds::cells::clock $c]} {
+            set net $cknet
         } elseif {$kind eq "ff" && [dict exists $m ff clear] && $p eq [string trimleft [dict get $m ff clear] !]} {
             # the clear from rst_n through a register of the plain flip-flop, if there is one
             # (a reset released in step with the clock: recovery and removal flop to flop)
@@ -92,15 +95,27 @@ foreach c $order {
         lappend conn ".$p\($net\)"
     }
     foreach p $outs {
-        if {$kind eq "pulse" && $pulse eq "" && $p eq [ds::cells::out $c]} {
-            set pulse pulse_$c
-            lappend conn ".$p\($pulse\)"
+        if {$outnet ne "" && $p eq [ds::cells::out $c]} {
+            lappend conn ".$p\($outnet\)"
         } else {
             lappend conn ".$p\(z\[$nz\])"; incr nz
         }
     }
-    lappend hinst "    $P$c s_$c ([join $conn {, }]);"
+    lappend hinst "    $P$c $name ([join $conn {, }]);"
 }
+set j 0
+foreach c [dict get $bykind latch] {
+    set en clk
+    if {$pg ne ""} {
+        set en pulse_$j; lappend pulses $en
+        seq_inst $pg [expr {$j == 0 ? "s_$pg" : "pg_$c"}] clk $en
+    }
+    seq_inst $c s_$c $en
+    incr j
+}
+foreach c [dict get $bykind pulse] { if {$c ne $pg || $j == 0} { seq_inst $c s_$c clk } }
+foreach c [dict get $bykind ff] { seq_inst $c s_$c clk }
+set order [concat [dict get $bykind pulse] [dict get $bykind latch] [dict get $bykind ff]]
 set clocked [expr {[llength $order] > 0 || $ff ne ""}]
 set RW 4    ;# the register ring's width
 
@@ -130,13 +145,15 @@ set qf {}
 for {set i 0} {$i < $N} {incr i} { dict set qf $i [list "d\[$i\]" "d\[[expr {($i + 1) % $N}]\]"] }
 if {$nz} {
     puts $f "    wire \[[expr {$nz - 1}]:0\] z;"
-    if {$pulse ne ""} { puts $f "    wire $pulse;" }
+    if {[llength $pulses]} { puts $f "    wire [join $pulses {, }];" }
     puts $f [join $hinst \n]
     for {set i 0} {$i < $nz} {incr i} { dict lappend qf [expr {$i % $N}] "z\[$i\]" }
 }
 if {$ff ne "" && $clear} {
+    # taken on the falling edge: rst_n, launched at the rising edge at the block's edge,
+    # then holds half a period past the capture (no hold race with the clock tree's latency)
     puts $f "    reg rst_q;"
-    puts $f "    always @(posedge clk) rst_q <= rst_n;"
+    puts $f "    always @(negedge clk) rst_q <= rst_n;"
 }
 if {$ff ne ""} {
     puts $f "    reg \[[expr {$RW - 1}]:0\] r0, r1, r2;"

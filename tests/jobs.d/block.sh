@@ -14,12 +14,15 @@ for t in $TEMPLATES; do
     fi
 done
 # The two-supply block (flow/design/dual.tcl, flow/domains.tcl): a VDDL band and the VPWR core,
-# every crossing through a level shifter, signed off as above plus the domain-crossing check and
-# OpenSTA across both domains (VDDL cells on the tt_lv Liberty). Faults: a shifter taken out of
-# a crossing (caught by checks/domain_cross.tcl), a VDDL cell put on VPWR (caught by LVS).
+# every crossing through a level shifter, every row cell of the library in it (the manifests'
+# cells: checks/block_cells.tcl on the routed DEF and Verilog), signed off as above plus the
+# domain-crossing check and OpenSTA across both domains (VDDL cells on the tt_lv Liberty).
+# Faults: a shifter taken out of a crossing (caught by checks/domain_cross.tcl), a VDDL cell put
+# on VPWR (caught by LVS), the routed netlist without its rarest cell and the routed DEF
+# without its narrowest fill cell (caught by checks/block_cells.tcl).
 for t in $TEMPLATES; do
     job "block.dual.$t" DS_DESIGN=dual flow/run_block.sh $t build/block/dual_$t
-    for fc in unshift.domain_cross lo_on_vpwr.lvs; do
+    for fc in unshift.domain_cross lo_on_vpwr.lvs drop_master.block_cells drop_fill.block_cells; do
         job "block.dual.$t.fault.$fc" BLOCK_REF=$J DS_DESIGN=dual flow/fault_block.sh $t ${fc%%.*} ${fc#*.}
     done
 done
