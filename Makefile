@@ -106,8 +106,7 @@ build/block/$(1)/summary.txt: $(BLOCK_SRC) templates/$(1).tcl views/lef/$(1).lef
 endef
 $(foreach t,$(TEMPLATES),$(eval $(call block_rules,$(t))))
 # The two-supply block (with the VDDL domain's tt_lv Liberty) and ORFS's gcd on our cells alone
-# (with dfxtp_1, which the router cannot leave cleanly yet: its route-gate failure is reported);
-# the reference: the same gcd by ORFS's own flow on the kit's platform (flow/kit_ref.sh, at
+# (its flip-flops dfxtp_1); the reference: the same gcd by ORFS's own flow on the kit's platform (flow/kit_ref.sh, at
 # the utilization and clock our gcd run states in its summary).
 define block_more_rules
 build/block/dual_$(1)/summary.txt: $(BLOCK_SRC) flow/design/dual.tcl templates/$(1).tcl views/lef/$(1).lef views/lib/$(1)_tt_025C_1v80.lib \
@@ -115,8 +114,7 @@ build/block/dual_$(1)/summary.txt: $(BLOCK_SRC) flow/design/dual.tcl templates/$
 	DS_DESIGN=dual flow/run_block.sh $(1) build/block/dual_$(1) || { rm -f $$@; exit 1; }
 build/block/gcd_$(1)/summary.txt: $(BLOCK_SRC) templates/$(1).tcl views/lef/$(1).lef views/lib/$(1)_tt_025C_1v80.lib \
                               $(foreach c,$(CELLS),build/$(1)/cells/$$($(1)_P)$(c).gds)
-	DS_DESIGN=gcd DS_NO_ACCESS="$(filter-out dfxtp_1,$(shell tclsh flow/platform.tcl '' no_access))" flow/run_block.sh $(1) build/block/gcd_$(1) \
-	    || grep -q '^status FAIL route DRC' $$@ || { rm -f $$@; exit 1; }
+	DS_DESIGN=gcd flow/run_block.sh $(1) build/block/gcd_$(1) || { rm -f $$@; exit 1; }
 build/kitref/$(1)/summary.txt: flow/kit_ref.sh build/block/gcd_$(1)/summary.txt
 	flow/kit_ref.sh $(1) build/kitref/$(1) build/block/gcd_$(1) || { rm -f $$@; exit 1; }
 endef

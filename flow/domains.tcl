@@ -143,7 +143,7 @@ proc domains::place_shifters {insts tapmaster} {
         set m [$a getMaster]
         if {[$b getMaster] ne $m} { error "domains: pair [$a getName] [$b getName] of two masters" }
         set w [$m getWidth]; set h [$m getHeight]
-        lassign [vddl::pin_centre $m] px py
+        lassign [vddl::access $m {M1M2_PR M2M3_PR}] px py strap
         set x [expr {max($x0 + $tw, $x0 + int((($k + 0.5) * $W / $npairs - $w / 2.0) / $sw) * $sw)}]
         for {set tries 0} {$tries < 2000} {incr tries; incr x $sw} {
             if {$x + $w > [lindex $band 2]} { set x [expr {$x0 + $tw}] }
@@ -164,22 +164,36 @@ proc domains::place_shifters {insts tapmaster} {
         }
         if {$clash} { error "domains: no free column for shifter pair $k" }
         lappend taken [list [expr {$x - $tw}] [expr {$x + $w}]]
-        # No logic cell right above a pair (the row over the shelf, across its VGND rail): an lvt
-        # shifter's lvtn stops 0.135 um short of that rail where a ds333 gate's starts 0.19 past
-        # it (lvtn.2, 0.38 um: KLayout found ls_conv_lvt_lh_1 under inv_1). Fill goes there.
-        # (The row's taps stay: the blockage runs between them.)
+        # The row over the shelf, across its VGND rail, holds no logic and no tap above a pair:
+        # fill only. An lvt shifter's lvtn stops 0.135 um short of that rail where a ds333 gate's
+        # starts 0.19 past it (lvtn.2, 0.38 um: KLayout found ls_conv_lvt_lh_1 under inv_1); an
+        # island shifter's psdm reaches 0.19 um past it and a tap's psdm beside that left a
+        # 0.155 um sliver (psdm.1: ds272 ls_dcl_lh_1 and ls_rcc_lvt_lh_1 under tap_1). The row's
+        # taps over the pair move to its two ends (no diffusion between them: fill), which keeps
+        # every cell of that row as near a tap as before.
         set rtop [lindex $rows 1]
-        set yb [[$rtop getBBox] yMax]; set yt [expr {$yb + [[$rtop getBBox] dy]}]
-        set cuts [list [expr {$x - $tw}]]
-        foreach i [$block getInsts] {
-            set bb [$i getBBox]
-            if {[[$i getMaster] getType] eq "CORE_WELLTAP" && [$bb yMin] == $yb && [$bb xMax] > $x - $tw && [$bb xMin] < $x + $w} {
-                lappend cuts [expr {max([$bb xMin], $x - $tw)}] [expr {min([$bb xMax], $x + $w)}]
+        set yb [[$rtop getBBox] yMax]
+        set r3 ""
+        foreach r [$block getRows] { if {[lindex [$r getOrigin] 1] == $yb} { set r3 $r } }
+        if {$r3 ne ""} {
+            set r3b [$r3 getBBox]
+            foreach i [$block getInsts] {
+                set bb [$i getBBox]
+                if {[[$i getMaster] getType] eq "CORE_WELLTAP" && [$bb yMin] == $yb && [$bb xMax] > $x && [$bb xMin] < $x + $w} { odb::dbInst_destroy $i }
             }
+            foreach e [list [expr {$x - $tw}] [expr {$x + $w}]] {
+                if {$e < [$r3b xMin] || $e + $tw > [$r3b xMax]} continue
+                set free 1
+                foreach i [$block getInsts] {
+                    set bb [$i getBBox]
+                    if {[$i getPlacementStatus] ne "NONE" && [$bb yMin] == $yb && [$bb xMin] < $e + $tw && [$bb xMax] > $e} { set free 0 }
+                }
+                if {!$free} continue
+                set tap [odb::dbInst_create $block $tapm TAP_LS_[$a getName]_$e]
+                $tap setOrient [$r3 getOrient]; $tap setLocation $e $yb; $tap setPlacementStatus FIRM
+            }
+            odb::dbBlockage_create $block $x $yb [expr {$x + $w}] [expr {$yb + [$r3b dy]}]
         }
-        lappend cuts [expr {$x + $w}]
-        set cuts [lsort -integer $cuts]
-        foreach {c1 c2} $cuts { if {$c2 > $c1} { odb::dbBlockage_create $block $c1 $yb $c2 $yt } }
         # The row taps the pair covers go: the tap left of each shifter and the shifter's own
         # main-nwell tap at its right end serve both sides (Magic's LU.2/LU.3 judge it).
         foreach r $rows {
@@ -198,7 +212,15 @@ proc domains::place_shifters {insts tapmaster} {
             $inst setPlacementStatus FIRM
             set tap [odb::dbInst_create $block $tapm TAP_LS_[$inst getName]]
             $tap setOrient $o; $tap setLocation [expr {$x - $tw}] $ry; $tap setPlacementStatus FIRM
-            lappend pins [list [expr {$x + $px}] [expr {$o eq "MX" ? $ry + $h - $py : $ry + $py}]]
+            # MX mirrors the access point and its strap in y within the row
+            set my {{o ry h y} { expr {$o eq "MX" ? $ry + $h - $y : $ry + $y} }}
+            set st ""
+            if {$strap ne ""} {
+                lassign $strap s1 s2 s3 s4
+                set ya [apply $my $o $ry $h $s2]; set yb [apply $my $o $ry $h $s4]
+                set st [list [expr {$x + $s1}] [expr {min($ya, $yb)}] [expr {$x + $s3}] [expr {max($ya, $yb)}]]
+            }
+            lappend pins [list [expr {$x + $px}] [apply $my $o $ry $h $py] $st]
         }
         lappend stubs [list [expr {$x + $px}] $pins]
     }
@@ -273,7 +295,7 @@ proc domains::deliver {H} {
     variable stubs; variable band; variable shelf; variable stub_w
     set block [ord::get_db_block]
     set tech [[ord::get_db] getTech]
-    set m2 [$tech findLayer met2]; set m3 [$tech findLayer met3]
+    set m1 [$tech findLayer met1]; set m2 [$tech findLayer met2]; set m3 [$tech findLayer met3]
     set via1 [$tech findVia M1M2_PR]; set via2 [$tech findVia M2M3_PR]
     set hw [expr {[um $stub_w] / 2}]
     set railv [expr {[lindex $band 3] - [um $H]}]   ;# the band's top VDDL rail
@@ -289,10 +311,13 @@ proc domains::deliver {H} {
         set ytop [expr {[tcl::mathfunc::max {*}[lmap p $pins { lindex $p 1 }]] + [um 0.3]}]
         odb::dbSBox_create $sv $m3 [expr {$x - $hw}] [expr {$railv - [um 0.3]}] [expr {$x + $hw}] $ytop STRIPE
         lappend boxes [list VDDL met3 [expr {$x - $hw}] [expr {$railv - [um 0.3]}] [expr {$x + $hw}] $ytop]
-        foreach p [concat [list [list $x $railv]] $pins] {
-            odb::dbSBox_create $sv $via1 {*}$p STRIPE
-            odb::dbSBox_create $sv $via2 {*}$p STRIPE
-            lappend boxes [concat VDDL met2 [apply $pad {*}$p]]
+        foreach p [concat [list [list $x $railv ""]] $pins] {
+            lassign $p px py st
+            odb::dbSBox_create $sv $via1 $px $py STRIPE
+            odb::dbSBox_create $sv $via2 $px $py STRIPE
+            # a met1 strap from the pin to a via stack beside it (vddl::access)
+            if {$st ne ""} { odb::dbSBox_create $sv $m1 {*}$st STRIPE }
+            lappend boxes [concat VDDL met2 [apply $pad $px $py]]
         }
     }
     # VGND bars: midway between strap axes, clear of the stubs and off the shifters' columns

@@ -23,6 +23,80 @@ proc vddl::pin_centre {master} {
     error "[$master getName]: VDDL has no met1 shape"
 }
 
+# Where a via stack (the tech vias VIAS, e.g. M1M2_PR M2M3_PR) reaches the VDDL pin of a master:
+# {x y strap} in master coordinates (dbu). The pin's met1 centre when the stack's pads and cut
+# keep their spacing there from the master's other metal (met1 0.14, met2 0.14, via cut 0.17);
+# else the nearest such point straight above or below it, joined to the pin by a met1 strap
+# (strap: {x1 y1 x2 y2}, "" when none is needed). ls_rcc_lh_1 runs its A pin's met2 over its
+# VDDL pin: a via there shorted A to VDDL.
+proc vddl::access {master vias} {
+    set tech [[ord::get_db] getTech]
+    set um {{v} { expr {round($v * [[ord::get_db_block] getDbUnitsPerMicron])} }}
+    set rects {}   ;# layer -> boxes of the master that the stack must keep clear of
+    set pin {}
+    foreach mt [$master getMTerms] {
+        foreach mp [$mt getMPins] {
+            foreach g [$mp getGeometry] {
+                set l [$g getTechLayer]; if {$l eq "NULL"} continue
+                set b [list [$g xMin] [$g yMin] [$g xMax] [$g yMax]]
+                if {[$mt getName] eq "VDDL"} {
+                    if {[$l getName] eq "met1" && $pin eq ""} { set pin $b }
+                    continue
+                }
+                dict lappend rects [$l getName] $b
+            }
+        }
+    }
+    if {$pin eq ""} { error "[$master getName]: VDDL has no met1 shape" }
+    foreach g [$master getObstructions] {
+        set l [$g getTechLayer]; if {$l eq "NULL"} continue
+        dict lappend rects [$l getName] [list [$g xMin] [$g yMin] [$g xMax] [$g yMax]]
+    }
+    set space [dict create met1 [apply $um 0.14] met2 [apply $um 0.14] via [apply $um 0.17]]
+    # the stack's shapes round (0, 0), by layer
+    set stack {}
+    foreach vn $vias {
+        set v [$tech findVia $vn]
+        if {$v eq "NULL"} { error "no tech via $vn" }
+        foreach b [$v getBoxes] {
+            set l [$b getTechLayer]
+            if {$l ne "NULL"} { dict lappend stack [$l getName] [list [$b xMin] [$b yMin] [$b xMax] [$b yMax]] }
+        }
+    }
+    lassign $pin x1 y1 x2 y2
+    set px [expr {($x1 + $x2) / 2}]; set py [expr {($y1 + $y2) / 2}]
+    set clash {{a b g} {
+        lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
+        expr {$ax1 < $bx2 + $g && $ax2 > $bx1 - $g && $ay1 < $by2 + $g && $ay2 > $by1 - $g}
+    }}
+    set step [apply $um 0.005]
+    for {set k 0} {$k < 400} {incr k} {
+        set y [expr {$py + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $step}]
+        set ok 1; set strap ""
+        foreach {ln boxes} $stack {
+            if {![dict exists $space $ln]} continue
+            foreach sb $boxes {
+                lassign $sb sx1 sy1 sx2 sy2
+                set r [list [expr {$px + $sx1}] [expr {$y + $sy1}] [expr {$px + $sx2}] [expr {$y + $sy2}]]
+                if {$ln eq "met1" && ([lindex $r 1] < $y1 || [lindex $r 3] > $y2)} {
+                    # the strap from the pad to the pin, as wide as the pin (a strap taller than
+                    # wide over the cell counts as a blocking supply wire in OpenROAD's placement
+                    # check, as the met2 stubs did)
+                    set strap [list $x1 [expr {min([lindex $r 1], $y1)}] $x2 [expr {max([lindex $r 3], $y2)}]]
+                    set r $strap
+                }
+                if {[dict exists $rects $ln]} {
+                    foreach mb [dict get $rects $ln] { if {[apply $clash $r $mb [dict get $space $ln]]} { set ok 0; break } }
+                }
+                if {!$ok} break
+            }
+            if {!$ok} break
+        }
+        if {$ok} { return [list $px $y $strap] }
+    }
+    error "[$master getName]: no point on or next to its VDDL pin where $vias fit"
+}
+
 # Place the shifters (list of dbInst) in a column near x = core left + xfrac * core width,
 # in consecutive rows around the middle, avoiding the taps already placed. Returns the
 # stripe's x range (um) for keeping I/O pins off it.

@@ -2,6 +2,7 @@
 #   tclsh views/lef/make_lef.tcl templates/ds272.tcl build/ds272/cells OUT.lef CELL [CELL ...]
 # Magic's LEF is kept as written (pins traced over the net, OBS for the rest of li1/met1,
 # antenna areas); this adds what it lacks:
+#  - the contact cuts (mcon, via) as obstructions (mag_cuts);
 #  - one header and one END LIBRARY (Magic writes both per cell; its NOWIREEXTENSIONATPIN,
 #    obsolete since LEF 5.6, is left out: OpenROAD warns on it);
 #  - the template's own SITE when it has one (`site own 1`: a name of its own, never the kit's
@@ -48,6 +49,28 @@ proc mag_labels {path} {
         }
     }
     return $labels
+}
+
+# The contact cuts of a .mag as LEF obstructions: {layer x1 y1 x2 y2 (um)}. Magic's LEF has no
+# cut layer, so the router dropped vias half over a cell's own (via.1a_b, ct.1_b: Magic's
+# "can't abut or partially overlap between subcells") on pins it reached next to them. viali is
+# drawn as the mcon cut; via1 as the cut with its 0.055 um enclosure (docs/templates.md), the
+# cut 0.15 um.
+array set cut_layer {viali mcon via1 via}
+array set cut_shrink {viali 0.0 via1 0.055}
+proc mag_cuts {path} {
+    global cut_layer cut_shrink
+    set f [open $path]; set lines [split [read $f] "\n"]; close $f
+    set unit 0.01; set ly ""; set cuts {}
+    foreach l $lines {
+        if {[regexp {^magscale (\d+) (\d+)} $l -> a b]} { set unit [expr {0.01 * $a / $b}] }
+        if {[regexp {^<< (\S+) >>$} $l -> ly]} continue
+        if {[info exists cut_layer($ly)] && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $l -> x1 y1 x2 y2]} {
+            set d $cut_shrink($ly)
+            lappend cuts [list $cut_layer($ly) {*}[lmap v [list $x1 $y1] {format %.3f [expr {$v * $unit + $d}]}] {*}[lmap v [list $x2 $y2] {format %.3f [expr {$v * $unit - $d}]}]]
+        }
+    }
+    return $cuts
 }
 
 # Magic's LEF of one cell: {header-lines pins {name {attr-lines ports}} obs-lines trailer}.
@@ -171,6 +194,7 @@ proc macro_lines {tfile T cells_src cdir cell} {
         lassign [dict get $pins $p] attrs rects
         lappend o {*}[pin_lines $p $attrs $rects]
     }
+    set obs [concat $obs [mag_cuts [file join $cdir $name.mag]]]
     if {[llength $obs]} { lappend o "  OBS" {*}[rect_lines $obs] "  END" }
     lappend o "END $name" ""
     return $o

@@ -37,7 +37,8 @@ Each beside its kit cell, arc by arc: `reports/vs_kit.md`. Their areas, delays a
 they miss the kit's: `reports/unmet.md`.
 
 Sequentials (issue 14), in both rows: dfxtp_1, a static master-slave D flip-flop of clocked
-inverters (23 sites against hd's 16: `reports/unmet.md`); against the kit's dfxtp_1 on one bench:
+inverters (24 sites against hd's 16: `reports/unmet.md`; a site more than its first drawing, so that
+its pins keep a met2 column free for the router); against the kit's dfxtp_1 on one bench:
 `reports/sequentials.md`. ORFS's gcd now maps its flip-flops onto it too (`reports/gcd_synth.md`).
 dfrtp_1, the same latches with an asynchronous active-low reset (RESET_B) on two NAND2 forward
 stages (29 sites against hd's 20 and hs's 23: `reports/unmet.md`); gcd's own reset is synchronous,
@@ -99,16 +100,25 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
   worse, leakage within 1.5x (`checks/kit_parity.tcl` on the vs_kit bench's results).
 - Device flavours and lengths from the format to LVS (an lvt PMOS at L 0.35, `tests/cases/flavour_inv`).
 - No cell equals a kit cell (XOR of diff, tap, poly, li1, met1 against every sky130_fd_sc_hd cell).
-- The block routes on both row heights with 0 DRC and passes merged-GDS DRC and LVS.
-- The two-supply block ds_dual (`flow/design/dual.tcl`, `flow/domains.tcl`) on both row heights: a VDDL
-  band (an OpenROAD voltage domain; its cells' VPWR and VPB on VDDL, its own VDDL grid) holding an 8-bit
-  adder and one of every logic cell the router can reach, every signal leaving it through a level shifter
-  (each shifter cell the router can reach, in pairs fed VDDL by met2 stubs from the band), the VPWR core:
-  route DRC 0, Magic and KLayout 0, LVS match with VDDL and VPWR as separate nets, every crossing shifted
-  (`checks/domain_cross.tcl`), OpenSTA across both domains with the VDDL cells on the tt_lv Liberty
-  (`flow/sta_domains.tcl`). A shifter taken out of a crossing is caught by the crossing check, a VDDL
-  cell put on VPWR by LVS. Cells the router cannot reach or leave are out (`flow/platform.tcl`
-  no_access, rows of `reports/unmet.md`), dfxtp_1 among them: so far no clock tree.
+- The test block (`flow/design/block.v`: buf_1, inv_1, inv_2, buf_4, inv_4, conb_1 and two
+  ls_conv_lh_1 fed VDDL on a met2 stripe of its own, with taps and fills) routes on both row heights
+  with 0 DRC and passes merged-GDS DRC and LVS.
+- The two-supply block ds_dual (`flow/design/dual.tcl`, `flow/domains.tcl`) on both row heights holds
+  every row cell of the library, one instance or more of each, generated from the cell manifests (a new
+  cell folder joins it with no other edit): a VDDL band (an OpenROAD voltage domain; its cells' VPWR and
+  VPB on VDDL, its own VDDL grid) holding an 8-bit adder and every logic cell, each of its 22 outputs
+  leaving through a buf_4 and a level shifter, every shifter cell in one pair (fed VDDL by a met3 stub
+  per pair from the band, never by the shared rails); the VPWR core holding every sequential cell
+  (dfxtp_1, dfrtp_1 with its clear from a reset register, dfxtp_tspc_1/_2, plat_1/_2 each on a
+  pulsegen_1 of its own) and a register ring of dfxtp_1, clocked through a clock tree of clkbuf_1/clkbuf_4
+  (CTS), conb_1 by synthesis, taps and fills by the flow. Gates: every row cell's master is in the routed
+  DEF and Verilog (`checks/block_cells.tcl`, naming any cell missing), route DRC 0, Magic and KLayout 0,
+  LVS match with VDDL and VPWR as separate nets, every crossing shifted (`checks/domain_cross.tcl`),
+  OpenSTA across both domains with the VDDL cells on the tt_lv Liberty (`flow/sta_domains.tcl`). A
+  shifter taken out of a crossing is caught by the crossing check, a VDDL cell put on VPWR by LVS, the
+  routed netlist without its rarest cell and the routed DEF without fill_1 by the block-cells check.
+  The router's no-access list (`flow/platform.tcl`) is empty: dfxtp_1, once on it, was redrawn so that
+  D, CLK and Q each keep a met2 column free (`cells/dfxtp_1/layout.tcl`).
 - Our cells in a real block of the kit's (`flow/kit_block.sh`): ORFS's own gcd on sky130hd with
   ds272 and on sky130hs with ds333, our views as shipped, every kit buffer, inverter and tie on
   dont_use, run by ORFS's Makefile through finish (run-time files under build/kitblock/ only): the
