@@ -70,10 +70,10 @@ orfs() {
     # Ours kept out as in our own flow (flow/platform.tcl): level shifters (gcd has one supply)
     # and the manifests' dont_use.
     local ours_dont; ours_dont="$(tclsh flow/platform.tcl $p shifters) $(tclsh flow/platform.tcl $p dont_use)" || return 1
-    # Ours kept out of this block until fixed (a row of reports/unmet.md): in hs's gcd the router
-    # dropped a via1 half over ds333 mux2_1's own via1 (via.1a_b, Magic's subcell overlap): our
-    # LEF's OBS has no via layer.
-    local left_out; case $t in ds333) left_out=mux2_1 ;; *) left_out="" ;; esac
+    # Ours kept out of this block until fixed (a row of reports/unmet.md each): none. (ds333
+    # mux2_1 was, while our LEF's OBS had no cut layer: the router dropped a via1 half over its
+    # own via1, via.1a_b; views/lef/make_lef.tcl now writes the cuts.)
+    local left_out=""
     for c in $left_out; do ours_dont="$ours_dont $p$c"; done
     mkdir -p "$out/orfs"
     cat > "$out/orfs/config.mk" <<EOF

@@ -21,7 +21,7 @@ named in the row; the value shown was measured by hand as stated.
 | ds333 area of the gates vs hs, in sites (issue 13) | <= hs | nand2_1 5/3, nor2_1 5/3, nand3_1 6/5, nor3_1 6/4, a21oi_1 6/4, o21ai_1 6/5, and2_1 6/5, or2_1 6/5, a21o_1 8/7, o21a_1 8/6, clkbuf_1 6/4, clkbuf_4 9/6, xor2_1 9/8, xnor2_1 9/7, mux2_1 11/9; nand2_2 5/5, nor2_2 5/5, a22oi_1 6/6, o22ai_1 6/6 meet it | as above, hs LEF ($FLOW_HOME/platforms/sky130hs/lef) SIZE / 0.48 |
 | ds272 gates vs sky130_fd_sc_hd: mean delay, each gate's mean over its input arcs (each input switching, the others at non-controlling values), tt and ss (issue 13 item 2; the parity issue's limits) | mean delay <= 1.00x hd, leakage (mean over the input states) <= 1.5x, area <= 1.00x (the area row above) | mean delay tt / ss: nor2_1 1.003 / 1.004x, nor2_2 1.007 / 1.009x, o21ai_1 1.013 / 1.017x, a21oi_1 1.050 / 1.056x, a21o_1 1.056 / 1.065x, o21a_1 1.061 / 1.069x, o22ai_1 1.080 / 1.088x; xor2_1 1.067 / 1.073x, xnor2_1 1.065 / 1.071x, mux2_1 1.010 / 1.005x; the other nine 0.70..1.00x; leakage 0.79..1.40x, all 19 within 1.5x | `make reports/vs_kit.md` (it stops on ls_conv_lvt_lh_1, the shifter row above: the committed report was made by the command in its head), then `tclsh checks/kit_parity.tcl build/vs_kit/results.tsv ds272 build/views/lef/ds272.lef $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef ds272__ sky130_fd_sc_hd__ 1.5 nand2_1 nand2_2 nor2_1 nor2_2 nand3_1 nor3_1 a21oi_1 o21ai_1 a22oi_1 o22ai_1 and2_1 or2_1 a21o_1 o21a_1 clkbuf_1 clkbuf_4 xor2_1 xnor2_1 mux2_1` |
 | ds333 gates vs sky130_fd_sc_hs: mean delay below hs, leakage no worse, tt and ss (issue 13 item 2; the parity issue's limits) | mean delay < 1.00x, leakage (mean over the input states, VPWR + VPB) <= 1.00x, area <= 1.00x (the area row above) | mean delay tt / ss: nand2_1 1.094 / 1.104x, nand2_2 1.065 / 1.076x, nor2_1 1.095 / 1.098x, nor2_2 1.024 / 1.016x, nand3_1 1.086 / 1.097x, nor3_1 1.089 / 1.088x, a21oi_1 1.137 / 1.146x, o21ai_1 1.114 / 1.122x, a22oi_1 1.133 / 1.144x, o22ai_1 1.169 / 1.186x, and2_1 1.047 / 1.043x, or2_1 1.007x (tt; ss 0.996x), a21o_1 1.086 / 1.093x, o21a_1 1.096 / 1.102x, clkbuf_1 1.002x (tt; ss 0.992x), xor2_1 1.090 / 1.088x, xnor2_1 1.142 / 1.149x, mux2_1 1.396 / 1.465x; clkbuf_4 meets it (0.994 / 0.992x). Leakage above hs: and2_1 1.08 / 1.09x, or2_1 1.13 / 1.13x, o21a_1 1.06 / 1.07x, xnor2_1 1.07 / 1.08x, nor2_2 ss 1.004x, nor3_1 ss 1.002x; the rest 0.37..1.00x. hs draws its gates with PMOS 1.12 um and NMOS 0.74 um (nand2_1, a21oi_1, o22ai_1, read from its extracted cells); ours keep hd's 1.00 and 0.65, shared with ds272: the delay gap of the inverters' row above | `make reports/vs_kit.md` (it stops on ls_conv_lvt_lh_1, the shifter row above: the committed report was made by the command in its head), then `tclsh checks/kit_parity.tcl -below build/vs_kit/results.tsv ds333:hs build/views/lef/ds333.lef $FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef ds333__ sky130_fd_sc_hs__ 1.0 nand2_1 nand2_2 nor2_1 nor2_2 nand3_1 nor3_1 a21oi_1 o21ai_1 a22oi_1 o22ai_1 and2_1 or2_1 a21o_1 o21a_1 clkbuf_1 clkbuf_4 xor2_1 xnor2_1 mux2_1` |
-| gcd mapped on our cells alone, flip-flops included, area vs the kit's mapping (issue 13, issue 14) | <= kit | ds272 2737.9 um2 (239 cells, 17 types) vs hd 2124.5 (192, 31 types): 1.29x; ds333 3507.0 (242) vs hs 2954.4 (186): 1.19x (larger cells, and a flop of 23 sites against 16/17) | `make reports/gcd_synth.md` |
+| gcd mapped on our cells alone, flip-flops included, area vs the kit's mapping (issue 13, issue 14) | <= kit | ds272 2777.9 um2 (239 cells, 17 types) vs hd 2124.5 (192, 31 types): 1.31x; ds333 3557.0 (242) vs hs 2954.4 (186): 1.20x (larger cells, and a flop of 24 sites against 16/17) | `make reports/gcd_synth.md` |
 | Sequentials of issue 14 in both rows through every check: dfxtp_tspc_1/_2, plat_1/_2, pulsegen_1, lsdff_tspc_1, lspl_1, dfxtp_1, dfrtp_1 (issue 14 items 1, 2) | all nine | dfxtp_1 and dfrtp_1 built (both rows, every check; dfrtp_1's Liberty with recovery, removal, the RESET_B pulse width and the clear arc); dfxtp_tspc_1, dfxtp_tspc_2, plat_1, plat_2, pulsegen_1 built (both rows, every check); not built: lsdff_tspc_1 and lspl_1 (the level-converting TSPC flop and pulsed latch: D and clock from VDDL, an island of VDDL PMOS as in ls_vbuf_lh_1; not drawn) | `make -j4 check` (per-cell jobs `<T>.<cell>.*`; JOBS=tspc, JOBS=plat, JOBS=pulsegen for one group) |
 | Margin benches for every sequential at tt, ss 100 C, ss -40 C (issue 14 item 3) | tables in reports/sequentials.md | dfxtp_tspc_1/_2, plat_1/_2, pulsegen_1: shortest capturing pulse, longest held phase (ss 100 C), keeper, pulse margin, both rows, in reports/sequentials.md, their stated limits in make check; not run: the static dfxtp_1 (nothing dynamic to hold; its pulse widths are in its Liberty) and the level-converting cells' lowest VDDL at ss -40 C (cells not built) | `tclsh bench/sequentials.tcl -src ds272 dfxtp_tspc_1 dfxtp_tspc_2 plat_1 plat_2 pulsegen_1` (and `-src ds333`) |
 | dfxtp_1 area vs hd dfxtp_1, ds272 (issue 14) | <= 16 sites | 24 sites (11.04 x 2.72 um, 30.0 um2 vs 20.0): the clocked-inverter latches with split gates, node columns that keep each poly contact two slots from a signal contact, and met2 tracks for five long nets; a site more than its first drawing (23), whose M -> Mb inverter shared a rail contact with the S -> Q inverter: it now stands right of the latches, so that D, CLK and Q keep a met2 column free and the router leaves them (reports/block.md); compaction (shared contacts between the latches, fewer node columns) not done | `grep SIZE build/ds272/cells/ds272__dfxtp_1.lef` |
