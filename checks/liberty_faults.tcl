@@ -20,6 +20,10 @@
 #     swap  CELL PIN TYPE1 TYPE2         the tables of PIN's timing groups of timing_type TYPE1
 #                  and TYPE2 exchanged, value list for value list (setup_rising and hold_rising:
 #                  a min/max swap)
+#     swap  CELL PIN TABLE1 TABLE2 ?FILTER?  two tables (cell_rise, cell_fall, ..) exchanged in
+#                  each of PIN's timing groups (FILTER related_pin=P): a swapped edge
+#     flip_sense CELL PIN ?FILTER?       positive_unate and negative_unate exchanged in PIN's
+#                  timing groups (FILTER related_pin=P)
 # The cell is named as in the file (with the template's prefix). Fails (exit 2) if the copy would
 # equal the input or a named cell, pin, attribute or group is not there.
 source [file join [file dirname [file normalize [info script]]] .. sim sim.tcl]
@@ -190,7 +194,27 @@ switch -- $kind {
         edit t2 $cell $pins $what [list [expr {$kind eq "scale" ? "times" : "plus"}] $x] $filter
     }
     swap {
-        lassign $args cell pin ty1 ty2
+        lassign $args cell pin ty1 ty2 filter
+        if {[regexp {^(cell|rise|fall)_} $ty1]} {
+            # two tables of each timing group of PIN (FILTER: related_pin=P), e.g. cell_rise and
+            # cell_fall: a swapped edge
+            lassign [lindex [scopes $t $cell $pin] 0] s e
+            set reps {}
+            foreach g [groups $t $s $e timing] {
+                if {$filter ne "" && ![regexp "\n\[ \t\]*[lindex [split $filter =] 0] : \"[lindex [split $filter =] 1]\";" [string range $t {*}$g]]} continue
+                set v {}
+                foreach tbn [list $ty1 $ty2] {
+                    set tb [groups $t {*}$g $tbn]
+                    if {[llength $tb] != 1} { die "$cell/$pin: a timing group without one $tbn" }
+                    set a [string first "values(" $t [lindex $tb 0 0]]; lappend v [list $a [expr {[string first ");" $t $a] + 1}]]
+                }
+                lassign $v a b
+                lappend reps [list {*}$a [string range $t {*}$b]] [list {*}$b [string range $t {*}$a]]
+            }
+            if {![llength $reps]} { die "$cell/$pin: no timing group[expr {$filter ne "" ? " with $filter" : ""}]" }
+            set t2 $t
+            foreach r [lsort -integer -decreasing -index 0 $reps] { lassign $r a b txt; set t2 [string replace $t2 $a $b $txt] }
+        } else {
         lassign [lindex [scopes $t $cell $pin] 0] s e
         set G {}
         foreach ty [list $ty1 $ty2] {
@@ -214,6 +238,18 @@ switch -- $kind {
         foreach v $spans { lassign $v a b; lappend reps [list {*}$a [string range $t {*}$b]] [list {*}$b [string range $t {*}$a]] }
         set t2 $t
         foreach r [lsort -integer -decreasing -index 0 $reps] { lassign $r a b txt; set t2 [string replace $t2 $a $b $txt] }
+        }
+    }
+    flip_sense {
+        lassign $args cell pin filter
+        lassign [lindex [scopes $t $cell $pin] 0] s e
+        set t2 $t
+        foreach g [lsort -integer -decreasing -index 0 [groups $t $s $e timing]] {
+            set body [string range $t {*}$g]
+            if {$filter ne "" && ![regexp "\n\[ \t\]*[lindex [split $filter =] 0] : \"[lindex [split $filter =] 1]\";" $body]} continue
+            set nb [string map {"\"positive_unate\"" "\"negative_unate\"" "\"negative_unate\"" "\"positive_unate\""} $body]
+            set t2 [string replace $t2 {*}$g $nb]
+        }
     }
     default { die "unknown kind $kind" }
 }

@@ -128,3 +128,28 @@ fault_seq_bench() {
     expect_caught "$f by the stated limits" "LIMITS $t $c: FAIL" \
         tclsh bench/sequentials.tcl -src $t -check 1 -pex $c=$out/ext/${p}${c}_pex.spice -out $out/bench $c
 }
+
+# liberty_damage EXPECT DESC PATTERN SRC OUT PREFIX KIND CELL ARGS...: OUT is the Liberty file SRC
+# damaged by checks/liberty_faults.tcl KIND PREFIX<CELL> ARGS (made here, at test time); then the
+# re-simulation of CELL alone on it. EXPECT caught: it must fail with a line matching PATTERN (the
+# damaged entry reported OUTSIDE); EXPECT passes: a damage inside the tolerance, it must end OK.
+liberty_damage() {
+    local expect=$1 what=$2 pat=$3 src=$4 out=$5 prefix=$6 kind=$7 cell=$8; shift 8
+    tclsh checks/liberty_faults.tcl $kind "$src" "$out" $prefix$cell "$@" || exit 2
+    local cmd=(tclsh checks/liberty_resim.tcl "$out" "${out%.lib}.resim" cells=$cell)
+    if [ "$expect" = caught ]; then
+        expect_caught "$what" "$pat" "${cmd[@]}"
+    else
+        expect_passes "$what" "RESIM .*: OK" "${cmd[@]}"
+    fi
+}
+
+# expect_passes DESCRIPTION PATTERN COMMAND...: the check must exit 0 and print PATTERN (a damage
+# inside its tolerance must not be reported).
+expect_passes() {
+    local what=$1 pat=$2; shift 2
+    local out; out=$("$@" 2>&1); local rc=$?
+    echo "$out"
+    if [ $rc -eq 0 ] && grep -Eq "$pat" <<< "$out"; then echo "passes, as it must: $what"; return 0; fi
+    echo "REPORTED, but inside the tolerance: $what (exit $rc)"; return 1
+}

@@ -12,6 +12,10 @@
 #       site_size   our SITE (own 0: the first MACRO) 0.01 um wider              (lef_openroad.sh)
 #       one_byte    a RECT changed by 0.005 um                                  (lef_compare.sh)
 #       short_vddl  a VDDL label drawn on inv_1's VPWR rail: no shape of its own (make_lef.tcl)
+#       antenna     (tests/cases/lef_fault.sh antenna TEMPLATE CELL PIN FIGURE FACTOR EXPECT)
+#                   every FIGURE (ANTENNAGATEAREA or ANTENNADIFFAREA) of PIN of CELL (each '*'
+#                   for all) times FACTOR; EXPECT caught: lef_antenna.tcl must fail on it, passes:
+#                   a factor inside its tolerance, it must pass                 (lef_antenna.tcl)
 set -u
 cd "$(dirname "$0")/../.."
 source tests/lib.sh
@@ -67,6 +71,19 @@ one_byte)
     awk '$1=="RECT" && !done {$2=sprintf("%.3f", $2 + 0.005); $0="        " $0; done=1} {print}' "$lef" > "$bad"
     cmp -s "$lef" "$bad" && { echo "ERROR: damage changed nothing"; exit 2; }
     expect_caught "one RECT changed" "LEF_COMPARE .*: FAIL \(differs" checks/lef_compare.sh "$bad" "$lef" ;;
+antenna)
+    cell=$3 pin=$4 fig=$5 fac=$6 want=$7
+    bad=$out/antenna_${cell//\*/all}_${pin//\*/all}_${fig}_$fac.lef
+    awk -v m="$p$cell" -v all_m=$([ "$cell" = "*" ] && echo 1 || echo 0) -v pin="$pin" -v fig=$fig -v f=$fac '
+        $1=="MACRO" {in_m = all_m || $2==m} $1=="PIN" {p=$2}
+        in_m && (pin=="*" || p==pin) && $1==fig {sub(/[0-9.]+ ;/, sprintf("%.6f ;", $2 * f)); n++} {print}
+        END {if (!n) exit 3}' "$lef" > "$bad" || { echo "ERROR: no $fig on $cell/$pin"; exit 2; }
+    cmp -s "$lef" "$bad" && { echo "ERROR: damage $kind changed nothing"; exit 2; }
+    if [ "$want" = caught ]; then
+        expect_caught "$fig of $cell/$pin x$fac" "ANTENNA .*: FAIL" tclsh checks/lef_antenna.tcl "$bad" build/$t/ext
+    else
+        expect_passes "$fig of $cell/$pin x$fac" "ANTENNA .*: OK" tclsh checks/lef_antenna.tcl "$bad" build/$t/ext
+    fi ;;
 short_vddl)
     d=$out/short_vddl; rm -rf "$d"; mkdir -p "$d"
     for c in inv_1 tap_1; do cp $cells/$p$c.lef $d/; done

@@ -1,8 +1,13 @@
 # Liberty views (views/liberty/characterize.tcl; built by `make` into build/views/lib/).
-# Per library: OpenSTA reads it without warnings and times a path through each cell; a seeded
-# re-simulation of one arc and point per cell agrees within 10 %. Once: the committed
+# Per library (every one make builds: tt, ss, ff; the shifters' VDDL 0.60 V ones; the VDDL
+# domain's 1.20 V one): OpenSTA reads it without warnings and times a path through each cell;
+# every entry type of every cell agrees with an independent re-simulation
+# (checks/liberty_resim.tcl: every arc at its middle point, internal power, pin capacitance,
+# leakage, the constraints by bisection; the same points on every run). Once: the committed
 # views/lib equal the regenerated ones; one cell regenerated again is byte-identical.
-# Faults: damaged copies made at test time under build/faults/liberty must be caught.
+# Faults: damaged copies made at test time under build/faults/liberty must be caught, and a
+# damage just inside each tolerance must pass (case c-02-liberty-entries and one pair per
+# tolerance on both sides).
 LIB_CORNER_NAMES=$(tclsh sim/sim.tcl name ${LIB_CORNERS:-tt ss ff})
 for t in $TEMPLATES; do
     for cn in $LIB_CORNER_NAMES; do
@@ -10,11 +15,16 @@ for t in $TEMPLATES; do
         job "liberty.$t.$cn.resim" tclsh checks/liberty_resim.tcl build/views/lib/${t}_$cn.lib build/tests/liberty/resim.${t}_$cn
     done
 done
-# The VDDL domain's low-voltage library (corner tt_lv, only the cells that domain may hold).
+# The VDDL domain's low-voltage library (corner tt_lv, only the cells that domain may hold) and
+# the level shifters' libraries at VDDL 0.60 V (where make builds them).
 for t in $TEMPLATES; do
     cn=$(tclsh sim/sim.tcl name tt_lv)
     job "liberty.$t.$cn.sta"   tclsh checks/liberty_sta.tcl build/views/lib/${t}_$cn.lib build/tests/liberty/sta.${t}_$cn
     job "liberty.$t.$cn.resim" tclsh checks/liberty_resim.tcl build/views/lib/${t}_$cn.lib build/tests/liberty/resim.${t}_$cn
+    for cn in $(tclsh sim/sim.tcl name tt_vddl06 ss_vddl06 ff_vddl06); do
+        [ -e views/lib/${t}_$cn.lib ] || continue
+        job "liberty.$t.$cn.resim" tclsh checks/liberty_resim.tcl build/views/lib/${t}_$cn.lib build/tests/liberty/resim.${t}_$cn
+    done
 done
 job "liberty.committed_equals_regenerated" tclsh checks/compare_views.tcl views/lib build/views/lib
 # Same inputs, same numbers: inv_1 of the first template at ss, characterized again.
@@ -25,12 +35,48 @@ job "liberty.determinism" "rm -rf build/tests/liberty/regen && tclsh views/liber
 lp=$(tclsh tcl/query.tcl templates/$lt.tcl prefix)
 lsrc=build/views/lib/${lt}_tt_025C_1v80.lib
 lf=build/faults/liberty
-job "liberty.fault.halved_delay.resim" "tclsh checks/liberty_faults.tcl halve $lsrc $lf/halved.lib ${lp}buf_1 cell_rise || exit 2; expect_caught 'cell_rise of buf_1 halved by resim' 'RESIM .*: FAIL' tclsh checks/liberty_resim.tcl $lf/halved.lib build/tests/liberty/resim.halved"
+job "liberty.fault.halved_delay.resim" "tclsh checks/liberty_faults.tcl halve $lsrc $lf/halved.lib ${lp}buf_1 cell_rise || exit 2; expect_caught 'cell_rise of buf_1 halved by resim' 'RESIM .*: FAIL' tclsh checks/liberty_resim.tcl $lf/halved.lib build/tests/liberty/resim.halved cells=buf_1"
 # the clear arc of a flop with a clear (dfrtp_1): its cell_fall halved, the clock arc kept
-[ -d cells/dfrtp_1 ] && job "liberty.fault.halved_clear.resim" "tclsh checks/liberty_faults.tcl halve $lsrc $lf/halved_clear.lib ${lp}dfrtp_1 rising_edge/cell_fall || exit 2; expect_caught 'the clear arc of dfrtp_1 halved by resim' 'RESIM .*: FAIL' tclsh checks/liberty_resim.tcl $lf/halved_clear.lib build/tests/liberty/resim.halved_clear"
+[ -d cells/dfrtp_1 ] && job "liberty.fault.halved_clear.resim" "tclsh checks/liberty_faults.tcl halve $lsrc $lf/halved_clear.lib ${lp}dfrtp_1 rising_edge/cell_fall || exit 2; expect_caught 'the clear arc of dfrtp_1 halved by resim' 'timing +cell_fall RESET_B->Q.*OUTSIDE' tclsh checks/liberty_resim.tcl $lf/halved_clear.lib build/tests/liberty/resim.halved_clear cells=dfrtp_1"
 job "liberty.fault.no_timing.sta" "tclsh checks/liberty_faults.tcl drop_timing $lsrc $lf/no_timing.lib ${lp}inv_2 || exit 2; expect_caught 'inv_2 without timing arcs by sta' 'no path through .*${lp}inv_2.*|STA .*: FAIL' tclsh checks/liberty_sta.tcl $lf/no_timing.lib build/tests/liberty/sta.no_timing"
+job "liberty.fault.no_timing.resim" "tclsh checks/liberty_faults.tcl drop_timing $lsrc $lf/no_timing_r.lib ${lp}inv_2 || exit 2; expect_caught 'inv_2 without timing arcs by resim' 'no arc A -> Y.*OUTSIDE' tclsh checks/liberty_resim.tcl $lf/no_timing_r.lib build/tests/liberty/resim.no_timing cells=inv_2"
 job "liberty.fault.bad_template.sta" "tclsh checks/liberty_faults.tcl bad_template $lsrc $lf/bad_template.lib || exit 2; expect_caught 'unknown table template by sta' 'Warning .*template.*not found' tclsh checks/liberty_sta.tcl $lf/bad_template.lib build/tests/liberty/sta.bad_template"
 job "liberty.fault.one_value_1pct.compare" "tclsh checks/liberty_faults.tcl nudge views/lib/${lt}_tt_025C_1v80.lib $lf/nudged/${lt}_tt_025C_1v80.lib ${lp}inv_1 cell_fall || exit 2; expect_caught 'one delay 1 % off by compare' 'COMPARE .*: FAIL' tclsh checks/compare_views.tcl views/lib/${lt}_tt_025C_1v80.lib $lf/nudged/${lt}_tt_025C_1v80.lib"
+# Case c-02-liberty-entries (a-e here, f with the LEF below): each damage by cell, pin and
+# entry (checks/liberty_faults.tcl scale / swap), caught by the re-simulation on every run.
+# ld EXPECT NAME PATTERN KIND CELL ARGS...: one job on a copy of $lsrc.
+ld() { local e=$1 n=$2 pat=$3 k=$4 c=$5; shift 5; job "liberty.$([ $e = caught ] && echo fault || echo inside).$n.resim" liberty_damage $e "'$n: $c $*'" "'$pat'" $lsrc $lf/$n.lib $lp $k $c "$@"; }
+if [ -d cells/nand3_1 ] && [ -d cells/nand2_1 ] && [ -d cells/dfxtp_1 ]; then
+    ld caught c02a_arc_from_B_halved     'timing +cell_(rise|fall) B->Y.*OUTSIDE'             scale nand3_1 Y cell_rise,cell_fall 0.5 related_pin=B
+    ld caught c02b_setup_hold_swapped    'constraint +D (setup|hold)_rising.*OUTSIDE'         swap  dfxtp_1 D setup_rising hold_rising
+    ld caught c02c_pin_cap_doubled       'cap +[AB] (rise_|fall_)?capacitance.*OUTSIDE'       scale nand2_1 A,B capacitance,rise_capacitance,fall_capacitance 2
+    ld caught c02d_leakage_x10           'leak +(leakage_power|cell_leakage_power).*OUTSIDE'  scale nand2_1 - leakage_power,cell_leakage_power 10
+    # a swapped edge (cell_rise and cell_fall exchanged) and a flipped sense
+    ld caught edge_swapped               'timing +cell_(rise|fall) A->Y.*OUTSIDE'             swap  nand2_1 Y cell_rise cell_fall related_pin=A
+    ld caught sense_flipped              'B->Y when A: timing_sense .*OUTSIDE'                flip_sense nand2_1 Y related_pin=B
+fi
+# The limits themselves, on both sides: timing 10 % (c-02 e), capacitance 10 %, leakage 10 %,
+# internal power 10 % (each just past and just inside); constraints 10 % (setup, D falling) and
+# their 15 ps floor (hold, D rising: 15 ps +- 8 ps added).
+tt4=cell_rise,cell_fall,rise_transition,fall_transition
+for f in 1.12 0.88; do ld caught c02e_timing_x$f 'timing +.*A->Y.*OUTSIDE' scale inv_1 Y $tt4 $f; done
+for f in 1.08 0.92; do ld passes c02e_timing_x$f '' scale inv_1 Y $tt4 $f; done
+for f in 1.14 0.87; do
+    ld caught cap_x$f     'cap +A .*OUTSIDE'           scale inv_1 A capacitance,rise_capacitance,fall_capacitance $f
+    ld caught leakage_x$f 'leak .*OUTSIDE'             scale nand2_1 - leakage_power,cell_leakage_power $f
+    ld caught power_x$f   'power +(rise|fall)_power.*OUTSIDE' scale inv_1 Y rise_power,fall_power $f
+done
+for f in 1.06 0.94; do
+    ld passes cap_x$f     '' scale inv_1 A capacitance,rise_capacitance,fall_capacitance $f
+    ld passes leakage_x$f '' scale nand2_1 - leakage_power,cell_leakage_power $f
+    ld passes power_x$f   '' scale inv_1 Y rise_power,fall_power $f
+done
+if [ -d cells/dfxtp_1 ]; then
+    for f in 1.14 0.87; do ld caught setup_x$f 'constraint +D setup_rising fall_constraint.*OUTSIDE' scale dfxtp_1 D fall_constraint $f timing_type=setup_rising; done
+    for f in 1.06 0.94; do ld passes setup_x$f '' scale dfxtp_1 D fall_constraint $f timing_type=setup_rising; done
+    for d in 0.023 -0.023; do ld caught hold_shift$d 'constraint +D hold_rising rise_constraint.*OUTSIDE' shift dfxtp_1 D rise_constraint $d timing_type=hold_rising; done
+    for d in 0.007 -0.007; do ld passes hold_shift$d '' shift dfxtp_1 D rise_constraint $d timing_type=hold_rising; done
+fi
 # Physical bounds of every committed library (leakage >= 0, capacitance and transitions > 0);
 # a copy with one leakage made negative must be caught.
 for f in views/lib/*.lib; do job "liberty.sanity.$(basename $f .lib)" tclsh checks/liberty_sanity.tcl $f; done

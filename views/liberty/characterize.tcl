@@ -455,7 +455,9 @@ proc results {sub INS ARCS SLEWS LOADS CAPSLEW VDD VDDL SW P R} {
                 set half [expr {0.5 * [lindex $LOADS $l] * 1e-12 * $vout * $vout}]
                 foreach w {1 2} {
                     set e [expr {-$VDD * [rget $R $sub qp${w}_$n]}]
-                    if {[dict exists $R ql${w}_$n]} { set e [expr {$e - $VDDL * [dict get $R ql${w}_$n]}] }
+                    # VDDL's energy too (R's names are lower case: a level shifter's VDDL term
+                    # was dropped before, 3-5 % of its internal power at tt)
+                    if {[dict exists $R [string tolower ql${w}_$n]]} { set e [expr {$e - $VDDL * [rget $R $sub ql${w}_$n]}] }
                     set edge [expr {($w == 1) == ($oe1 eq "rise") ? "rise" : "fall"}]
                     # J -> pJ
                     dict set M e_${edge}_$n [expr {($e - $half) * 1e12}]

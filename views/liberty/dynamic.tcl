@@ -264,8 +264,8 @@ proc lat::pulse {tmpl cell cornername outdir} {
     set R [seq::session $ctx pulse $runs 4]
     # leakage: CLK held low and held high, VPWR's and VPB's currents 20-40 ns (seq::leakage)
     set lk {}
-    foreach v {0 1} { lappend lk [list lk$v [list $CLK [seq::pwl [expr {$v * $VDD}] {} 40e-9 4]] 0.0005 40e-9 1e-9 [list "meas tran lk$v avg i(VP) from=20e-9 to=40e-9" "meas tran lb$v avg i(VB) from=20e-9 to=40e-9"]] }
-    set RL [seq::session $ctx leak $lk 4]
+    foreach v {0 1} { lappend lk [list lk$v [list $CLK [seq::pwl [expr {$v * $VDD}] {} 40e-9 4]] 0.0005 40e-9 0.1e-9 [list "meas tran lk$v avg i(VP) from=20e-9 to=40e-9" "meas tran lb$v avg i(VB) from=20e-9 to=40e-9"]] }
+    set RL [seq::session [seq::leak_ctx $ctx] leak $lk 4]
     set M {}
     foreach s [lseq [llength $SLEWS]] { foreach l [lseq [llength $LOADS]] {
         set n p${s}_$l

@@ -19,11 +19,9 @@
 #     narrowest pulse after which Q still ends right (at most the narrowest full-swing pulse,
 #     the ramp plus 10 ps, where the flop needs less than that);
 #   - the clear arc (timing_type clear, RESET_B falling to Q falling), on the 7 x 7 grid.
-# Each constraint is found by three sweeps in three ngspice sessions: 8 offsets over a range,
-# then 6 inside the bracket found, then 6 inside that one (a resolution of 2 ps at the smallest
-# slews, 20 ps at the largest).
+# Each constraint is found by bisection inside one ngspice session (seq::constraints), to < 4 ps.
 
-namespace eval seq { variable TMAXC 50e-12 }
+namespace eval seq { variable TMAXC 20e-12 }
 proc seq::constraint_slews {} { return {0.01 0.5 1.5} }
 
 proc seq::characterize {tmpl cell cornername outdir opts} {
@@ -110,7 +108,7 @@ proc seq::session {ctx name runs ntrans} {
 }
 proc seq::session_once {ctx name runs ntrans} {
     dict with ctx {}
-    set d [list "* sequential.tcl: $sub, VDD=$VDD T=$TEMP, $name" $modelinc ".include \"$PEXSIM\"" ".temp [g $TEMP]" ".options method=gear"]
+    set d [list "* sequential.tcl: $sub, VDD=$VDD T=$TEMP, $name" $modelinc ".include \"$PEXSIM\"" ".temp [g $TEMP]" ".options method=gear[expr {[info exists options] ? " $options" : ""}]"]
     lappend d "VP vp 0 DC [g $VDD]" "VB vb 0 DC [g $VDD]"
     set conn {}
     foreach p $PORTS {
@@ -127,6 +125,7 @@ proc seq::session_once {ctx name runs ntrans} {
     lappend d "X1 [join $conn] $sub" "CL nq 0 1f"
     lappend d ".control" "set noaskquit" "option numdgt=10"
     foreach r $runs {
+        if {[lindex $r 0] eq "raw"} { lappend d {*}[lindex $r 1]; continue }
         lassign $r tag srcs load tstop tmax meas
         foreach {src w} $srcs { lappend d "alter @V_$src\[pwl\] = \[ $w \]" }
         lappend d "alter CL = [g [expr {$load * 1e-12}]]" "tran 1p [g $tstop] 0 [g $tmax]"
@@ -256,10 +255,10 @@ proc seq::leakage {ctx} {
             set m [list "meas tran lk$q$c avg i(VP) from=20e-9 to=40e-9" "meas tran lb$q$c avg i(VB) from=20e-9 to=40e-9" \
                         "meas tran ld$q$c avg i(V_$D) from=20e-9 to=40e-9" "meas tran lq$q$c find v(nq) at=40e-9"]
             if {$CLR ne ""} { lappend m "meas tran lc$q$c avg i(V_$CLR) from=20e-9 to=40e-9" }
-            lappend runs [list lk$q$c $srcs 0.0005 40e-9 1e-9 $m]
+            lappend runs [list lk$q$c $srcs 0.0005 40e-9 0.1e-9 $m]
         }
     }
-    set R [seq::session $ctx leak $runs 2]
+    set R [seq::session [seq::leak_ctx $ctx] leak $runs 2]
     set w 0
     foreach q {1 0} {
         foreach c {0 1} {
@@ -271,6 +270,13 @@ proc seq::leakage {ctx} {
     }
     return $w
 }
+
+# The session context of leakage runs: picoamperes into nodes a clocked stage leaves floating
+# are below ngspice's default reltol and abstol, and came out step-dependent (dfxtp_1, Q = 0,
+# CLK low, tt: 10.0 pA with 1 ns steps, 25.7 pA with 10 ps; with these tolerances 27.8 pA from
+# 1 ns to 10 ps; checks/liberty_resim.tcl found the library 33-50 % low); 0.1 ns steps: plat_1's
+# current with its enable held high decays over tens of ns (0.835 nA, 0.80 with 1 ns steps).
+proc seq::leak_ctx {ctx} { dict set ctx options "reltol=1e-7 abstol=1e-16"; return $ctx }
 
 # ---------------------------------------------------------------- the clear arc
 proc seq::clear_arc {ctx SLEWS LOADS} {
@@ -416,96 +422,100 @@ proc seq::range {kind rc rd} {
     }
 }
 
+# Each search a bisection inside one ngspice session (a .control loop per search): the run at
+# the far end of its range (seq::range) must pass and gives the reference delay, the run at the
+# near end must fail (a pulse width may pass there: the narrowest full-swing pulse is then its
+# value), then halvings down to < 4 ps; the value is the last x that passed. Steps of at most
+# seq::TMAXC (20 ps): with 50 ps (three sweeps of 8, 6 and 6 points before) the capture
+# boundary came out up to 15 ps early near metastability (dfxtp_1, hold with D falling, tt:
+# -0.153 ns; -0.138 ns with 10 ps, 4 ps and 0.5 ps alike; checks/liberty_resim.tcl found it);
+# with 20 ps every dfxtp_1 value at tt is within 7 ps of 10 ps (most within 4), and the
+# bisection costs what the sweeps did (96 s against 213 s with 10 ps).
 proc seq::constraints {ctx load} {
     dict with ctx {}
     set sl [seq::constraint_slews]
     set S [seq::searches $ctx]
-    # per search: {lo hi} bracket, reference delay (the far point of the first sweep)
-    set B {}; set REF {}
-    foreach s $S {
+    set ctl {}; set RG {}
+    foreach s $S k [lseq [llength $S]] {
         lassign $s kind i j
-        dict set B $s [seq::range $kind [expr {[lindex $sl $i] / 0.6}] [expr {[lindex $sl $j] / 0.6}]]
+        set rg [seq::range $kind [expr {[lindex $sl $i] / 0.6}] [expr {[lindex $sl $j] / 0.6}]]
+        lappend RG $rg
+        lappend ctl {*}[seq::bisection $ctx $s k$k {*}$rg $load]
     }
-    foreach {stage npts} {1 8 2 6 3 6} {
-        set runs {}; set X {}
-        set k 0
-        foreach s $S {
-            lassign [dict get $B $s] lo hi
-            set xs {}
-            if {$stage > 1 && $hi - $lo < 1e-6} { dict set X $s {}; incr k; continue }
-            for {set p 0} {$p < $npts} {incr p} {
-                lappend xs [expr {$stage == 1 ? $lo + ($hi - $lo) * $p / ($npts - 1) : $lo + ($hi - $lo) * ($p + 1) / ($npts + 1)}]
-            }
-            dict set X $s $xs
-            set p 0
-            foreach x $xs {
-                lassign [seq::constraint_run $ctx $s $x k${k}_$p $load] srcs tstop tmax M want
-                lappend runs [list k${k}_$p $srcs $load $tstop $tmax $M]
-                incr p
-            }
-            incr k
-        }
-        set R [seq::session $ctx con$stage $runs 4]
-        set k 0
-        foreach s $S {
-            lassign $s kind
-            set xs [dict get $X $s]
-            if {![llength $xs]} { incr k; continue }
-            set want [lindex [seq::constraint_run $ctx $s 0 x $load] 4]
-            if {$stage == 1} {
-                # the far point must pass; its delay is the reference (removal: a pass is Q
-                # not moving, so there is none)
-                set d [seq::get $R dq_k${k}_[expr {$npts - 1}]]
-                if {($kind eq "removal") != ($d eq "")} { lc::die "$sub: $s does not pass even at [lindex $xs end] ns" }
-                dict set REF $s $d
-            }
-            set pass {}
-            foreach x $xs p [lseq $npts] {
-                set d [seq::get $R dq_k${k}_$p]; set qe [seq::get $R qe_k${k}_$p]
-                set ok [expr {$qe ne "" && abs($qe - $want) < 0.1 * $VDD}]
-                if {$kind eq "removal"} {
-                    set ok [expr {$ok && $d eq ""}]
-                } elseif {$kind in {setup hold recovery}} {
-                    # 10 % of the reference's size: with a slow clock ramp a clock-to-Q taken
-                    # from the clock's 50 % can be negative (dfxtp_tspc at ff, 1.5 ns)
-                    set ok [expr {$ok && $d ne "" && $d <= [dict get $REF $s] + 0.1 * abs([dict get $REF $s])}]
-                } else { set ok [expr {$ok && $d ne ""}] }
-                lappend pass $ok
-            }
-            # the smallest x from which every larger x passes
-            set first [llength $xs]
-            for {set p [expr {[llength $xs] - 1}]} {$p >= 0 && [lindex $pass $p]} {incr p -1} { set first $p }
-            lassign [dict get $B $s] lo hi
-            if {$first == [llength $xs]} {
-                # every new point failed: the boundary lies between the last of them and the
-                # bracket's top (which passed in the stage before); at stage 1 the top is a point
-                if {$stage == 1} { lc::die "$sub: $s fails at the top of its sweep, [lindex $xs end] ns" }
-                set lo [lindex $xs end]
-            } elseif {$first == 0} {
-                # a pulse passes from the narrowest full-swing pulse on (its width just above
-                # the clock's ramp): that is the value; anything else must have failed somewhere
-                if {$stage == 1 && ![string match mpw* $kind]} { lc::die "$sub: $s passes over the whole sweep from $lo ns" }
-                set hi [lindex $xs 0]
-                if {$stage == 1} { set lo $hi }
-            } else {
-                set lo [lindex $xs [expr {$first - 1}]]; set hi [lindex $xs $first]
-            }
-            dict set B $s [list $lo $hi]
-            incr k
-        }
-    }
-    # the constraint: the top of the last bracket (a value that passed), the worse polarity for
-    # the pulse widths
+    set R [seq::session_ctl $ctx con $ctl]
+    # the constraint: the last x that passed, the worse polarity for the pulse widths
     set M {}
-    foreach s $S {
+    foreach s $S k [lseq [llength $S]] rg $RG {
         lassign $s kind i j pol
-        set v [lindex [dict get $B $s] 1]
+        lassign $rg lo hi
+        if {[seq::get $R k${k}_phi] != 1} { lc::die "$sub: $s does not pass even at $hi ns" }
+        if {[seq::get $R k${k}_plo] == 1} {
+            # a pulse passes from the narrowest full-swing pulse on (its width just above the
+            # clock's ramp): that is the value; anything else must fail somewhere
+            if {![string match mpw* $kind]} { lc::die "$sub: $s passes over the whole range from $lo ns" }
+            set v $lo
+        } else { set v [seq::need $ctx $R k${k}_val] }
         if {[string match mpw* $kind]} {
             set key ${kind}_[expr {$kind eq "mpw_clear" ? $j : $i}]
             if {![dict exists $M $key] || $v > [dict get $M $key]} { dict set M $key $v }
         } else { dict set M ${kind}_${pol}_${i}_$j $v }
     }
     return $M
+}
+# The .control lines of search S (prefix P) over [LO, HI] ns. seq::constraint_run builds the
+# run at one x; its time points move linearly with x, so the run at LO and at HI give each
+# point as A + B x (let lines before each run).
+proc seq::bisection {ctx s P lo hi load} {
+    dict with ctx {}
+    lassign $s kind
+    lassign [seq::constraint_run $ctx $s $lo $P $load] srcs0 tstop tmax M want
+    lassign [seq::constraint_run $ctx $s $hi $P $load] srcs1 tstop1 - M1
+    if {$M1 ne $M || $tstop1 != $tstop} { lc::die "$sub: internal: the measurement of $s moves with x" }
+    set lets {}; set alters {}; set n 0
+    foreach {src w0} $srcs0 {- w1} $srcs1 {
+        set out {}
+        foreach a [regexp -all -inline {\S+} $w0] b [regexp -all -inline {\S+} $w1] {
+            if {$a == $b} { lappend out $a; continue }
+            lappend lets "let ${P}_t$n = [g $a] + [g [expr {($b - $a) / ($hi - $lo)}]] * (${P}_x - [g $lo])"
+            lappend out "\$&${P}_t$n"; incr n
+        }
+        lappend alters "alter @V_$src\[pwl\] = \[ [join $out] \]"
+    }
+    set run [concat $lets $alters [list "alter CL = [g [expr {$load * 1e-12}]]" "tran 1p [g $tstop] 0 [g $tmax]"] $M]
+    # pass: Q right at the end, and (removal) never moved / (setup, hold, recovery) moved no
+    # more than 10 % of the reference's size later than at the far end / (the rest) moved; a
+    # measurement that fails leaves dq_P at its -1 from the const plot
+    set qok "abs(qe_$P - [g $want]) lt [g [expr {0.1 * $VDD}]]"
+    switch -- $kind {
+        removal { set cond "($qok) and (dq_$P lt -0.5)"; set far $cond }
+        setup - hold - recovery { set cond "($qok) and (dq_$P gt -0.5) and (dq_$P le ${P}_lim)"; set far "($qok) and (dq_$P gt -0.5)" }
+        default { set cond "($qok) and (dq_$P gt -0.5)"; set far $cond }
+    }
+    set nmax [expr {max(1, int(ceil(log(($hi - $lo) / 0.004) / log(2))))}]
+    # every vector exists before the first run (the const plot): it outlives `destroy all`
+    set L [list "* search $P: $s over \[$lo, $hi\] ns"]
+    foreach v {x lo hi n lim phi plo} { lappend L "let ${P}_$v = 0" }
+    foreach l $lets { lappend L "let [lindex $l 1] = 0" }
+    lappend L "let dq_$P = -1" "let ${P}_x = [g $hi]" {*}$run \
+        "let ${P}_lim = dq_$P + 0.1 * abs(dq_$P)" "if $far" "let ${P}_phi = 1" "end" "destroy all" \
+        "let ${P}_x = [g $lo]" {*}$run "if $cond" "let ${P}_plo = 1" "end" "destroy all" \
+        "let ${P}_lo = [g $lo]" "let ${P}_hi = [g $hi]" \
+        "if (${P}_phi eq 0) or (${P}_plo eq 1)" "let ${P}_n = $nmax" "end" \
+        "while ${P}_n lt $nmax" "let ${P}_x = (${P}_lo + ${P}_hi) / 2" {*}$run \
+        "if $cond" "let ${P}_hi = ${P}_x" "else" "let ${P}_lo = ${P}_x" "end" "destroy all" "let ${P}_n = ${P}_n + 1" "end" \
+        "echo ${P}_phi = \$&${P}_phi" "echo ${P}_plo = \$&${P}_plo" "echo ${P}_val = \$&${P}_hi"
+    return $L
+}
+# A session of raw .control lines (seq::bisection's); a "Timestep too small" stop: again with
+# every step cap times 0.9, at most twice.
+proc seq::session_ctl {ctx name ctl} {
+    set runs [list [list raw $ctl]]
+    foreach f {1.0 0.9 0.81} {
+        set c [lmap l $ctl { if {[regexp {^tran (\S+) (\S+) 0 (\S+)$} $l -> a b m]} { format "tran %s %s 0 %s" $a $b [g [expr {$m * $f}]] } else { set l } }]
+        if {![catch {seq::session_once $ctx $name [list [list raw $c]] 4} R]} { return $R }
+        if {![string match -nocase "*timestep too small*" $R]} break
+    }
+    lc::die "[dict get $ctx sub]: $R"
 }
 
 # ---------------------------------------------------------------- Liberty text
