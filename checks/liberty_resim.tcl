@@ -12,39 +12,50 @@
 # What is compared, for every cell of the file (the cell's kind from its manifest):
 #   - logic (combinational and level shifter; the model cells/<cell>/model.v): every timing arc
 #     at the middle grid point of its tables (a point on the grid, no interpolation): cell_rise,
-#     cell_fall, rise_transition, fall_transition, each output edge from the DC state with the
-#     side inputs of the arc's `when` (or the first that lets the input through); its
-#     timing_sense against the model; the pin's function against the model; every input the
-#     model's output depends on has an arc of each sense it has. The internal_power group of
-#     the arc (the same order): rise_power and fall_power at that point = energy from VPWR
-#     (and VDDL) over the output edge less 1/2 C V^2 of the load (the characterizer's
+#     cell_fall, rise_transition, fall_transition, with the side inputs of the arc's `when` (or
+#     the first that lets the input through), the input rising from DC and falling once the
+#     output settled (a level shifter: each edge from DC), the output's direction from the
+#     model; its timing_sense against the model; the pin's function against the model; every
+#     input the model's output depends on has an arc of each sense it has. The internal_power
+#     group of the arc (the same order): rise_power and fall_power at that point = energy from
+#     VPWR and VDDL over the output edge less 1/2 C V^2 of the load (the characterizer's
 #     convention). Each input's rise_capacitance, fall_capacitance and capacitance (their
-#     mean) = charge into the pin over the edge / its swing, from the pin's first arc's runs.
+#     mean) = charge into the pin over each edge / its swing, on its first arc at the
+#     characterizer's point (slew index 2, the smallest load: a level shifter's input drives a
+#     pass transistor, whose charge depends on the load).
 #     Leakage: every leakage_power (by its when) and cell_leakage_power (the mean over all
 #     input states) = V x I of VPWR, VPB and VDDL at the DC point of each state.
-#   - flip-flop (manifest ff) and latch (manifest latch): the clock (enable) to Q arc at the
-#     middle point (captures of a 1 and of a 0 after an edge that set the opposite), a clear
-#     arc at the same point; Q's internal power (the capture's energy less that of a clock
+#   - flip-flop (manifest ff) and latch (manifest latch): its ff / latch group and pins against
+#     the manifest; the clock (enable) to Q arc at the middle point (eight clock edges: a 1 and
+#     a 0 captured after an edge that set the opposite; non_unate), a clear arc at its middle
+#     point (positive_unate); Q's internal power (the capture's energy less that of a clock
 #     edge with D = Q, less 1/2 C V^2) and the clock pin's (a clock edge with D = Q); the pin
-#     capacitances (CLK, D and the clear); cell_leakage_power (the mean over Q = 0, 1 with the
-#     clock held low and high, averaged 20-40 ns after the capture); and every constraint
-#     found by bisection inside ngspice (12 halvings, < 1 ps) at the table points CPOINTS:
-#     setup and hold (the smallest data-to-clock resp. clock-to-data time at which the edge
-#     still captures the right value with a clock-to-Q no more than 10 % above its value far
-#     from the edge: the kit's violation_delay_degrade_pct), recovery (the same for the clear's
-#     release), removal (the clear released this long after the edge: the edge ignored),
-#     min_pulse_width (the narrowest pulse after which Q is right, the worse of both data
-#     values; at least the narrowest full-swing pulse, the ramp plus 10 ps).
+#     capacitances (CLK, D, the clear: charge over an edge, at the characterizer's point);
+#     cell_leakage_power (the mean over Q = 0, 1 with the clock held low and high, VPWR, VPB and
+#     the held D and clear averaged 20-40 ns after the capture, reltol 1e-7); and every
+#     constraint table at its point(s) CPOINTS (the fastest slews), by bisection inside ngspice
+#     (10 ps steps at most): setup and hold (the smallest data-to-clock resp. clock-to-data
+#     time at which the edge still captures the right value with a clock-to-Q no more than
+#     10 % above its value far from the edge: the kit's violation_delay_degrade_pct; a latch's:
+#     Q right after the enable falls), recovery (the same for the clear's release), removal
+#     (the clear released that long after the edge: the edge ignored), min_pulse_width (the
+#     narrowest pulse after which Q is right, the worse of both data values; at least the
+#     narrowest full-swing pulse, the ramp plus 10 ps). The search runs at the far end
+#     (reference delay), at the library value less and plus its limit (both in the limit: the
+#     boundary is inside), then halves the bracket (to 4 ps inside, to 2 ps over the whole
+#     range where it lies outside, for the number).
 #   - pulse generator (manifest pulse): both arcs from the clock's rise (the pulse's rise and
 #     its end) at the middle point, the energy of one clock cycle less C V^2 on the rising arc
 #     (zero on the falling one), the clock's capacitances, the leakage (mean of clock low and high).
 # Tolerances (of the Liberty value, each with a floor for values near zero), in TOL below:
 # timing tables tol (default 10 %, floor 1 ps); pin capacitance 10 % (floor 0.01 fF); leakage
 # 10 % (floor 1 fW); internal power 10 % (floor 2 % of 1/2 C V^2 of the point's load, 0.2 fJ
-# least); constraints 10 % (floor 15 ps: twice the characterizer's 7 ps search step).
+# least; a clock pin's 10 % of the simulated value); constraints 10 % (floor 15 ps: the
+# characterizer's bisection stops below 4 ps with 20 ps steps, which alone move a boundary by
+# up to 7 ps).
 # seed=N adds, for every arc, a second point drawn from N (off grid: tables interpolated
 # bilinearly as an STA tool does); the baseline above is the same with or without it.
-# cells=A,B limits the run to those cells (for work on one cell; make check gives none).
+# cells=A,B limits the run to those cells (for work on one cell, and the fault jobs).
 # Prints one line per value (OUTSIDE where it fails) and "RESIM <lib>: OK (...)" or
 # "RESIM <lib>: FAIL (...)"; exit 0 only if at least one cell was simulated and all agreed.
 source [file join [file dirname [file normalize [info script]]] .. views liberty common.tcl]
@@ -314,11 +325,7 @@ proc run_logic {cg cell sub pex work} {
     if {![llength $r]} return
     lassign $r INS OUTS FNS SW ARCS low
     set LS [expr {[llength $low] > 0}]
-    set text [sim::spice_clean [sim::readfile $pex]]
-    lassign [sim::drop_zero_ohm $text] text joins
-    lassign [sim::subckt_info $text $sub] ports devs
-    sim::writefile [file join $work pex_sim.spice] $text
-    set inc [model_deck $devs $work]
+    lassign [netlist $pex $sub $work] ports joins inc
     # ---- leakage: the DC point of every input state
     sess_begin $sub $ports $INS $OUTS $work $inc [file join $work pex_sim.spice] $joins
     set states [sim::states $INS]
@@ -470,14 +477,20 @@ proc run_logic {cg cell sub pex work} {
     foreach i $INS { if {![dict exists $capdone $i]} { finding "$i: no arc to measure its capacitance with" } }
 }
 proc lseq {n} { set o {}; for {set i 0} {$i < $n} {incr i} { lappend o $i }; return $o }
-# the trimmed model deck of DEVS (a device outside the kit's continuous models: the full lib)
-proc model_deck {devs work} {
+# The extracted netlist PEX of SUB written to WORK/pex_sim.spice (no 0-ohm joins), and the
+# model deck of its devices: {ports joins include-line} (a device outside the kit's continuous
+# models: the full lib).
+proc netlist {pex sub work} {
     global C
+    set text [sim::spice_clean [sim::readfile $pex]]
+    lassign [sim::drop_zero_ohm $text] text joins
+    lassign [sim::subckt_info $text $sub] ports devs
+    sim::writefile [file join $work pex_sim.spice] $text
     if {[catch {sim::trimmed_deck [dict get $C section] $devs [file join $work models_trim.spice]} inc]} {
         sim::spiceinit $work
         set inc ".lib \"[sim::kit_lib]\" [dict get $C section]"
     }
-    return $inc
+    return [list $ports $joins $inc]
 }
 
 # ---------------------------------------------------------------- sequential cells
@@ -663,16 +676,20 @@ proc seq_searches {cg kind ctx ckg dg clrg} {
     return $S
 }
 
+# 50, 20 and 80 % of VDD; the window of an edge into Q with ramp RAMP and load LOAD (pF),
+# FACTOR x (Q settles within 1 % in about 40 ns/pF at tt, 60 at ss)
+proc levels {} { lmap f {0.5 0.2 0.8} { g [expr {$f * $::VDD}] } }
+proc qwindow {factor ramp load} { expr {$factor * (($::SLOW ? 3e-9 : 2e-9) + 2 * $ramp + ($::SLOW ? 60e-9 : 40e-9) * $load)} }
 # Clock-to-Q run of point PT {slew load where} (key K, window factor F): eight clock edges at
 # T0 + e W: 0 sets Q = 0, 2 captures a 1 (D rose at 1.5 W), 4 a 0 (D fell at 3.5 W), 6 and 7
 # with D = Q (the clock's own energy). A latch's enable the same: open from each even edge.
 proc c2q_run {ctx K pt F} {
-    global VDD SLOW
+    global VDD
     dict with ctx {}
     lassign $pt slew load
-    set vh [g [expr {$VDD / 2}]]; set lo [g [expr {0.2 * $VDD}]]; set hi [g [expr {0.8 * $VDD}]]
+    lassign [levels] vh lo hi
     set rc [expr {$slew * 1e-9 / 0.6}]; set rd 30e-12
-    set W [expr {$F * (($SLOW ? 3e-9 : 2e-9) + 2 * $rc + ($SLOW ? 60e-9 : 40e-9) * $load)}]
+    set W [qwindow $F $rc $load]
     set T0 [expr {0.2e-9 + $rc}]; set tstop [expr {$T0 + 8 * $W}]; set h [expr {$rc / 2 + 1e-12}]
     set clk [lmap e {0 1 2 3 4 5 6 7} { list [expr {$T0 + $e * $W}] $rc [expr {$e % 2 ? 0 : $VDD}] }]
     set srcs [list $CLK [pwl 0 $clk $tstop] $D [pwl 0 [list [list [expr {$T0 + 1.5 * $W}] $rd $VDD] [list [expr {$T0 + 3.5 * $W}] $rd 0]] $tstop]]
@@ -698,12 +715,12 @@ proc c2q_run {ctx K pt F} {
 }
 # Clear run: Q = 1 (captured at T0), the clear falls at T0 + W (slew of the point), rises at T0 + 2 W.
 proc clear_run {ctx K pt F} {
-    global VDD SLOW
+    global VDD
     dict with ctx {}
     lassign $pt slew load
-    set vh [g [expr {$VDD / 2}]]; set lo [g [expr {0.2 * $VDD}]]; set hi [g [expr {0.8 * $VDD}]]
+    lassign [levels] vh lo hi
     set rr [expr {$slew * 1e-9 / 0.6}]; set rc 30e-12
-    set W [expr {$F * (($SLOW ? 3e-9 : 2e-9) + 2 * $rr + ($SLOW ? 60e-9 : 40e-9) * $load)}]
+    set W [qwindow $F $rr $load]
     set T0 0.2e-9; set tstop [expr {$T0 + 3 * $W}]
     set srcs [list $CLK [pwl 0 [list [list $T0 $rc $VDD] [list [expr {$T0 + 0.5 * $W}] $rc 0]] $tstop] $D [pwl $VDD {} $tstop] \
                    $CLR [pwl $VDD [list [list [expr {$T0 + $W}] $rr 0] [list [expr {$T0 + 2 * $W}] $rr $VDD]] $tstop]]
@@ -793,11 +810,7 @@ proc run_seq {cg cell sub pex work m kind} {
         foreach pt $pts pi [lseq [llength $pts]] { dict set P $pfx$pi [list $pt 1] }
     }
     # ---- netlist and sessions: the first with everything, then the points not settled
-    set text [sim::spice_clean [sim::readfile $pex]]
-    lassign [sim::drop_zero_ohm $text] text joins
-    lassign [sim::subckt_info $text $sub] ports devs
-    sim::writefile [file join $work pex_sim.spice] $text
-    set inc [model_deck $devs $work]
+    lassign [netlist $pex $sub $work] ports joins inc
     set searches [seq_searches $cg $kind $ctx $ckg $dg $clrg]
     set R {}; set todo [dict keys $P]
     for {set pass 0} {[llength $todo]} {incr pass} {
@@ -938,13 +951,9 @@ proc run_pulse {cg cell sub pex work m} {
     if {$ar eq "" || $af eq ""} { finding "$Q: not one combinational_rise and one combinational_fall arc from $CLK"; return }
     if {[lc::g_attr $ar timing_sense] ne "positive_unate"} { finding "$CLK->$Q rise: timing_sense '[lc::g_attr $ar timing_sense]', positive_unate (Q rises as $CLK rises)" }
     if {[lc::g_attr $af timing_sense] ne "negative_unate"} { finding "$CLK->$Q fall: timing_sense '[lc::g_attr $af timing_sense]', negative_unate (the pulse's end)" }
-    set text [sim::spice_clean [sim::readfile $pex]]
-    lassign [sim::drop_zero_ohm $text] text joins
-    lassign [sim::subckt_info $text $sub] ports devs
-    sim::writefile [file join $work pex_sim.spice] $text
-    set inc [model_deck $devs $work]
+    lassign [netlist $pex $sub $work] ports joins inc
     sess_begin $sub $ports $INS $OUTS $work $inc [file join $work pex_sim.spice] $joins
-    set vh [g [expr {$VDD / 2}]]; set lo [g [expr {0.2 * $VDD}]]; set hi [g [expr {0.8 * $VDD}]]
+    lassign [levels] vh lo hi
     set q q_$Q
     # the clock rises at T0, falls at T0 + W, rises at T0 + 2 W: a full cycle from DC; the
     # arcs from the first rise, the cycle's energy from VPWR, the clock's charge per edge

@@ -15,16 +15,12 @@ for t in $TEMPLATES; do
         job "liberty.$t.$cn.resim" tclsh checks/liberty_resim.tcl build/views/lib/${t}_$cn.lib build/tests/liberty/resim.${t}_$cn
     done
 done
-# The VDDL domain's low-voltage library (corner tt_lv, only the cells that domain may hold) and
-# the level shifters' libraries at VDDL 0.60 V (where make builds them).
+# (LIB_CORNERS from the Makefile: tt, ss, ff and the shifters' VDDL 0.60 V corners.) The VDDL
+# domain's low-voltage library (corner tt_lv, only the cells that domain may hold).
 for t in $TEMPLATES; do
     cn=$(tclsh sim/sim.tcl name tt_lv)
     job "liberty.$t.$cn.sta"   tclsh checks/liberty_sta.tcl build/views/lib/${t}_$cn.lib build/tests/liberty/sta.${t}_$cn
     job "liberty.$t.$cn.resim" tclsh checks/liberty_resim.tcl build/views/lib/${t}_$cn.lib build/tests/liberty/resim.${t}_$cn
-    for cn in $(tclsh sim/sim.tcl name tt_vddl06 ss_vddl06 ff_vddl06); do
-        [ -e views/lib/${t}_$cn.lib ] || continue
-        job "liberty.$t.$cn.resim" tclsh checks/liberty_resim.tcl build/views/lib/${t}_$cn.lib build/tests/liberty/resim.${t}_$cn
-    done
 done
 job "liberty.committed_equals_regenerated" tclsh checks/compare_views.tcl views/lib build/views/lib
 # Same inputs, same numbers: inv_1 of the first template at ss, characterized again.

@@ -59,7 +59,7 @@ level-converting lsdff_tspc_1, lspl_1 (`reports/unmet.md`).
 | `cells/` | one folder per cell: `layout.tcl` (symbolic description), `schematic.spice` (hand-written, the LVS reference), `model.v` (behavioural Verilog, power pins under `USE_POWER_PINS`), `manifest.tcl` (role, kit counterparts, VDDL range); `docs/cell-format.md`. Adding a cell is adding a folder |
 | `views/` | committed views: `lef/<T>.lef` (ds333 with its SITE; ds272 on the kit's unithd), `lib/<T>_<corner>.lib` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95; and `<corner>_vddl0v60`: the level shifters whose stated VDDL range reaches 0.60 V, characterized at VDDL 0.60 V for a near-threshold domain's crossings; and tt_025C_1v20, the two-supply block's VDDL domain at 1.20 V, only the logic cells that domain may hold); their generators `lef/make_lef.tcl`, `liberty/characterize.tcl` (with `liberty/common.tcl`: arcs, Liberty reading, the kit's grids; `liberty/sequential.tcl`: flip-flops' clock-to-Q, setup, hold, pulse widths, recovery, removal, clear; `liberty/dynamic.tcl`: pulsed latches, the pulse generator and the dynamic cells' stated limits) |
 | `sim/` | `sim.tcl`, the one simulation layer every ngspice driver uses (namespace `sim`): file helpers, the corner table (tt, ss, ff, ss_cold, tt_lv at 1.20 V, and tt/ss/ff at VDDL 0.60 V), Magic netlist clean-up, `.subckt` ports and devices, the trimmed model deck, the ngspice runner with its log check, Verilog ports and functions |
-| `checks/` | runners: DRC (`drc_magic.sh`, `drc_klayout.sh`), `extract.sh`, `lvs.sh`, `sim_vs_model.sh`, `dc_test.tcl`, `no_devices.tcl`, `pin_access.py`, `pin_access_drt.sh`, `place_array.py`, `lef_vs_gds.py`, `lef_openroad.sh`, `liberty_resim.tcl`, `liberty_sta.tcl`, `compare_views.tcl`, `xor_kit.py`, `models_yosys.sh`, `domain_cross.tcl`, block sign-off; `faults.tcl` (damaged copies) |
+| `checks/` | runners: DRC (`drc_magic.sh`, `drc_klayout.sh`), `extract.sh`, `lvs.sh`, `sim_vs_model.sh`, `dc_test.tcl`, `no_devices.tcl`, `pin_access.py`, `pin_access_drt.sh`, `place_array.py`, `lef_vs_gds.py`, `lef_antenna.tcl`, `lef_openroad.sh`, `liberty_resim.tcl` (every Liberty entry against its own simulation), `liberty_sta.tcl`, `liberty_sanity.tcl`, `liberty_faults.tcl` (damaged Liberty copies), `compare_views.tcl`, `xor_kit.py`, `models_yosys.sh`, `domain_cross.tcl`, block sign-off; `faults.tcl` (damaged copies) |
 | `bench/` | ngspice benches: `vs_kit.tcl` (ours against the kit's cells; a gate of several inputs arc by arc), `seq_report.sh` with `seq_vs_kit.tcl` and `seq_energy.tcl` (dfxtp_1 against the kit's, reports/sequentials.md), `vs_kit_liberty.tcl` (the same from the Liberty files), `liberty_vs_kit.sh` (the characterizer on a kit cell), `shifters.tcl` (level shifters: one-session VDDL sweep, temperature, energy, static current, hold), `sequentials.tcl` (the dynamic sequentials' margins: shortest capturing pulse, longest held phase, keeper, pulse margin; `-check` proves the manifests' limits), `shifter_drafts/` (release-2 shifter schematics before layout) |
 | `flow/` | the OpenROAD blocks (`run_block.sh` with `DS_DESIGN=block|dual|gcd`: design, Yosys and OpenROAD scripts, merge and sign-off); `platform.tcl`: the flow's cell roles (tap, fills, tie, shifters, driver, dont_use, the router's no-access list) from the manifests; `design/dual.tcl` and `domains.tcl`: the two-supply block and its VDDL domain; `sta_domains.tcl`: STA across both domains; `kit_block.sh`: ORFS's gcd with our cells in the kit's rows; `kit_ref.sh`: ORFS's gcd on the kit's own platforms (the reference row of reports/block.md) |
 | `tests/` | `run.sh` (the runner), `lib.sh`, `jobs.d/` (job groups), `cases/` (our own inputs), `fixtures/` |
@@ -89,12 +89,26 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
   Tap and fill: no current between the rails (< 1 nA); conb_1: within 10 mV of its rail at 100 uA.
 - Pin access >= 2 hit points per signal pin, and OpenROAD's detailed router finds an access point
   on every signal pin in every orientation, on our block's and the kit platform's tracks
-  (`checks/pin_access_drt.sh`); LEF pins lie on the layout; OpenROAD reads the LEF;
+  (`checks/pin_access_drt.sh`); LEF pins lie on the layout, and every pin's ANTENNAGATEAREA and
+  ANTENNADIFFAREA equal the extraction's gate W x L and diffusion area within 1 %
+  (`checks/lef_antenna.tcl`); OpenROAD reads the LEF;
   OpenSTA reads the Liberty and times a path through each cell (a flip-flop flop to flop, with
-  its library setup and hold times, and recovery and removal on a clear); one arc per cell
-  re-simulated within 10 % of its table (a flip-flop's clock-to-Q, and its clear arc if it has
-  one; a copy with dfrtp_1's clear arc halved is caught); committed LEF and Liberty equal the
-  regenerated ones.
+  its library setup and hold times, and recovery and removal on a clear). Every entry type of
+  every Liberty file (tt, ss, ff, the shifters' VDDL 0.60 V ones, the 1.20 V one) agrees with an
+  independent re-simulation of each cell's extracted netlist (`checks/liberty_resim.tcl`: its
+  own decks through `sim/sim.tcl`, the same points on every run): every timing arc at the
+  middle point of its tables, all four tables within 10 % (1 ps floor), its timing_sense and
+  the output's function against the Verilog model, no arc of the model missing; each arc's
+  rise_power and fall_power within 10 %; every pin's rise, fall and mean capacitance within
+  10 %; every leakage_power and cell_leakage_power within 10 %; every setup, hold, recovery,
+  removal and min_pulse_width table at its fastest-slew point, found by bisection, within 10 %
+  or 15 ps. Damaged copies made at test time are caught (case c-02: nand3_1's arc from B
+  halved, dfxtp_1's setup and hold exchanged, nand2_1's pin capacitance doubled and its
+  leakage x10, inv_1's timing x1.12 and x0.88, every ANTENNAGATEAREA doubled; a swapped rise
+  and fall, a flipped timing_sense, dfrtp_1's clear arc halved), and a damage just inside each
+  limit on both sides passes (timing x1.08 / x0.92; capacitance, leakage and power x1.06 /
+  x0.94 against x1.14 / x0.87; setup x1.06 / x0.94; hold +-7 ps against +-23 ps; antenna areas
+  x1.005 / x0.995 against x1.02 / x0.98). Committed LEF and Liberty equal the regenerated ones.
 - ds272 against hd, cell by cell (inverters and buffers, tt and ss): area no larger, mean delay no
   worse, leakage within 1.5x (`checks/kit_parity.tcl` on the vs_kit bench's results).
 - Device flavours and lengths from the format to LVS (an lvt PMOS at L 0.35, `tests/cases/flavour_inv`).
@@ -155,6 +169,13 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
 - Extracted netlists list their coupling capacitors in one sorted order (`checks/extract.tcl`):
   Magic's order changes from run to run, and that alone moved a flip-flop's hold time by 13 ps
   between two builds. Same sources, same Liberty, on any build.
+- Sequential constraints are found by bisection inside one ngspice session, steps of at most
+  20 ps: the former three sweeps with 50 ps steps put a capture boundary near metastability up
+  to 15 ps early (dfxtp_1's hold at tt). A flip-flop's or latch's leakage (picoamperes into
+  nodes a clocked stage leaves floating) is simulated with reltol 1e-7 and abstol 1e-16: with
+  ngspice's defaults it depended on the step and came out 33-50 % low (dfxtp_1), with a pulsed
+  latch's enable held high 3.6x low. `checks/liberty_resim.tcl` found both, and a level
+  shifter's internal power without its VDDL energy (3-23 %).
 
 ## Tools (tested with)
 magic 8.3.629, netgen 1.5.321, KLayout 0.30.8 (with its Python module `klayout.db`, already in the
