@@ -106,6 +106,8 @@ switch -- $mode {
         foreach c $cells { if {[dict get $bound $p$c]} { lappend bnd $p$c } else { lappend free [list $p$c] } }
         set r1 [row $T $free]
         set L [len $r1]
+        # (no bound cell: the free cells over and under themselves, as in aligned)
+        if {![llength $bnd]} { puts $r1; puts $r1; puts $r1; exit 0 }
         puts [repeat_row $T $bnd $F $L 0]
         puts $r1
         puts [repeat_row $T $bnd $F $L [expr {[llength $bnd] / 2}]]
