@@ -17,7 +17,7 @@ schematic), post-extraction ngspice against a Verilog model, and pin access.
 
 Everything runs on the tools already on the machine (below) and the kit in `$PDK_ROOT`
 (default `/opt/pdk`); no package is installed. `make check` runs `make` first. Use
-`make -j$(nproc)`; `.ci/run` runs `make -j$(nproc) check`: on 8 cores about 45 minutes of building (most of it Liberty: 330 cell characterizations) and 13 of tests.
+`make -j$(nproc)`; `.ci/run` runs `make -j$(nproc) check`: on 8 cores about 45 minutes of building (most of it Liberty: 330 cell characterizations) and 13 of tests, before the stacked-row arrays of case c-01 (issue 19) added 49 jobs of about 17 CPU-minutes summed (1032 s on a loaded 4-job run: about 2 more minutes on 8 cores).
 
 ## Cells, each in both rows
 
