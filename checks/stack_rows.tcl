@@ -13,9 +13,9 @@
 #   mixed    row 1: the free cells; rows 0 and 2: the bound cells over and over (row 2 half a
 #            cell on), so that each faces our other cells across both rails
 #   kit      our cells (upright, between the kit's taps) in rows 0, 2, 4, ...; between them one
-#            row of each kit cell K repeated (so each of our cells meets each K across VGND and
-#            VPWR at every offset the width allows), then rows of every other single-height kit
-#            logic cell in turn (CLASS CORE), each between two of our rows
+#            row of each kit cell K repeated, flipped in x every other time (so each of our cells
+#            meets each K across VGND and VPWR at the offsets the width allows), then rows of every
+#            other single-height kit logic cell in turn (CLASS CORE), each between two of our rows
 # Our cells stand each between two taps; the rows of the bound cells and the kit's are as long as
 # the first (fill to the end), with a tap wherever the run of cells since the last would pass the
 # template's tap distance (LU.2/LU.3).
@@ -135,7 +135,8 @@ switch -- $mode {
             lappend rest $m
         }
         puts $o
-        foreach k $named { puts [repeat_row $T [list $k] $F $L 0]; puts $o }
+        # each K in turn upright and flipped in x (a placer may flip either cell)
+        foreach k $named { puts [repeat_row $T [list $k $k:fx] $F $L 0]; puts $o }
         # the rest in turn, one row's worth at a time
         set i 0
         while {$i < [llength $rest]} {
