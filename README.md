@@ -78,7 +78,7 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
   itself (rows N, FS, N) and beside its own flip in x; a cell bound to upright rows (below) with
   its twin across VPWR, against every other cell of ours across both rails, and against the kit's
   logic cells across both rails (a row each of nand2_1, inv_4, o21ai_1, nor2_1, a21oi_1, dfxtp_1,
-  mux2_1, buf_1 and of the kit cells nearest a row edge, then every other single-height kit logic
+  mux2_1, buf_1 and of the kit cells nearest a row edge, upright and flipped in x in turn, then every other single-height kit logic
   cell; hs dlygate4sd3_1 is left out, as it fails Magic's deck on its own, which a job proves).
 - Row conventions (docs/templates.md, "Row conventions"): a cell whose edges break one stands in
   upright rows only; its LEF has `SYMMETRY Y`, no X. Such are the level shifters with a well island

@@ -168,7 +168,9 @@ of its rails then stand only cells that keep the conventions, and a bound cell i
 those: `make check` jobs <T>.rows_mixed (every bound cell against every other cell of ours across
 both rails) and <T>.rows_kit (against the kit's logic cells: a row of each of hd/hs nand2_1,
 inv_4, o21ai_1, nor2_1, a21oi_1, dfxtp_1, mux2_1, buf_1 and of the kit cells whose diffusion or
-implants come nearest a row edge, then every other single-height kit logic cell, each row between
+implants come nearest a row edge (`checks/kit_edge.py`), each upright and flipped in x in turn,
+then every other single-height kit logic cell (hs dlygate4sd3_1 aside: it fails Magic's deck on
+its own, job ds333.rows_kit.skip.dlygate4sd3_1), each row between
 two rows of ours, so across VGND and VPWR). OpenROAD's placers honour it (job <T>.stacking.placer:
 global and detailed placement of eight of each bound cell put them all in N rows; with the LEF
 claiming X symmetry, job <T>.stacking.fault.placer_xy, they stand in mirrored rows across rails
