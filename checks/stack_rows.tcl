@@ -13,9 +13,9 @@
 #   mixed    row 1: the free cells; rows 0 and 2: the bound cells over and over (row 2 half a
 #            cell on), so that each faces our other cells across both rails
 #   kit      our cells (upright, between the kit's taps) in rows 0, 2, 4, ...; between them one
-#            row of each kit cell K repeated (so each of our cells meets each K across VGND and
-#            VPWR at every offset the width allows), then rows of every other single-height kit
-#            logic cell in turn (CLASS CORE), each between two of our rows
+#            row of each kit cell K repeated, flipped in x every other time (so each of our cells
+#            meets each K across VGND and VPWR at the offsets the width allows), then rows of every
+#            other single-height kit logic cell in turn (CLASS CORE), each between two of our rows
 # Our cells stand each between two taps; the rows of the bound cells and the kit's are as long as
 # the first (fill to the end), with a tap wherever the run of cells since the last would pass the
 # template's tap distance (LU.2/LU.3).
@@ -106,6 +106,8 @@ switch -- $mode {
         foreach c $cells { if {[dict get $bound $p$c]} { lappend bnd $p$c } else { lappend free [list $p$c] } }
         set r1 [row $T $free]
         set L [len $r1]
+        # (no bound cell: the free cells over and under themselves, as in aligned)
+        if {![llength $bnd]} { puts $r1; puts $r1; puts $r1; exit 0 }
         puts [repeat_row $T $bnd $F $L 0]
         puts $r1
         puts [repeat_row $T $bnd $F $L [expr {[llength $bnd] / 2}]]
@@ -133,7 +135,8 @@ switch -- $mode {
             lappend rest $m
         }
         puts $o
-        foreach k $named { puts [repeat_row $T [list $k] $F $L 0]; puts $o }
+        # each K in turn upright and flipped in x (a placer may flip either cell)
+        foreach k $named { puts [repeat_row $T [list $k $k:fx] $F $L 0]; puts $o }
         # the rest in turn, one row's worth at a time
         set i 0
         while {$i < [llength $rest]} {
