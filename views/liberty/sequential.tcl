@@ -481,10 +481,11 @@ proc seq::bisection {ctx s P lo hi load} {
         }
         lappend alters "alter @V_$src\[pwl\] = \[ [join $out] \]"
     }
-    set run [concat $lets $alters [list "alter CL = [g [expr {$load * 1e-12}]]" "tran 1p [g $tstop] 0 [g $tmax]"] $M]
+    # dq_P set to -1 before each run: a measurement that fails leaves it so (one that succeeds
+    # sets it, even the const plot's, so it is set again each time)
+    set run [concat [list "let dq_$P = -1"] $lets $alters [list "alter CL = [g [expr {$load * 1e-12}]]" "tran 1p [g $tstop] 0 [g $tmax]"] $M]
     # pass: Q right at the end, and (removal) never moved / (setup, hold, recovery) moved no
-    # more than 10 % of the reference's size later than at the far end / (the rest) moved; a
-    # measurement that fails leaves dq_P at its -1 from the const plot
+    # more than 10 % of the reference's size later than at the far end / (the rest) moved
     set qok "abs(qe_$P - [g $want]) lt [g [expr {0.1 * $VDD}]]"
     switch -- $kind {
         removal { set cond "($qok) and (dq_$P lt -0.5)"; set far $cond }
@@ -496,7 +497,7 @@ proc seq::bisection {ctx s P lo hi load} {
     set L [list "* search $P: $s over \[$lo, $hi\] ns"]
     foreach v {x lo hi n lim phi plo} { lappend L "let ${P}_$v = 0" }
     foreach l $lets { lappend L "let [lindex $l 1] = 0" }
-    lappend L "let dq_$P = -1" "let ${P}_x = [g $hi]" {*}$run \
+    lappend L "let ${P}_x = [g $hi]" {*}$run \
         "let ${P}_lim = dq_$P + 0.1 * abs(dq_$P)" "if $far" "let ${P}_phi = 1" "end" "destroy all" \
         "let ${P}_x = [g $lo]" {*}$run "if $cond" "let ${P}_plo = 1" "end" "destroy all" \
         "let ${P}_lo = [g $lo]" "let ${P}_hi = [g $hi]" \
