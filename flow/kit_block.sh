@@ -13,8 +13,8 @@
 # $BLOCK_REF (when set: the test runner's job folder), so the clean job and the fault jobs share it.
 # Prints "KIT_BLOCK T: PASS|FAIL (...)"; its sign-off folder holds summary.txt (key value lines).
 # Asserts: ORFS finished, the router left 0 violations, the final netlist holds >= MIN_OURS of
-# our logic cells and no kit buffer, inverter, tie or sequential cell, both decks report 0 on the
-# final GDS.
+# our logic cells, no kit buffer, inverter, tie or sequential cell and none of ours on dont_use,
+# both decks report 0 on the final GDS.
 set -u
 [ $# -ge 2 ] || { echo "usage: $0 TEMPLATE OUTDIR [CELL.gds ...]" >&2; exit 2; }
 t=$1; out=$(realpath -m "$2"); shift 2
@@ -76,6 +76,14 @@ orfs() {
     local left_out=""
     for c in $left_out; do ours_dont="$ours_dont $p$c"; done
     mkdir -p "$out/orfs"
+    # Our Liberty with those cells marked dont_use (a run-time copy): ORFS's floorplan stage
+    # repairs timing before it reads DONT_USE_CELLS, and sized 19 of gcd's dfxtp_1 into the
+    # dynamic dfxtp_tspc_1 (hs) by the library's own word alone.
+    tr ' ' '\n' <<< "$ours_dont" | grep . | sort -u > "$out/ours_dont_use.txt"
+    local olib=$out/orfs/ours.lib
+    awk -v cells="$ours_dont" 'BEGIN { n = split(cells, a, " "); for (i = 1; i <= n; i++) d[a[i]] = 1 }
+        { print } match($0, /^ *cell *\( *"?[^")]+"? *\) *\{/) { c = $0; gsub(/.*cell *\( *"?|"? *\).*/, "", c); if (c in d) { print "        dont_use : true ;"; m++ } }
+        END { if (m != n) exit 1 }' "$lib" > "$olib" || { echo "not every cell of '$ours_dont' in $lib"; return 1; }
     cat > "$out/orfs/config.mk" <<EOF
 # written by flow/kit_block.sh at run time
 export DESIGN_NAME = gcd
@@ -86,7 +94,7 @@ export SDC_FILE = $FLOW_HOME/designs/$plat/gcd/constraint.sdc
 export ADDER_MAP_FILE :=
 export CORE_UTILIZATION = 40
 export ADDITIONAL_LEFS = $lef
-export ADDITIONAL_LIBS = $lib
+export ADDITIONAL_LIBS = $olib
 export ADDITIONAL_GDS = $gds
 export DONT_USE_CELLS = $(tr '\n' ' ' < "$out/kit_dont_use.txt") $ours_dont
 EOF
@@ -136,6 +144,8 @@ bad=$(awk 'NR == FNR { d[$1] = 1; next } ($2 in d) { print $2 }' "$out/kit_dont_
 put "ours_in_netlist $ours"
 awk -v P="$p" 'index($2, P) == 1 { print "master_" $2, $1 }' "$so/masters.txt" >> "$so/summary.txt"
 [ -z "$bad" ] || fail "kit cells on dont_use in the netlist: $bad"
+bad=$(awk 'NR == FNR { d[$1] = 1; next } ($2 in d) { print $2 }' "$out/ours_dont_use.txt" "$so/masters.txt" | tr '\n' ' ')
+[ -z "$bad" ] || fail "our cells on dont_use in the netlist: $bad"
 [ "$ours" -ge $MIN_OURS ] || fail "$ours of our cells in the netlist, want >= $MIN_OURS"
 # Our cells beside kit cells in a row and across a rail from them (the abutments under test).
 tclsh flow/kit_neighbours.tcl "$res/6_final.def" $p "$FLOW_HOME/platforms/$plat/lef/${kit}_merged.lef" "$lef" >> "$so/summary.txt"

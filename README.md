@@ -120,10 +120,13 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
   The router's no-access list (`flow/platform.tcl`) is empty: dfxtp_1, once on it, was redrawn so that
   D, CLK and Q each keep a met2 column free (`cells/dfxtp_1/layout.tcl`).
 - Our cells in a real block of the kit's (`flow/kit_block.sh`): ORFS's own gcd on sky130hd with
-  ds272 and on sky130hs with ds333, our views as shipped, every kit buffer, inverter and tie on
-  dont_use, run by ORFS's Makefile through finish (run-time files under build/kitblock/ only): the
-  router leaves 0 violations, 50 or more of our cells and no kit buffer, inverter or tie are in the
-  final netlist, and the kit's KLayout deck and Magic drc(full) report 0 on ORFS's final GDS. buf_1
+  ds272 and on sky130hs with ds333, our views as shipped, every kit buffer, inverter, tie and
+  sequential cell on dont_use (gcd's 35 flip-flops are our dfxtp_1, in the kit's rows), ours on
+  dont_use marked so in a run-time copy of our Liberty (ORFS's floorplan stage repairs timing before
+  it reads DONT_USE_CELLS), run by ORFS's Makefile through finish (run-time files under
+  build/kitblock/ only): the router leaves 0 violations, 50 or more of our cells and no kit buffer,
+  inverter, tie or sequential cell and none of our dont_use cells are in the final netlist, and the
+  kit's KLayout deck and Magic drc(full) report 0 on ORFS's final GDS. buf_1
   with its implants cut back 0.1 um, and (ds272) without hd's hvtp band, merged into the same
   routed block, are caught.
 - ORFS's gcd maps with Yosys onto each template's Liberty alone, flip-flops included (`dfflibmap`;
