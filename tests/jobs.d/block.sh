@@ -26,5 +26,8 @@ for t in $TEMPLATES; do
         job "block.dual.$t.fault.$fc" BLOCK_REF=$J DS_DESIGN=dual flow/fault_block.sh $t ${fc%%.*} ${fc#*.}
     done
 done
-# ORFS's gcd on our cells alone (DS_DESIGN=gcd) is not a job yet: its flip-flop dfxtp_1 leaves
-# route violations (reports/unmet.md); `make reports/block.md` runs and reports it.
+# ORFS's gcd (a design none of us wrote) on our cells alone (DS_DESIGN=gcd: its 35 flip-flops on
+# dfxtp_1, CTS from our clkbuf cells), signed off as the test block; about 2 min each.
+for t in $TEMPLATES; do
+    job "block.gcd.$t" DS_DESIGN=gcd flow/run_block.sh $t build/block/gcd_$t
+done

@@ -131,6 +131,9 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
   routed block, are caught.
 - ORFS's gcd maps with Yosys onto each template's Liberty alone, flip-flops included (`dfflibmap`;
   no kit cell, no generic cell left), reported beside the kit's hd/hs.
+- ORFS's gcd on our cells alone (`DS_DESIGN=gcd flow/run_block.sh`: its 35 flip-flops on dfxtp_1, a
+  clock tree of clkbuf_1/clkbuf_4) routes on both row heights with 0 DRC and passes merged-GDS DRC
+  (Magic and KLayout 0) and LVS (`block.gcd.<T>`; reports/block.md beside ORFS's own run on the kit).
 - Every sequential cell (by its manifest: ff, latch or pulse) with the clock of one stage cut is
   caught by the clocked model check (a pulse generator: by its stated pulse width), with its data
   input and output swapped in its schematic by LVS; a pulsed latch without its keeper by the

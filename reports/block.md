@@ -1,6 +1,6 @@
 # Blocks routed and signed off on both row heights
 
-Produced by `flow/report.sh build/block/ds272 build/block/ds333 build/block/dual_ds272 build/block/dual_ds333 build/block/gcd2_ds272 build/block/gcd2_ds333 build/kitref/ds272 build/kitref/ds333` (Makefile: `make reports/block.md`) from the summaries that
+Produced by `flow/report.sh build/block/ds272 build/block/ds333 build/block/dual_ds272 build/block/dual_ds333 build/block/gcd_ds272 build/block/gcd_ds333 build/kitref/ds272 build/kitref/ds333` (Makefile: `make reports/block.md`) from the summaries that
 `flow/run_block.sh TEMPLATE DIR` (`DS_DESIGN=block|dual|gcd`) and `flow/kit_ref.sh` write.
 Tech LEF read: the kit's `sky130_fd_sc_hd__nom.tlef`; cells: `views/lef/<T>.lef`; timing and power:
 OpenSTA on our tt Liberty (`views/lib/<T>_tt_025C_1v80.lib`), wire RC of met2 (signals) and met3 (clock)
@@ -13,9 +13,9 @@ them within a table with care.
 
 ## The test block (release 1)
 
-`flow/design/block.v`: a 32-bit bus through 16 repeater stages with bit permutations, 8 tie outputs and
-two level shifters ls_conv_lh_1 fed by VDDL on a met2 stripe of its own (`flow/vddl.tcl`); combinational,
-timed against a virtual clock.
+`flow/design/block.v`: a 32-bit bus through 16 repeater stages with bit permutations (buf_1, inv_1, inv_2,
+buf_4, inv_4), 8 tie outputs (conb_1) and two level shifters ls_conv_lh_1 fed by VDDL on a met2 stripe of its
+own (`flow/vddl.tcl`); combinational, timed against a virtual clock. Every other cell is in ds_dual (below).
 
 | | ds272 (2.72 um rows) | ds333 (3.33 um rows) |
 |---|---|---|
@@ -31,83 +31,88 @@ timed against a virtual clock.
 | Core area (um^2) | 3633.5 (60.72 x 59.84) | 4571.4 (68.64 x 66.60) |
 | Detailed-route DRC violations | 0 | 0 |
 | drt pin-access warnings | 0 (0 of 1036 pins without an access point) | 0 (0 of 1036 pins without an access point) |
-| Wirelength (um) | 2764 | 2886 |
-| Vias | 1658 | 1656 |
+| Wirelength (um) | 2764 | 2891 |
+| Vias | 1666 | 1656 |
 | Worst setup slack (ns) | 0.670 (clock 2.0 ns) | 0.976 (clock 2.0 ns) |
 | Power, OpenSTA on the tt (1.80 V) Liberty for every cell, inputs toggling 0.1 per cycle (mW) | 0.4410 | 0.4580 |
 | Magic drc(full) errors, merged GDS | 0 | 0 |
 | KLayout kit deck errors (feol, beol, offgrid) | 0 | 0 |
 | netgen LVS, extracted vs routed Verilog | match (1438 devices) | match (1438 devices) |
-| Time: synth (s) | 0.9 | 0.7 |
-| Time: floorplan (s) | 0.14 | 0.12 |
+| Time: synth (s) | 0.8 | 1.1 |
+| Time: floorplan (s) | 0.13 | 0.10 |
 | Time: pdn (s) | 0.01 | 0.01 |
-| Time: place (s) | 0.09 | 0.08 |
-| Time: fill (s) | 0.01 | 0.00 |
-| Time: groute (s) | 0.06 | 0.05 |
-| Time: droute (s) | 152.55 | 16.18 |
-| Time: sta (s) | 0.06 | 0.03 |
-| Time: OpenROAD in all (s) | 153.4 | 17.2 |
-| Time: merge (s) | 0.8 | 0.6 |
-| Time: drc_magic (s) | 4.8 | 3.2 |
-| Time: drc_klayout (s) | 10.9 | 10.5 |
-| Time: lvs (s) | 40.5 | 27.9 |
-| Time: whole flow, sign-off checks in parallel (s); ORFS: its whole flow | 195.6 | 46.4 |
+| Time: place (s) | 0.08 | 0.17 |
+| Time: fill (s) | 0.01 | 0.01 |
+| Time: groute (s) | 0.06 | 0.12 |
+| Time: droute (s) | 132.77 | 35.32 |
+| Time: sta (s) | 0.05 | 0.09 |
+| Time: OpenROAD in all (s) | 133.8 | 36.4 |
+| Time: merge (s) | 0.8 | 0.9 |
+| Time: drc_magic (s) | 4.6 | 6.0 |
+| Time: drc_klayout (s) | 10.5 | 11.9 |
+| Time: lvs (s) | 59.8 | 44.9 |
+| Time: whole flow, sign-off checks in parallel (s); ORFS: its whole flow | 195.2 | 83.3 |
 
 ## The two-supply block ds_dual
 
-`flow/design/dual.tcl` writes it from the manifests: in the VDDL domain an 8-bit adder and one instance of
-every logic cell the flow may use, their outputs folded by XOR onto 8 crossings; each crossing through a level
-shifter (the shifter cells in turn, one cell per pair); in the VPWR domain three 8-bit registers of dfxtp_1
-(clock tree from clkbuf_1/clkbuf_4 by OpenROAD's CTS) and the tie. `flow/domains.tcl`: the VDDL band (an
+`flow/design/dual.tcl` writes it from the manifests, so that it holds every row cell of the library
+(`checks/block_cells.tcl` asserts it on the routed DEF and Verilog): in the VDDL domain an 8-bit adder and one
+instance of every logic cell, their outputs folded by XOR onto the crossings, each through the strongest
+buffer; each crossing through a level shifter, every shifter cell in one pair; in the VPWR domain one instance
+of every sequential cell (each pulsed latch with a pulse generator of its own, the clear through a reset
+register taken on the falling clock edge), a 4-bit register ring of the plain flip-flop, the tie, and a clock
+tree from clkbuf_1/clkbuf_4 by OpenROAD's CTS; taps and fills by the flow. `flow/domains.tcl`: the VDDL band (an
 OpenROAD voltage domain over the bottom rows, fenced; its VPWR/VPB on VDDL; VDDL/VGND followpins and met4
-straps, VDDL pin on met4), two gap rows, the shelf (the shifters in pairs, one met2 stub per pair from both
+straps, VDDL pin on met4), two gap rows, the shelf (the shifters in pairs, one met3 stub per pair from both
 VDDL pins to the band's top VDDL rail), the VPWR core rows (VPWR/VGND grid, pins on met5); VGND joined
 across the gap by met2 bars. Domain STA: `flow/sta_domains.tcl` (the VDDL cells on the tt_lv Liberty,
 1.20 V, `build/views/lib/<T>_tt_025C_1v20.lib`; the rest at 1.80 V) on the global-route SPEF.
-Cells left out are those the router cannot reach (`flow/platform.tcl` no_access; a row of reports/unmet.md).
+Cells left out would be those the router cannot reach (`flow/platform.tcl` no_access, empty; a row of reports/unmet.md each).
 
 | | ds272 (2.72 um rows) | ds333 (3.33 um rows) |
 |---|---|---|
 | Status | PASS | PASS |
 | Liberty | views/lib/ds272_tt_025C_1v80.lib | views/lib/ds333_tt_025C_1v80.lib |
 | Liberty of the VDDL domain's cells | build/views/lib/ds272_tt_025C_1v20.lib | build/views/lib/ds333_tt_025C_1v20.lib |
-| Level shifters | 8 | 8 |
+| Level shifters | 22 | 22 |
 | Domains | VDDL band + VPWR core | VDDL band + VPWR core |
-| Domain crossings (checks/domain_cross.tcl) | 8 crossings, all shifted | 8 crossings, all shifted |
-| Cells left out (no router access, flow/platform.tcl) | and2_1 or2_1 a21o_1 o21a_1 ls_vbuf_lh_1 ls_vbuf_lh_2 ls_vbuf_lvt_lh_1 dfxtp_1 | and2_1 or2_1 a21o_1 o21a_1 ls_vbuf_lh_1 ls_vbuf_lh_2 ls_vbuf_lvt_lh_1 dfxtp_1 |
-| Instances | 534 (196 logic, 45 tap, 293 fill) | 538 (196 logic, 45 tap, 297 fill) |
-| Logic cells by master | a21oi_1 16, buf_1 1, buf_4 1, clkbuf_1 1, clkbuf_4 1, conb_1 2, inv_1 40, inv_2 1, inv_4 1, ls_conv_lh_1 4, ls_conv_lvt_lh_1 4, nand2_1 42, nand3_1 13, nor2_1 42, nor3_1 13, o21ai_1 14 | a21oi_1 16, buf_1 1, buf_4 1, clkbuf_1 1, clkbuf_4 1, conb_1 2, inv_1 40, inv_2 1, inv_4 1, ls_conv_lh_1 4, ls_conv_lvt_lh_1 4, nand2_1 42, nand3_1 13, nor2_1 42, nor3_1 13, o21ai_1 14 |
-| Flip-flops | 0 | 0 |
-| Clock tree (CTS) | none (no flip-flop) | none (no flip-flop) |
-| Utilization, logic cells / core (%) | 47.3 (with taps 49.2; target 65); VDDL band 53.5, VPWR rows 56.2 | 47.3 (with taps 49.2; target 65); VDDL band 53.5, VPWR rows 56.2 |
-| Core area (um^2) | 2927.8 (71.76 x 40.80) | 3740.3 (74.88 x 49.95) |
+| Domain crossings (checks/domain_cross.tcl) | 22 crossings, all shifted | 22 crossings, all shifted |
+| Cells left out (no router access, flow/platform.tcl) | none | none |
+| Row cells of the library in the routed block (checks/block_cells.tcl) | 47 of 47 | 47 of 47 |
+| Instances | 1006 (188 logic, 122 tap, 696 fill) | 987 (188 logic, 128 tap, 671 fill) |
+| Logic cells by master | a21o_1 1, a21oi_1 6, a22oi_1 1, and2_1 5, buf_1 1, buf_4 23, clkbuf_1 1, clkbuf_4 8, conb_1 2, dfrtp_1 1, dfxtp_1 14, dfxtp_tspc_1 1, dfxtp_tspc_2 1, inv_1 2, inv_2 1, inv_4 2, ls_conv_lh_1 2, ls_conv_lvt_lh_1 2, ls_dcl_lh_1 2, ls_dcl_lvt_lh_1 2, ls_rcc_lh_1 2, ls_rcc_lvt_lh_1 2, ls_vbuf_lh_1 2, ls_vbuf_lh_2 2, ls_vbuf_lvt_lh_1 2, ls_vbuf_lvt_lh_2 2, ls_vbuf_ntv_lh_1 2, mux2_1 1, nand2_1 5, nand2_2 1, nand3_1 1, nor2_1 2, nor2_2 1, nor3_1 1, o21a_1 1, o21ai_1 4, o22ai_1 1, or2_1 1, plat_1 1, plat_2 1, pulsegen_1 2, xnor2_1 49, xor2_1 24 | a21o_1 1, a21oi_1 6, a22oi_1 1, and2_1 5, buf_1 1, buf_4 23, clkbuf_1 1, clkbuf_4 8, conb_1 2, dfrtp_1 1, dfxtp_1 14, dfxtp_tspc_1 1, dfxtp_tspc_2 1, inv_1 2, inv_2 2, inv_4 1, ls_conv_lh_1 2, ls_conv_lvt_lh_1 2, ls_dcl_lh_1 2, ls_dcl_lvt_lh_1 2, ls_rcc_lh_1 2, ls_rcc_lvt_lh_1 2, ls_vbuf_lh_1 2, ls_vbuf_lh_2 2, ls_vbuf_lvt_lh_1 2, ls_vbuf_lvt_lh_2 2, ls_vbuf_ntv_lh_1 2, mux2_1 1, nand2_1 5, nand2_2 1, nand3_1 1, nor2_1 2, nor2_2 1, nor3_1 1, o21a_1 1, o21ai_1 4, o22ai_1 1, or2_1 1, plat_1 1, plat_2 1, pulsegen_1 2, xnor2_1 49, xor2_1 24 |
+| Flip-flops | 21 | 21 |
+| Clock tree (CTS) | 21 sinks, 7 clock buffers (clkbuf_1, clkbuf_4) | 21 sinks, 7 clock buffers (clkbuf_1, clkbuf_4) |
+| Utilization, logic cells / core (%) | 39.0 (with taps 41.3; target 65); VDDL band 34.8, VPWR rows 54.9 | 39.3 (with taps 41.7; target 65); VDDL band 35.1, VPWR rows 55.3 |
+| Core area (um^2) | 6696.4 (205.16 x 32.64) | 8477.9 (212.16 x 39.96) |
 | Detailed-route DRC violations | 0 | 0 |
-| drt pin-access warnings | 0 (0 of 586 pins without an access point) | 0 (0 of 586 pins without an access point) |
-| Wirelength (um) | 2663 | 2967 |
-| Vias | 1109 | 1049 |
-| Worst setup slack (ns) | 6.446 (clock 10 ns) | 6.992 (clock 10 ns) |
-| Worst setup slack across both domains, VDDL cells at 1.20 V (ns) | 0.805 | 4.415 |
-| Worst hold slack across both domains (ns) | 1.730 | 1.206 |
-| Worst setup slack through a shifter (ns) | 0.805 | 4.415 |
-| Power, OpenSTA on the tt (1.80 V) Liberty for every cell, inputs toggling 0.1 per cycle (mW) | 0.0761 | 0.0785 |
+| drt pin-access warnings | 0 (0 of 517 pins without an access point) | 0 (0 of 517 pins without an access point) |
+| Wirelength (um) | 5880 | 6065 |
+| Vias | 1254 | 1194 |
+| Worst setup slack (ns) | 4.527 (clock 10 ns) | 4.672 (clock 10 ns) |
+| Worst setup slack across both domains, VDDL cells at 1.20 V (ns) | 0.900 | 4.520 |
+| Worst hold slack across both domains (ns) | 0.486 | 0.369 |
+| Worst setup slack through a shifter (ns) | 0.900 | 4.520 |
+| Power, OpenSTA on the tt (1.80 V) Liberty for every cell, inputs toggling 0.1 per cycle (mW) | 0.4480 | 0.4560 |
 | Magic drc(full) errors, merged GDS | 0 | 0 |
 | KLayout kit deck errors (feol, beol, offgrid) | 0 | 0 |
-| netgen LVS, extracted vs routed Verilog | match (856 devices) | match (856 devices) |
-| Time: synth (s) | 6.2 | 0.8 |
-| Time: floorplan (s) | 0.56 | 0.04 |
-| Time: pdn (s) | 0.22 | 0.02 |
-| Time: place (s) | 1.38 | 0.11 |
-| Time: fill (s) | 0.27 | 0.02 |
-| Time: groute (s) | 1.32 | 0.09 |
-| Time: droute (s) | 234.96 | 12.81 |
-| Time: sta (s) | 0.59 | 0.07 |
-| Time: OpenROAD in all (s) | 244.4 | 14.0 |
-| Time: sta_domains (s) | 4.2 | 0.4 |
-| Time: merge (s) | 8.4 | 0.9 |
-| Time: drc_magic (s) | 33.3 | 3.9 |
-| Time: drc_klayout (s) | 83.9 | 9.2 |
-| Time: lvs (s) | 161.6 | 14.1 |
-| Time: whole flow, sign-off checks in parallel (s); ORFS: its whole flow | 424.8 | 30.2 |
+| netgen LVS, extracted vs routed Verilog | match (1752 devices) | match (1752 devices) |
+| Time: synth (s) | 0.6 | 0.7 |
+| Time: floorplan (s) | 0.14 | 0.22 |
+| Time: pdn (s) | 0.08 | 0.15 |
+| Time: place (s) | 0.06 | 0.08 |
+| Time: cts (s) | 4.15 | 4.04 |
+| Time: fill (s) | 0.02 | 0.02 |
+| Time: groute (s) | 0.05 | 0.05 |
+| Time: droute (s) | 52.33 | 33.42 |
+| Time: sta (s) | 0.04 | 0.06 |
+| Time: OpenROAD in all (s) | 57.5 | 38.6 |
+| Time: sta_domains (s) | 0.7 | 0.6 |
+| Time: merge (s) | 1.1 | 1.0 |
+| Time: drc_magic (s) | 8.1 | 6.1 |
+| Time: drc_klayout (s) | 13.2 | 12.6 |
+| Time: lvs (s) | 32.1 | 31.0 |
+| Time: whole flow, sign-off checks in parallel (s); ORFS: its whole flow | 92.0 | 71.9 |
 
 ## ORFS's gcd on our cells alone, beside the kit's platforms
 
@@ -121,40 +126,39 @@ slack and power after its repair at ORFS's default corner).
 
 | | ds272 (2.72 um rows) | ds333 (3.33 um rows) | sky130hd (kit cells, ORFS's own flow) | sky130hs (kit cells, ORFS's own flow) |
 |---|---|---|---|---|
-| Status | FAIL route DRC, see /work/wt/block2/build/block/gcd2_ds272/route_drc.txt | PASS | PASS | PASS |
+| Status | PASS | PASS | PASS | PASS |
 | Liberty | views/lib/ds272_tt_025C_1v80.lib | views/lib/ds333_tt_025C_1v80.lib | - | - |
 | Level shifters | 0 | 0 | - | - |
 | Domains | one (VPWR) | one (VPWR) | - | - |
-| Cells left out (no router access, flow/platform.tcl) | and2_1 or2_1 a21o_1 o21a_1 ls_vbuf_lh_1 ls_vbuf_lh_2 ls_vbuf_lvt_lh_1 | and2_1 or2_1 a21o_1 o21a_1 ls_vbuf_lh_1 ls_vbuf_lh_2 ls_vbuf_lvt_lh_1 | - | - |
-| Instances | 1641 (386 logic, 105 tap, 1150 fill) | 1611 (388 logic, 112 tap, 1111 fill) | 517 | 573 |
-| Logic cells by master | a21oi_1 75, clkbuf_1 1, clkbuf_4 5, dfxtp_1 35, inv_1 40, nand2_1 61, nand3_1 10, nor2_1 78, nor3_1 27, o21ai_1 54 | a21oi_1 75, clkbuf_1 1, clkbuf_4 5, dfxtp_1 35, inv_1 40, inv_2 2, nand2_1 61, nand3_1 10, nor2_1 78, nor3_1 27, o21ai_1 54 |  |  |
+| Cells left out (no router access, flow/platform.tcl) | none | none | - | - |
+| Instances | 1283 (245 logic, 96 tap, 942 fill) | 1281 (250 logic, 90 tap, 941 fill) | 517 | 573 |
+| Logic cells by master | a21o_1 1, a21oi_1 2, a22oi_1 39, and2_1 1, clkbuf_1 1, clkbuf_4 5, dfxtp_1 35, inv_1 22, mux2_1 32, nand2_1 11, nand3_1 2, nor2_1 22, nor3_1 6, o21a_1 2, o21ai_1 23, o22ai_1 1, or2_1 10, xnor2_1 22, xor2_1 8 | a21o_1 1, a21oi_1 4, a22oi_1 38, and2_1 1, clkbuf_1 2, clkbuf_4 5, dfxtp_1 35, inv_1 23, inv_2 1, mux2_1 32, nand2_1 11, nand3_1 2, nor2_1 27, nor3_1 6, o21a_1 3, o21ai_1 22, o22ai_1 2, or2_1 7, xnor2_1 21, xor2_1 7 |  |  |
 | Flip-flops | 35 | 35 | - | - |
-| Clock tree (CTS) | 35 sinks, 6 clock buffers (clkbuf_1, clkbuf_4) | 35 sinks, 6 clock buffers (clkbuf_1, clkbuf_4) | - | - |
-| Utilization, logic cells / core (%) | 41.2 (with taps 42.9; target 40) | 42.0 (with taps 43.8; target 40) | 72.3 | 65.7 |
-| Core area (um^2) | 8092.8 (90.16 x 89.76) | 10165.8 (101.76 x 99.90) | 6060.8 | 8906.3 |
-| Detailed-route DRC violations | 40 | 0 | 0 | 0 |
-| Router stopped early (for this report), after iteration | 10 | no (ran to the end) | no (ran to the end) | no (ran to the end) |
-| drt pin-access warnings | 0 (0 of 1277 pins without an access point) | 0 (0 of 1279 pins without an access point) | 0 (0 of 1354 pins without an access point) | 0 (0 of 1440 pins without an access point) |
-| Wirelength (um) | 9148 | 10148 | 8046 | 9468 |
-| Vias | 2777 | 2699 | 2749 | 2716 |
-| Worst setup slack (ns) | -4.023 (clock 2.0 ns) | -2.465 (clock 2.0 ns) | -1.374 | -0.652 |
-| Power, OpenSTA on the tt (1.80 V) Liberty for every cell, inputs toggling 0.1 per cycle (mW) | 2.9200 | 3.0800 | 3.9222 | 4.9060 |
-| Magic drc(full) errors, merged GDS | - | 0 | - | - |
-| KLayout kit deck errors (feol, beol, offgrid) | - | 0 | - | - |
-| netgen LVS, extracted vs routed Verilog | - | match (2500 devices) | - | - |
-| Time: synth (s) | 0.5 | 0.4 | 32.0 | 52.6 |
-| Time: floorplan (s) | 0.01 | 0.00 | 24.6 | 43.8 |
+| Clock tree (CTS) | 35 sinks, 6 clock buffers (clkbuf_1, clkbuf_4) | 35 sinks, 7 clock buffers (clkbuf_1, clkbuf_4) | - | - |
+| Utilization, logic cells / core (%) | 41.8 (with taps 43.6; target 40) | 41.7 (with taps 43.3; target 40) | 72.3 | 65.7 |
+| Core area (um^2) | 6794.0 (83.26 x 81.60) | 8772.0 (94.08 x 93.24) | 6060.8 | 8906.3 |
+| Detailed-route DRC violations | 0 | 0 | 0 | 0 |
+| drt pin-access warnings | 0 (0 of 854 pins without an access point) | 0 (0 of 866 pins without an access point) | 0 (0 of 1354 pins without an access point) | 0 (0 of 1440 pins without an access point) |
+| Wirelength (um) | 6824 | 7481 | 8046 | 9468 |
+| Vias | 2013 | 1951 | 2749 | 2716 |
+| Worst setup slack (ns) | -3.638 (clock 2.0 ns) | -2.586 (clock 2.0 ns) | -1.374 | -0.652 |
+| Power, OpenSTA on the tt (1.80 V) Liberty for every cell, inputs toggling 0.1 per cycle (mW) | 2.5600 | 3.0900 | 3.9222 | 4.9060 |
+| Magic drc(full) errors, merged GDS | 0 | 0 | - | - |
+| KLayout kit deck errors (feol, beol, offgrid) | 0 | 0 | - | - |
+| netgen LVS, extracted vs routed Verilog | match (2332 devices) | match (2336 devices) | - | - |
+| Time: synth (s) | 1.0 | 0.9 | 4.0 | 9.0 |
+| Time: floorplan (s) | 0.00 | 0.01 | 4.5 | 11.2 |
 | Time: pdn (s) | 0.01 | 0.01 | - | - |
-| Time: place (s) | 1.32 | 0.10 | 16.8 | 141.3 |
-| Time: cts (s) | 3.04 | 2.25 | 81.4 | 117.0 |
+| Time: place (s) | 0.07 | 0.08 | 7.1 | 16.1 |
+| Time: cts (s) | 5.20 | 4.54 | 7.8 | 13.1 |
 | Time: fill (s) | 0.01 | 0.01 | - | - |
-| Time: groute (s) | 0.10 | 0.05 | 658.2 | 963.3 |
-| Time: droute (s) | 189.92 | 408.05 | 633.1 | 340.4 |
-| Time: sta (s) | 0.13 | 0.07 | - | - |
-| Time: OpenROAD in all (s) | 195.0 | 410.9 | - | - |
-| Time: ORFS in all (s) | - | - | 1595 | 1837 |
-| Time: merge (s) | - | 0.5 | - | - |
-| Time: drc_magic (s) | - | 3.0 | - | - |
-| Time: drc_klayout (s) | - | 6.8 | - | - |
-| Time: lvs (s) | - | 26.4 | - | - |
-| Time: whole flow, sign-off checks in parallel (s); ORFS: its whole flow | 195.5 | 438.2 | 1595 | 1837 |
+| Time: groute (s) | 0.06 | 0.06 | 83.9 | 144.6 |
+| Time: droute (s) | 49.61 | 46.24 | 113.4 | 79.8 |
+| Time: sta (s) | 0.13 | 0.08 | - | - |
+| Time: OpenROAD in all (s) | 56.1 | 51.6 | - | - |
+| Time: ORFS in all (s) | - | - | 258 | 317 |
+| Time: merge (s) | 1.4 | 1.6 | - | - |
+| Time: drc_magic (s) | 10.0 | 13.3 | - | - |
+| Time: drc_klayout (s) | 25.7 | 22.6 | - | - |
+| Time: lvs (s) | 62.2 | 50.2 | - | - |
+| Time: whole flow, sign-off checks in parallel (s); ORFS: its whole flow | 120.7 | 104.3 | 258 | 317 |
