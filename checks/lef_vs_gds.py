@@ -6,8 +6,10 @@ Usage: lef_vs_gds.py LEF GDSDIR   (the cell M is read from GDSDIR/M.gds)
 The layout's nets are traced with KLayout (li1 - mcon - met1, named by the labels Magic
 writes: li1 67/5, met1 68/5, met2 69/5; nwell 64/20 named by 64/5, pwell 122/16 named by 64/59).
   - each PIN RECT must be covered by shapes of its layer on the layout net of the pin's name;
-  - each OBS RECT must be covered by layout shapes of its layer;
-  - all li1, met1 and met2 of the layout must be covered by the LEF (pins and OBS together);
+  - each OBS RECT must be covered by layout shapes of its layer (the contact cuts too: mcon
+    67/44, via 68/44);
+  - all li1, met1 and met2 of the layout must be covered by the LEF (pins and OBS together),
+    every mcon and via cut by an OBS RECT of its layer (the router keeps its vias off them);
   - the labelled nets of the layout and the LEF's pins must be the same names.
 Prints `LEFVSGDS M: PASS (...)` or one `LEFVSGDS M: FAIL ...` line per finding; exits 1 on
 any failure, on a missing cell or GDS, or on a LEF with no MACRO.
@@ -24,6 +26,7 @@ LAYERS = {"li1": ((67, 20), (67, 5)), "met1": ((68, 20), (68, 5)), "met2": ((69,
 MCON = (67, 44)
 VIA1 = (68, 44)
 ROUTE = ("li1", "met1", "met2")
+CUTS = {"mcon": MCON, "via": VIA1}
 
 
 def read_lef(path):
@@ -139,8 +142,15 @@ def check_macro(name, m, gds):
                 fails.append(f"pin {pin} {ln} RECT {' '.join(f'{v:.3f}' for v in r[1:])} not on layout net {pin}")
             if ln in covered:
                 covered[ln].insert(box(r, dbu))
+    cuts = {ln: db.Region(cell.begin_shapes_rec(layout.layer(*ld))).merged() for ln, ld in CUTS.items()}
+    cut_covered = {ln: db.Region() for ln in CUTS}
     for r in m["obs"]:
         ln = r[0]
+        if ln in CUTS:
+            if not (db.Region(box(r, dbu)) - cuts[ln]).is_empty():
+                fails.append(f"OBS {ln} RECT {' '.join(f'{v:.3f}' for v in r[1:])} not on a layout {ln} cut")
+            cut_covered[ln].insert(box(r, dbu))
+            continue
         if ln not in LAYERS:
             fails.append(f"OBS on layer {ln}, not a layer of the layout check")
             continue
@@ -153,6 +163,12 @@ def check_macro(name, m, gds):
         if not left.is_empty():
             b = left.bbox()
             fails.append(f"layout {ln} not in the LEF (pins or OBS): {left.count()} pieces within "
+                         f"{b.left * dbu:.3f} {b.bottom * dbu:.3f} {b.right * dbu:.3f} {b.top * dbu:.3f}")
+    for ln in CUTS:
+        left = cuts[ln] - cut_covered[ln]
+        if not left.is_empty():
+            b = left.bbox()
+            fails.append(f"layout {ln} cuts not in the LEF's OBS: {left.count()} within "
                          f"{b.left * dbu:.3f} {b.bottom * dbu:.3f} {b.right * dbu:.3f} {b.top * dbu:.3f}")
     labelled = set()
     for ln, (s, t) in LAYERS.items():

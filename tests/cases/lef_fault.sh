@@ -5,6 +5,7 @@
 # KIND: pin_moved   A's first RECT of inv_1 moved 0.46 um right, off its shape  (lef_vs_gds.py)
 #       pin_cut     Y's first RECT of inv_1 dropped: layout li1 left uncovered  (lef_vs_gds.py)
 #       obs_off     an OBS met1 RECT where inv_1 has no met1                    (lef_vs_gds.py)
+#       cut_dropped the first mcon OBS RECT of inv_1 dropped: a layout cut uncovered (lef_vs_gds.py)
 #       tap_merged  Magic's own LEF of the tap cell, VPWR/VNB merged away       (lef_vs_gds.py)
 #       bad_layer   one li1 RECT on an undefined layer                          (lef_openroad.sh)
 #       kit_site    our SITE renamed to the kit's unithd; on the tech's site (own 0): a SITE
@@ -37,6 +38,9 @@ pin_cut)
 obs_off)
     edit_macro inv_1 'in_m && $1=="END" && $2==m {print "  OBS"; print "      LAYER met1 ;"; print "        RECT 0.300 1.200 0.500 1.400 ;"; print "  END"}'
     expect_caught "OBS off the layout" "${p}inv_1: FAIL OBS met1 RECT" $PYTHON checks/lef_vs_gds.py "$bad" $cells ;;
+cut_dropped)
+    edit_macro inv_1 'in_m && $1=="LAYER" {ly=$2} in_m && ly=="mcon" && $1=="RECT" && !done {done=1; next}'
+    expect_caught "inv_1 mcon OBS dropped" "${p}inv_1: FAIL layout mcon cuts not in the LEF" $PYTHON checks/lef_vs_gds.py "$bad" $cells ;;
 tap_merged)
     cp $cells/${p}tap_1.lef "$bad"
     expect_caught "Magic's tap LEF" "${p}tap_1: FAIL layout labels" $PYTHON checks/lef_vs_gds.py "$bad" $cells ;;

@@ -6,7 +6,7 @@ for t in $TEMPLATES; do
     job "$t.lef.vs_gds"      $PYTHON checks/lef_vs_gds.py build/views/lef/$t.lef build/$t/cells
     job "$t.lef.committed"   checks/lef_compare.sh views/lef/$t.lef build/views/lef/$t.lef
     job "$t.lef.determinism" tests/cases/lef_determinism.sh $t $CELLS
-    for f in pin_moved pin_cut obs_off tap_merged bad_layer kit_site site_size one_byte short_vddl; do
+    for f in pin_moved pin_cut obs_off cut_dropped tap_merged bad_layer kit_site site_size one_byte short_vddl; do
         job "$t.fault.lef_$f" tests/cases/lef_fault.sh $f $t
     done
 done

@@ -53,19 +53,44 @@ proc mag_labels {path} {
 
 # The contact cuts of a .mag as LEF obstructions: {layer x1 y1 x2 y2 (um)}. Magic's LEF has no
 # cut layer, so the router dropped vias half over a cell's own (via.1a_b, ct.1_b: Magic's
-# "can't abut or partially overlap between subcells") on pins it reached next to them. viali is
-# drawn as the mcon cut; via1 as the cut with its 0.055 um enclosure (docs/templates.md), the
-# cut 0.15 um.
+# "can't abut or partially overlap between subcells") on pins it reached next to them. Magic
+# draws viali as the mcon cut (0.17) and via1 as the 0.15 cut with its 0.055 enclosure (0.26),
+# a contact sometimes in several tiles: the tiles that touch make one contact, whose box must
+# be that size (else this stops: a contact array would need Magic's cut rule).
 array set cut_layer {viali mcon via1 via}
 array set cut_shrink {viali 0.0 via1 0.055}
+array set cut_size {viali 0.17 via1 0.26}
 proc mag_cuts {path} {
-    global cut_layer cut_shrink
+    global cut_layer cut_shrink cut_size
     set f [open $path]; set lines [split [read $f] "\n"]; close $f
-    set unit 0.01; set ly ""; set cuts {}
+    set unit 0.01; set ly ""; set tiles {}
     foreach l $lines {
         if {[regexp {^magscale (\d+) (\d+)} $l -> a b]} { set unit [expr {0.01 * $a / $b}] }
         if {[regexp {^<< (\S+) >>$} $l -> ly]} continue
         if {[info exists cut_layer($ly)] && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $l -> x1 y1 x2 y2]} {
+            dict lappend tiles $ly [list $x1 $y1 $x2 $y2]
+        }
+    }
+    set cuts {}
+    dict for {ly rs} $tiles {
+        # contacts: groups of touching tiles
+        set groups {}
+        foreach r $rs {
+            lassign $r x1 y1 x2 y2
+            set mine [list $r]; set rest {}
+            foreach g $groups {
+                set touch 0
+                foreach o $g { lassign $o a1 b1 a2 b2; if {$x1 <= $a2 && $x2 >= $a1 && $y1 <= $b2 && $y2 >= $b1} { set touch 1; break } }
+                if {$touch} { set mine [concat $mine $g] } else { lappend rest $g }
+            }
+            set groups [concat $rest [list $mine]]
+        }
+        foreach g $groups {
+            set x1 [tcl::mathfunc::min {*}[lmap o $g {lindex $o 0}]]; set y1 [tcl::mathfunc::min {*}[lmap o $g {lindex $o 1}]]
+            set x2 [tcl::mathfunc::max {*}[lmap o $g {lindex $o 2}]]; set y2 [tcl::mathfunc::max {*}[lmap o $g {lindex $o 3}]]
+            foreach d [list [expr {($x2 - $x1) * $unit}] [expr {($y2 - $y1) * $unit}]] {
+                if {abs($d - $cut_size($ly)) > 1e-6} { error "$path: a $ly contact [format %.3f $d] um across, not $cut_size($ly)" }
+            }
             set d $cut_shrink($ly)
             lappend cuts [list $cut_layer($ly) {*}[lmap v [list $x1 $y1] {format %.3f [expr {$v * $unit + $d}]}] {*}[lmap v [list $x2 $y2] {format %.3f [expr {$v * $unit - $d}]}]]
         }

@@ -58,7 +58,7 @@ level-converting lsdff_tspc_1, lspl_1 (`reports/unmet.md`).
 | `templates/` | row templates as data (`ds272.tcl`, `ds333.tcl`); documented in `docs/templates.md` |
 | `tcl/` | the retargeter: `schema.tcl` (validation), `geometry.tcl` (symbolic to shapes, one `draw_*` procedure per layer group), `island.tcl` (well islands), `retarget.tcl` (Magic painting, .mag/GDS/LEF; each .mag stamped with its template and its source's SHA-1), `rules.tcl` (rule values), `cells.tcl` (the cell manifests: lists by role), `query.tcl` |
 | `cells/` | one folder per cell: `layout.tcl` (symbolic description), `schematic.spice` (hand-written, the LVS reference), `model.v` (behavioural Verilog, power pins under `USE_POWER_PINS`), `manifest.tcl` (role, kit counterparts, VDDL range); `docs/cell-format.md`. Adding a cell is adding a folder |
-| `views/` | committed views: `lef/<T>.lef` (ds333 with its SITE; ds272 on the kit's unithd), `lib/<T>_<corner>.lib` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95; and `<corner>_vddl0v60`: the level shifters whose stated VDDL range reaches 0.60 V, characterized at VDDL 0.60 V for a near-threshold domain's crossings; and tt_025C_1v20, the two-supply block's VDDL domain at 1.20 V, only the logic cells that domain may hold); their generators `lef/make_lef.tcl`, `liberty/characterize.tcl` (with `liberty/common.tcl`: arcs, Liberty reading, the kit's grids; `liberty/sequential.tcl`: flip-flops' clock-to-Q, setup, hold, pulse widths, recovery, removal, clear; `liberty/dynamic.tcl`: pulsed latches, the pulse generator and the dynamic cells' stated limits) |
+| `views/` | committed views: `lef/<T>.lef` (ds333 with its SITE; ds272 on the kit's unithd; the contact cuts, mcon and via, in each cell's OBS, so that the router keeps its vias off the cell's own), `lib/<T>_<corner>.lib` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95; and `<corner>_vddl0v60`: the level shifters whose stated VDDL range reaches 0.60 V, characterized at VDDL 0.60 V for a near-threshold domain's crossings; and tt_025C_1v20, the two-supply block's VDDL domain at 1.20 V, only the logic cells that domain may hold); their generators `lef/make_lef.tcl`, `liberty/characterize.tcl` (with `liberty/common.tcl`: arcs, Liberty reading, the kit's grids; `liberty/sequential.tcl`: flip-flops' clock-to-Q, setup, hold, pulse widths, recovery, removal, clear; `liberty/dynamic.tcl`: pulsed latches, the pulse generator and the dynamic cells' stated limits) |
 | `sim/` | `sim.tcl`, the one simulation layer every ngspice driver uses (namespace `sim`): file helpers, the corner table (tt, ss, ff, ss_cold, tt_lv at 1.20 V, and tt/ss/ff at VDDL 0.60 V), Magic netlist clean-up, `.subckt` ports and devices, the trimmed model deck, the ngspice runner with its log check, Verilog ports and functions |
 | `checks/` | runners: DRC (`drc_magic.sh`, `drc_klayout.sh`), `extract.sh`, `lvs.sh`, `sim_vs_model.sh`, `dc_test.tcl`, `no_devices.tcl`, `pin_access.py`, `pin_access_drt.sh`, `place_array.py`, `lef_vs_gds.py`, `lef_openroad.sh`, `liberty_resim.tcl`, `liberty_sta.tcl`, `compare_views.tcl`, `xor_kit.py`, `models_yosys.sh`, `domain_cross.tcl`, block sign-off; `faults.tcl` (damaged copies) |
 | `bench/` | ngspice benches: `vs_kit.tcl` (ours against the kit's cells; a gate of several inputs arc by arc), `seq_report.sh` with `seq_vs_kit.tcl` and `seq_energy.tcl` (dfxtp_1 against the kit's, reports/sequentials.md), `vs_kit_liberty.tcl` (the same from the Liberty files), `liberty_vs_kit.sh` (the characterizer on a kit cell), `shifters.tcl` (level shifters: one-session VDDL sweep, temperature, energy, static current, hold), `sequentials.tcl` (the dynamic sequentials' margins: shortest capturing pulse, longest held phase, keeper, pulse margin; `-check` proves the manifests' limits), `shifter_drafts/` (release-2 shifter schematics before layout) |

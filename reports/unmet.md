@@ -30,6 +30,4 @@ named in the row; the value shown was measured by hand as stated.
 | dfrtp_1 area vs hs dfrtp_1, ds333 (issue 14) | <= 23 sites (11.04 um) | 29 sites (13.92 um) | `grep SIZE build/ds333/cells/ds333__dfrtp_1.lef` |
 | plat_1 area vs hd dlxtp_1, ds272 (issue 14) | <= 12 sites | 16 sites (7.36 x 2.72 um): a set-reset latch written by NMOS stacks (the clocked-inverter writer of a first draft, 13 sites, needed a 360 ps pulse with hd's hvt PMOS), its two n-only stacks, the keeper and a shared output/D inverter each a diffusion of its own; plat_2 17 sites (no hd dlxtp_2) | `grep SIZE build/ds272/cells/ds272__plat_1.lef` |
 | plat_2 area vs hs dlxtp_1, ds333 (issue 14; hs has no dlxtp_2) | <= 16 sites | 17 sites (8.16 um); plat_1 16 sites (met, equal) | `grep SIZE build/ds333/cells/ds333__plat_2.lef` |
-| Two-supply block using every cell, with a clock tree of our clkbuf cells; ORFS's gcd on our cells alone signed off in make check (issue 15) | both blocks sign off clean on both row heights in make check, every cell of the library in the two-supply block, its clock tree from clkbuf_1/clkbuf_4 | ds_dual signs off on ds272 and ds333 in make check (block.dual.*: route DRC 0, Magic 0, KLayout 0, LVS match with VDDL and VPWR apart, 8 crossings all through shifters, domain STA with the VDDL cells at 1.20 V) with the cells of flow/platform.tcl's no-access list left out: now only dfxtp_1 (next row; and2_1, or2_1, a21o_1, o21a_1 and the ls_vbuf cells, once on it, are reachable since checks/pin_access_drt.sh passes on them), so its VPWR domain holds no flip-flop and the block no clock tree yet; this session's new gates and shifters are not in it either (flow/design/dual.tcl tried: placement failed with them, the row below). gcd on our cells (40 %, 2.0 ns, CTS from clkbuf_1/clkbuf_4: 35 sinks, 6 buffers): ds333 signs off (route DRC 0 after 47 iterations, Magic 0, KLayout 0, LVS match 2500 devices; reports/block.md), ds272 does not route (next row); neither is a make check job yet (ds333's route takes 47 iterations: minutes of CI) | `DS_DESIGN=dual flow/run_block.sh ds272 build/block/dual_ds272`; `DS_NO_ACCESS="and2_1 or2_1 a21o_1 o21a_1 ls_vbuf_lh_1 ls_vbuf_lh_2 ls_vbuf_lvt_lh_1" DS_DESIGN=gcd flow/run_block.sh ds333 build/unmet/gcd_ds333` |
-| ds333 mux2_1 in the kit-mixed hs gcd (issue 11 item 5, found by this session's merge) | in the block like every other cell, sign-off 0 | with mux2_1 allowed, the router dropped a via1 half over mux2_1's own via1 (VIA_M1M2_PR_MR at 6.405, 80.77 against the cell's at 80.82): KLayout 2 x via.1a_b, Magic 4 x subcell overlap; our LEF's OBS carries no via layer. flow/kit_block.sh keeps ds333 mux2_1 out of that block until the LEF or the cell is fixed (the block passes without it: KLayout 0, Magic 0, 196 of our cells) | `flow/kit_block.sh ds333 build/kitblock/ds333` with mux2_1 taken off its left_out list |
-| make check on a fresh clone within 60 minutes on 8 cores (the brief) | <= 60 min, `bash .ci/run` end to end | not measured end to end this session: measured in pieces on one clone, `make -j8` 32 min (224 CPU-min, 47 cells) + 8.5 min (the 0.60 V and 1.20 V libraries) + 10.8 min (flops re-characterized), then the tests 11.3 min: about 52-60 min, Liberty about 80 % of it | `git clone /work/main /tmp/ci && cd /tmp/ci && time bash .ci/run` |
+| make check on a fresh clone within 60 minutes on 8 cores (the brief) | <= 60 min, `bash .ci/run` end to end | not measured end to end this session: measured in pieces on one clone, `make -j8` 32 min (224 CPU-min, 47 cells) + 8.5 min (the 0.60 V and 1.20 V libraries) + 10.8 min (flops re-characterized), then the tests 11.3 min: about 52-60 min, Liberty about 80 % of it. Block jobs changed since (issue 20, measured in `make -j4 check` on a machine shared with two other builds): block.dual.ds272 / ds333 129 / 128 s (every row cell now; before 425 / 30 s in reports/block.md's earlier run), block.gcd.ds272 / ds333 121 / 104 s (new jobs), block.kit.ds272 / ds333 351 / 421 s with DS_CORES=2 (gcd's flip-flops now ours), dfxtp_1 Liberty 6 fragments of about 4 min each (was 19-26 min under a heavier load) | `git clone /work/main /tmp/ci && cd /tmp/ci && time bash .ci/run` |
