@@ -15,7 +15,7 @@ for t in $TEMPLATES; do
         for f in 1.005 0.995; do job "$t.inside.lef_${fig,,}_x$f" tests/cases/lef_fault.sh antenna $t "'*'" "'*'" $fig $f passes; done
     done
     job "$t.lef.determinism" tests/cases/lef_determinism.sh $t $CELLS
-    for f in pin_moved pin_cut obs_off tap_merged bad_layer kit_site site_size one_byte short_vddl; do
+    for f in pin_moved pin_cut obs_off cut_dropped tap_merged bad_layer kit_site site_size one_byte short_vddl; do
         job "$t.fault.lef_$f" tests/cases/lef_fault.sh $f $t
     done
 done
