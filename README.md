@@ -8,7 +8,7 @@ cell for cell (hd's area, mean delay no worse, leakage within 1.5x, at tt and ss
 proves it for the parity cells `inv_1 inv_2 inv_4 buf_1 buf_4`). The other cells do not: most
 gates are wider than hd's (nand2_1 5 sites against 3; only nand2_2, nor2_2 and a22oi_1 have hd's
 width), ten gates are slower (up to 1.08x hd's mean delay at tt), and the sequentials are larger
-(dfxtp_1 23 sites against 16, dfrtp_1 29 against 20, plat_1 16 against dlxtp_1's 12); each such
+(dfxtp_1 24 sites against 16, dfrtp_1 29 against 20, plat_1 16 against dlxtp_1's 12); each such
 figure is a row of `reports/unmet.md`. **ds333**, a 3.33 um row
 with 9 tracks of 0.37 um, a 0.48 um site of our own and lvt NMOS, geometrically compatible with
 sky130_fd_sc_hs. Devices take a threshold flavour and gate length per template, cell or column. Every cell is checked in

@@ -82,7 +82,7 @@ design, which release 2 brings.
 
 ## Area
 
-In ds272 the inverters and buffers have hd's areas (above); most gates and every sequential cell do not (nand2_1 5 sites against 3, dfxtp_1 23 against 16: the rows of `reports/unmet.md`). ls_conv_lh_1 is 22 single-height sites, its own well taps included; 1.27 um of nwell space on both sides
+In ds272 the inverters and buffers have hd's areas (above); most gates and every sequential cell do not (nand2_1 5 sites against 3, dfxtp_1 24 against 16: the rows of `reports/unmet.md`). ls_conv_lh_1 is 22 single-height sites, its own well taps included; 1.27 um of nwell space on both sides
 of its VDDL island is the largest part of that.
 
 # Release 2 level shifters
