@@ -34,4 +34,4 @@ named in the row; the value shown was measured by hand as stated.
 | dfxtp_1 routable by OpenROAD's detailed router in a block, ds272 (found by issue 15) | 0 route violations in a block with flip-flops, both rows | ds333: met (gcd, 35 flops at 40 %: 0 violations after 47 iterations, signed off). ds272: drt finds access points on every pin but leaves met1 shorts across the rails and met1/met2 spacing errors at D, CLK and Q: a 12-flop shift register at 30 % keeps 20 after its iterations, gcd at 40 % 55-74 between iterations 14 and 34. Cause: the cell's met2 tracks t1..t5 run over D, CLK and Q and its met1 wires close them in (in ds272 D can leave only on met1 across a rail). Tried without effect: 2 sites of padding (kept), routing up to met5, via-in-pin met1..met2, -min_access_points 6 and 10, li1 routing. dfxtp_1 stays on flow/platform.tcl's no-access list (one list for both rows) until it routes in ds272 | `DS_NO_ACCESS="and2_1 or2_1 a21o_1 o21a_1 ls_vbuf_lh_1 ls_vbuf_lh_2 ls_vbuf_lvt_lh_1" DS_DESIGN=gcd flow/run_block.sh ds272 build/unmet/gcd_ds272` |
 | ds333 mux2_1 in the kit-mixed hs gcd (issue 11 item 5, found by this session's merge) | in the block like every other cell, sign-off 0 | with mux2_1 allowed, the router dropped a via1 half over mux2_1's own via1 (VIA_M1M2_PR_MR at 6.405, 80.77 against the cell's at 80.82): KLayout 2 x via.1a_b, Magic 4 x subcell overlap; our LEF's OBS carries no via layer. flow/kit_block.sh keeps ds333 mux2_1 out of that block until the LEF or the cell is fixed (the block passes without it: KLayout 0, Magic 0, 196 of our cells) | `flow/kit_block.sh ds333 build/kitblock/ds333` with mux2_1 taken off its left_out list |
 | Two-supply block with this session's new cells (issue 15) | every cell of the library in ds_dual | ds_dual signs off with the 13 logic cells and 2 shifters it was first signed off with (flow/design/dual.tcl tried); with a21o_1 a22oi_1 and2_1 mux2_1 nand2_2 nor2_2 o21a_1 o22ai_1 or2_1 xnor2_1 xor2_1 and the ls_dcl/ls_rcc/ls_vbuf cells added, placement failed (ds272 GPL-0305 diverged, ds333 DPL-0033); with 22 crossings (a pair per shifter) the PDN's met5 straps did not fit (PDN-0185) | `DS_DESIGN=dual flow/run_block.sh ds272 build/block/dual_ds272` with `tried` in flow/design/dual.tcl widened |
-| make check on a fresh clone within 60 minutes on 8 cores (the brief) | <= 60 min, `bash .ci/run` end to end | not measured end to end this session: measured in pieces on one clone, `make -j8` 32 min (224 CPU-min, 47 cells) + 8.5 min (the 0.60 V and 1.20 V libraries) + 10.8 min (flops re-characterized), then the tests 11.3 min: about 52-60 min, Liberty about 80 % of it | `git clone /work/main /tmp/ci && cd /tmp/ci && time bash .ci/run` |
+| make check on a fresh clone within 60 minutes on 8 cores (the brief) | <= 60 min, `bash .ci/run` end to end | not measured end to end this session: measured in pieces on one clone, `make -j8` 32 min (224 CPU-min, 47 cells) + 8.5 min (the 0.60 V and 1.20 V libraries) + 10.8 min (flops re-characterized), then the tests 11.3 min: about 52-60 min, Liberty about 80 % of it. Issue 21 (every Liberty entry re-simulated), measured side by side on 4 cores of this machine: the 14 resim jobs 8.1 CPU-min for 7186 values (the one-arc-per-cell version: 36.9 CPU-min for 1308 values), largest job 81 CPU-s (ss); its 33 damage jobs 2.9 job-min, the 20 antenna jobs 6 s; the characterizer's constraint bisection with 20 ps steps costs 20 % more per flip-flop than the 50 ps sweeps (dfxtp_1 tt 168 against 138 CPU-s, dfrtp_1 tt 529 against 442), about +28 CPU-min over the 42 sequential characterizations: the two about cancel | `git clone /work/main /tmp/ci && cd /tmp/ci && time bash .ci/run`; the pieces: `make check JOBS='^liberty\.'`, `/usr/bin/time tclsh checks/liberty_resim.tcl build/views/lib/ds272_ss_100C_1v60.lib build/tests/liberty/t`, `/usr/bin/time tclsh views/liberty/characterize.tcl cell ds272 dfrtp_1 tt build/tests/liberty/regen` |
