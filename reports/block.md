@@ -38,20 +38,20 @@ own (`flow/vddl.tcl`); combinational, timed against a virtual clock. Every other
 | Magic drc(full) errors, merged GDS | 0 | 0 |
 | KLayout kit deck errors (feol, beol, offgrid) | 0 | 0 |
 | netgen LVS, extracted vs routed Verilog | match (1438 devices) | match (1438 devices) |
-| Time: synth (s) | 0.8 | 1.1 |
-| Time: floorplan (s) | 0.13 | 0.10 |
-| Time: pdn (s) | 0.01 | 0.01 |
-| Time: place (s) | 0.08 | 0.17 |
-| Time: fill (s) | 0.01 | 0.01 |
-| Time: groute (s) | 0.06 | 0.12 |
-| Time: droute (s) | 132.77 | 35.32 |
-| Time: sta (s) | 0.05 | 0.09 |
-| Time: OpenROAD in all (s) | 133.8 | 36.4 |
-| Time: merge (s) | 0.8 | 0.9 |
-| Time: drc_magic (s) | 4.6 | 6.0 |
-| Time: drc_klayout (s) | 10.5 | 11.9 |
-| Time: lvs (s) | 59.8 | 44.9 |
-| Time: whole flow, sign-off checks in parallel (s); ORFS: its whole flow | 195.2 | 83.3 |
+| Time: synth (s) | 1.3 | 1.8 |
+| Time: floorplan (s) | 0.26 | 0.17 |
+| Time: pdn (s) | 0.03 | 0.04 |
+| Time: place (s) | 0.20 | 0.13 |
+| Time: fill (s) | 0.02 | 0.01 |
+| Time: groute (s) | 0.18 | 0.11 |
+| Time: droute (s) | 183.11 | 57.11 |
+| Time: sta (s) | 0.07 | 0.07 |
+| Time: OpenROAD in all (s) | 184.8 | 58.6 |
+| Time: merge (s) | 1.3 | 1.3 |
+| Time: drc_magic (s) | 8.0 | 7.2 |
+| Time: drc_klayout (s) | 16.3 | 16.2 |
+| Time: lvs (s) | 55.7 | 48.9 |
+| Time: whole flow, sign-off checks in parallel (s); ORFS: its whole flow | 243.1 | 110.6 |
 
 ## The two-supply block ds_dual
 
@@ -97,22 +97,22 @@ Cells left out would be those the router cannot reach (`flow/platform.tcl` no_ac
 | Magic drc(full) errors, merged GDS | 0 | 0 |
 | KLayout kit deck errors (feol, beol, offgrid) | 0 | 0 |
 | netgen LVS, extracted vs routed Verilog | match (1752 devices) | match (1752 devices) |
-| Time: synth (s) | 0.6 | 0.7 |
-| Time: floorplan (s) | 0.14 | 0.22 |
-| Time: pdn (s) | 0.08 | 0.15 |
-| Time: place (s) | 0.06 | 0.08 |
-| Time: cts (s) | 4.15 | 4.04 |
-| Time: fill (s) | 0.02 | 0.02 |
-| Time: groute (s) | 0.05 | 0.05 |
-| Time: droute (s) | 52.33 | 33.42 |
-| Time: sta (s) | 0.04 | 0.06 |
-| Time: OpenROAD in all (s) | 57.5 | 38.6 |
-| Time: sta_domains (s) | 0.7 | 0.6 |
-| Time: merge (s) | 1.1 | 1.0 |
-| Time: drc_magic (s) | 8.1 | 6.1 |
-| Time: drc_klayout (s) | 13.2 | 12.6 |
-| Time: lvs (s) | 32.1 | 31.0 |
-| Time: whole flow, sign-off checks in parallel (s); ORFS: its whole flow | 92.0 | 71.9 |
+| Time: synth (s) | 1.0 | 1.9 |
+| Time: floorplan (s) | 0.34 | 0.37 |
+| Time: pdn (s) | 0.17 | 0.20 |
+| Time: place (s) | 0.13 | 0.17 |
+| Time: cts (s) | 4.44 | 11.65 |
+| Time: fill (s) | 0.04 | 0.05 |
+| Time: groute (s) | 0.06 | 0.14 |
+| Time: droute (s) | 56.33 | 93.14 |
+| Time: sta (s) | 0.06 | 0.15 |
+| Time: OpenROAD in all (s) | 62.5 | 107.1 |
+| Time: sta_domains (s) | 1.1 | 0.9 |
+| Time: merge (s) | 2.0 | 2.0 |
+| Time: drc_magic (s) | 15.9 | 16.4 |
+| Time: drc_klayout (s) | 31.1 | 30.9 |
+| Time: lvs (s) | 83.0 | 84.1 |
+| Time: whole flow, sign-off checks in parallel (s); ORFS: its whole flow | 149.6 | 196.0 |
 
 ## ORFS's gcd on our cells alone, beside the kit's platforms
 
@@ -146,19 +146,19 @@ slack and power after its repair at ORFS's default corner).
 | Magic drc(full) errors, merged GDS | 0 | 0 | - | - |
 | KLayout kit deck errors (feol, beol, offgrid) | 0 | 0 | - | - |
 | netgen LVS, extracted vs routed Verilog | match (2332 devices) | match (2336 devices) | - | - |
-| Time: synth (s) | 1.0 | 0.9 | 4.0 | 9.0 |
-| Time: floorplan (s) | 0.00 | 0.01 | 4.5 | 11.2 |
-| Time: pdn (s) | 0.01 | 0.01 | - | - |
-| Time: place (s) | 0.07 | 0.08 | 7.1 | 16.1 |
-| Time: cts (s) | 5.20 | 4.54 | 7.8 | 13.1 |
-| Time: fill (s) | 0.01 | 0.01 | - | - |
-| Time: groute (s) | 0.06 | 0.06 | 83.9 | 144.6 |
-| Time: droute (s) | 49.61 | 46.24 | 113.4 | 79.8 |
-| Time: sta (s) | 0.13 | 0.08 | - | - |
-| Time: OpenROAD in all (s) | 56.1 | 51.6 | - | - |
+| Time: synth (s) | 1.7 | 1.8 | 4.0 | 9.0 |
+| Time: floorplan (s) | 0.01 | 0.01 | 4.5 | 11.2 |
+| Time: pdn (s) | 0.03 | 0.03 | - | - |
+| Time: place (s) | 0.21 | 0.21 | 7.1 | 16.1 |
+| Time: cts (s) | 9.67 | 11.03 | 7.8 | 13.1 |
+| Time: fill (s) | 0.02 | 0.04 | - | - |
+| Time: groute (s) | 0.08 | 0.15 | 83.9 | 144.6 |
+| Time: droute (s) | 129.31 | 78.52 | 113.4 | 79.8 |
+| Time: sta (s) | 0.20 | 0.14 | - | - |
+| Time: OpenROAD in all (s) | 140.8 | 91.4 | - | - |
 | Time: ORFS in all (s) | - | - | 258 | 317 |
-| Time: merge (s) | 1.4 | 1.6 | - | - |
-| Time: drc_magic (s) | 10.0 | 13.3 | - | - |
-| Time: drc_klayout (s) | 25.7 | 22.6 | - | - |
-| Time: lvs (s) | 62.2 | 50.2 | - | - |
-| Time: whole flow, sign-off checks in parallel (s); ORFS: its whole flow | 120.7 | 104.3 | 258 | 317 |
+| Time: merge (s) | 2.3 | 2.7 | - | - |
+| Time: drc_magic (s) | 13.7 | 13.3 | - | - |
+| Time: drc_klayout (s) | 33.8 | 32.9 | - | - |
+| Time: lvs (s) | 109.7 | 111.8 | - | - |
+| Time: whole flow, sign-off checks in parallel (s); ORFS: its whole flow | 254.5 | 207.7 | 258 | 317 |
