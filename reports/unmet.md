@@ -30,4 +30,4 @@ named in the row; the value shown was measured by hand as stated.
 | dfrtp_1 area vs hs dfrtp_1, ds333 (issue 14) | <= 23 sites (11.04 um) | 29 sites (13.92 um) | `grep SIZE build/ds333/cells/ds333__dfrtp_1.lef` |
 | plat_1 area vs hd dlxtp_1, ds272 (issue 14) | <= 12 sites | 16 sites (7.36 x 2.72 um): a set-reset latch written by NMOS stacks (the clocked-inverter writer of a first draft, 13 sites, needed a 360 ps pulse with hd's hvt PMOS), its two n-only stacks, the keeper and a shared output/D inverter each a diffusion of its own; plat_2 17 sites (no hd dlxtp_2) | `grep SIZE build/ds272/cells/ds272__plat_1.lef` |
 | plat_2 area vs hs dlxtp_1, ds333 (issue 14; hs has no dlxtp_2) | <= 16 sites | 17 sites (8.16 um); plat_1 16 sites (met, equal) | `grep SIZE build/ds333/cells/ds333__plat_2.lef` |
-| make check on a fresh clone within 60 minutes on 8 cores (the brief) | <= 60 min, `bash .ci/run` end to end | not measured end to end this session: measured in pieces on one clone, `make -j8` 32 min (224 CPU-min, 47 cells) + 8.5 min (the 0.60 V and 1.20 V libraries) + 10.8 min (flops re-characterized), then the tests 11.3 min: about 52-60 min, Liberty about 80 % of it. Block jobs changed since (issue 20, measured in `make -j4 check` on a machine shared with two other builds): block.dual.ds272 / ds333 129 / 128 s (every row cell now; before 425 / 30 s in reports/block.md's earlier run), block.gcd.ds272 / ds333 121 / 104 s (new jobs), block.kit.ds272 / ds333 351 / 421 s with DS_CORES=2 (gcd's flip-flops now ours), dfxtp_1 Liberty 6 fragments of about 4 min each (was 19-26 min under a heavier load) | `git clone /work/main /tmp/ci && cd /tmp/ci && time bash .ci/run` |
+| make check on a fresh clone within 60 minutes on 8 cores (the brief) | <= 60 min, `bash .ci/run` end to end | not measured end to end this session: measured in pieces on one clone, `make -j8` 32 min (224 CPU-min, 47 cells) + 8.5 min (the 0.60 V and 1.20 V libraries) + 10.8 min (flops re-characterized), then the tests 11.3 min: about 52-60 min, Liberty about 80 % of it. Block jobs changed since (issue 20; wall times of `make -j4 check` subsets on a machine shared with two other builds, load 10-15 on 8 cores, so upper bounds): block.dual.ds272 / ds333 129-191 / 128-238 s (every row cell now; reports/block.md's earlier run had 425 / 30 s), block.gcd.ds272 / ds333 121-317 / 104-248 s (new jobs), block.kit.ds272 / ds333 183-363 / 402-647 s with DS_CORES=2 (gcd's flip-flops now ours), the new fault jobs (fault.lef_cut_dropped x 2, block-cells x 4) about 1 s each beside the dual route they share; dfxtp_1's Liberty 6 fragments of about 4 min each | `git clone /work/main /tmp/ci && cd /tmp/ci && time bash .ci/run` |
