@@ -30,5 +30,4 @@ named in the row; the value shown was measured by hand as stated.
 | dfrtp_1 area vs hs dfrtp_1, ds333 (issue 14) | <= 23 sites (11.04 um) | 29 sites (13.92 um) | `grep SIZE build/ds333/cells/ds333__dfrtp_1.lef` |
 | plat_1 area vs hd dlxtp_1, ds272 (issue 14) | <= 12 sites | 16 sites (7.36 x 2.72 um): a set-reset latch written by NMOS stacks (the clocked-inverter writer of a first draft, 13 sites, needed a 360 ps pulse with hd's hvt PMOS), its two n-only stacks, the keeper and a shared output/D inverter each a diffusion of its own; plat_2 17 sites (no hd dlxtp_2) | `grep SIZE build/ds272/cells/ds272__plat_1.lef` |
 | plat_2 area vs hs dlxtp_1, ds333 (issue 14; hs has no dlxtp_2) | <= 16 sites | 17 sites (8.16 um); plat_1 16 sites (met, equal) | `grep SIZE build/ds333/cells/ds333__plat_2.lef` |
-| make check on a fresh clone within 60 minutes on 8 cores (the brief) | <= 60 min, `bash .ci/run` end to end | not measured end to end this session: measured in pieces on one clone, `make -j8` 32 min (224 CPU-min, 47 cells) + 8.5 min (the 0.60 V and 1.20 V libraries) + 10.8 min (flops re-characterized), then the tests 11.3 min: about 52-60 min, Liberty about 80 % of it. Issue 21 (every Liberty entry re-simulated), measured side by side on 4 cores of this machine: the 14 resim jobs 8.1 CPU-min for 7186 values (the one-arc-per-cell version: 36.9 CPU-min for 1308 values), largest job 81 CPU-s (ss); its 33 damage jobs 2.9 job-min, the 20 antenna jobs 6 s; the characterizer's constraint bisection with 20 ps steps costs 20 % more per flip-flop than the 50 ps sweeps (dfxtp_1 tt 168 against 138 CPU-s, dfrtp_1 tt 529 against 442), about +28 CPU-min over the 42 sequential characterizations: the two about cancel Issue 19's stacked-row arrays add 49 jobs, 1032 s summed (`checks/stage_times.sh build/tests/results.txt`, stages rows_* and stacking, on 4 jobs of a loaded machine): about 2 minutes more on 8 cores | `git clone /work/main /tmp/ci && cd /tmp/ci && time bash .ci/run`; the pieces: `make check JOBS='^liberty\.'`, `/usr/bin/time tclsh checks/liberty_resim.tcl build/views/lib/ds272_ss_100C_1v60.lib build/tests/liberty/t`, `/usr/bin/time tclsh views/liberty/characterize.tcl cell ds272 dfrtp_1 tt build/tests/liberty/regen` |
-| Level shifters placeable in any row, case c-01 (rows N, FS, N of one cell, sharing VPWR and VGND) clean (issue 19) | every cell free to stand in any row, against any cell across either rail | 17 cells bound to upright rows (LEF `SYMMETRY Y`; placers and the block flows keep them there, `checks/island_stacking.tcl` judges placed blocks): ds272 all eleven shifters (the six with a well island; hvtp cut round standard-Vt PMOS at the VPWR edge; the five lvt options' lvtn 0.055 um from VGND), ds333 the six with a well island. Case c-01 with two of them across VGND stays unclean (nwell.2a, Magic hvi.5; ds272 lvt: lvtn.2). No row has room: a free island cell needs 0.635 + 0.84 + 1.27 + 0.84 - 0.19 = 3.395 um (docs/templates.md, "Row conventions") | `tclsh checks/stack_rows.tcl bound templates/ds272.tcl` (and ds333) |
+| make check on a fresh clone within 60 minutes on 8 cores (the brief) | <= 60 min, `bash .ci/run` end to end | not measured end to end this session (the last landed run, commit 5fd6bef: 2914 s). What changed since, measured in pieces on this machine under a load of 10-19 from parallel work (upper bounds): issue 21, every Liberty entry re-simulated: the 14 resim jobs 8.1 CPU-min for 7186 values (the one-arc-per-cell version: 36.9 CPU-min for 1308), its 33 damage jobs 2.9 job-min, the 20 antenna jobs 6 s; the characterizer's constraint bisection with 20 ps steps costs 20 % more per flip-flop (dfxtp_1 tt 168 against 138 CPU-s, dfrtp_1 tt 529 against 442), about +28 CPU-min over the 42 sequential characterizations. Issue 19's stacked-row arrays: 49 jobs, 1032 s summed (about 2 min on 8 cores). Issue 20: block.dual.ds272 / ds333 129-191 / 128-238 s (every row cell), block.gcd.ds272 / ds333 121-317 / 104-248 s (new jobs), block.kit.ds272 / ds333 183-363 / 402-647 s with DS_CORES=2. Issue 23: the dynamic cells' limits at ff too, 10 limits jobs of 105-172 s each (4 jobs in parallel) | `git clone /work/main /tmp/ci && cd /tmp/ci && time bash .ci/run`; the pieces: `checks/stage_times.sh build/tests/results.txt` after `make check`, `/usr/bin/time tclsh views/liberty/characterize.tcl cell ds272 dfrtp_1 tt build/tests/liberty/regen` |
