@@ -12,10 +12,10 @@ bench/seq_energy.tcl (200 MHz, Q toggling in 2 of 20 cycles, 3.4 fF on Q, VPWR o
 
 | cell | Liberty name | area um2 | clk-to-Q rise ps | clk-to-Q fall ps | setup rise ps | setup fall ps | hold rise ps | hold fall ps | energy fJ/cycle |
 |---|---|---|---|---|---|---|---|---|---|
-| ds272 (ours) | ds272__dfxtp_1 | 28.78 | 355.1 | 489.4 | 38.0 | 265.1 | -15.8 | -153.3 | 50.37 |
-| ds333 (ours) | ds333__dfxtp_1 | 36.76 | 268.9 | 359.2 | 26.0 | 181.4 | -9.8 | -111.4 | 49.34 |
-| sky130_fd_sc_hd | sky130_fd_sc_hd__dfxtp_1 | 20.02 | 312.0 | 318.9 | 61.9 | 115.7 | -21.8 | -39.7 | 45.68 |
-| sky130_fd_sc_hs | sky130_fd_sc_hs__dfxtp_1 | 27.17 | 184.6 | 209.2 | 73.9 | 109.7 | -9.8 | -33.7 | 56.07 |
+| ds272 (ours) | ds272__dfxtp_1 | 28.78 | 355.1 | 489.4 | 42.2 | 270.4 | -23.9 | -142.0 | 50.37 |
+| ds333 (ours) | ds333__dfxtp_1 | 36.76 | 268.9 | 359.2 | 28.2 | 184.3 | -15.9 | -98.0 | 49.34 |
+| sky130_fd_sc_hd | sky130_fd_sc_hd__dfxtp_1 | 20.02 | 312.0 | 318.9 | 70.2 | 116.2 | -27.9 | -33.9 | 45.68 |
+| sky130_fd_sc_hs | sky130_fd_sc_hs__dfxtp_1 | 27.17 | 184.6 | 209.2 | 66.2 | 108.2 | -19.9 | -37.9 | 56.07 |
 
 ## dfxtp_1
 
@@ -32,11 +32,11 @@ columns, gate net aliases, met2 tracks); cells/dfxtp_1/layout.tcl.
 Area: 23 sites in both rows (ds272 10.58 x 2.72 um, ds333 11.04 x 3.33 um) against hd's 16
 and hs's 17 (reports/unmet.md).
 
-Commands (from the repository root, after `make`): `bench/seq_report.sh > reports/sequentials.md` (kit cells extracted and characterized under build/seq_report); the energy alone: `tclsh bench/seq_energy.tcl tt OUTDIR LABEL=PEX:SUBCKT ...`. The kit's own Liberty for comparison (its own characterization, not this bench): hd tt setup rise/fall 50.8/103.3 ps, hold -28.5/-46.8 ps at 0.01 ns slews (`grep -A30 'cell ("sky130_fd_sc_hd__dfxtp_1")' $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`): our bench on the kit's netlist gives 61.9/115.7 and -21.8/-39.7 ps.
+Commands (from the repository root, after `make`): `bench/seq_report.sh > reports/sequentials.md` (kit cells extracted and characterized under build/seq_report); the energy alone: `tclsh bench/seq_energy.tcl tt OUTDIR LABEL=PEX:SUBCKT ...`. The kit's own Liberty for comparison (its own characterization, not this bench): hd tt setup rise/fall 50.8/103.3 ps, hold -28.5/-46.8 ps at 0.01 ns slews (`grep -A30 'cell ("sky130_fd_sc_hd__dfxtp_1")' $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`): our bench on the kit's netlist gives 70.2/116.2 and -27.9/-33.9 ps.
 
 ## Characterization time
 
-Each flip-flop fragment (one template, one corner) is one ngspice instance in five sessions: 49 clock-to-Q points, then three sweeps of 42 constraint searches (8, 6, 6 points each). Measured on this shared machine under a load of 55-70 on 8 cores: 19-26 min wall each (`grep 'LIB ds' build/views/liberty/*/*/dfxtp_1.log`: tt 1154/1203 s, ff 1265/1283 s, ss 1531/1570 s for ds272/ds333); the six fragments of dfxtp_1 ran side by side. Unloaded, the constraint part of one fragment measured 44 s for 6 of the 42 searches (`tmax` 50 ps), so about 5 min per fragment for the constraints plus 3-4 min for clock-to-Q: about 50 CPU-minutes for the six, on top of the library's ~2 CPU-hours.
+Each flip-flop fragment (one template, one corner) is one ngspice instance in a few sessions: 49 clock-to-Q points (and a rerun of those not settled), the leakage, then one session of 42 constraint searches, each a bisection inside ngspice with steps of at most 20 ps (three sweeps of 8, 6 and 6 points with 50 ps steps before, which put dfxtp_1's hold up to 15 ps early; views/liberty/sequential.tcl). Side by side on 4 cores of this machine: dfxtp_1 tt 168 CPU-s (the sweeps 138), dfrtp_1 tt 529 (442): `/usr/bin/time tclsh views/liberty/characterize.tcl cell ds272 dfxtp_1 tt OUTDIR`.
 
 ## Dynamic sequentials: margin benches after extraction
 
@@ -74,28 +74,29 @@ pulse width; the transparent D-to-Q arc is not characterized: a pulsed latch is 
 only), pulsegen_1 with `pulse_clock : rise_triggered_high_pulse` and two arcs from CLK's rise (to
 P's rise, and to its fall at the pulse's end); each dynamic cell's limits in a comment at the head
 of its cell group. OpenSTA times dfxtp_tspc flop to flop and plat latch to latch
-(checks/liberty_sta.tcl); one arc per cell is re-simulated within 10 % (checks/liberty_resim.tcl).
+(checks/liberty_sta.tcl); every entry of each is re-simulated (checks/liberty_resim.tcl: arcs,
+power, capacitance and leakage within 10 %, constraints within 10 % or 15 ps).
 At tt, read from the Liberty at CLK (P) slew 0.0531 ns and a 3.43 fF load (the table point of
 the dfxtp_1 comparison above; pulsegen_1's tables interpolated there), constraints and pulse
 widths at 0.01 ns slews (`make`, then the fragments build/views/liberty/<T>/tt/<cell>.lib):
 
 | cell | area um2 | clk-to-Q rise ps | clk-to-Q fall ps | setup rise / fall ps | hold rise / fall ps | min pulse high ps |
 |---|---|---|---|---|---|---|
-| ds272 dfxtp_tspc_1 | 16.27 | 124.0 | 210.0 | 14.1 / 127.6 | 38.0 / -39.7 | 92.6 |
-| ds272 dfxtp_tspc_2 | 17.52 | 130.7 | 241.0 | 8.1 / 115.7 | 38.0 / -39.7 | 140.9 |
-| ds272 plat_1 | 20.02 | 158.7 | 320.7 | 136.7 / 215.1 (to P's fall) | -128.4 / -206.7 (to P's fall) | 140.9 |
-| ds272 plat_2 | 21.27 | 154.2 | 346.2 | 154.8 / 239.2 | -146.5 / -230.8 | 162.8 |
+| ds272 dfxtp_tspc_1 | 16.27 | 124.0 | 210.0 | 6.1 / 120.2 | 36.2 / -41.9 | 100.2 |
+| ds272 dfxtp_tspc_2 | 17.52 | 130.7 | 241.0 | 8.1 / 116.2 | 36.2 / -41.9 | 150.3 |
+| ds272 plat_1 | 20.02 | 158.7 | 320.7 | 135.4 / 208.1 (to P's fall) | -131.0 / -205.7 (to P's fall) | 138.5 |
+| ds272 plat_2 | 21.27 | 154.2 | 346.2 | 151.6 / 232.3 | -151.2 / -231.9 | 159.1 |
 | ds272 pulsegen_1 | 20.02 | 131.4 (CLK to P rise) | 413.7 (CLK to P fall) | | | |
-| ds333 dfxtp_tspc_1 | 20.78 | 98.6 | 158.7 | 8.1 / 97.8 | 32.0 / -21.8 | 70.6 |
-| ds333 dfxtp_tspc_2 | 22.38 | 104.4 | 178.2 | 14.1 / 79.8 | 26.0 / -21.8 | 105.7 |
-| ds333 plat_1 | 25.57 | 121.7 | 236.8 | 106.6 / 166.9 | -98.3 / -158.5 | 110.1 |
-| ds333 plat_2 | 27.17 | 118.2 | 253.6 | 118.7 / 184.9 | -110.3 / -182.6 | 127.7 |
+| ds333 dfxtp_tspc_1 | 20.78 | 98.6 | 158.7 | 6.1 / 86.2 | 26.2 / -25.9 | 76.7 |
+| ds333 dfxtp_tspc_2 | 22.38 | 104.4 | 178.2 | 8.1 / 84.2 | 28.2 / -25.9 | 112.0 |
+| ds333 plat_1 | 25.57 | 121.7 | 236.8 | 103.1 / 161.7 | -100.7 / -159.2 | 109.1 |
+| ds333 plat_2 | 27.17 | 118.2 | 253.6 | 117.3 / 181.8 | -114.8 / -179.4 | 126.7 |
 | ds333 pulsegen_1 | 25.57 | 105.4 | 321.2 | | | |
 
 The TSPC flop's clock-to-Q (ds272 124 / 210 ps) is below hd dfxtp_1's on the same bench
-(312 / 319 ps, table above) at 0.81x its area. A pulsed latch samples about 130-215 ps before
+(312 / 319 ps, table above) at 0.81x its area. A pulsed latch samples about 135-210 ps before
 P's 50 % fall (setup and hold to the fall add up to its few-ps aperture): with pulsegen_1's
-290 ps pulse (ds272 tt) D must settle within about 75-150 ps after P rises, and must hold until
+290 ps pulse (ds272 tt) D must settle within about 80-155 ps after P rises, and must hold until
 that sampling point, which a flop-to-latch path has to meet.
 
 Yosys' `dfflibmap` maps a generic flop onto dfxtp_tspc_1 and a generic latch onto plat_1 when
