@@ -83,7 +83,8 @@ if {![dict exists $VMAP VPWR] || abs([dict get $VMAP VPWR] - [dict get $C vdd]) 
 set VDD [dict get $C vdd]; set VDDL [dict get $C vddl]; set TEMP [dict get $C temp]
 set SLOW [expr {[dict get $C section] eq "ss"}]
 set PREFIX [lc::prefix $T]
-# kind -> {relative floor} (floor in the Liberty unit: ns, pF, nW, pJ; power: see pfloor)
+# kind -> {relative floor} (the floor in the Liberty unit: ns, pF, nW, pJ; internal power's
+# floor is set per point, 2 % of 1/2 C V^2 of its load)
 set TOL [dict create timing [list $OPT(tol) 0.001] cap {0.10 1e-5} leak {0.10 1e-6} power {0.10 2e-7} constraint {0.10 0.015}]
 # constraint table points checked: {related_pin slew index, constrained pin slew index}
 set CPOINTS {{0 0}}
@@ -92,9 +93,10 @@ set OUT [file normalize $OUT]
 puts "RESIM $libname: $T at $CORNER ([g $VDD] V, VDDL [g $VDDL] V, [g $TEMP] C); every arc at its middle point[expr {$OPT(seed) ne "" ? ", and one more drawn from seed $OPT(seed)" : ""}]; tolerances: timing [expr {$OPT(tol) * 100}] %, others 10 %"
 if {$OPT(seed) ne ""} { expr {srand($OPT(seed))} }
 
-# the step cap of a transient whose fastest input ramp is RAMP (s)
-proc tmax_of {ramp} { expr {max(0.5e-12, min($::TMAXCAP, $ramp / 20))} }
-set TMAXCAP [expr {[info exists ::env(RESIM_TMAX)] ? $::env(RESIM_TMAX) : 5e-12}]
+# the step cap of a transient whose fastest input ramp is RAMP (s): 1/20 of it, 5 ps at most
+# (delays, transitions and energies within 0.5 % of 2 ps steps on inv_1, nand3_1, xor2_1,
+# mux2_1, ls_vbuf_lh_1 and dfxtp_1 at tt; 10 ps was up to 2 % off)
+proc tmax_of {ramp} { expr {max(0.5e-12, min(5e-12, $ramp / 20))} }
 proc pct {a b} { expr {$b != 0 ? 100.0 * ($a - $b) / abs($b) : 0} }
 
 # ---------------------------------------------------------------- a session
@@ -117,7 +119,7 @@ proc pwl {v0 trans tend} {
 }
 proc sess_begin {sub ports ins outs work modelinc pexsim joins} {
     global S VDD VDDL TEMP
-    set S [dict create sub $sub work $work ins $ins outs $outs ctl {} meas {} run 0]
+    set S [dict create sub $sub work $work ctl {}]
     set d [list "* liberty_resim.tcl: $sub, VDD [g $VDD] V, VDDL [g $VDDL] V, [g $TEMP] C" $modelinc ".include \"$pexsim\"" ".temp [g $TEMP]" ".options method=gear"]
     # supplies: one source each (ports Magic joined with a 0-ohm resistor share the first's)
     set node {VPWR vp VPB vb VDDL vl VGND 0 VNB 0}
