@@ -17,6 +17,8 @@ bench/seq_energy.tcl (200 MHz, Q toggling in 2 of 20 cycles, 3.4 fF on Q, VPWR o
 | sky130_fd_sc_hd | sky130_fd_sc_hd__dfxtp_1 | 20.02 | 312.0 | 318.9 | 70.2 | 116.2 | -27.9 | -33.9 | 45.68 |
 | sky130_fd_sc_hs | sky130_fd_sc_hs__dfxtp_1 | 27.17 | 184.6 | 209.2 | 66.2 | 108.2 | -19.9 | -37.9 | 56.07 |
 
+The two rows of ours were measured on dfxtp_1 as drawn before issue 20 (23 sites, 28.78 / 36.76 um2); it is now 24 sites, redrawn so that its D, CLK and Q keep a met2 column free, and this table has not been re-run on it (`bench/seq_report.sh`).
+
 ## dfxtp_1
 
 A static master-slave flip-flop of four clocked inverters (C2MOS), the clock devices on the
