@@ -70,5 +70,14 @@ puts "longer high phase (not characterized per load). The kit's flop buffers its
 puts "slave loop; ours saves that inverter. Layout and the format it needed: docs/cell-format.md (split gates, pp contacts, node"
 puts "columns, gate net aliases, met2 tracks); cells/dfxtp_1/layout.tcl."
 puts ""
-puts "Area: 23 sites in both rows (ds272 10.58 x 2.72 um, ds333 11.04 x 3.33 um) against hd's 16"
-puts "and hs's 17 (reports/unmet.md)."
+# Sites from the Liberty areas and each row's site (hd's is ds272's, hs's ds333's: templates/).
+source [file join [file dirname [file normalize [info script]]] .. tcl schema.tcl]
+set sites {}
+foreach r $rows t {ds272 ds333 ds272 ds333} {
+    set T [ds::read_dict_file [file join [file dirname [file normalize [info script]]] .. templates $t.tcl]]
+    set w [dict get $T site width]; set h [dict get $T height]
+    lappend sites [list [expr {round([lindex $r 2] / ($w * $h))}] [format %.2f [expr {[lindex $r 2] / $h}]] $h]
+}
+lassign $sites s272 s333 shd shs
+puts "Area: [lindex $s272 0] sites in ds272 ([lindex $s272 1] x [lindex $s272 2] um), [lindex $s333 0] in ds333 ([lindex $s333 1] x [lindex $s333 2] um), against hd's [lindex $shd 0]"
+puts "and hs's [lindex $shs 0] (reports/unmet.md)."

@@ -12,8 +12,8 @@ bench/seq_energy.tcl (200 MHz, Q toggling in 2 of 20 cycles, 3.4 fF on Q, VPWR o
 
 | cell | Liberty name | area um2 | clk-to-Q rise ps | clk-to-Q fall ps | setup rise ps | setup fall ps | hold rise ps | hold fall ps | energy fJ/cycle |
 |---|---|---|---|---|---|---|---|---|---|
-| ds272 (ours) | ds272__dfxtp_1 | 28.78 | 355.1 | 489.4 | 38.0 | 265.1 | -15.8 | -153.3 | 50.37 |
-| ds333 (ours) | ds333__dfxtp_1 | 36.76 | 268.9 | 359.2 | 26.0 | 181.4 | -9.8 | -111.4 | 49.34 |
+| ds272 (ours) | ds272__dfxtp_1 | 30.03 | 397.2 | 454.6 | 38.0 | 271.1 | -21.8 | -129.3 | 56.45 |
+| ds333 (ours) | ds333__dfxtp_1 | 38.36 | 299.4 | 341.5 | 32.0 | 187.4 | -15.8 | -93.5 | 55.22 |
 | sky130_fd_sc_hd | sky130_fd_sc_hd__dfxtp_1 | 20.02 | 312.0 | 318.9 | 61.9 | 115.7 | -21.8 | -39.7 | 45.68 |
 | sky130_fd_sc_hs | sky130_fd_sc_hs__dfxtp_1 | 27.17 | 184.6 | 209.2 | 73.9 | 109.7 | -9.8 | -33.7 | 56.07 |
 
@@ -29,7 +29,7 @@ longer high phase (not characterized per load). The kit's flop buffers its Q apa
 slave loop; ours saves that inverter. Layout and the format it needed: docs/cell-format.md (split gates, pp contacts, node
 columns, gate net aliases, met2 tracks); cells/dfxtp_1/layout.tcl.
 
-Area: 23 sites in both rows (ds272 10.58 x 2.72 um, ds333 11.04 x 3.33 um) against hd's 16
+Area: 24 sites in ds272 (11.04 x 2.72 um), 24 in ds333 (11.52 x 3.33 um), against hd's 16
 and hs's 17 (reports/unmet.md).
 
 Commands (from the repository root, after `make`): `bench/seq_report.sh > reports/sequentials.md` (kit cells extracted and characterized under build/seq_report); the energy alone: `tclsh bench/seq_energy.tcl tt OUTDIR LABEL=PEX:SUBCKT ...`. The kit's own Liberty for comparison (its own characterization, not this bench): hd tt setup rise/fall 50.8/103.3 ps, hold -28.5/-46.8 ps at 0.01 ns slews (`grep -A30 'cell ("sky130_fd_sc_hd__dfxtp_1")' $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`): our bench on the kit's netlist gives 61.9/115.7 and -21.8/-39.7 ps.
