@@ -90,7 +90,7 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
   Tap and fill: no current between the rails (< 1 nA); conb_1: within 10 mV of its rail at 100 uA.
 - Pin access >= 2 hit points per signal pin, and OpenROAD's detailed router finds an access point
   on every signal pin in every orientation, on our block's and the kit platform's tracks
-  (`checks/pin_access_drt.sh`); LEF pins lie on the layout; OpenROAD reads the LEF;
+  (`checks/pin_access_drt.sh`); LEF pins and obstructions lie on the layout (each contact cut, mcon and via, an OBS of its own); OpenROAD reads the LEF;
   OpenSTA reads the Liberty and times a path through each cell (a flip-flop flop to flop, with
   its library setup and hold times, and recovery and removal on a clear); one arc per cell
   re-simulated within 10 % of its table (a flip-flop's clock-to-Q, and its clear arc if it has
