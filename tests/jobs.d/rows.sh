@@ -22,7 +22,10 @@ for t in $TEMPLATES; do
     done
     # a bound cell's island past the VGND edge (Magic), its psdm across that edge (KLayout: psdm.1/.2 against our taps)
     job "$t.rows_mixed.fault.island_edge.drc_magic"   fault_rows $t mixed ls_conv_lh_1 desc_island_edge magic
-    job "$t.rows_mixed.fault.psdm_across.drc_klayout" fault_rows $t mixed ls_dcl_lh_1 desc_psdm_across klayout
+    # (the cell whose island faces one of our taps across VGND in that template's mixed array:
+    # ds272 ls_conv_lh_1, psdm.1; ds333 ls_dcl_lh_1; with dfxtp_1 at 24 sites ds272's ls_dcl_lh_1 no longer does)
+    pa=ls_dcl_lh_1; [ $t = ds272 ] && pa=ls_conv_lh_1
+    job "$t.rows_mixed.fault.psdm_across.drc_klayout" fault_rows $t mixed $pa desc_psdm_across klayout
     if [[ " $modes " == *" kit "* ]]; then
         # the island back at 0.135 um: diff/tap.9 against the kit's ndiff (Magic); KLayout: the lvt
         # island's lvtn against hs's lvtn (ds333), the hvtp band short of hd's at VPWR (ds272)
