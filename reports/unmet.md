@@ -23,7 +23,7 @@ named in the row; the value shown was measured by hand as stated.
 | ds333 gates vs sky130_fd_sc_hs: mean delay below hs, leakage no worse, tt and ss (issue 13 item 2; the parity issue's limits) | mean delay < 1.00x, leakage (mean over the input states, VPWR + VPB) <= 1.00x, area <= 1.00x (the area row above) | mean delay tt / ss: nand2_1 1.094 / 1.104x, nand2_2 1.065 / 1.076x, nor2_1 1.095 / 1.098x, nor2_2 1.024 / 1.016x, nand3_1 1.086 / 1.097x, nor3_1 1.089 / 1.088x, a21oi_1 1.137 / 1.146x, o21ai_1 1.114 / 1.122x, a22oi_1 1.133 / 1.144x, o22ai_1 1.169 / 1.186x, and2_1 1.047 / 1.043x, or2_1 1.007x (tt; ss 0.996x), a21o_1 1.086 / 1.093x, o21a_1 1.096 / 1.102x, clkbuf_1 1.002x (tt; ss 0.992x), xor2_1 1.090 / 1.088x, xnor2_1 1.142 / 1.149x, mux2_1 1.396 / 1.465x; clkbuf_4 meets it (0.994 / 0.992x). Leakage above hs: and2_1 1.08 / 1.09x, or2_1 1.13 / 1.13x, o21a_1 1.06 / 1.07x, xnor2_1 1.07 / 1.08x, nor2_2 ss 1.004x, nor3_1 ss 1.002x; the rest 0.37..1.00x. hs draws its gates with PMOS 1.12 um and NMOS 0.74 um (nand2_1, a21oi_1, o22ai_1, read from its extracted cells); ours keep hd's 1.00 and 0.65, shared with ds272: the delay gap of the inverters' row above | `make reports/vs_kit.md` (it stops on ls_conv_lvt_lh_1, the shifter row above: the committed report was made by the command in its head), then `tclsh checks/kit_parity.tcl -below build/vs_kit/results.tsv ds333:hs build/views/lef/ds333.lef $FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef ds333__ sky130_fd_sc_hs__ 1.0 nand2_1 nand2_2 nor2_1 nor2_2 nand3_1 nor3_1 a21oi_1 o21ai_1 a22oi_1 o22ai_1 and2_1 or2_1 a21o_1 o21a_1 clkbuf_1 clkbuf_4 xor2_1 xnor2_1 mux2_1` |
 | gcd mapped on our cells alone, flip-flops included, area vs the kit's mapping (issue 13, issue 14) | <= kit | ds272 2777.9 um2 (239 cells, 17 types) vs hd 2124.5 (192, 31 types): 1.31x; ds333 3557.0 (242) vs hs 2954.4 (186): 1.20x (larger cells, and a flop of 24 sites against 16/17) | `make reports/gcd_synth.md` |
 | Sequentials of issue 14 in both rows through every check: dfxtp_tspc_1/_2, plat_1/_2, pulsegen_1, lsdff_tspc_1, lspl_1, dfxtp_1, dfrtp_1 (issue 14 items 1, 2) | all nine | dfxtp_1 and dfrtp_1 built (both rows, every check; dfrtp_1's Liberty with recovery, removal, the RESET_B pulse width and the clear arc); dfxtp_tspc_1, dfxtp_tspc_2, plat_1, plat_2, pulsegen_1 built (both rows, every check); not built: lsdff_tspc_1 and lspl_1 (the level-converting TSPC flop and pulsed latch: D and clock from VDDL, an island of VDDL PMOS as in ls_vbuf_lh_1; not drawn) | `make -j4 check` (per-cell jobs `<T>.<cell>.*`; JOBS=tspc, JOBS=plat, JOBS=pulsegen for one group) |
-| Margin benches for every sequential at tt, ss 100 C, ss -40 C (issue 14 item 3) | tables in reports/sequentials.md | dfxtp_tspc_1/_2, plat_1/_2, pulsegen_1: shortest capturing pulse, longest held phase (ss 100 C), keeper, pulse margin, both rows, in reports/sequentials.md, their stated limits in make check; not run: the static dfxtp_1 (nothing dynamic to hold; its pulse widths are in its Liberty) and the level-converting cells' lowest VDDL at ss -40 C (cells not built) | `tclsh bench/sequentials.tcl -src ds272 dfxtp_tspc_1 dfxtp_tspc_2 plat_1 plat_2 pulsegen_1` (and `-src ds333`) |
+| Margin benches for every sequential at tt, ss 100 C, ss -40 C and ff -40 C (issue 14 item 3) | tables in reports/sequentials.md | dfxtp_tspc_1/_2, plat_1/_2, pulsegen_1: shortest capturing pulse, longest held phase (ss 100 C), keeper, pulse margin, both rows, in reports/sequentials.md, their stated limits in make check; not run: the static dfxtp_1 (nothing dynamic to hold; its pulse widths are in its Liberty) and the level-converting cells' lowest VDDL at ss -40 C (cells not built) | `tclsh bench/sequentials.tcl -src ds272 dfxtp_tspc_1 dfxtp_tspc_2 plat_1 plat_2 pulsegen_1` (and `-src ds333`) |
 | dfxtp_1 area vs hd dfxtp_1, ds272 (issue 14) | <= 16 sites | 24 sites (11.04 x 2.72 um, 30.0 um2 vs 20.0): the clocked-inverter latches with split gates, node columns that keep each poly contact two slots from a signal contact, and met2 tracks for five long nets; a site more than its first drawing (23), whose M -> Mb inverter shared a rail contact with the S -> Q inverter: it now stands right of the latches, so that D, CLK and Q keep a met2 column free and the router leaves them (reports/block.md); compaction (shared contacts between the latches, fewer node columns) not done | `grep SIZE build/ds272/cells/ds272__dfxtp_1.lef` |
 | dfxtp_1 area vs hs dfxtp_1, ds333 (issue 14) | <= 17 sites (8.16 um) | 24 sites (11.52 um) | `grep SIZE build/ds333/cells/ds333__dfxtp_1.lef` |
 | dfrtp_1 area vs hd dfrtp_1, ds272 (issue 14) | <= 20 sites (9.20 um) | 29 sites (13.34 x 2.72 um, 36.3 um2 vs 25.0): dfxtp_1's latches (25 slots) with two NAND2 forward stages on one RESET_B contact (9 slots) and a D input inverter, 32 devices against the kit's 28 (the reset acts on non-clocked NAND2s, which puts one more inversion on D); compaction as for dfxtp_1 not done | `grep SIZE build/ds272/cells/ds272__dfrtp_1.lef` |
@@ -31,3 +31,4 @@ named in the row; the value shown was measured by hand as stated.
 | plat_1 area vs hd dlxtp_1, ds272 (issue 14) | <= 12 sites | 16 sites (7.36 x 2.72 um): a set-reset latch written by NMOS stacks (the clocked-inverter writer of a first draft, 13 sites, needed a 360 ps pulse with hd's hvt PMOS), its two n-only stacks, the keeper and a shared output/D inverter each a diffusion of its own; plat_2 17 sites (no hd dlxtp_2) | `grep SIZE build/ds272/cells/ds272__plat_1.lef` |
 | plat_2 area vs hs dlxtp_1, ds333 (issue 14; hs has no dlxtp_2) | <= 16 sites | 17 sites (8.16 um); plat_1 16 sites (met, equal) | `grep SIZE build/ds333/cells/ds333__plat_2.lef` |
 | make check on a fresh clone within 60 minutes on 8 cores (the brief) | <= 60 min, `bash .ci/run` end to end | not measured end to end this session (the last landed run, commit 5fd6bef: 2914 s). What changed since, measured in pieces on this machine under a load of 10-19 from parallel work (upper bounds): issue 21, every Liberty entry re-simulated: the 14 resim jobs 8.1 CPU-min for 7186 values (the one-arc-per-cell version: 36.9 CPU-min for 1308), its 33 damage jobs 2.9 job-min, the 20 antenna jobs 6 s; the characterizer's constraint bisection with 20 ps steps costs 20 % more per flip-flop (dfxtp_1 tt 168 against 138 CPU-s, dfrtp_1 tt 529 against 442), about +28 CPU-min over the 42 sequential characterizations. Issue 19's stacked-row arrays: 49 jobs, 1032 s summed (about 2 min on 8 cores). Issue 20: block.dual.ds272 / ds333 129-191 / 128-238 s (every row cell), block.gcd.ds272 / ds333 121-317 / 104-248 s (new jobs), block.kit.ds272 / ds333 183-363 / 402-647 s with DS_CORES=2. Issue 23: the dynamic cells' limits at ff too, 10 limits jobs of 105-172 s each (4 jobs in parallel) | `git clone /work/main /tmp/ci && cd /tmp/ci && time bash .ci/run`; the pieces: `checks/stage_times.sh build/tests/results.txt` after `make check`, `/usr/bin/time tclsh views/liberty/characterize.tcl cell ds272 dfrtp_1 tt build/tests/liberty/regen` |
+| Level shifters placeable in any row, case c-01 (rows N, FS, N of one cell, sharing VPWR and VGND) clean (issue 19) | every cell free to stand in any row, against any cell across either rail | 17 cells bound to upright rows (LEF `SYMMETRY Y`; placers and the block flows keep them there, `checks/island_stacking.tcl` judges placed blocks): ds272 all eleven shifters (the six with a well island; hvtp cut round standard-Vt PMOS at the VPWR edge; the five lvt options' lvtn 0.055 um from VGND), ds333 the six with a well island. Case c-01 with two of them across VGND stays unclean (nwell.2a, Magic hvi.5; ds272 lvt: lvtn.2). No row has room: a free island cell needs 0.635 + 0.84 + 1.27 + 0.84 - 0.19 = 3.395 um (docs/templates.md, "Row conventions") | `tclsh checks/stack_rows.tcl bound templates/ds272.tcl` (and ds333) |
