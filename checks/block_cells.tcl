@@ -8,6 +8,7 @@
 # Prints "BLOCK_CELLS: PASS (N of M row cells ...)" or "BLOCK_CELLS: FAIL (missing ...)" naming
 # every missing cell; exits 0 only on PASS.
 source [file join [file dirname [file normalize [info script]]] .. tcl cells.tcl]
+source [file join [file dirname [file normalize [info script]]] .. tcl def.tcl]
 proc fail {msg} { puts "BLOCK_CELLS: FAIL ($msg)"; exit 1 }
 lassign $argv def vfile P left
 if {$P eq "" || ![file readable $def] || ![file readable $vfile]} {
@@ -15,12 +16,11 @@ if {$P eq "" || ![file readable $def] || ![file readable $vfile]} {
 }
 proc slurp {f} { set h [open $f]; set d [read $h]; close $h; return $d }
 
-# Masters in the DEF's COMPONENTS: "- NAME MASTER + ...".
-if {![regexp {\nCOMPONENTS\s+(\d+)\s*;(.*?)\nEND COMPONENTS} [slurp $def] -> ncomp comps]} { fail "$def: no COMPONENTS section" }
+# Masters in the DEF's COMPONENTS (tcl/def.tcl: a statement it cannot read, a component
+# without a placement or a count other than the section's fails this check).
+if {[catch {ds::def::read $def} d]} { fail $d }
 set indef {}
-foreach {- m} [regexp -all -inline {\n\s*-\s+\S+\s+(\S+)} $comps] { dict incr indef $m }
-set n 0; dict for {m k} $indef { incr n $k }
-if {$n != $ncomp} { fail "$def: read $n components, the section says $ncomp" }
+foreach c [dict get $d components] { dict incr indef [dict get $c master] }
 # Masters of the Verilog instances: "MASTER NAME ( .PIN(NET), ... );" (comments dropped).
 set text [regsub -all {//[^\n]*} [slurp $vfile] ""]
 set inv {}

@@ -4,11 +4,13 @@
 #   tclsh checks/stack_rows.tcl aligned|fx|mixed TEMPLATE TAP CELL ...
 #   tclsh checks/stack_rows.tcl kit TEMPLATE KITLIB KITLEF "K ..." "SKIP ..." CELL ...
 #   tclsh checks/stack_rows.tcl bound TEMPLATE     (lists the cells bound to upright rows, and why)
-# Cells bound to upright rows (tcl/rows.tcl: their LEF has no X symmetry) never stand in a
-# mirrored row of these arrays but as a twin (the same cell at the same x across VPWR, as the
-# block flows place them), so every placement here is one a placer or the flows may make.
-#   aligned  three rows of TAP C TAP C' TAP ...: each cell over and under itself (case c-01); a
-#            bound cell: itself in row 0, its twin in row 1, fill in row 2
+# Cells bound to upright rows (tcl/rows.tcl: their LEF has SYMMETRY Y, no X) never stand in a
+# mirrored row of these arrays, so every placement here is one a placer or the flows may make.
+# (Case c-01 exactly as given, every cell in rows N, FS, N between two taps, bound cells
+# included, is checks/case_c01.sh.)
+#   aligned  three rows of TAP C TAP C' TAP ...: each cell over and under itself; a bound cell:
+#            itself in rows 0 and 2 (both upright), fill in row 1 between them (the block flows'
+#            shifter pair, flow/domains.tcl)
 #   fx       the same with TAP C C:fx TAP per cell (each beside its own flip in x)
 #   mixed    row 1: the free cells; rows 0 and 2: the bound cells over and over (row 2 half a
 #            cell on), so that each faces our other cells across both rails
@@ -91,9 +93,9 @@ switch -- $mode {
         set r0 {}; set r1 {}; set r2 {}
         foreach c $cells {
             set it [expr {$mode eq "fx" ? [list $p$c $p$c:fx] : [list $p$c]}]
-            lappend r0 $it; lappend r1 $it
-            # a bound cell: its twin in row 1, fill (of the same width) over the twin's VGND
-            lappend r2 [expr {[dict get $bound $p$c] ? [lrepeat [expr {round([len $it] / $sw)}] $F] : $it}]
+            lappend r0 $it; lappend r2 $it
+            # a bound cell: fill (of the same width) in the mirrored row between
+            lappend r1 [expr {[dict get $bound $p$c] ? [lrepeat [expr {round([len $it] / $sw)}] $F] : $it}]
         }
         puts [row $T $r0]; puts [row $T $r1]; puts [row $T $r2]
     }

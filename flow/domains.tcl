@@ -6,10 +6,12 @@
 #     and VPB on VDDL (domains::connect), its own pdn grid: VDDL/VGND followpins and met4
 #     straps, VDDL's pin on met4;
 #   two gap rows without rows (OpenROAD's -gap): the band's nwells are VDDL, the core's VPWR;
-#   the shelf: the first two core rows (upright and mirrored, sharing a VPWR rail); the level
-#     shifters stand there in pairs, one cell kind per pair at one x (the island-stacking rule),
-#     so that one met3 stub per pair joins both VDDL pins to the band's top VDDL rail (via1 and
-#     via2 at each end) across the gap (domains::deliver);
+#   the shelf: the first three core rows (upright, mirrored, upright); the level shifters stand
+#     there in pairs, one cell kind per pair at one x, one in each upright row (rows 0 and 2),
+#     each in an orientation its LEF allows (a cell bound to upright rows, tcl/rows.tcl, has
+#     SYMMETRY Y only: docs/templates.md, "Row conventions"), the mirrored row between them
+#     holding fill only over the pair, so that one met3 stub per pair joins both VDDL pins to
+#     the band's top VDDL rail (via1 and via2 at each) across the gap (domains::deliver);
 #   the core rows (VPWR): the rest, with the core grid (followpins, met4/met5 straps, pins met5).
 # VGND of the band and of the core meet through met2 bars across the gap (via1 on both rails).
 # The VDDL pin's centre and a special wire's met2 boxes: flow/vddl.tcl.
@@ -52,8 +54,8 @@ proc domains::floorplan {util site sitew H margin} {
     # row taps and the other pairs: the die is at least that wide.
     set block [ord::get_db_block]; set dbu [$block getDbUnitsPerMicron]
     set tapw [expr {[[[ord::get_db] findMaster [dict get $::ROLE tap]] getWidth] / double($dbu)}]
-    # The row above each pair is kept free of logic (domains::place_shifters: fill only), and
-    # each pair has a tap cell per row: that area is the VPWR rows' too (left out, the logic
+    # The row between each pair's two cells is kept free of logic (domains::place_shifters:
+    # fill only), and each shifter has a tap cell: that area is the VPWR rows' too (left out, the logic
     # of the VPWR domain had a row or less to itself and global placement diverged, GPL-0305).
     set ws 0.0; set blocked 0.0
     foreach i [$block getInsts] {
@@ -67,7 +69,7 @@ proc domains::floorplan {util site sitew H margin} {
     set W [expr {max($W, ceil(1.25 * $ws / $sitew) * $sitew)}]
     set nb [expr {max(2, int(ceil($alo / $u / $W / $H)))}]
     if {$nb % 2} { incr nb }
-    set nh [expr {max(2, int(ceil(($ahi / $u + $blocked) / $W / $H)))}]
+    set nh [expr {max(3, int(ceil(($ahi / $u + $blocked) / $W / $H)))}]
     # The core grid's met5 straps (domains::pdn: VPWR and VGND half a pitch apart, the first at
     # the offset) need the core that tall: a wide shelf must not leave it too low (PDN-0185).
     variable met5
@@ -114,18 +116,26 @@ proc domains::clear_of {x axes} {
     return 1
 }
 
-# Stand the shifters (dbInst list, an even number, pairs of one master in order) in the shelf,
-# each with a tap cell (tapmaster) on its left, in place of the row taps they cover: pair k near x = (k + 1/2) / npairs of the core
-# width, stepped right (one site at a time) off the taps and the other pairs, and its stub
-# clear of the straps.
+# Stand the shifters (dbInst list, an even number, pairs of one master in order) in the shelf:
+# pair k's two cells at one x, the first in shelf row 0 and the second in shelf row 2 (both
+# upright, N: every shifter's LEF allows it, and a cell bound to upright rows allows no other
+# row), each with a tap cell (tapmaster) on its left in place of the row taps they cover; the
+# mirrored row 1 between them holds fill only over the pair. Pair k near x = (k + 1/2) /
+# npairs of the core width, stepped right (one site at a time) off the taps and the other
+# pairs, and its stub clear of the straps.
 proc domains::place_shifters {insts tapmaster} {
     variable shelf; variable stubs; variable band
     set block [ord::get_db_block]
     if {[llength $insts] % 2} { error "domains: an odd number of level shifters" }
-    set rows {}
-    foreach r [$block getRows] { if {[lindex [$r getOrigin] 1] in [list $shelf [expr {$shelf + [[$r getSite] getHeight]}]]} { lappend rows $r } }
+    set rows {}; set between ""
+    foreach r [$block getRows] {
+        set ry [lindex [$r getOrigin] 1]; set rh [[$r getSite] getHeight]
+        if {$ry == $shelf || $ry == $shelf + 2 * $rh} { lappend rows $r }
+        if {$ry == $shelf + $rh} { set between $r }
+    }
     set rows [lsort -command {apply {{a b} {expr {[lindex [$a getOrigin] 1] - [lindex [$b getOrigin] 1]}}}} $rows]
-    if {[llength $rows] != 2} { error "domains: want two shelf rows at y $shelf, have [llength $rows]" }
+    if {[llength $rows] != 2 || $between eq ""} { error "domains: want three shelf rows from y $shelf" }
+    foreach r $rows { if {[$r getOrient] ne "R0"} { error "domains: shelf row at y [lindex [$r getOrigin] 1] is [$r getOrient], want R0" } }
     set sw [[[lindex $rows 0] getSite] getWidth]
     set x0 [lindex $band 0]; set W [expr {[lindex $band 2] - $x0}]
     set npairs [expr {[llength $insts] / 2}]
@@ -164,36 +174,32 @@ proc domains::place_shifters {insts tapmaster} {
         }
         if {$clash} { error "domains: no free column for shifter pair $k" }
         lappend taken [list [expr {$x - $tw}] [expr {$x + $w}]]
-        # The row over the shelf, across its VGND rail, holds no logic and no tap above a pair:
-        # fill only. An lvt shifter's lvtn stops 0.135 um short of that rail where a ds333 gate's
-        # starts 0.19 past it (lvtn.2, 0.38 um: KLayout found ls_conv_lvt_lh_1 under inv_1); an
-        # island shifter's psdm reaches 0.19 um past it and a tap's psdm beside that left a
-        # 0.155 um sliver (psdm.1: ds272 ls_dcl_lh_1 and ls_rcc_lvt_lh_1 under tap_1). The row's
-        # taps over the pair move to its two ends (no diffusion between them: fill), which keeps
-        # every cell of that row as near a tap as before.
-        set rtop [lindex $rows 1]
-        set yb [[$rtop getBBox] yMax]
-        set r3 ""
-        foreach r [$block getRows] { if {[lindex [$r getOrigin] 1] == $yb} { set r3 $r } }
-        if {$r3 ne ""} {
-            set r3b [$r3 getBBox]
+        # The mirrored row between the pair's two cells, across the first one's VPWR rail and
+        # the second one's VGND rail, holds no logic and no tap over the pair: fill only. An lvt
+        # shifter's lvtn stops 0.135 um short of VGND where a ds333 gate's starts 0.19 past it
+        # (lvtn.2, 0.38 um: KLayout found ls_conv_lvt_lh_1 under inv_1); an island shifter's
+        # psdm reaches 0.19 um past it and a tap's psdm beside that left a 0.155 um sliver
+        # (psdm.1: ds272 ls_dcl_lh_1 and ls_rcc_lvt_lh_1 under tap_1). The row's taps over the
+        # pair move to its two ends (no diffusion between them: fill), which keeps every cell of
+        # that row as near a tap as before.
+        set yb [lindex [$between getOrigin] 1]
+        set r3b [$between getBBox]
+        foreach i [$block getInsts] {
+            set bb [$i getBBox]
+            if {[[$i getMaster] getType] eq "CORE_WELLTAP" && [$bb yMin] == $yb && [$bb xMax] > $x && [$bb xMin] < $x + $w} { odb::dbInst_destroy $i }
+        }
+        foreach e [list [expr {$x - $tw}] [expr {$x + $w}]] {
+            if {$e < [$r3b xMin] || $e + $tw > [$r3b xMax]} continue
+            set free 1
             foreach i [$block getInsts] {
                 set bb [$i getBBox]
-                if {[[$i getMaster] getType] eq "CORE_WELLTAP" && [$bb yMin] == $yb && [$bb xMax] > $x && [$bb xMin] < $x + $w} { odb::dbInst_destroy $i }
+                if {[$i getPlacementStatus] ne "NONE" && [$bb yMin] == $yb && [$bb xMin] < $e + $tw && [$bb xMax] > $e} { set free 0 }
             }
-            foreach e [list [expr {$x - $tw}] [expr {$x + $w}]] {
-                if {$e < [$r3b xMin] || $e + $tw > [$r3b xMax]} continue
-                set free 1
-                foreach i [$block getInsts] {
-                    set bb [$i getBBox]
-                    if {[$i getPlacementStatus] ne "NONE" && [$bb yMin] == $yb && [$bb xMin] < $e + $tw && [$bb xMax] > $e} { set free 0 }
-                }
-                if {!$free} continue
-                set tap [odb::dbInst_create $block $tapm TAP_LS_[$a getName]_$e]
-                $tap setOrient [$r3 getOrient]; $tap setLocation $e $yb; $tap setPlacementStatus FIRM
-            }
-            odb::dbBlockage_create $block $x $yb [expr {$x + $w}] [expr {$yb + [$r3b dy]}]
+            if {!$free} continue
+            set tap [odb::dbInst_create $block $tapm TAP_LS_[$a getName]_$e]
+            $tap setOrient [$between getOrient]; $tap setLocation $e $yb; $tap setPlacementStatus FIRM
         }
+        odb::dbBlockage_create $block $x $yb [expr {$x + $w}] [expr {$yb + [$r3b dy]}]
         # The row taps the pair covers go: the tap left of each shifter and the shifter's own
         # main-nwell tap at its right end serve both sides (Magic's LU.2/LU.3 judge it).
         foreach r $rows {
@@ -206,21 +212,19 @@ proc domains::place_shifters {insts tapmaster} {
         }
         set pins {}
         foreach inst [list $a $b] r $rows {
-            set ry [lindex [$r getOrigin] 1]; set o [$r getOrient]
-            $inst setOrient $o
+            set ry [lindex [$r getOrigin] 1]
+            # upright (R0 = N): the orientation every shifter's LEF allows
+            $inst setOrient R0
             $inst setLocation $x $ry
             $inst setPlacementStatus FIRM
             set tap [odb::dbInst_create $block $tapm TAP_LS_[$inst getName]]
-            $tap setOrient $o; $tap setLocation [expr {$x - $tw}] $ry; $tap setPlacementStatus FIRM
-            # MX mirrors the access point and its strap in y within the row
-            set my {{o ry h y} { expr {$o eq "MX" ? $ry + $h - $y : $ry + $y} }}
+            $tap setOrient R0; $tap setLocation [expr {$x - $tw}] $ry; $tap setPlacementStatus FIRM
             set st ""
             if {$strap ne ""} {
                 lassign $strap s1 s2 s3 s4
-                set ya [apply $my $o $ry $h $s2]; set yb [apply $my $o $ry $h $s4]
-                set st [list [expr {$x + $s1}] [expr {min($ya, $yb)}] [expr {$x + $s3}] [expr {max($ya, $yb)}]]
+                set st [list [expr {$x + $s1}] [expr {$ry + $s2}] [expr {$x + $s3}] [expr {$ry + $s4}]]
             }
-            lappend pins [list [expr {$x + $px}] [apply $my $o $ry $h $py] $st]
+            lappend pins [list [expr {$x + $px}] [expr {$ry + $py}] $st]
         }
         lappend stubs [list [expr {$x + $px}] $pins]
     }

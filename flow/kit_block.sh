@@ -14,6 +14,7 @@
 # Prints "KIT_BLOCK T: PASS|FAIL (...)"; its sign-off folder holds summary.txt (key value lines).
 # Asserts: ORFS finished, the router left 0 violations, the final netlist holds >= MIN_OURS of
 # our logic cells, no kit buffer, inverter, tie or sequential cell and none of ours on dont_use,
+# every cell in an orientation its LEF SYMMETRY and its row allow (checks/orient_lef.tcl),
 # both decks report 0 on the final GDS.
 set -u
 [ $# -ge 2 ] || { echo "usage: $0 TEMPLATE OUTDIR [CELL.gds ...]" >&2; exit 2; }
@@ -148,7 +149,12 @@ bad=$(awk 'NR == FNR { d[$1] = 1; next } ($2 in d) { print $2 }' "$out/ours_dont
 [ -z "$bad" ] || fail "our cells on dont_use in the netlist: $bad"
 [ "$ours" -ge $MIN_OURS ] || fail "$ours of our cells in the netlist, want >= $MIN_OURS"
 # Our cells beside kit cells in a row and across a rail from them (the abutments under test).
-tclsh flow/kit_neighbours.tcl "$res/6_final.def" $p "$FLOW_HOME/platforms/$plat/lef/${kit}_merged.lef" "$lef" >> "$so/summary.txt"
+klef=$FLOW_HOME/platforms/$plat/lef/${kit}_merged.lef
+tclsh flow/kit_neighbours.tcl "$res/6_final.def" $p "$klef" "$lef" > "$so/neighbours.txt" || fail "$(cat "$so/neighbours.txt")"
+cat "$so/neighbours.txt" >> "$so/summary.txt"
+# Every cell, the kit's and ours, in an orientation its LEF SYMMETRY allows and in its row's.
+tclsh checks/orient_lef.tcl "$res/6_final.def" "$klef" "$lef" > "$so/orient.txt" || fail "$(cat "$so/orient.txt")"
+put "orient $(cat "$so/orient.txt")"
 side=$(sed -n 's/^abut_side //p' "$so/summary.txt")
 [ "${side:-0}" -ge $MIN_OURS ] || fail "${side:-0} side-by-side abutments of ours with kit cells, want >= $MIN_OURS"
 final=$res/6_final.gds

@@ -2,23 +2,21 @@
 # sits side by side with a kit cell in a row (x abutting) and across a shared rail from one
 # (rows touching, x overlapping), so the kit-mixed block is known to test abutment.
 #   tclsh flow/kit_neighbours.tcl DEF PREFIX LEF..    prints abut_side N, abut_rail N
+# The DEF is read by tcl/def.tcl and the sizes by its LEF reader: a statement it cannot read,
+# a component without a placement, a count other than the section's or a master in no LEF
+# given prints "KIT_NEIGHBOURS: FAIL (...)" and exits 1.
+source [file join [file dirname [file normalize [info script]]] .. tcl def.tcl]
+proc fail {m} { puts "KIT_NEIGHBOURS: FAIL ($m)"; exit 1 }
 lassign $argv def p
-set size {}
-foreach lef [lrange $argv 2 end] {
-    set f [open $lef]; set m ""
-    while {[gets $f l] >= 0} {
-        if {[regexp {^MACRO\s+(\S+)} $l -> m]} continue
-        if {$m ne "" && [regexp {^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)} $l -> w h]} { dict set size $m [list $w $h] }
-    }
-    close $f
-}
-set f [open $def]; set d [read $f]; close $f
-regexp {UNITS DISTANCE MICRONS (\d+)} $d -> dbu
+if {[catch {ds::lef::macros {*}[lrange $argv 2 end]} size]} { fail $size }
+if {[catch {ds::def::read $def} d]} { fail $d }
+set dbu [dict get $d dbu]
 set insts {}
-foreach {- n c x y} [regexp -all -inline {\n\s*- (\S+) (\S+) [^;]*?\+ (?:PLACED|FIXED) \( (-?\d+) (-?\d+) \)} $d] {
-    if {![dict exists $size $c]} continue
-    lassign [dict get $size $c] w h
-    lappend insts [list [expr {$x/double($dbu)}] [expr {$y/double($dbu)}] $w $h [string match $p* $c]]
+foreach c [dict get $d components] {
+    set m [dict get $c master]
+    if {![dict exists $size $m]} { fail "[dict get $c name]: master $m in no LEF given" }
+    lappend insts [list [expr {[dict get $c x] / double($dbu)}] [expr {[dict get $c y] / double($dbu)}] \
+        [dict get $size $m w] [dict get $size $m h] [string match $p* $m]]
 }
 set side 0; set rail 0
 foreach a $insts {

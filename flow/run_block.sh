@@ -94,7 +94,11 @@ put "pin_access_warnings ${pw:-?}"; put "pins_no_access ${np:-?}"; put "pins ${p
 read -r wl vias < <(sed -n 's/^wirelength \([0-9.]*\) um, vias \([0-9]*\)/\1 \2/p' "$out/route_drc.txt")
 put "wirelength ${wl:-?}"; put "vias ${vias:-?}"
 [ $rc -eq 0 ] || fail "route DRC, see $out/route_drc.txt"
-# Level shifters in adjacent rows must keep the stacking rule of their nwell cuts (ds272).
+# Every cell in an orientation its LEF SYMMETRY allows and in its row's orientation; cells bound
+# to upright rows (tcl/rows.tcl) in upright rows only, none across a rail from another.
+tclsh checks/orient_lef.tcl "$out/block.def" "$lef" > "$out/orient.txt" || fail "orientations: $(cat "$out/orient.txt")"
+cat "$out/orient.txt"
+put "orient $(sed -n 's/^ORIENT: ok (\([0-9]*\) components.*/\1 components, each as its LEF allows/p' "$out/orient.txt")"
 tclsh checks/island_stacking.tcl "$out/block.def" templates/$t.tcl cells/*/layout.tcl > "$out/stacking.txt" \
     || fail "island stacking: $(cat "$out/stacking.txt")"
 cat "$out/stacking.txt"

@@ -1,6 +1,6 @@
 # VDDL delivery for the level shifters (sourced by flow/block.tcl when the netlist has any).
-# VDDL never touches the shared rails: the shifters stand FIXED in one column of consecutive
-# rows, and one met2 stripe of the VDDL net runs over their VDDL met1 pins (one via1 on each)
+# VDDL never touches the shared rails: the shifters stand FIXED in one column, one in every
+# other row (the upright ones), and one met2 stripe of the VDDL net runs over their VDDL met1 pins (one via1 on each)
 # up to a VDDL pin on the die's top edge. The stripe's column is kept clear of the met4 straps'
 # via stacks (checked after the power grid, see vddl::deliver).
 namespace eval vddl {
@@ -98,21 +98,21 @@ proc vddl::access {master vias} {
 }
 
 # Place the shifters (list of dbInst) in a column near x = core left + xfrac * core width,
-# in consecutive rows around the middle, avoiding the taps already placed. Returns the
-# stripe's x range (um) for keeping I/O pins off it.
+# one in each upright row (R0, every other row) from near the middle up, avoiding the taps
+# already placed. Returns the stripe's x (um) for keeping I/O pins off it.
 proc vddl::place {insts xfrac} {
     variable col; variable pins
     set block [ord::get_db_block]
     set core [$block getCoreArea]
     set rows [lsort -command {apply {{a b} {expr {[[$a getBBox] yMin] - [[$b getBBox] yMin]}}}} [$block getRows]]
-    # Shifters in pairs sharing a VPWR edge (an upright row and the mirrored row above it):
-    # their VDDL nwells sit at the VGND edges, which must never face one another (nwell.2a).
-    # Pairs two rows apart; the first pair's upright row near the middle.
+    # Each shifter upright (N) in an upright row: a cell bound to upright rows (tcl/rows.tcl,
+    # ls_conv_lh_1 with its VDDL well island) has SYMMETRY Y only, and two upright rows never
+    # touch, so no island faces another across a rail (nwell.2a). The first near the middle.
     set n [llength $insts]
     set r0 [expr {max(0, [llength $rows] / 2 - $n)}]
     while {$r0 < [llength $rows] && [[lindex $rows $r0] getOrient] ne "R0"} { incr r0 }
     set myrows {}
-    for {set k 0} {$k < $n} {incr k} { lappend myrows [expr {$r0 + ($k / 2) * 4 + $k % 2}] }
+    for {set k 0} {$k < $n} {incr k} { lappend myrows [expr {$r0 + 2 * $k}] }
     if {[lindex $myrows end] >= [llength $rows]} { error "not enough rows for $n level shifters" }
     set myrows [lmap k $myrows { lindex $rows $k }]
     set master [[lindex $insts 0] getMaster]
@@ -137,13 +137,12 @@ proc vddl::place {insts xfrac} {
     if {$clash} { error "no free column for the level shifters" }
     set pins {}
     foreach inst $insts r $myrows {
-        set rb [$r getBBox]; set o [$r getOrient]
-        $inst setOrient $o
+        set rb [$r getBBox]
+        if {[$r getOrient] ne "R0"} { error "level shifter row at y [$rb yMin] is [$r getOrient], want R0" }
+        $inst setOrient R0
         $inst setLocation $x [$rb yMin]
         $inst setPlacementStatus FIRM
-        # MX mirrors the pin in y within the row.
-        set y [expr {$o eq "MX" ? [$rb yMin] + $h - $py : [$rb yMin] + $py}]
-        lappend pins [list [expr {$x + $px}] $y]
+        lappend pins [list [expr {$x + $px}] [expr {[$rb yMin] + $py}]]
     }
     set col [expr {$x + $px}]
     set dbu [$block getDbUnitsPerMicron]

@@ -2,9 +2,10 @@
 # place_bound.sh TEMPLATE LEF OUTDIR: OpenROAD's own placers (global_placement, then
 # detailed_placement) on a netlist of the cells bound to upright rows (tcl/rows.tcl, their LEF
 # without X symmetry), eight of each, chained A -> X with an inv_1 between, on a core of a few
-# rows; then checks/island_stacking.tcl judges the placed DEF (no bound cell in a mirrored row,
-# none across a rail from another). Proves that a real placer honours the LEF's SYMMETRY; with
-# a LEF whose bound cells claim X symmetry (the fault job), it puts some in mirrored rows.
+# rows; then checks/orient_lef.tcl and checks/island_stacking.tcl judge the placed DEF (every
+# orientation as the LEF allows; no bound cell in a mirrored row, none across a rail from
+# another). Proves that a real placer honours the LEF's SYMMETRY; with a LEF whose bound cells
+# claim X symmetry (the fault job), it puts some in mirrored rows.
 set -eu
 t=$1 lef=$(realpath "$2") out=$3
 p=$(tclsh tcl/query.tcl templates/$t.tcl prefix)
@@ -42,4 +43,7 @@ write_def $out/bound.def
 EOF
 openroad -exit -no_init "$out/place.tcl" > "$out/openroad.log" 2>&1 < /dev/null \
     || { echo "PLACE_BOUND $t: FAIL (openroad, see $out/openroad.log)"; exit 1; }
+# every cell as the LEF given allows (the fault LEF's X symmetry allows mirrored rows: the
+# stacking rule, read from the cell sources, is what catches that one)
+tclsh checks/orient_lef.tcl "$out/bound.def" "$lef"
 tclsh checks/island_stacking.tcl "$out/bound.def" templates/$t.tcl cells/*/layout.tcl
