@@ -30,25 +30,9 @@ def lef_sizes(paths):
     return sizes
 
 
-def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("out")
-    ap.add_argument("top")
-    ap.add_argument("height", type=float)
-    ap.add_argument("rows", nargs="+")
-    ap.add_argument("--gds", action="append", required=True)
-    ap.add_argument("--lef", action="append", required=True)
-    a = ap.parse_args()
-
-    sizes = lef_sizes(a.lef)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    for g in a.gds:
-        layout.read(g)
-    top = layout.create_cell(a.top)
-    dbu = layout.dbu
-    H = a.height
-    for r, row in enumerate(a.rows):
+def place_rows(layout, top, rows, sizes, H):
+    """Each ROW (a string of CELL[:fx]) into cell top, abutted, rows stacked as in a block."""
+    for r, row in enumerate(rows):
         x = 0.0
         for item in row.split():
             name, _, opt = item.partition(":")
@@ -70,6 +54,25 @@ def main():
                 t = db.DCplxTrans(1, 0, False, x, y0)
             top.insert(db.DCellInstArray(cell.cell_index(), t))
             x += w
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("out")
+    ap.add_argument("top")
+    ap.add_argument("height", type=float)
+    ap.add_argument("rows", nargs="+")
+    ap.add_argument("--gds", action="append", required=True)
+    ap.add_argument("--lef", action="append", required=True)
+    a = ap.parse_args()
+
+    sizes = lef_sizes(a.lef)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for g in a.gds:
+        layout.read(g)
+    top = layout.create_cell(a.top)
+    place_rows(layout, top, a.rows, sizes, a.height)
     # Keep only what TOP uses: other top cells from the inputs would confuse the DRC decks.
     for c in list(layout.top_cells()):
         if c.cell_index() != top.cell_index():

@@ -17,6 +17,22 @@
   damage.py drop_master IN.def OUT.def  one with the fewest instances, ties: the first by name)
                                       removed: a netlist or a DEF that lacks one library cell
 
+A placed DEF's COMPONENTS (checks of placed DEFs: checks/orient_lef.tcl, island_stacking.tcl,
+block_cells.tcl, flow/kit_neighbours.tcl; case c-04):
+  damage.py place IN.def OUT.def     DAMAGE_PLACE="INST REF DX DY ORIENT": INST placed at REF's
+                                      location moved by DX, DY (um) in orientation ORIENT (REF may
+                                      be INST; INST or REF "master=M": the first instance of M
+                                      standing N)
+  damage.py source_user IN.def OUT.def  `+ SOURCE USER` written between the master and the rest
+                                      of the statement of every component named in DAMAGE_INSTS
+                                      or of a master in DAMAGE_MASTERS (legal DEF)
+  damage.py truncate IN.def OUT.def  the file cut after the first half of its component
+                                      statements (no END COMPONENTS, no END DESIGN)
+  damage.py count IN.def OUT.def     the COMPONENTS count one more than the statements
+  damage.py garble IN.def OUT.def    one component's placement point without its y (DAMAGE_INST,
+                                      default ls_0 or the first)
+  damage.py unplaced IN.def OUT.def  one component's placement removed (DAMAGE_INST as garble)
+
 Prints one line saying what it changed; exits 2 if it found nothing to damage.
 """
 import os
@@ -201,8 +217,121 @@ def drop_master(lines):
     return "removed the %d instance(s) of %s" % (count[master], master)
 
 
+COMP = re.compile(r"^([ \t]*- (\S+) (\S+))([^;]*);[ \t]*\n", re.M)
+
+
+def components(text):
+    """(section match, [component statement matches]) of the COMPONENTS section."""
+    sec = re.search(r"^COMPONENTS (\d+) ;\n(.*?)^END COMPONENTS", text, re.M | re.S)
+    if not sec:
+        fail("no COMPONENTS section")
+    return sec, list(COMP.finditer(text, sec.start(2), sec.end(2)))
+
+
+def units(text):
+    m = re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", text, re.M)
+    if not m:
+        fail("no UNITS")
+    return int(m.group(1))
+
+
+def find(comps, spec):
+    """The component named spec, or with spec "master=M" the first of M standing N."""
+    for m in comps:
+        if spec.startswith("master="):
+            if m.group(3) == spec[7:] and re.search(r"\) N\s*$", m.group(4)):
+                return m
+        elif m.group(2) == spec:
+            return m
+    fail("no component %s" % spec)
+
+
+def target(comps):
+    want = os.environ.get("DAMAGE_INST")
+    if want:
+        return find(comps, want)
+    return next((m for m in comps if m.group(2) == "ls_0"), comps[0] if comps else None) or fail("no components")
+
+
+def place(lines):
+    text = "".join(lines)
+    try:
+        inst, ref, dx, dy, orient = os.environ["DAMAGE_PLACE"].split()
+    except (KeyError, ValueError):
+        fail("DAMAGE_PLACE='INST REF DX DY ORIENT' not given")
+    dbu = units(text)
+    sec, comps = components(text)
+    r = re.search(r"\+ (?:PLACED|FIXED) \( (-?\d+) (-?\d+) \) (\S+)", find(comps, ref).group(4))
+    if not r:
+        fail("%s is not placed" % ref)
+    x, y = int(r.group(1)) + round(float(dx) * dbu), int(r.group(2)) + round(float(dy) * dbu)
+    m = find(comps, inst)
+    rest, n = re.subn(r"\+ (PLACED|FIXED) \( -?\d+ -?\d+ \) \S+", r"+ \1 ( %d %d ) %s" % (x, y, orient), m.group(4))
+    if n != 1:
+        fail("%s has no placement" % m.group(2))
+    lines[:] = [text[:m.start(4)] + rest + text[m.end(4):]]
+    return "%s (%s) now at ( %d %d ) %s, from %s moved by %s %s um" % (m.group(2), m.group(3), x, y, orient, ref, dx, dy)
+
+
+def source_user(lines):
+    text = "".join(lines)
+    names = set(os.environ.get("DAMAGE_INSTS", "").split())
+    masters = set(os.environ.get("DAMAGE_MASTERS", "").split())
+    sec, comps = components(text)
+    hit = [m for m in comps if m.group(2) in names or m.group(3) in masters]
+    if not hit:
+        fail("no component named in DAMAGE_INSTS or of DAMAGE_MASTERS")
+    for m in reversed(hit):
+        if "+ SOURCE" in m.group(4):
+            fail("%s has a SOURCE already" % m.group(2))
+        text = text[:m.end(1)] + " + SOURCE USER" + text[m.end(1):]
+    lines[:] = [text]
+    return "+ SOURCE USER before the placement of %d components (%s)" % (len(hit), " ".join(m.group(2) for m in hit[:5]) + (" ..." if len(hit) > 5 else ""))
+
+
+def truncate(lines):
+    text = "".join(lines)
+    sec, comps = components(text)
+    if len(comps) < 2:
+        fail("fewer than two components")
+    k = len(comps) // 2
+    lines[:] = [text[:comps[k].start()]]
+    return "cut after %d of %d component statements (no END COMPONENTS)" % (k, len(comps))
+
+
+def count(lines):
+    text = "".join(lines)
+    sec, comps = components(text)
+    n = int(sec.group(1))
+    lines[:] = [text[:sec.start(1)] + str(n + 1) + text[sec.end(1):]]
+    return "COMPONENTS %d ; for %d statements" % (n + 1, len(comps))
+
+
+def garble(lines):
+    text = "".join(lines)
+    sec, comps = components(text)
+    m = target(comps)
+    rest, n = re.subn(r"(\+ (?:PLACED|FIXED) \( -?\d+) -?\d+ \)", r"\1 )", m.group(4))
+    if n != 1:
+        fail("%s has no placement" % m.group(2))
+    lines[:] = [text[:m.start(4)] + rest + text[m.end(4):]]
+    return "%s: placement point without its y" % m.group(2)
+
+
+def unplaced(lines):
+    text = "".join(lines)
+    sec, comps = components(text)
+    m = target(comps)
+    rest, n = re.subn(r"\s*\+ (?:PLACED|FIXED) \( -?\d+ -?\d+ \) \S+", "", m.group(4))
+    if n != 1:
+        fail("%s has no placement" % m.group(2))
+    lines[:] = [text[:m.start(4)] + rest + " " + text[m.end(4):]]
+    return "%s: placement removed" % m.group(2)
+
+
 def main():
-    if len(sys.argv) != 4 or sys.argv[1] not in ("shift", "cut", "no_taps", "vddl_off", "swap", "unshift", "lo_on_vpwr", "drop_master"):
+    if len(sys.argv) != 4 or sys.argv[1] not in ("shift", "cut", "no_taps", "vddl_off", "swap", "unshift", "lo_on_vpwr", "drop_master",
+                                                "place", "source_user", "truncate", "count", "garble", "unplaced"):
         print(__doc__)
         sys.exit(2)
     mode, src, dst = sys.argv[1:]

@@ -5,8 +5,14 @@
 #        every instance of the narrowest fill cell removed) | swap, unshift, lo_on_vpwr,
 #        drop_master (the routed Verilog; drop_master: every instance of its rarest master removed)
 #        | drt_early (the detailed router stopped after its first iteration)
+#        | turn_fs (shifter ls_0, bound to upright rows, turned FS where it stands), fs_row (ls_0
+#        moved into the mirrored row above, FS as that row), free_fs (the first inv_1 standing N
+#        turned FS in its upright row) | truncate, count, garble, unplaced (the COMPONENTS
+#        section garbled: cut short, its count one off, a placement point without its y, a
+#        placement removed: flow/damage.py)
 # CHECK: drc_magic | drc_klayout | lvs | route | domain_cross (checks/domain_cross.tcl)
-#        | block_cells (checks/block_cells.tcl)
+#        | block_cells (checks/block_cells.tcl) | orient (checks/orient_lef.tcl) | stacking
+#        (checks/island_stacking.tcl) | kit_neighbours (flow/kit_neighbours.tcl)
 # DS_DESIGN: the block damaged (flow/run_block.sh: block, the default, or dual).
 # The clean routed block it damages is made once per template under build/block/faults/T/base
 # (route stage only; shared by the fault jobs under a lock, rebuilt unless newer than
@@ -21,8 +27,7 @@ p=$(q templates/$t.tcl prefix) || exit 2
 design=${DS_DESIGN:-block}
 case $design in block) top=ds_block sfx="" ;; dual) top=ds_dual sfx=_dual ;; *) echo "unknown DS_DESIGN $design" >&2; exit 2 ;; esac
 export DS_DESIGN=$design
-fdir=build/block/faults/$t base=build/block/faults/$t/base$sfx d=build/block/faults/$t/$f$sfx.$c
-mkdir -p "$fdir"
+d=build/block/faults/$t/$f$sfx.$c
 # What the check must report: its failure line, and for DRC the rule the damage breaks (so
 # that an unrelated error elsewhere in the block does not count as a catch).
 pat() {  # FAULT CHECK
@@ -35,6 +40,13 @@ pat() {  # FAULT CHECK
         drop_master.block_cells) echo 'BLOCK_CELLS: FAIL \(missing from block\.v: [a-z]' ;;
         drop_fill.block_cells) echo 'BLOCK_CELLS: FAIL \(missing from block\.def: fill_' ;;
         drt_early.route)    echo 'ROUTE DRC: [1-9][0-9]* violations' ;;
+        turn_fs.orient|fs_row.orient) echo 'ORIENT: FAIL \(.*ls_0 \([a-z0-9_]*\) stands FS, which needs SYMMETRY X; its LEF has SYMMETRY Y' ;;
+        turn_fs.stacking)   echo 'STACKING: FAIL \(.*ls_0 stands FS \(a mirrored row\)' ;;
+        free_fs.orient)     echo 'ORIENT: FAIL \(.*\([a-z0-9_]*inv_1\) stands FS in row .* of orientation N ' ;;
+        truncate.*)         echo ': FAIL \(.*COMPONENTS section has no END COMPONENTS' ;;
+        count.*)            echo ': FAIL \(.*COMPONENTS [0-9]+ ; but [0-9]+ statements read' ;;
+        garble.*)           echo ': FAIL \(.*\+ (PLACED|FIXED) wants \( x y \) ORIENT' ;;
+        unplaced.*)         echo ': FAIL \(.*component ls_0 has no placement' ;;
         *) echo "no expectation for fault $1 by $2" >&2; exit 2 ;;
     esac
 }
@@ -49,16 +61,8 @@ if [ "$f" = drt_early ]; then
     exit
 fi
 
-# The clean routed block (route gate passed), once per template and test run.
-(
-    flock 9
-    if ! { [ -s "$base/block.def" ] && grep -qx 'status PASS (stopped after route)' "$base/summary.txt" 2>/dev/null \
-           && { [ -z "${BLOCK_REF:-}" ] || [ "$base/summary.txt" -nt "$BLOCK_REF" ]; }; }; then
-        DS_STOP_AFTER=route flow/run_block.sh "$t" "$base" > "$fdir/base$sfx.log" 2>&1
-    fi
-) 9> "$fdir/base$sfx.lock"
-grep -qx 'status PASS (stopped after route)' "$base/summary.txt" 2>/dev/null \
-    || { echo "ERROR: clean routed block not built, see $fdir/base$sfx.log"; exit 2; }
+# The clean routed block (route gate passed), once per template and test run (tests/lib.sh).
+base=$(routed_base "$t" "$design") || { echo "$base"; exit 2; }
 
 def=$base/block.def ver=$base/block.v
 case $f in
@@ -66,12 +70,22 @@ case $f in
     drop_fill) DAMAGE_MASTER=$(tclsh flow/platform.tcl $p fills | awk '{print $NF}') \
                    $PYTHON flow/damage.py drop_master "$def" "$d/block.def" || exit 2; def=$d/block.def ;;
     swap|unshift|lo_on_vpwr|drop_master) $PYTHON flow/damage.py $f "$ver" "$d/block.v" || exit 2; ver=$d/block.v ;;
+    turn_fs|fs_row|free_fs)
+        case $f in turn_fs) pl="ls_0 ls_0 0 0 FS" ;; fs_row) pl="ls_0 ls_0 0 $(q templates/$t.tcl height) FS" ;; free_fs) pl="master=${p}inv_1 master=${p}inv_1 0 0 FS" ;; esac
+        DAMAGE_PLACE=$pl $PYTHON flow/damage.py place "$def" "$d/block.def" || exit 2; def=$d/block.def ;;
+    truncate|count|garble|unplaced) $PYTHON flow/damage.py $f "$def" "$d/block.def" || exit 2; def=$d/block.def ;;
     *) echo "unknown fault $f" >&2; exit 2 ;;
 esac
 if [ "$c" = block_cells ]; then
     expect_caught "$f by the block-cells check" "$want" tclsh checks/block_cells.tcl "$def" "$ver" "$p" "$(tclsh flow/platform.tcl '' no_access)"
     exit
 fi
+lef=views/lef/$t.lef
+case $c in
+    orient)   expect_caught "$f by the orientation check" "$want" tclsh checks/orient_lef.tcl "$def" "$lef"; exit ;;
+    stacking) expect_caught "$f by the stacking check" "$want" tclsh checks/island_stacking.tcl "$def" templates/$t.tcl cells/*/layout.tcl; exit ;;
+    kit_neighbours) expect_caught "$f by the kit-neighbours count" "$want" tclsh flow/kit_neighbours.tcl "$def" "$p" "$lef"; exit ;;
+esac
 if [ "$c" = domain_cross ]; then
     expect_caught "$f by the domain-crossing check" "$want" tclsh checks/domain_cross.tcl "$ver" "$p"
     exit

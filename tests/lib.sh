@@ -139,6 +139,12 @@ fault_rows() {  # TEMPLATE MODE CELL FAULT magic|klayout: the array with CELL's 
     expect_caught "$c $f in rows_$m by $deck DRC" "DRC $deck ${p}rows_$m: [1-9][0-9]* errors" \
         checks/drc_$deck.sh $out/rows_$m.gds ${p}rows_$m $rpt
 }
+fault_c01() {  # TEMPLATE CELL FAULT magic|klayout: case c-01's arrangement of CELL's damaged copy, caught unlisted
+    local t=$1 c=$2 f=$3 deck=$4
+    local out; out=$(build_fault $t $c $f c01.$deck) || { echo "$out"; exit 2; }
+    expect_caught "$c $f in case c-01 by $deck DRC" "C01 $t $deck: FAIL \(.*$c: [1-9][0-9]* errors .*not listed" \
+        env DS_CELLS_FIRST=$out/cells DS_C01_CELLS=$c checks/case_c01.sh $t $deck $out/c01
+}
 kit_of() {  # TEMPLATE -> KITLIB KIT.gds KIT.lef (from KIT_LIBS)
     local e; for e in ${KIT_LIBS:-}; do IFS=: read -r a b c d <<< "$e"; [ "$a" = "$1" ] && echo "$b $c $d"; done
 }
@@ -177,4 +183,39 @@ expect_passes() {
     echo "$out"
     if [ $rc -eq 0 ] && grep -Eq "$pat" <<< "$out"; then echo "passes, as it must: $what"; return 0; fi
     echo "REPORTED, but inside the tolerance: $what (exit $rc)"; return 1
+}
+
+# routed_base TEMPLATE DESIGN: the clean routed block of DESIGN (block, dual; flow/run_block.sh
+# stopped after the route gate), made once per template and test run under a lock in
+# build/block/faults/T/base[_dual] and shared by every job that damages or reads it (rebuilt
+# unless newer than $BLOCK_REF when that is set). Prints its folder; exits 2 if it cannot be made.
+routed_base() {
+    local t=$1 design=$2 sfx=""
+    [ "$design" = block ] || sfx=_$design
+    local fdir=build/block/faults/$t base=build/block/faults/$t/base$sfx
+    mkdir -p "$fdir"
+    (
+        flock 9
+        if ! { [ -s "$base/block.def" ] && grep -qx 'status PASS (stopped after route)' "$base/summary.txt" 2>/dev/null \
+               && { [ -z "${BLOCK_REF:-}" ] || [ "$base/summary.txt" -nt "$BLOCK_REF" ]; }; }; then
+            DS_DESIGN=$design DS_STOP_AFTER=route flow/run_block.sh "$t" "$base" > "$fdir/base$sfx.log" 2>&1
+        fi
+    ) 9> "$fdir/base$sfx.lock"
+    grep -qx 'status PASS (stopped after route)' "$base/summary.txt" 2>/dev/null \
+        || { echo "ERROR: clean routed block not built, see $fdir/base$sfx.log"; return 2; }
+    echo "$base"
+}
+
+# listed_misses COMMAND...: a check whose failures may be listed misses (checks/case_c01.sh):
+# its output is shown; when it passes, its MISS lines (each a failure exactly as
+# reports/unmet.md lists it) go to build/tests/misses/$DS_JOB.txt, which tests/run.sh prints
+# before the count. Exits as the command does.
+listed_misses() {
+    local out rc; out=$("$@" 2>&1); rc=$?
+    echo "$out"
+    if [ $rc -eq 0 ]; then
+        mkdir -p build/tests/misses
+        grep '^MISS ' <<< "$out" > "build/tests/misses/${DS_JOB:-unnamed}.txt"
+    fi
+    return $rc
 }

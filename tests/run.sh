@@ -3,6 +3,9 @@
 # runs them in parallel, prints PASS/FAIL with the time of each, and ends with "N passed, N failed".
 # A job passes when its script exits 0. Fault jobs build a damaged copy from the clean source
 # and pass only when the check that should catch it fails on it (tests/lib.sh: expect_caught).
+# A job may pass with listed misses: a figure that fails exactly as a row of reports/unmet.md
+# lists it (tests/lib.sh: listed_misses); its MISS lines are printed before the count, with
+# "K listed misses" (they do not fail make check; the job fails if the list and the figure part).
 set -u
 cd "$(dirname "$0")/.."
 PYTHON=${PYTHON:-python3}
@@ -11,7 +14,7 @@ J=build/tests/jobs; L=build/tests/logs
 rm -rf build/tests build/faults; mkdir -p "$J" "$L"
 
 job() {  # job NAME COMMAND...: one test
-    printf '#!/usr/bin/env bash\nset -u\nsource tests/lib.sh\n%s\n' "${*:2}" > "$J/$1.sh"
+    printf '#!/usr/bin/env bash\nset -u\nexport DS_JOB=%s\nsource tests/lib.sh\n%s\n' "$1" "${*:2}" > "$J/$1.sh"
 }
 
 for t in $TEMPLATES; do
@@ -178,5 +181,9 @@ echo "total test time $(( $(date +%s) - start )) s; logs in build/tests/logs"
 checks/stage_times.sh build/tests/results.txt || true
 # The one list of figures not yet met, before the count.
 echo; echo "Figures not yet met (reports/unmet.md):"; grep '^|' reports/unmet.md; echo
+# The listed misses of the passing jobs (build/tests/misses/JOB.txt, tests/lib.sh listed_misses).
+misses=$(cat build/tests/misses/*.txt 2>/dev/null)
+[ -n "$misses" ] && echo "$misses"
+echo "$(grep -c '^MISS ' <<< "$misses") listed misses (each a row of reports/unmet.md; they do not fail make check)"
 echo "$pass passed, $fail failed"
 [ "$fail" -eq 0 ] && [ "$pass" -gt 0 ]

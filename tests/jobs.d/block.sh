@@ -25,6 +25,23 @@ for t in $TEMPLATES; do
     for fc in unshift.domain_cross lo_on_vpwr.lvs drop_master.block_cells drop_fill.block_cells; do
         job "block.dual.$t.fault.$fc" BLOCK_REF=$J DS_DESIGN=dual flow/fault_block.sh $t ${fc%%.*} ${fc#*.}
     done
+    # Orientations (issue 28): a shifter bound to upright rows turned FS where it stands, moved
+    # into the mirrored row above as FS (its row agrees; only its LEF SYMMETRY forbids it), and
+    # an inv_1 turned FS in an upright row: caught by checks/orient_lef.tcl (the first also by
+    # the stacking rule).
+    for fc in turn_fs.orient fs_row.orient free_fs.orient turn_fs.stacking; do
+        job "block.dual.$t.fault.$fc" BLOCK_REF=$J DS_DESIGN=dual flow/fault_block.sh $t ${fc%%.*} ${fc#*.}
+    done
+done
+# Every check that reads a placed DEF (tcl/def.tcl) fails on a garbled one (issue 29): the routed
+# two-supply DEF with its COMPONENTS section cut short, its count one off, a placement point
+# without its y, a placement removed (flow/damage.py). The reader is one for all templates: the
+# first template's block.
+t0=${TEMPLATES%% *}
+for f in truncate count garble unplaced; do
+    for c in orient stacking block_cells kit_neighbours; do
+        job "block.dual.$t0.fault.$f.$c" BLOCK_REF=$J DS_DESIGN=dual flow/fault_block.sh $t0 $f $c
+    done
 done
 # ORFS's gcd (a design none of us wrote) on our cells alone (DS_DESIGN=gcd: its 35 flip-flops on
 # dfxtp_1, CTS from our clkbuf cells), signed off as the test block; about 2 min each.

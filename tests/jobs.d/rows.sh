@@ -38,3 +38,20 @@ for t in $TEMPLATES; do
     fi
 done
 for e in ${ROWS_SKIP:-}; do job "${e%%:*}.rows_kit.skip.${e#*:}" kit_skip ${e%%:*} ${e#*:}; done
+# Case c-01 exactly as given: every cell, bound ones included, in rows N, FS, N between two taps
+# (checks/case_c01.sh: one GDS per template, each arrangement checked on its own), in both
+# decks. A cell that fails is a listed miss (a MISS line, counted before the final count) only
+# as reports/unmet.md lists it, with its count; the job fails on any other failing cell, on a
+# listed cell that is clean or counted otherwise, and on the list gone while cells fail. The
+# fault jobs judge this run's counts (RUN_REF) against damaged copies of reports/unmet.md
+# (tests/cases/c01_unmet_fault.sh), and put a damaged inv_1 into the arrangement (caught unlisted).
+for t in $TEMPLATES; do
+    for d in magic klayout; do
+        job "$t.rows_c01.drc_$d" RUN_REF=$J listed_misses checks/case_c01.sh $t $d build/tests/c01/$t
+        job "$t.rows_c01.fault.ndev_low.drc_$d" fault_c01 $t inv_1 ndev_low $d
+    done
+done
+t0=${TEMPLATES%% *}
+for k in listed_clean unlisted stale row_gone no_command; do
+    job "$t0.rows_c01.fault.$k.drc_magic" RUN_REF=$J tests/cases/c01_unmet_fault.sh $t0 magic $k
+done

@@ -21,3 +21,10 @@ for t in $TEMPLATES; do
     job "$t.stacking.placer" tests/cases/place_bound.sh $t build/views/lef/$t.lef $D/placer_$t
     job "$t.stacking.fault.placer_xy" "mkdir -p $D && awk '/^MACRO/ { m = 1 } m && /SYMMETRY Y ;/ { sub(/SYMMETRY Y ;/, \"SYMMETRY X Y ;\") } { print }' build/views/lef/$t.lef > $D/$t.xy.lef && ! cmp -s build/views/lef/$t.lef $D/$t.xy.lef && expect_caught '$t bound cells claiming X symmetry, placed by OpenROAD' 'STACKING: FAIL' tests/cases/place_bound.sh $t $D/$t.xy.lef $D/placer_xy_$t"
 done
+# Case c-04 (../shared/cases/c-04-stacking-source): copies of the routed two-supply block's DEF
+# with DEF attributes before a placement (tests/cases/c04_stacking_source.sh): a (the case's
+# move: ls_1 FS across VPWR from ls_0) caught, b (a with + SOURCE USER on that line) caught with
+# the same faults, c (+ SOURCE USER on every bound component) judging all of them.
+for t in $TEMPLATES; do
+    for k in a b c; do job "$t.stacking.c04_$k" BLOCK_REF=$J tests/cases/c04_stacking_source.sh $t $k; done
+done
