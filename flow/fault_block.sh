@@ -6,8 +6,8 @@
 #        drop_master (the routed Verilog; drop_master: every instance of its rarest master removed)
 #        | drt_early (the detailed router stopped after its first iteration)
 #        | turn_fs (shifter ls_0, bound to upright rows, turned FS where it stands), fs_row (ls_0
-#        moved into the mirrored row above, FS as that row), free_fs (the first inv_1 standing N
-#        turned FS in its upright row) | truncate, count, garble, unplaced (the COMPONENTS
+#        moved into the mirrored row above, FS as that row), free_fs (ls_0's tap cell, free to
+#        stand in any row, turned FS in its upright row) | truncate, count, garble, unplaced (the COMPONENTS
 #        section garbled: cut short, its count one off, a placement point without its y, a
 #        placement removed: flow/damage.py)
 # CHECK: drc_magic | drc_klayout | lvs | route | domain_cross (checks/domain_cross.tcl)
@@ -42,7 +42,7 @@ pat() {  # FAULT CHECK
         drt_early.route)    echo 'ROUTE DRC: [1-9][0-9]* violations' ;;
         turn_fs.orient|fs_row.orient) echo 'ORIENT: FAIL \(.*ls_0 \([a-z0-9_]*\) stands FS, which needs SYMMETRY X; its LEF has SYMMETRY Y' ;;
         turn_fs.stacking)   echo 'STACKING: FAIL \(.*ls_0 stands FS \(a mirrored row\)' ;;
-        free_fs.orient)     echo 'ORIENT: FAIL \(.*\([a-z0-9_]*inv_1\) stands FS in row .* of orientation N ' ;;
+        free_fs.orient)     echo 'ORIENT: FAIL \(1 fault\(s\): TAP_LS_ls_0 \([a-z0-9_]*tap_1\) stands FS in row .* of orientation N ' ;;
         truncate.*)         echo ': FAIL \(.*COMPONENTS section has no END COMPONENTS' ;;
         count.*)            echo ': FAIL \(.*COMPONENTS [0-9]+ ; but [0-9]+ statements read' ;;
         garble.*)           echo ': FAIL \(.*\+ (PLACED|FIXED) wants \( x y \) ORIENT' ;;
@@ -71,7 +71,7 @@ case $f in
                    $PYTHON flow/damage.py drop_master "$def" "$d/block.def" || exit 2; def=$d/block.def ;;
     swap|unshift|lo_on_vpwr|drop_master) $PYTHON flow/damage.py $f "$ver" "$d/block.v" || exit 2; ver=$d/block.v ;;
     turn_fs|fs_row|free_fs)
-        case $f in turn_fs) pl="ls_0 ls_0 0 0 FS" ;; fs_row) pl="ls_0 ls_0 0 $(q templates/$t.tcl height) FS" ;; free_fs) pl="master=${p}inv_1 master=${p}inv_1 0 0 FS" ;; esac
+        case $f in turn_fs) pl="ls_0 ls_0 0 0 FS" ;; fs_row) pl="ls_0 ls_0 0 $(q templates/$t.tcl height) FS" ;; free_fs) pl="TAP_LS_ls_0 TAP_LS_ls_0 0 0 FS" ;; esac
         DAMAGE_PLACE=$pl $PYTHON flow/damage.py place "$def" "$d/block.def" || exit 2; def=$d/block.def ;;
     truncate|count|garble|unplaced) $PYTHON flow/damage.py $f "$def" "$d/block.def" || exit 2; def=$d/block.def ;;
     *) echo "unknown fault $f" >&2; exit 2 ;;

@@ -27,8 +27,8 @@ for t in $TEMPLATES; do
     done
     # Orientations (issue 28): a shifter bound to upright rows turned FS where it stands, moved
     # into the mirrored row above as FS (its row agrees; only its LEF SYMMETRY forbids it), and
-    # an inv_1 turned FS in an upright row: caught by checks/orient_lef.tcl (the first also by
-    # the stacking rule).
+    # its tap cell (SYMMETRY X Y) turned FS in its upright row: caught by checks/orient_lef.tcl
+    # (the first also by the stacking rule).
     for fc in turn_fs.orient fs_row.orient free_fs.orient turn_fs.stacking; do
         job "block.dual.$t.fault.$fc" BLOCK_REF=$J DS_DESIGN=dual flow/fault_block.sh $t ${fc%%.*} ${fc#*.}
     done
