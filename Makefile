@@ -74,8 +74,9 @@ build/$(1)/ctx/abut_%.gds: build/$(1)/cells/$$($(1)_P)%.gds build/$(1)/cells/$$(
 
 # Every cell abutted in one row (a tap wherever the template's tap distance would be exceeded:
 # checks/tap_row.tcl), and a second, mirrored row of the same cells sharing the first row's
-# rail (flips in x are in abut_<cell>; a cell bound to upright rows stands there as its own twin:
-# docs/templates.md, "Row conventions").
+# rail (flips in x are in abut_<cell>; a cell bound to upright rows stands in the mirrored row
+# too, as its mirror image: clean, but a placement its LEF forbids, kept as proof of side-by-side
+# abutment only: docs/templates.md, "Row conventions").
 $(1)_ALL_ROW := $$(shell tclsh checks/tap_row.tcl templates/$(1).tcl $(TAP) $(filter-out $(TAP),$(CELLS)))
 build/$(1)/ctx/all_abut.gds: $(foreach c,$(CELLS),build/$(1)/cells/$$($(1)_P)$(c).gds) checks/place_array.py
 	@mkdir -p $$(@D)
@@ -114,7 +115,8 @@ include views/liberty/liberty.mk
 # The test block on each row height (flow/run_block.sh): routed, signed off,
 # build/block/<T>/summary.txt. make check runs it through tests/jobs.d/block.sh.
 BLOCK_SRC := $(wildcard flow/*.tcl flow/*.sh flow/*.py flow/design/*.v) \
-             checks/route_drc.sh checks/lvs_block.sh checks/extract_block.tcl checks/drc_magic.sh checks/drc_magic.tcl checks/drc_klayout.sh
+             checks/route_drc.sh checks/lvs_block.sh checks/extract_block.tcl checks/drc_magic.sh checks/drc_magic.tcl checks/drc_klayout.sh \
+             checks/orient_lef.tcl checks/island_stacking.tcl checks/block_cells.tcl checks/domain_cross.tcl tcl/def.tcl tcl/rows.tcl
 define block_rules
 build/block/$(1)/summary.txt: $(BLOCK_SRC) templates/$(1).tcl views/lef/$(1).lef views/lib/$(1)_tt_025C_1v80.lib \
                               $(foreach c,$(CELLS),build/$(1)/cells/$$($(1)_P)$(c).gds)

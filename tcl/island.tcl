@@ -86,7 +86,7 @@ proc ds::island_ntap {c t what net s x1 ibot} {
 # tall, one nwell space above the island) along the top edge: a cell above then sees a plain
 # row edge whatever sits there. In a lower row (ds272) there is no room for it, and the
 # cut's edges reach the top edge. (Either way a cell with an island stands in upright rows
-# only, and across VPWR from another only as its twin: docs/templates.md, "Row conventions".)
+# only, never across a rail from another: docs/templates.md, "Row conventions".)
 proc ds::island_box {t what net x0 top ibot tap} {
     lassign $tap tx thl - ty1
     set e [rule nwell_pdiff]

@@ -1,7 +1,7 @@
 # Case c-01 (issue 19): every cell in stacked rows that share both rails, as a placed block has
 # them (checks/stack_rows.tcl, built by make: build/<T>/ctx/rows_<mode>.gds), in both decks:
 #   aligned  each cell over and under itself (N, FS, N); a cell bound to upright rows (tcl/rows.tcl)
-#            with its twin across VPWR only
+#            in rows 0 and 2 only, fill in the mirrored row between (the dual block's shifter pair)
 #   fx       the same, each cell beside its own flip in x
 #   mixed    the bound cells against all the others across both rails
 #   kit      our cells in upright rows between rows of the kit's logic cells (hd for ds272, hs for

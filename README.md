@@ -65,11 +65,11 @@ level-converting lsdff_tspc_1, lspl_1 (`reports/unmet.md`).
 | folder | what |
 |---|---|
 | `templates/` | row templates as data (`ds272.tcl`, `ds333.tcl`); documented in `docs/templates.md` |
-| `tcl/` | the retargeter: `schema.tcl` (validation), `geometry.tcl` (symbolic to shapes, one `draw_*` procedure per layer group), `island.tcl` (well islands), `rows.tcl` (the row conventions a cell breaks: bound to upright rows, LEF symmetry), `retarget.tcl` (Magic painting, .mag/GDS/LEF; each .mag stamped with its template and its source's SHA-1), `rules.tcl` (rule values), `cells.tcl` (the cell manifests: lists by role), `query.tcl` |
+| `tcl/` | the retargeter: `schema.tcl` (validation), `geometry.tcl` (symbolic to shapes, one `draw_*` procedure per layer group), `island.tcl` (well islands), `rows.tcl` (the row conventions a cell breaks: bound to upright rows, LEF symmetry), `def.tcl` (the one reader of placed DEFs, and of LEF symmetry and size), `retarget.tcl` (Magic painting, .mag/GDS/LEF; each .mag stamped with its template and its source's SHA-1), `rules.tcl` (rule values), `cells.tcl` (the cell manifests: lists by role), `query.tcl` |
 | `cells/` | one folder per cell: `layout.tcl` (symbolic description), `schematic.spice` (hand-written, the LVS reference), `model.v` (behavioural Verilog, power pins under `USE_POWER_PINS`), `manifest.tcl` (role, kit counterparts, VDDL range); `docs/cell-format.md`. Adding a cell is adding a folder |
 | `views/` | committed views: `lef/<T>.lef` (ds333 with its SITE; ds272 on the kit's unithd; the contact cuts, mcon and via, in each cell's OBS, so that the router keeps its vias off the cell's own), `lib/<T>_<corner>.lib` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95; and `<corner>_vddl0v60`: the level shifters whose stated VDDL range reaches 0.60 V, characterized at VDDL 0.60 V for a near-threshold domain's crossings; and tt_025C_1v20, the two-supply block's VDDL domain at 1.20 V, only the logic cells that domain may hold); their generators `lef/make_lef.tcl`, `liberty/characterize.tcl` (with `liberty/common.tcl`: arcs, Liberty reading, the kit's grids; `liberty/sequential.tcl`: flip-flops' clock-to-Q, setup, hold, pulse widths, recovery, removal, clear; `liberty/dynamic.tcl`: pulsed latches, the pulse generator and the dynamic cells' stated limits) |
 | `sim/` | `sim.tcl`, the one simulation layer every ngspice driver uses (namespace `sim`): file helpers, the corner table (tt, ss, ff, ss_cold, tt_lv at 1.20 V, and tt/ss/ff at VDDL 0.60 V), Magic netlist clean-up, `.subckt` ports and devices, the trimmed model deck, the ngspice runner with its log check, Verilog ports and functions |
-| `checks/` | runners: DRC (`drc_magic.sh`, `drc_klayout.sh`), `extract.sh`, `lvs.sh`, `sim_vs_model.sh`, `dc_test.tcl`, `no_devices.tcl`, `pin_access.py`, `pin_access_drt.sh`, `place_array.py`, `stack_rows.tcl` with `stack_array.sh` and `kit_edge.py` (the stacked-row arrays of case c-01), `island_stacking.tcl` (the row rule on a placed DEF), `lef_vs_gds.py`, `lef_antenna.tcl`, `lef_openroad.sh`, `liberty_resim.tcl` (every Liberty entry against its own simulation), `liberty_sta.tcl`, `liberty_sanity.tcl`, `liberty_faults.tcl` (damaged Liberty copies), `compare_views.tcl`, `xor_kit.py`, `models_yosys.sh`, `domain_cross.tcl`, block sign-off; `faults.tcl` (damaged copies) |
+| `checks/` | runners: DRC (`drc_magic.sh`, `drc_klayout.sh`), `extract.sh`, `lvs.sh`, `sim_vs_model.sh`, `dc_test.tcl`, `no_devices.tcl`, `pin_access.py`, `pin_access_drt.sh`, `place_array.py`, `stack_rows.tcl` with `stack_array.sh` and `kit_edge.py` (the stacked-row arrays), `case_c01.sh` with `c01_arrays.py` and `c01_judge.tcl` (case c-01 as given, every cell, its listed misses), `island_stacking.tcl` (the row rule on a placed DEF), `orient_lef.tcl` (a placed DEF's orientations against LEF SYMMETRY and rows), `lef_vs_gds.py`, `lef_antenna.tcl`, `lef_openroad.sh`, `liberty_resim.tcl` (every Liberty entry against its own simulation), `liberty_sta.tcl`, `liberty_sanity.tcl`, `liberty_faults.tcl` (damaged Liberty copies), `compare_views.tcl`, `xor_kit.py`, `models_yosys.sh`, `domain_cross.tcl`, block sign-off; `faults.tcl` (damaged copies) |
 | `bench/` | ngspice benches: `vs_kit.tcl` (ours against the kit's cells; a gate of several inputs arc by arc), `seq_report.sh` with `seq_vs_kit.tcl` and `seq_energy.tcl` (dfxtp_1 against the kit's, reports/sequentials.md), `vs_kit_liberty.tcl` (the same from the Liberty files), `liberty_vs_kit.sh` (the characterizer on a kit cell), `shifters.tcl` (level shifters: one-session VDDL sweep, temperature, energy, static current, hold), `sequentials.tcl` (the dynamic sequentials' margins: shortest capturing pulse, longest held phase, keeper, pulse margin; `-check` proves the manifests' limits), `shifter_drafts/` (release-2 shifter schematics before layout) |
 | `flow/` | the OpenROAD blocks (`run_block.sh` with `DS_DESIGN=block|dual|gcd`: design, Yosys and OpenROAD scripts, merge and sign-off); `platform.tcl`: the flow's cell roles (tap, fills, tie, shifters, driver, dont_use, the router's no-access list) from the manifests; `design/dual.tcl` and `domains.tcl`: the two-supply block and its VDDL domain; `sta_domains.tcl`: STA across both domains; `kit_block.sh`: ORFS's gcd with our cells in the kit's rows; `kit_ref.sh`: ORFS's gcd on the kit's own platforms (the reference row of reports/block.md) |
 | `tests/` | `run.sh` (the runner), `lib.sh`, `jobs.d/` (job groups), `cases/` (our own inputs), `fixtures/` |
@@ -81,26 +81,57 @@ level-converting lsdff_tspc_1, lspl_1 (`reports/unmet.md`).
 For every cell in both templates (see the job names in `build/tests/results.txt`):
 - DRC zero errors, Magic `drc(full)` and KLayout `sky130A_mr.drc` (feol, beol, offgrid on): each
   cell between tap cells, each cell in a two-row array with itself flipped in x, all cells of a
-  template abutted in two mirrored rows, every cell inside four stacked, mirrored rows of the
-  kit's own cells (ds272: hd, ds333: hs; kit taps at the row ends, diagonal kit neighbours across
-  every rail: `checks/kit_rows.tcl`), and every cell in stacked rows that share both rails, as any
-  placer may put them (case c-01, `checks/stack_rows.tcl`; jobs `<T>.rows_*`): over and under
-  itself (rows N, FS, N) and beside its own flip in x; a cell bound to upright rows (below) with
-  its twin across VPWR, against every other cell of ours across both rails, and against the kit's
-  logic cells across both rails (a row each of nand2_1, inv_4, o21ai_1, nor2_1, a21oi_1, dfxtp_1,
-  mux2_1, buf_1 and of the kit cells nearest a row edge, upright and flipped in x in turn, then every other single-height kit logic
-  cell; hs dlygate4sd3_1 is left out, as it fails Magic's deck on its own, which a job proves).
-- Row conventions (docs/templates.md, "Row conventions"): a cell whose edges break one stands in
-  upright rows only; its LEF has `SYMMETRY Y`, no X. Such are the level shifters with a well island
+  template abutted in two mirrored rows (the cells bound to upright rows, below, stand in its
+  mirrored row too, as their mirror images: clean, but not a placement their LEF allows), every
+  cell inside four stacked, mirrored rows of the kit's own cells (ds272: hd, ds333: hs; kit taps
+  at the row ends, diagonal kit neighbours across every rail: `checks/kit_rows.tcl`), and every
+  cell in stacked rows that share both rails, as any placer keeping the LEF may put them
+  (`checks/stack_rows.tcl`; jobs `<T>.rows_aligned`, `_fx`, `_mixed`, `_kit`): a free cell over
+  and under itself (rows N, FS, N) and beside its own flip in x; a bound cell over itself two rows
+  up (rows 0 and 2, fill between: the dual block's pair), against every other cell of ours across
+  both rails, and against the kit's logic cells across both rails (a row each of nand2_1, inv_4,
+  o21ai_1, nor2_1, a21oi_1, dfxtp_1, mux2_1, buf_1 and of the kit cells nearest a row edge,
+  upright and flipped in x in turn, then every other single-height kit logic cell; hs
+  dlygate4sd3_1 is left out, as it fails Magic's deck on its own, which a job proves).
+- Case c-01 exactly as given (`tap CELL tap` in rows N, FS, N, sharing VPWR then VGND), for every
+  cell of both templates, bound cells included, in both decks (`checks/case_c01.sh`: one GDS per
+  template, each arrangement checked on its own; jobs `<T>.rows_c01.drc_magic`, `.drc_klayout`):
+  0 errors for every free cell and for ds272's ls_vbuf_lh_1, ls_vbuf_lh_2, ls_vbuf_ntv_lh_1. It
+  fails for 14 cells, all bound to upright rows: the six island shifters of each template (Magic
+  1 x nwell.2a and 2 x hvi.5, KLayout 1 x nwell.2a: two VDDL islands across VGND) and, in ds272,
+  the lvt options' lvtn (KLayout lvtn.2; ls_vbuf_lvt_lh_1/_2 fail on that alone). Those are
+  listed misses: the row "Case c-01 as given" of `reports/unmet.md` lists each cell with its
+  Magic/KLayout counts, `make check` prints a MISS line for each with its counts and rules and
+  "K listed misses" before its count, and the job fails if a cell fails that the row does not
+  list, if a listed cell is clean or its count differs from the row's, or if the row is gone
+  (fault jobs `ds272.rows_c01.fault.{listed_clean,unlisted,stale,row_gone,no_command}.drc_magic`,
+  and a damaged inv_1 in the arrangement, `<T>.rows_c01.fault.ndev_low.drc_*`).
+- Row conventions (docs/templates.md, "Row conventions"): a cell whose edges break one is bound to
+  upright rows; its LEF has `SYMMETRY Y`, no X. Such are the level shifters with a well island
   (ls_conv_lh_1, ls_rcc_lh_1, ls_dcl_lh_1 and their lvt options) in both templates, and in ds272
   every other shifter too (hvtp cut round their standard-Vt PMOS, lvtn 0.055 um from VGND). No row
   has room for a well island that could face another across VGND (ds272 would need 0.635 + 0.84 +
-  1.27 + 0.19 = 2.935 um for the island alone; ds333, with the strip over its cut, 3.395 um): two of
-  them in rows N, FS, N (case c-01 as issue 19 gives it) are not clean, and not a placement the LEF
-  allows. OpenROAD's own placers keep them in upright rows (jobs `<T>.stacking.placer`, with a
-  fault LEF claiming X symmetry caught); `checks/island_stacking.tcl` judges every placed block,
-  across both rails; the one adjacency it accepts is the block flows' twin (the same cell at the
-  same x across VPWR, clean).
+  1.27 + 0.19 = 2.935 um for the island alone; ds333, with the strip over its cut, 3.395 um): case
+  c-01 is not clean for them (above), and not a placement their LEF allows. Every placement of
+  ours keeps the LEF: OpenROAD's own placers keep them in upright rows (jobs `<T>.stacking.placer`,
+  with a fault LEF claiming X symmetry caught), and both block flows stand every shifter N in an
+  upright row (ds_dual: a pair at one x in shelf rows 0 and 2, fill between; the test block: one
+  in every other row). Every DEF the flows write (test block, ds_dual, gcd, ORFS's gcd in the
+  kit's rows) and the placer jobs' pass `checks/orient_lef.tcl` (each component in an orientation
+  its LEF SYMMETRY allows and in its row's orientation; OpenROAD's check_placement compares
+  neither; a bound shifter turned FS where it stands, one moved FS into the mirrored row above,
+  and a tap turned FS in an upright row are caught: jobs `block.dual.<T>.fault.*.orient`) and
+  `checks/island_stacking.tcl` (bound cells, known from the cell sources, N or FN only, none
+  closer than 1.65 um in x to another in an adjacent row; no exception). Every check that reads
+  a placed DEF (those two, `checks/block_cells.tcl`, `flow/kit_neighbours.tcl`) reads it with
+  `tcl/def.tcl`: statements from `-` to `;`, any `+ SOURCE`, `WEIGHT`, `REGION`, `PROPERTY`,
+  `HALO` ... in any order, the count checked against `COMPONENTS n ;`; an unreadable statement,
+  a missing placement, a count mismatch or a cut-short section fails the check (jobs
+  `block.dual.ds272.fault.{truncate,count,garble,unplaced}.<check>`, and the stacking cases
+  `<T>.stacking.*`, one with DEF attributes before the placement). Case c-04: the routed ds_dual
+  DEF with a shifter moved FS across VPWR from its pair (a), the same with `+ SOURCE USER` on that
+  line (b: fails with the same faults as a) and with `+ SOURCE USER` on every bound component (c:
+  every bound component judged), jobs `<T>.stacking.c04_{a,b,c}`.
 - LVS match (netgen, kit setup) against the hand-written schematic with the template's devices
   (`ds_nfet`/`ds_pfet` resolved by `tcl/schematic.tcl`); tap: its stated shorts; fill:
   no element at all; conb_1: its two resistors.
@@ -148,8 +179,9 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
   every row cell of the library, one instance or more of each, generated from the cell manifests (a new
   cell folder joins it with no other edit): a VDDL band (an OpenROAD voltage domain; its cells' VPWR and
   VPB on VDDL, its own VDDL grid) holding an 8-bit adder and every logic cell, each of its 22 outputs
-  leaving through a buf_4 and a level shifter, every shifter cell in one pair (fed VDDL by a met3 stub
-  per pair from the band, never by the shared rails); the VPWR core holding every sequential cell
+  leaving through a buf_4 and a level shifter, every shifter cell in one pair (both upright, at one x
+  in the shelf's rows 0 and 2, fill between; fed VDDL by a met3 stub per pair from the band, never by
+  the shared rails); the VPWR core holding every sequential cell
   (dfxtp_1, dfrtp_1 with its clear from a reset register, dfxtp_tspc_1/_2, plat_1/_2 each on a
   pulsegen_1 of its own) and a register ring of dfxtp_1, clocked through a clock tree of clkbuf_1/clkbuf_4
   (CTS), conb_1 by synthesis, taps and fills by the flow. Gates: every row cell's master is in the routed
@@ -195,7 +227,9 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
 - The tree: every manifest is valid and damaged ones are rejected naming the cell and field; a
   fresh parallel build makes every cell and view (in CI the check's own first build, which starts from an empty tree; elsewhere a copy of the tree built with `make -j$(nproc)`); a copy of `cells/inv_1/` under a new name
   goes through retarget, DRC, LVS, simulation, LEF and Liberty with no other file edited.
-- At its end `make check` prints `reports/unmet.md`, then `N passed, N failed`.
+- At its end `make check` prints `reports/unmet.md`, then the listed misses (a MISS line each, from
+  the jobs that passed with them: case c-01's failing cells, as the unmet row lists them) and
+  "K listed misses", then `N passed, N failed`.
 
 ## Reports
 `make reports/vs_kit.md reports/pin_access.md reports/block.md reports/gcd_synth.md reports/faults.md` (faults after a

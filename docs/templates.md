@@ -163,35 +163,59 @@ the lvt NMOS cannot start higher without losing their width (ndev.yhi 0.885 is f
 contacts above).
 
 **What holds instead.** Such a cell is *bound to upright rows*: its LEF has `SYMMETRY Y` (no X), so
-a placer may stand it in N rows only (and flip it in x), and two N rows never touch. Across both
-of its rails then stand only cells that keep the conventions, and a bound cell is clean against
-those: `make check` jobs <T>.rows_mixed (every bound cell against every other cell of ours across
-both rails) and <T>.rows_kit (against the kit's logic cells: a row of each of hd/hs nand2_1,
-inv_4, o21ai_1, nor2_1, a21oi_1, dfxtp_1, mux2_1, buf_1 and of the kit cells whose diffusion or
-implants come nearest a row edge (`checks/kit_edge.py`), each upright and flipped in x in turn,
-then every other single-height kit logic cell (hs dlygate4sd3_1 aside: it fails Magic's deck on
-its own, job ds333.rows_kit.skip.dlygate4sd3_1), each row between
-two rows of ours, so across VGND and VPWR). OpenROAD's placers honour it (job <T>.stacking.placer:
-global and detailed placement of eight of each bound cell put them all in N rows; with the LEF
-claiming X symmetry, job <T>.stacking.fault.placer_xy, they stand in mirrored rows across rails
-from each other and are caught). Case c-01's arrangement (the same cell in rows N, FS, N) is not
-clean for these cells and is not a placement the LEF allows.
+a placer may stand it in N rows only (and flip it in x: FN), and two N rows never touch. Across
+both of its rails then stand only cells that keep the conventions, and a bound cell is clean
+against those: `make check` jobs <T>.rows_mixed (every bound cell against every other cell of ours
+across both rails) and <T>.rows_kit (against the kit's logic cells: a row of each of hd/hs
+nand2_1, inv_4, o21ai_1, nor2_1, a21oi_1, dfxtp_1, mux2_1, buf_1 and of the kit cells whose
+diffusion or implants come nearest a row edge (`checks/kit_edge.py`), each upright and flipped
+in x in turn, then every other single-height kit logic cell (hs dlygate4sd3_1 aside: it fails
+Magic's deck on its own, job ds333.rows_kit.skip.dlygate4sd3_1), each row between two rows of
+ours, so across VGND and VPWR). OpenROAD's placers honour it (job <T>.stacking.placer: global and
+detailed placement of eight of each bound cell put them all in N rows; with the LEF claiming X
+symmetry, job <T>.stacking.fault.placer_xy, they stand in mirrored rows across rails from each
+other and are caught).
 
-The one exception, made on purpose by the block flows (flow/vddl.tcl, flow/domains.tcl): a bound
-cell's **twin**, the same cell at the same x in the mirrored row above, sharing its VPWR rail,
-flipped in y only (N with FS, FN with S): the two are mirror images, clean in both decks (jobs
-<T>.rows_aligned, <T>.rows_fx, rows 0-1). Nothing bound may stand across the twin's VGND rail.
-Twin pairs may stand side by side (the flows do): each pair is mirror-symmetric about its VPWR
-rail, so two pairs show each other at that rail what two bound cells show each other side by
-side in one upright row (the all_abut array holds every cell so, twice, sharing VPWR).
-`checks/island_stacking.tcl` judges a placed DEF by these rules, across both rails (a bound cell
-in a mirrored row that is no twin, or two bound cells in adjacent rows closer in x than 1.27 +
-2 x 0.19 that are neither twins nor, across VPWR, members of two twin pairs, fail); the block
-flow runs it after routing.
+There is no exception: the block flows keep to the LEF too. flow/domains.tcl (the two-supply
+block ds_dual) stands each shifter pair at one x in two upright rows, shelf rows 0 and 2, with
+fill only over the pair in the mirrored row 1 between them, one met3 stub joining both VDDL pins
+to the VDDL band; flow/vddl.tcl (the test block) stands its shifters one in every other row,
+all upright. (Until issue 28 both flows stood a pair's second cell FS in the mirrored row above
+the first, a "twin" its LEF forbids.) Two checks run on every DEF the flows write (the test
+block, ds_dual and gcd: flow/run_block.sh; ORFS's gcd with our cells in the kit's rows:
+flow/kit_block.sh; the placer jobs): `checks/orient_lef.tcl`, every component in an
+orientation its master's LEF SYMMETRY allows (FS needs X, FN Y, S both) and in its row's
+orientation (N or FN in an N row, FS or S in an FS row), which OpenROAD's check_placement does
+not compare; and `checks/island_stacking.tcl`, which finds the bound cells from the cell sources
+(`tcl/rows.tcl`, not the LEF, so a LEF claiming X symmetry does not hide one): each must stand
+N or FN, and no two bound cells in adjacent rows may come closer in x than 1.27 + 2 x 0.19.
+Both read the DEF with `tcl/def.tcl`, the one reader of placed DEFs (block_cells.tcl and
+flow/kit_neighbours.tcl use it too): statements from `-` to `;`, any `+ SOURCE`, `WEIGHT`,
+`REGION`, `PROPERTY`, `HALO` ... before or after the placement, the count checked against
+`COMPONENTS n ;`; a statement it cannot read, a component without a placement or a cut-short
+section fails the check (jobs block.dual.<T>.fault.turn_fs.orient, .fs_row.orient,
+.free_fs.orient, .turn_fs.stacking; block.dual.ds272.fault.{truncate,count,garble,unplaced}.*
+for each of the four; case c-04, jobs <T>.stacking.c04_{a,b,c}).
+
+Case c-01 exactly as given (`tap CELL tap` in rows N, FS, N, sharing VPWR then VGND) is run for
+every cell of both templates, bound cells included (`checks/case_c01.sh`, jobs
+<T>.rows_c01.drc_magic and .drc_klayout). It is clean for every free cell and for ds272's
+ls_vbuf_lh_1, ls_vbuf_lh_2 and ls_vbuf_ntv_lh_1 (their hvtp pieces meet at the same x); it fails
+for the island cells of both templates (two VDDL islands 0.41 um apart across VGND: Magic
+nwell.2a and hvi.5, KLayout nwell.2a) and ds272's lvt shifters (lvtn.2): a placement their LEF
+does not allow, each a listed miss, a row of reports/unmet.md with its counts, which the jobs
+compare with what they measure.
+
+The arrays that hold bound cells as a placer may place them: <T>.rows_aligned and <T>.rows_fx
+put a bound cell in rows 0 and 2 (upright, the same x) with fill in the mirrored row 1 between
+(the dual block's shifter pair); rows_mixed and rows_kit above. The all_abut array (every cell
+of a template abutted in two rows, the second mirrored) still holds the bound cells in its
+mirrored row too, as their mirror images across VPWR: clean in both decks, but a placement their
+LEF forbids, kept only as proof of side-by-side abutment.
 
 Every other cell is free: `make check` jobs <T>.rows_aligned and <T>.rows_fx stack each cell
-over and under itself (N, FS, N) and beside its own flip in x, <T>.rows_kit puts it between the
-kit's rows; both decks report 0.
+over and under itself (N, FS, N) and beside its own flip in x, <T>.rows_c01 does so between two
+taps (case c-01 as given), <T>.rows_kit puts it between the kit's rows; both decks report 0.
 
 Wires and metal pins use named heights: n = ndev.ylo + 0.30, p = pdev.yhi - 0.30 (one met1 space
 clear of the rails' met1), pc = pc_y, l and u halfway between, and nx = ndev.ylo + 0.565,
