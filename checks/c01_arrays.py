@@ -17,7 +17,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from place_array import lef_sizes, place_rows  # noqa: E402
+from place_array import lef_sizes, place_rows, read_layout, write_top  # noqa: E402
 
 GAP = 20.0   # um between arrangements: far beyond every rule distance of both decks
 
@@ -33,10 +33,7 @@ def main():
     ap.add_argument("--lef", action="append", required=True)
     a = ap.parse_args()
     sizes = lef_sizes(a.lef)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    for g in a.gds:
-        layout.read(g)
+    layout = read_layout(a.gds)
     p = a.prefix
     arr = []
     for c in a.cells:
@@ -51,10 +48,7 @@ def main():
     for cell in arr:
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(0.0, y)))
         y += 3 * a.height + GAP
-    for c in list(layout.top_cells()):
-        if c.cell_index() != top.cell_index():
-            c.prune_cell()
-    layout.write(a.out)
+    write_top(layout, top, a.out)
 
 
 if __name__ == "__main__":

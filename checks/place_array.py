@@ -30,6 +30,23 @@ def lef_sizes(paths):
     return sizes
 
 
+def read_layout(gds):
+    """One layout (1 nm database unit) holding every cell of the GDS files."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for g in gds:
+        layout.read(g)
+    return layout
+
+
+def write_top(layout, top, out):
+    """Write out only what TOP uses: other top cells from the inputs would confuse the DRC decks."""
+    for c in list(layout.top_cells()):
+        if c.cell_index() != top.cell_index():
+            c.prune_cell()
+    layout.write(out)
+
+
 def place_rows(layout, top, rows, sizes, H):
     """Each ROW (a string of CELL[:fx]) into cell top, abutted, rows stacked as in a block."""
     for r, row in enumerate(rows):
@@ -66,18 +83,10 @@ def main():
     ap.add_argument("--lef", action="append", required=True)
     a = ap.parse_args()
 
-    sizes = lef_sizes(a.lef)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    for g in a.gds:
-        layout.read(g)
+    layout = read_layout(a.gds)
     top = layout.create_cell(a.top)
-    place_rows(layout, top, a.rows, sizes, a.height)
-    # Keep only what TOP uses: other top cells from the inputs would confuse the DRC decks.
-    for c in list(layout.top_cells()):
-        if c.cell_index() != top.cell_index():
-            c.prune_cell()
-    layout.write(a.out)
+    place_rows(layout, top, a.rows, lef_sizes(a.lef), a.height)
+    write_top(layout, top, a.out)
 
 
 if __name__ == "__main__":
