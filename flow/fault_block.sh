@@ -9,7 +9,7 @@
 #        moved into the mirrored row above, FS as that row), free_fs (ls_0's tap cell, free to
 #        stand in any row, turned FS in its upright row) | truncate, count, garble, unplaced (the COMPONENTS
 #        section garbled: cut short, its count one off, a placement point without its y, a
-#        placement removed: flow/damage.py)
+#        placement removed: flow/damage.py) | garbled (those four in turn, each must be caught)
 # CHECK: drc_magic | drc_klayout | lvs | route | domain_cross (checks/domain_cross.tcl)
 #        | block_cells (checks/block_cells.tcl) | orient (checks/orient_lef.tcl) | stacking
 #        (checks/island_stacking.tcl) | kit_neighbours (flow/kit_neighbours.tcl)
@@ -50,6 +50,12 @@ pat() {  # FAULT CHECK
         *) echo "no expectation for fault $1 by $2" >&2; exit 2 ;;
     esac
 }
+# garbled: each of the four garbled COMPONENTS sections in turn, each of which CHECK must fail on.
+if [ "$f" = garbled ]; then
+    bad=0
+    for g in truncate count garble unplaced; do "$0" "$t" $g "$c" || bad=1; done
+    exit $bad
+fi
 want=$(pat "$f" "$c") || exit 2
 rm -rf "$d"; mkdir -p "$d"
 

@@ -35,13 +35,11 @@ for t in $TEMPLATES; do
 done
 # Every check that reads a placed DEF (tcl/def.tcl) fails on a garbled one (issue 29): the routed
 # two-supply DEF with its COMPONENTS section cut short, its count one off, a placement point
-# without its y, a placement removed (flow/damage.py). The reader is one for all templates: the
-# first template's block.
+# without its y, a placement removed (flow/damage.py), the four in one job per check. The
+# reader is one for all templates: the first template's block.
 t0=${TEMPLATES%% *}
-for f in truncate count garble unplaced; do
-    for c in orient stacking block_cells kit_neighbours; do
-        job "block.dual.$t0.fault.$f.$c" BLOCK_REF=$J DS_DESIGN=dual flow/fault_block.sh $t0 $f $c
-    done
+for c in orient stacking block_cells kit_neighbours; do
+    job "block.dual.$t0.fault.garbled.$c" BLOCK_REF=$J DS_DESIGN=dual flow/fault_block.sh $t0 garbled $c
 done
 # ORFS's gcd (a design none of us wrote) on our cells alone (DS_DESIGN=gcd: its 35 flip-flops on
 # dfxtp_1, CTS from our clkbuf cells), signed off as the test block; about 2 min each.

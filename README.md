@@ -127,8 +127,9 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
   `tcl/def.tcl`: statements from `-` to `;`, any `+ SOURCE`, `WEIGHT`, `REGION`, `PROPERTY`,
   `HALO` ... in any order, the count checked against `COMPONENTS n ;`; an unreadable statement,
   a missing placement, a count mismatch or a cut-short section fails the check (jobs
-  `block.dual.ds272.fault.{truncate,count,garble,unplaced}.<check>`, and the stacking cases
-  `<T>.stacking.*`, one with DEF attributes before the placement). Case c-04: the routed ds_dual
+  `block.dual.ds272.fault.garbled.<check>`, the routed ds_dual DEF cut short, with its count one
+  off, a placement point without its y and a placement removed, each caught; and the stacking
+  cases `<T>.stacking.*`, one with DEF attributes before the placement). Case c-04: the routed ds_dual
   DEF with a shifter moved FS across VPWR from its pair (a), the same with `+ SOURCE USER` on that
   line (b: fails with the same faults as a) and with `+ SOURCE USER` on every bound component (c:
   every bound component judged), jobs `<T>.stacking.c04_{a,b,c}`.

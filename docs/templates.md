@@ -194,7 +194,7 @@ flow/kit_neighbours.tcl use it too): statements from `-` to `;`, any `+ SOURCE`,
 `REGION`, `PROPERTY`, `HALO` ... before or after the placement, the count checked against
 `COMPONENTS n ;`; a statement it cannot read, a component without a placement or a cut-short
 section fails the check (jobs block.dual.<T>.fault.turn_fs.orient, .fs_row.orient,
-.free_fs.orient, .turn_fs.stacking; block.dual.ds272.fault.{truncate,count,garble,unplaced}.*
+.free_fs.orient, .turn_fs.stacking; block.dual.ds272.fault.garbled.<check>
 for each of the four; case c-04, jobs <T>.stacking.c04_{a,b,c}).
 
 Case c-01 exactly as given (`tap CELL tap` in rows N, FS, N, sharing VPWR then VGND) is run for
