@@ -22,7 +22,8 @@ TAP         := $(shell tclsh tcl/cells.tcl tap)
 ifeq ($(strip $(CELLS)),)
 $(error no cells: tclsh tcl/cells.tcl list failed)
 endif
-RETARGETER  := $(filter-out tcl/cells.tcl,$(wildcard tcl/*.tcl))
+# (tcl/def.tcl, the reader of placed DEFs, paints nothing: editing it rebuilds no cell)
+RETARGETER  := $(filter-out tcl/cells.tcl tcl/def.tcl,$(wildcard tcl/*.tcl))
 # The stacked-row arrays of case c-01 (rows_<mode>.gds)
 STACK_SRC   := checks/stack_array.sh checks/stack_rows.tcl checks/place_array.py
 REFS_SRC    ?= ../shared/refs
