@@ -47,8 +47,9 @@ b)  make_a
     exit $bad ;;
 c)  DAMAGE_MASTERS="$bound" $PYTHON flow/damage.py source_user "$def" "$d/c.def" || exit 2
     # the bound components, counted from the DEF's text (one statement a line, as OpenROAD writes it)
-    n=$(awk -v b=" $bound " '$1 == "-" && index(b, " " $3 " ") { n++ } END { print n + 0 }' "$def")
-    nc=$(awk -v b=" $bound " '$1 == "-" && index(b, " " $3 " ") && / \+ SOURCE USER \+ / { n++ } END { print n + 0 }' "$d/c.def")
+    inbound='/^COMPONENTS / { c = 1 } /^END COMPONENTS/ { c = 0 } c && $1 == "-" && $3 != "" && index(b, " " $3 " ")'
+    n=$(awk -v b=" $bound " "$inbound"' { n++ } END { print n + 0 }' "$def")
+    nc=$(awk -v b=" $bound " "$inbound"' && / \+ SOURCE USER \+ / { n++ } END { print n + 0 }' "$d/c.def")
     [ "$n" -gt 0 ] && [ "$nc" -eq "$n" ] || { echo "ERROR: $n bound components in the DEF, $nc with + SOURCE USER in c"; exit 2; }
     r0=$(stack "$def") || { echo "the unedited DEF fails: $r0"; exit 1; }
     r=$(stack "$d/c.def"); rc=$?
