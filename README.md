@@ -23,7 +23,7 @@ schematic), post-extraction ngspice against a Verilog model, and pin access.
 
 Everything runs on the tools already on the machine (below) and the kit in `$PDK_ROOT`
 (default `/opt/pdk`); no package is installed. `make check` runs `make` first. Use
-`make -j$(nproc)`; `.ci/run` runs `make -j$(nproc) check`: on 8 cores about 45 minutes of building (most of it Liberty: 330 cell characterizations) and 13 of tests, before the stacked-row arrays of case c-01 (issue 19) added 49 jobs of about 17 CPU-minutes summed (1032 s on a loaded 4-job run: about 2 more minutes on 8 cores).
+`make -j$(nproc)`; `.ci/run` runs `make -j$(nproc) check`: on 8 cores about 45 minutes of building (most of it Liberty: 330 cell characterizations) and 13 of tests, before the stacked-row arrays of case c-01 (issue 19) added 49 jobs of about 17 CPU-minutes summed (1032 s on a loaded 4-job run: about 2 more minutes on 8 cores); issues 28 and 29 added 39 jobs of 65 CPU-seconds summed (case c-01 as given, `<T>.rows_c01.*`: 4 jobs of 6-9 s and 4 faults of 2-6 s; the DEF-check faults and case c-04 0.1-2 s each, after the routed base the other block.dual faults share) and took 4 away.
 
 ## Cells, each in both rows
 
