@@ -174,7 +174,7 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
 - Device flavours and lengths from the format to LVS (an lvt PMOS at L 0.35, `tests/cases/flavour_inv`).
 - No cell equals a kit cell (XOR of diff, tap, poly, li1, met1 against every sky130_fd_sc_hd cell).
 - The test block (`flow/design/block.v`: buf_1, inv_1, inv_2, buf_4, inv_4, conb_1 and two
-  ls_conv_lh_1 fed VDDL on a met2 stripe of its own, with taps and fills) routes on both row heights
+  ls_conv_lh_1 fed VDDL on a met2 stripe of its own, both upright, two rows apart, with taps and fills) routes on both row heights
   with 0 DRC and passes merged-GDS DRC and LVS.
 - The two-supply block ds_dual (`flow/design/dual.tcl`, `flow/domains.tcl`) on both row heights holds
   every row cell of the library, one instance or more of each, generated from the cell manifests (a new

@@ -15,7 +15,7 @@ them within a table with care.
 
 `flow/design/block.v`: a 32-bit bus through 16 repeater stages with bit permutations (buf_1, inv_1, inv_2,
 buf_4, inv_4), 8 tie outputs (conb_1) and two level shifters ls_conv_lh_1 fed by VDDL on a met2 stripe of its
-own (`flow/vddl.tcl`); combinational, timed against a virtual clock. Every other cell is in ds_dual (below).
+own, both upright, two rows apart (`flow/vddl.tcl`); combinational, timed against a virtual clock. Every other cell is in ds_dual (below).
 
 | | ds272 (2.72 um rows) | ds333 (3.33 um rows) |
 |---|---|---|
@@ -63,8 +63,8 @@ of every sequential cell (each pulsed latch with a pulse generator of its own, t
 register taken on the falling clock edge), a 4-bit register ring of the plain flip-flop, the tie, and a clock
 tree from clkbuf_1/clkbuf_4 by OpenROAD's CTS; taps and fills by the flow. `flow/domains.tcl`: the VDDL band (an
 OpenROAD voltage domain over the bottom rows, fenced; its VPWR/VPB on VDDL; VDDL/VGND followpins and met4
-straps, VDDL pin on met4), two gap rows, the shelf (the shifters in pairs, one met3 stub per pair from both
-VDDL pins to the band's top VDDL rail), the VPWR core rows (VPWR/VGND grid, pins on met5); VGND joined
+straps, VDDL pin on met4), two gap rows, the shelf (the shifters in pairs, each pair at one x in two upright
+rows with fill between, one met3 stub per pair from both VDDL pins to the band's top VDDL rail), the VPWR core rows (VPWR/VGND grid, pins on met5); VGND joined
 across the gap by met2 bars. Domain STA: `flow/sta_domains.tcl` (the VDDL cells on the tt_lv Liberty,
 1.20 V, `build/views/lib/<T>_tt_025C_1v20.lib`; the rest at 1.80 V) on the global-route SPEF.
 Cells left out would be those the router cannot reach (`flow/platform.tcl` no_access, empty; a row of reports/unmet.md each).
