@@ -11,9 +11,12 @@
 #          leakage); HI must be within TIE_TOL (10 mV) of VPWR and LO within 10 mV of VGND.
 # Prints "DC <mode> SUBCKT CORNER: ok|FAIL (...)" and exits 0 only on ok; any missing number,
 # port or ngspice error is a failure.
+#   tclsh checks/dc_test.tcl limits   prints the limits (LEAK_MAX TIE_LOAD TIE_TOL, a dict), so that
+#                                     the damages just past and inside them (checks/dc_faults.tcl) use these.
 set LEAK_MAX 1e-9
 set TIE_LOAD 100e-6
 set TIE_TOL  10e-3
+if {$argv eq "limits"} { puts [list LEAK_MAX $LEAK_MAX TIE_LOAD $TIE_LOAD TIE_TOL $TIE_TOL]; exit 0 }
 source [file join [file dirname [file normalize [info script]]] .. sim sim.tcl]
 
 lassign $argv MODE NET SUB CORNER OUT
@@ -58,11 +61,11 @@ foreach k [expr {$MODE eq "tie" ? {i_vdd v_hi v_lo} : {i_vdd}}] {
     if {![info exists R($k)] || ![string is double -strict $R($k)]} { die "no value for $k (see $OUT/ngspice.log)" }
 }
 if {$MODE eq "rails"} {
-    set msg [format "I(VDD) %.3g A, limit %.3g A" $R(i_vdd) $LEAK_MAX]
+    set msg [format "I(VDD) %.4g A, limit %.3g A" $R(i_vdd) $LEAK_MAX]
     if {abs($R(i_vdd)) >= $LEAK_MAX} { die $msg }
 } else {
     set dh [expr {$vdd - $R(v_hi)}]; set dl $R(v_lo)
-    set msg [format "HI %.2f mV below VPWR, LO %.2f mV above VGND at %g A, limit %g mV" [expr {$dh*1e3}] [expr {$dl*1e3}] $TIE_LOAD [expr {$TIE_TOL*1e3}]]
+    set msg [format "HI %.3f mV below VPWR, LO %.3f mV above VGND at %g A, limit %g mV" [expr {$dh*1e3}] [expr {$dl*1e3}] $TIE_LOAD [expr {$TIE_TOL*1e3}]]
     if {$dh >= $TIE_TOL || $dl >= $TIE_TOL || $dh < 0 || $dl < 0} { die $msg }
 }
 puts "DC $MODE $SUB $CORNER: ok ($msg)"

@@ -1,6 +1,8 @@
 # Test helpers sourced by the job scripts of tests/run.sh.
 : "${PDK_ROOT:=/opt/pdk}"; export PDK_ROOT
 PYTHON=${PYTHON:-python3}
+# The minimum of hit points per signal pin (README: "Pin access >= 2 hit points").
+PIN_ACCESS_MIN=2
 MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 
 q() { tclsh tcl/query.tcl "$@"; }
@@ -64,7 +66,7 @@ fault_pin_access() {  # TEMPLATE CELL FAULT
     local t=$1 c=$2 f=$3 p; p=$(q templates/$t.tcl prefix)
     local out; out=$(build_fault $t $c $f) || { echo "$out"; exit 2; }
     expect_caught "$f by pin access" "FAIL \(minimum" \
-        $PYTHON checks/pin_access.py $out/cells/$p$c.gds $p$c $(tracks $t) 2 $(tclsh tests/signal_pins.tcl cells/$c/layout.tcl)
+        $PYTHON checks/pin_access.py $out/cells/$p$c.gds $p$c $(tracks $t) $PIN_ACCESS_MIN $(tclsh tests/signal_pins.tcl cells/$c/layout.tcl)
 }
 
 fault_pin_access_drt() {  # TEMPLATE CELL FAULT PIN: the router must find no access point on PIN
@@ -177,4 +179,74 @@ expect_passes() {
     echo "$out"
     if [ $rc -eq 0 ] && grep -Eq "$pat" <<< "$out"; then echo "passes, as it must: $what"; return 0; fi
     echo "REPORTED, but inside the tolerance: $what (exit $rc)"; return 1
+}
+
+# ---- Just past and just inside a gate's limit (issue 31): EXPECT caught (the check must fail on
+# the damaged copy with its own failure line) or passes (a damage inside the limit: it must pass).
+expect_case() {  # EXPECT DESCRIPTION CAUGHT-PATTERN PASS-PATTERN COMMAND...
+    local e=$1 what=$2 cp=$3 pp=$4; shift 4
+    if [ "$e" = caught ]; then expect_caught "$what" "$cp" "$@"; else expect_passes "$what" "$pp" "$@"; fi
+}
+
+# pin_hits_case EXPECT TEMPLATE CELL PIN N: a copy of the built cell with PIN cut down to exactly N
+# of its hit points (checks/pin_access_faults.py), then the pin-access check of every signal pin.
+pin_hits_case() {
+    local e=$1 t=$2 c=$3 pin=$4 n=$5 p; p=$(q templates/$t.tcl prefix)
+    local out=build/faults/$t/$c.pin_hits_$pin$n; rm -rf $out; mkdir -p $out
+    $PYTHON checks/pin_access_faults.py build/$t/cells/$p$c.gds $p$c $(tracks $t) $pin $n $out/$p$c.gds || exit 2
+    expect_case $e "$c $pin with $n hit points" "PINACCESS $p$c $pin: $n hit points FAIL \(minimum" "PINACCESS $p$c $pin: $n hit points ok" \
+        $PYTHON checks/pin_access.py $out/$p$c.gds $p$c $(tracks $t) $PIN_ACCESS_MIN $(tclsh tests/signal_pins.tcl cells/$c/layout.tcl)
+}
+
+# dc_case EXPECT tie|rails TEMPLATE CELL SIDE FACTOR CORNER: a copy of the cell's extracted netlist
+# at FACTOR x the DC test's limit, sized from the clean cell measured now (checks/dc_faults.tcl:
+# tie, SIDE HI or LO: a resistor in series with the port; rails, SIDE -: one across the rails).
+dc_case() {
+    local e=$1 m=$2 t=$3 c=$4 side=$5 f=$6 corner=$7 p; p=$(q templates/$t.tcl prefix)
+    local out=build/faults/$t/$c.dc_${m}_$side$f; rm -rf $out; mkdir -p $out
+    tclsh checks/dc_faults.tcl $m $side $f build/$t/ext/$p$c.spice $p$c $corner $out/$p$c.spice $out/make || exit 2
+    local sd=" $side"; [ "$side" = - ] && sd=
+    expect_case $e "$c $m$sd at $f x the limit by the DC test" "DC $m $p$c $corner: FAIL .*limit" "DC $m $p$c $corner: ok" \
+        tclsh checks/dc_test.tcl $m $out/$p$c.spice $p$c $corner $out/chk
+}
+
+# lvs_sch_case EXPECT TEMPLATE CELL KIND ARGS..: a copy of the cell's schematic for TEMPLATE damaged
+# by checks/view_faults.tcl (ports P1 P2: two ports swapped on its .subckt line alone; scale DEVICE
+# w|l FACTOR: one device, with any fingers netgen merges with it), LVS'd against the clean extraction.
+lvs_sch_case() {
+    local e=$1 t=$2 c=$3 k=$4 p; shift 4; p=$(q templates/$t.tcl prefix)
+    local out=build/faults/$t/$c.sch_$k.$(IFS=_; echo "$*"); rm -rf $out; mkdir -p $out
+    local a=("$@"); [ $k = ports ] && a=($c "$@")
+    tclsh checks/view_faults.tcl $k build/$t/sch/$c.spice $out/$c.spice "${a[@]}" || exit 2
+    local pat="LVS $p$c: FAIL .*[Pp]roperty errors"; [ $k = ports ] && pat="LVS $p$c: FAIL \(port order"
+    expect_case $e "$c schematic $k $* by LVS" "$pat" "LVS $p$c: match" \
+        checks/lvs.sh build/$t/ext/$p$c.spice $p$c $out/$c.spice $c $out/lvs.rpt
+}
+
+# parity_case EXPECT FIGURE FACTOR CELL LEAKMAX: checks/kit_parity.tcl (ds272 against hd) on the
+# vs_kit bench's results for CELL, measured now, with one figure of ours set to FACTOR x hd's
+# (delay: tplh and tphl; leakage: every leak* figure; area: our MACRO's SIZE in a copy of the LEF
+# view made hd's, its width x FACTOR) and the others inside their limits (delay 0.99x, leakage
+# 1.00x hd's, area hd's). LEAKMAX: the leakage limit the parity job states.
+parity_case() {
+    local e=$1 fig=$2 f=$3 c=$4 lmax=$5 d=build/tests/vs_kit/parity_$2_$3
+    local hdlef=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+    rm -rf $d; mkdir -p $d
+    tclsh bench/vs_kit.tcl -templates ds272 -out $d/run $c > $d/report.md || { echo "ERROR: the bench failed on $c"; exit 2; }
+    local sd=0.99 sl=1.0 sa=1.0
+    case $fig in delay) sd=$f ;; leakage) sl=$f ;; area) sa=$f ;; *) echo "ERROR: figure $fig"; exit 2 ;; esac
+    awk -F'\t' -v OFS='\t' -v sd=$sd -v sl=$sl 'NR == FNR { if ($3 == "kit") k[$1 FS $2 FS $4] = $5; next }
+        $3 == "ds272" && $4 ~ /^(tplh|tphl)$/ { $5 = sprintf("%.10g", k[$1 FS $2 FS $4] * sd); n++ }
+        $3 == "ds272" && $4 ~ /^leak/ && (($1 FS $2 FS $4) in k) { $5 = sprintf("%.10g", k[$1 FS $2 FS $4] * sl); n++ }
+        { print } END { if (!n) exit 1 }' $d/run/results.tsv $d/run/results.tsv > $d/results.tsv \
+        || { echo "ERROR: no figure of ds272 $c to set"; exit 2; }
+    local w h; read -r w h < <(awk -v m=sky130_fd_sc_hd__$c '$1 == "MACRO" { in_m = ($2 == m) } in_m && $1 == "SIZE" { print $2, $4; exit }' $hdlef)
+    [ -n "$h" ] || { echo "ERROR: no SIZE of $c in hd's LEF"; exit 2; }
+    awk -v m=ds272__$c -v s="$(awk -v w=$w -v h=$h -v f=$sa 'BEGIN { printf "SIZE %.3f BY %.3f ;", w * f, h }')" \
+        '$1 == "MACRO" { in_m = ($2 == m) } in_m && $1 == "SIZE" { sub(/SIZE.*/, s); n++ } { print } END { if (n != 1) exit 1 }' \
+        build/views/lef/ds272.lef > $d/ds272.lef || { echo "ERROR: no MACRO ds272__$c in the LEF view"; exit 2; }
+    echo "ds272 $c: $fig x$f of hd's (delays ${sd}x, leakage ${sl}x, width ${sa}x hd's $w um)"
+    local pat; case $fig in delay) pat="MISSED: $c (tt|ss) mean delay" ;; leakage) pat="MISSED: $c (tt|ss) leakage" ;; area) pat="MISSED: $c area" ;; esac
+    expect_case $e "$c $fig x$f of hd's by kit parity" "$pat" "KIT_PARITY ds272: PASS" \
+        tclsh checks/kit_parity.tcl $d/results.tsv ds272 $d/ds272.lef $hdlef ds272__ sky130_fd_sc_hd__ $lmax $c
 }

@@ -30,7 +30,7 @@ for t in $TEMPLATES; do
         job "$t.$c.lvs" checks/lvs.sh $b/ext/$p$c.spice $p$c $b/sch/$c.spice $c $L/$t.$c.lvs.rpt
     done
     for c in $LOGIC_CELLS $SHIFTER_CELLS $SEQ_CELLS $TIE_CELLS; do
-        job "$t.$c.pin_access" $PYTHON checks/pin_access.py $b/cells/$p$c.gds $p$c \$\(tracks $t\) 2 $(tclsh tests/signal_pins.tcl cells/$c/layout.tcl)
+        job "$t.$c.pin_access" $PYTHON checks/pin_access.py $b/cells/$p$c.gds $p$c \$\(tracks $t\) \$PIN_ACCESS_MIN $(tclsh tests/signal_pins.tcl cells/$c/layout.tcl)
     done
     # tt, ss at 100 C (worst leakage) and ss at -40 C (weakest drive).
     for c in $LOGIC_CELLS; do

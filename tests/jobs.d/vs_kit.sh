@@ -83,22 +83,34 @@ PAR_CELLS=$(tests/readme_parity.sh README.md)
 [ -n "$PAR_CELLS" ] || PAR_CELLS=no_parity_claim_in_README
 HDLEF=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 PAR="tclsh checks/kit_parity.tcl"
+PAR_LEAKMAX=1.5
 job vs_kit.ds272.kit_parity "rm -rf $VSK/parity && mkdir -p $VSK/parity && tclsh bench/vs_kit.tcl -templates ds272 -out $VSK/parity $PAR_CELLS > $VSK/parity/report.md \
- && $PAR $VSK/parity/results.tsv ds272 build/views/lef/ds272.lef $HDLEF ds272__ sky130_fd_sc_hd__ 1.5 $PAR_CELLS"
+ && $PAR $VSK/parity/results.tsv ds272 build/views/lef/ds272.lef $HDLEF ds272__ sky130_fd_sc_hd__ $PAR_LEAKMAX $PAR_CELLS"
 # A README that also claims nand2_1 (5 sites against hd's 3) must be caught: the cell the copy's
 # claim adds is measured and must miss hd's area.
 job vs_kit.fault.readme_claims_nand2_1.kit_parity "d=$VSK/parity_claim; rm -rf \$d; mkdir -p \$d && sed 's/parity cells \`/parity cells \`nand2_1 /' README.md > \$d/README.md \
  && added=\$(for c in \$(tests/readme_parity.sh \$d/README.md); do [[ ' $PAR_CELLS ' == *\" \$c \"* ]] || echo \$c; done) && echo \"claimed in the copy: \$added\" && [ \"\$added\" = nand2_1 ] \
  && tclsh bench/vs_kit.tcl -templates ds272 -out \$d/run \$added > /dev/null \
- && expect_caught 'README claiming nand2_1 matches hd' 'MISSED: nand2_1 area' $PAR \$d/run/results.tsv ds272 build/views/lef/ds272.lef $HDLEF ds272__ sky130_fd_sc_hd__ 1.5 \$added"
+ && expect_caught 'README claiming nand2_1 matches hd' 'MISSED: nand2_1 area' $PAR \$d/run/results.tsv ds272 build/views/lef/ds272.lef $HDLEF ds272__ sky130_fd_sc_hd__ $PAR_LEAKMAX \$added"
 job vs_kit.fault.leak_2x.kit_parity "d=$VSK/parity_leak; rm -rf \$d; mkdir -p \$d && tclsh bench/vs_kit.tcl -templates ds272 -out \$d/run buf_1 > /dev/null \
  && awk -F'\t' -v OFS='\t' '\$1==\"buf_1\" && \$3==\"ds272\" && \$4 ~ /^leak[01]t\$/ { \$5 = \$5 * 2.5 } { print }' \$d/run/results.tsv > \$d/results.tsv \
  && ! cmp -s \$d/run/results.tsv \$d/results.tsv \
- && expect_caught 'buf_1 leakage 2.5x its own' 'KIT_PARITY ds272: FAIL' $PAR \$d/results.tsv ds272 build/views/lef/ds272.lef $HDLEF ds272__ sky130_fd_sc_hd__ 1.5 buf_1"
+ && expect_caught 'buf_1 leakage 2.5x its own' 'KIT_PARITY ds272: FAIL' $PAR \$d/results.tsv ds272 build/views/lef/ds272.lef $HDLEF ds272__ sky130_fd_sc_hd__ $PAR_LEAKMAX buf_1"
 job vs_kit.fault.wide_macro.kit_parity "d=$VSK/parity_wide; rm -rf \$d; mkdir -p \$d && tclsh bench/vs_kit.tcl -templates ds272 -out \$d/run inv_2 > /dev/null \
  && awk '/^MACRO ds272__inv_2\$/ {m=1} m && \$1==\"SIZE\" { \$2 = sprintf(\"%.3f\", \$2 + 0.46); m=0 } { print }' build/views/lef/ds272.lef > \$d/wide.lef \
  && ! cmp -s build/views/lef/ds272.lef \$d/wide.lef \
- && expect_caught 'inv_2 a site wider' 'KIT_PARITY ds272: FAIL' $PAR \$d/run/results.tsv ds272 \$d/wide.lef $HDLEF ds272__ sky130_fd_sc_hd__ 1.5 inv_2"
+ && expect_caught 'inv_2 a site wider' 'KIT_PARITY ds272: FAIL' $PAR \$d/run/results.tsv ds272 \$d/wide.lef $HDLEF ds272__ sky130_fd_sc_hd__ $PAR_LEAKMAX inv_2"
+
+# The parity limits themselves (issue 31), each just past (caught) and just inside (passes), on
+# hd's figures as the bench measures them in the job (the first parity cell): ours set to hd's
+# x a factor, every other figure inside its limit (tests/lib.sh parity_case): leakage at the
+# limit +- 0.05x, mean delay 1.01x / 0.99x, area (our macro hd's size) 1.01x / 0.99x its width.
+pc=${PAR_CELLS%% *}
+for fe in "leakage $(awk -v m=$PAR_LEAKMAX 'BEGIN { print m + 0.05 }') caught" "leakage $(awk -v m=$PAR_LEAKMAX 'BEGIN { print m - 0.05 }') passes" \
+          "delay 1.01 caught" "delay 0.99 passes" "area 1.01 caught" "area 0.99 passes"; do
+    read -r fig f e <<< "$fe"
+    job "vs_kit.$([ $e = caught ] && echo fault || echo inside).${fig}_x$f.kit_parity" parity_case $e $fig $f $pc $PAR_LEAKMAX
+done
 
 # ds333 against hs (issue 11 item 3): the bench measures hs's cells beside ours (tag hs; ds333's
 # ratios are to hs). The figure itself is a row of reports/unmet.md (not met yet), so the checker
