@@ -67,7 +67,16 @@ done <<'MAP'
 6|IN and INB swapped on ls_conv_lh_1, LVS and simulation|^ds[0-9]+\.fault\.swap_in_inb
 7|li1 pin shifted off-track in a 3.33 um cell, pin access|^ds333\.fault\.pin_off_track
 8|pass-transistor node of ls_vbuf_lh_1 cut (issue 12 item 7), LVS and simulation|^ds[0-9]+\.fault\.cut_pass\.
+9|one device's W or L just past netgen's 1 % in the schematic, LVS|^ds[0-9]+\.fault\.[a-z0-9_]+_[wl]_x[0-9.]+\.lvs
+10|two ports swapped in the schematic's .subckt line alone, LVS|^ds[0-9]+\.fault\.[a-z0-9_]+_ports_.*_swapped\.lvs
 MAP
+echo
+echo "## Damages just inside a limit (each must pass; its twin just past is a fault above)"
+echo
+echo "| job | passes | time (s) | last line of the job log |"
+echo "|---|---|---|---|"
+awk '$2 ~ /\.inside\./ { r = ($1 == "PASS" ? "yes" : "no"); n = $2; s = $3; $1 = $2 = $3 = $4 = ""; sub(/^ +/, "");
+     gsub(/\|/, "\\|"); printf "| %s | %s | %s | %s |\n", n, r, s, $0 }' "$res"
 echo
 echo "## Self-tests of the checks (on kit cells and planted copies)"
 echo

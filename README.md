@@ -69,7 +69,7 @@ level-converting lsdff_tspc_1, lspl_1 (`reports/unmet.md`).
 | `cells/` | one folder per cell: `layout.tcl` (symbolic description), `schematic.spice` (hand-written, the LVS reference), `model.v` (behavioural Verilog, power pins under `USE_POWER_PINS`), `manifest.tcl` (role, kit counterparts, VDDL range); `docs/cell-format.md`. Adding a cell is adding a folder |
 | `views/` | committed views: `lef/<T>.lef` (ds333 with its SITE; ds272 on the kit's unithd; the contact cuts, mcon and via, in each cell's OBS, so that the router keeps its vias off the cell's own), `lib/<T>_<corner>.lib` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95; and `<corner>_vddl0v60`: the level shifters whose stated VDDL range reaches 0.60 V, characterized at VDDL 0.60 V for a near-threshold domain's crossings; and tt_025C_1v20, the two-supply block's VDDL domain at 1.20 V, only the logic cells that domain may hold); their generators `lef/make_lef.tcl`, `liberty/characterize.tcl` (with `liberty/common.tcl`: arcs, Liberty reading, the kit's grids; `liberty/sequential.tcl`: flip-flops' clock-to-Q, setup, hold, pulse widths, recovery, removal, clear; `liberty/dynamic.tcl`: pulsed latches, the pulse generator and the dynamic cells' stated limits) |
 | `sim/` | `sim.tcl`, the one simulation layer every ngspice driver uses (namespace `sim`): file helpers, the corner table (tt, ss, ff, ss_cold, tt_lv at 1.20 V, and tt/ss/ff at VDDL 0.60 V), Magic netlist clean-up, `.subckt` ports and devices, the trimmed model deck, the ngspice runner with its log check, Verilog ports and functions |
-| `checks/` | runners: DRC (`drc_magic.sh`, `drc_klayout.sh`), `extract.sh`, `lvs.sh`, `sim_vs_model.sh`, `dc_test.tcl`, `no_devices.tcl`, `pin_access.py`, `pin_access_drt.sh`, `place_array.py`, `stack_rows.tcl` with `stack_array.sh` and `kit_edge.py` (the stacked-row arrays of case c-01), `island_stacking.tcl` (the row rule on a placed DEF), `lef_vs_gds.py`, `lef_antenna.tcl`, `lef_openroad.sh`, `liberty_resim.tcl` (every Liberty entry against its own simulation), `liberty_sta.tcl`, `liberty_sanity.tcl`, `liberty_faults.tcl` (damaged Liberty copies), `compare_views.tcl`, `xor_kit.py`, `models_yosys.sh`, `domain_cross.tcl`, block sign-off; `faults.tcl` (damaged copies) |
+| `checks/` | runners: DRC (`drc_magic.sh`, `drc_klayout.sh`), `extract.sh`, `lvs.sh`, `sim_vs_model.sh`, `dc_test.tcl`, `no_devices.tcl`, `pin_access.py`, `pin_access_drt.sh`, `place_array.py`, `stack_rows.tcl` with `stack_array.sh` and `kit_edge.py` (the stacked-row arrays of case c-01), `island_stacking.tcl` (the row rule on a placed DEF), `lef_vs_gds.py`, `lef_antenna.tcl`, `lef_openroad.sh`, `liberty_resim.tcl` (every Liberty entry against its own simulation), `liberty_sta.tcl`, `liberty_sanity.tcl`, `liberty_faults.tcl` (damaged Liberty copies), `compare_views.tcl`, `xor_kit.py`, `models_yosys.sh`, `domain_cross.tcl`, `port_order.tcl`, block sign-off; `faults.tcl` (damaged copies), `view_faults.tcl` (schematic, LEF and Verilog copies with ports swapped or a device scaled), `dc_faults.tcl` and `pin_access_faults.py` (copies just past or inside a limit) |
 | `bench/` | ngspice benches: `vs_kit.tcl` (ours against the kit's cells; a gate of several inputs arc by arc), `seq_report.sh` with `seq_vs_kit.tcl` and `seq_energy.tcl` (dfxtp_1 against the kit's, reports/sequentials.md), `vs_kit_liberty.tcl` (the same from the Liberty files), `liberty_vs_kit.sh` (the characterizer on a kit cell), `shifters.tcl` (level shifters: one-session VDDL sweep, temperature, energy, static current, hold), `sequentials.tcl` (the dynamic sequentials' margins: shortest capturing pulse, longest held phase, keeper, pulse margin; `-check` proves the manifests' limits), `shifter_drafts/` (release-2 shifter schematics before layout) |
 | `flow/` | the OpenROAD blocks (`run_block.sh` with `DS_DESIGN=block|dual|gcd`: design, Yosys and OpenROAD scripts, merge and sign-off); `platform.tcl`: the flow's cell roles (tap, fills, tie, shifters, driver, dont_use, the router's no-access list) from the manifests; `design/dual.tcl` and `domains.tcl`: the two-supply block and its VDDL domain; `sta_domains.tcl`: STA across both domains; `kit_block.sh`: ORFS's gcd with our cells in the kit's rows; `kit_ref.sh`: ORFS's gcd on the kit's own platforms (the reference row of reports/block.md) |
 | `tests/` | `run.sh` (the runner), `lib.sh`, `jobs.d/` (job groups), `cases/` (our own inputs), `fixtures/` |
@@ -103,7 +103,16 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
   same x across VPWR, clean).
 - LVS match (netgen, kit setup) against the hand-written schematic with the template's devices
   (`ds_nfet`/`ds_pfet` resolved by `tcl/schematic.tcl`); tap: its stated shorts; fill:
-  no element at all; conb_1: its two resistors.
+  no element at all; conb_1: its two resistors. netgen pairs a cell's ports by name only, so
+  `checks/lvs.sh` also holds the schematic's `.subckt` line to the layout netlist's port order:
+  two ports swapped there alone are caught (nand2_1 A/B, dfrtp_1 D/RESET_B, conb_1 HI/LO,
+  ls_conv_lh_1 VDDL/VPWR). Every view lists its ports in the cell's canonical order, its
+  `layout.tcl` pins (`tclsh tcl/cells.tcl ports CELL`): the schematic, both extracted netlists,
+  the LEF view's PINs and the Verilog model's signal ports (its supply ports, under
+  `USE_POWER_PINS`, in the kit's VPWR VGND VPB VNB order) (`checks/port_order.tcl`; a model and
+  a LEF with two ports swapped are caught). The setup's 1 % on W and L, both sides: one device's
+  W x1.015 / x0.985 and L x1.013 / x0.987 in a copy of the schematic fail LVS, x1.005 / x0.995
+  match (nand2_1; inv_4's W with its four fingers, which netgen adds up; conb_1's resistor L).
 - ngspice on the C-extracted netlist at tt (1.80 V, 25 C) and ss (1.60 V, 100 C) agrees with the
   Verilog model (full swing >= 90 % / <= 10 %); flip-flops over a clocked walk (capture of every
   value, data changing in both clock phases, the clear asserted and released in both) at tt, ss
@@ -114,7 +123,12 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
   Level shifters hold X full swing 1 ms with A static at ss 100 C and ss -40 C, at both ends of
   their range (`checks/shifter_hold.sh`); below its range ls_conv_lh_1 must fail it.
   Tap and fill: no current between the rails (< 1 nA); conb_1: within 10 mV of its rail at 100 uA.
-- Pin access >= 2 hit points per signal pin, and OpenROAD's detailed router finds an access point
+  Each limit just past and just inside, sized at test time from the clean cell's own measured
+  value (`checks/dc_faults.tcl`): a resistor across the rails of tap_1 and fill_1 giving 1.05 nA
+  (caught) and 0.95 nA (passes), the clean leakage included; a resistor in series with conb_1's
+  HI, and with its LO, giving 10.5 mV (caught) and 9.5 mV (passes) at 100 uA.
+- Pin access >= 2 hit points per signal pin (a copy of inv_1 with Y cut down to exactly 1 hit point
+  is caught, to exactly 2 passes: `checks/pin_access_faults.py`), and OpenROAD's detailed router finds an access point
   on every signal pin in every orientation, on our block's and the kit platform's tracks
   (`checks/pin_access_drt.sh`); LEF pins and obstructions lie on the layout (each contact cut, mcon
   and via, an OBS of its own), and every pin's ANTENNAGATEAREA and ANTENNADIFFAREA equal the
@@ -138,7 +152,9 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
   x0.94 against x1.14 / x0.87; setup x1.06 / x0.94; hold +-7 ps against +-23 ps; antenna areas
   x1.005 / x0.995 against x1.02 / x0.98). Committed LEF and Liberty equal the regenerated ones.
 - ds272 against hd, cell by cell (inverters and buffers, tt and ss): area no larger, mean delay no
-  worse, leakage within 1.5x (`checks/kit_parity.tcl` on the vs_kit bench's results).
+  worse, leakage within 1.5x (`checks/kit_parity.tcl` on the vs_kit bench's results). Each limit
+  just past and just inside, on hd's figures as the bench measures them in the job: leakage 1.55x
+  (caught) / 1.45x (passes), mean delay 1.01x / 0.99x, area (our macro given hd's size) 1.01x / 0.99x.
 - Device flavours and lengths from the format to LVS (an lvt PMOS at L 0.35, `tests/cases/flavour_inv`).
 - No cell equals a kit cell (XOR of diff, tap, poly, li1, met1 against every sky130_fd_sc_hd cell).
 - The test block (`flow/design/block.v`: buf_1, inv_1, inv_2, buf_4, inv_4, conb_1 and two
