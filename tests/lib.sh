@@ -250,3 +250,14 @@ parity_case() {
     expect_case $e "$c $fig x$f of hd's by kit parity" "$pat" "KIT_PARITY ds272: PASS" \
         tclsh checks/kit_parity.tcl $d/results.tsv ds272 $d/ds272.lef $hdlef ds272__ sky130_fd_sc_hd__ $lmax $c
 }
+
+# swing_case EXPECT TEMPLATE CELL PIN high|low FRACTION: a copy of the cell's simulation netlist
+# whose PIN settles at FRACTION x VPWR in one state (a resistor sized from the clean cell:
+# checks/swing_faults.tcl), then the model check at tt (full swing: >= 90 % / <= 10 %).
+swing_case() {
+    local e=$1 t=$2 c=$3 pin=$4 l=$5 f=$6 p; p=$(q templates/$t.tcl prefix)
+    local out=build/faults/$t/$c.swing_$pin$l$f; rm -rf $out; mkdir -p $out
+    tclsh checks/swing_faults.tcl $pin $l $f build/$t/ext/${p}${c}_pex.spice $p$c cells/$c/model.v $c tt $out/${p}${c}_pex.spice $out/make || exit 2
+    expect_case $e "$c $pin's $l level at $f x VPWR by the model check" "SIM $p$c tt: .* [1-9][0-9]* mismatches" "SIM $p$c tt: [1-9][0-9]* vectors, 0 mismatches" \
+        checks/sim_vs_model.sh $out/${p}${c}_pex.spice $p$c cells/$c/model.v $c tt $out/sim
+}
