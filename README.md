@@ -207,8 +207,15 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
 - dfrtp_1 with RESET_B cut from its master stage (manifest `faults`, the cell's own faults beside
   every sequential cell's) is caught by the clocked model check, only by the clear released while
   CLK is high.
-- Every check catches a damaged copy made at test time (`reports/faults.md`). The stage times
-  are printed at the end.
+- Every check catches a damaged copy made at test time (`reports/faults.md`). Each limit above
+  stated with a number has a damage just past it that must be caught and one just inside that
+  must pass (jobs `*.fault.*` and `*.inside.*`, sized at test time from the clean cell where the
+  limit is on a measured value), except these, whose faults are far past their limit and which
+  have no case near it yet: a level shifter's 1 ms hold (`checks/shifter_hold.sh`; ls_conv_lh_1
+  below its VDDL range fails it), a dynamic cell's stated limits (`<T>.<cell>.limits`; a stage's
+  clock cut, a latch's keeper taken out), the Liberty re-simulation's 1 ps floor on timing (the
+  15 ps floor on constraints has its pair, on hold), and the kit block's "50 or more of our
+  cells". The stage times are printed at the end.
 - The tree: every manifest is valid and damaged ones are rejected naming the cell and field; a
   fresh parallel build makes every cell and view (in CI the check's own first build, which starts from an empty tree; elsewhere a copy of the tree built with `make -j$(nproc)`); a copy of `cells/inv_1/` under a new name
   goes through retarget, DRC, LVS, simulation, LEF and Liberty with no other file edited.
