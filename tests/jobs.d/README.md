@@ -1,2 +1,4 @@
 Each `*.sh` here is sourced by `tests/run.sh` after its own jobs; it adds jobs with
-`job NAME COMMAND...` and may use TEMPLATES, CELLS, LOGIC_CELLS, TAP, KIT_ABUT, KIT_LIBS and L (log folder).
+`job NAME COMMAND...` and may use TEMPLATES, CELLS, LOGIC_CELLS, SHIFTER_CELLS, SEQ_CELLS,
+TIE_CELLS, FILL_CELLS, TAP, KIT_ABUT, KIT_LIBS and L (log folder). A damage that must be caught
+is a job `GROUP.fault.NAME.CHECK`; one just inside a limit that must pass, `GROUP.inside.NAME.CHECK`.
