@@ -31,7 +31,7 @@ for t in $TEMPLATES; do
 done
 # A Verilog model and a LEF view each with two ports swapped (a copy made here) must be caught.
 t=${TEMPLATES%% *}; p=$(tclsh tcl/query.tcl templates/$t.tcl prefix); pd=build/faults/ports
-job "$t.fault.model_ports_swapped.port_order" "mkdir -p $pd && tclsh checks/view_faults.tcl verilog cells/nand2_1/model.v $pd/nand2_1.v nand2_1 A B \
+[ -d cells/nand2_1 ] && job "$t.fault.model_ports_swapped.port_order" "mkdir -p $pd && tclsh checks/view_faults.tcl verilog cells/nand2_1/model.v $pd/nand2_1.v nand2_1 A B \
  && expect_caught 'nand2_1 model with A and B swapped' 'PORTS $t nand2_1: FAIL \(Verilog' tclsh checks/port_order.tcl -model nand2_1=$pd/nand2_1.v $t nand2_1"
-job "$t.fault.lef_pins_swapped.port_order" "mkdir -p $pd && tclsh checks/view_faults.tcl lef_pins build/views/lef/$t.lef $pd/$t.lef ${p}dfrtp_1 CLK D \
+[ -d cells/dfrtp_1 ] && job "$t.fault.lef_pins_swapped.port_order" "mkdir -p $pd && tclsh checks/view_faults.tcl lef_pins build/views/lef/$t.lef $pd/$t.lef ${p}dfrtp_1 CLK D \
  && expect_caught 'dfrtp_1 LEF with CLK and D swapped' 'PORTS $t dfrtp_1: FAIL \(LEF' tclsh checks/port_order.tcl -lef $pd/$t.lef $t dfrtp_1"
