@@ -47,6 +47,25 @@ proc lef_pins {file} {
     }
     return $r
 }
+# MODULE's port list in VFILE, in the order its header lists it (ANSI or not), with the macros
+# of DEFINES defined (USE_POWER_PINS: with the power pins). (Kept here, not in sim/sim.tcl, which
+# every Liberty view depends on.)
+proc verilog_port_list {vfile module {defines {}}} {
+    set t [sim::readfile $vfile]
+    foreach d $defines { set t "`define $d\n$t" }
+    set t [sim::verilog_preprocess $t]
+    # (the header's end by string search: a Tcl regexp takes its greediness from its first quantifier)
+    if {![regexp -indices "\\mmodule\\s+$module\\M\\s*\\(" $t m]} { return -code error "module $module not found in $vfile" }
+    set a [expr {[lindex $m 1] + 1}]
+    set b [string first ")" $t $a]
+    if {$b < 0} { return -code error "module $module: its port list has no end in $vfile" }
+    set names {}
+    foreach tok [regexp -all -inline {\[[^\]]*\]|[A-Za-z_][A-Za-z0-9_$]*} [string range $t $a $b-1]] {
+        if {[string index $tok 0] eq "\[" || $tok in {input output inout wire reg logic signed unsigned tri supply0 supply1 wand wor}} continue
+        lappend names $tok
+    }
+    return $names
+}
 proc view {over kind c default} { expr {[dict exists $over $kind $c] ? [dict get $over $kind $c] : $default} }
 
 if {[catch {lef_pins $lef} lp]} { puts "PORT_ORDER $t: FAIL (LEF $lef: $lp)"; exit 1 }
@@ -70,9 +89,9 @@ foreach c $cells {
             lappend errs "LEF $lef '[dict get $lp $p$c]'"
         }
         set model [view $over model $c cells/$c/model.v]
-        set v [sim::verilog_port_list $model $c]
+        set v [verilog_port_list $model $c]
         if {$v ne $sig} { lappend errs "Verilog $model '$v' (signal pins '$sig')" }
-        set vp [sim::verilog_port_list $model $c USE_POWER_PINS]
+        set vp [verilog_port_list $model $c USE_POWER_PINS]
         set vsig [lmap n $vp { expr {$n in $sup ? [continue] : $n} }]
         if {$vsig ne $sig || [lsort [lmap n $vp { expr {$n in $sup ? $n : [continue]} }]] ne [lsort $sup]} {
             lappend errs "Verilog with USE_POWER_PINS '$vp' (signal pins '$sig', supply pins '$sup')"

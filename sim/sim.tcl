@@ -267,26 +267,6 @@ proc sim::verilog_module {vfile module} {
     }
     return $body
 }
-# MODULE's port list in VFILE, in the order its header lists it (ANSI or not), with the macros
-# of DEFINES defined (USE_POWER_PINS: with the power pins); checks/port_order.tcl.
-proc sim::verilog_port_list {vfile module {defines {}}} {
-    set t [readfile $vfile]
-    foreach d $defines { set t "`define $d\n$t" }
-    set t [verilog_preprocess $t]
-    # (the header's end by string search: a Tcl regexp takes its greediness from its first quantifier)
-    if {![regexp -indices "\\mmodule\\s+[string map {\\ \\\\} $module]\\M\\s*\\(" $t m]} {
-        return -code error "module $module not found in $vfile"
-    }
-    set a [expr {[lindex $m 1] + 1}]
-    set b [string first ")" $t $a]
-    if {$b < 0} { return -code error "module $module: its port list has no end in $vfile" }
-    set names {}
-    foreach tok [regexp -all -inline {\[[^\]]*\]|[A-Za-z_][A-Za-z0-9_$]*} [string range $t $a $b-1]] {
-        if {[string index $tok 0] eq "\[" || $tok in {input output inout wire reg logic signed unsigned tri supply0 supply1 wand wor}} continue
-        lappend names $tok
-    }
-    return $names
-}
 # -> {inputs outputs} of a module body, each once, in order (scalar ports only).
 proc sim::verilog_ports {body} {
     set ins {}; set outs {}; set mode {}
