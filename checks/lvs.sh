@@ -32,8 +32,8 @@ bad=$(grep -m1 -E 'Property errors were found|property errors|port errors|\*\*Mi
 # Port order: netgen pairs the top cell's ports by name, so a schematic whose .subckt line has
 # two ports swapped still "matches", while anything that instantiates the cell by position (a
 # SPICE netlist of a block) would wire it wrong. The schematic must list its ports in the layout
-# netlist's order: our extraction numbers them in the cell's canonical order (tcl/cells.tcl
-# ports; checks/port_order.tcl proves it for every cell and view). DS_LVS_PORT_ORDER=names pairs
+# netlist's order: our extraction numbers them in the cell's canonical order (its layout.tcl
+# pins; checks/port_order.tcl proves it for every cell and view). DS_LVS_PORT_ORDER=names pairs
 # them by name only, for a layout whose GDS carries no port order (the kit's cells, self-test).
 subckt_ports() {  # FILE SUBCKT: its ports in order ('+' continuation lines joined)
     awk -v s="$2" 'in_s && /^\+/ { sub(/^\+/, ""); for (i = 1; i <= NF; i++) { if ($i ~ /=/) exit; o = o " " $i }; next }

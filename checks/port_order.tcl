@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # port_order.tcl -- every view of a cell lists its ports in the cell's canonical order (issue 31).
-# The canonical order is the cell's pins as its layout.tcl states them (tcl/cells.tcl ports);
-# the retargeter numbers the layout's ports in that order. For each CELL in TEMPLATE:
+# The canonical order is the cell's pins as its layout.tcl states them; the retargeter numbers
+# the layout's ports in that order (read here, not in tcl/cells.tcl, on which Liberty views
+# depend). For each CELL in TEMPLATE:
 #   schematic   build/T/sch/C.spice, its .subckt line: the canonical order (LVS holds the same
 #               schematic to the layout netlist's order: checks/lvs.sh)
 #   extraction  build/T/ext/PC.spice and PC_pex.spice, their .subckt lines: the canonical order
@@ -73,8 +74,8 @@ set bad 0
 foreach c $cells {
     set errs {}
     if {[catch {
-        set want [ds::cells::ports $c]
         set pins [dict get [ds::read_dict_file [ds::cells::path $c layout]] pins]
+        set want [dict keys $pins]
         set sig [lmap {n a} $pins { expr {[dict get $a use] eq "signal" ? $n : [continue]} }]
         set sup [lmap {n a} $pins { expr {[dict get $a use] ne "signal" ? $n : [continue]} }]
         set sch [view $over sch $c build/$t/sch/$c.spice]

@@ -8,7 +8,6 @@
 #   tclsh tcl/cells.tcl list ?ROLE ...?    cell names in folder order, all or of these roles
 #   tclsh tcl/cells.tcl get CELL KEY ...    one manifest value (defaults filled in)
 #   tclsh tcl/cells.tcl faults CELL         the cell's own faults (manifest faults), one a line
-#   tclsh tcl/cells.tcl ports CELL          its canonical port order (layout.tcl pins)
 #   tclsh tcl/cells.tcl check               validates every manifest (exit 1 naming cell and field)
 source [file join [file dirname [file normalize [info script]]] schema.tcl]
 namespace eval ds::cells {
@@ -217,14 +216,6 @@ proc ds::cells::out {cell} {
     return $o
 }
 
-# The canonical port order of CELL: its pins in the order layout.tcl states them. The retargeter
-# numbers the layout's ports in this order, so the extraction, the LEF view and the hand-written
-# schematic's .subckt line follow it, and the Verilog model's signal ports too
-# (checks/port_order.tcl proves each; checks/lvs.sh holds the schematic to the layout's order).
-proc ds::cells::ports {cell} {
-    dict keys [dict get [ds::read_dict_file [path $cell layout]] pins]
-}
-
 # The one tap cell.
 proc ds::cells::tap {} {
     set t [list_cells tap]
@@ -244,14 +235,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             }
             file  { puts [ds::cells::path [lindex $argv 1] [lindex $argv 2]] }
             faults { foreach f [dict get [ds::cells::manifest [lindex $argv 1]] faults] { puts $f } }
-            ports { puts [ds::cells::ports [lindex $argv 1]] }
             tap   { puts [ds::cells::tap] }
             clock { puts [ds::cells::clock [lindex $argv 1]] }
             kind  { puts [ds::cells::seq_kind [lindex $argv 1]] }
             data  { puts [ds::cells::data [lindex $argv 1]] }
             out   { puts [ds::cells::out [lindex $argv 1]] }
             check { foreach c [ds::cells::names] { ds::cells::manifest $c }; ds::cells::tap; puts "manifests: [llength [ds::cells::names]] cells valid" }
-            default { error "usage: tclsh tcl/cells.tcl list ?ROLE..?|get CELL KEY..|file CELL KIND|faults CELL|ports CELL|tap|clock CELL|kind CELL|data CELL|out CELL|check" }
+            default { error "usage: tclsh tcl/cells.tcl list ?ROLE..?|get CELL KEY..|file CELL KIND|faults CELL|tap|clock CELL|kind CELL|data CELL|out CELL|check" }
         }
     } err]} { puts stderr $err; exit 1 }
 }

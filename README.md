@@ -107,7 +107,7 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
   `checks/lvs.sh` also holds the schematic's `.subckt` line to the layout netlist's port order:
   two ports swapped there alone are caught (nand2_1 A/B, dfrtp_1 D/RESET_B, conb_1 HI/LO,
   ls_conv_lh_1 VDDL/VPWR). Every view lists its ports in the cell's canonical order, its
-  `layout.tcl` pins (`tclsh tcl/cells.tcl ports CELL`): the schematic, both extracted netlists,
+  `layout.tcl` pins in their order: the schematic, both extracted netlists,
   the LEF view's PINs and the Verilog model's signal ports (its supply ports, under
   `USE_POWER_PINS`, in the kit's VPWR VGND VPB VNB order) (`checks/port_order.tcl`; a model and
   a LEF with two ports swapped are caught). The setup's 1 % on W and L, both sides: one device's
