@@ -27,8 +27,10 @@ echo "| template | cell | fault | check | caught | time (s) | last line of the j
 echo "|---|---|---|---|---|---|---|"
 caught=0
 while read -r r name secs _ rest; do
-    # NAME = GROUP.fault.FAULT[.CHECK]; GROUP is a template or a group of jobs (vs_kit).
-    g=${name%%.fault.*}; f=${name#*.fault.}; chk=${f#*.}; [ "$chk" = "$f" ] && chk=; f=${f%%.*}
+    # NAME = GROUP.fault.FAULT[.CHECK]; GROUP is a template or a group of jobs (vs_kit). FAULT may
+    # hold a factor (nand2_1_w_x1.015): CHECK is the last part, if it starts with a letter.
+    g=${name%%.fault.*}; f=${name#*.fault.}; chk=${f##*.}
+    if [ "$chk" != "$f" ] && [[ $chk == [a-z]* ]]; then f=${f%.*}; else chk=; fi
     cmd=$(tail -n 1 "$jobs/$name.sh" 2>/dev/null || true)
     [ -n "$cmd" ] || { echo "faults_report: no job script $jobs/$name.sh" >&2; exit 1; }
     read -ra w <<< "$cmd"
