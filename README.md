@@ -106,17 +106,17 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
   no element at all; conb_1: its two resistors. netgen pairs a cell's ports by name only, so
   `checks/lvs.sh` also holds the schematic's `.subckt` line to the layout netlist's port order:
   two ports swapped there alone are caught (nand2_1 A/B, dfrtp_1 D/RESET_B, conb_1 HI/LO,
-  ls_conv_lh_1 VDDL/VPWR). Every view lists its ports in the cell's canonical order, its
-  `layout.tcl` pins in their order: the schematic, both extracted netlists,
-  the LEF view's PINs and the Verilog model's signal ports (its supply ports, under
-  `USE_POWER_PINS`, in the kit's VPWR VGND VPB VNB order) (`checks/port_order.tcl`; a model and
-  a LEF with two ports swapped are caught). The setup's 1 % on W and L, both sides: one device's
+  ls_conv_lh_1 VDDL/VPWR). Every view lists its ports in the cell's canonical order, that of
+  its `layout.tcl` pins: the schematic, both extracted netlists, the LEF view's PINs and the
+  Verilog model's signal ports (its supply ports, under `USE_POWER_PINS`, in the kit's VPWR
+  VGND VPB VNB order) (`checks/port_order.tcl`; a model and a LEF with two ports swapped are
+  caught). The setup's 1 % on W and L, both sides: one device's
   W x1.015 / x0.985 and L x1.013 / x0.987 in a copy of the schematic fail LVS, x1.005 / x0.995
   match (nand2_1; inv_4's W with its four fingers, which netgen adds up; conb_1's resistor L).
 - ngspice on the C-extracted netlist at tt (1.80 V, 25 C) and ss (1.60 V, 100 C) agrees with the
   Verilog model (full swing >= 90 % / <= 10 %; a copy of inv_1 whose Y settles at 0.89 x VPWR
-  when high, or 0.11 x when low, is caught, at 0.91 / 0.09 x passes: `checks/swing_faults.tcl`); flip-flops over a clocked walk (capture of every
-  value, data changing in both clock phases, the clear asserted and released in both) at tt, ss
+  when high, or 0.11 x when low, is caught, at 0.91 / 0.09 x passes: `checks/swing_faults.tcl`);
+  flip-flops over a clocked walk (capture of every value, data changing in both clock phases, the clear asserted and released in both) at tt, ss
   and ss -40 C; level shifters at the nominal VDDL (1.2 V, also
   ss -40 C) and at their manifest's minimum at tt, ss and ss -40 C (ls_conv_lh_1 1.05 V, ls_conv_lvt_lh_1
   1.00 V, ls_vbuf_lh_1/_2 0.80 V, ls_vbuf_ntv_lh_1 0.60 V, ls_vbuf_lvt_lh_1/_2 0.35 V, ls_rcc_lh_1 and
@@ -128,9 +128,9 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
   value (`checks/dc_faults.tcl`): a resistor across the rails of tap_1 and fill_1 giving 1.05 nA
   (caught) and 0.95 nA (passes), the clean leakage included; a resistor in series with conb_1's
   HI, and with its LO, giving 10.5 mV (caught) and 9.5 mV (passes) at 100 uA.
-- Pin access >= 2 hit points per signal pin (a copy of inv_1 with Y cut down to exactly 1 hit point
-  is caught, to exactly 2 passes: `checks/pin_access_faults.py`), and OpenROAD's detailed router finds an access point
-  on every signal pin in every orientation, on our block's and the kit platform's tracks
+- Pin access >= 2 hit points per signal pin (a copy of inv_1 with Y cut down to exactly 1 hit
+  point is caught, to exactly 2 passes: `checks/pin_access_faults.py`), and OpenROAD's detailed
+  router finds an access point on every signal pin in every orientation, on our block's and the kit platform's tracks
   (`checks/pin_access_drt.sh`); LEF pins and obstructions lie on the layout (each contact cut, mcon
   and via, an OBS of its own), and every pin's ANTENNAGATEAREA and ANTENNADIFFAREA equal the
   extraction's gate W x L and diffusion area within 1 % (`checks/lef_antenna.tcl`); OpenROAD reads
