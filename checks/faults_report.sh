@@ -27,8 +27,10 @@ echo "| template | cell | fault | check | caught | time (s) | last line of the j
 echo "|---|---|---|---|---|---|---|"
 caught=0
 while read -r r name secs _ rest; do
-    # NAME = GROUP.fault.FAULT[.CHECK]; GROUP is a template or a group of jobs (vs_kit).
-    g=${name%%.fault.*}; f=${name#*.fault.}; chk=${f#*.}; [ "$chk" = "$f" ] && chk=; f=${f%%.*}
+    # NAME = GROUP.fault.FAULT[.CHECK]; GROUP is a template or a group of jobs (vs_kit). FAULT may
+    # hold a factor (nand2_1_w_x1.015): CHECK is the last part, if it starts with a letter.
+    g=${name%%.fault.*}; f=${name#*.fault.}; chk=${f##*.}
+    if [ "$chk" != "$f" ] && [[ $chk == [a-z]* ]]; then f=${f%.*}; else chk=; fi
     cmd=$(tail -n 1 "$jobs/$name.sh" 2>/dev/null || true)
     [ -n "$cmd" ] || { echo "faults_report: no job script $jobs/$name.sh" >&2; exit 1; }
     read -ra w <<< "$cmd"
@@ -67,7 +69,16 @@ done <<'MAP'
 6|IN and INB swapped on ls_conv_lh_1, LVS and simulation|^ds[0-9]+\.fault\.swap_in_inb
 7|li1 pin shifted off-track in a 3.33 um cell, pin access|^ds333\.fault\.pin_off_track
 8|pass-transistor node of ls_vbuf_lh_1 cut (issue 12 item 7), LVS and simulation|^ds[0-9]+\.fault\.cut_pass\.
+9|one device's W or L just past netgen's 1 % in the schematic, LVS|^ds[0-9]+\.fault\.[a-z0-9_]+_[wl]_x[0-9.]+\.lvs
+10|two ports swapped in the schematic's .subckt line alone, LVS|^ds[0-9]+\.fault\.[a-z0-9_]+_ports_.*_swapped\.lvs
 MAP
+echo
+echo "## Damages just inside a limit (each must pass; its twin just past is a fault above)"
+echo
+echo "| job | passes | time (s) | last line of the job log |"
+echo "|---|---|---|---|"
+awk '$2 ~ /\.inside\./ { r = ($1 == "PASS" ? "yes" : "no"); n = $2; s = $3; $1 = $2 = $3 = $4 = ""; sub(/^ +/, "");
+     gsub(/\|/, "\\|"); printf "| %s | %s | %s | %s |\n", n, r, s, $0 }' "$res"
 echo
 echo "## Self-tests of the checks (on kit cells and planted copies)"
 echo
