@@ -114,7 +114,16 @@ proc characterize_cell {tmpl cell cornername outdir opts} {
             }
         }
     }
-    set R {}; set todo [dict keys $P]; set pass 0; set ms 0
+    # A pilot first: the smallest slew at every load (the window and step above). Its output
+    # transitions then give every other point its window and step (predict_points): the fixed
+    # window and a step of 1/10 of the input ramp ran most points 5-20x longer than their output
+    # needed, and reran four in five of them with a doubled window (inv_1 tt: 302 runs for 169
+    # points). The rerun rules below still hold for every point.
+    # The pilot's step starts at 20 ps: the rerun rule refines it where the output is faster.
+    set pilot [lmap n [dict keys $P] { expr {[lindex [dict get $P $n] 1] == 0 ? $n : [continue]} }]
+    foreach n $pilot { dict set P $n [lreplace [dict get $P $n] 4 4 20e-12] }
+    set rest [lmap n [dict keys $P] { expr {$n in $pilot ? [continue] : $n} }]
+    set R {}; set todo $pilot; set pass 0; set ms 0; set reruns 0
     while {1} {
         # One session for the leakage states (pass 0), then one per arc with only that arc's
         # instance: every instance in a deck is solved at every step of every transient, so a
@@ -145,14 +154,20 @@ proc characterize_cell {tmpl cell cornername outdir opts} {
             if {$mintr < 10 * $tmax && $tmax > 0.25e-12} { set t2 [expr {max(0.25e-12, $mintr / 20)}] }
             if {$W2 != $W || $t2 != $tmax} { dict set P $n [list $a $s $l $W2 $t2]; lappend again $n }
         }
-        if {![llength $again]} break
         incr pass
-        if {$pass > 3} { lc::die "$sub $cornername: points not settled or not resolved after 3 reruns: [lrange $again 0 4]" }
+        if {![llength $again]} {
+            if {![llength $rest]} break
+            set P [predict_points $sub $P $R $rest $SLEWS $CAPSLEW $DCSTART]
+            set todo $rest; set rest {}; set reruns 0
+            continue
+        }
+        incr reruns
+        if {$reruns > 3} { lc::die "$sub $cornername: points not settled or not resolved after 3 reruns: [lrange $again 0 4]" }
         set todo $again
     }
     set M [results $sub $INS $ARCS $SLEWS $LOADS $CAPSLEW $VDD $VDDL $SW $P $R]
     set res [list ms $ms]
-    set W "[llength [dict keys $P]] points, $pass reruns,"
+    set W "[llength [dict keys $P]] points, $pass passes,"
 
     # ---------------------------------------------------------- Liberty text of the cell
     set L {}
@@ -424,6 +439,31 @@ proc check_dc {sub INS R dcwant} {
     }
 }
 # -> {settled fastest_transition_in_s}
+# Window and step of each point in REST from the pilot point of its arc and load (the smallest
+# slew, run and settled): the output's slower transition there sets the window (the input ramp
+# plus 0.1 ns plus five such transitions: an RC output settles to 1 % of the rail in 3.3 of its
+# 20-80 % times after its 50 % point), its faster one the step (1/20 of it, 20 ps at most; the
+# point's own transitions are no faster, the input ramp being slower). A level shifter's edges,
+# each from its DC state, keep their window: slow VDDL-side nodes draw supply current after the
+# output has settled (the energy window).
+proc predict_points {sub P R rest SLEWS capslew dcstart} {
+    foreach n $rest {
+        lassign [dict get $P $n] a s l W tmax
+        set n0 [arc_key $a]_0_$l
+        set trs [expr {max([rget $R $sub tr_rise_$n0], [rget $R $sub tr_fall_$n0])}]
+        set trf [expr {min([rget $R $sub tr_rise_$n0], [rget $R $sub tr_fall_$n0])}]
+        set ramp [expr {[lindex $SLEWS $s] * 1e-9 / 0.6}]
+        if {!$dcstart} { set W [expr {$ramp + 0.1e-9 + 5 * $trs}] }
+        # a slow input ramp slows the output too: a quarter of the ramp's 20-80 % slew at least
+        set tmax [expr {min(20e-12, max(0.25e-12, max($trf, 0.25 * [lindex $SLEWS $s] * 1e-9) / 20))}]
+        # the pin capacitance's point integrates the input's current over its ramp: 10 steps
+        # on the ramp at least (its charge within 0.1 % of 40 steps; 1.7 % off with 3, buf_4)
+        # and the window of the fixed scheme: charge still flows after the output has settled
+        if {$s == $capslew && $l == 0} { set tmax [expr {min($tmax, $ramp / 10)}]; set W [lindex [dict get $P $n] 3] }
+        dict set P $n [list $a $s $l $W $tmax]
+    }
+    return $P
+}
 proc point_quality {sub n a R SW} {
     lassign $a o i sense
     set vout [dict get $SW $o]
