@@ -118,10 +118,19 @@ proc characterize_cell {tmpl cell cornername outdir opts} {
     # transitions then give every other point its window and step (predict_points): the fixed
     # window and a step of 1/10 of the input ramp ran most points 5-20x longer than their output
     # needed, and reran four in five of them with a doubled window (inv_1 tt: 302 runs for 169
-    # points). The rerun rules below still hold for every point.
+    # points). The rerun rules below still hold for every point. Against a reference with 4x
+    # finer steps and longer windows both schemes are as close (delays and transitions within
+    # 1 %, energies within 0.002 pJ; inv_1, buf_4, xor2_1 at tt) and this one is 2-2.5x faster.
     # The pilot's step starts at 20 ps: the rerun rule refines it where the output is faster.
-    set pilot [lmap n [dict keys $P] { expr {[lindex [dict get $P $n] 1] == 0 ? $n : [continue]} }]
-    foreach n $pilot { dict set P $n [lreplace [dict get $P $n] 4 4 20e-12] }
+    # A level shifter's points keep the fixed scheme: its edges, each from the DC state, draw
+    # supply current from slow VDDL-side nodes long after the output has settled, and a step set
+    # by the output alone put its energy 14 % off (ls_vbuf_lh_1 ss fall_power, against 4x finer).
+    if {$DCSTART} {
+        set pilot [dict keys $P]
+    } else {
+        set pilot [lmap n [dict keys $P] { expr {[lindex [dict get $P $n] 1] == 0 ? $n : [continue]} }]
+        foreach n $pilot { dict set P $n [lreplace [dict get $P $n] 4 4 20e-12] }
+    }
     set rest [lmap n [dict keys $P] { expr {$n in $pilot ? [continue] : $n} }]
     set R {}; set todo $pilot; set pass 0; set ms 0; set reruns 0
     while {1} {
@@ -157,7 +166,7 @@ proc characterize_cell {tmpl cell cornername outdir opts} {
         incr pass
         if {![llength $again]} {
             if {![llength $rest]} break
-            set P [predict_points $sub $P $R $rest $SLEWS $CAPSLEW $DCSTART]
+            set P [predict_points $sub $P $R $rest $SLEWS $CAPSLEW]
             set todo $rest; set rest {}; set reruns 0
             continue
         }
@@ -443,17 +452,16 @@ proc check_dc {sub INS R dcwant} {
 # slew, run and settled): the output's slower transition there sets the window (the input ramp
 # plus 0.1 ns plus five such transitions: an RC output settles to 1 % of the rail in 3.3 of its
 # 20-80 % times after its 50 % point), its faster one the step (1/20 of it, 20 ps at most; the
-# point's own transitions are no faster, the input ramp being slower). A level shifter's edges,
-# each from its DC state, keep their window: slow VDDL-side nodes draw supply current after the
-# output has settled (the energy window).
-proc predict_points {sub P R rest SLEWS capslew dcstart} {
+# point's own transitions are no faster, the input ramp being slower). Not for level shifters
+# (characterize_cell runs all their points in the first phase).
+proc predict_points {sub P R rest SLEWS capslew} {
     foreach n $rest {
         lassign [dict get $P $n] a s l W tmax
         set n0 [arc_key $a]_0_$l
         set trs [expr {max([rget $R $sub tr_rise_$n0], [rget $R $sub tr_fall_$n0])}]
         set trf [expr {min([rget $R $sub tr_rise_$n0], [rget $R $sub tr_fall_$n0])}]
         set ramp [expr {[lindex $SLEWS $s] * 1e-9 / 0.6}]
-        if {!$dcstart} { set W [expr {$ramp + 0.1e-9 + 5 * $trs}] }
+        set W [expr {$ramp + 0.1e-9 + 5 * $trs}]
         # a slow input ramp slows the output too: a quarter of the ramp's 20-80 % slew at least
         set tmax [expr {min(20e-12, max(0.25e-12, max($trf, 0.25 * [lindex $SLEWS $s] * 1e-9) / 20))}]
         # the pin capacitance's point integrates the input's current over its ramp: 10 steps
