@@ -46,7 +46,10 @@ ROWS_SKIP_ds272 :=
 ROWS_SKIP_ds333 := dlygate4sd3_1
 
 .PHONY: all setup check refs clean views reports/pin_access.md reports/vs_kit.md reports/faults.md reports/gcd_synth.md
-all:
+# The longest builds first (make -j starts the prerequisites of `all` in order): the
+# characterizations of the sequential cells (views/liberty/liberty.mk, liberty_first), which
+# started last would be the build's tail.
+all: liberty_first
 
 # One block of rules per template: cells, cells in context, extraction, the template's LEF.
 define template_rules

@@ -54,6 +54,12 @@ $(foreach t,$(TEMPLATES),$(eval $(call liberty_lib_rule,$(t),$(LV_CORNER),$(LV_C
 LV_LIB_FILES := $(foreach t,$(TEMPLATES),build/views/lib/$(t)_$(LIB_CORNER_tt_lv).lib)
 
 LIB_FILES := $(foreach t,$(TEMPLATES),$(foreach k,$(LIB_CORNERS),build/views/lib/$(t)_$(LIB_CORNER_$(k)).lib))
+# The longest characterizations, slowest corner first: the sequential cells' (each several
+# times a logic cell's), then the level shifters' at VDDL 0.60 V (windows 10x longer). The
+# Makefile's `all` starts them before anything else.
+.PHONY: liberty_first
+liberty_first: $(foreach c,$(SEQ_CELLS),$(foreach k,ss tt ff,$(foreach t,$(TEMPLATES),build/views/liberty/$(t)/$(k)/$(c).lib))) \
+               $(foreach c,$(SHIFT06_CELLS),$(foreach k,$(SHIFT06_CORNERS),$(foreach t,$(TEMPLATES),build/views/liberty/$(t)/$(k)/$(c).lib)))
 .PHONY: views_lib
 views: views_lib
 views_lib: $(LIB_FILES) $(LV_LIB_FILES)
