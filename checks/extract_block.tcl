@@ -6,6 +6,9 @@ gds read $gds
 if {[cellname list exists $top] eq "0"} { puts "EXTRACT-ERROR: no cell $top in $gds"; quit -noprompt }
 load $top
 select top cell
+# Devices and connectivity only: LVS reads no parasitic. With them (capacitance, coupling across
+# the routed nets) the ds272 test block took 30 s against 1.3 s, for the same netlist.
+foreach opt {capacitance coupling resistance adjust} { extract no $opt }
 extract all
 ext2spice lvs
 ext2spice hierarchy off
