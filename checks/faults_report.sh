@@ -77,14 +77,14 @@ echo "## Damages just inside a limit (each must pass; its twin just past is a fa
 echo
 echo "| job | passes | time (s) | last line of the job log |"
 echo "|---|---|---|---|"
-awk '$2 ~ /\.inside\./ { r = ($1 == "PASS" ? "yes" : "no"); n = $2; s = $3; $1 = $2 = $3 = $4 = ""; sub(/^ +/, "");
+awk '$2 ~ /\.inside\./ { r = ($1 == "PASS" ? "yes" : "no"); n = $2; s = $3; $1 = $2 = $3 = $4 = $5 = $6 = ""; sub(/^ +/, "");
      gsub(/\|/, "\\|"); printf "| %s | %s | %s | %s |\n", n, r, s, $0 }' "$res"
 echo
 echo "## Self-tests of the checks (on kit cells and planted copies)"
 echo
 echo "| self-test | result | time (s) | last line of the job log |"
 echo "|---|---|---|---|"
-awk '$2 ~ /^selftest\./ { r = $1; n = $2; s = $3; $1 = $2 = $3 = $4 = ""; sub(/^ +/, "");
+awk '$2 ~ /^selftest\./ { r = $1; n = $2; s = $3; $1 = $2 = $3 = $4 = $5 = $6 = ""; sub(/^ +/, "");
      gsub(/\|/, "\\|"); printf "| %s | %s | %s | %s |\n", substr(n, 10), r, s, $0 }' "$res"
 } > "$tmp"
 mv "$tmp" "$out"; trap - EXIT

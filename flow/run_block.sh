@@ -7,7 +7,8 @@
 # Writes OUTDIR/summary.txt (key value lines, read by flow/report.sh); exits 0 only if every
 # gate passed. Env: DS_LIB (Liberty, default views/lib/<T>_tt_025C_1v80.lib), DS_LEF (default
 # views/lef/<T>.lef), DS_UTIL (target utilization in percent, default 65); for tests only:
-# DS_STOP_AFTER=route (stop after the route gate), DS_DRT_END_ITER (stop the router early).
+# DS_STOP_AFTER=route (stop after the route gate), DS_DRT_END_ITER (stop the router early),
+# DS_ROUTED (sign off a copy of a run stopped after route, below).
 # DS_DESIGN: block (default: flow/design/block.v; with ls_conv_lh_1 in the LEF, level shifters
 # (-DLS) fed by VDDL), dual (the two-supply block ds_dual of flow/design/dual.tcl: a VDDL band,
 # flow/domains.tcl; every row cell of the library, checks/block_cells.tcl) or gcd (ORFS's gcd, $FLOW_HOME/designs/src/gcd, on our cells alone; another
@@ -33,6 +34,19 @@ rm -rf "$out"; mkdir -p "$out"
 put() { echo "$*" >> "$out/summary.txt"; }
 now() { date +%s.%N; }
 since() { printf '%.1f' "$(echo "$(now) - $1" | bc)"; }
+if [ -n "${DS_ROUTED:-}" ]; then
+    # DS_ROUTED: a run of this template and design stopped after route (DS_STOP_AFTER=route, its
+    # gates passed; tests/lib.sh routed_base): sign-off goes on from a copy of it, so that a test
+    # run routes each block once for its clean job and its faults alike.
+    grep -qx 'status PASS (stopped after route)' "$DS_ROUTED/summary.txt" 2>/dev/null || fail "DS_ROUTED $DS_ROUTED: no run stopped after route"
+    grep -qx "template $t" "$DS_ROUTED/summary.txt" && grep -qx "design $design" "$DS_ROUTED/summary.txt" \
+        || fail "DS_ROUTED $DS_ROUTED: not a $design run on $t"
+    cp -a "$DS_ROUTED"/. "$out"/
+    sed -i '/^status /d' "$out/summary.txt"
+    put "routed_in ${DS_ROUTED#$root/}"
+    top=$(sed -n 's/^top //p' "$out/summary.txt")
+    [ -n "$top" ] && [ -s "$out/block.def" ] && [ -s "$out/block.v" ] || fail "DS_ROUTED $DS_ROUTED: no top, block.def or block.v"
+else
 [ -s "$lib" ] || fail "no Liberty $lib"
 lef=$(realpath -m "${DS_LEF:-views/lef/$t.lef}")
 [ -s "$lef" ] || fail "no LEF $lef"
@@ -131,6 +145,7 @@ if [ $domains = 1 ]; then
     put "worst_slack_domains ${ws:-?}"; put "worst_hold_slack_domains ${wh:-?}"; put "worst_slack_through_shifter ${wx:-?}"
 fi
 [ "${DS_STOP_AFTER:-}" = route ] && { put "status PASS (stopped after route)"; echo "BLOCK $t: route PASS"; exit 0; }
+fi
 
 s=$(now)
 DS_TOP=$top flow/merge.sh $t "$out/block.def" "$out/block.gds" > "$out/merge.txt" || fail "GDS merge: $(cat "$out/merge.txt")"

@@ -170,11 +170,30 @@ if [ -n "${JOBS:-}" ]; then
     echo "subset of the jobs: JOBS='$JOBS' ($(ls "$J" | wc -l) jobs)"
 fi
 
+# The order jobs start in (xargs keeps it): the run ends when its last job does, so the longest
+# start first (SLOW_FIRST, each pattern a rank, measured: the ORFS and OpenROAD blocks take
+# minutes, most jobs seconds); jobs that damage a block another job routes (tests/lib.sh
+# routed_base, flow/kit_block.sh's shared ORFS run: both made under a lock) start last
+# (WAIT_LAST), when it is made, so that they do not hold a slot waiting for it. Then by name.
+SLOW_FIRST='^block\.kit\.ds[0-9]+$ ^block\.(dual\.|gcd\.)?ds[0-9]+$ ^block\..*\.fault\..*\.route$ \.resim$ \.limits$ \.determinism$ ^tree\.(new_cell|fault\.new_cell) ^selftest\. ^models\.yosys$ pin_access_drt rows_kit kit_abut rows_c01'
+WAIT_LAST='^block\..*\.fault\. ^ds[0-9]+\.stacking\.c04_'
+order_jobs() {
+    awk -v slow="$SLOW_FIRST" -v last="$WAIT_LAST" '
+        BEGIN { ns = split(slow, S, " "); nl = split(last, W, " ") }
+        { r = ns + 1
+          for (i = 1; i <= ns; i++) if ($0 ~ S[i]) { r = i; break }
+          if (r == ns + 1) for (i = 1; i <= nl; i++) if ($0 ~ W[i]) r = ns + 2
+          printf "%03d %s\n", r, $0 }' | sort -k1,1n -k2,2 | cut -d" " -f2
+}
+# Each job's wall time and CPU time (user + system of all it ran, /usr/bin/time): the CPU seconds
+# are what the run costs on a loaded machine.
 start=$(date +%s)
-ls "$J" | sed 's/\.sh$//' | xargs -P "$(nproc)" -I{} bash -c '
+mkdir -p build/tests/cpu
+ls "$J" | sed 's/\.sh$//' | order_jobs | xargs -P "$(nproc)" -I{} bash -c '
     s=$(date +%s.%N)
-    if bash build/tests/jobs/{}.sh > build/tests/logs/{}.log 2>&1; then r=PASS; else r=FAIL; fi
-    printf "%s %-50s %6.1f s  %s\n" $r {} $(echo "$(date +%s.%N) - $s" | bc) "$(tail -n 1 build/tests/logs/{}.log | cut -c1-110)"
+    if /usr/bin/time -f "%U %S" -o build/tests/cpu/{} bash build/tests/jobs/{}.sh > build/tests/logs/{}.log 2>&1; then r=PASS; else r=FAIL; fi
+    cpu=$(awk "NR == 1 && NF == 2 { print \$1 + \$2 }" build/tests/cpu/{} 2>/dev/null)
+    printf "%s %-50s %6.1f s %7.1f cpu  %s\n" $r {} $(echo "$(date +%s.%N) - $s" | bc) "${cpu:-0}" "$(tail -n 1 build/tests/logs/{}.log | cut -c1-110)"
 ' | sort -k2 | tee build/tests/results.txt
 pass=$(grep -c '^PASS' build/tests/results.txt); fail=$(grep -c '^FAIL' build/tests/results.txt)
 echo "total test time $(( $(date +%s) - start )) s; logs in build/tests/logs"

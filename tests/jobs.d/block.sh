@@ -1,9 +1,10 @@
 # Test block (flow/): the same netlist routed on each row height and signed off
 # (route DRC 0, Magic drc(full) 0, KLayout kit deck 0, LVS match), then damaged copies of
 # the routed block, made at test time under build/block/faults/T/, each caught by its gate.
+# The clean job signs off the same routed block its faults damage (tests/lib.sh routed_base:
+# routed once per template and test run, under a lock; BLOCK_REF: rebuilt in every run).
 for t in $TEMPLATES; do
-    job "block.$t" flow/run_block.sh $t build/block/$t
-    # BLOCK_REF: the clean routed copy the faults damage is rebuilt once per test run.
+    job "block.$t" "base=\$(BLOCK_REF=$J routed_base $t block) || { echo \"\$base\"; exit 2; }; DS_ROUTED=\$base flow/run_block.sh $t build/block/$t"
     for fc in shift.drc_magic shift.drc_klayout shift.lvs cut.lvs no_taps.drc_magic swap.lvs drt_early.route; do
         job "block.$t.fault.$fc" BLOCK_REF=$J flow/fault_block.sh $t ${fc%%.*} ${fc#*.}
     done
@@ -21,7 +22,7 @@ done
 # on VPWR (caught by LVS), the routed netlist without its rarest cell and the routed DEF
 # without its narrowest fill cell (caught by checks/block_cells.tcl).
 for t in $TEMPLATES; do
-    job "block.dual.$t" DS_DESIGN=dual flow/run_block.sh $t build/block/dual_$t
+    job "block.dual.$t" "base=\$(BLOCK_REF=$J routed_base $t dual) || { echo \"\$base\"; exit 2; }; DS_DESIGN=dual DS_ROUTED=\$base flow/run_block.sh $t build/block/dual_$t"
     for fc in unshift.domain_cross lo_on_vpwr.lvs drop_master.block_cells drop_fill.block_cells; do
         job "block.dual.$t.fault.$fc" BLOCK_REF=$J DS_DESIGN=dual flow/fault_block.sh $t ${fc%%.*} ${fc#*.}
     done
