@@ -76,6 +76,11 @@ build/$(1)/ctx/abut_%.gds: build/$(1)/cells/$$($(1)_P)%.gds build/$(1)/cells/$$(
 	$(PYTHON) checks/place_array.py $$@ $$($(1)_P)abut_$$* $$($(1)_H) "$$$${rows[@]}" \
 	  --gds $$< --gds $$($(1)_TAP).gds --lef $$(<:.gds=.lef) --lef $$($(1)_TAP).lef
 
+# Every context above in one GDS: one DRC run per deck (checks/contexts_gds.py).
+build/$(1)/ctx/contexts.gds: $(foreach c,$(CELLS),build/$(1)/ctx/tb_$(c).gds build/$(1)/ctx/abut_$(c).gds) checks/contexts_gds.py
+	$(PYTHON) checks/contexts_gds.py $$@ $$($(1)_P)contexts $$(filter %.gds,$$^)
+all: build/$(1)/ctx/contexts.gds
+
 # Every cell abutted in one row (a tap wherever the template's tap distance would be exceeded:
 # checks/tap_row.tcl), and a second, mirrored row of the same cells sharing the first row's
 # rail (flips in x are in abut_<cell>; a cell bound to upright rows stands in the mirrored row

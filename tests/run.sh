@@ -21,12 +21,12 @@ for t in $TEMPLATES; do
     p=$(tclsh tcl/query.tcl templates/$t.tcl prefix)
     job "$t.lef_size" check_lef_sizes $t
     b=build/$t
-    for c in $CELLS; do
-        for ctx in tb abut; do
-            job "$t.$c.drc_magic.$ctx"   checks/drc_magic.sh   $b/ctx/${ctx}_$c.gds ${p}${ctx}_$c $L/$t.$c.drc_magic.$ctx.txt
-            job "$t.$c.drc_klayout.$ctx" checks/drc_klayout.sh $b/ctx/${ctx}_$c.gds ${p}${ctx}_$c $PWD/$L/$t.$c.drc_klayout.$ctx.lyrdb
-        done
-    done
+    # Every cell between two taps (tb_CELL) and abutted to copies of itself, flipped and
+    # mirrored (abut_CELL), all in one GDS (checks/contexts_gds.py): one run of each deck, each
+    # context judged on its own and named with its count.
+    ctxs=$(for c in $CELLS; do echo ${p}tb_$c ${p}abut_$c; done)
+    job "$t.contexts.drc_magic"   checks/drc_magic.sh $b/ctx/contexts.gds $(for x in $ctxs; do echo $x $L/$t.contexts.drc_magic/$x.txt; done)
+    job "$t.contexts.drc_klayout" checks/drc_klayout.sh $b/ctx/contexts.gds ${p}contexts $PWD/$L/$t.contexts.drc_klayout.lyrdb $ctxs
     # LVS against the hand-written schematic with the template's devices (fill cells: no_devices below), and pin access of
     # every cell with signal pins.
     for c in $LOGIC_CELLS $SHIFTER_CELLS $SEQ_CELLS $TAP $TIE_CELLS; do

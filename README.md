@@ -80,7 +80,9 @@ level-converting lsdff_tspc_1, lspl_1 (`reports/unmet.md`).
 ## What `make check` proves
 For every cell in both templates (see the job names in `build/tests/results.txt`):
 - DRC zero errors, Magic `drc(full)` and KLayout `sky130A_mr.drc` (feol, beol, offgrid on): each
-  cell between tap cells, each cell in a two-row array with itself flipped in x, all cells of a
+  cell between tap cells, each cell in a two-row array with itself flipped in x (these two, of
+  every cell, in one GDS per template with one run per deck, each judged on its own:
+  `checks/contexts_gds.py`, jobs `<T>.contexts.drc_*`), all cells of a
   template abutted in two mirrored rows (the cells bound to upright rows, below, stand in its
   mirrored row too, as their mirror images: clean, but not a placement their LEF allows), every
   cell inside four stacked, mirrored rows of the kit's own cells (ds272: hd, ds333: hs; kit taps
