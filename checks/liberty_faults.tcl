@@ -24,6 +24,9 @@
 #                  each of PIN's timing groups (FILTER related_pin=P): a swapped edge
 #     flip_sense CELL PIN ?FILTER?       positive_unate and negative_unate exchanged in PIN's
 #                  timing groups (FILTER related_pin=P)
+#     leakage CELL FILE                  CELL's leakage entries (each leakage_power by its when, and
+#                  cell_leakage_power) replaced by those of the cell group in FILE (the
+#                  characterizer's leak=1 output: e.g. the figures at another gmin, issue 26)
 # The cell is named as in the file (with the template's prefix). Fails (exit 2) if the copy would
 # equal the input or a named cell, pin, attribute or group is not there.
 source [file join [file dirname [file normalize [info script]]] .. sim sim.tcl]
@@ -182,6 +185,26 @@ switch -- $kind {
             set c [string replace $c $a $i ""]
         }
         set t2 [string replace $t $s [expr {$e - 1}] $c]
+    }
+    leakage {
+        lassign $args cell file
+        set f [sim::readfile $file]
+        if {![regexp {\n\s*cell_leakage_power : ([-+0-9.eE]+);} $f -> cl]} { die "$file: no cell_leakage_power" }
+        set want [dict create cell $cl]
+        foreach {- v w} [regexp -all -inline {leakage_power \(\) \{\s*value : ([-+0-9.eE]+);\s*when : "([^"]*)";} $f] { dict set want "when $w" $v }
+        lassign [cellspan $t $cell] s e
+        set t2 $t; set done {}
+        # from the end backwards, so that the spans stay valid
+        foreach g [lsort -integer -decreasing -index 0 [groups $t $s $e leakage_power]] {
+            set body [string range $t {*}$g]
+            if {![regexp {when : "([^"]*)";} $body -> w] || ![dict exists $want "when $w"]} { die "$cell: no leakage_power when '$w' in $file" }
+            regexp -indices -start [lindex $g 0] {value : ([-+0-9.eE]+);} $t - v
+            set t2 [string replace $t2 {*}$v [dict get $want "when $w"]]; lappend done "when $w"
+        }
+        lassign [cellspan $t2 $cell] s e
+        if {![regexp -indices -start $s {\n\s*cell_leakage_power : ([-+0-9.eE]+);} $t2 - v] || [lindex $v 0] > $e} { die "$cell: no cell_leakage_power" }
+        set t2 [string replace $t2 {*}$v $cl]; lappend done cell
+        foreach k [dict keys $want] { if {$k ni $done} { die "$cell: no leakage_power $k, $file has it" } }
     }
     bad_template {
         set t2 [regsub {lu_table_template \("del_1_[0-9]+_[0-9]+"\)} $t {lu_table_template ("del_renamed")}]

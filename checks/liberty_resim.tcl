@@ -24,15 +24,21 @@
 #     characterizer's point (slew index 2, the smallest load: a level shifter's input drives a
 #     pass transistor, whose charge depends on the load).
 #     Leakage: every leakage_power (by its when) and cell_leakage_power (the mean over all
-#     input states) = V x I of VPWR, VPB and VDDL at the DC point of each state.
+#     input states) = V x I of VPWR, VPB and VDDL at the DC point of each state, at the
+#     converged gmin (sim/sim.tcl LEAK_GMIN) and again at a tenth of it: a figure that moves by
+#     more than a tenth of its limit is a finding (not converged in gmin), so that ngspice's
+#     convergence aid is never what is compared (issue 26).
 #   - flip-flop (manifest ff) and latch (manifest latch): its ff / latch group and pins against
 #     the manifest; the clock (enable) to Q arc at the middle point (eight clock edges: a 1 and
 #     a 0 captured after an edge that set the opposite; non_unate), a clear arc at its middle
 #     point (positive_unate); Q's internal power (the capture's energy less that of a clock
 #     edge with D = Q, less 1/2 C V^2) and the clock pin's (a clock edge with D = Q); the pin
 #     capacitances (CLK, D, the clear: charge over an edge, at the characterizer's point);
-#     cell_leakage_power (the mean over Q = 0, 1 with the clock held low and high, VPWR, VPB and
-#     the held D and clear averaged 20-40 ns after the capture, reltol 1e-7); and every
+#     cell_leakage_power (the mean over Q = 0, 1 with the clock held low and high, the power of
+#     VPWR, VPB and the held D and clear: the DC point of each held state, every node seeded
+#     where a capture transient left it at 40 ns; where a DC point loses its state (a dynamic
+#     node) the average 20-40 ns after the capture, reltol 1e-7; either at the converged gmin
+#     and at a tenth of it, as above); and every
 #     constraint table at its point(s) CPOINTS (the fastest slews), by bisection inside ngspice
 #     (10 ps steps at most): setup and hold (the smallest data-to-clock resp. clock-to-data
 #     time at which the edge still captures the right value with a clock-to-Q no more than
@@ -46,7 +52,8 @@
 #     range where it lies outside, for the number).
 #   - pulse generator (manifest pulse): both arcs from the clock's rise (the pulse's rise and
 #     its end) at the middle point, the energy of one clock cycle less C V^2 on the rising arc
-#     (zero on the falling one), the clock's capacitances, the leakage (mean of clock low and high).
+#     (zero on the falling one), the clock's capacitances, the leakage (mean of clock low and
+#     high, DC points, converged in gmin as above).
 # Tolerances (of the Liberty value, each with a floor for values near zero), in TOL below:
 # timing tables tol (default 10 %, floor 1 ps); pin capacitance 10 % (floor 0.01 fF); leakage
 # 10 % (floor 1 fW); internal power 10 % (floor 2 % of 1/2 C V^2 of the point's load, 0.2 fJ
@@ -56,17 +63,26 @@
 # seed=N adds, for every arc, a second point drawn from N (off grid: tables interpolated
 # bilinearly as an STA tool does); the baseline above is the same with or without it.
 # cells=A,B limits the run to those cells (for work on one cell, and the fault jobs).
+# what=leak: the leakage entries alone (case c-05's jobs, cheap). gmin=G: the leakage at
+# ngspice's gmin G instead of sim/sim.tcl's LEAK_GMIN (a fault job: at ngspice's default its
+# own convergence check must fail).
 # Prints one line per value (OUTSIDE where it fails) and "RESIM <lib>: OK (...)" or
 # "RESIM <lib>: FAIL (...)"; exit 0 only if at least one cell was simulated and all agreed.
 source [file join [file dirname [file normalize [info script]]] .. views liberty common.tcl]
 proc die {msg} { puts "RESIM: ERROR $msg"; exit 2 }
 proc g {x} { format %.9g $x }
-if {[llength $argv] < 2} { die "usage: liberty_resim.tcl LIBFILE OUTDIR ?ext=DIR? ?tol=0.10? ?seed=N? ?cells=A,B?" }
+if {[llength $argv] < 2} { die "usage: liberty_resim.tcl LIBFILE OUTDIR ?ext=DIR? ?tol=0.10? ?seed=N? ?cells=A,B? ?what=leak? ?gmin=G?" }
 lassign $argv LIB OUT
-array set OPT {seed "" ext "" tol 0.10 cells ""}
+array set OPT {seed "" ext "" tol 0.10 cells "" what "" gmin ""}
 foreach a [lrange $argv 2 end] {
-    if {![regexp {^(seed|ext|tol|cells)=(.*)$} $a -> k v]} { die "bad option $a" }
+    if {![regexp {^(seed|ext|tol|cells|what|gmin)=(.*)$} $a -> k v]} { die "bad option $a" }
     set OPT($k) $v
+}
+if {$OPT(what) ni {"" leak}} { die "what=leak or nothing" }
+set LEAKONLY [expr {$OPT(what) eq "leak"}]
+if {$OPT(gmin) ne ""} {
+    if {![string is double -strict $OPT(gmin)]} { die "gmin must be a number" }
+    set sim::LEAK_GMIN $OPT(gmin)
 }
 if {$OPT(seed) ne "" && ![string is integer -strict $OPT(seed)]} { die "seed must be an integer" }
 if {![info exists ::env(PDK_ROOT)]} { die "PDK_ROOT is not set" }
@@ -199,6 +215,14 @@ proc finding {label} {
     incr NVAL; incr NBAD; dict incr COUNT logic; dict incr BADKINDS logic
     puts "    logic       $label OUTSIDE"
 }
+# a leakage figure (nW): LIB against SIM (at LEAK_GMIN), and SIM against SIM10 (at a tenth of
+# it): converged in gmin (sim::leak_converged, a tenth of the figure's limit), or a finding
+proc compare_leak {label lib sim sim10} {
+    compare leak $label $lib $sim
+    if {![sim::leak_converged $sim $sim10 [limit leak $sim10]]} {
+        finding [format "%s: not converged in gmin (%.4g pW at gmin %s, %.4g pW at %s)" $label [expr {$sim * 1e3}] [sim::leak_gmin] [expr {$sim10 * 1e3}] [sim::leak_gmin 0.1]]
+    }
+}
 proc need {R nm what} {
     if {![dict exists $R $nm]} { return -code error "no $what ($nm): the simulation did not reach it" }
     return [dict get $R $nm]
@@ -328,22 +352,29 @@ proc run_logic {cg cell sub pex work} {
     lassign $r INS OUTS FNS SW ARCS low
     set LS [expr {[llength $low] > 0}]
     lassign [netlist $pex $sub $work] ports joins inc
-    # ---- leakage: the DC point of every input state
+    # ---- leakage: the DC point of every input state at LEAK_GMIN (l), then at a tenth of it
+    # (m: its convergence), then back to ngspice's default gmin for the transients
     sess_begin $sub $ports $INS $OUTS $work $inc [file join $work pex_sim.spice] $joins
     set states [sim::states $INS]
-    foreach s $states k [lseq [llength $states]] {
-        set c {}
-        foreach p $INS { set v [expr {[dict get $s $p] * [dict get $SW $p]}]; lappend c "alter @V_$p\[pwl\] = \[ [pwl $v {} 1e-9] \]" }
-        lappend c "op" "let l$k = -([g $VDD]*vp#branch + [g $VDD]*vb#branch + [g $VDDL]*vl#branch)" "echo RS l$k \$&l$k"
-        foreach o $OUTS { lappend c "let v${k}_$o = v(q_$o)" "echo RS v${k}_[string tolower $o] \$&v${k}_$o" }
-        lappend c "destroy all"
-        sess_raw $c
+    foreach f {1 0.1} lm {l m} {
+        sess_raw [list [sim::leak_cmd $f]]
+        foreach s $states k [lseq [llength $states]] {
+            set c {}
+            foreach p $INS { set v [expr {[dict get $s $p] * [dict get $SW $p]}]; lappend c "alter @V_$p\[pwl\] = \[ [pwl $v {} 1e-9] \]" }
+            lappend c "op" "let $lm$k = -([g $VDD]*vp#branch + [g $VDD]*vb#branch + [g $VDDL]*vl#branch)" "echo RS $lm$k \$&$lm$k"
+            if {$lm eq "l"} { foreach o $OUTS { lappend c "let v${k}_$o = v(q_$o)" "echo RS v${k}_[string tolower $o] \$&v${k}_$o" } }
+            lappend c "destroy all"
+            sess_raw $c
+        }
     }
+    sess_raw [list [sim::default_cmd]]
     # ---- every arc at its points, in the characterizer's convention (views/liberty/
     # characterize.tcl): the input rises at T1 and falls at T2 = T1 + W, the output settles
     # before each next edge; a level shifter's two edges each from the DC state (two runs).
     set plan {}; set capkey {}
     set T1 0.1e-9
+    # leak only: no arc
+    if {$::LEAKONLY} { set ARCS {} }
     foreach a $ARCS ai [lseq [llength $ARCS]] {
         lassign $a o i sense side tg ip
         set tb [tbl $tg cell_rise]
@@ -418,10 +449,11 @@ proc run_logic {cg cell sub pex work} {
         if {$pass == 2} { finding "outputs not settled after two doublings of the window: [dict keys $redo]"; break }
     }
     # ---- leakage
-    set lk {}
+    set lk {}; set lk10 {}
     foreach s $states k [lseq [llength $states]] {
         if {[catch {need $R l$k "leakage at [lc::when_expr $s]"} v]} { finding $v; return }
-        dict set lk [lc::when_expr $s] [expr {$v * 1e9}]
+        if {[catch {need $R m$k "leakage at [lc::when_expr $s], gmin / 10"} v10]} { finding $v10; return }
+        dict set lk [lc::when_expr $s] [expr {$v * 1e9}]; dict set lk10 [lc::when_expr $s] [expr {$v10 * 1e9}]
         foreach o $OUTS {
             set want [expr {[sim::feval [dict get $FNS $o] $s] * [dict get $SW $o]}]
             if {abs([dict get $R v${k}_[string tolower $o]] - $want) > 0.1 * [dict get $SW $o]} { finding "DC $o at [lc::when_expr $s]: [g [dict get $R v${k}_[string tolower $o]]] V, the model gives $want V" }
@@ -431,10 +463,12 @@ proc run_logic {cg cell sub pex work} {
         set w [lc::g_attr $lg when]
         set s [when_state $w]
         if {[lsort [dict keys $s]] ne [lsort $INS]} { finding "leakage_power when '$w' is not a state of all inputs"; continue }
-        compare leak "leakage_power when $w" [lc::g_attr $lg value] [dict get $lk [lc::when_expr [dict merge [lindex $states 0] $s]]]
+        set sk [lc::when_expr [dict merge [lindex $states 0] $s]]
+        compare_leak "leakage_power when $w" [lc::g_attr $lg value] [dict get $lk $sk] [dict get $lk10 $sk]
     }
     set mean [expr {[tcl::mathop::+ {*}[dict values $lk]] / [dict size $lk]}]
-    compare leak "cell_leakage_power (mean of [dict size $lk])" [lc::g_attr $cg cell_leakage_power] $mean
+    set mean10 [expr {[tcl::mathop::+ {*}[dict values $lk10]] / [dict size $lk10]}]
+    compare_leak "cell_leakage_power (mean of [dict size $lk])" [lc::g_attr $cg cell_leakage_power] $mean $mean10
     if {[llength $INS] && [llength [lc::g_kids $cg leakage_power]] != [llength $states]} { finding "[llength [lc::g_kids $cg leakage_power]] leakage_power groups for [llength $states] input states" }
     # ---- arcs
     set capdone {}; set seen {}
@@ -476,7 +510,7 @@ proc run_logic {cg cell sub pex work} {
             }
         }
     }
-    foreach i $INS { if {![dict exists $capdone $i]} { finding "$i: no arc to measure its capacitance with" } }
+    if {!$::LEAKONLY} { foreach i $INS { if {![dict exists $capdone $i]} { finding "$i: no arc to measure its capacitance with" } } }
 }
 proc lseq {n} { set o {}; for {set i 0} {$i < $n} {incr i} { lappend o $i }; return $o }
 # The extracted netlist PEX of SUB written to WORK/pex_sim.spice (no 0-ohm joins), and the
@@ -736,14 +770,16 @@ proc clear_run {ctx K pt F} {
     sess_tran $srcs [list $Q [expr {$load * 1e-12}]] $tstop [tmax_of $rr] $M
 }
 # Leakage runs: Q = 1 and 0, the clock held low and held high after a capture at 0.5 ns, the
-# power of VPWR, VPB and the held data and clear averaged from 20 to 40 ns. Returns {name volts}.
-proc leak_runs {ctx} {
+# power of VPWR, VPB and the held data and clear averaged from 20 to 40 ns, at LEAK_GMIN x
+# FACTOR; and Q and every internal net (NETS) at 40 ns, where the DC points are seeded
+# (leak_dc). Returns {name volts} of the averaged currents; names l<Q><CLK>_<source>.
+proc leak_runs {ctx {factor 1}} {
     global VDD
     dict with ctx {}
     # picoamperes into nodes a clocked stage leaves floating: with ngspice's default reltol and
     # abstol such a state's current depends on the step (dfxtp_1, Q = 0, CLK low, tt: 10.0 pA
     # with 1 ns steps, 25.7 with 10 ps); with reltol 1e-6 27.2, 1e-7 27.8 from 1 ns to 10 ps
-    sess_raw [list "option reltol=1e-7 abstol=1e-16"]
+    sess_raw [list "option reltol=1e-7 abstol=1e-16 gmin=[sim::leak_gmin $factor]"]
     set LK {}
     foreach qv {1 0} {
         foreach cv {0 1} {
@@ -752,6 +788,7 @@ proc leak_runs {ctx} {
             set srcs [list $CLK [pwl 0 $clk 40e-9] $D [pwl [expr {$qv * $VDD}] {} 40e-9]]
             if {$CLR ne ""} { lappend srcs $CLR [pwl $VDD {} 40e-9] }
             set M [list "meas tran l$qv${cv}_q find v(q_$Q) at=40e-9"]
+            foreach n $NETS i [lseq [llength $NETS]] { lappend M "meas tran l$qv${cv}_n$i find v(xdut.$n) at=40e-9" }
             # VPWR, VPB and the held data and clear (the characterizer's convention: not the clock)
             set vs [list VP $VDD VB $VDD V_$D [expr {$qv * $VDD}]]
             if {$CLR ne ""} { lappend vs V_$CLR $VDD }
@@ -765,6 +802,87 @@ proc leak_runs {ctx} {
         }
     }
     return $LK
+}
+# The DC points of the four held states of leak_runs, one instance each, every node seeded
+# (.nodeset) where the leak runs left it (R) and released, at LEAK_GMIN (d<Q><CLK>) and at a
+# tenth of it (e<Q><CLK>): {name value} of the power (W) and of Q and every net (V, at LEAK_GMIN).
+proc leak_dc {ctx R work sub ports joins inc} {
+    global VDD TEMP
+    dict with ctx {}
+    set d [list "* liberty_resim.tcl: $sub, held states at DC" $inc ".include \"[file join $work pex_sim.spice]\"" ".temp [g $TEMP]" [sim::leak_options]]
+    set ctl {}
+    foreach qv {1 0} {
+        foreach cv {0 1} {
+            set k $qv$cv
+            set node [dict create VPWR vp$k VPB vb$k VGND 0 VNB 0 $CLK k$k $D d$k $Q q$k]
+            foreach {a b} $joins { if {[dict exists $node $a] && [dict exists $node $b]} { dict set node $b [dict get $node $a] } }
+            lappend d "VP$k vp$k 0 [g $VDD]" "VB$k vb$k 0 [g $VDD]" "VK$k k$k 0 [g [expr {$cv * $VDD}]]" "VD$k d$k 0 [g [expr {$qv * $VDD}]]"
+            set pw "[g $VDD]*vp$k#branch + [g $VDD]*vb$k#branch + [g [expr {$qv * $VDD}]]*vd$k#branch"
+            if {$CLR ne ""} { dict set node $CLR r$k; lappend d "VR$k r$k 0 [g $VDD]"; append pw " + [g $VDD]*vr$k#branch" }
+            set conn {}
+            foreach p $ports { if {![dict exists $node $p]} { return -code error "port $p: no held level" }; lappend conn [dict get $node $p] }
+            lappend d "X$k [join $conn] $sub" ".nodeset v(q$k)=[g [need $R l${k}_q "Q in a leakage run"]]"
+            foreach n $NETS i [lseq [llength $NETS]] { lappend d ".nodeset v(x$k.$n)=[g [need $R l${k}_n$i "a node in a leakage run"]]" }
+            lappend ctl [list $k $pw]
+        }
+    }
+    lappend d ".control" "set noaskquit" "option numdgt=10"
+    foreach f {1 0.1} de {d e} {
+        lappend d [sim::leak_cmd $f] "op"
+        foreach c $ctl {
+            lassign $c k pw
+            lappend d "let $de$k = -($pw)" "echo RS $de$k \$&$de$k"
+            if {$de eq "d"} {
+                lappend d "let d${k}_q = v(q$k)" "echo RS d${k}_q \$&d${k}_q"
+                foreach n $NETS i [lseq [llength $NETS]] { lappend d "let d${k}_n$i = v(x$k.$n)" "echo RS d${k}_n$i \$&d${k}_n$i" }
+            }
+        }
+        lappend d "destroy all"
+    }
+    lappend d "echo RESIM_DONE" "quit" ".endc" ".end"
+    sim::writefile [file join $work leak_dc.spice] "[join $d \n]\n"
+    set log [sim::run_ngspice $work leak_dc.spice RESIM_DONE]
+    file rename -force [file join $work ngspice.log] [file join $work leak_dc.log]
+    set D {}
+    foreach l [split $log "\n"] { if {[regexp {^RS ([a-z0-9_]+) ([-+0-9.eE]+)\s*$} $l -> nm v]} { dict set D $nm $v } }
+    return $D
+}
+# The leakage of the four held states, nW: {sim sim10 how}. Static (every DC point keeps its
+# state: Q, and each net the leak runs left within 5 % of a rail, within 10 % of VDD): the DC
+# points' mean power (a 20-40 ns average still holds the settling of nodes a clock edge left
+# between off transistors: dfxtp_1 tt 37.8 pW against 13.7 at DC). Dynamic (a DC point loses
+# its state): the leak runs' 20-40 ns average, at LEAK_GMIN (R, LK) and a tenth of it (a further
+# session).
+proc seq_leakage {ctx R LK work sub ports joins inc} {
+    global VDD
+    dict with ctx {}
+    if {[catch {leak_dc $ctx $R $work $sub $ports $joins $inc} DC]} { return -code error "leakage DC points: $DC" }
+    set lost {}
+    foreach k {10 11 00 01} {
+        set moved {}
+        if {abs([need $DC d${k}_q "Q at DC"] - [need $R l${k}_q "Q"]) > 0.1 * $VDD} { lappend moved $Q }
+        foreach n $NETS i [lseq [llength $NETS]] {
+            set a [need $R l${k}_n$i "a node"]
+            if {min(abs($a), abs($a - $VDD)) <= 0.05 * $VDD && abs([need $DC d${k}_n$i "a node at DC"] - $a) > 0.1 * $VDD} { lappend moved $n }
+        }
+        if {[llength $moved]} { lappend lost "Q,$CLK=[string index $k 0],[string index $k 1] ([join $moved {, }])" }
+    }
+    if {![llength $lost]} {
+        set sim 0; set sim10 0
+        foreach k {10 11 00 01} { set sim [expr {$sim + [need $DC d$k "DC power"] / 4 * 1e9}]; set sim10 [expr {$sim10 + [need $DC e$k "DC power"] / 4 * 1e9}] }
+        return [list $sim $sim10 "DC points"]
+    }
+    # dynamic: the averages at a tenth of the gmin in a session of their own
+    sess_begin $sub $ports [concat $CLK $D [expr {$CLR eq "" ? {} : [list $CLR]}]] [list $Q] $work $inc [file join $work pex_sim.spice] $joins
+    set LK10 [leak_runs $ctx 0.1]
+    set R10 [sess_run leak10]
+    set out {}
+    foreach RR [list $R $R10] L [list $LK $LK10] {
+        set sum 0
+        foreach {nm v} $L { set sum [expr {$sum - $v * [need $RR $nm "a leakage current"]}] }
+        lappend out [expr {$sum / 4 * 1e9}]
+    }
+    return [list {*}$out "20-40 ns average; DC loses [join $lost {; }]"]
 }
 
 proc run_seq {cg cell sub pex work m kind} {
@@ -813,9 +931,12 @@ proc run_seq {cg cell sub pex work m kind} {
     }
     # ---- netlist and sessions: the first with everything, then the points not settled
     lassign [netlist $pex $sub $work] ports joins inc
-    set searches [seq_searches $cg $kind $ctx $ckg $dg $clrg]
+    dict set ctx NETS [sim::subckt_nets [sim::readfile [file join $work pex_sim.spice]] $sub]
+    # leak only: no point, no search
+    if {$::LEAKONLY} { set P {} }
+    set searches [expr {$::LEAKONLY ? {} : [seq_searches $cg $kind $ctx $ckg $dg $clrg]}]
     set R {}; set todo [dict keys $P]
-    for {set pass 0} {[llength $todo]} {incr pass} {
+    for {set pass 0} {$pass == 0 || [llength $todo]} {incr pass} {
         if {$pass == 3} { finding "Q not settled after two doublings of the window at [join $todo]"; break }
         sess_begin $sub $ports $INS $OUTS $work $inc [file join $work pex_sim.spice] $joins
         foreach k $todo {
@@ -840,10 +961,11 @@ proc run_seq {cg cell sub pex work m kind} {
         }
         set todo $again
     }
-    seq_compare $cg $kind $ctx $R $P $LK $searches $arc $carc $qg $ckg $dg $clrg
+    if {[catch {seq_leakage $ctx $R $LK $work $sub $ports $joins $inc} LEAK]} { finding $LEAK; set LEAK {} }
+    seq_compare $cg $kind $ctx $R $P $LEAK $searches $arc $carc $qg $ckg $dg $clrg
 }
 
-proc seq_compare {cg kind ctx R P LK searches arc carc qg ckg dg clrg} {
+proc seq_compare {cg kind ctx R P LEAK searches arc carc qg ckg dg clrg} {
     global VDD
     dict with ctx {}
     set half_of {{load} { expr {0.5 * $load * 1e-12 * $::VDD * $::VDD} }}
@@ -905,21 +1027,23 @@ proc seq_compare {cg kind ctx R P LK searches arc carc qg ckg dg clrg} {
         }
     }
     foreach p [expr {$CLR eq "" ? [list $CLK $D] : [list $CLK $D $CLR]}] {
+        if {$::LEAKONLY} break
         if {![dict exists $CAP $p]} { finding "$p: no capacitance measured"; continue }
         set c [dict get $CAP $p]
         dict set c capacitance [expr {([dict get $c rise_capacitance] + [dict get $c fall_capacitance]) / 2}]
         foreach t {rise_capacitance fall_capacitance capacitance} { compare cap "$p $t" [lc::g_attr [pin_group $cg $p] $t] [dict get $c $t] }
     }
-    # ---- leakage: the mean of the four states
-    set sum 0
+    # ---- leakage: the mean of the four states (seq_leakage)
     foreach qv {1 0} {
         foreach cv {0 1} {
             set vq [need $R l$qv${cv}_q "Q in a leakage run"]
             if {abs($vq - $qv * $VDD) > 0.01 * $VDD} { finding "leakage run Q = $qv, $CLK = $cv: Q ends at [g $vq] V" }
-            foreach {nm v} $LK { if {[string match l$qv${cv}_* $nm]} { set sum [expr {$sum - $v * [need $R $nm "a leakage current"]}] } }
         }
     }
-    compare leak "cell_leakage_power (mean of Q and $CLK held 0, 1)" [lc::g_attr $cg cell_leakage_power] [expr {$sum / 4 * 1e9}]
+    if {[llength $LEAK]} {
+        lassign $LEAK sim sim10 how
+        compare_leak "cell_leakage_power (mean of Q and $CLK held 0, 1; $how)" [lc::g_attr $cg cell_leakage_power] $sim $sim10
+    }
     # ---- constraints: each found by bisection; a pulse width: the worse of both data values
     set MPW {}
     foreach s $searches k [lseq [llength $searches]] {
@@ -963,6 +1087,7 @@ proc run_pulse {cg cell sub pex work m} {
     lassign $tb i1 i2
     set pts [points $tb]
     lappend pts [list [lindex $i1 [expr {min(2, [llength $i1] - 1)}]] [lindex $i2 0] cap]
+    if {$::LEAKONLY} { set pts {} }
     foreach pt $pts k [lseq [llength $pts]] {
         lassign $pt slew load
         set rc [expr {$slew * 1e-9 / 0.6}]
@@ -980,8 +1105,12 @@ proc run_pulse {cg cell sub pex work m} {
                     "meas tran p${k}_ve find v($q) at=[g [expr {$T0 + 0.9 * $W}]]"]
         sess_tran [list $CLK [pwl 0 $clk $tstop]] [list $Q [expr {$load * 1e-12}]] $tstop [tmax_of $rc] $M
     }
-    foreach v {0 1} {
-        sess_raw [list "alter @V_$CLK\[pwl\] = \[ [pwl [expr {$v * $VDD}] {} 1e-9] \]" "op" "let l$v = -([g $VDD]*vp#branch + [g $VDD]*vb#branch)" "echo RS l$v \$&l$v" "destroy all"]
+    # the leakage: the DC point of CLK held low and high, at LEAK_GMIN (l) and a tenth of it (m)
+    foreach f {1 0.1} lm {l m} {
+        sess_raw [list [sim::leak_cmd $f]]
+        foreach v {0 1} {
+            sess_raw [list "alter @V_$CLK\[pwl\] = \[ [pwl [expr {$v * $VDD}] {} 1e-9] \]" "op" "let $lm$v = -([g $VDD]*vp#branch + [g $VDD]*vb#branch)" "echo RS $lm$v \$&$lm$v" "destroy all"]
+        }
     }
     set R [sess_run pulse]
     set ip [lc::g_kids $qg internal_power]
@@ -1009,7 +1138,7 @@ proc run_pulse {cg cell sub pex work m} {
             compare power "fall_power $lab" [at [tbl [lindex $ip 0] fall_power] $slew $load] 0 [expr {max(2e-7, 0.01 * $cv2 * 1e12)}]
         }
     }
-    compare leak "cell_leakage_power (mean of $CLK low, high)" [lc::g_attr $cg cell_leakage_power] [expr {([need $R l0 leakage] + [need $R l1 leakage]) / 2 * 1e9}]
+    compare_leak "cell_leakage_power (mean of $CLK low, high)" [lc::g_attr $cg cell_leakage_power] [expr {([need $R l0 leakage] + [need $R l1 leakage]) / 2 * 1e9}] [expr {([need $R m0 leakage] + [need $R m1 leakage]) / 2 * 1e9}]
 }
 
 # ---------------------------------------------------------------- main

@@ -31,6 +31,28 @@ namespace eval sim {
     variable ERROR_RE {error|fatal|could not|unknown subckt|not found|timestep too small|singular|aborted|no such vector|unrecognized|can't find|failed}
     # ngspice's harmless banner lines that contain a word of the above
     variable BANNER_RE {^\s*(Note|Warning): .*no error}
+    # ngspice's operating-point fallbacks: at a low gmin (LEAK_GMIN) its first tries may fail and
+    # a later one (true gmin stepping, source stepping, its transient op) succeed. Harmless: when
+    # all fail the analysis stops with an error ("... aborted") and its results are missing.
+    variable STEPPING_RE {^Warning: (Dynamic gmin|True gmin|source) stepping failed$}
+
+    # Leakage (issue 26). ngspice's gmin (default 1e-12 S) is a conductance it puts across every
+    # device junction to help convergence, no part of the kit's models: each reverse-biased
+    # junction then draws gmin x V, which at 1e-12 S was most of a cell's leakage (ds272 inv_1 tt,
+    # A=0: 3.445 pW, of which 1e-12 x 1.8 x 1.8 = 3.24 pW is gmin's; 0.205 pW converged). Every
+    # leakage measurement (characterizer, re-simulation, benches) runs at LEAK_GMIN, low enough
+    # that a further 10x moves no figure by more than a tenth of the re-simulation's 10 %
+    # (measured: inv_1 ff -40 C, A=0, the lowest leakage: 6.20 fW at 1e-17, 6.16 at 1e-18, 6.16
+    # at 1e-19; dfxtp_1's DC states 1e-18 against 1e-19: < 0.01 %). Other analyses keep
+    # ngspice's default: a pA conductance is nothing to a delay or an edge's energy.
+    variable LEAK_GMIN 1e-18
+    # and tolerances that resolve femtoamperes: ngspice's abstol (1 pA) checks no such current,
+    # and its reltol (1e-3) leaves an internal node of an off stack 1.8 mV loose (ds272 nand3_1
+    # tt, all inputs low, 10.2 fW: 1 % apart at 1e-18 and 1e-19 after other ops of a session;
+    # with these, 0.2 %)
+    variable LEAK_TOL ""
+    # what ngspice's options are when nothing sets them
+    variable NGSPICE_DEFAULTS "gmin=1e-12 reltol=1e-3 abstol=1e-12"
     # a resistor line of value 0 (sim::drop_zero_ohm)
     variable ZERO_OHM_RE {^\s*(r\S*\s+(\S+)\s+(\S+))\s+0(\.0*)?\s*$}
 }
@@ -111,6 +133,42 @@ proc sim::zero_ohm_to {text ohms} {
     }] "\n"]
 }
 
+# Internal nets of .subckt NAME (every node of its devices that is not a port), in order: the
+# nodes a held state's DC point is seeded on (.nodeset of v(<instance>.<net>)).
+proc sim::subckt_nets {text name} {
+    lassign [subckt_info $text $name] ports
+    set nets {}; set in 0
+    foreach l [spice_lines $text] {
+        set w [regexp -all -inline {\S+} $l]
+        if {![llength $w]} continue
+        set k [string tolower [lindex $w 0]]
+        if {$k eq ".subckt"} { set in [string equal -nocase [lindex $w 1] $name]; continue }
+        if {$k eq ".ends"} { set in 0; continue }
+        if {!$in} continue
+        set t [lmap x [lrange $w 1 end] { if {[string first = $x] >= 0} continue; set x }]
+        # X: every token but the subckt (model) name; two-terminal elements: their two nodes
+        switch -glob -- $k { x* { set t [lrange $t 0 end-1] } c* - r* - d* - l* { set t [lrange $t 0 1] } default continue }
+        foreach n $t { if {$n ni $ports && $n ni $nets && $n ne "0"} { lappend nets $n } }
+    }
+    return $nets
+}
+
+# ---------------------------------------------------------------- leakage
+# The gmin of every leakage measurement (LEAK_GMIN), times FACTOR (the re-simulation's own
+# convergence check runs at LEAK_GMIN / 10 too).
+proc sim::leak_gmin {{factor 1}} { variable LEAK_GMIN; format %.3g [expr {$LEAK_GMIN * $factor}] }
+# The options of a leakage DC point: LEAK_GMIN x FACTOR and LEAK_TOL.
+proc sim::leak_settings {{factor 1}} { variable LEAK_TOL; return "gmin=[leak_gmin $factor] $LEAK_TOL" }
+# The deck line of a session that measures leakage only (a DC deck).
+proc sim::leak_options {{factor 1}} { return ".options [leak_settings $factor]" }
+# Control lines around the leakage ops of a session that runs other analyses too: before them
+# (leak_cmd) and after them (default_cmd: ngspice's own gmin, reltol and abstol again).
+proc sim::leak_cmd {{factor 1}} { return "option [leak_settings $factor]" }
+proc sim::default_cmd {} { variable NGSPICE_DEFAULTS; return "option $NGSPICE_DEFAULTS" }
+# Converged in gmin: the figure at LEAK_GMIN (A) and at a tenth of it (B) differ by no more than
+# a tenth of the limit LIMIT the figure is judged with (so that gmin moves no verdict).
+proc sim::leak_converged {a b limit} { expr {abs($a - $b) <= 0.1 * $limit} }
+
 # ---------------------------------------------------------------- model deck
 proc sim::kit_libdir {} { file join $::env(PDK_ROOT) sky130A libs.tech combined }
 proc sim::kit_lib {} { file join [kit_libdir] sky130.lib.spice }
@@ -171,12 +229,12 @@ proc sim::trim_family {file devs foundvar} {
 # The error lines of a log (at most the first five), the exit status and the end MARK
 # checked; returns LOG, or an error "ngspice: ... (log FILE)".
 proc sim::check_log {logfile mark {allow {^$}} {status ""}} {
-    variable ERROR_RE; variable BANNER_RE
+    variable ERROR_RE; variable BANNER_RE; variable STEPPING_RE
     set log [readfile $logfile]
     set errs {}
     foreach l [split $log "\n"] {
         set l [string trim $l]
-        if {[regexp $allow $l] || [regexp -nocase $BANNER_RE $l]} continue
+        if {[regexp $allow $l] || [regexp -nocase $BANNER_RE $l] || [regexp $STEPPING_RE $l]} continue
         if {[regexp -nocase $ERROR_RE $l] && $l ni $errs} { lappend errs $l }
     }
     if {$status ne ""} { lappend errs "ngspice exit status: $status" }

@@ -6,6 +6,10 @@
 #       One cell, one corner, one ngspice session: writes OUTDIR/CELL.lib (the cell group
 #       only) and keeps its deck and log under OUTDIR/CELL/.
 #       keys (for running on other netlists, e.g. a kit cell): pex= lef= model= name=
+#       leak=1: the leakage only: OUTDIR/CELL.lib holds the cell group with its leakage entries
+#       alone (a fault job's damaged copy, checks/liberty_faults.tcl leakage); gmin=G: the
+#       leakage at ngspice's gmin G instead of sim/sim.tcl's LEAK_GMIN (the same job: G = 1e-12,
+#       ngspice's default, gives the figures issue 26 found in the library)
 #   tclsh views/liberty/characterize.tcl lib TEMPLATE CORNER OUTLIB CELLFILE...
 #       Library header + the cell groups, in the given order.
 #
@@ -22,7 +26,8 @@
 #     -1/2 C V^2 at large loads); pJ = mW x ns;
 #   - pin capacitance = input charge over the edge window / input swing, at slew index 2 and
 #     the smallest load; leakage = sum V*I of VPWR, VPB, VDDL at the DC point of each input
-#     state, in nW; cell_leakage_power = mean over states (as the kit);
+#     state, in nW, at the converged gmin (sim/sim.tcl LEAK_GMIN); cell_leakage_power = mean
+#     over states (as the kit);
 # Numbers are printed with %.7f (fixed precision): same inputs, same file.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join [file dirname [file normalize [info script]]] sequential.tcl]
@@ -77,6 +82,8 @@ proc characterize_cell {tmpl cell cornername outdir opts} {
     sim::writefile $PEXSIM $text
     set modelinc [sim::trimmed_deck [dict get $C section] $DEVS [file join $work models_trim.spice]]
 
+    set LEAKONLY [dict exists $opts leak]
+    if {$LEAKONLY} { set ARCS {} }
     if {[llength $ARCS]} {
         lassign [lc::kit_grid [dict get $info kit] $cornername] SLEWS LOADS
         # The kit's slews and loads plus their geometric midpoints: between the kit's widely
@@ -167,6 +174,12 @@ proc characterize_cell {tmpl cell cornername outdir opts} {
         }
     }
     set mean [expr {[tcl::mathop::+ {*}$leaks] / [llength $leaks]}]
+    if {$LEAKONLY} {
+        lappend L "        cell_leakage_power : [f7 $mean];" "    \}"
+        sim::writefile [file join $outdir $cell.lib] "[join $L \n]\n"
+        puts "LIB $tmpl $cell $cornername: leakage only, gmin [sim::leak_gmin]"
+        return
+    }
     lappend L "        area : [f7 $area];"
     lappend L "        cell_leakage_power : [f7 $mean];"
     if {$LS} {
@@ -283,6 +296,8 @@ proc simulate {work tag leak sub PORTS PG INS OUTS FNS ARCS SLEWS LOADS VDD VDDL
     set d {}
     lappend d "* characterize.tcl: $sub, VDD=$VDD VDDL=$VDDL T=$TEMP, run $tag"
     lappend d $modelinc ".include \"$PEXSIM\"" ".temp [g $TEMP]" ".options method=gear"
+    # the leakage session: ngspice's gmin at the converged setting (sim::leak_options, issue 26)
+    if {$leak} { lappend d [sim::leak_options] }
     lappend d "VPBS vpbs 0 DC [g $VDD]" "VHI vhi 0 DC [g $VDD]" "VHIL vhil 0 DC [g $VDDL]"
     set ctl {}
     set dcwant {}
@@ -527,12 +542,16 @@ proc write_lib {tmpl cornername outlib frags} {
 set mode [lindex $argv 0]
 switch -- $mode {
     cell {
-        if {[llength $argv] < 5} { lc::die "usage: characterize.tcl cell TEMPLATE CELL CORNER OUTDIR ?pex=..? ?lef=..? ?model=..? ?name=..? ?subckt=..?" }
+        if {[llength $argv] < 5} { lc::die "usage: characterize.tcl cell TEMPLATE CELL CORNER OUTDIR ?pex=..? ?lef=..? ?model=..? ?name=..? ?subckt=..? ?leak=1? ?gmin=G?" }
         lassign $argv - tmpl cell corner outdir
         set opts {}
         foreach a [lrange $argv 5 end] {
-            if {![regexp {^(pex|lef|model|name|subckt)=(.+)$} $a -> k v]} { lc::die "bad option $a" }
+            if {![regexp {^(pex|lef|model|name|subckt|leak|gmin)=(.+)$} $a -> k v]} { lc::die "bad option $a" }
             dict set opts $k $v
+        }
+        if {[dict exists $opts gmin]} {
+            if {![string is double -strict [dict get $opts gmin]]} { lc::die "gmin must be a number" }
+            set sim::LEAK_GMIN [dict get $opts gmin]
         }
         file mkdir $outdir
         if {[catch {characterize_cell $tmpl $cell $corner $outdir $opts} err]} { lc::die "$cell $corner: $err" }

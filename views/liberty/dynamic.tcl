@@ -21,7 +21,7 @@
 #   pulse_clock : rise_triggered_high_pulse; two arcs from the clock's rise on the 7 x 7 grid:
 #   to the output's rise (positive_unate, combinational_rise) and to its fall, the pulse's end
 #   (negative_unate, combinational_fall); the energy of one clock cycle (both clock edges and
-#   the pulse) from VPWR less the load's C V^2, all on the rising arc; the clock's pin capacitance; leakage (the mean of CLK low and high).
+#   the pulse) from VPWR less the load's C V^2, all on the rising arc; the clock's pin capacitance; leakage (the mean of CLK low and high, seq::held_leakage).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join [file dirname [file normalize [info script]]] sequential.tcl]
 if {![info exists ::env(PDK_ROOT)]} { lc::die "PDK_ROOT is not set" }
@@ -262,10 +262,10 @@ proc lat::pulse {tmpl cell cornername outdir} {
         lappend runs [list $n [list $CLK [seq::pwl 0 $clk $tstop 4]] [lindex $LOADS $l] $tstop 2e-12 $M]
     } }
     set R [seq::session $ctx pulse $runs 4]
-    # leakage: CLK held low and held high, VPWR's and VPB's currents 20-40 ns (seq::leakage)
+    # leakage: CLK held low and held high (seq::held_leakage: VPWR's and VPB's power)
     set lk {}
-    foreach v {0 1} { lappend lk [list lk$v [list $CLK [seq::pwl [expr {$v * $VDD}] {} 40e-9 4]] 0.0005 40e-9 0.1e-9 [list "meas tran lk$v avg i(VP) from=20e-9 to=40e-9" "meas tran lb$v avg i(VB) from=20e-9 to=40e-9"]] }
-    set RL [seq::session [seq::leak_ctx $ctx] leak $lk 4]
+    foreach v {0 1} { lappend lk [dict create key c$v srcs [list $CLK [seq::pwl [expr {$v * $VDD}] {} 40e-9 2]] held [list $CLK [expr {$v * $VDD}]] count {} want 0] }
+    set leak [seq::held_leakage $ctx $lk 2]
     set M {}
     foreach s [lseq [llength $SLEWS]] { foreach l [lseq [llength $LOADS]] {
         set n p${s}_$l
@@ -279,7 +279,6 @@ proc lat::pulse {tmpl cell cornername outdir} {
             dict set M cap_fall [expr {abs([seq::need $ctx $R qkf_$n]) / $VDD * 1e12}]
         }
     } }
-    set leak [expr {-$VDD * ([seq::need $ctx $RL lk0] + [seq::need $ctx $RL lb0] + [seq::need $ctx $RL lk1] + [seq::need $ctx $RL lb1]) / 2 * 1e9}]
     set ms [expr {[clock milliseconds] - $t0}]
     set NS [llength $SLEWS]; set NL [llength $LOADS]
     set idx1 "index_1(\"[row $SLEWS]\");"; set idx2 "index_2(\"[row $LOADS]\");"

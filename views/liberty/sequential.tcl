@@ -8,7 +8,8 @@
 #     that captures a 1 (cell_rise, rise_transition), one a 0 (cell_fall, fall_transition) and one
 #     with D = Q (the clock's own energy: CLK's rise_power and fall_power, subtracted from Q's
 #     arcs); pin capacitances of CLK and D from the charge of their sources;
-#   - leakage: the mean of Q = 1 and Q = 0 with CLK low, long after the last edge (seq::leakage);
+#   - leakage: the mean of Q = 1 and Q = 0 with CLK held low and high after a capture, each
+#     the DC point of the held state at the converged gmin (seq::leakage, seq::held_leakage);
 #   - setup_rising and hold_rising of D (rise and fall constraints), recovery_rising and
 #     removal_rising of the clear: CLK slew x constrained-pin slew, the kit's 3 x 3 grid
 #     (0.01, 0.5, 1.5 ns); the smallest data-to-clock (setup, recovery) or clock-to-data (hold,
@@ -62,6 +63,12 @@ proc seq::characterize {tmpl cell cornername outdir opts} {
     set ctx [dict create sub $sub PORTS $PORTS CLK $CLK D $D Q $Q CLR $CLR VDD $VDD TEMP $TEMP \
         modelinc $modelinc PEXSIM $PEXSIM work $work slow [expr {[dict get $C section] eq "ss"}]]
     set t0 [clock milliseconds]
+    # leak=1 (characterize.tcl's option): the leakage alone
+    if {[dict exists $opts leak]} {
+        sim::writefile [file join $outdir $cell.lib] "    cell (\"$libname\") \{\n        cell_leakage_power : [f7 [seq::leakage $ctx]];\n    \}\n"
+        puts "LIB $tmpl $cell $cornername: leakage only, gmin [sim::leak_gmin]"
+        return
+    }
     set c2q [seq::clock_to_q $ctx $SLEWS $LOADS]
     dict set c2q leak [seq::leakage $ctx]
     set clr [expr {$CLR eq "" ? {} : [seq::clear_arc $ctx $SLEWS $LOADS]}]
@@ -238,45 +245,113 @@ proc seq::clock_to_q {ctx SLEWS LOADS} {
 
 # ---------------------------------------------------------------- leakage
 # nW, the mean over Q = 1 and Q = 0, each with CLK held low and held high after the capture (as
-# the kit's cell_leakage_power, a mean over states): one run per state, a capture at 0.5 ns, the
-# power from VPWR, VPB and the held inputs averaged from 20 to 40 ns (a window a few ns after the
-# edges still held their tails). With CLK low only, dfxtp_tspc_1 at ss 100 C came out at
-# -0.02 nW: its dynamic nodes were still discharging (0.77 nW with CLK high).
+# the kit's cell_leakage_power, a mean over states): a capture at 0.5 ns, the clock's fall at
+# 1.5 ns where it is held low; the power from VPWR, VPB and the held inputs (seq::held_leakage).
 proc seq::leakage {ctx} {
     dict with ctx {}
-    set runs {}
+    set states {}
     foreach q {1 0} {
         set v [expr {$q * $VDD}]
         foreach c {0 1} {
             set clk [list [list 0.5e-9 30e-12 $VDD]]
             if {!$c} { lappend clk [list 1.5e-9 30e-12 0] }
             set srcs [list $CLK [seq::pwl 0 $clk 40e-9 2] $D [seq::pwl $v {} 40e-9 2]]
-            if {$CLR ne ""} { lappend srcs $CLR [seq::pwl $VDD {} 40e-9 2] }
-            set m [list "meas tran lk$q$c avg i(VP) from=20e-9 to=40e-9" "meas tran lb$q$c avg i(VB) from=20e-9 to=40e-9" \
-                        "meas tran ld$q$c avg i(V_$D) from=20e-9 to=40e-9" "meas tran lq$q$c find v(nq) at=40e-9"]
-            if {$CLR ne ""} { lappend m "meas tran lc$q$c avg i(V_$CLR) from=20e-9 to=40e-9" }
-            lappend runs [list lk$q$c $srcs 0.0005 40e-9 0.1e-9 $m]
+            set held [list $CLK [expr {$c * $VDD}] $D $v]
+            set count [list $D]
+            if {$CLR ne ""} { lappend srcs $CLR [seq::pwl $VDD {} 40e-9 2]; lappend held $CLR $VDD; lappend count $CLR }
+            lappend states [dict create key q${q}c$c srcs $srcs held $held count $count want $v]
         }
     }
-    set R [seq::session [seq::leak_ctx $ctx] leak $runs 2]
-    set w 0
-    foreach q {1 0} {
-        foreach c {0 1} {
-            if {abs([seq::need $ctx $R lq$q$c] - $q * $VDD) > 0.01 * $VDD} { lc::die "$sub: leakage run for Q = $q, CLK = $c ends at [seq::get $R lq$q$c] V" }
-            set p [expr {$VDD * ([seq::need $ctx $R lk$q$c] + [seq::need $ctx $R lb$q$c]) + $q * $VDD * [seq::need $ctx $R ld$q$c]}]
-            if {$CLR ne ""} { set p [expr {$p + $VDD * [seq::need $ctx $R lc$q$c]}] }
-            set w [expr {$w - $p / 4 * 1e9}]
-        }
+    return [seq::held_leakage $ctx $states 2]
+}
+
+# The leakage of held states, nW: the mean over STATES, each a dict of key (a name), srcs {pin
+# pwl ..} (the 40 ns transient that sets the state up and holds it), held {pin volts ..} (every
+# input's level from 1.5 ns on), count (the held inputs whose power counts besides VPWR's and
+# VPB's: data and clear, not the clock: the kit's convention) and want (Q at the end, "": any).
+#  1. That transient at the leakage settings (seq::leak_ctx: LEAK_GMIN, tight tolerances): the
+#     power averaged 20-40 ns, and every node of the cell at 40 ns.
+#  2. The DC point of every state (one instance each, every node seeded with .nodeset where the
+#     transient left it, then released: ngspice's own use of it) at LEAK_GMIN.
+# A cell whose DC points all keep their states (Q, and every node the transient left within 5 %
+# of a rail stays within 10 % of VDD of it) is static: its leakage is the DC power, the state's
+# steady state. A 20-40 ns average is not one: a clock edge leaves the node between two off
+# transistors of a clocked stage up to 0.18 V past a rail, and it settles for microseconds
+# (dfxtp_1 tt: averaged 37.8 pW, DC points 13.7 pW; the average moved 6 % from gmin 1e-18 to
+# 1e-19, the DC points < 0.01 %). A cell with a state its DC point loses (a dynamic node: the
+# TSPC flops) has no steady state; its leakage is the transient's average while it holds.
+proc seq::held_leakage {ctx states ntrans} {
+    dict with ctx {}
+    set nets [sim::subckt_nets [sim::readfile $PEXSIM] $sub]
+    set runs {}
+    foreach st $states {
+        set k [dict get $st key]
+        set m [list "meas tran ${k}_q find v(nq) at=40e-9" "meas tran ${k}_ip avg i(VP) from=20e-9 to=40e-9" "meas tran ${k}_ib avg i(VB) from=20e-9 to=40e-9"]
+        foreach p [dict get $st count] { lappend m "meas tran ${k}_i_[string tolower $p] avg i(V_$p) from=20e-9 to=40e-9" }
+        foreach n $nets i [lseq [llength $nets]] { lappend m "meas tran ${k}_n$i find v(x1.$n) at=40e-9" }
+        lappend runs [list $k [dict get $st srcs] 0.0005 40e-9 0.1e-9 $m]
     }
-    return $w
+    set R [seq::session [seq::leak_ctx $ctx] leak $runs $ntrans]
+    # 2. the DC points
+    set d [list "* sequential.tcl: $sub, VDD=$VDD T=$TEMP, held states at DC" $modelinc ".include \"$PEXSIM\"" ".temp [g $TEMP]" [sim::leak_options]]
+    set ctl {}
+    foreach st $states {
+        set k [dict get $st key]
+        lappend d "VP_$k p_$k 0 DC [g $VDD]" "VB_$k b_$k 0 DC [g $VDD]"
+        set conn {}
+        foreach p $PORTS {
+            switch -- $p {
+                VPWR { lappend conn p_$k } VPB { lappend conn b_$k } VGND - VNB { lappend conn 0 }
+                default {
+                    if {$p eq $Q} { lappend conn q_$k; continue }
+                    if {![dict exists $st held $p]} { lc::die "$sub: no held level of $p in state $k" }
+                    lappend conn i_${k}_$p; lappend d "V_${k}_$p i_${k}_$p 0 DC [g [dict get $st held $p]]"
+                }
+            }
+        }
+        lappend d "X_$k [join $conn] $sub" ".nodeset v(q_$k)=[g [seq::need $ctx $R ${k}_q]]"
+        foreach n $nets i [lseq [llength $nets]] { lappend d ".nodeset v(x_$k.$n)=[g [seq::need $ctx $R ${k}_n$i]]" }
+        set e "[g $VDD]*i(VP_$k)+[g $VDD]*i(VB_$k)"
+        foreach p [dict get $st count] { append e "+[g [dict get $st held $p]]*i(V_${k}_$p)" }
+        lappend ctl "let ${k}_dp = -($e)" "print ${k}_dp" "let ${k}_dq = v(q_$k)" "print ${k}_dq"
+        foreach n $nets i [lseq [llength $nets]] { lappend ctl "let ${k}_dn$i = v(x_$k.$n)" "print ${k}_dn$i" }
+    }
+    lappend d ".control" "set noaskquit" "option numdgt=10" "op" {*}$ctl "echo SEQ_DONE" "quit" ".endc" ".end"
+    sim::writefile [file join $work leak_dc.spice] "[join $d \n]\n"
+    set log [sim::run_ngspice $work leak_dc.spice SEQ_DONE]
+    file rename -force [file join $work ngspice.log] [file join $work leak_dc.log]
+    foreach l [split $log "\n"] { if {[regexp {^\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)} $l -> nm v]} { dict set R [string tolower $nm] $v } }
+    set tw 0; set dw 0; set lost {}
+    foreach st $states {
+        set k [dict get $st key]
+        set want [dict get $st want]
+        if {$want ne "" && abs([seq::need $ctx $R ${k}_q] - $want) > 0.01 * $VDD} { lc::die "$sub: leakage run $k ends with Q at [seq::get $R ${k}_q] V" }
+        set p [expr {$VDD * ([seq::need $ctx $R ${k}_ip] + [seq::need $ctx $R ${k}_ib])}]
+        foreach c [dict get $st count] { set p [expr {$p + [dict get $st held $c] * [seq::need $ctx $R ${k}_i_[string tolower $c]]}] }
+        set tw [expr {$tw - $p / [llength $states] * 1e9}]
+        set dw [expr {$dw + [seq::need $ctx $R ${k}_dp] / [llength $states] * 1e9}]
+        set moved [expr {abs([seq::need $ctx $R ${k}_dq] - [seq::need $ctx $R ${k}_q]) > 0.1 * $VDD ? [list $Q] : {}}]
+        foreach n $nets i [lseq [llength $nets]] {
+            set a [seq::need $ctx $R ${k}_n$i]
+            if {min(abs($a), abs($a - $VDD)) <= 0.05 * $VDD && abs([seq::need $ctx $R ${k}_dn$i] - $a) > 0.1 * $VDD} { lappend moved $n }
+        }
+        if {[llength $moved]} { lappend lost "$k ([join $moved {, }])" }
+    }
+    if {![llength $lost]} {
+        puts "LEAK $sub: static, the DC points of [llength $states] held states: [format %.7f $dw] nW (20-40 ns average [format %.7f $tw] nW)"
+        return $dw
+    }
+    puts "LEAK $sub: dynamic (the DC point loses [join $lost {; }]): the 20-40 ns average [format %.7f $tw] nW"
+    return $tw
 }
 
 # The session context of leakage runs: picoamperes into nodes a clocked stage leaves floating
 # are below ngspice's default reltol and abstol, and came out step-dependent (dfxtp_1, Q = 0,
 # CLK low, tt: 10.0 pA with 1 ns steps, 25.7 pA with 10 ps; with these tolerances 27.8 pA from
 # 1 ns to 10 ps; checks/liberty_resim.tcl found the library 33-50 % low); 0.1 ns steps: plat_1's
-# current with its enable held high decays over tens of ns (0.835 nA, 0.80 with 1 ns steps).
-proc seq::leak_ctx {ctx} { dict set ctx options "reltol=1e-7 abstol=1e-16"; return $ctx }
+# current with its enable held high decays over tens of ns (0.835 nA, 0.80 with 1 ns steps);
+# ngspice's gmin at the leakage setting (sim::leak_gmin, issue 26).
+proc seq::leak_ctx {ctx} { dict set ctx options "reltol=1e-7 abstol=1e-16 gmin=[sim::leak_gmin]"; return $ctx }
 
 # ---------------------------------------------------------------- the clear arc
 proc seq::clear_arc {ctx SLEWS LOADS} {
