@@ -216,10 +216,11 @@ proc finding {label} {
     puts "    logic       $label OUTSIDE"
 }
 # a leakage figure (nW): LIB against SIM (at LEAK_GMIN), and SIM against SIM10 (at a tenth of
-# it): converged in gmin (sim::leak_converged, a tenth of the figure's limit), or a finding
+# it): converged in gmin (sim::leak_converged: a tenth of the 10 %, or the 1 fW floor), or a
+# finding
 proc compare_leak {label lib sim sim10} {
     compare leak $label $lib $sim
-    if {![sim::leak_converged $sim $sim10 [limit leak $sim10]]} {
+    if {![sim::leak_converged $sim $sim10 {*}[dict get $::TOL leak]]} {
         finding [format "%s: not converged in gmin (%.4g pW at gmin %s, %.4g pW at %s)" $label [expr {$sim * 1e3}] [sim::leak_gmin] [expr {$sim10 * 1e3}] [sim::leak_gmin 0.1]]
     }
 }
@@ -352,22 +353,14 @@ proc run_logic {cg cell sub pex work} {
     lassign $r INS OUTS FNS SW ARCS low
     set LS [expr {[llength $low] > 0}]
     lassign [netlist $pex $sub $work] ports joins inc
-    # ---- leakage: the DC point of every input state at LEAK_GMIN (l), then at a tenth of it
-    # (m: its convergence), then back to ngspice's default gmin for the transients
-    sess_begin $sub $ports $INS $OUTS $work $inc [file join $work pex_sim.spice] $joins
+    # ---- leakage: the DC point of every input state (leak_points)
     set states [sim::states $INS]
-    foreach f {1 0.1} lm {l m} {
-        sess_raw [list [sim::leak_cmd $f]]
-        foreach s $states k [lseq [llength $states]] {
-            set c {}
-            foreach p $INS { set v [expr {[dict get $s $p] * [dict get $SW $p]}]; lappend c "alter @V_$p\[pwl\] = \[ [pwl $v {} 1e-9] \]" }
-            lappend c "op" "let $lm$k = -([g $VDD]*vp#branch + [g $VDD]*vb#branch + [g $VDDL]*vl#branch)" "echo RS $lm$k \$&$lm$k"
-            if {$lm eq "l"} { foreach o $OUTS { lappend c "let v${k}_$o = v(q_$o)" "echo RS v${k}_[string tolower $o] \$&v${k}_$o" } }
-            lappend c "destroy all"
-            sess_raw $c
-        }
+    set lstates {}
+    foreach s $states k [lseq [llength $states]] {
+        lappend lstates [dict create key s$k pins [dict map {p v} $s { expr {$v * [dict get $SW $p]} }] count {} outs $OUTS seed {}]
     }
-    sess_raw [list [sim::default_cmd]]
+    if {[catch {leak_points $work $sub $ports $joins $inc $lstates} LR]} { finding "leakage DC points: $LR"; set LR {} }
+    sess_begin $sub $ports $INS $OUTS $work $inc [file join $work pex_sim.spice] $joins
     # ---- every arc at its points, in the characterizer's convention (views/liberty/
     # characterize.tcl): the input rises at T1 and falls at T2 = T1 + W, the output settles
     # before each next edge; a level shifter's two edges each from the DC state (two runs).
@@ -451,12 +444,13 @@ proc run_logic {cg cell sub pex work} {
     # ---- leakage
     set lk {}; set lk10 {}
     foreach s $states k [lseq [llength $states]] {
-        if {[catch {need $R l$k "leakage at [lc::when_expr $s]"} v]} { finding $v; return }
-        if {[catch {need $R m$k "leakage at [lc::when_expr $s], gmin / 10"} v10]} { finding $v10; return }
+        if {[catch {need $LR s${k}_p "leakage at [lc::when_expr $s]"} v]} { finding $v; return }
+        if {[catch {need $LR s${k}_p10 "leakage at [lc::when_expr $s], gmin / 10"} v10]} { finding $v10; return }
         dict set lk [lc::when_expr $s] [expr {$v * 1e9}]; dict set lk10 [lc::when_expr $s] [expr {$v10 * 1e9}]
         foreach o $OUTS {
             set want [expr {[sim::feval [dict get $FNS $o] $s] * [dict get $SW $o]}]
-            if {abs([dict get $R v${k}_[string tolower $o]] - $want) > 0.1 * [dict get $SW $o]} { finding "DC $o at [lc::when_expr $s]: [g [dict get $R v${k}_[string tolower $o]]] V, the model gives $want V" }
+            set vo [need $LR s${k}_[string tolower $o] "DC $o"]
+            if {abs($vo - $want) > 0.1 * [dict get $SW $o]} { finding "DC $o at [lc::when_expr $s]: [g $vo] V, the model gives $want V" }
         }
     }
     foreach lg [lc::g_kids $cg leakage_power] {
@@ -513,6 +507,50 @@ proc run_logic {cg cell sub pex work} {
     if {!$::LEAKONLY} { foreach i $INS { if {![dict exists $capdone $i]} { finding "$i: no arc to measure its capacitance with" } } }
 }
 proc lseq {n} { set o {}; for {set i 0} {$i < $n} {incr i} { lappend o $i }; return $o }
+# Leakage DC points: a deck of its own, the cell once (an output loaded by nothing), every
+# input and supply on a DC source, each state solved by sim::leak_dc at LEAK_GMIN and at a tenth
+# of it. STATES: dicts of key, pins {input volts}, count (inputs whose power counts besides the
+# supplies'), outs (outputs to report), seed {node volts}: .nodeset on an output port or an
+# internal net (a stored state picked). Returns {KEY_p W KEY_p10 W KEY_<output> V KEY_n<i> V ..}
+# (at LEAK_GMIN; n<i>: the i-th seed).
+proc leak_points {work sub ports joins inc states} {
+    global VDD VDDL TEMP
+    set d [list "* liberty_resim.tcl: $sub, leakage DC points" $inc ".include \"[file join $work pex_sim.spice]\"" ".temp [g $TEMP]"]
+    set node [dict create VPWR vp VPB vb VDDL vl VGND 0 VNB 0]
+    foreach {a b} $joins { if {[dict exists $node $a] && [dict exists $node $b]} { dict set node $b [dict get $node $a] } }
+    lappend d "VP vp 0 DC [g $VDD]" "VB vb 0 DC [g $VDD]"
+    set terms [list VP vp VB vb]
+    if {"VDDL" in $ports} { lappend d "VL vl 0 DC [g $VDDL]"; lappend terms VL vl }
+    set ins [dict keys [dict get [lindex $states 0] pins]]
+    set count [dict get [lindex $states 0] count]
+    set conn {}
+    foreach p $ports {
+        if {$p in $ins} { dict set node $p n_$p; lappend d "V_$p n_$p 0 DC 0"; if {$p in $count} { lappend terms V_$p n_$p } }
+        if {![dict exists $node $p]} { dict set node $p q_$p }
+        lappend conn [dict get $node $p]
+    }
+    lappend d "XDUT [join $conn] $sub"
+    # the power of the supplies and the counted inputs: V x I of each source
+    set meas [list p "-([join [lmap {src n} $terms { string cat "v($n)*i($src)" }] { + }])"]
+    foreach o [dict get [lindex $states 0] outs] { lappend meas [string tolower $o] "v(q_$o)" }
+    set lstates {}
+    foreach st $states {
+        set set {}
+        dict for {p v} [dict get $st pins] { dict set set V_$p [g $v] }
+        set seed {}; set i 0
+        dict for {n v} [dict get $st seed] {
+            set at [expr {[dict exists $node $n] ? [dict get $node $n] : "xdut.$n"}]
+            dict set seed $at [g $v]
+            lappend meas n$i "v($at)"; incr i
+        }
+        lappend lstates [dict create key [dict get $st key] set $set seed $seed]
+    }
+    set R [sim::leak_dc $work leak_dc $d $lstates [lsort -unique -stride 2 $meas] {1 0.1}]
+    set out {}
+    dict for {k ms} [dict get $R 1] { dict for {m v} $ms { dict set out ${k}_$m $v } }
+    dict for {k ms} [dict get $R 0.1] { dict set out ${k}_p10 [dict get $ms p] }
+    return $out
+}
 # The extracted netlist PEX of SUB written to WORK/pex_sim.spice (no 0-ohm joins), and the
 # model deck of its devices: {ports joins include-line} (a device outside the kit's continuous
 # models: the full lib).
@@ -772,7 +810,7 @@ proc clear_run {ctx K pt F} {
 # Leakage runs: Q = 1 and 0, the clock held low and held high after a capture at 0.5 ns, the
 # power of VPWR, VPB and the held data and clear averaged from 20 to 40 ns, at LEAK_GMIN x
 # FACTOR; and Q and every internal net (NETS) at 40 ns, where the DC points are seeded
-# (leak_dc). Returns {name volts} of the averaged currents; names l<Q><CLK>_<source>.
+# (seq_leakage). Returns {name volts} of the averaged currents; names l<Q><CLK>_<source>.
 proc leak_runs {ctx {factor 1}} {
     global VDD
     dict with ctx {}
@@ -803,50 +841,6 @@ proc leak_runs {ctx {factor 1}} {
     }
     return $LK
 }
-# The DC points of the four held states of leak_runs, one instance each, every node seeded
-# (.nodeset) where the leak runs left it (R) and released, at LEAK_GMIN (d<Q><CLK>) and at a
-# tenth of it (e<Q><CLK>): {name value} of the power (W) and of Q and every net (V, at LEAK_GMIN).
-proc leak_dc {ctx R work sub ports joins inc} {
-    global VDD TEMP
-    dict with ctx {}
-    set d [list "* liberty_resim.tcl: $sub, held states at DC" $inc ".include \"[file join $work pex_sim.spice]\"" ".temp [g $TEMP]" [sim::leak_options]]
-    set ctl {}
-    foreach qv {1 0} {
-        foreach cv {0 1} {
-            set k $qv$cv
-            set node [dict create VPWR vp$k VPB vb$k VGND 0 VNB 0 $CLK k$k $D d$k $Q q$k]
-            foreach {a b} $joins { if {[dict exists $node $a] && [dict exists $node $b]} { dict set node $b [dict get $node $a] } }
-            lappend d "VP$k vp$k 0 [g $VDD]" "VB$k vb$k 0 [g $VDD]" "VK$k k$k 0 [g [expr {$cv * $VDD}]]" "VD$k d$k 0 [g [expr {$qv * $VDD}]]"
-            set pw "[g $VDD]*vp$k#branch + [g $VDD]*vb$k#branch + [g [expr {$qv * $VDD}]]*vd$k#branch"
-            if {$CLR ne ""} { dict set node $CLR r$k; lappend d "VR$k r$k 0 [g $VDD]"; append pw " + [g $VDD]*vr$k#branch" }
-            set conn {}
-            foreach p $ports { if {![dict exists $node $p]} { return -code error "port $p: no held level" }; lappend conn [dict get $node $p] }
-            lappend d "X$k [join $conn] $sub" ".nodeset v(q$k)=[g [need $R l${k}_q "Q in a leakage run"]]"
-            foreach n $NETS i [lseq [llength $NETS]] { lappend d ".nodeset v(x$k.$n)=[g [need $R l${k}_n$i "a node in a leakage run"]]" }
-            lappend ctl [list $k $pw]
-        }
-    }
-    lappend d ".control" "set noaskquit" "option numdgt=10"
-    foreach f {1 0.1} de {d e} {
-        lappend d [sim::leak_cmd $f] "op"
-        foreach c $ctl {
-            lassign $c k pw
-            lappend d "let $de$k = -($pw)" "echo RS $de$k \$&$de$k"
-            if {$de eq "d"} {
-                lappend d "let d${k}_q = v(q$k)" "echo RS d${k}_q \$&d${k}_q"
-                foreach n $NETS i [lseq [llength $NETS]] { lappend d "let d${k}_n$i = v(x$k.$n)" "echo RS d${k}_n$i \$&d${k}_n$i" }
-            }
-        }
-        lappend d "destroy all"
-    }
-    lappend d "echo RESIM_DONE" "quit" ".endc" ".end"
-    sim::writefile [file join $work leak_dc.spice] "[join $d \n]\n"
-    set log [sim::run_ngspice $work leak_dc.spice RESIM_DONE]
-    file rename -force [file join $work ngspice.log] [file join $work leak_dc.log]
-    set D {}
-    foreach l [split $log "\n"] { if {[regexp {^RS ([a-z0-9_]+) ([-+0-9.eE]+)\s*$} $l -> nm v]} { dict set D $nm $v } }
-    return $D
-}
 # The leakage of the four held states, nW: {sim sim10 how}. Static (every DC point keeps its
 # state: Q, and each net the leak runs left within 5 % of a rail, within 10 % of VDD): the DC
 # points' mean power (a 20-40 ns average still holds the settling of nodes a clock edge left
@@ -856,20 +850,32 @@ proc leak_dc {ctx R work sub ports joins inc} {
 proc seq_leakage {ctx R LK work sub ports joins inc} {
     global VDD
     dict with ctx {}
-    if {[catch {leak_dc $ctx $R $work $sub $ports $joins $inc} DC]} { return -code error "leakage DC points: $DC" }
+    # the DC points of the held states, seeded at Q and every net where the leak runs left them
+    set states {}
+    foreach k {10 11 00 01} {
+        lassign [split $k ""] qv cv
+        set pins [list $CLK [expr {$cv * $VDD}] $D [expr {$qv * $VDD}]]
+        set count [list $D]
+        if {$CLR ne ""} { lappend pins $CLR $VDD; lappend count $CLR }
+        set seed [list $Q [need $R l${k}_q "Q in a leakage run"]]
+        foreach n $NETS i [lseq [llength $NETS]] { lappend seed $n [need $R l${k}_n$i "a node in a leakage run"] }
+        lappend states [dict create key h$k pins $pins count $count outs {} seed $seed]
+    }
+    if {[catch {leak_points $work $sub $ports $joins $inc $states} DC]} { return -code error "leakage DC points: $DC" }
     set lost {}
     foreach k {10 11 00 01} {
         set moved {}
-        if {abs([need $DC d${k}_q "Q at DC"] - [need $R l${k}_q "Q"]) > 0.1 * $VDD} { lappend moved $Q }
+        # seed 0 is Q, seed i + 1 the i-th net
+        if {abs([need $DC h${k}_n0 "Q at DC"] - [need $R l${k}_q "Q"]) > 0.1 * $VDD} { lappend moved $Q }
         foreach n $NETS i [lseq [llength $NETS]] {
             set a [need $R l${k}_n$i "a node"]
-            if {min(abs($a), abs($a - $VDD)) <= 0.05 * $VDD && abs([need $DC d${k}_n$i "a node at DC"] - $a) > 0.1 * $VDD} { lappend moved $n }
+            if {min(abs($a), abs($a - $VDD)) <= 0.05 * $VDD && abs([need $DC h${k}_n[expr {$i + 1}] "a node at DC"] - $a) > 0.1 * $VDD} { lappend moved $n }
         }
         if {[llength $moved]} { lappend lost "Q,$CLK=[string index $k 0],[string index $k 1] ([join $moved {, }])" }
     }
     if {![llength $lost]} {
         set sim 0; set sim10 0
-        foreach k {10 11 00 01} { set sim [expr {$sim + [need $DC d$k "DC power"] / 4 * 1e9}]; set sim10 [expr {$sim10 + [need $DC e$k "DC power"] / 4 * 1e9}] }
+        foreach k {10 11 00 01} { set sim [expr {$sim + [need $DC h${k}_p "DC power"] / 4 * 1e9}]; set sim10 [expr {$sim10 + [need $DC h${k}_p10 "DC power"] / 4 * 1e9}] }
         return [list $sim $sim10 "DC points"]
     }
     # dynamic: the averages at a tenth of the gmin in a session of their own
@@ -1105,14 +1111,9 @@ proc run_pulse {cg cell sub pex work m} {
                     "meas tran p${k}_ve find v($q) at=[g [expr {$T0 + 0.9 * $W}]]"]
         sess_tran [list $CLK [pwl 0 $clk $tstop]] [list $Q [expr {$load * 1e-12}]] $tstop [tmax_of $rc] $M
     }
-    # the leakage: the DC point of CLK held low and high, at LEAK_GMIN (l) and a tenth of it (m)
-    foreach f {1 0.1} lm {l m} {
-        sess_raw [list [sim::leak_cmd $f]]
-        foreach v {0 1} {
-            sess_raw [list "alter @V_$CLK\[pwl\] = \[ [pwl [expr {$v * $VDD}] {} 1e-9] \]" "op" "let $lm$v = -([g $VDD]*vp#branch + [g $VDD]*vb#branch)" "echo RS $lm$v \$&$lm$v" "destroy all"]
-        }
-    }
     set R [sess_run pulse]
+    # the leakage: the DC point of CLK held low and held high (leak_points)
+    if {[catch {leak_points $work $sub $ports $joins $inc [lmap v {0 1} { dict create key c$v pins [list $CLK [expr {$v * $VDD}]] count {} outs {} seed {} }]} LR]} { finding "leakage DC points: $LR"; return }
     set ip [lc::g_kids $qg internal_power]
     foreach pt $pts k [lseq [llength $pts]] {
         lassign $pt slew load where
@@ -1138,7 +1139,7 @@ proc run_pulse {cg cell sub pex work m} {
             compare power "fall_power $lab" [at [tbl [lindex $ip 0] fall_power] $slew $load] 0 [expr {max(2e-7, 0.01 * $cv2 * 1e12)}]
         }
     }
-    compare_leak "cell_leakage_power (mean of $CLK low, high)" [lc::g_attr $cg cell_leakage_power] [expr {([need $R l0 leakage] + [need $R l1 leakage]) / 2 * 1e9}] [expr {([need $R m0 leakage] + [need $R m1 leakage]) / 2 * 1e9}]
+    compare_leak "cell_leakage_power (mean of $CLK low, high)" [lc::g_attr $cg cell_leakage_power] [expr {([need $LR c0_p leakage] + [need $LR c1_p leakage]) / 2 * 1e9}] [expr {([need $LR c0_p10 leakage] + [need $LR c1_p10 leakage]) / 2 * 1e9}]
 }
 
 # ---------------------------------------------------------------- main

@@ -43,16 +43,11 @@ namespace eval sim {
     # leakage measurement (characterizer, re-simulation, benches) runs at LEAK_GMIN, low enough
     # that a further 10x moves no figure by more than a tenth of the re-simulation's 10 %
     # (measured: inv_1 ff -40 C, A=0, the lowest leakage: 6.20 fW at 1e-17, 6.16 at 1e-18, 6.16
-    # at 1e-19; dfxtp_1's DC states 1e-18 against 1e-19: < 0.01 %). Other analyses keep
-    # ngspice's default: a pA conductance is nothing to a delay or an edge's energy.
-    variable LEAK_GMIN 1e-18
-    # and tolerances that resolve femtoamperes: ngspice's abstol (1 pA) checks no such current,
-    # and its reltol (1e-3) leaves an internal node of an off stack 1.8 mV loose (ds272 nand3_1
-    # tt, all inputs low, 10.2 fW: 1 % apart at 1e-18 and 1e-19 after other ops of a session;
-    # with these, 0.2 %)
-    variable LEAK_TOL ""
-    # what ngspice's options are when nothing sets them
-    variable NGSPICE_DEFAULTS "gmin=1e-12 reltol=1e-3 abstol=1e-12"
+    # at 1e-19; dfxtp_1's DC states 1e-18 against 1e-19: < 0.01 %). Lower is worse: at 1e-20
+    # ngspice finds no DC point for some cells at ff -40 C (a singular matrix at a node between
+    # two off hvt PMOS). Other analyses keep ngspice's default: a pA conductance is nothing to a
+    # delay or an edge's energy.
+    variable LEAK_GMIN 1e-17
     # a resistor line of value 0 (sim::drop_zero_ohm)
     variable ZERO_OHM_RE {^\s*(r\S*\s+(\S+)\s+(\S+))\s+0(\.0*)?\s*$}
 }
@@ -157,17 +152,60 @@ proc sim::subckt_nets {text name} {
 # The gmin of every leakage measurement (LEAK_GMIN), times FACTOR (the re-simulation's own
 # convergence check runs at LEAK_GMIN / 10 too).
 proc sim::leak_gmin {{factor 1}} { variable LEAK_GMIN; format %.3g [expr {$LEAK_GMIN * $factor}] }
-# The options of a leakage DC point: LEAK_GMIN x FACTOR and LEAK_TOL.
-proc sim::leak_settings {{factor 1}} { variable LEAK_TOL; return "gmin=[leak_gmin $factor] $LEAK_TOL" }
-# The deck line of a session that measures leakage only (a DC deck).
-proc sim::leak_options {{factor 1}} { return ".options [leak_settings $factor]" }
-# Control lines around the leakage ops of a session that runs other analyses too: before them
-# (leak_cmd) and after them (default_cmd: ngspice's own gmin, reltol and abstol again).
-proc sim::leak_cmd {{factor 1}} { return "option [leak_settings $factor]" }
-proc sim::default_cmd {} { variable NGSPICE_DEFAULTS; return "option $NGSPICE_DEFAULTS" }
+# The control line that sets it before a session's leakage ops (after its other analyses).
+proc sim::leak_cmd {{factor 1}} { return "option gmin=[leak_gmin $factor]" }
+# Leakage DC points of one circuit. DECK: the model deck, the circuit (one instance of the
+# cell) and its DC sources (no .control); STATES: dicts of key (a name), set {source volts ..}
+# (the DC sources' values in that state, by alter) and optionally seed {node volts ..} (.nodeset:
+# where a stored state is to be picked, released after the first solution); MEAS {name
+# expression ..}, evaluated at each solution. Each state is solved at LEAK_GMIN x each factor
+# of FACTORS. States without a seed are the runs of one session; a state with one has a session
+# of its own (a .nodeset holds for the whole session).
+# One instance solved per op, not one per state in one deck: at ff -40 C ngspice's op at
+# LEAK_GMIN found no solution for some cells (a node between two off transistors), went
+# through its fallbacks, and ended every instance of the deck on its transient op, which is
+# not settled there (ds272 nor3_1, inputs 100: 3.85 pW against 0.160 solved alone).
+# method=gear: where that fallback still serves one instance, it ends settled (with ngspice's
+# default trapezoidal rule it ended ringing: nor3_1 at 1e-17, inputs 111, 7.8 nW for 9.44 pW).
+# Files DIR/NAME<i>.spice and .log. Returns a dict factor -> key -> name -> value.
+proc sim::leak_dc {dir name deck states meas {factors 1}} {
+    set plain {}; set groups {}
+    foreach st $states {
+        if {[dict exists $st seed] && [dict size [dict get $st seed]]} { lappend groups [list $st] } else { lappend plain $st }
+    }
+    if {[llength $plain]} { set groups [linsert $groups 0 $plain] }
+    set out [dict create]; set i 0
+    foreach grp $groups {
+        set d [concat $deck [list ".options method=gear"]]
+        if {[dict exists [lindex $grp 0] seed]} { dict for {n v} [dict get [lindex $grp 0] seed] { lappend d ".nodeset v($n)=$v" } }
+        lappend d ".control" "set noaskquit" "option numdgt=10"
+        foreach st $grp {
+            set k [dict get $st key]
+            dict for {src v} [dict get $st set] { lappend d "alter $src dc=$v" }
+            foreach f $factors {
+                lappend d [leak_cmd $f] "op"
+                foreach {m e} $meas { lappend d "let ${k}_$m = $e" "echo MEAS $f $k $m \$&${k}_$m" }
+                lappend d "destroy all"
+            }
+        }
+        lappend d "echo LEAK_DC_DONE" "quit" ".endc" ".end"
+        writefile [file join $dir $name$i.spice] "[join $d \n]\n"
+        set log [run_ngspice $dir $name$i.spice LEAK_DC_DONE]
+        file rename -force [file join $dir ngspice.log] [file join $dir $name$i.log]
+        foreach l [split $log "\n"] { if {[regexp {^MEAS (\S+) (\S+) (\S+) ([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*$} $l -> f k m v]} { dict set out $f $k $m $v } }
+        incr i
+    }
+    foreach f $factors { foreach st $states { foreach {m e} $meas {
+        if {![dict exists $out $f [dict get $st key] $m]} { return -code error "leak_dc: no $m of state [dict get $st key] at gmin x $f (logs [file join $dir $name]*.log)" }
+    } } }
+    return $out
+}
 # Converged in gmin: the figure at LEAK_GMIN (A) and at a tenth of it (B) differ by no more than
-# a tenth of the limit LIMIT the figure is judged with (so that gmin moves no verdict).
-proc sim::leak_converged {a b limit} { expr {abs($a - $b) <= 0.1 * $limit} }
+# a tenth of the relative tolerance REL the figure is judged with, or than its absolute FLOOR
+# (below which two figures count as equal anyway). At ff -40 C a few states of a few fW still
+# move by a fraction of a fW (ds272 o22ai_1, inputs 0100: 12.9 fW at 1e-18, 12.2 at 1e-19 and
+# 12.3 at 1e-20: ngspice resolves such a node between two off transistors no better).
+proc sim::leak_converged {a b rel floor} { expr {abs($a - $b) <= max(0.1 * $rel * abs($b), $floor)} }
 
 # ---------------------------------------------------------------- model deck
 proc sim::kit_libdir {} { file join $::env(PDK_ROOT) sky130A libs.tech combined }
@@ -243,14 +281,16 @@ proc sim::check_log {logfile mark {allow {^$}} {status ""}} {
     return $log
 }
 # Run ngspice in DIR on DECK (log DIR/ngspice.log); returns the log, fails as check_log.
+# stdout line-buffered (stdbuf -oL): its lines and ngspice's notes on stderr share the log, and
+# with stdout fully buffered a note landed inside a printed number ("7.89999E-0Note: ..").
 proc sim::run_ngspice {dir deck mark {allow {^$}}} {
     set cwd [pwd]; cd $dir
-    set status [expr {[catch {exec ngspice -b $deck > ngspice.log 2>@1} err] ? $err : ""}]
+    set status [expr {[catch {exec stdbuf -oL ngspice -b $deck > ngspice.log 2>@1} err] ? $err : ""}]
     cd $cwd
     return [check_log [file join $dir ngspice.log] $mark $allow $status]
 }
 # The shell command that runs ngspice on DECK in its folder as run_ngspice does (for run_parallel).
-proc sim::ngspice_cmd {deck} { return "ngspice -b [file tail $deck] > ngspice.log 2>&1" }
+proc sim::ngspice_cmd {deck} { return "stdbuf -oL ngspice -b [file tail $deck] > ngspice.log 2>&1" }
 # Shell commands {{dir cmd} ...}, at most N at a time; an error naming the first that failed.
 proc sim::run_parallel {jobs n} {
     variable DONEQ {}

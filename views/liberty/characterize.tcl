@@ -295,42 +295,10 @@ proc simulate {work tag leak sub PORTS PG INS OUTS FNS ARCS SLEWS LOADS VDD VDDL
     set T0 0.2e-9
     set d {}
     lappend d "* characterize.tcl: $sub, VDD=$VDD VDDL=$VDDL T=$TEMP, run $tag"
+    if {$leak} { return [leak_run $work $sub $PORTS $PG $INS $OUTS $FNS $VDD $VDDL $TEMP $SW $modelinc $PEXSIM] }
     lappend d $modelinc ".include \"$PEXSIM\"" ".temp [g $TEMP]" ".options method=gear"
-    # the leakage session: ngspice's gmin at the converged setting (sim::leak_options, issue 26)
-    if {$leak} { lappend d [sim::leak_options] }
     lappend d "VPBS vpbs 0 DC [g $VDD]" "VHI vhi 0 DC [g $VDD]" "VHIL vhil 0 DC [g $VDDL]"
     set ctl {}
-    set dcwant {}
-    # ---- leakage: one instance per input state, own supplies
-    if {$leak} {
-        foreach s [sim::states $INS] {
-            set k [state_key $s]
-            set conn {}
-            foreach p $PORTS {
-                switch -- $p {
-                    VPWR { lappend conn lp_$k; lappend d "VLP_$k lp_$k 0 DC [g $VDD]" }
-                    VPB  { lappend conn lb_$k; lappend d "VLB_$k lb_$k 0 DC [g $VDD]" }
-                    VDDL { lappend conn ll_$k; lappend d "VLL_$k ll_$k 0 DC [g $VDDL]" }
-                    VGND - VNB { lappend conn 0 }
-                    default {
-                        if {$p in $INS} {
-                            lappend conn [expr {[dict get $s $p] ? ([dict get $SW $p] == $VDD ? "vhi" : "vhil") : "0"}]
-                        } else {
-                            lappend conn lo_${k}_$p; lappend d "CLO_${k}_$p lo_${k}_$p 0 1f"
-                            # the DC level must be the function's value (a wrong model or netlist stops here)
-                            lappend ctl "let lv_${k}_$p = v(lo_${k}_$p)" "print lv_${k}_$p"
-                            lappend dcwant [list lv_${k}_$p [expr {[sim::feval [dict get $FNS $p] $s] * [dict get $SW $p]}] [dict get $SW $p]]
-                        }
-                    }
-                }
-            }
-            lappend d "XL_$k [join $conn] $sub"
-            set e "-([g $VDD]*i(VLP_$k)+[g $VDD]*i(VLB_$k)"
-            if {"VDDL" in $PG} { append e "+[g $VDDL]*i(VLL_$k)" }
-            lappend ctl "let leak_$k = $e)" "print leak_$k"
-        }
-        lappend ctl "destroy all"
-    }
     # ---- one instance per arc; its load and input ramp are altered per point
     foreach a $ARCS {
         lassign $a o i sense side
@@ -391,7 +359,6 @@ proc simulate {work tag leak sub PORTS PG INS OUTS FNS ARCS SLEWS LOADS VDD VDDL
         lappend ctl "destroy all"
     }
     lappend d ".control" "set noaskquit" "set numdgt=10" "option numdgt=10"
-    if {$leak} { lappend d "op" }
     lappend d {*}$ctl
     lappend d "echo CHARACTERIZE_DONE" "quit" ".endc" ".end"
     # a threshold not reached within a window is not an error here: the point is run again with
@@ -424,6 +391,47 @@ proc simulate {work tag leak sub PORTS PG INS OUTS FNS ARCS SLEWS LOADS VDD VDDL
         if {[regexp {^\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)} $l -> nm v]} { dict set R [string tolower $nm] $v }
     }
     return [list raw $R ms $ms dcwant $dcwant]
+}
+# The leakage session (tag leak): the cell once, its inputs and supplies on DC sources, the DC
+# point of each input state at the converged gmin (sim::leak_dc): leak_<state> = V x I of VPWR,
+# VPB and VDDL (W), lv_<state>_<output> its level (check_dc: the function's value).
+proc leak_run {work sub PORTS PG INS OUTS FNS VDD VDDL TEMP SW modelinc PEXSIM} {
+    set d [list "* characterize.tcl: $sub, VDD=$VDD VDDL=$VDDL T=$TEMP, leakage" $modelinc ".include \"$PEXSIM\"" ".temp [g $TEMP]"]
+    set conn {}
+    foreach p $PORTS {
+        switch -- $p {
+            VPWR { lappend conn lp; lappend d "VLP lp 0 DC [g $VDD]" }
+            VPB  { lappend conn lb; lappend d "VLB lb 0 DC [g $VDD]" }
+            VDDL { lappend conn ll; lappend d "VLL ll 0 DC [g $VDDL]" }
+            VGND - VNB { lappend conn 0 }
+            default {
+                if {$p in $INS} { lappend conn li_$p; lappend d "VLI_$p li_$p 0 DC 0" } else { lappend conn lo_$p; lappend d "CLO_$p lo_$p 0 1f" }
+            }
+        }
+    }
+    lappend d "XL [join $conn] $sub"
+    set e "-([g $VDD]*i(VLP)+[g $VDD]*i(VLB)"
+    if {"VDDL" in $PG} { append e "+[g $VDDL]*i(VLL)" }
+    set meas [list leak "$e)"]
+    foreach o $OUTS { lappend meas lv_[string tolower $o] "v(lo_$o)" }
+    set states {}; set dcwant {}
+    foreach s [sim::states $INS] {
+        set k [state_key $s]
+        set set {}
+        dict for {p v} $s { dict set set VLI_$p [g [expr {$v * [dict get $SW $p]}]] }
+        lappend states [dict create key s$k set $set]
+        # the DC level must be the function's value (a wrong model or netlist stops here)
+        foreach o $OUTS { lappend dcwant [list lv_${k}_$o [expr {[sim::feval [dict get $FNS $o] $s] * [dict get $SW $o]}] [dict get $SW $o]] }
+    }
+    set t0 [clock milliseconds]
+    if {[catch {sim::leak_dc $work leak $d $states $meas} L]} { lc::die "$sub: $L" }
+    set R {}
+    dict for {k ms} [dict get $L 1] {
+        set k [string range $k 1 end]
+        dict set R leak_$k [dict get $ms leak]
+        foreach o $OUTS { dict set R [string tolower lv_${k}_$o] [dict get $ms lv_[string tolower $o]] }
+    }
+    return [list raw $R ms [expr {[clock milliseconds] - $t0}] dcwant $dcwant]
 }
 proc rget {R sub nm} {
     set nm [string tolower $nm]

@@ -271,8 +271,8 @@ proc seq::leakage {ctx} {
 # VPB's: data and clear, not the clock: the kit's convention) and want (Q at the end, "": any).
 #  1. That transient at the leakage settings (seq::leak_ctx: LEAK_GMIN, tight tolerances): the
 #     power averaged 20-40 ns, and every node of the cell at 40 ns.
-#  2. The DC point of every state (one instance each, every node seeded with .nodeset where the
-#     transient left it, then released: ngspice's own use of it) at LEAK_GMIN.
+#  2. The DC point of every state (sim::leak_dc: the cell alone, every node seeded with .nodeset
+#     where the transient left it, then released: ngspice's own use of it) at LEAK_GMIN.
 # A cell whose DC points all keep their states (Q, and every node the transient left within 5 %
 # of a rail stays within 10 % of VDD of it) is static: its leakage is the DC power, the state's
 # steady state. A 20-40 ns average is not one: a clock edge leaves the node between two off
@@ -292,35 +292,37 @@ proc seq::held_leakage {ctx states ntrans} {
         lappend runs [list $k [dict get $st srcs] 0.0005 40e-9 0.1e-9 $m]
     }
     set R [seq::session [seq::leak_ctx $ctx] leak $runs $ntrans]
-    # 2. the DC points
-    set d [list "* sequential.tcl: $sub, VDD=$VDD T=$TEMP, held states at DC" $modelinc ".include \"$PEXSIM\"" ".temp [g $TEMP]" [sim::leak_options]]
-    set ctl {}
-    foreach st $states {
-        set k [dict get $st key]
-        lappend d "VP_$k p_$k 0 DC [g $VDD]" "VB_$k b_$k 0 DC [g $VDD]"
-        set conn {}
-        foreach p $PORTS {
-            switch -- $p {
-                VPWR { lappend conn p_$k } VPB { lappend conn b_$k } VGND - VNB { lappend conn 0 }
-                default {
-                    if {$p eq $Q} { lappend conn q_$k; continue }
-                    if {![dict exists $st held $p]} { lc::die "$sub: no held level of $p in state $k" }
-                    lappend conn i_${k}_$p; lappend d "V_${k}_$p i_${k}_$p 0 DC [g [dict get $st held $p]]"
-                }
+    # 2. the DC points: the cell once, every input on a DC source, each state in a session of its
+    # own (sim::leak_dc), seeded at Q and every net where the transient left it
+    set d [list "* sequential.tcl: $sub, VDD=$VDD T=$TEMP, held states at DC" $modelinc ".include \"$PEXSIM\"" ".temp [g $TEMP]" "VP vp 0 DC [g $VDD]" "VB vb 0 DC [g $VDD]"]
+    set conn {}; set terms [list VP vp VB vb]; set ins {}
+    foreach p $PORTS {
+        switch -- $p {
+            VPWR { lappend conn vp } VPB { lappend conn vb } VGND - VNB { lappend conn 0 }
+            default {
+                if {$p eq $Q} { lappend conn nq; continue }
+                lappend conn n_$p; lappend ins $p; lappend d "V_$p n_$p 0 DC 0"
+                if {$p in [dict get [lindex $states 0] count]} { lappend terms V_$p n_$p }
             }
         }
-        lappend d "X_$k [join $conn] $sub" ".nodeset v(q_$k)=[g [seq::need $ctx $R ${k}_q]]"
-        foreach n $nets i [lseq [llength $nets]] { lappend d ".nodeset v(x_$k.$n)=[g [seq::need $ctx $R ${k}_n$i]]" }
-        set e "[g $VDD]*i(VP_$k)+[g $VDD]*i(VB_$k)"
-        foreach p [dict get $st count] { append e "+[g [dict get $st held $p]]*i(V_${k}_$p)" }
-        lappend ctl "let ${k}_dp = -($e)" "print ${k}_dp" "let ${k}_dq = v(q_$k)" "print ${k}_dq"
-        foreach n $nets i [lseq [llength $nets]] { lappend ctl "let ${k}_dn$i = v(x_$k.$n)" "print ${k}_dn$i" }
     }
-    lappend d ".control" "set noaskquit" "option numdgt=10" "op" {*}$ctl "echo SEQ_DONE" "quit" ".endc" ".end"
-    sim::writefile [file join $work leak_dc.spice] "[join $d \n]\n"
-    set log [sim::run_ngspice $work leak_dc.spice SEQ_DONE]
-    file rename -force [file join $work ngspice.log] [file join $work leak_dc.log]
-    foreach l [split $log "\n"] { if {[regexp {^\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)} $l -> nm v]} { dict set R [string tolower $nm] $v } }
+    lappend d "X1 [join $conn] $sub"
+    set meas [list dp "-([join [lmap {src n} $terms { string cat "v($n)*i($src)" }] { + }])" dq "v(nq)"]
+    foreach n $nets i [lseq [llength $nets]] { lappend meas dn$i "v(x1.$n)" }
+    set dstates {}
+    foreach st $states {
+        set k [dict get $st key]
+        set set {}
+        foreach p $ins {
+            if {![dict exists $st held $p]} { lc::die "$sub: no held level of $p in state $k" }
+            dict set set V_$p [g [dict get $st held $p]]
+        }
+        set seed [list nq [g [seq::need $ctx $R ${k}_q]]]
+        foreach n $nets i [lseq [llength $nets]] { lappend seed x1.$n [g [seq::need $ctx $R ${k}_n$i]] }
+        lappend dstates [dict create key $k set $set seed $seed]
+    }
+    if {[catch {sim::leak_dc $work leak_dc $d $dstates $meas} L]} { lc::die "$sub: $L" }
+    dict for {k ms} [dict get $L 1] { dict for {m v} $ms { dict set R ${k}_$m $v } }
     set tw 0; set dw 0; set lost {}
     foreach st $states {
         set k [dict get $st key]
