@@ -196,7 +196,8 @@ proc job_static {cell c} {
     set dir $OUT/$cell/static_$c; file mkdir $dir
     set d [bench $cell $sec $vdd $temp 1.2 $dir]
     set d [lmap l $d { if {[string match "XD\[PN\] *" $l] || [string match "EDA *" $l]} continue; set l }]
-    lappend d "Va a 0 pulse(0 0 1n 50p 50p 1 2)" ".control" "set noaskquit"
+    # static currents: leakage figures, at the leakage gmin (sim/sim.tcl LEAK_GMIN)
+    lappend d "Va a 0 pulse(0 0 1n 50p 50p 1 2)" ".control" "set noaskquit" [sim::leak_cmd]
     foreach v {1.2 0.4} {
         foreach s {0 1} {
             # settle from an edge (a dynamic node is left as an edge leaves it), then DC

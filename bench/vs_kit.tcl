@@ -263,7 +263,7 @@ proc write_deck {dir spec corner VDD TEMP SEC VDDL P devs nets duts mode} {
     set d {}
     lappend d "* vs_kit: [dict get $spec kit] and ours, corner $corner (VDD $VDD V, $TEMP C, section $SEC[expr {$VDDL ne "" ? ", VDDL $VDDL V" : ""}]), $mode"
     lappend d ".include \"$dir/models.spice\"" ".include \"$dir/cells.spice\"" ".temp $TEMP"
-    # small gmin: leakage of hvt cells is a few pA, the default 1e-12 S would add as much
+    # the transients at gmin 1e-15 (the leakage ops below set sim/sim.tcl's leakage gmin)
     lappend d ".options method=gear gmin=1e-15 abstol=1e-15 reltol=1e-4"
     lappend d "Vin in 0 DC 0 PWL(0 0 [fmt $t1] 0 [fmt [expr {$t1 + $EDGE}]] $VIN [fmt $t2] $VIN [fmt [expr {$t2 + $EDGE}]] 0)"
     lappend d "Vload vload 0 DC $VDD"
@@ -326,7 +326,8 @@ proc write_deck {dir spec corner VDD TEMP SEC VDDL P devs nets duts mode} {
     lappend d {*}$ctl
     if {$mode eq "full" && [dict get $spec leak]} {
         # static states: every input state (a single input: low, high), op after alter of the
-        # shared sources
+        # shared sources, at the leakage gmin of every leakage figure (sim/sim.tcl LEAK_GMIN)
+        lappend d [sim::leak_cmd]
         foreach st [dict keys [dict get $spec states]] {
             foreach q [dict get $spec ins] b [split $st ""] {
                 set src [expr {$q eq [dict get $spec in] ? "vin" : "vside_$q"}]
@@ -614,7 +615,7 @@ lappend R "Produced by \`$cmd > reports/vs_kit.md\` (bench: bench/vs_kit.tcl; wo
 lappend R "" "## Bench"
 lappend R "- Ours: \`build/<T>/ext/<prefix><cell>_pex.spice\` (Magic, C-only parasitics). Kit: the same cell extracted from the kit GDS at run time by \`bench/extract_kit_cell.sh\` the same way (C-only); hs cells from \`\$FLOW_HOME/platforms/sky130hs/gds/sky130_fd_sc_hs.gds\` (OpenROAD-flow-scripts; hs is not in the kit under PDK_ROOT)."
 lappend R "- One ngspice session (ngspice -b, [exec ngspice --version | grep -o {ngspice-[0-9]*} | head -1]) per cell and corner holds every DUT of the row: ours in each template, the kit cell, and the what-if. All DUTs are driven by one shared source and measured by the same .meas lines."
-lappend R "- Models: the kit's combined \`sky130.lib.spice\`, section tt or ss, trimmed at run time to the devices used (those the netlists name), written under the work folder. Options: gear, gmin 1e-15, abstol 1e-15, reltol 1e-4, time step <= 2 ps."
+lappend R "- Models: the kit's combined \`sky130.lib.spice\`, section tt or ss, trimmed at run time to the devices used (those the netlists name), written under the work folder. Options: gear, gmin 1e-15, abstol 1e-15, reltol 1e-4, time step <= 2 ps; the leakage operating points at gmin [sim::leak_gmin] (sim/sim.tcl LEAK_GMIN: converged, issue 26)."
 lappend R "- Corners: tt = 1.80 V, 25 C, section tt; ss = 1.60 V, 100 C, section ss. Level shifters: input and VDDL (kit: LOWLVPWR) at the nominal VDDL the cell description states (\`tclsh tcl/cells.tcl get <cell> vddl nominal\`), VPWR at the corner's VDD; the energy adds the VDDL charge x VDDL and the leakage totals add the VDDL current."
 lappend R "- Input: ideal linear ramp from the shared source, 10-90 % in 50 ps (0-100 % in 62.5 ps), rising at [format %g [expr {$PERIOD / 4 * 1e9}]] ns and falling at [format %g [expr {3 * $PERIOD / 4 * 1e9}]] ns of a [format %g [expr {$PERIOD * 1e9}]] ns cycle; level shifters: [format %g [expr {$PERIOD_LS / 4 * 1e9}]] ns and [format %g [expr {3 * $PERIOD_LS / 4 * 1e9}]] ns of a [format %g [expr {$PERIOD_LS * 1e9}]] ns cycle (with a 4 ns cycle the falling output of the hvt what-if of ls_conv_lh_1 at ss had not reached 10 % of VPWR when the cycle ended; its tpHL is in the ss table; the longer cycle applies to every DUT of a level shifter); gates of several inputs: [format %g [expr {$PERIOD_GATE / 4 * 1e9}]] ns and [format %g [expr {3 * $PERIOD_GATE / 4 * 1e9}]] ns of a [format %g [expr {$PERIOD_GATE * 1e9}]] ns cycle (with 4 ns, three hvt PMOS in series, nor3_1's, ours and hd's alike, had reached only 87 % of VPWR at ss when the cycle ended). A 0 V source per DUT senses the input charge."
 lappend R "- Load: $NLOAD real kit inv_1 gates (extracted) on a separate supply, behind a 0 V sense source. \"Load C\" is the charge they draw per output edge / VDD (mean of both edges); it is the same load for every DUT."

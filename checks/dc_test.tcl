@@ -45,7 +45,8 @@ foreach p $ports {
     }
     lappend conn n_$p
 }
-lappend d "Xdut $conn $SUB" ".control" "op"
+# rails: a leakage figure, at the leakage gmin (sim/sim.tcl LEAK_GMIN)
+lappend d "Xdut $conn $SUB" ".control" {*}[expr {$MODE eq "rails" ? [list [sim::leak_cmd]] : {}}] "op"
 lappend d "let ivdd = -i(vVPWR) - i(vVPB)" "echo RESULT i_vdd \$&ivdd"
 if {$MODE eq "tie"} { lappend d "let vhi = v(n_HI)" "let vlo = v(n_LO)" "echo RESULT v_hi \$&vhi" "echo RESULT v_lo \$&vlo" }
 lappend d "echo DC_TEST_DONE" "quit" ".endc" ".end"

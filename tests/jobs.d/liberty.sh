@@ -73,6 +73,29 @@ if [ -d cells/dfxtp_1 ]; then
     for d in 0.023 -0.023; do ld caught hold_shift$d 'constraint +D hold_rising rise_constraint.*OUTSIDE' shift dfxtp_1 D rise_constraint $d timing_type=hold_rising; done
     for d in 0.007 -0.007; do ld passes hold_shift$d '' shift dfxtp_1 D rise_constraint $d timing_type=hold_rising; done
 fi
+# Case c-05-leakage-gmin (issue 26): the leakage entries of the case's cells in the committed
+# libraries (tt and ff -40 C, where ngspice's default gmin was most of a figure) against a
+# simulation converged in gmin (liberty_resim.tcl what=leak: every leakage_power and
+# cell_leakage_power, and its own check that a tenth of the gmin moves none); every cell of
+# every library is held to the same by the resim jobs above.
+if [ -d cells/dfxtp_1 ]; then
+    for cn in tt_025C_1v80 ff_n40C_1v95; do
+        job "liberty.c05_leakage_gmin.$lt.$cn" tclsh checks/liberty_resim.tcl views/lib/${lt}_$cn.lib build/tests/liberty/c05.$cn what=leak cells=inv_1,buf_1,inv_4,dfxtp_1
+    done
+    # Faults: inv_1's (tt, ff) and dfxtp_1's (tt) leakage entries as the characterizer gives them
+    # at ngspice's default gmin (1e-12 S: the figures issue 26 found), put at test time into a
+    # copy of the library, must be caught; the re-simulation run at that gmin must find itself
+    # not converged.
+    # c05 LIB CORNER CELL PATTERN: CELL's leakage entries at gmin 1e-12 in a copy of LIB
+    c05() { local d=$lf/gmin12.$3.$2
+        job "liberty.fault.c05_default_gmin.$3.$2.resim" "rm -rf $d && mkdir -p $d \
+ && tclsh views/liberty/characterize.tcl cell $lt $3 $2 $d leak=1 gmin=1e-12 && tclsh checks/liberty_faults.tcl leakage $1 $d/damaged.lib ${lp}$3 $d/$3.lib || exit 2; \
+ expect_caught '$3 $2 leakage at gmin 1e-12 by resim' '$4' tclsh checks/liberty_resim.tcl $d/damaged.lib $d/resim what=leak cells=$3"; }
+    c05 $lsrc tt inv_1 'leak +leakage_power when !A .*OUTSIDE'
+    c05 build/views/lib/${lt}_ff_n40C_1v95.lib ff inv_1 'leak +leakage_power when !A .*OUTSIDE'
+    c05 $lsrc tt dfxtp_1 'leak +cell_leakage_power .mean of Q and CLK.*OUTSIDE'
+    job "liberty.fault.c05_unconverged.resim" "expect_caught 'the re-simulation at gmin 1e-12, not converged' 'leakage_power when !A: not converged in gmin' tclsh checks/liberty_resim.tcl $lsrc build/tests/liberty/resim.unconverged what=leak cells=inv_1 gmin=1e-12"
+fi
 # Physical bounds of every committed library (leakage >= 0, capacitance and transitions > 0);
 # a copy with one leakage made negative must be caught.
 for f in views/lib/*.lib; do job "liberty.sanity.$(basename $f .lib)" tclsh checks/liberty_sanity.tcl $f; done

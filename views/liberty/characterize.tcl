@@ -279,9 +279,9 @@ proc values_lines {M key NS NL ind} {
 }
 proc lseq {n} { set o {}; for {set i 0} {$i < $n} {incr i} { lappend o $i }; return $o }
 
-# One ngspice session (files deckTAG.spice, ngspiceTAG.log): with LEAK the leakage instances at
-# their DC point (op), then a transient for each point in TODO, with the arc's instance's load
-# and input ramp altered before each.
+# One ngspice session (files deckTAG.spice, ngspiceTAG.log): with LEAK the leakage states
+# (leak_run), else a transient for each point in TODO, with the arc's instance's load and input
+# ramp altered before each.
 # Measures over an edge's window W (1 or 2) from TA to TB: the charge from the supplies and
 # into the input, and the output at the window's end (settled before the next edge).
 proc window_meas {w ta tb ak n PG out} {
@@ -298,7 +298,7 @@ proc simulate {work tag leak sub PORTS PG INS OUTS FNS ARCS SLEWS LOADS VDD VDDL
     if {$leak} { return [leak_run $work $sub $PORTS $PG $INS $OUTS $FNS $VDD $VDDL $TEMP $SW $modelinc $PEXSIM] }
     lappend d $modelinc ".include \"$PEXSIM\"" ".temp [g $TEMP]" ".options method=gear"
     lappend d "VPBS vpbs 0 DC [g $VDD]" "VHI vhi 0 DC [g $VDD]" "VHIL vhil 0 DC [g $VDDL]"
-    set ctl {}
+    set ctl {}; set dcwant {}
     # ---- one instance per arc; its load and input ramp are altered per point
     foreach a $ARCS {
         lassign $a o i sense side

@@ -128,12 +128,22 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
   middle point of its tables, all four tables within 10 % (1 ps floor), its timing_sense and
   the output's function against the Verilog model, no arc of the model missing; each arc's
   rise_power and fall_power within 10 %; every pin's rise, fall and mean capacitance within
-  10 %; every leakage_power and cell_leakage_power within 10 %; every setup, hold, recovery,
+  10 %; every leakage_power and cell_leakage_power within 10 % (1 fW floor) of the DC point of
+  its state at a gmin converged for it (ngspice's minimum conductance, 1e-12 S unless set, is
+  a convergence aid that put gmin x V on every reverse-biased junction: most of each figure
+  before issue 26; `sim/sim.tcl` LEAK_GMIN = 1e-17 S), the re-simulation's own figure moving
+  by no more than 1 % (or 1 fW) when gmin falls a further 10x (a flip-flop's or latch's held
+  state: its DC point seeded where a capture left it; a dynamic cell's, which has none, the
+  average 20-40 ns after the capture); every setup, hold, recovery,
   removal and min_pulse_width table at its fastest-slew point, found by bisection, within 10 %
   or 15 ps. Damaged copies made at test time are caught (case c-02: nand3_1's arc from B
   halved, dfxtp_1's setup and hold exchanged, nand2_1's pin capacitance doubled and its
   leakage x10, inv_1's timing x1.12 and x0.88, every ANTENNAGATEAREA doubled; a swapped rise
-  and fall, a flipped timing_sense, dfrtp_1's clear arc halved), and a damage just inside each
+  and fall, a flipped timing_sense, dfrtp_1's clear arc halved; case c-05: inv_1's leakage at
+  tt and ff and dfxtp_1's at tt as the characterizer gives them at ngspice's default gmin, and
+  the re-simulation itself run at that gmin, which finds itself not converged; the case's
+  cells, inv_1, buf_1, inv_4 and dfxtp_1, are re-simulated in the committed tt and ff
+  libraries by jobs of their own), and a damage just inside each
   limit on both sides passes (timing x1.08 / x0.92; capacitance, leakage and power x1.06 /
   x0.94 against x1.14 / x0.87; setup x1.06 / x0.94; hold +-7 ps against +-23 ps; antenna areas
   x1.005 / x0.995 against x1.02 / x0.98). Committed LEF and Liberty equal the regenerated ones.
@@ -219,11 +229,22 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
   between two builds. Same sources, same Liberty, on any build.
 - Sequential constraints are found by bisection inside one ngspice session, steps of at most
   20 ps: the former three sweeps with 50 ps steps put a capture boundary near metastability up
-  to 15 ps early (dfxtp_1's hold at tt). A flip-flop's or latch's leakage (picoamperes into
-  nodes a clocked stage leaves floating) is simulated with reltol 1e-7 and abstol 1e-16: with
-  ngspice's defaults it depended on the step and came out 33-50 % low (dfxtp_1), with a pulsed
-  latch's enable held high 3.6x low. `checks/liberty_resim.tcl` found both, and a level
-  shifter's internal power without its VDDL energy (3-23 %).
+  to 15 ps early (dfxtp_1's hold at tt). `checks/liberty_resim.tcl` found a level shifter's
+  internal power without its VDDL energy (3-23 %).
+- Leakage (issue 26) is the DC point of each state at ngspice's gmin 1e-17 S (`sim/sim.tcl`
+  LEAK_GMIN; ngspice's default, 1e-12 S, was most of every figure: ds272 inv_1 tt `!A` 3.445 pW
+  against 0.205 pW converged), each state solved alone (`sim::leak_dc`: one op holding several
+  states' instances at that gmin failed at ff -40 C for a few cells and ngspice's fallback then
+  left every instance unsettled) with the gear method (ngspice's last fallback, a transient
+  op, then ends settled). 1e-17 and not lower: at 1e-19 and 1e-20 ngspice found no operating
+  point for some cells at ff -40 C. A flip-flop's, latch's or pulse generator's held state is
+  first set up by a transient (the capture; reltol 1e-7, abstol 1e-16), then solved at DC with
+  every node seeded where the transient left it: the average of the held phase 20-40 ns after
+  the capture, the former figure, is no leakage (a clock edge leaves the node between two off
+  transistors of a clocked stage up to 0.18 V past a rail, and it settles for microseconds:
+  dfxtp_1 tt 37.8 pW averaged, 13.7 pW at DC; plat_1, whose keeper holds its state, 0.76 nW
+  averaged with its enable high, 7.1 pW at DC). A cell whose DC point loses a state it held (a
+  dynamic node: the TSPC flops) keeps that average, at the same gmin.
 
 ## Tools (tested with)
 magic 8.3.629, netgen 1.5.321, KLayout 0.30.8 (with its Python module `klayout.db`, already in the
