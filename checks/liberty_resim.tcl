@@ -26,8 +26,8 @@
 #     Leakage: every leakage_power (by its when) and cell_leakage_power (the mean over all
 #     input states) = V x I of VPWR, VPB and VDDL at the DC point of each state, at the
 #     converged gmin (sim/sim.tcl LEAK_GMIN) and again at a tenth of it: a figure that moves by
-#     more than a tenth of its limit is a finding (not converged in gmin), so that ngspice's
-#     convergence aid is never what is compared (issue 26).
+#     more than 1 % (a tenth of the 10 %) and the 1 fW floor is a finding (not converged in
+#     gmin), so that ngspice's convergence aid is never what is compared (issue 26).
 #   - flip-flop (manifest ff) and latch (manifest latch): its ff / latch group and pins against
 #     the manifest; the clock (enable) to Q arc at the middle point (eight clock edges: a 1 and
 #     a 0 captured after an edge that set the opposite; non_unate), a clear arc at its middle

@@ -141,9 +141,9 @@ effect; std nfet: 0.04 / 0.10 nA/um; `build/` probe, the same kit models): with 
 fingers the ss -40 C limit went 0.55 V (L 0.15, one finger) -> 0.35 V (L 0.35, one finger) ->
 0.25 V. PMOS stay standard-Vt.
 
-Leakage: with A low, the off PMOS M5 (2 um) and M10 leak: extracted ls_vbuf_lh_1 draws 874 pA
-from VPWR+VPB at tt against the kit lsbuf's 3.52 pA (248x; `make reports/vs_kit.md`). The target
-(<= 2x kit) needs hvt PMOS: the bench's hvt what-if of the same layout draws 5.12 pA (1.45x); it
+Leakage: with A low, the off PMOS M5 (2 um) and M10 leak: extracted ls_vbuf_lh_1 draws 873 pA
+from VPWR+VPB at tt against the kit lsbuf's 3.51 pA (249x; `make reports/vs_kit.md`). The target
+(<= 2x kit) needs hvt PMOS: the bench's hvt what-if of the same layout draws 5.03 pA (1.43x); it
 waits for the flavour format and is listed in reports/unmet.md.
 
 Layout (ls_vbuf_lh_1 20 sites, 9.20 x 2.72 um = 25.0 um2 in ds272; ls_vbuf_lh_2 21 sites: Q4's
