@@ -242,8 +242,8 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
   every node seeded where the transient left it: the average of the held phase 20-40 ns after
   the capture, the former figure, is no leakage (a clock edge leaves the node between two off
   transistors of a clocked stage up to 0.18 V past a rail, and it settles for microseconds:
-  dfxtp_1 tt 37.8 pW averaged, 13.7 pW at DC; plat_1, whose keeper holds its state, 0.76 nW
-  averaged with its enable high, 7.1 pW at DC). A cell whose DC point loses a state it held (a
+  dfxtp_1 tt 37.8 pW averaged, 13.7 pW at DC; plat_1, whose keeper holds its state, 0.776 nW
+  averaged, most of it with its enable held high, 7.1 pW at DC). A cell whose DC point loses a state it held (a
   dynamic node: the TSPC flops) keeps that average, at the same gmin.
 
 ## Tools (tested with)
