@@ -227,7 +227,7 @@ the retargeter to carry an lvt band to the row edge, as hvt needs in ds333 (repo
 Extracted (ds272; ds333 alike, `reports/shifters.md`): tpLH / tpHL 183 / 640 ps at 1.2 V, tt; full
 swing down to 0.30 V at ss 100 C and 1.00 V at ss -40 C (at tt 0.70 V misses the 10 ns window while
 0.65-0.35 V pass again). The input inverter on VDDL limits ss -40 C (INB reaches 0.52 V at VDDL
-0.90 V). Static: 0.48 nA from VPWR at tt (both input states). 27 sites (ds272 12.4 x 2.72 um).
+0.90 V). Static: 0.35 / 0.31 nA from VPWR at tt with A low / high (`reports/shifters.md`; 0.48 nA at ngspice's default gmin, issue 26). 27 sites (ds272 12.4 x 2.72 um).
 
 lvt option (31 sites): MNI, MN1, MN2 nfet_01v8_lvt at L 0.5 and MPI pfet_01v8_lvt at L 0.35 (the
 island), laid out on ls_conv_lvt_lh_1's input side; MP1 / MP4 stay standard (no lvt PMOS in the

@@ -17,8 +17,8 @@ double-current-limiter (ls_dcl_lh_1) shifters, standard-Vt, switch at ss 1.60 V 
 docs/sizing.md, so the drafts' rows in the pre-layout part are no longer theirs); ls_rcc_lh_1
 reaches 0.30 V at ss 100 C, but at tt misses the 10 ns window at 0.70 V (0.65-0.35 V pass again),
 so its tt figure is 0.80 V. At 1.2 V, tt (ds272): ls_rcc_lh_1 183 / 640 ps, ls_dcl_lh_1 241 / 552 ps.
-ls_dcl_lh_1 keeps the reduced swing the thesis criticises: 122 nA from VPWR at tt with A low
-(ls_rcc_lh_1 0.48 nA). lvt options: ls_rcc_lvt_lh_1 0.25 / 0.25 / 0.45 V (tt / ss / ss -40 C; 0.40 V
+ls_dcl_lh_1 keeps the reduced swing the thesis criticises: 27 nA from VPWR at tt with A low
+(ls_rcc_lh_1 0.35 nA; both at the converged leakage gmin of issue 26, 122 and 0.48 nA before). lvt options: ls_rcc_lvt_lh_1 0.25 / 0.25 / 0.45 V (tt / ss / ss -40 C; 0.40 V
 in make check's own longer cycle, its manifest's minimum), ls_dcl_lvt_lh_1 0.30 / 0.25 / 0.80 V.
 ls_rowcm_lh_1 is not laid out: it cannot switch at ss -40 C with standard PMOS (docs/sizing.md).
 
@@ -29,8 +29,8 @@ tpLH / tpHL 3.9 / 6.5 ns in the 10 ns half period; 0.60 V: 35 / 54 ns in 100 ns,
 0.25 V at tt and ss 100 C; its manifest states 0.60 V and `make check` proves it at tt, ss 100 C
 and ss -40 C (the model check's own, longer cycle also passes 0.55 V and fails 0.50 V). At 1.2 V,
 tt it is a little faster than ls_vbuf_lh_1 (206 / 383 ps against 231 / 374 ps, ds272); with A low
-it draws 1.1 nA from VPWR at tt (ls_vbuf_lh_1: 1.8 nA, two M5 fingers), with A high 53 pA
-(ls_vbuf_lh_1: 12 pA: the L 0.18 NMOS leak more). Quick check:
+it draws 0.58 nA from VPWR at tt (ls_vbuf_lh_1: 0.87 nA, two M5 fingers), with A high 12.9 pA
+(ls_vbuf_lh_1: 3.2 pA: the L 0.18 NMOS leak more; at the converged leakage gmin of issue 26). Quick check:
 `tclsh bench/shifters.tcl -src ds272 -what sweep -corners ss_cold ls_vbuf_ntv_lh_1` (and `-src ds333`).
 
 **lvt options, extracted (both rows alike).** ls_vbuf_lvt_lh_1 reaches full swing down to 0.35 V at
@@ -69,8 +69,9 @@ The thesis' 45 nm figures (4.106 ns and 12.78 nW at 0.4 V, 1 MHz) are context on
 In short (extracted, both rows alike): ls_vbuf_lh_1 keeps its pre-layout limits, full swing down to
 0.25 V at tt and ss 100 C and to 0.80 V at ss -40 C; at VDDL 1.2 V, tt, it is slower than its draft
 (tpLH / tpHL 231 / 376 ps against 165 / 246 ps: the wiring and the diffusion of the 20-site layout)
-and still inside the kit lsbuf's 296 / 490 ps. With A low it draws 1.8 nA from VPWR at tt (the off
-standard-Vt PMOS; `make reports/vs_kit.md`, which measures after its own settling time, gives 874 pA from VPWR+VPB). The model check of `make check` proves the manifests' range with a 10 ns cycle
+and still inside the kit lsbuf's 296 / 490 ps. With A low it draws 0.87 nA from VPWR at tt (the off
+standard-Vt PMOS; `make reports/vs_kit.md` gives 873 pA from VPWR+VPB; both 1.8 nA and 874 pA at the
+benches' former gmin, ngspice's default here, 1e-15 there). The model check of `make check` proves the manifests' range with a 10 ns cycle
 (`checks/sim_vs_model.sh`, 5 ns half period) at tt, ss 100 C and ss -40 C: 0.80 V for both vbuf
 cells (0.70 V passes at tt and ss 100 C, but at ss -40 C that cycle needs 0.80 V; 0.75 V fails).
 
@@ -190,50 +191,52 @@ cells (0.70 V passes at tt and ss 100 C, but at ss -40 C that cycle needs 0.80 V
 
 | cell | corner | VDDL | VPWR A=0 | VPWR A=1 | VDDL A=0 | VDDL A=1 |
 |---|---|---|---|---|---|---|
-| ls_conv_lh_1 | tt | 1.2 | 9.79 | 8.399 | 1.263 | 7.476 |
-| ls_conv_lh_1 | tt | 0.4 | 1.919e+06 | 8.398 | 0.4002 | 2.94 |
-| ls_conv_lh_1 | ss | 1.2 | 47.4 | 49.15 | 4.453 | 96.48 |
-| ls_conv_lh_1 | ss | 0.4 | 47.39 | 49.22 | 2.46 | 56.37 |
-| ls_conv_lvt_lh_1 | tt | 1.2 | 10.08 | 8.692 | 1.55 | 2179 |
-| ls_conv_lvt_lh_1 | tt | 0.4 | 4.737e+06 | 8.708 | 0.6497 | 928.7 |
-| ls_conv_lvt_lh_1 | ss | 1.2 | 53.1 | 54.86 | 10.34 | 3995 |
-| ls_conv_lvt_lh_1 | ss | 0.4 | 53.1 | 55.17 | 8.043 | 1964 |
-| ls_vbuf_lh_1 | tt | 1.2 | 1802 | 12.04 | 1.83e-08 | -2.629e-07 |
-| ls_vbuf_lh_1 | tt | 0.4 | 1097 | 17.23 | -5.747e-07 | -4.08e-07 |
-| ls_vbuf_lh_1 | ss | 1.2 | 5914 | 71.71 | 1.24e-08 | -3.106e-07 |
-| ls_vbuf_lh_1 | ss | 0.4 | 4922 | 103.5 | -3.675e-07 | -3.849e-07 |
-| ls_vbuf_lh_2 | tt | 1.2 | 2084 | 13.95 | 2.805e-09 | -3.884e-07 |
-| ls_vbuf_lh_2 | tt | 0.4 | 1379 | 19.14 | -1.887e-07 | -2.324e-07 |
-| ls_vbuf_lh_2 | ss | 1.2 | 7677 | 75.8 | 9.539e-09 | -3.388e-07 |
-| ls_vbuf_lh_2 | ss | 0.4 | 6685 | 107.7 | -3.487e-07 | -2.619e-07 |
-| ls_vbuf_lvt_lh_1 | tt | 1.2 | 1636 | 22.37 | 2.418e-08 | -2.782e-08 |
-| ls_vbuf_lvt_lh_1 | tt | 0.4 | 1631 | 22.59 | 3.163e-08 | 2.908e-07 |
-| ls_vbuf_lvt_lh_1 | ss | 1.2 | 6047 | 119.1 | -2.964e-08 | 7.009e-08 |
-| ls_vbuf_lvt_lh_1 | ss | 0.4 | 6026 | 139.2 | 1.64e-08 | 8.341e-08 |
-| ls_vbuf_lvt_lh_2 | tt | 1.2 | 1918 | 24.28 | -6.313e-09 | -8.07e-09 |
-| ls_vbuf_lvt_lh_2 | tt | 0.4 | 1913 | 24.51 | -3.444e-09 | 1.273e-07 |
-| ls_vbuf_lvt_lh_2 | ss | 1.2 | 7810 | 123.2 | 1.843e-09 | -4.221e-08 |
-| ls_vbuf_lvt_lh_2 | ss | 0.4 | 7790 | 143.3 | -1.177e-07 | -1.84e-07 |
-| ls_vbuf_ntv_lh_1 | tt | 1.2 | 1139 | 52.52 | 1.209e-08 | 3.091e-07 |
-| ls_vbuf_ntv_lh_1 | tt | 0.4 | 1111 | 52.81 | 1.597e-07 | -9.86e-07 |
-| ls_vbuf_ntv_lh_1 | ss | 1.2 | 3983 | 139.2 | 3.549e-08 | -2.237e-07 |
-| ls_vbuf_ntv_lh_1 | ss | 0.4 | 3956 | 141.2 | -3.924e-08 | -6.439e-07 |
-| ls_rcc_lh_1 | tt | 1.2 | 484.7 | 467.7 | 1.263 | 7.476 |
-| ls_rcc_lh_1 | tt | 0.4 | 483.8 | 530.4 | 0.421 | 2.94 |
-| ls_rcc_lh_1 | ss | 1.2 | 2459 | 881.8 | 4.453 | 96.48 |
-| ls_rcc_lh_1 | ss | 0.4 | 2461 | 944.8 | 2.46 | 56.37 |
-| ls_rcc_lvt_lh_1 | tt | 1.2 | 504.4 | 490.7 | 1.55 | 2179 |
-| ls_rcc_lvt_lh_1 | tt | 0.4 | 504.5 | 493.7 | 0.6733 | 928.7 |
-| ls_rcc_lvt_lh_1 | ss | 1.2 | 2529 | 911.9 | 10.34 | 3995 |
-| ls_rcc_lvt_lh_1 | ss | 0.4 | 2538 | 929.7 | 8.043 | 1964 |
-| ls_dcl_lh_1 | tt | 1.2 | 1.221e+05 | 3.951e+04 | 1.263 | 7.476 |
-| ls_dcl_lh_1 | tt | 0.4 | 1.147e+05 | 2.315e+06 | 0.421 | 2.94 |
-| ls_dcl_lh_1 | ss | 1.2 | 1.799e+05 | 6.888e+04 | 4.453 | 96.48 |
-| ls_dcl_lh_1 | ss | 0.4 | 1.692e+05 | 3.657e+06 | 2.46 | 56.37 |
-| ls_dcl_lvt_lh_1 | tt | 1.2 | 1.157e+05 | 735.2 | 1.55 | 2179 |
-| ls_dcl_lvt_lh_1 | tt | 0.4 | 1.157e+05 | 739.9 | 0.6733 | 928.7 |
-| ls_dcl_lvt_lh_1 | ss | 1.2 | 1.924e+05 | 5585 | 10.34 | 3995 |
-| ls_dcl_lvt_lh_1 | ss | 0.4 | 1.924e+05 | 5750 | 8.043 | 1964 |
+| ls_conv_lh_1 | tt | 1.2 | 4.281 | 2.89 | 0.06337 | 6.276 |
+| ls_conv_lh_1 | tt | 0.4 | 6.008e+06 | 3542 | 0.006771 | 2.544 |
+| ls_conv_lh_1 | ss | 1.2 | 42.53 | 44.27 | 3.253 | 95.28 |
+| ls_conv_lh_1 | ss | 0.4 | 42.52 | 44.35 | 2.06 | 55.97 |
+| ls_conv_lvt_lh_1 | tt | 1.2 | 4.573 | 3.183 | 0.3503 | 2178 |
+| ls_conv_lvt_lh_1 | tt | 0.4 | 1.559e+06 | 3.423e+04 | 0.2503 | 928.3 |
+| ls_conv_lvt_lh_1 | ss | 1.2 | 48.23 | 49.98 | 9.142 | 3993 |
+| ls_conv_lvt_lh_1 | ss | 0.4 | 48.23 | 50.3 | 7.643 | 1963 |
+| ls_vbuf_lh_1 | tt | 1.2 | 873.2 | 3.221 | 4.708e-08 | -2.397e-07 |
+| ls_vbuf_lh_1 | tt | 0.4 | 760 | 6.444 | -8.239e-08 | -6.302e-07 |
+| ls_vbuf_lh_1 | ss | 1.2 | 5663 | 64.44 | 4.105e-08 | -4.112e-07 |
+| ls_vbuf_lh_1 | ss | 0.4 | 4807 | 94.9 | -9.061e-07 | -3.044e-07 |
+| ls_vbuf_lh_2 | tt | 1.2 | 1153 | 3.334 | 3.599e-08 | -9.927e-07 |
+| ls_vbuf_lh_2 | tt | 0.4 | 1040 | 6.558 | 8.725e-07 | -1.128e-06 |
+| ls_vbuf_lh_2 | ss | 1.2 | 7425 | 66.92 | -3.005e-09 | -4.78e-07 |
+| ls_vbuf_lh_2 | ss | 0.4 | 6569 | 97.43 | -2.895e-07 | 1.997e-08 |
+| ls_vbuf_lvt_lh_1 | tt | 1.2 | 911.1 | 12.75 | 2.285e-08 | 9.773e-08 |
+| ls_vbuf_lvt_lh_1 | tt | 0.4 | 909.8 | 12.94 | -8.648e-10 | 7.25e-08 |
+| ls_vbuf_lvt_lh_1 | ss | 1.2 | 5856 | 112.4 | 1.819e-08 | 2.503e-07 |
+| ls_vbuf_lvt_lh_1 | ss | 0.4 | 5837 | 132.3 | -5.082e-08 | 9.305e-08 |
+| ls_vbuf_lvt_lh_2 | tt | 1.2 | 1191 | 12.86 | 1.305e-08 | -7.35e-09 |
+| ls_vbuf_lvt_lh_2 | tt | 0.4 | 1190 | 13.05 | 3.35e-10 | 2.007e-07 |
+| ls_vbuf_lvt_lh_2 | ss | 1.2 | 7618 | 114.9 | 1.032e-08 | 2.844e-07 |
+| ls_vbuf_lvt_lh_2 | ss | 0.4 | 7599 | 134.8 | -1.254e-08 | -3.383e-08 |
+| ls_vbuf_ntv_lh_1 | tt | 1.2 | 578.6 | 12.85 | 4.064e-08 | -4.672e-07 |
+| ls_vbuf_ntv_lh_1 | tt | 0.4 | 575.2 | 12.89 | 1.286e-07 | 1.258e-06 |
+| ls_vbuf_ntv_lh_1 | ss | 1.2 | 3829 | 129.4 | 1.692e-09 | -1.994e-07 |
+| ls_vbuf_ntv_lh_1 | ss | 0.4 | 3806 | 131.4 | 1.508e-07 | -8.241e-08 |
+| ls_rcc_lh_1 | tt | 1.2 | 349.1 | 305.9 | 0.06336 | 6.276 |
+| ls_rcc_lh_1 | tt | 0.4 | 348.6 | 332.5 | 0.02106 | 2.54 |
+| ls_rcc_lh_1 | ss | 1.2 | 2433 | 866.6 | 3.253 | 95.28 |
+| ls_rcc_lh_1 | ss | 0.4 | 2435 | 927.9 | 2.06 | 55.97 |
+| ls_rcc_lvt_lh_1 | tt | 1.2 | 372.1 | 330.2 | 0.3503 | 2178 |
+| ls_rcc_lvt_lh_1 | tt | 0.4 | 372.1 | 332.4 | 0.2733 | 928.3 |
+| ls_rcc_lvt_lh_1 | ss | 1.2 | 2504 | 896.8 | 9.142 | 3993 |
+| ls_rcc_lvt_lh_1 | ss | 0.4 | 2513 | 914.3 | 7.643 | 1963 |
+| ls_dcl_lh_1 | tt | 1.2 | 2.749e+04 | 1.025e+04 | 0.06197 | 6.276 |
+| ls_dcl_lh_1 | tt | 0.4 | 3.058e+04 | 4.352e+07 | 0.03162 | 2.543 |
+| ls_dcl_lh_1 | ss | 1.2 | 1.519e+05 | 5.906e+04 | 3.253 | 95.28 |
+| ls_dcl_lh_1 | ss | 0.4 | 1.438e+05 | 4.333e+06 | 2.06 | 55.97 |
+| ls_dcl_lvt_lh_1 | tt | 1.2 | 4.114e+04 | 164.4 | 0.3503 | 2178 |
+| ls_dcl_lvt_lh_1 | tt | 0.4 | 4.114e+04 | 168.6 | 0.2733 | 928.3 |
+| ls_dcl_lvt_lh_1 | ss | 1.2 | 1.729e+05 | 4889 | 9.142 | 3993 |
+| ls_dcl_lvt_lh_1 | ss | 0.4 | 1.73e+05 | 5034 | 7.643 | 1963 |
+
+Static currents re-measured at the leakage gmin of sim/sim.tcl (1e-17 S, issue 26; the section's other tables hold no leakage figure): `tclsh bench/shifters.tcl -src ds272 -what static $LS`.
 
 #### Hold: X 1 ms and 2 ms after the last edge, A static (V)
 
@@ -400,50 +403,52 @@ cells (0.70 V passes at tt and ss 100 C, but at ss -40 C that cycle needs 0.80 V
 
 | cell | corner | VDDL | VPWR A=0 | VPWR A=1 | VDDL A=0 | VDDL A=1 |
 |---|---|---|---|---|---|---|
-| ls_conv_lh_1 | tt | 1.2 | 290 | 11.44 | 2.025 | 7.476 |
-| ls_conv_lh_1 | tt | 0.4 | 2.294e+07 | 11.45 | 0.6881 | 2.941 |
-| ls_conv_lh_1 | ss | 1.2 | 1819 | 68.5 | 11.33 | 96.5 |
-| ls_conv_lh_1 | ss | 0.4 | 1819 | 68.6 | 5.794 | 56.42 |
-| ls_conv_lvt_lh_1 | tt | 1.2 | 288.8 | 10.21 | 1.55 | 2179 |
-| ls_conv_lvt_lh_1 | tt | 0.4 | 2.171e+07 | 10.23 | 0.6515 | 928.7 |
-| ls_conv_lvt_lh_1 | ss | 1.2 | 1815 | 64.62 | 10.41 | 3995 |
-| ls_conv_lvt_lh_1 | ss | 0.4 | 1815 | 64.93 | 8.108 | 1964 |
-| ls_vbuf_lh_1 | tt | 1.2 | 1802 | 12.04 | -9.178e-09 | -2.38e-07 |
-| ls_vbuf_lh_1 | tt | 0.4 | 1097 | 17.23 | 6.901e-07 | 7.444e-08 |
-| ls_vbuf_lh_1 | ss | 1.2 | 5920 | 71.87 | 2.332e-08 | 1.505e-07 |
-| ls_vbuf_lh_1 | ss | 0.4 | 4925 | 103.7 | 1.029e-07 | 1.912e-07 |
-| ls_vbuf_lh_2 | tt | 1.2 | 2084 | 13.95 | -2.75e-08 | -4.453e-07 |
-| ls_vbuf_lh_2 | tt | 0.4 | 1379 | 19.14 | 3.045e-07 | -2.725e-07 |
-| ls_vbuf_lh_2 | ss | 1.2 | 7683 | 75.99 | 1.789e-08 | -1.223e-08 |
-| ls_vbuf_lh_2 | ss | 0.4 | 6688 | 107.9 | -5e-07 | 1.015e-07 |
-| ls_vbuf_lvt_lh_1 | tt | 1.2 | 1636 | 22.37 | -2.228e-08 | 3.089e-07 |
-| ls_vbuf_lvt_lh_1 | tt | 0.4 | 1631 | 22.59 | 1.642e-08 | 2.221e-07 |
-| ls_vbuf_lvt_lh_1 | ss | 1.2 | 6053 | 119.3 | -1.29e-08 | -3.498e-07 |
-| ls_vbuf_lvt_lh_1 | ss | 0.4 | 6032 | 139.3 | -9.719e-08 | -1.043e-07 |
-| ls_vbuf_lvt_lh_2 | tt | 1.2 | 1918 | 24.28 | -4.922e-08 | 2.068e-07 |
-| ls_vbuf_lvt_lh_2 | tt | 0.4 | 1913 | 24.51 | -1.936e-08 | 2.887e-07 |
-| ls_vbuf_lvt_lh_2 | ss | 1.2 | 7816 | 123.4 | -3.474e-08 | 8.349e-08 |
-| ls_vbuf_lvt_lh_2 | ss | 0.4 | 7795 | 143.5 | -3.164e-08 | 5.078e-07 |
-| ls_vbuf_ntv_lh_1 | tt | 1.2 | 1139 | 52.52 | 3.144e-08 | 5.62e-07 |
-| ls_vbuf_ntv_lh_1 | tt | 0.4 | 1111 | 52.81 | 1.475e-07 | 7.952e-08 |
-| ls_vbuf_ntv_lh_1 | ss | 1.2 | 3986 | 139.4 | 3.036e-08 | 6.231e-07 |
-| ls_vbuf_ntv_lh_1 | ss | 0.4 | 3960 | 141.4 | -3.464e-08 | -2.956e-08 |
-| ls_rcc_lh_1 | tt | 1.2 | 484.7 | 467.7 | 1.263 | 7.476 |
-| ls_rcc_lh_1 | tt | 0.4 | 483.8 | 530.4 | 0.4211 | 2.94 |
-| ls_rcc_lh_1 | ss | 1.2 | 2459 | 882 | 4.486 | 96.5 |
-| ls_rcc_lh_1 | ss | 0.4 | 2461 | 945.1 | 2.493 | 56.39 |
-| ls_rcc_lvt_lh_1 | tt | 1.2 | 504.4 | 490.7 | 1.55 | 2179 |
-| ls_rcc_lvt_lh_1 | tt | 0.4 | 504.5 | 493.7 | 0.6734 | 928.7 |
-| ls_rcc_lvt_lh_1 | ss | 1.2 | 2530 | 912.4 | 10.41 | 3995 |
-| ls_rcc_lvt_lh_1 | ss | 0.4 | 2539 | 930.1 | 8.108 | 1964 |
-| ls_dcl_lh_1 | tt | 1.2 | 1.221e+05 | 3.951e+04 | 1.263 | 7.476 |
-| ls_dcl_lh_1 | tt | 0.4 | 1.148e+05 | 2.315e+06 | 0.4211 | 2.94 |
-| ls_dcl_lh_1 | ss | 1.2 | 1.81e+05 | 6.925e+04 | 4.486 | 96.5 |
-| ls_dcl_lh_1 | ss | 0.4 | 1.702e+05 | 3.642e+06 | 2.493 | 56.39 |
-| ls_dcl_lvt_lh_1 | tt | 1.2 | 1.157e+05 | 735.2 | 1.55 | 2179 |
-| ls_dcl_lvt_lh_1 | tt | 0.4 | 1.157e+05 | 740 | 0.6734 | 928.7 |
-| ls_dcl_lvt_lh_1 | ss | 1.2 | 1.933e+05 | 5619 | 10.41 | 3995 |
-| ls_dcl_lvt_lh_1 | ss | 0.4 | 1.934e+05 | 5785 | 8.108 | 1964 |
+| ls_conv_lh_1 | tt | 1.2 | 284.5 | 5.935 | 0.8246 | 6.276 |
+| ls_conv_lh_1 | tt | 0.4 | 5.565e+06 | 3.445e+04 | 0.2864 | 2.54 |
+| ls_conv_lh_1 | ss | 1.2 | 1814 | 63.62 | 10.13 | 95.3 |
+| ls_conv_lh_1 | ss | 0.4 | 1814 | 63.73 | 5.394 | 56.02 |
+| ls_conv_lvt_lh_1 | tt | 1.2 | 283.3 | 4.706 | 0.3504 | 2178 |
+| ls_conv_lvt_lh_1 | tt | 0.4 | 5.061e+06 | 3.467e+04 | 0.2517 | 928.3 |
+| ls_conv_lvt_lh_1 | ss | 1.2 | 1810 | 59.74 | 9.208 | 3993 |
+| ls_conv_lvt_lh_1 | ss | 0.4 | 1810 | 60.06 | 7.708 | 1963 |
+| ls_vbuf_lh_1 | tt | 1.2 | 873.2 | 3.221 | -1.291e-08 | -3.109e-07 |
+| ls_vbuf_lh_1 | tt | 0.4 | 760 | 6.444 | -2.287e-07 | -7.732e-09 |
+| ls_vbuf_lh_1 | ss | 1.2 | 5669 | 64.6 | -2.457e-08 | 3.714e-07 |
+| ls_vbuf_lh_1 | ss | 0.4 | 4810 | 95.06 | -4.115e-07 | -1.124e-07 |
+| ls_vbuf_lh_2 | tt | 1.2 | 1153 | 3.334 | -2.198e-08 | -1.448e-07 |
+| ls_vbuf_lh_2 | tt | 0.4 | 1040 | 6.557 | 3.532e-07 | 5.289e-07 |
+| ls_vbuf_lh_2 | ss | 1.2 | 7431 | 67.12 | -4.821e-10 | -6.603e-08 |
+| ls_vbuf_lh_2 | ss | 0.4 | 6571 | 97.62 | 4.19e-07 | 1.567e-07 |
+| ls_vbuf_lvt_lh_1 | tt | 1.2 | 911.1 | 12.75 | 2.969e-08 | -6.16e-07 |
+| ls_vbuf_lvt_lh_1 | tt | 0.4 | 909.9 | 12.94 | -9.014e-09 | 1.11e-07 |
+| ls_vbuf_lvt_lh_1 | ss | 1.2 | 5862 | 112.6 | -7.669e-09 | 1.388e-07 |
+| ls_vbuf_lvt_lh_1 | ss | 0.4 | 5843 | 132.5 | -3.126e-08 | 9.155e-08 |
+| ls_vbuf_lvt_lh_2 | tt | 1.2 | 1191 | 12.86 | -9.947e-09 | 5.815e-07 |
+| ls_vbuf_lvt_lh_2 | tt | 0.4 | 1190 | 13.05 | -8.275e-09 | 9.281e-08 |
+| ls_vbuf_lvt_lh_2 | ss | 1.2 | 7624 | 115.1 | -1.601e-08 | 1.92e-07 |
+| ls_vbuf_lvt_lh_2 | ss | 0.4 | 7605 | 135 | -3.41e-08 | 2.419e-07 |
+| ls_vbuf_ntv_lh_1 | tt | 1.2 | 578.6 | 12.85 | -4.382e-09 | -1.586e-08 |
+| ls_vbuf_ntv_lh_1 | tt | 0.4 | 575.2 | 12.89 | 1.375e-07 | 4.874e-07 |
+| ls_vbuf_ntv_lh_1 | ss | 1.2 | 3832 | 129.6 | 1.121e-08 | 1.243e-06 |
+| ls_vbuf_ntv_lh_1 | ss | 0.4 | 3809 | 131.6 | -2.661e-07 | 5.178e-07 |
+| ls_rcc_lh_1 | tt | 1.2 | 349.1 | 305.9 | 0.06336 | 6.276 |
+| ls_rcc_lh_1 | tt | 0.4 | 348.6 | 332.5 | 0.02108 | 2.54 |
+| ls_rcc_lh_1 | ss | 1.2 | 2434 | 866.9 | 3.286 | 95.3 |
+| ls_rcc_lh_1 | ss | 0.4 | 2436 | 928.2 | 2.093 | 55.99 |
+| ls_rcc_lvt_lh_1 | tt | 1.2 | 372.1 | 330.2 | 0.3504 | 2178 |
+| ls_rcc_lvt_lh_1 | tt | 0.4 | 372.1 | 332.4 | 0.2734 | 928.3 |
+| ls_rcc_lvt_lh_1 | ss | 1.2 | 2505 | 897.2 | 9.208 | 3993 |
+| ls_rcc_lvt_lh_1 | ss | 0.4 | 2514 | 914.7 | 7.708 | 1963 |
+| ls_dcl_lh_1 | tt | 1.2 | 2.748e+04 | 1.026e+04 | 0.062 | 6.276 |
+| ls_dcl_lh_1 | tt | 0.4 | 3.046e+04 | 4.37e+07 | 0.03057 | 2.543 |
+| ls_dcl_lh_1 | ss | 1.2 | 1.533e+05 | 5.954e+04 | 3.286 | 95.3 |
+| ls_dcl_lh_1 | ss | 0.4 | 1.451e+05 | 4.276e+06 | 2.093 | 55.99 |
+| ls_dcl_lvt_lh_1 | tt | 1.2 | 4.114e+04 | 164.5 | 0.3503 | 2178 |
+| ls_dcl_lvt_lh_1 | tt | 0.4 | 4.114e+04 | 168.6 | 0.2733 | 928.3 |
+| ls_dcl_lvt_lh_1 | ss | 1.2 | 1.74e+05 | 4927 | 9.208 | 3993 |
+| ls_dcl_lvt_lh_1 | ss | 0.4 | 1.741e+05 | 5074 | 7.708 | 1963 |
+
+Static currents re-measured at the leakage gmin of sim/sim.tcl (1e-17 S, issue 26; the section's other tables hold no leakage figure): `tclsh bench/shifters.tcl -src ds333 -what static $LS`.
 
 #### Hold: X 1 ms and 2 ms after the last edge, A static (V)
 
@@ -630,6 +635,7 @@ cells (0.70 V passes at tt and ss 100 C, but at ss -40 C that cycle needs 0.80 V
 | ls_vbuf_lvt_lh_1 | 783.8 | 783.8 | 76.63 | 51.11 |
 | ls_vbuf_lvt_lh_2 | 2531 | 2531 | 108.5 | 54.24 |
 
+
 #### Static current (pA) from VPWR and from VDDL, A held low (A=0) and high (A=1)
 
 | cell | corner | VDDL | VPWR A=0 | VPWR A=1 | VDDL A=0 | VDDL A=1 |
@@ -690,6 +696,8 @@ cells (0.70 V passes at tt and ss 100 C, but at ss -40 C that cycle needs 0.80 V
 | ls_vbuf_lvt_lh_2 | tt | 0.4 | 2160 | 19.25 | -2.996e-08 | 5.656e-08 |
 | ls_vbuf_lvt_lh_2 | ss | 1.2 | 8023 | 70.45 | -2.115e-10 | -1.769e-07 |
 | ls_vbuf_lvt_lh_2 | ss | 0.4 | 8000 | 102.9 | 9.511e-08 | -5.207e-09 |
+
+Measured at ngspice's default gmin (1e-12 S), which adds up to a few pA: the drafts' static bench stops on their generic device names (`ds_nfet not in the kit's continuous models`) and was not re-run for issue 26.
 
 #### Hold: X 1 ms and 2 ms after the last edge, A static (V)
 

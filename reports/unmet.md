@@ -10,7 +10,7 @@ named in the row; the value shown was measured by hand as stated.
 |---|---|---|---|
 | ls_conv_lh_1 lowest full-swing VDDL, ss 1.60 V -40 C, 10 ns cycle (issue 12) | <= 0.95 V (its release-1 stated min; the manifest now states 1.05 V, which make check proves at tt, ss 100 C and ss -40 C) | ds272 1.05 V (fails at 1.00 V), ds333 1.00 V (fails at 0.95 V) | `checks/sim_vs_model.sh build/ds272/ext/ds272__ls_conv_lh_1_pex.spice ds272__ls_conv_lh_1 cells/ls_conv_lh_1/model.v ls_conv_lh_1 ss_cold build/unmet/ls vddl=0.95 period=10n` |
 | ds333 vs sky130_fd_sc_hs: mean delay below hs at hs's area or less, leakage (mean of A=0 and A=1, VPWR+VPB) no worse, inv_1/2/4 buf_1/4, tt and ss (issue 11 item 3) | delay < 1.00x, area <= 1.00x, leakage <= 1.00x | area 1.00 / 1.00 / 1.00 / 0.75 / 0.86x (met); mean delay tt 1.08 / 1.07 / 1.04 / 1.05 / 1.17x, ss 1.09 / 1.07 / 1.04 / 1.05 / 1.18x; leakage tt 0.96 / 0.96 / 0.96 / 1.11 / 0.88x, ss 1.00 / 1.00 / 1.00 / 1.11 / 0.89x. What-ifs (the extracted netlists with widths scaled, not laid out): PMOS x1.25 and NMOS x1.1 (the ds333 rows' room) beat hs's delay on inv_1/2/4 and buf_1 (0.94..0.97x) but leak 1.04x at tt (standard-Vt PMOS leakage grows with width: hs's 1.12 um is the most that leaks no more), and with L 0.155 they pass all four (delay 0.97..0.996x, leakage 0.43..0.63x), but an odd-5 nm gate length puts centred gate edges off the 5 nm grid; NMOS 0.80 (needs ndev.yhi 1.17) with PMOS 1.08..1.12 sits at 1.00x leakage. buf_4 stays 1.12..1.22x in every what-if: its stage 1 is inv_1-sized driving 4 fingers (hs: 2 fingers in 7 sites), and the description is shared with ds272, which matches hd at 6 sites (a per-template column override would be needed) | `make reports/vs_kit.md`, then `tclsh checks/kit_parity.tcl -below build/vs_kit/results.tsv ds333:hs views/lef/ds333.lef $FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef ds333__ sky130_fd_sc_hs__ 1.0 inv_1 inv_2 inv_4 buf_1 buf_4` |
-| Best level shifter at VDDL 1.2 V, tt, vs lpflow_lsbuf_lh_isowell_tap_1 (issue 12) | tpLH <= 296 ps and tpHL <= 490 ps, area <= 17.5 um2, leakage <= 2x kit | ls_vbuf_lh_1 extracted, ds272: 248 / 375 ps (met); area 25.0 um2 (20 sites, 1.43x the goal, 0.71x the kit); leakage VPWR+VPB A=0 873 pA vs kit 3.51 pA (249x), A=1 3.22 vs 3.50 pA (0.92x); the hvt what-if of the same layout: A=0 5.03 pA (1.43x), so hvt PMOS would meet it (all at the converged leakage gmin, issue 26: 874 / 3.52 / 5.12 pA at the bench's former 1e-15 S); tried with the flavour format (M1, M5, M10 hvt: tt VPWR A=0 1.8 nA -> 84 pA in bench/shifters.tcl static, limits unchanged, tpLH 231 -> 263 ps) but ds333 then fails hvtp.2 across mirrored rows (the hvtp grown round a top-aligned PMOS ends 0.055 short of the row edge and ds333 has no hvtp band): needs the retargeter to carry a flavour implant to the row edge | `make reports/vs_kit.md` (tt tables) |
+| Best level shifter at VDDL 1.2 V, tt, vs lpflow_lsbuf_lh_isowell_tap_1 (issue 12) | tpLH <= 296 ps and tpHL <= 490 ps, area <= 17.5 um2, leakage <= 2x kit | ls_vbuf_lh_1 extracted, ds272: 248 / 375 ps (met); area 25.0 um2 (20 sites, 1.43x the goal, 0.71x the kit); leakage VPWR+VPB A=0 873 pA vs kit 3.51 pA (249x), A=1 3.22 vs 3.50 pA (0.92x); the hvt what-if of the same layout: A=0 5.03 pA (1.43x), so hvt PMOS would meet it (all at the converged leakage gmin, issue 26: 874 / 3.52 / 5.12 pA at the bench's former 1e-15 S); tried with the flavour format (M1, M5, M10 hvt: tt VPWR A=0 1.8 nA -> 84 pA in bench/shifters.tcl static at ngspice's default gmin, where the layout as built now gives 0.87 nA (issue 26), limits unchanged, tpLH 231 -> 263 ps) but ds333 then fails hvtp.2 across mirrored rows (the hvtp grown round a top-aligned PMOS ends 0.055 short of the row edge and ds333 has no hvtp band): needs the retargeter to carry a flavour implant to the row edge | `make reports/vs_kit.md` (tt tables) |
 | Release-2 shifter cells laid out in both rows through every check (issue 12 item 1, 2) | 14 cells: ls_dcl, ls_rcc, ls_rowcm, ls_vbuf (_1, _2), ls_lecc, and the lvt option of each (ls_vbuf_lvt _1, _2) and of ls_conv | 9 laid out (ls_vbuf_lh_1, ls_vbuf_lh_2, ls_vbuf_lvt_lh_1, ls_vbuf_lvt_lh_2 (21 sites; abuts two to a run between taps, checks/tap_row.tcl), ls_conv_lvt_lh_1, ls_rcc_lh_1, ls_rcc_lvt_lh_1, ls_dcl_lh_1, ls_dcl_lvt_lh_1), besides ls_vbuf_ntv_lh_1 (ls_vbuf_lh_1 sized for 0.60 V at ss -40 C, 24 sites); ls_rowcm_lh_1 / _lvt cannot switch at ss 1.60 V -40 C with standard PMOS (the draft at VDDL 1.2 V, 10 ns half periods: X 0.17 / 0.47 V at the ends of the high halves, 0.26 / 0.90 V at the ends of the low ones; its reference branch holds two PMOS diode drops, 1.7 V > VDDH; the other readings tried stop on MP5, whose gate Q2 stays a diode drop above 0 V: docs/sizing.md) and the rows hold no lvt PMOS (lvtn at the VPWR edge: lvtn.2 / lvtn.9); ls_lecc drafts do not switch | `make -j8 check` (per-cell jobs `<T>.<cell>.*`); rowcm: `tclsh bench/shifters.tcl -src bench/shifter_drafts -what sweep -corners ss_cold ls_rowcm_lh_1` |
 | ls_vbuf_lh_1 / ls_vbuf_lh_2 lowest VDDL at ss 1.60 V -40 C, 10 ns cycle (issue 12 item 5) | full swing at 0.70 V (their earlier stated min; the manifests now state 0.80 V, proven by make check at tt, ss 100 C and ss -40 C) | 0.80 V (0.75 V and 0.70 V fail), both cells, ds272 and ds333; make check keeps 0.70 V as a fault job that must fail. The same circuit resized, ls_vbuf_ntv_lh_1 (24 sites against 20), passes 0.70 V and states 0.60 V (docs/sizing.md); the 20/21-site cells keep their sizes | `checks/sim_vs_model.sh build/ds272/ext/ds272__ls_vbuf_lh_1_pex.spice ds272__ls_vbuf_lh_1 cells/ls_vbuf_lh_1/model.v ls_vbuf_lh_1 ss_cold build/unmet/vb vddl=0.75 period=10n` |
 | ls_lecc_lh_1 / ls_lecc_lvt_lh_1 full swing (issue 12) | full swing at its stated VDDL range | no full swing at any VDDL, any corner (draft) | `tclsh bench/shifters.tcl -src bench/shifter_drafts -what sweep ls_lecc_lh_1` |
