@@ -7,7 +7,8 @@
 # views/lib equal the regenerated ones; one cell regenerated again is byte-identical.
 # Faults: damaged copies made at test time under build/faults/liberty must be caught, and a
 # damage just inside each tolerance must pass (case c-02-liberty-entries and one pair per
-# tolerance on both sides).
+# tolerance on both sides). Case c-05-leakage-gmin: the committed leakage of its cells against a
+# simulation converged in gmin, and leakage at ngspice's default gmin caught.
 LIB_CORNER_NAMES=$(tclsh sim/sim.tcl name ${LIB_CORNERS:-tt ss ff})
 for t in $TEMPLATES; do
     for cn in $LIB_CORNER_NAMES; do
