@@ -41,12 +41,13 @@ namespace eval sim {
     # junction then draws gmin x V, which at 1e-12 S was most of a cell's leakage (ds272 inv_1 tt,
     # A=0: 3.445 pW, of which 1e-12 x 1.8 x 1.8 = 3.24 pW is gmin's; 0.205 pW converged). Every
     # leakage measurement (characterizer, re-simulation, benches) runs at LEAK_GMIN, low enough
-    # that a further 10x moves no figure by more than a tenth of the re-simulation's 10 %
-    # (measured: inv_1 ff -40 C, A=0, the lowest leakage: 6.20 fW at 1e-17, 6.16 at 1e-18, 6.16
-    # at 1e-19; dfxtp_1's DC states 1e-18 against 1e-19: < 0.01 %). Lower is worse: at 1e-20
-    # ngspice finds no DC point for some cells at ff -40 C (a singular matrix at a node between
-    # two off hvt PMOS). Other analyses keep ngspice's default: a pA conductance is nothing to a
-    # delay or an edge's energy.
+    # that a further 10x moves no figure by more than a tenth of the re-simulation's 10 %, or
+    # than its 1 fW floor (inv_1 ff -40 C, A=0, the lowest leakage: 6.20 fW at 1e-17, 6.16 at
+    # 1e-18 and 1e-19: `tclsh views/liberty/characterize.tcl cell ds272 inv_1 ff OUT leak=1
+    # gmin=G`, OUT/inv_1/leak0.log; the re-simulation checks every figure so). Lower is worse:
+    # at 1e-19 and 1e-20 ngspice found no DC point for some cells at ff -40 C (a node between
+    # two off hvt PMOS), and at 1e-16 a level shifter's figure was still 7 % off. Other analyses
+    # keep ngspice's default: a pA conductance is nothing to a delay or an edge's energy.
     variable LEAK_GMIN 1e-17
     # a resistor line of value 0 (sim::drop_zero_ohm)
     variable ZERO_OHM_RE {^\s*(r\S*\s+(\S+)\s+(\S+))\s+0(\.0*)?\s*$}
