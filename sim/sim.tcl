@@ -203,9 +203,10 @@ proc sim::leak_dc {dir name deck states meas {factors 1}} {
 }
 # Converged in gmin: the figure at LEAK_GMIN (A) and at a tenth of it (B) differ by no more than
 # a tenth of the relative tolerance REL the figure is judged with, or than its absolute FLOOR
-# (below which two figures count as equal anyway). At ff -40 C a few states of a few fW still
-# move by a fraction of a fW (ds272 o22ai_1, inputs 0100: 12.9 fW at 1e-18, 12.2 at 1e-19 and
-# 12.3 at 1e-20: ngspice resolves such a node between two off transistors no better).
+# (below which two figures count as equal anyway). Measured over every state of every library
+# (`tclsh checks/liberty_resim.tcl LIB OUT what=leak`, OUT/<cell>/leak_dc0.log): at most 0.73 %
+# (ds333 ls_dcl_lh_1 ff, A=0, 16.3 nW), or 0.15 fW on states of a few fW at ff -40 C (up to 2 %:
+# ds272 nand3_1 ff, inputs 011, 4.70 fW).
 proc sim::leak_converged {a b rel floor} { expr {abs($a - $b) <= max(0.1 * $rel * abs($b), $floor)} }
 
 # ---------------------------------------------------------------- model deck
