@@ -238,13 +238,14 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
   left every instance unsettled) with the gear method (ngspice's last fallback, a transient
   op, then ends settled). 1e-17 and not lower: at 1e-19 and 1e-20 ngspice found no operating
   point for some cells at ff -40 C. A flip-flop's, latch's or pulse generator's held state is
-  first set up by a transient (the capture; reltol 1e-7, abstol 1e-16), then solved at DC with
-  every node seeded where the transient left it: the average of the held phase 20-40 ns after
-  the capture, the former figure, is no leakage (a clock edge leaves the node between two off
-  transistors of a clocked stage up to 0.18 V past a rail, and it settles for microseconds:
-  dfxtp_1 tt 37.8 pW averaged, 13.7 pW at DC; plat_1, whose keeper holds its state, 0.776 nW
-  averaged, most of it with its enable held high, 7.1 pW at DC). A cell whose DC point loses a state it held (a
-  dynamic node: the TSPC flops) keeps that average, at the same gmin.
+  first set up by a transient (a capture), then solved at DC with every node seeded where the
+  transient left it: the average of the held phase 20-40 ns after the capture, the former
+  figure, is no leakage (a clock edge leaves the node between two off transistors of a clocked
+  stage up to 0.18 V past a rail, and it settles for microseconds: dfxtp_1 tt 37.8 pW averaged,
+  13.7 pW at DC; plat_1, whose keeper holds its state, 0.776 nW averaged, most of it with its
+  enable held high, 7.1 pW at DC). A cell whose DC point loses a state it held (a dynamic node:
+  the TSPC flops) keeps that average, at the same gmin, with reltol 1e-7 and abstol 1e-16 (with
+  ngspice's defaults the average depended on the step).
 
 ## Tools (tested with)
 magic 8.3.629, netgen 1.5.321, KLayout 0.30.8 (with its Python module `klayout.db`, already in the
