@@ -31,6 +31,24 @@ namespace eval sim {
     variable ERROR_RE {error|fatal|could not|unknown subckt|not found|timestep too small|singular|aborted|no such vector|unrecognized|can't find|failed}
     # ngspice's harmless banner lines that contain a word of the above
     variable BANNER_RE {^\s*(Note|Warning): .*no error}
+    # ngspice's operating-point fallbacks: at a low gmin (LEAK_GMIN) its first tries may fail and
+    # a later one (true gmin stepping, source stepping, its transient op) succeed. Harmless: when
+    # all fail the analysis stops with an error ("... aborted") and its results are missing.
+    variable STEPPING_RE {^Warning: (Dynamic gmin|True gmin|source) stepping failed$}
+
+    # Leakage (issue 26). ngspice's gmin (default 1e-12 S) is a conductance it puts across every
+    # device junction to help convergence, no part of the kit's models: each reverse-biased
+    # junction then draws gmin x V, which at 1e-12 S was most of a cell's leakage (ds272 inv_1 tt,
+    # A=0: 3.445 pW, of which 1e-12 x 1.8 x 1.8 = 3.24 pW is gmin's; 0.205 pW converged). Every
+    # leakage measurement (characterizer, re-simulation, benches) runs at LEAK_GMIN, low enough
+    # that a further 10x moves no figure by more than a tenth of the re-simulation's 10 %, or
+    # than its 1 fW floor (inv_1 ff -40 C, A=0, the lowest leakage: 6.20 fW at 1e-17, 6.16 at
+    # 1e-18 and 1e-19: `tclsh views/liberty/characterize.tcl cell ds272 inv_1 ff OUT leak=1
+    # gmin=G`, OUT/inv_1/leak0.log; the re-simulation checks every figure so). Lower is worse:
+    # at 1e-19 and 1e-20 ngspice found no DC point for some cells at ff -40 C (a node between
+    # two off hvt PMOS), and at 1e-16 a level shifter's figure was still 7 % off. Other analyses
+    # keep ngspice's default: a pA conductance is nothing to a delay or an edge's energy.
+    variable LEAK_GMIN 1e-17
     # a resistor line of value 0 (sim::drop_zero_ohm)
     variable ZERO_OHM_RE {^\s*(r\S*\s+(\S+)\s+(\S+))\s+0(\.0*)?\s*$}
 }
@@ -111,6 +129,86 @@ proc sim::zero_ohm_to {text ohms} {
     }] "\n"]
 }
 
+# Internal nets of .subckt NAME (every node of its devices that is not a port), in order: the
+# nodes a held state's DC point is seeded on (.nodeset of v(<instance>.<net>)).
+proc sim::subckt_nets {text name} {
+    lassign [subckt_info $text $name] ports
+    set nets {}; set in 0
+    foreach l [spice_lines $text] {
+        set w [regexp -all -inline {\S+} $l]
+        if {![llength $w]} continue
+        set k [string tolower [lindex $w 0]]
+        if {$k eq ".subckt"} { set in [string equal -nocase [lindex $w 1] $name]; continue }
+        if {$k eq ".ends"} { set in 0; continue }
+        if {!$in} continue
+        set t [lmap x [lrange $w 1 end] { if {[string first = $x] >= 0} continue; set x }]
+        # X: every token but the subckt (model) name; two-terminal elements: their two nodes
+        switch -glob -- $k { x* { set t [lrange $t 0 end-1] } c* - r* - d* - l* { set t [lrange $t 0 1] } default continue }
+        foreach n $t { if {$n ni $ports && $n ni $nets && $n ne "0"} { lappend nets $n } }
+    }
+    return $nets
+}
+
+# ---------------------------------------------------------------- leakage
+# The gmin of every leakage measurement (LEAK_GMIN), times FACTOR (the re-simulation's own
+# convergence check runs at LEAK_GMIN / 10 too).
+proc sim::leak_gmin {{factor 1}} { variable LEAK_GMIN; format %.3g [expr {$LEAK_GMIN * $factor}] }
+# The control line that sets it before a session's leakage ops (after its other analyses).
+proc sim::leak_cmd {{factor 1}} { return "option gmin=[leak_gmin $factor]" }
+# Leakage DC points of one circuit. DECK: the model deck, the circuit (one instance of the
+# cell) and its DC sources (no .control); STATES: dicts of key (a name), set {source volts ..}
+# (the DC sources' values in that state, by alter) and optionally seed {node volts ..} (.nodeset:
+# where a stored state is to be picked, released after the first solution); MEAS {name
+# expression ..}, evaluated at each solution. Each state is solved at LEAK_GMIN x each factor
+# of FACTORS. States without a seed are the runs of one session; a state with one has a session
+# of its own (a .nodeset holds for the whole session).
+# One instance solved per op, not one per state in one deck: at ff -40 C ngspice's op at
+# LEAK_GMIN found no solution for some cells (a node between two off transistors), went
+# through its fallbacks, and ended every instance of the deck on its transient op, which is
+# not settled there (ds272 nor3_1, inputs 100: 3.85 pW against 0.160 solved alone).
+# method=gear: where that fallback still serves one instance, it ends settled (with ngspice's
+# default trapezoidal rule it ended ringing: nor3_1 at 1e-17, inputs 111, 7.8 nW for 9.44 pW).
+# Files DIR/NAME<i>.spice and .log. Returns a dict factor -> key -> name -> value.
+proc sim::leak_dc {dir name deck states meas {factors 1}} {
+    set plain {}; set groups {}
+    foreach st $states {
+        if {[dict exists $st seed] && [dict size [dict get $st seed]]} { lappend groups [list $st] } else { lappend plain $st }
+    }
+    if {[llength $plain]} { set groups [linsert $groups 0 $plain] }
+    set out [dict create]; set i 0
+    foreach grp $groups {
+        set d [concat $deck [list ".options method=gear"]]
+        if {[dict exists [lindex $grp 0] seed]} { dict for {n v} [dict get [lindex $grp 0] seed] { lappend d ".nodeset v($n)=$v" } }
+        lappend d ".control" "set noaskquit" "option numdgt=10"
+        foreach st $grp {
+            set k [dict get $st key]
+            dict for {src v} [dict get $st set] { lappend d "alter $src dc=$v" }
+            foreach f $factors {
+                lappend d [leak_cmd $f] "op"
+                foreach {m e} $meas { lappend d "let ${k}_$m = $e" "echo MEAS $f $k $m \$&${k}_$m" }
+                lappend d "destroy all"
+            }
+        }
+        lappend d "echo LEAK_DC_DONE" "quit" ".endc" ".end"
+        writefile [file join $dir $name$i.spice] "[join $d \n]\n"
+        set log [run_ngspice $dir $name$i.spice LEAK_DC_DONE]
+        file rename -force [file join $dir ngspice.log] [file join $dir $name$i.log]
+        foreach l [split $log "\n"] { if {[regexp {^MEAS (\S+) (\S+) (\S+) ([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*$} $l -> f k m v]} { dict set out $f $k $m $v } }
+        incr i
+    }
+    foreach f $factors { foreach st $states { foreach {m e} $meas {
+        if {![dict exists $out $f [dict get $st key] $m]} { return -code error "leak_dc: no $m of state [dict get $st key] at gmin x $f (logs [file join $dir $name]*.log)" }
+    } } }
+    return $out
+}
+# Converged in gmin: the figure at LEAK_GMIN (A) and at a tenth of it (B) differ by no more than
+# a tenth of the relative tolerance REL the figure is judged with, or than its absolute FLOOR
+# (below which two figures count as equal anyway). Measured over every state of every library
+# (`tclsh checks/liberty_resim.tcl LIB OUT what=leak`, OUT/<cell>/leak_dc0.log): at most 0.73 %
+# (ds333 ls_dcl_lh_1 ff, A=0, 16.3 nW), or 0.15 fW on states of a few fW at ff -40 C (up to 2 %:
+# ds272 nand3_1 ff, inputs 011, 4.70 fW).
+proc sim::leak_converged {a b rel floor} { expr {abs($a - $b) <= max(0.1 * $rel * abs($b), $floor)} }
+
 # ---------------------------------------------------------------- model deck
 proc sim::kit_libdir {} { file join $::env(PDK_ROOT) sky130A libs.tech combined }
 proc sim::kit_lib {} { file join [kit_libdir] sky130.lib.spice }
@@ -171,12 +269,12 @@ proc sim::trim_family {file devs foundvar} {
 # The error lines of a log (at most the first five), the exit status and the end MARK
 # checked; returns LOG, or an error "ngspice: ... (log FILE)".
 proc sim::check_log {logfile mark {allow {^$}} {status ""}} {
-    variable ERROR_RE; variable BANNER_RE
+    variable ERROR_RE; variable BANNER_RE; variable STEPPING_RE
     set log [readfile $logfile]
     set errs {}
     foreach l [split $log "\n"] {
         set l [string trim $l]
-        if {[regexp $allow $l] || [regexp -nocase $BANNER_RE $l]} continue
+        if {[regexp $allow $l] || [regexp -nocase $BANNER_RE $l] || [regexp $STEPPING_RE $l]} continue
         if {[regexp -nocase $ERROR_RE $l] && $l ni $errs} { lappend errs $l }
     }
     if {$status ne ""} { lappend errs "ngspice exit status: $status" }
@@ -185,14 +283,16 @@ proc sim::check_log {logfile mark {allow {^$}} {status ""}} {
     return $log
 }
 # Run ngspice in DIR on DECK (log DIR/ngspice.log); returns the log, fails as check_log.
+# stdout line-buffered (stdbuf -oL): its lines and ngspice's notes on stderr share the log, and
+# with stdout fully buffered a note landed inside a printed number ("7.89999E-0Note: ..").
 proc sim::run_ngspice {dir deck mark {allow {^$}}} {
     set cwd [pwd]; cd $dir
-    set status [expr {[catch {exec ngspice -b $deck > ngspice.log 2>@1} err] ? $err : ""}]
+    set status [expr {[catch {exec stdbuf -oL ngspice -b $deck > ngspice.log 2>@1} err] ? $err : ""}]
     cd $cwd
     return [check_log [file join $dir ngspice.log] $mark $allow $status]
 }
 # The shell command that runs ngspice on DECK in its folder as run_ngspice does (for run_parallel).
-proc sim::ngspice_cmd {deck} { return "ngspice -b [file tail $deck] > ngspice.log 2>&1" }
+proc sim::ngspice_cmd {deck} { return "stdbuf -oL ngspice -b [file tail $deck] > ngspice.log 2>&1" }
 # Shell commands {{dir cmd} ...}, at most N at a time; an error naming the first that failed.
 proc sim::run_parallel {jobs n} {
     variable DONEQ {}

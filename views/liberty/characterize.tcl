@@ -6,6 +6,10 @@
 #       One cell, one corner, one ngspice session: writes OUTDIR/CELL.lib (the cell group
 #       only) and keeps its deck and log under OUTDIR/CELL/.
 #       keys (for running on other netlists, e.g. a kit cell): pex= lef= model= name=
+#       leak=1: the leakage only: OUTDIR/CELL.lib holds the cell group with its leakage entries
+#       alone (a fault job's damaged copy, checks/liberty_faults.tcl leakage); gmin=G: the
+#       leakage at ngspice's gmin G instead of sim/sim.tcl's LEAK_GMIN (the same job: G = 1e-12,
+#       ngspice's default, gives the figures issue 26 found in the library)
 #   tclsh views/liberty/characterize.tcl lib TEMPLATE CORNER OUTLIB CELLFILE...
 #       Library header + the cell groups, in the given order.
 #
@@ -22,7 +26,8 @@
 #     -1/2 C V^2 at large loads); pJ = mW x ns;
 #   - pin capacitance = input charge over the edge window / input swing, at slew index 2 and
 #     the smallest load; leakage = sum V*I of VPWR, VPB, VDDL at the DC point of each input
-#     state, in nW; cell_leakage_power = mean over states (as the kit);
+#     state, in nW, at the converged gmin (sim/sim.tcl LEAK_GMIN); cell_leakage_power = mean
+#     over states (as the kit);
 # Numbers are printed with %.7f (fixed precision): same inputs, same file.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join [file dirname [file normalize [info script]]] sequential.tcl]
@@ -77,6 +82,8 @@ proc characterize_cell {tmpl cell cornername outdir opts} {
     sim::writefile $PEXSIM $text
     set modelinc [sim::trimmed_deck [dict get $C section] $DEVS [file join $work models_trim.spice]]
 
+    set LEAKONLY [dict exists $opts leak]
+    if {$LEAKONLY} { set ARCS {} }
     if {[llength $ARCS]} {
         lassign [lc::kit_grid [dict get $info kit] $cornername] SLEWS LOADS
         # The kit's slews and loads plus their geometric midpoints: between the kit's widely
@@ -191,6 +198,12 @@ proc characterize_cell {tmpl cell cornername outdir opts} {
         }
     }
     set mean [expr {[tcl::mathop::+ {*}$leaks] / [llength $leaks]}]
+    if {$LEAKONLY} {
+        lappend L "        cell_leakage_power : [f7 $mean];" "    \}"
+        sim::writefile [file join $outdir $cell.lib] "[join $L \n]\n"
+        puts "LIB $tmpl $cell $cornername: leakage only, gmin [sim::leak_gmin]"
+        return
+    }
     lappend L "        area : [f7 $area];"
     lappend L "        cell_leakage_power : [f7 $mean];"
     if {$LS} {
@@ -290,9 +303,9 @@ proc values_lines {M key NS NL ind} {
 }
 proc lseq {n} { set o {}; for {set i 0} {$i < $n} {incr i} { lappend o $i }; return $o }
 
-# One ngspice session (files deckTAG.spice, ngspiceTAG.log): with LEAK the leakage instances at
-# their DC point (op), then a transient for each point in TODO, with the arc's instance's load
-# and input ramp altered before each.
+# One ngspice session (files deckTAG.spice, ngspiceTAG.log): with LEAK the leakage states
+# (leak_run), else a transient for each point in TODO, with the arc's instance's load and input
+# ramp altered before each.
 # Measures over an edge's window W (1 or 2) from TA to TB: the charge from the supplies and
 # into the input, and the output at the window's end (settled before the next edge).
 proc window_meas {w ta tb ak n PG out} {
@@ -306,40 +319,10 @@ proc simulate {work tag leak sub PORTS PG INS OUTS FNS ARCS SLEWS LOADS VDD VDDL
     set T0 0.2e-9
     set d {}
     lappend d "* characterize.tcl: $sub, VDD=$VDD VDDL=$VDDL T=$TEMP, run $tag"
+    if {$leak} { return [leak_run $work $sub $PORTS $PG $INS $OUTS $FNS $VDD $VDDL $TEMP $SW $modelinc $PEXSIM] }
     lappend d $modelinc ".include \"$PEXSIM\"" ".temp [g $TEMP]" ".options method=gear"
     lappend d "VPBS vpbs 0 DC [g $VDD]" "VHI vhi 0 DC [g $VDD]" "VHIL vhil 0 DC [g $VDDL]"
-    set ctl {}
-    set dcwant {}
-    # ---- leakage: one instance per input state, own supplies
-    if {$leak} {
-        foreach s [sim::states $INS] {
-            set k [state_key $s]
-            set conn {}
-            foreach p $PORTS {
-                switch -- $p {
-                    VPWR { lappend conn lp_$k; lappend d "VLP_$k lp_$k 0 DC [g $VDD]" }
-                    VPB  { lappend conn lb_$k; lappend d "VLB_$k lb_$k 0 DC [g $VDD]" }
-                    VDDL { lappend conn ll_$k; lappend d "VLL_$k ll_$k 0 DC [g $VDDL]" }
-                    VGND - VNB { lappend conn 0 }
-                    default {
-                        if {$p in $INS} {
-                            lappend conn [expr {[dict get $s $p] ? ([dict get $SW $p] == $VDD ? "vhi" : "vhil") : "0"}]
-                        } else {
-                            lappend conn lo_${k}_$p; lappend d "CLO_${k}_$p lo_${k}_$p 0 1f"
-                            # the DC level must be the function's value (a wrong model or netlist stops here)
-                            lappend ctl "let lv_${k}_$p = v(lo_${k}_$p)" "print lv_${k}_$p"
-                            lappend dcwant [list lv_${k}_$p [expr {[sim::feval [dict get $FNS $p] $s] * [dict get $SW $p]}] [dict get $SW $p]]
-                        }
-                    }
-                }
-            }
-            lappend d "XL_$k [join $conn] $sub"
-            set e "-([g $VDD]*i(VLP_$k)+[g $VDD]*i(VLB_$k)"
-            if {"VDDL" in $PG} { append e "+[g $VDDL]*i(VLL_$k)" }
-            lappend ctl "let leak_$k = $e)" "print leak_$k"
-        }
-        lappend ctl "destroy all"
-    }
+    set ctl {}; set dcwant {}
     # ---- one instance per arc; its load and input ramp are altered per point
     foreach a $ARCS {
         lassign $a o i sense side
@@ -400,7 +383,6 @@ proc simulate {work tag leak sub PORTS PG INS OUTS FNS ARCS SLEWS LOADS VDD VDDL
         lappend ctl "destroy all"
     }
     lappend d ".control" "set noaskquit" "set numdgt=10" "option numdgt=10"
-    if {$leak} { lappend d "op" }
     lappend d {*}$ctl
     lappend d "echo CHARACTERIZE_DONE" "quit" ".endc" ".end"
     # a threshold not reached within a window is not an error here: the point is run again with
@@ -433,6 +415,47 @@ proc simulate {work tag leak sub PORTS PG INS OUTS FNS ARCS SLEWS LOADS VDD VDDL
         if {[regexp {^\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)} $l -> nm v]} { dict set R [string tolower $nm] $v }
     }
     return [list raw $R ms $ms dcwant $dcwant]
+}
+# The leakage session (tag leak): the cell once, its inputs and supplies on DC sources, the DC
+# point of each input state at the converged gmin (sim::leak_dc): leak_<state> = V x I of VPWR,
+# VPB and VDDL (W), lv_<state>_<output> its level (check_dc: the function's value).
+proc leak_run {work sub PORTS PG INS OUTS FNS VDD VDDL TEMP SW modelinc PEXSIM} {
+    set d [list "* characterize.tcl: $sub, VDD=$VDD VDDL=$VDDL T=$TEMP, leakage" $modelinc ".include \"$PEXSIM\"" ".temp [g $TEMP]"]
+    set conn {}
+    foreach p $PORTS {
+        switch -- $p {
+            VPWR { lappend conn lp; lappend d "VLP lp 0 DC [g $VDD]" }
+            VPB  { lappend conn lb; lappend d "VLB lb 0 DC [g $VDD]" }
+            VDDL { lappend conn ll; lappend d "VLL ll 0 DC [g $VDDL]" }
+            VGND - VNB { lappend conn 0 }
+            default {
+                if {$p in $INS} { lappend conn li_$p; lappend d "VLI_$p li_$p 0 DC 0" } else { lappend conn lo_$p; lappend d "CLO_$p lo_$p 0 1f" }
+            }
+        }
+    }
+    lappend d "XL [join $conn] $sub"
+    set e "-([g $VDD]*i(VLP)+[g $VDD]*i(VLB)"
+    if {"VDDL" in $PG} { append e "+[g $VDDL]*i(VLL)" }
+    set meas [list leak "$e)"]
+    foreach o $OUTS { lappend meas lv_[string tolower $o] "v(lo_$o)" }
+    set states {}; set dcwant {}
+    foreach s [sim::states $INS] {
+        set k [state_key $s]
+        set set {}
+        dict for {p v} $s { dict set set VLI_$p [g [expr {$v * [dict get $SW $p]}]] }
+        lappend states [dict create key s$k set $set]
+        # the DC level must be the function's value (a wrong model or netlist stops here)
+        foreach o $OUTS { lappend dcwant [list lv_${k}_$o [expr {[sim::feval [dict get $FNS $o] $s] * [dict get $SW $o]}] [dict get $SW $o]] }
+    }
+    set t0 [clock milliseconds]
+    if {[catch {sim::leak_dc $work leak $d $states $meas} L]} { lc::die "$sub: $L" }
+    set R {}
+    dict for {k ms} [dict get $L 1] {
+        set k [string range $k 1 end]
+        dict set R leak_$k [dict get $ms leak]
+        foreach o $OUTS { dict set R [string tolower lv_${k}_$o] [dict get $ms lv_[string tolower $o]] }
+    }
+    return [list raw $R ms [expr {[clock milliseconds] - $t0}] dcwant $dcwant]
 }
 proc rget {R sub nm} {
     set nm [string tolower $nm]
@@ -575,12 +598,16 @@ proc write_lib {tmpl cornername outlib frags} {
 set mode [lindex $argv 0]
 switch -- $mode {
     cell {
-        if {[llength $argv] < 5} { lc::die "usage: characterize.tcl cell TEMPLATE CELL CORNER OUTDIR ?pex=..? ?lef=..? ?model=..? ?name=..? ?subckt=..?" }
+        if {[llength $argv] < 5} { lc::die "usage: characterize.tcl cell TEMPLATE CELL CORNER OUTDIR ?pex=..? ?lef=..? ?model=..? ?name=..? ?subckt=..? ?leak=1? ?gmin=G?" }
         lassign $argv - tmpl cell corner outdir
         set opts {}
         foreach a [lrange $argv 5 end] {
-            if {![regexp {^(pex|lef|model|name|subckt)=(.+)$} $a -> k v]} { lc::die "bad option $a" }
+            if {![regexp {^(pex|lef|model|name|subckt|leak|gmin)=(.+)$} $a -> k v]} { lc::die "bad option $a" }
             dict set opts $k $v
+        }
+        if {[dict exists $opts gmin]} {
+            if {![string is double -strict [dict get $opts gmin]]} { lc::die "gmin must be a number" }
+            set sim::LEAK_GMIN [dict get $opts gmin]
         }
         file mkdir $outdir
         if {[catch {characterize_cell $tmpl $cell $corner $outdir $opts} err]} { lc::die "$cell $corner: $err" }

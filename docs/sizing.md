@@ -141,9 +141,9 @@ effect; std nfet: 0.04 / 0.10 nA/um; `build/` probe, the same kit models): with 
 fingers the ss -40 C limit went 0.55 V (L 0.15, one finger) -> 0.35 V (L 0.35, one finger) ->
 0.25 V. PMOS stay standard-Vt.
 
-Leakage: with A low, the off PMOS M5 (2 um) and M10 leak: extracted ls_vbuf_lh_1 draws 874 pA
-from VPWR+VPB at tt against the kit lsbuf's 3.52 pA (248x; `make reports/vs_kit.md`). The target
-(<= 2x kit) needs hvt PMOS: the bench's hvt what-if of the same layout draws 5.12 pA (1.45x); it
+Leakage: with A low, the off PMOS M5 (2 um) and M10 leak: extracted ls_vbuf_lh_1 draws 873 pA
+from VPWR+VPB at tt against the kit lsbuf's 3.51 pA (249x; `make reports/vs_kit.md`). The target
+(<= 2x kit) needs hvt PMOS: the bench's hvt what-if of the same layout draws 5.03 pA (1.43x); it
 waits for the flavour format and is listed in reports/unmet.md.
 
 Layout (ls_vbuf_lh_1 20 sites, 9.20 x 2.72 um = 25.0 um2 in ds272; ls_vbuf_lh_2 21 sites: Q4's
@@ -227,7 +227,7 @@ the retargeter to carry an lvt band to the row edge, as hvt needs in ds333 (repo
 Extracted (ds272; ds333 alike, `reports/shifters.md`): tpLH / tpHL 183 / 640 ps at 1.2 V, tt; full
 swing down to 0.30 V at ss 100 C and 1.00 V at ss -40 C (at tt 0.70 V misses the 10 ns window while
 0.65-0.35 V pass again). The input inverter on VDDL limits ss -40 C (INB reaches 0.52 V at VDDL
-0.90 V). Static: 0.48 nA from VPWR at tt (both input states). 27 sites (ds272 12.4 x 2.72 um).
+0.90 V). Static: 0.35 / 0.31 nA from VPWR at tt with A low / high (`reports/shifters.md`; 0.48 nA at ngspice's default gmin, issue 26). 27 sites (ds272 12.4 x 2.72 um).
 
 lvt option (31 sites): MNI, MN1, MN2 nfet_01v8_lvt at L 0.5 and MPI pfet_01v8_lvt at L 0.35 (the
 island), laid out on ls_conv_lvt_lh_1's input side; MP1 / MP4 stay standard (no lvt PMOS in the
