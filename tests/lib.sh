@@ -38,9 +38,15 @@ fault_drc() {  # TEMPLATE CELL FAULT magic|klayout
     $PYTHON checks/place_array.py $out/tb_$c.gds ${p}tb_$c $(q templates/$t.tcl height) \
         "${p}tap_1 $p$c ${p}tap_1" --gds $out/cells/$p$c.gds --gds $out/cells/${p}tap_1.gds \
         --lef $out/cells/$p$c.lef --lef $out/cells/${p}tap_1.lef || exit 2
-    local rpt=$PWD/$out/drc_$deck.txt
-    expect_caught "$f by $deck DRC" "DRC $deck ${p}tb_$c: [1-9][0-9]* errors" \
-        checks/drc_$deck.sh $out/tb_$c.gds ${p}tb_$c $rpt
+    # The damaged context beside a clean one in one GDS, checked as <T>.contexts.drc_* check
+    # every cell (checks/contexts_gds.py): the error must be counted to the damaged one.
+    $PYTHON checks/contexts_gds.py $out/contexts.gds ${p}contexts $out/tb_$c.gds build/$t/ctx/abut_$c.gds || exit 2
+    local run
+    case $deck in
+        magic)   run=(checks/drc_magic.sh $out/contexts.gds ${p}tb_$c $out/drc_magic_tb.txt ${p}abut_$c $out/drc_magic_abut.txt) ;;
+        klayout) run=(checks/drc_klayout.sh $out/contexts.gds ${p}contexts $PWD/$out/drc_klayout.lyrdb ${p}tb_$c ${p}abut_$c) ;;
+    esac
+    expect_caught "$f by $deck DRC" "DRC $deck ${p}tb_$c: [1-9][0-9]* errors" "${run[@]}"
 }
 
 fault_lvs_layout() {  # TEMPLATE CELL FAULT
