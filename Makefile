@@ -188,8 +188,10 @@ refs:
 # Whether this make started with no build/ at all: then `make check`'s own build of every cell
 # and view is the fresh parallel build the tree.fresh_build test asks for (a fresh clone in CI).
 FRESH_BUILD := $(if $(wildcard build),no,yes)
+# When this make started: tests/run.sh prints the build's share of `make check` (checks/ci_time.sh).
+MAKE_START := $(shell date +%s)
 check: all
-	FRESH_BUILD=$(FRESH_BUILD) FRESH_BUILD_FLAGS="$(filter -j%,$(MAKEFLAGS))" TEMPLATES="$(TEMPLATES)" LIB_CORNERS="$(LIB_CORNERS)" KIT_ABUT="$(KIT_ABUT)" KIT_LIBS="$(foreach t,$(KIT_ABUT),$(t):$(KIT_$(t)):$(KIT_GDS_$(t)):$(KIT_LEF_$(t)))" ROWS_SKIP="$(foreach t,$(KIT_ABUT),$(foreach k,$(ROWS_SKIP_$(t)),$(t):$(k)))" CELLS="$(CELLS)" LOGIC_CELLS="$(LOGIC_CELLS)" SHIFTER_CELLS="$(SHIFTER_CELLS)" TIE_CELLS="$(TIE_CELLS)" FILL_CELLS="$(FILL_CELLS)" SEQ_CELLS="$(SEQ_CELLS)" TAP=$(TAP) tests/run.sh
+	MAKE_START=$(MAKE_START) FRESH_BUILD=$(FRESH_BUILD) FRESH_BUILD_FLAGS="$(filter -j%,$(MAKEFLAGS))" TEMPLATES="$(TEMPLATES)" LIB_CORNERS="$(LIB_CORNERS)" KIT_ABUT="$(KIT_ABUT)" KIT_LIBS="$(foreach t,$(KIT_ABUT),$(t):$(KIT_$(t)):$(KIT_GDS_$(t)):$(KIT_LEF_$(t)))" ROWS_SKIP="$(foreach t,$(KIT_ABUT),$(foreach k,$(ROWS_SKIP_$(t)),$(t):$(k)))" CELLS="$(CELLS)" LOGIC_CELLS="$(LOGIC_CELLS)" SHIFTER_CELLS="$(SHIFTER_CELLS)" TIE_CELLS="$(TIE_CELLS)" FILL_CELLS="$(FILL_CELLS)" SEQ_CELLS="$(SEQ_CELLS)" TAP=$(TAP) tests/run.sh
 
 reports/pin_access.md: all
 	checks/pin_access_report.sh "$(TEMPLATES)" "$(LOGIC_CELLS) $(SHIFTER_CELLS) $(SEQ_CELLS) $(TIE_CELLS)" > $@

@@ -197,6 +197,8 @@ ls "$J" | sed 's/\.sh$//' | order_jobs | xargs -P "$(nproc)" -I{} bash -c '
 ' | sort -k2 | tee build/tests/results.txt
 pass=$(grep -c '^PASS' build/tests/results.txt); fail=$(grep -c '^FAIL' build/tests/results.txt)
 echo "total test time $(( $(date +%s) - start )) s; logs in build/tests/logs"
+# The build's share, when make check built first (checks/ci_time.sh reads this line).
+[ -n "${MAKE_START:-}" ] && echo "make check: build $(( start - MAKE_START )) s (fresh build: ${FRESH_BUILD:-?}), tests $(( $(date +%s) - start )) s, $(nproc) cores"
 checks/stage_times.sh build/tests/results.txt || true
 # The one list of figures not yet met, before the count.
 echo; echo "Figures not yet met (reports/unmet.md):"; grep '^|' reports/unmet.md; echo
