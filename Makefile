@@ -47,10 +47,15 @@ ROWS_SKIP_ds272 :=
 ROWS_SKIP_ds333 := dlygate4sd3_1
 
 .PHONY: all setup check refs clean views reports/pin_access.md reports/vs_kit.md reports/faults.md reports/gcd_synth.md
-# The longest builds first (make -j starts the prerequisites of `all` in order): the
-# characterizations of the sequential cells (views/liberty/liberty.mk, liberty_first), which
-# started last would be the build's tail.
-all: liberty_first
+# Two passes: the cells and their netlists, then (a second make, on the same -j slots) everything
+# made from them, the longest first: the sequential cells' characterizations (liberty_first,
+# views/liberty/liberty.mk), which started last would be the build's tail. In one pass make
+# starts a target whose inputs are still being made only on its next pass through the whole
+# tree, after everything else that was ready: the flip-flops then started among the last.
+.PHONY: cells_netlists build_all
+all: cells_netlists
+	@$(MAKE) --no-print-directory build_all
+build_all: liberty_first
 
 # One block of rules per template: cells, cells in context, extraction, the template's LEF.
 define template_rules
@@ -79,7 +84,8 @@ build/$(1)/ctx/abut_%.gds: build/$(1)/cells/$$($(1)_P)%.gds build/$(1)/cells/$$(
 # Every context above in one GDS: one DRC run per deck (checks/contexts_gds.py).
 build/$(1)/ctx/contexts.gds: $(foreach c,$(CELLS),build/$(1)/ctx/tb_$(c).gds build/$(1)/ctx/abut_$(c).gds) checks/contexts_gds.py
 	$(PYTHON) checks/contexts_gds.py $$@ $$($(1)_P)contexts $$(filter %.gds,$$^)
-all: build/$(1)/ctx/contexts.gds
+build_all: build/$(1)/ctx/contexts.gds
+cells_netlists: $(foreach c,$(CELLS),build/$(1)/cells/$$($(1)_P)$(c).gds build/$(1)/ext/$$($(1)_P)$(c).spice)
 
 # Every cell abutted in one row (a tap wherever the template's tap distance would be exceeded:
 # checks/tap_row.tcl), and a second, mirrored row of the same cells sharing the first row's
@@ -92,14 +98,14 @@ build/$(1)/ctx/all_abut.gds: $(foreach c,$(CELLS),build/$(1)/cells/$$($(1)_P)$(c
 	$(PYTHON) checks/place_array.py $$@ $$($(1)_P)all_abut $$($(1)_H) "$$($(1)_ALL_ROW)" \
 	  "$$($(1)_ALL_ROW)" \
 	  $(foreach c,$(CELLS),--gds build/$(1)/cells/$$($(1)_P)$(c).gds --lef build/$(1)/cells/$$($(1)_P)$(c).lef)
-all: build/$(1)/ctx/all_abut.gds
+build_all: build/$(1)/ctx/all_abut.gds
 
 # Case c-01 (tests/jobs.d/rows.sh): every cell in three stacked rows sharing VPWR and VGND, over
 # and under itself (aligned), beside its own flip in x (fx), and the cells bound to upright rows
 # (tcl/rows.tcl) against all the others across both rails (mixed): checks/stack_rows.tcl.
 build/$(1)/ctx/rows_%.gds: $(foreach c,$(CELLS),build/$(1)/cells/$$($(1)_P)$(c).gds) $$(STACK_SRC)
 	checks/stack_array.sh $(1) $$* $$@
-all: $(foreach m,aligned fx mixed,build/$(1)/ctx/rows_$(m).gds)
+build_all: $(foreach m,aligned fx mixed,build/$(1)/ctx/rows_$(m).gds)
 
 # The hand-written schematic with the template's devices (tcl/schematic.tcl): the LVS reference.
 build/$(1)/sch/%.spice: cells/%/schematic.spice templates/$(1).tcl tcl/schematic.tcl tcl/schema.tcl tcl/rules.tcl
@@ -113,7 +119,7 @@ build/views/lef/$(1).lef: $(foreach c,$(CELLS),build/$(1)/cells/$$($(1)_P)$(c).g
 	@mkdir -p $$(@D)
 	tclsh views/lef/make_lef.tcl templates/$(1).tcl build/$(1)/cells $$@ $(CELLS)
 
-all: build/views/lef/$(1).lef \
+build_all: build/views/lef/$(1).lef \
      $(foreach c,$(CELLS),build/$(1)/ctx/tb_$(c).gds build/$(1)/ctx/abut_$(c).gds) \
      $(foreach c,$(CELLS),build/$(1)/ext/$$($(1)_P)$(c).spice build/$(1)/sch/$(c).spice)
 endef
@@ -161,16 +167,16 @@ build/$(1)/ctx/kit_abut.gds: $(foreach c,$(CELLS),build/$(1)/cells/$$($(1)_P)$(c
 	mapfile -t rows < $$(@D)/kit_rows.txt && $(PYTHON) checks/place_array.py $$@ $$($(1)_P)kit_abut $$($(1)_H) "$$$${rows[@]}" \
 	  --gds $(KIT_GDS_$(1)) $(foreach c,$(CELLS),--gds build/$(1)/cells/$$($(1)_P)$(c).gds) \
 	  --lef $(KIT_LEF_$(1)) $(foreach c,$(CELLS),--lef build/$(1)/cells/$$($(1)_P)$(c).lef)
-all: build/$(1)/ctx/kit_abut.gds
+build_all: build/$(1)/ctx/kit_abut.gds
 # Case c-01 part 2: our cells in upright rows between rows of the kit's logic cells, across both
 # rails: a row of each named cell (ROWS_KIT) and of the kit cells closest to a row edge
 # (checks/kit_edge.py), then every other kit logic cell but those of ROWS_SKIP_<T>.
 build/$(1)/ctx/rows_kit.gds: $(foreach c,$(CELLS),build/$(1)/cells/$$($(1)_P)$(c).gds) $$(STACK_SRC) checks/kit_edge.py
 	checks/stack_array.sh $(1) kit $$@ $(KIT_$(1)) $(KIT_GDS_$(1)) $(KIT_LEF_$(1)) "$(ROWS_KIT)" "$(ROWS_SKIP_$(1))"
-all: build/$(1)/ctx/rows_kit.gds
+build_all: build/$(1)/ctx/rows_kit.gds
 endef
 $(foreach t,$(KIT_ABUT),$(eval $(call kit_abut_rules,$(t))))
-all: refs
+build_all: refs
 
 # Nothing to install: check that the tools and the kit the project uses are there.
 SETUP_TOOLS := magic netgen klayout ngspice openroad sta yosys iverilog vvp tclsh python3 bc

@@ -25,7 +25,7 @@ define liberty_lib_rule
 build/views/lib/$(1)_$(LIB_CORNER_$(2)).lib: $(foreach c,$(3),build/views/liberty/$(1)/$(2)/$(c).lib)
 	@mkdir -p $$(@D)
 	tclsh views/liberty/characterize.tcl lib $(1) $(2) $$@ $$^
-all: build/views/lib/$(1)_$(LIB_CORNER_$(2)).lib
+build_all: build/views/lib/$(1)_$(LIB_CORNER_$(2)).lib
 endef
 $(foreach t,$(TEMPLATES),$(foreach k,$(LIB_CORNERS),$(foreach c,$(LIB_CELLS),$(eval $(call liberty_cell_rule,$(t),$(k),$(c))))))
 $(foreach t,$(TEMPLATES),$(foreach k,$(LIB_CORNERS),$(eval $(call liberty_lib_rule,$(t),$(k),$(LIB_CELLS)))))
@@ -56,7 +56,7 @@ LV_LIB_FILES := $(foreach t,$(TEMPLATES),build/views/lib/$(t)_$(LIB_CORNER_tt_lv
 LIB_FILES := $(foreach t,$(TEMPLATES),$(foreach k,$(LIB_CORNERS),build/views/lib/$(t)_$(LIB_CORNER_$(k)).lib))
 # The longest characterizations, slowest corner first: the sequential cells' (each several
 # times a logic cell's), then the level shifters' at VDDL 0.60 V (windows 10x longer). The
-# Makefile's `all` starts them before anything else.
+# Makefile's `build_all` starts them before anything else.
 .PHONY: liberty_first
 liberty_first: $(foreach c,$(SEQ_CELLS),$(foreach k,ss tt ff,$(foreach t,$(TEMPLATES),build/views/liberty/$(t)/$(k)/$(c).lib))) \
                $(foreach c,$(SHIFT06_CELLS),$(foreach k,$(SHIFT06_CORNERS),$(foreach t,$(TEMPLATES),build/views/liberty/$(t)/$(k)/$(c).lib)))
