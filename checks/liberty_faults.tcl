@@ -12,7 +12,8 @@
 #                  every value of WHAT times FACTOR. PINS: pin names (a,b,..) or - for the
 #                  cell's own attributes. WHAT (a,b,..): simple attributes of those pins
 #                  (capacitance, rise_capacitance, fall_capacitance, ...) or of the cell
-#                  (cell_leakage_power; leakage_power: the value of every leakage_power group),
+#                  (cell_leakage_power; leakage_power: the value of every leakage_power group;
+#                  an output's max_transition and max_capacitance),
 #                  or table groups (cell_rise, rise_transition, rise_power, rise_constraint, ...)
 #                  of the pins' timing and internal_power groups. FILTER: related_pin=P or
 #                  timing_type=T, only the groups (timing, internal_power) that state it.
@@ -24,6 +25,8 @@
 #                  each of PIN's timing groups (FILTER related_pin=P): a swapped edge
 #     flip_sense CELL PIN ?FILTER?       positive_unate and negative_unate exchanged in PIN's
 #                  timing groups (FILTER related_pin=P)
+#     min_for_max CELL PIN  PIN's max_transition replaced by the least value of its own
+#                  rise_transition and fall_transition tables (the greatest taken as the least)
 # The cell is named as in the file (with the template's prefix). Fails (exit 2) if the copy would
 # equal the input or a named cell, pin, attribute or group is not there.
 source [file join [file dirname [file normalize [info script]]] .. sim sim.tcl]
@@ -117,7 +120,7 @@ proc edit {tvar cell pins what op filter} {
                 foreach g [groups $t $s $e leakage_power] {
                     if {[regexp -indices -start [lindex $g 0] {value : ([-+0-9.eE]+);} $t - v] && [lindex $v 0] < [lindex $g 1]} { lappend edits $v; incr found }
                 }
-            } elseif {[regexp {_(rise|fall|transition|power|constraint)$|^cell_} $w] && $w ni {cell_leakage_power}} {
+            } elseif {[regexp {_(rise|fall|transition|power|constraint)$|^cell_} $w] && $w ni {cell_leakage_power max_transition}} {
                 # tables inside the scope's timing and internal_power groups
                 foreach gt {timing internal_power} {
                     foreach g [groups $t $s $e $gt] {
@@ -250,6 +253,25 @@ switch -- $kind {
             set nb [string map {"\"positive_unate\"" "\"negative_unate\"" "\"negative_unate\"" "\"positive_unate\""} $body]
             set t2 [string replace $t2 {*}$g $nb]
         }
+    }
+    min_for_max {
+        lassign $args cell pin
+        lassign [lindex [scopes $t $cell $pin] 0] s e
+        set least ""
+        foreach g [groups $t $s $e timing] {
+            foreach tbn {rise_transition fall_transition} {
+                foreach tb [groups $t {*}$g $tbn] {
+                    set a [string first "values(" $t [lindex $tb 0]]
+                    foreach v [regexp -all -inline {[-+]?[0-9]+\.[0-9]+} [string range $t $a [string first ");" $t $a]]] {
+                        if {$least eq "" || $v < $least} { set least $v }
+                    }
+                }
+            }
+        }
+        if {$least eq ""} { die "$cell/$pin: no transition table" }
+        set inner [string range $t $s $e]
+        if {[regsub -line {^(\s*max_transition : )[-+0-9.eE]+;} $inner "\\1$least;" inner] != 1} { die "$cell/$pin: not one max_transition" }
+        set t2 [string replace $t $s $e $inner]
     }
     default { die "unknown kind $kind" }
 }

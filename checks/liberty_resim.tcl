@@ -47,6 +47,15 @@
 #   - pulse generator (manifest pulse): both arcs from the clock's rise (the pulse's rise and
 #     its end) at the middle point, the energy of one clock cycle less C V^2 on the rising arc
 #     (zero on the falling one), the clock's capacitances, the leakage (mean of clock low and high).
+#   - every output pin with arcs, of every kind: its limits. max_transition (the characterizer's:
+#     the greatest value of the pin's transition tables) against the transition re-simulated at
+#     the grid point where those tables put their greatest value (on the arc and edge that hold
+#     it; all of that arc's tables and powers at that point are compared too, as at the middle
+#     point); max_capacitance (the characterizer's: the greatest load it characterized) against
+#     the greatest load of the pin's tables, which is where the re-simulated greatest transition
+#     must lie (a transition grows with its load: a greatest transition at a smaller load is a
+#     finding). The greatest is found here by a loop of its own, not by the characterizer's
+#     helper lc::greatest, so that a fault there cannot hide here.
 # Tolerances (of the Liberty value, each with a floor for values near zero), in TOL below:
 # timing tables tol (default 10 %, floor 1 ps); pin capacitance 10 % (floor 0.01 fF); leakage
 # 10 % (floor 1 fW); internal power 10 % (floor 2 % of 1/2 C V^2 of the point's load, 0.2 fJ
@@ -243,6 +252,47 @@ proc when_state {w} {
     return $s
 }
 
+# ---------------------------------------------------------------- output limits
+# The greatest value of the transition tables of output pin group OG: {timing-group edge slew
+# load value} (edge rise or fall, slew and load its grid point), or "" (no table).
+proc greatest_transition {og} {
+    set best ""
+    foreach tg [lc::g_kids $og timing] {
+        foreach k {rise_transition fall_transition} {
+            set tb [tbl $tg $k]
+            if {$tb eq ""} continue
+            lassign $tb i1 i2 rows
+            foreach s $i1 row $rows {
+                foreach l $i2 v $row { if {$best eq "" || $v > [lindex $best 4]} { set best [list $tg [string range $k 0 3] $s $l $v] } }
+            }
+        }
+    }
+    return $best
+}
+# The greatest load (index_2) of every table of output pin group OG (timing and internal power).
+proc greatest_load {og} {
+    set best ""
+    foreach grp [concat [lc::g_kids $og timing] [lc::g_kids $og internal_power]] {
+        foreach t [lindex $grp 3] {
+            foreach l [lc::nums [lc::g_attr $t index_2]] { if {$best eq "" || $l > $best} { set best $l } }
+        }
+    }
+    return $best
+}
+# Output O's limits (pin group OG) against SIM, the transition (ns) re-simulated at GT's point
+# (greatest_transition); LAB names that point.
+proc compare_limits {og o gt sim lab} {
+    lassign $gt - edge slew load
+    foreach a {max_transition max_capacitance} {
+        set v [lc::g_attr $og $a]
+        if {![string is double -strict $v]} { finding "$o: $a '$v' (an output with timing arcs states both limits)"; return }
+    }
+    compare timing "$o max_transition ($edge, greatest of its tables) $lab" [lc::g_attr $og max_transition] $sim
+    set gl [greatest_load $og]
+    if {$load < $gl} { finding "$o: the greatest transition of its tables lies at $load pF, not at its greatest load $gl pF (a transition grows with its load)" }
+    compare cap "$o max_capacitance (the load re-simulated: the greatest of its tables)" [lc::g_attr $og max_capacitance] $load
+}
+
 # ---------------------------------------------------------------- logic cells
 # window of an edge (s) for input ramp RAMP: the corner's base time (an input on VDDL below
 # 0.70 V: 10x longer per 100 mV, where its delays grow alike), times FACTOR
@@ -362,6 +412,16 @@ proc run_logic {cg cell sub pex work} {
             foreach mode [expr {$LS ? {r f} : {rf}}] { lappend plan [list c$ai $a [lindex $i1 [expr {min(2, [llength $i1] - 1)}]] [lindex $i2 0] $mode cap] }
         }
     }
+    # each output's limits: the arc and point of its tables' greatest transition (a point of its own)
+    set LIM {}
+    foreach o $OUTS {
+        set gt [greatest_transition [pin_group $cg $o]]
+        if {$gt eq ""} continue
+        set ai [lsearch -exact [lmap a $ARCS { lindex $a 4 }] [lindex $gt 0]]
+        if {$ai < 0} { finding "$o: its greatest transition is in a timing group not checked as an arc"; continue }
+        dict set LIM x$ai $gt
+        foreach mode [expr {$LS ? {r f} : {rf}}] { lappend plan [list x$ai [lindex $ARCS $ai] [lindex $gt 2] [lindex $gt 3] $mode max] }
+    }
     set factor {}
     foreach p $plan { dict set factor [lindex $p 0] 1 }
     set R {}; set redo {}
@@ -448,6 +508,10 @@ proc run_logic {cg cell sub pex work} {
         # the window where the output rises and where it falls
         set ur $key[expr {$pos ? "r" : "f"}]; set uf $key[expr {$pos ? "f" : "r"}]
         set lab "$i->$o[expr {$w ne "" ? " ($w)" : ""}] [format "%s %.4f ns %.5f pF" $where $slew $load]"
+        if {$where eq "max"} {
+            set u [expr {[lindex [dict get $LIM $key] 1] eq "rise" ? $ur : $uf}]
+            if {[catch {need $R ${u}_t "the greatest transition of $o"} v]} { finding $v } else { compare_limits [pin_group $cg $o] $o [dict get $LIM $key] [expr {$v * 1e9}] "$i->$o[expr {$w ne "" ? " ($w)" : ""}] [format "%.4f ns %.5f pF" $slew $load]" }
+        }
         if {$where ne "cap"} {
         foreach {k u q} [list cell_rise $ur d cell_fall $uf d rise_transition $ur t fall_transition $uf t] {
             set tb [tbl $tg $k]
@@ -811,6 +875,12 @@ proc run_seq {cg cell sub pex work m kind} {
         lappend pts [list [lindex $i1 [expr {min(2, [llength $i1] - 1)}]] [lindex $i2 0] cap]
         foreach pt $pts pi [lseq [llength $pts]] { dict set P $pfx$pi [list $pt 1] }
     }
+    # Q's limits: the arc (clock or clear) and point of its tables' greatest transition
+    set gt [greatest_transition $qg]
+    if {$gt ne ""} {
+        if {[lindex $gt 0] eq $arc} { set pfx k } elseif {$carc ne "" && [lindex $gt 0] eq $carc} { set pfx r } else { set pfx "" }
+        if {$pfx eq ""} { finding "$Q: its greatest transition is in a timing group not checked as an arc" } else { dict set P ${pfx}x [list [list [lindex $gt 2] [lindex $gt 3] max] 1] }
+    }
     # ---- netlist and sessions: the first with everything, then the points not settled
     lassign [netlist $pex $sub $work] ports joins inc
     set searches [seq_searches $cg $kind $ctx $ckg $dg $clrg]
@@ -840,10 +910,10 @@ proc run_seq {cg cell sub pex work m kind} {
         }
         set todo $again
     }
-    seq_compare $cg $kind $ctx $R $P $LK $searches $arc $carc $qg $ckg $dg $clrg
+    seq_compare $cg $kind $ctx $R $P $LK $searches $arc $carc $qg $ckg $dg $clrg $gt
 }
 
-proc seq_compare {cg kind ctx R P LK searches arc carc qg ckg dg clrg} {
+proc seq_compare {cg kind ctx R P LK searches arc carc qg ckg dg clrg gt} {
     global VDD
     dict with ctx {}
     set half_of {{load} { expr {0.5 * $load * 1e-12 * $::VDD * $::VDD} }}
@@ -855,6 +925,9 @@ proc seq_compare {cg kind ctx R P LK searches arc carc qg ckg dg clrg} {
         lassign $pt slew load where
         if {[string index $k 0] eq "k"} {
             set lab "$CLK->$Q [format "%s %.4f ns %.5f pF" $where $slew $load]"
+            if {$where eq "max"} {
+                if {[catch {need $R ${k}_t[lindex $gt 1] "the greatest transition of $Q"} x]} { finding $x } else { compare_limits $qg $Q $gt [expr {$x * 1e9}] "$CLK->$Q [format "%.4f ns %.5f pF" $slew $load]" }
+            }
             if {$where ne "cap"} {
                 foreach {t q} {cell_rise drise cell_fall dfall rise_transition trise fall_transition tfall} {
                     set tb [tbl $arc $t]
@@ -890,6 +963,9 @@ proc seq_compare {cg kind ctx R P LK searches arc carc qg ckg dg clrg} {
             }
         } else {
             set lab "$CLR->$Q [format "%s %.4f ns %.5f pF" $where $slew $load]"
+            if {$where eq "max"} {
+                if {[catch {need $R ${k}_t "the greatest transition of $Q"} x]} { finding $x } else { compare_limits $qg $Q $gt [expr {$x * 1e9}] "$CLR->$Q [format "%.4f ns %.5f pF" $slew $load]" }
+            }
             if {$where ne "cap"} {
                 if {abs([need $R ${k}_v1 "Q before the clear"] - $VDD) > 0.1 * $VDD} { finding "$lab: Q was not 1 before the clear" }
                 foreach {t q} {cell_fall d fall_transition t} {
@@ -963,6 +1039,9 @@ proc run_pulse {cg cell sub pex work m} {
     lassign $tb i1 i2
     set pts [points $tb]
     lappend pts [list [lindex $i1 [expr {min(2, [llength $i1] - 1)}]] [lindex $i2 0] cap]
+    # the output's limits: the point of its tables' greatest transition (both arcs run at once)
+    set gt [greatest_transition $qg]
+    if {$gt ne ""} { lappend pts [list [lindex $gt 2] [lindex $gt 3] max] }
     foreach pt $pts k [lseq [llength $pts]] {
         lassign $pt slew load
         set rc [expr {$slew * 1e-9 / 0.6}]
@@ -994,6 +1073,9 @@ proc run_pulse {cg cell sub pex work m} {
             dict set CAP capacitance [expr {([dict get $CAP rise_capacitance] + [dict get $CAP fall_capacitance]) / 2}]
             foreach t {rise_capacitance fall_capacitance capacitance} { compare cap "$CLK $t" [lc::g_attr $ckg $t] [dict get $CAP $t] }
             continue
+        }
+        if {$where eq "max"} {
+            if {[catch {need $R p${k}_t[string index [lindex $gt 1] 0] "the greatest transition of $Q"} x]} { finding $x } else { compare_limits $qg $Q $gt [expr {$x * 1e9}] "$CLK->$Q [format "%.4f ns %.5f pF" $slew $load]" }
         }
         foreach {a t q} [list $ar cell_rise dr $ar rise_transition tr $af cell_fall df $af fall_transition tf] {
             set tb [tbl $a $t]

@@ -192,7 +192,7 @@ proc characterize_cell {tmpl cell cornername outdir opts} {
         if {$i in $LOWPINS} {
             lappend L "            input_signal_level : \"[dict get $info lowsupply]\";" "            level_shifter_data_pin : true;"
         }
-        lappend L "            max_transition : [f7 [lindex $SLEWS end]];"
+        lappend L "            max_transition : [f7 [lc::greatest $SLEWS]];"
         lappend L "            related_ground_pin : \"VGND\";"
         lappend L "            related_power_pin : \"$rp\";"
         lappend L "            rise_capacitance : [f7 $cr];"
@@ -207,7 +207,6 @@ proc characterize_cell {tmpl cell cornername outdir opts} {
         lappend L "            direction : \"output\";"
         lappend L "            function : \"([dict get $FNS $o])\";"
         set oarcs [lsearch -all -inline -index 0 -exact $ARCS $o]
-        set maxtr 0
         foreach a $oarcs {
             lassign $a - i sense
             lappend L "            internal_power () \{"
@@ -219,15 +218,17 @@ proc characterize_cell {tmpl cell cornername outdir opts} {
             lappend L "                related_pin : \"$i\";" "            \}"
         }
         if {[llength $oarcs]} {
-            lappend L "            max_capacitance : [f7 [lindex $LOADS end]];"
+            # the greatest load characterized, and the greatest transition of the pin's tables
+            lappend L "            max_capacitance : [f7 [lc::greatest $LOADS]];"
+            set trs {}
             foreach a $oarcs {
                 foreach edge {rise fall} {
                     for {set s 0} {$s < $NS} {incr s} { for {set l 0} {$l < $NL} {incr l} {
-                        set maxtr [expr {max($maxtr, [dict get $M tr_${edge}_[arc_key $a]_${s}_$l])}]
+                        lappend trs [dict get $M tr_${edge}_[arc_key $a]_${s}_$l]
                     } }
                 }
             }
-            lappend L "            max_transition : [f7 $maxtr];"
+            lappend L "            max_transition : [f7 [lc::greatest $trs]];"
         }
         lappend L "            power_down_function : \"$pdf\";"
         lappend L "            related_ground_pin : \"VGND\";"

@@ -51,6 +51,20 @@ proc lc::arcs {ins outs fns} {
     }
     return $arcs
 }
+# The greatest of a list of numbers: every "greatest" the characterizer writes goes through it
+# (an output's max_transition: its greatest table transition; max_capacitance: the greatest
+# load; an input's max_transition: the greatest slew), so that one unit test covers them all
+# (tests/liberty_greatest.tcl: unequal inputs in both orders). It does not assume the list is
+# sorted.
+proc lc::greatest {values} {
+    if {![llength $values]} { return -code error "lc::greatest: no value" }
+    set g [lindex $values 0]
+    foreach v $values {
+        if {![string is double -strict $v]} { return -code error "lc::greatest: '$v' is not a number" }
+        if {$v > $g} { set g $v }
+    }
+    return $g
+}
 proc lc::when_expr {state} {
     set t {}
     dict for {p v} $state { lappend t [expr {$v ? $p : "!$p"}] }

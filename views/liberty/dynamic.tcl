@@ -182,7 +182,7 @@ proc lat::latch_liberty {ctx area SLEWS LOADS c2q con} {
         lappend L "                    values(\"[row [lmap s [lseq $NS] { dict get $c2q clk_${edge}_$s }]]\");" "                \}"
     }
     lappend L "            \}"
-    lappend L "            max_transition : [f7 [lindex $SLEWS end]];" "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";"
+    lappend L "            max_transition : [f7 [lc::greatest $SLEWS]];" "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";"
     lappend L "            rise_capacitance : [f7 [dict get $c2q cap_clk_rise]];"
     lappend L "            timing () \{" "                rise_constraint (\"mpw_3\") \{" "                    $vio"
     lappend L "                    values(\"[row [lmap i {0 1 2} { dict get $con mpw_high_$i }]]\");" "                \}"
@@ -193,7 +193,7 @@ proc lat::latch_liberty {ctx area SLEWS LOADS c2q con} {
     lappend L "            capacitance : [f7 [expr {([dict get $c2q cap_d_rise] + [dict get $c2q cap_d_fall]) / 2}]];"
     lappend L "            clock : \"false\";" "            direction : \"input\";"
     lappend L "            fall_capacitance : [f7 [dict get $c2q cap_d_fall]];"
-    lappend L "            max_transition : [f7 [lindex $SLEWS end]];" "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";"
+    lappend L "            max_transition : [f7 [lc::greatest $SLEWS]];" "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";"
     lappend L "            rise_capacitance : [f7 [dict get $c2q cap_d_rise]];"
     foreach {kind tt} {setup_f setup_falling hold_f hold_falling} {
         lappend L "            timing () \{"
@@ -210,15 +210,14 @@ proc lat::latch_liberty {ctx area SLEWS LOADS c2q con} {
     }
     lappend L "        \}"
     # Q
-    set maxtr 0
-    foreach k [dict keys $c2q tr_*] { set maxtr [expr {max($maxtr, [dict get $c2q $k])}] }
+    set maxtr [lc::greatest [dict values [dict filter $c2q key tr_*]]]
     lappend L "        pin (\"$Q\") \{" "            direction : \"output\";" "            function : \"IQ\";"
     lappend L "            internal_power () \{"
     foreach {edge grp} {fall fall_power rise rise_power} {
         lappend L "                $grp (\"power_outputs_$NS\") \{" "                    $idx1" "                    $idx2" {*}[lat::values $c2q e_$edge $NS $NL] "                \}"
     }
     lappend L "                related_pin : \"$CLK\";" "            \}"
-    lappend L "            max_capacitance : [f7 [lindex $LOADS end]];" "            max_transition : [f7 $maxtr];"
+    lappend L "            max_capacitance : [f7 [lc::greatest $LOADS]];" "            max_transition : [f7 $maxtr];"
     lappend L "            power_down_function : \"(!VPWR + VGND)\";" "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";"
     lappend L "            timing () \{"
     foreach {grp key} {cell_fall d_fall cell_rise d_rise fall_transition tr_fall rise_transition tr_rise} {
@@ -289,17 +288,16 @@ proc lat::pulse {tmpl cell cornername outdir} {
     lappend L "        pin (\"$CLK\") \{"
     lappend L "            capacitance : [f7 [expr {([dict get $M cap_rise] + [dict get $M cap_fall]) / 2}]];"
     lappend L "            clock : \"true\";" "            direction : \"input\";" "            fall_capacitance : [f7 [dict get $M cap_fall]];"
-    lappend L "            max_transition : [f7 [lindex $SLEWS end]];" "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";"
+    lappend L "            max_transition : [f7 [lc::greatest $SLEWS]];" "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";"
     lappend L "            rise_capacitance : [f7 [dict get $M cap_rise]];" "        \}"
-    set maxtr 0
-    foreach k [dict keys $M tr_*] { set maxtr [expr {max($maxtr, [dict get $M $k])}] }
+    set maxtr [lc::greatest [dict values [dict filter $M key tr_*]]]
     lappend L "        pin (\"$out\") \{" "            direction : \"output\";"
     lappend L "            internal_power () \{"
     foreach {edge grp} {fall fall_power rise rise_power} {
         lappend L "                $grp (\"power_outputs_$NS\") \{" "                    $idx1" "                    $idx2" {*}[lat::values $M e_$edge $NS $NL] "                \}"
     }
     lappend L "                related_pin : \"$CLK\";" "            \}"
-    lappend L "            max_capacitance : [f7 [lindex $LOADS end]];" "            max_transition : [f7 $maxtr];"
+    lappend L "            max_capacitance : [f7 [lc::greatest $LOADS]];" "            max_transition : [f7 $maxtr];"
     lappend L "            power_down_function : \"(!VPWR + VGND)\";" "            pulse_clock : \"rise_triggered_high_pulse\";"
     lappend L "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";"
     foreach {sense type grps} {positive_unate combinational_rise {cell_rise d_rise rise_transition tr_rise} negative_unate combinational_fall {cell_fall d_fall fall_transition tr_fall}} {

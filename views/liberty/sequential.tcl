@@ -559,7 +559,7 @@ proc seq::liberty {ctx libname area ff SLEWS LOADS c2q clr con} {
         lappend L "                    values(\"[row [lmap s [lseq $NS] { dict get $c2q clk_${edge}_$s }]]\");" "                \}"
     }
     lappend L "            \}"
-    lappend L "            max_transition : [f7 [lindex $SLEWS end]];" "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";"
+    lappend L "            max_transition : [f7 [lc::greatest $SLEWS]];" "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";"
     lappend L "            rise_capacitance : [f7 [dict get $c2q cap_clk_rise]];"
     lappend L "            timing () \{"
     foreach {c kind} {fall_constraint mpw_low rise_constraint mpw_high} {
@@ -578,7 +578,7 @@ proc seq::liberty {ctx libname area ff SLEWS LOADS c2q clr con} {
         lappend L "            capacitance : [f7 [expr {($cr + $cf) / 2}]];"
         lappend L "            clock : \"false\";" "            direction : \"input\";"
         lappend L "            fall_capacitance : [f7 $cf];"
-        lappend L "            max_transition : [f7 [lindex $SLEWS end]];" "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";"
+        lappend L "            max_transition : [f7 [lc::greatest $SLEWS]];" "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";"
         lappend L "            rise_capacitance : [f7 $cr];"
         foreach {kind tt} $kinds {
             lappend L "            timing () \{"
@@ -596,9 +596,8 @@ proc seq::liberty {ctx libname area ff SLEWS LOADS c2q clr con} {
         lappend L "        \}"
     }
     # Q
-    set maxtr 0
-    foreach k [dict keys $c2q tr_*] { set maxtr [expr {max($maxtr, [dict get $c2q $k])}] }
-    foreach k [dict keys $clr tr_*] { set maxtr [expr {max($maxtr, [dict get $clr $k])}] }
+    # Q's greatest transition: of the clock arc's tables and the clear arc's
+    set maxtr [lc::greatest [concat [dict values [dict filter $c2q key tr_*]] [dict values [dict filter $clr key tr_*]]]]
     set vl {{M key} {
         upvar NS NS NL NL
         set out {}
@@ -615,7 +614,7 @@ proc seq::liberty {ctx libname area ff SLEWS LOADS c2q clr con} {
         lappend L "                $grp (\"power_outputs_$NS\") \{" "                    $idx1" "                    $idx2" {*}[apply $vl $c2q e_$edge] "                \}"
     }
     lappend L "                related_pin : \"$CLK\";" "            \}"
-    lappend L "            max_capacitance : [f7 [lindex $LOADS end]];" "            max_transition : [f7 $maxtr];"
+    lappend L "            max_capacitance : [f7 [lc::greatest $LOADS]];" "            max_transition : [f7 $maxtr];"
     lappend L "            power_down_function : \"(!VPWR + VGND)\";" "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";"
     lappend L "            timing () \{"
     foreach {grp key} {cell_fall d_fall cell_rise d_rise fall_transition tr_fall rise_transition tr_rise} {
