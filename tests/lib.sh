@@ -169,6 +169,14 @@ liberty_damage() {
     fi
 }
 
+# liberty_damage_sanity DESC PATTERN SRC OUT PREFIX KIND CELL ARGS...: the same damaged copy,
+# which checks/liberty_sanity.tcl must fail with a line matching PATTERN.
+liberty_damage_sanity() {
+    local what=$1 pat=$2 src=$3 out=$4 prefix=$5 kind=$6 cell=$7; shift 7
+    tclsh checks/liberty_faults.tcl $kind "$src" "$out" $prefix$cell "$@" || exit 2
+    expect_caught "$what" "$pat" tclsh checks/liberty_sanity.tcl "$out"
+}
+
 # expect_passes DESCRIPTION PATTERN COMMAND...: the check must exit 0 and print PATTERN (a damage
 # inside its tolerance must not be reported).
 expect_passes() {

@@ -73,6 +73,56 @@ if [ -d cells/dfxtp_1 ]; then
     for d in 0.023 -0.023; do ld caught hold_shift$d 'constraint +D hold_rising rise_constraint.*OUTSIDE' shift dfxtp_1 D rise_constraint $d timing_type=hold_rising; done
     for d in 0.007 -0.007; do ld passes hold_shift$d '' shift dfxtp_1 D rise_constraint $d timing_type=hold_rising; done
 fi
+# Case c-03-liberty-limits (issue 30): an output's max_transition (the greatest transition of
+# its tables) and max_capacitance (the greatest load characterized), compared by the
+# re-simulation (at the point of the greatest transition) and by the sanity check (exactly).
+# a: inv_1 Y's max_transition replaced by the least transition of its own tables (min for max);
+# b: its max_capacitance doubled. Then the limits of both sides of each tolerance (timing 10 %,
+# capacitance 10 %), just past and just inside.
+if [ -d cells/inv_1 ]; then
+    ld caught c03a_min_for_max 'timing +Y max_transition.*OUTSIDE' min_for_max inv_1 Y
+    ld caught c03b_max_capacitance_x2 'cap +Y max_capacitance.*OUTSIDE' scale inv_1 Y max_capacitance 2
+    job "liberty.fault.c03a_min_for_max.sanity" liberty_damage_sanity "'c03a: inv_1 Y max_transition min for max by sanity'" "'SANITY .*: FAIL .*inv_1/Y max_transition'" $lsrc $lf/c03a_s.lib $lp min_for_max inv_1 Y
+    job "liberty.fault.c03b_max_capacitance_x2.sanity" liberty_damage_sanity "'c03b: inv_1 Y max_capacitance x2 by sanity'" "'SANITY .*: FAIL .*inv_1/Y max_capacitance'" $lsrc $lf/c03b_s.lib $lp scale inv_1 Y max_capacitance 2
+    for f in 1.12 0.88; do ld caught max_transition_x$f 'timing +Y max_transition.*OUTSIDE' scale inv_1 Y max_transition $f; done
+    for f in 1.08 0.92; do ld passes max_transition_x$f '' scale inv_1 Y max_transition $f; done
+    for f in 1.14 0.87; do ld caught max_capacitance_x$f 'cap +Y max_capacitance.*OUTSIDE' scale inv_1 Y max_capacitance $f; done
+    for f in 1.06 0.94; do ld passes max_capacitance_x$f '' scale inv_1 Y max_capacitance $f; done
+fi
+# The same two damages on an output of every other kind, in other templates and corners: a level
+# shifter at VDDL 0.60 V (its greatest transition at a middle slew), flip-flops (with and without
+# a clear), a pulsed latch, the pulse generator; each caught by the sanity check, and by the
+# re-simulation (a flip-flop's re-simulation takes 20-30 s, with its constraint searches: one
+# damage each).
+# lim TEMPLATE CORNER CELL PIN RESIM: RESIM a, b or ab, the damages the re-simulation is run on.
+lt2=${TEMPLATES##* }
+lim() {
+    local t=$1 k=$2 c=$3 pin=$4 rs=$5 p src n
+    [ -d cells/$c ] || return 0
+    p=$(tclsh tcl/query.tcl templates/$t.tcl prefix); k=$(tclsh sim/sim.tcl name $k)
+    src=build/views/lib/${t}_$k.lib; n=${c}_${t}_$k
+    local da=(min_for_max $c $pin) db=(scale $c $pin max_capacitance 2)
+    [[ $rs == *a* ]] && job "liberty.fault.limits_$n.min_for_max.resim" liberty_damage caught "'$c $pin max_transition min for max ($t $k)'" "'timing +$pin max_transition.*OUTSIDE'" $src $lf/lim_a_$n.lib $p ${da[0]} ${da[*]:1}
+    [[ $rs == *b* ]] && job "liberty.fault.limits_$n.max_capacitance_x2.resim" liberty_damage caught "'$c $pin max_capacitance x2 ($t $k)'" "'cap +$pin max_capacitance.*OUTSIDE'" $src $lf/lim_b_$n.lib $p ${db[0]} ${db[*]:1}
+    job "liberty.fault.limits_$n.min_for_max.sanity" liberty_damage_sanity "'$c $pin max_transition min for max ($t $k) by sanity'" "'SANITY .*: FAIL .*$c/$pin max_transition'" $src $lf/lim_as_$n.lib $p ${da[0]} ${da[*]:1}
+    job "liberty.fault.limits_$n.max_capacitance_x2.sanity" liberty_damage_sanity "'$c $pin max_capacitance x2 ($t $k) by sanity'" "'SANITY .*: FAIL .*$c/$pin max_capacitance'" $src $lf/lim_bs_$n.lib $p ${db[0]} ${db[*]:1}
+}
+lim $lt2 ss_vddl06 ls_vbuf_ntv_lh_1 X ab
+lim $lt ss ls_conv_lh_1 X ab
+lim $lt tt dfrtp_1 Q a
+lim $lt2 ss dfxtp_1 Q b
+lim $lt2 tt plat_1 Q ab
+lim $lt ff pulsegen_1 P ab
+# The characterizer's one "greatest" (lc::greatest in views/liberty/common.tcl, used for every
+# max_transition and max_capacitance it writes): unequal inputs in every order. Damaged copies
+# of the helper must be caught: the comparison turned (min for max), and the last value returned
+# (a sorted list assumed, as `lindex $LOADS end` did); and a characterizer that writes a limit
+# another way (its copy with max_capacitance back to `lindex $LOADS end`).
+job "liberty.greatest.unit" tclsh tests/liberty_greatest.tcl
+gf=build/faults/greatest
+job "liberty.fault.greatest_min_for_max.unit" "mkdir -p $gf && sed '/^proc lc::greatest/,/^}/ s/\\\$v > \\\$g/\\\$v < \\\$g/' views/liberty/common.tcl > $gf/common_min.tcl && ! cmp -s views/liberty/common.tcl $gf/common_min.tcl && expect_caught 'lc::greatest returning the least' 'GREATEST: FAIL .*min and max changed places' tclsh tests/liberty_greatest.tcl $gf/common_min.tcl"
+job "liberty.fault.greatest_last.unit" "mkdir -p $gf && sed '/^proc lc::greatest/,/^}/ s/return \\\$g\$/return [lindex \\\$values end]/' views/liberty/common.tcl > $gf/common_last.tcl && ! cmp -s views/liberty/common.tcl $gf/common_last.tcl && expect_caught 'lc::greatest returning the last value' 'GREATEST: FAIL' tclsh tests/liberty_greatest.tcl $gf/common_last.tcl"
+job "liberty.fault.limit_not_via_greatest.unit" "rm -rf $gf/liberty && mkdir -p $gf/liberty && cp views/liberty/*.tcl $gf/liberty/ && sed -i 's/max_capacitance : \\[f7 \\[lc::greatest \\\$LOADS\\]\\]/max_capacitance : [f7 [lindex \\\$LOADS end]]/' $gf/liberty/characterize.tcl && ! cmp -s views/liberty/characterize.tcl $gf/liberty/characterize.tcl && expect_caught 'a limit written without lc::greatest' 'GREATEST: FAIL .*not lc::greatest' tclsh tests/liberty_greatest.tcl '' $gf/liberty"
 # Physical bounds of every committed library (leakage >= 0, capacitance and transitions > 0);
 # a copy with one leakage made negative must be caught.
 for f in views/lib/*.lib; do job "liberty.sanity.$(basename $f .lib)" tclsh checks/liberty_sanity.tcl $f; done
