@@ -3,7 +3,8 @@
 # domain's 1.20 V one): OpenSTA reads it without warnings and times a path through each cell;
 # every entry type of every cell agrees with an independent re-simulation
 # (checks/liberty_resim.tcl: every arc at its middle point, internal power, pin capacitance,
-# leakage, the constraints by bisection; the same points on every run). Once: the committed
+# leakage, the constraints by bisection, each output's max_transition and max_capacitance at
+# the point of its greatest transition; the same points on every run). Once: the committed
 # views/lib equal the regenerated ones; one cell regenerated again is byte-identical.
 # Faults: damaged copies made at test time under build/faults/liberty must be caught, and a
 # damage just inside each tolerance must pass (case c-02-liberty-entries and one pair per
@@ -123,7 +124,9 @@ gf=build/faults/greatest
 job "liberty.fault.greatest_min_for_max.unit" "mkdir -p $gf && sed '/^proc lc::greatest/,/^}/ s/\\\$v > \\\$g/\\\$v < \\\$g/' views/liberty/common.tcl > $gf/common_min.tcl && ! cmp -s views/liberty/common.tcl $gf/common_min.tcl && expect_caught 'lc::greatest returning the least' 'GREATEST: FAIL .*min and max changed places' tclsh tests/liberty_greatest.tcl $gf/common_min.tcl"
 job "liberty.fault.greatest_last.unit" "mkdir -p $gf && sed '/^proc lc::greatest/,/^}/ s/return \\\$g\$/return [lindex \\\$values end]/' views/liberty/common.tcl > $gf/common_last.tcl && ! cmp -s views/liberty/common.tcl $gf/common_last.tcl && expect_caught 'lc::greatest returning the last value' 'GREATEST: FAIL' tclsh tests/liberty_greatest.tcl $gf/common_last.tcl"
 job "liberty.fault.limit_not_via_greatest.unit" "rm -rf $gf/liberty && mkdir -p $gf/liberty && cp views/liberty/*.tcl $gf/liberty/ && sed -i 's/max_capacitance : \\[f7 \\[lc::greatest \\\$LOADS\\]\\]/max_capacitance : [f7 [lindex \\\$LOADS end]]/' $gf/liberty/characterize.tcl && ! cmp -s views/liberty/characterize.tcl $gf/liberty/characterize.tcl && expect_caught 'a limit written without lc::greatest' 'GREATEST: FAIL .*not lc::greatest' tclsh tests/liberty_greatest.tcl '' $gf/liberty"
-# Physical bounds of every committed library (leakage >= 0, capacitance and transitions > 0);
-# a copy with one leakage made negative must be caught.
+# Physical bounds of every committed library (leakage >= 0, capacitance and transitions > 0)
+# and each output's limits as defined (max_transition the greatest transition of its tables,
+# max_capacitance the greatest load: the c-03 jobs above); a copy with one leakage made negative
+# must be caught.
 for f in views/lib/*.lib; do job "liberty.sanity.$(basename $f .lib)" tclsh checks/liberty_sanity.tcl $f; done
 job "liberty.fault.negative_leakage.sanity" "mkdir -p build/faults/liberty && sed '0,/^ *cell_leakage_power : 0*[1-9.]/s/\(^ *cell_leakage_power : \)/\1-/' views/lib/ds272_tt_025C_1v80.lib > build/faults/liberty/neg_leak.lib && ! cmp -s views/lib/ds272_tt_025C_1v80.lib build/faults/liberty/neg_leak.lib && expect_caught 'negative leakage by sanity' 'SANITY .*: FAIL' tclsh checks/liberty_sanity.tcl build/faults/liberty/neg_leak.lib"

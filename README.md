@@ -130,13 +130,34 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
   rise_power and fall_power within 10 %; every pin's rise, fall and mean capacitance within
   10 %; every leakage_power and cell_leakage_power within 10 %; every setup, hold, recovery,
   removal and min_pulse_width table at its fastest-slew point, found by bisection, within 10 %
-  or 15 ps. Damaged copies made at test time are caught (case c-02: nand3_1's arc from B
+  or 15 ps; every output pin's limits (issue 30; combinational, level shifter, flip-flop, latch,
+  pulse generator alike): its max_transition (the characterizer writes the greatest transition
+  of the pin's tables) within 10 % of the transition re-simulated at the grid point where those
+  tables hold their greatest value (that arc's four tables and powers are compared there too),
+  and its max_capacitance (the characterizer's: the largest load it characterized, not a
+  physical drive limit) within 10 % of the load of that point, which must be the greatest load
+  of the pin's tables. `checks/liberty_sanity.tcl` holds both exactly (to the file's 7
+  decimals) on every committed library: max_transition no less than any transition of the pin's
+  tables and equal to the greatest, max_capacitance equal to the greatest load. Both checks find
+  the greatest with a loop of their own; the characterizer's one "greatest" (`lc::greatest` in
+  `views/liberty/common.tcl`, used for every max_transition and max_capacitance it writes) has a
+  unit test (`tests/liberty_greatest.tcl`: unequal values ascending, descending, greatest in the
+  middle, all orders of four), which fails on copies that return the least or the last value.
+  An input's max_transition (the greatest slew of the grid) is written by that helper but
+  compared with nothing else. Damaged copies made at test time are caught (case c-02: nand3_1's arc from B
   halved, dfxtp_1's setup and hold exchanged, nand2_1's pin capacitance doubled and its
   leakage x10, inv_1's timing x1.12 and x0.88, every ANTENNAGATEAREA doubled; a swapped rise
   and fall, a flipped timing_sense, dfrtp_1's clear arc halved), and a damage just inside each
   limit on both sides passes (timing x1.08 / x0.92; capacitance, leakage and power x1.06 /
   x0.94 against x1.14 / x0.87; setup x1.06 / x0.94; hold +-7 ps against +-23 ps; antenna areas
-  x1.005 / x0.995 against x1.02 / x0.98). Committed LEF and Liberty equal the regenerated ones.
+  x1.005 / x0.995 against x1.02 / x0.98). Case c-03: inv_1 Y's max_transition replaced by the
+  least transition of its own tables (min for max) and its max_capacitance doubled (ds272 tt),
+  each caught by the re-simulation and by the sanity check; the same two damages on
+  ls_vbuf_ntv_lh_1 (ds333 ss, VDDL 0.60 V), ls_conv_lh_1 (ds272 ss), dfrtp_1 (ds272 tt),
+  dfxtp_1 (ds333 ss), plat_1 (ds333 tt) and pulsegen_1 (ds272 ff), each caught by the sanity
+  check and by the re-simulation (the flip-flops: one damage each); max_transition x1.12 /
+  x0.88 and max_capacitance x1.14 / x0.87 caught, x1.08 / x0.92 and x1.06 / x0.94 pass.
+  Committed LEF and Liberty equal the regenerated ones.
 - ds272 against hd, cell by cell (inverters and buffers, tt and ss): area no larger, mean delay no
   worse, leakage within 1.5x (`checks/kit_parity.tcl` on the vs_kit bench's results).
 - Device flavours and lengths from the format to LVS (an lvt PMOS at L 0.35, `tests/cases/flavour_inv`).
