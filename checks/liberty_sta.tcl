@@ -17,6 +17,9 @@
 # input and must show the library recovery and removal times. A latch (a latch group: the pulsed
 # latches) is timed the same way, latch to latch on one enable clock: its enable-to-Q arc and
 # the second's library setup and hold times (against the enable's fall).
+# The paths run at 0.05 ns input slews and 5 fF loads, well inside every pin's limits: a
+# max_transition or max_capacitance violation STA reports on them (report_check_types -max_slew
+# -max_capacitance -violators) fails the check (a limit written too small, as a min for max).
 source [file join [file dirname [file normalize [info script]]] .. views liberty common.tcl]
 proc die {msg} { puts "STA: ERROR $msg"; exit 2 }
 if {[llength $argv] != 2} { die "usage: liberty_sta.tcl LIBFILE OUTDIR" }
@@ -102,6 +105,7 @@ dict for {k f} $flops {
         }
     }
 }
+lappend s "puts LIMITS_BEGIN" "report_check_types -max_slew -max_capacitance -violators" "puts LIMITS_END"
 lappend s "puts STA_CHECK_DONE"
 sim::writefile [file join $OUT sta.tcl] "[join $s \n]\n"
 set fail [catch {exec sta -no_init -no_splash -exit [file join $OUT sta.tcl] > [file join $OUT sta.log] 2>@1} err]
@@ -112,6 +116,10 @@ foreach l [split $log "\n"] {
     if {[regexp -nocase {\m(error|warning)\M} $l]} { lappend bad [string trim $l] }
 }
 if {[string first STA_CHECK_DONE $log] < 0} { lappend bad "sta did not reach the end of its script" }
+set a [string first "LIMITS_BEGIN\n" $log]; set b [string first "LIMITS_END" $log]
+foreach l [split [string range $log $a $b] \n] {
+    if {[string match *VIOLATED* $l]} { lappend bad "limit violated: [regsub -all {\s+} [string trim $l] { }]" }
+}
 set linked {}
 foreach {- i c} [regexp -all -inline -line {^LINKED (\S+) (\S+)$} $log] { dict set linked $i $c }
 set npath 0

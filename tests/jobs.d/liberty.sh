@@ -84,6 +84,9 @@ if [ -d cells/inv_1 ]; then
     ld caught c03a_min_for_max 'timing +Y max_transition.*OUTSIDE' min_for_max inv_1 Y
     ld caught c03b_max_capacitance_x2 'cap +Y max_capacitance.*OUTSIDE' scale inv_1 Y max_capacitance 2
     job "liberty.fault.c03a_min_for_max.sanity" liberty_damage_sanity "'c03a: inv_1 Y max_transition min for max by sanity'" "'SANITY .*: FAIL .*inv_1/Y max_transition'" $lsrc $lf/c03a_s.lib $lp min_for_max inv_1 Y
+    # STA itself: the test paths' slews now exceed the understated limit (a doubled max_capacitance
+    # is no violation there: the resim and sanity jobs catch it)
+    job "liberty.fault.c03a_min_for_max.sta" "tclsh checks/liberty_faults.tcl min_for_max $lsrc $lf/c03a_sta.lib ${lp}inv_1 Y || exit 2; expect_caught 'c03a: inv_1 Y max_transition min for max by sta' 'limit violated: .*(VIOLATED)' tclsh checks/liberty_sta.tcl $lf/c03a_sta.lib build/tests/liberty/sta.c03a"
     job "liberty.fault.c03b_max_capacitance_x2.sanity" liberty_damage_sanity "'c03b: inv_1 Y max_capacitance x2 by sanity'" "'SANITY .*: FAIL .*inv_1/Y max_capacitance'" $lsrc $lf/c03b_s.lib $lp scale inv_1 Y max_capacitance 2
     for f in 1.12 0.88; do ld caught max_transition_x$f 'timing +Y max_transition.*OUTSIDE' scale inv_1 Y max_transition $f; done
     for f in 1.08 0.92; do ld passes max_transition_x$f '' scale inv_1 Y max_transition $f; done

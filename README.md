@@ -121,7 +121,9 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
   extraction's gate W x L and diffusion area within 1 % (`checks/lef_antenna.tcl`); OpenROAD reads
   the LEF;
   OpenSTA reads the Liberty and times a path through each cell (a flip-flop flop to flop, with
-  its library setup and hold times, and recovery and removal on a clear). Every entry type of
+  its library setup and hold times, and recovery and removal on a clear), with no
+  max_transition or max_capacitance violation on those paths (0.05 ns input slews, 5 fF
+  loads: a limit written too small shows there; one written too large does not). Every entry type of
   every Liberty file (tt, ss, ff, the shifters' VDDL 0.60 V ones, the 1.20 V one) agrees with an
   independent re-simulation of each cell's extracted netlist (`checks/liberty_resim.tcl`: its
   own decks through `sim/sim.tcl`, the same points on every run): every timing arc at the
@@ -152,7 +154,7 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
   x0.94 against x1.14 / x0.87; setup x1.06 / x0.94; hold +-7 ps against +-23 ps; antenna areas
   x1.005 / x0.995 against x1.02 / x0.98). Case c-03: inv_1 Y's max_transition replaced by the
   least transition of its own tables (min for max) and its max_capacitance doubled (ds272 tt),
-  each caught by the re-simulation and by the sanity check; the same two damages on
+  each caught by the re-simulation and by the sanity check (the first also by STA); the same two damages on
   ls_vbuf_ntv_lh_1 (ds333 ss, VDDL 0.60 V), ls_conv_lh_1 (ds272 ss), dfrtp_1 (ds272 tt),
   dfxtp_1 (ds333 ss), plat_1 (ds333 tt) and pulsegen_1 (ds272 ff), each caught by the sanity
   check and by the re-simulation (the flip-flops: one damage each); max_transition x1.12 /
