@@ -413,28 +413,17 @@ proc run_logic {cg cell sub pex work} {
         }
     }
     # each output's limits: the arc and point of its tables' greatest transition (a point of its own)
-    set LIM {}; set WIN0 {}
+    set LIM {}
     foreach o $OUTS {
         set gt [greatest_transition [pin_group $cg $o]]
         if {$gt eq ""} continue
         set ai [lsearch -exact [lmap a $ARCS { lindex $a 4 }] [lindex $gt 0]]
         if {$ai < 0} { finding "$o: its greatest transition is in a timing group not checked as an arc"; continue }
         dict set LIM x$ai $gt
-        # its first window: the arc's own tables' delay and 4 transitions at that point (the
-        # output settles within 1 % in about 3): at 1.20 V the greatest transitions reach 7 ns,
-        # beyond two doublings of the usual window; a table too small only costs doublings
-        set tg [lindex $ARCS $ai 4]; set ramp [expr {[lindex $gt 2] * 1e-9 / 0.6}]; set need 0
-        foreach {d t} {cell_rise rise_transition cell_fall fall_transition} {
-            set td [tbl $tg $d]; set tt [tbl $tg $t]
-            if {$td ne "" && $tt ne ""} { set need [expr {max($need, [at $td {*}[lrange $gt 2 3]] + 4 * [at $tt {*}[lrange $gt 2 3]])}] }
-        }
-        set f 1
-        while {[window $ramp [expr {[lindex $ARCS $ai 1] in $low}] $f] < $ramp + $need * 1e-9} { set f [expr {2 * $f}] }
-        dict set WIN0 x$ai $f
         foreach mode [expr {$LS ? {r f} : {rf}}] { lappend plan [list x$ai [lindex $ARCS $ai] [lindex $gt 2] [lindex $gt 3] $mode max] }
     }
     set factor {}
-    foreach p $plan { dict set factor [lindex $p 0] [expr {[dict exists $WIN0 [lindex $p 0]] ? [dict get $WIN0 [lindex $p 0]] : 1}] }
+    foreach p $plan { dict set factor [lindex $p 0] 1 }
     set R {}; set redo {}
     for {set pass 0} {1} {incr pass} {
         if {$pass} { sess_begin $sub $ports $INS $OUTS $work $inc [file join $work pex_sim.spice] $joins }
@@ -474,19 +463,23 @@ proc run_logic {cg cell sub pex work} {
         }
         set R [dict merge $R [sess_run logic$pass]]
         # an output not settled within 1 % of its rail before the next edge: again with twice the window
-        set ran $redo; set redo {}
+        set redo {}
         foreach p $plan {
             lassign $p key a slew load mode
-            if {$pass && ![dict exists $ran $key]} continue
+            if {$pass && [dict get $factor $key] != 2 ** $pass} continue
             lassign $a o i sense
             set vout [dict get $SW $o]
             foreach e [expr {$mode eq "rf" ? {r f} : $mode}] {
                 set want [expr {($e eq "r") == ($sense eq "positive_unate") ? $vout : 0}]
-                if {(![dict exists $R $key${e}_ve] || abs([dict get $R $key${e}_ve] - $want) > 0.01 * $vout) && ![dict exists $redo $key]} { dict set redo $key 1; dict set factor $key [expr {2 * [dict get $factor $key]}] }
+                if {![dict exists $R $key${e}_ve] || abs([dict get $R $key${e}_ve] - $want) > 0.01 * $vout} { dict set redo $key 1; dict set factor $key [expr {2 ** ($pass + 1)}] }
             }
         }
         if {![dict size $redo]} break
-        if {$pass == 2} { finding "outputs not settled after two doublings of the window: [dict keys $redo]"; break }
+        # three doublings, as the characterizer allows: the greatest transitions' points at
+        # 1.20 V (up to 7 ns) settle only in 8 windows; a longer first window would change a level
+        # shifter's energy (its supply current creeps on), which the characterizer integrates
+        # over the same windows
+        if {$pass == 3} { finding "outputs not settled after three doublings of the window: [dict keys $redo]"; break }
     }
     # ---- leakage
     set lk {}
