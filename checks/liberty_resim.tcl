@@ -279,6 +279,22 @@ proc greatest_load {og} {
     }
     return $best
 }
+# The step cap at the point of a greatest transition (input ramp RAMP s, slew and load of the
+# point, the timing groups TGS run there): 1/40 of the fastest output edge of their tables at that
+# point and 1/20 of the ramp, 20 ps at most (the characterizer's cap). Those edges take 0.05-7 ns;
+# with 5 ps (tmax_of) the point cost as much as all the others of a flip-flop (its windows grow
+# with the load), and 20 ps moved no value of dfxtp_1, dfrtp_1, plat_1, inv_1, nor3_1 and
+# ls_rcc_lh_1 at ds272 ss by more than 0.05 %.
+proc tmax_lim {ramp tgs slew load} {
+    set tr 1
+    foreach tg $tgs {
+        foreach k {rise_transition fall_transition} {
+            set tb [tbl $tg $k]
+            if {$tb ne ""} { set tr [expr {min($tr, [at $tb $slew $load] * 1e-9)}] }
+        }
+    }
+    expr {max(0.5e-12, min(20e-12, $ramp / 20, $tr / 40))}
+}
 # Output O's limits (pin group OG) against SIM, the transition (ns) re-simulated at GT's point
 # (greatest_transition); LAB names that point.
 proc compare_limits {og o gt sim lab} {
@@ -428,7 +444,7 @@ proc run_logic {cg cell sub pex work} {
     for {set pass 0} {1} {incr pass} {
         if {$pass} { sess_begin $sub $ports $INS $OUTS $work $inc [file join $work pex_sim.spice] $joins }
         foreach p $plan {
-            lassign $p key a slew load mode
+            lassign $p key a slew load mode where
             if {$pass && ![dict exists $redo $key]} continue
             lassign $a o i sense side
             set vin [dict get $SW $i]; set vout [dict get $SW $o]
@@ -459,7 +475,7 @@ proc run_logic {cg cell sub pex work} {
                              "meas tran ${n}_ep integ i(VP) from=$td to=$te" "meas tran ${n}_el integ i(VL) from=$td to=$te" \
                              "meas tran ${n}_qi integ i(V_$i) from=$td to=$te" "meas tran ${n}_ve find v(q_$o) at=$te"
             }
-            sess_tran $srcs $loads $tstop [tmax_of $ramp] $meas
+            sess_tran $srcs $loads $tstop [expr {$where eq "max" ? [tmax_lim $ramp [list [lindex $a 4]] $slew $load] : [tmax_of $ramp]}] $meas
         }
         set R [dict merge $R [sess_run logic$pass]]
         # an output not settled within 1 % of its rail before the next edge: again with twice the window
@@ -781,7 +797,7 @@ proc c2q_run {ctx K pt F} {
         set ta [expr {$T0 + $e * $W - $rd / 2 - 1e-12}]
         lappend M "meas tran ${K}_q$w integ i(V_$D) from=[g $ta] to=[g [expr {$ta + $W / 2}]]"
     }
-    sess_tran $srcs [list $Q [expr {$load * 1e-12}]] $tstop [tmax_of $rc] $M
+    sess_tran $srcs [list $Q [expr {$load * 1e-12}]] $tstop [expr {[lindex $pt 2] eq "max" ? [tmax_lim $rc [list [dict get $ctx ARC]] $slew $load] : [tmax_of $rc]}] $M
 }
 # Clear run: Q = 1 (captured at T0), the clear falls at T0 + W (slew of the point), rises at T0 + 2 W.
 proc clear_run {ctx K pt F} {
@@ -801,7 +817,7 @@ proc clear_run {ctx K pt F} {
                 "meas tran ${K}_qf integ i(V_$CLR) from=$te to=[g [expr {$T0 + 1.5 * $W}]]" \
                 "meas tran ${K}_qr integ i(V_$CLR) from=[g [expr {$T0 + 2 * $W - $rr / 2 - 1e-12}]] to=[g [expr {$T0 + 2.5 * $W}]]" \
                 "meas tran ${K}_v1 find v($q) at=$te" "meas tran ${K}_v0 find v($q) at=[g [expr {$T0 + 2 * $W - $rr}]]"]
-    sess_tran $srcs [list $Q [expr {$load * 1e-12}]] $tstop [tmax_of $rr] $M
+    sess_tran $srcs [list $Q [expr {$load * 1e-12}]] $tstop [expr {[lindex $pt 2] eq "max" ? [tmax_lim $rr [list [dict get $ctx CARC]] $slew $load] : [tmax_of $rr]}] $M
 }
 # Leakage runs: Q = 1 and 0, the clock held low and held high after a capture at 0.5 ns, the
 # power of VPWR, VPB and the held data and clear averaged from 20 to 40 ns. Returns {name volts}.
@@ -866,7 +882,7 @@ proc run_seq {cg cell sub pex work m kind} {
     # an active-low clear makes Q fall as it falls: positive_unate
     if {$carc ne "" && [lc::g_attr $carc timing_sense] ne "positive_unate"} { finding "$CLR->$Q: timing_sense '[lc::g_attr $carc timing_sense]', an active-low clear is positive_unate" }
     # constraints at the smallest load of the clock-to-Q table (the characterizer's)
-    set ctx [dict create CLK $CLK D $D CLR $CLR Q $Q LOAD [expr {[lindex [tbl $arc cell_rise] 1 0] * 1e-12}]]
+    set ctx [dict create CLK $CLK D $D CLR $CLR Q $Q LOAD [expr {[lindex [tbl $arc cell_rise] 1 0] * 1e-12}] ARC $arc CARC $carc]
     # ---- the points: clock-to-Q (k) and clear (r) at the middle point and the capacitance
     # point (slew index 2, the smallest load: the characterizer's)
     set P {}
@@ -1061,7 +1077,7 @@ proc run_pulse {cg cell sub pex work m} {
                     "meas tran p${k}_kr integ i(V_$CLK) from=$te to=[g [expr {$T0 + 0.5 * $W}]]" \
                     "meas tran p${k}_kf integ i(V_$CLK) from=[g [expr {$T0 + $W - $rc / 2 - 1e-12}]] to=[g [expr {$T0 + 1.5 * $W}]]" \
                     "meas tran p${k}_ve find v($q) at=[g [expr {$T0 + 0.9 * $W}]]"]
-        sess_tran [list $CLK [pwl 0 $clk $tstop]] [list $Q [expr {$load * 1e-12}]] $tstop [tmax_of $rc] $M
+        sess_tran [list $CLK [pwl 0 $clk $tstop]] [list $Q [expr {$load * 1e-12}]] $tstop [expr {[lindex $pt 2] eq "max" ? [tmax_lim $rc [list $ar $af] $slew $load] : [tmax_of $rc]}] $M
     }
     foreach v {0 1} {
         sess_raw [list "alter @V_$CLK\[pwl\] = \[ [pwl [expr {$v * $VDD}] {} 1e-9] \]" "op" "let l$v = -([g $VDD]*vp#branch + [g $VDD]*vb#branch)" "echo RS l$v \$&l$v" "destroy all"]
