@@ -135,7 +135,7 @@ For every cell in both templates (see the job names in `build/tests/results.txt`
   or 15 ps; every output pin's limits (issue 30; combinational, level shifter, flip-flop, latch,
   pulse generator alike): its max_transition (the characterizer writes the greatest transition
   of the pin's tables) within 10 % of the transition re-simulated at the grid point where those
-  tables hold their greatest value (that arc's four tables and powers are compared there too),
+  tables hold their greatest value (that arc's tables and powers are compared there too),
   and its max_capacitance (the characterizer's: the largest load it characterized, not a
   physical drive limit) within 10 % of the load of that point, which must be the greatest load
   of the pin's tables. `checks/liberty_sanity.tcl` holds both exactly (to the file's 7
