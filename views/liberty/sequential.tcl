@@ -172,22 +172,9 @@ proc seq::clock_to_q {ctx SLEWS LOADS} {
         set tq [expr {50e-12 + 10e-9 * [lindex $LOADS $l]}]
         dict set P ${s}_$l [list $wf [expr {min(20e-12, max(1e-12, min($rc / 10, $tq / 20)))}]]
     } }
-    # A pilot first, as the logic cells' (characterize.tcl): the smallest clock slew at every
-    # load, its step from 20 ps refined by the rerun rule below; then every other point's step
-    # from the pilot's Q transitions at its load (1/20 of the faster: Q's edge comes from the
-    # slave latch, as fast after a slow clock ramp as after a fast one; the pin capacitances'
-    # point also 1/10 of the clock ramp). The estimate above was 2x too coarse at small loads
-    # (dfrtp_1: Q 26 ps against 55 ps), and the rerun at a finer step cost as much as the first
-    # pass.
-    set capslew [expr {min(2, [llength $SLEWS] - 1)}]
-    set pilot {}; set rest {}
-    foreach k [dict keys $P] {
-        lassign [split $k _] s l
-        if {$s == 0} { lappend pilot $k; dict set P $k [list [lindex [dict get $P $k] 0] 20e-12] } else { lappend rest $k }
-    }
-    set todo $pilot; set R {}; set reruns 0
+    set todo [dict keys $P]; set R {}
     for {set pass 0} {[llength $todo]} {incr pass} {
-        if {$reruns > 3} { lc::die "$sub: clock-to-Q points not settled after 3 reruns: [lrange $todo 0 4]" }
+        if {$pass > 3} { lc::die "$sub: clock-to-Q points not settled after 3 reruns: [lrange $todo 0 4]" }
         set runs {}
         foreach k $todo {
             lassign [split $k _] s l; lassign [dict get $P $k] wf tmax
@@ -222,8 +209,6 @@ proc seq::clock_to_q {ctx SLEWS LOADS} {
             }
             lappend runs [list $n $srcs [lindex $LOADS $l] $tstop $tmax $M]
         }
-        # a rerun point's earlier numbers are dropped: all its values come from one run
-        foreach k $todo { set R [dict remove $R {*}[dict keys $R *_[string tolower c$k]]] }
         set R [dict merge $R [seq::session $ctx c2q$pass $runs 8]]
         set again {}
         foreach k $todo {
@@ -233,18 +218,6 @@ proc seq::clock_to_q {ctx SLEWS LOADS} {
             if {!$ok} { dict set P $k [list [expr {2 * $wf}] $tmax]; lappend again $k; continue }
             set tr [expr {min([seq::get $R tr_rise_$n], [seq::get $R tr_fall_$n])}]
             if {$tr < 10 * $tmax && $tmax > 0.25e-12} { dict set P $k [list $wf [expr {max(0.25e-12, $tr / 20)}]]; lappend again $k }
-        }
-        incr reruns
-        if {![llength $again] && [llength $rest]} {
-            foreach k $rest {
-                lassign [split $k _] s l
-                set n0 [string tolower c0_$l]
-                set trf [expr {min([seq::get $R tr_rise_$n0], [seq::get $R tr_fall_$n0])}]
-                set tmax [expr {min(20e-12, max(0.25e-12, $trf / 20))}]
-                if {$s == $capslew && $l == 0} { set tmax [expr {min($tmax, [lindex $SLEWS $s] * 1e-9 / 0.6 / 10)}] }
-                dict set P $k [list [lindex [dict get $P $k] 0] $tmax]
-            }
-            set again $rest; set rest {}; set reruns 0
         }
         set todo $again
     }
