@@ -452,9 +452,10 @@ proc run_logic {cg cell sub pex work} {
             foreach mode [expr {$LS ? {r f} : {rf}}] { lappend plan [list c$ai $a [lindex $i1 [expr {min(2, [llength $i1] - 1)}]] [lindex $i2 0] $mode cap] }
         }
     }
-    # each output's limits: the arc and point of its tables' greatest transition (a point of its own)
+    # each output's limits: the arc and point of its tables' greatest transition (a point of its own;
+    # none when only the leakage is asked for)
     set LIM {}
-    foreach o $OUTS {
+    foreach o [expr {$::LEAKONLY ? {} : $OUTS}] {
         set gt [greatest_transition [pin_group $cg $o]]
         if {$gt eq ""} continue
         set ai [lsearch -exact [lmap a $ARCS { lindex $a 4 }] [lindex $gt 0]]
@@ -1020,7 +1021,7 @@ proc run_seq {cg cell sub pex work m kind} {
         foreach pt $pts pi [lseq [llength $pts]] { dict set P $pfx$pi [list $pt 1] }
     }
     # Q's limits: the arc (clock or clear) and point of its tables' greatest transition
-    set gt [greatest_transition $qg]
+    set gt [expr {$::LEAKONLY ? "" : [greatest_transition $qg]}]
     if {$gt ne ""} {
         if {[lindex $gt 0] eq $arc} { set pfx k } elseif {$carc ne "" && [lindex $gt 0] eq $carc} { set pfx r } else { set pfx "" }
         if {$pfx eq ""} { finding "$Q: its greatest transition is in a timing group not checked as an arc" } else { dict set P ${pfx}x [list [list [lindex $gt 2] [lindex $gt 3] max] 1] }

@@ -192,7 +192,7 @@ mkdir -p build/tests/cpu
 ls "$J" | sed 's/\.sh$//' | order_jobs | xargs -P "$(nproc)" -I{} bash -c '
     s=$(date +%s.%N)
     if /usr/bin/time -f "%U %S" -o build/tests/cpu/{} bash build/tests/jobs/{}.sh > build/tests/logs/{}.log 2>&1; then r=PASS; else r=FAIL; fi
-    cpu=$(awk "NR == 1 && NF == 2 { print \$1 + \$2 }" build/tests/cpu/{} 2>/dev/null)
+    cpu=$(awk "NF == 2 && \$1 ~ /^[0-9.]+\$/ { c = \$1 + \$2 } END { print c }" build/tests/cpu/{} 2>/dev/null)
     printf "%s %-50s %6.1f s %7.1f cpu  %s\n" $r {} $(echo "$(date +%s.%N) - $s" | bc) "${cpu:-0}" "$(tail -n 1 build/tests/logs/{}.log | cut -c1-110)"
 ' | sort -k2 | tee build/tests/results.txt
 pass=$(grep -c '^PASS' build/tests/results.txt); fail=$(grep -c '^FAIL' build/tests/results.txt)
