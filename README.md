@@ -23,7 +23,29 @@ schematic), post-extraction ngspice against a Verilog model, and pin access.
 
 Everything runs on the tools already on the machine (below) and the kit in `$PDK_ROOT`
 (default `/opt/pdk`); no package is installed. `make check` runs `make` first. Use
-`make -j$(nproc)`; `.ci/run` runs `make -j$(nproc) check`: on 8 cores about 45 minutes of building (most of it Liberty: 330 cell characterizations) and 13 of tests, before the stacked-row arrays of case c-01 (issue 19) added 49 jobs of about 17 CPU-minutes summed (1032 s on a loaded 4-job run: about 2 more minutes on 8 cores); issues 28 and 29 added 39 jobs of 65 CPU-seconds summed (case c-01 as given, `<T>.rows_c01.*`: 4 jobs of 6-9 s and 4 faults of 2-6 s; the DEF-check faults and case c-04 0.1-2 s each, after the routed base the other block.dual faults share) and took 4 away.
+`make -j$(nproc)`; `.ci/run` runs `make -j$(nproc) check`. Measured on a fresh clone on this
+machine's 8 cores (`reports/ci_time.md`, written by `checks/ci_time.sh`, which clones the tree
+and times `.ci/run`): 57 min end to end, 48 of building (all but a minute of it Liberty: 330
+characterizations, 369 CPU-minutes of ngspice: the flip-flops and latches 47 %, the level
+shifters 28 %, the logic cells 25 %) and 10 of tests (74 CPU-minutes over 1110 jobs). That run
+was of commit ed6a642, whose committed Liberty predated its own characterizer: its three failures
+were those views (`liberty.committed_equals_regenerated`, and case c-05's two jobs, which read
+them and also met a re-simulation bug fixed since: a leakage-only run judged the output limits
+too); the views it regenerated are the ones committed since, and the three pass on them. What
+made it shorter than the 75 minutes issue 27 measured: the characterizer runs each logic cell's
+smallest slew first and gives every other point a window and step from it (2-2.5x less ngspice
+time for the logic cells; tables against a 4x finer reference as close as before); the
+flip-flops' and 0.60 V shifters' characterizations start first (`liberty_first`, `make`'s second
+pass); block LVS extracts no parasitics (the ds272 test block's extraction 30 s -> 1.3 s, the
+same netlist); each routed block is routed once per test run, for its clean job and its faults;
+every cell's two contexts are checked in one DRC run per deck and template
+(`checks/contexts_gds.py`); the runner starts the longest jobs first and those that wait for a
+shared block last; the LEF determinism job builds the cells once more, not twice. The
+margin is small: on a slower or shared 8-core machine `.ci/run` can pass 60 minutes, and most
+of it is the characterization of the sequential cells and shifters, which no change here made
+cheaper (issue 27; `reports/unmet.md`). `make check` prints its build and test shares
+(`make check: build N s ..., tests M s`) and each job's CPU seconds (`build/tests/results.txt`,
+`checks/stage_times.sh`).
 
 ## Cells, each in both rows
 

@@ -30,5 +30,5 @@ named in the row; the value shown was measured by hand as stated.
 | dfrtp_1 area vs hs dfrtp_1, ds333 (issue 14) | <= 23 sites (11.04 um) | 29 sites (13.92 um) | `grep SIZE build/ds333/cells/ds333__dfrtp_1.lef` |
 | plat_1 area vs hd dlxtp_1, ds272 (issue 14) | <= 12 sites | 16 sites (7.36 x 2.72 um): a set-reset latch written by NMOS stacks (the clocked-inverter writer of a first draft, 13 sites, needed a 360 ps pulse with hd's hvt PMOS), its two n-only stacks, the keeper and a shared output/D inverter each a diffusion of its own; plat_2 17 sites (no hd dlxtp_2) | `grep SIZE build/ds272/cells/ds272__plat_1.lef` |
 | plat_2 area vs hs dlxtp_1, ds333 (issue 14; hs has no dlxtp_2) | <= 16 sites | 17 sites (8.16 um); plat_1 16 sites (met, equal) | `grep SIZE build/ds333/cells/ds333__plat_2.lef` |
-| make check on a fresh clone within 60 minutes on 8 cores (the brief) | <= 60 min, `bash .ci/run` end to end | not measured end to end this session (the last landed run, commit 5fd6bef: 2914 s). What changed since, measured in pieces on this machine under a load of 10-19 from parallel work (upper bounds): issue 21, every Liberty entry re-simulated: the 14 resim jobs 8.1 CPU-min for 7186 values (the one-arc-per-cell version: 36.9 CPU-min for 1308), its 33 damage jobs 2.9 job-min, the 20 antenna jobs 6 s; the characterizer's constraint bisection with 20 ps steps costs 20 % more per flip-flop (dfxtp_1 tt 168 against 138 CPU-s, dfrtp_1 tt 529 against 442), about +28 CPU-min over the 42 sequential characterizations. Issue 19's stacked-row arrays: 49 jobs, 1032 s summed (about 2 min on 8 cores). Issue 20: block.dual.ds272 / ds333 129-191 / 128-238 s (every row cell), block.gcd.ds272 / ds333 121-317 / 104-248 s (new jobs), block.kit.ds272 / ds333 183-363 / 402-647 s with DS_CORES=2. Issue 23: the dynamic cells' limits at ff too, 10 limits jobs of 105-172 s each (4 jobs in parallel). Issues 28-29: 39 new jobs, 65 CPU-s summed (`/usr/bin/time` on each job script; the rows_c01 jobs 6-9 s, the rest 0.1-6 s), 4 stacking jobs gone | `git clone /work/main /tmp/ci && cd /tmp/ci && time bash .ci/run`; the pieces: `checks/stage_times.sh build/tests/results.txt` after `make check`, `/usr/bin/time tclsh views/liberty/characterize.tcl cell ds272 dfrtp_1 tt build/tests/liberty/regen` |
+| make check on a fresh clone within 60 minutes on 8 cores (the brief; issue 27) | <= 60 min, `bash .ci/run` end to end | 57 min on this machine's 8 cores (build 48, tests 10; reports/ci_time.md), 3 minutes inside the limit: met here, but make check does not time itself and a slower or shared machine can pass 60; the build is 369 CPU-minutes of ngspice, 47 % of it the sequential cells' characterization and 28 % the level shifters' (their fixed windows and steps: a step from the output alone put a shifter's energy 14 % off), which this issue did not make cheaper | `checks/ci_time.sh` (clones the tree, times `bash .ci/run`, writes reports/ci_time.md) |
 | Case c-01 as given: every cell in rows N, FS, N (`tap CELL tap` three times, sharing VPWR, then VGND), both decks (issue 19, issue 28) | 0 errors in Magic drc(full) and in KLayout sky130A_mr.drc (feol, beol, offgrid), every cell of both templates | 14 cells fail, each a listed miss of make check (jobs `<T>.rows_c01.drc_magic`, `.drc_klayout`; Magic/KLayout errors): `c-01 ds272: ls_conv_lh_1 3/1, ls_conv_lvt_lh_1 3/3, ls_dcl_lh_1 3/1, ls_dcl_lvt_lh_1 3/5, ls_rcc_lh_1 3/1, ls_rcc_lvt_lh_1 3/3, ls_vbuf_lvt_lh_1 0/2, ls_vbuf_lvt_lh_2 0/2` `c-01 ds333: ls_conv_lh_1 3/1, ls_conv_lvt_lh_1 3/1, ls_dcl_lh_1 3/1, ls_dcl_lvt_lh_1 3/1, ls_rcc_lh_1 3/1, ls_rcc_lvt_lh_1 3/1`. All on the VGND rail rows 1 and 2 share: Magic 1 x nwell.2a and 2 x hvi.5 (two VDDL well islands 0.41 um apart), KLayout 1 x nwell.2a, and in ds272 lvtn.2 for the lvt NMOS (lvtn 0.055 um from VGND). Every other cell (39 of 47 in ds272, 41 of 47 in ds333) is clean in both decks. The failing cells are bound to upright rows (LEF `SYMMETRY Y`, no X; `tclsh checks/stack_rows.tcl bound templates/<T>.tcl`: ds272 all eleven shifters, ds333 the six with a well island), so no placement that keeps the LEF builds this arrangement; the block flows stand them upright only and every placed DEF of ours is checked so (checks/orient_lef.tcl, checks/island_stacking.tcl). No row has room for a free island cell: it needs 0.635 + 0.84 + 1.27 + 0.84 - 0.19 = 3.395 um (docs/templates.md, "Row conventions") | `checks/case_c01.sh ds272 magic build/unmet/c01_ds272` (then `klayout`; and ds333): every cell's count and rules, each judged against this row |
