@@ -91,7 +91,7 @@ level-converting lsdff_tspc_1, lspl_1 (`reports/unmet.md`).
 | `cells/` | one folder per cell: `layout.tcl` (symbolic description), `schematic.spice` (hand-written, the LVS reference), `model.v` (behavioural Verilog, power pins under `USE_POWER_PINS`), `manifest.tcl` (role, kit counterparts, VDDL range); `docs/cell-format.md`. Adding a cell is adding a folder |
 | `views/` | committed views: `lef/<T>.lef` (ds333 with its SITE; ds272 on the kit's unithd; the contact cuts, mcon and via, in each cell's OBS, so that the router keeps its vias off the cell's own), `lib/<T>_<corner>.lib` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95; and `<corner>_vddl0v60`: the level shifters whose stated VDDL range reaches 0.60 V, characterized at VDDL 0.60 V for a near-threshold domain's crossings; and tt_025C_1v20, the two-supply block's VDDL domain at 1.20 V, only the logic cells that domain may hold); their generators `lef/make_lef.tcl`, `liberty/characterize.tcl` (with `liberty/common.tcl`: arcs, Liberty reading, the kit's grids; `liberty/sequential.tcl`: flip-flops' clock-to-Q, setup, hold, pulse widths, recovery, removal, clear; `liberty/dynamic.tcl`: pulsed latches, the pulse generator and the dynamic cells' stated limits) |
 | `sim/` | `sim.tcl`, the one simulation layer every ngspice driver uses (namespace `sim`): file helpers, the corner table (tt, ss, ff, ss_cold, tt_lv at 1.20 V, and tt/ss/ff at VDDL 0.60 V), Magic netlist clean-up, `.subckt` ports and devices, the trimmed model deck, the ngspice runner with its log check, Verilog ports and functions |
-| `checks/` | runners: DRC (`drc_magic.sh`, `drc_klayout.sh`), `extract.sh`, `lvs.sh`, `sim_vs_model.sh`, `dc_test.tcl`, `no_devices.tcl`, `pin_access.py`, `pin_access_drt.sh`, `place_array.py`, `stack_rows.tcl` with `stack_array.sh` and `kit_edge.py` (the stacked-row arrays), `case_c01.sh` with `c01_arrays.py` and `c01_judge.tcl` (case c-01 as given, every cell, its listed misses), `island_stacking.tcl` (the row rule on a placed DEF), `orient_lef.tcl` (a placed DEF's orientations against LEF SYMMETRY and rows), `lef_vs_gds.py`, `lef_antenna.tcl`, `lef_openroad.sh`, `liberty_resim.tcl` (every Liberty entry against its own simulation), `liberty_sta.tcl`, `liberty_sanity.tcl`, `liberty_faults.tcl` (damaged Liberty copies), `compare_views.tcl`, `xor_kit.py`, `models_yosys.sh`, `domain_cross.tcl`, `port_order.tcl`, block sign-off; `faults.tcl` (damaged copies), `view_faults.tcl` (schematic, LEF and Verilog copies with ports swapped or a device scaled), `dc_faults.tcl`, `swing_faults.tcl` and `pin_access_faults.py` (copies just past or inside a limit) |
+| `checks/` | runners: DRC (`drc_magic.sh`, `drc_klayout.sh`), `extract.sh`, `lvs.sh`, `sim_vs_model.sh`, `dc_test.tcl`, `no_devices.tcl`, `pin_access.py`, `pin_access_drt.sh`, `place_array.py`, `contexts_gds.py` (every cell's DRC contexts of a template in one GDS), `ci_time.sh` (`.ci/run` on a fresh clone, timed: reports/ci_time.md), `stack_rows.tcl` with `stack_array.sh` and `kit_edge.py` (the stacked-row arrays), `case_c01.sh` with `c01_arrays.py` and `c01_judge.tcl` (case c-01 as given, every cell, its listed misses), `island_stacking.tcl` (the row rule on a placed DEF), `orient_lef.tcl` (a placed DEF's orientations against LEF SYMMETRY and rows), `lef_vs_gds.py`, `lef_antenna.tcl`, `lef_openroad.sh`, `liberty_resim.tcl` (every Liberty entry against its own simulation), `liberty_sta.tcl`, `liberty_sanity.tcl`, `liberty_faults.tcl` (damaged Liberty copies), `compare_views.tcl`, `xor_kit.py`, `models_yosys.sh`, `domain_cross.tcl`, `port_order.tcl`, block sign-off; `faults.tcl` (damaged copies), `view_faults.tcl` (schematic, LEF and Verilog copies with ports swapped or a device scaled), `dc_faults.tcl`, `swing_faults.tcl` and `pin_access_faults.py` (copies just past or inside a limit) |
 | `bench/` | ngspice benches: `vs_kit.tcl` (ours against the kit's cells; a gate of several inputs arc by arc), `seq_report.sh` with `seq_vs_kit.tcl` and `seq_energy.tcl` (dfxtp_1 against the kit's, reports/sequentials.md), `vs_kit_liberty.tcl` (the same from the Liberty files), `liberty_vs_kit.sh` (the characterizer on a kit cell), `shifters.tcl` (level shifters: one-session VDDL sweep, temperature, energy, static current, hold), `sequentials.tcl` (the dynamic sequentials' margins: shortest capturing pulse, longest held phase, keeper, pulse margin; `-check` proves the manifests' limits), `shifter_drafts/` (release-2 shifter schematics before layout) |
 | `flow/` | the OpenROAD blocks (`run_block.sh` with `DS_DESIGN=block|dual|gcd`: design, Yosys and OpenROAD scripts, merge and sign-off); `platform.tcl`: the flow's cell roles (tap, fills, tie, shifters, driver, dont_use, the router's no-access list) from the manifests; `design/dual.tcl` and `domains.tcl`: the two-supply block and its VDDL domain; `sta_domains.tcl`: STA across both domains; `kit_block.sh`: ORFS's gcd with our cells in the kit's rows; `kit_ref.sh`: ORFS's gcd on the kit's own platforms (the reference row of reports/block.md) |
 | `tests/` | `run.sh` (the runner), `lib.sh`, `jobs.d/` (job groups), `cases/` (our own inputs), `fixtures/` |
