@@ -26,7 +26,7 @@ echo
 echo "| template | cell | fault | check | caught | time (s) | last line of the job log |"
 echo "|---|---|---|---|---|---|---|"
 caught=0
-while read -r r name secs _ rest; do
+while read -r r name secs _ _ _ rest; do   # PASS NAME WALL s CPU cpu LAST-LINE
     # NAME = GROUP.fault.FAULT[.CHECK]; GROUP is a template or a group of jobs (vs_kit). FAULT may
     # hold a factor (nand2_1_w_x1.015): CHECK is the last part, if it starts with a letter.
     g=${name%%.fault.*}; f=${name#*.fault.}; chk=${f##*.}
